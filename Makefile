@@ -7,11 +7,15 @@ TOOL     := $(CMAKE_BUILD)/rungclamp
 CONFIG   := signoff/rung_clamp.toml
 JOBS     ?= 2
 
-.PHONY: all tool layout extract views check test signoff clean
+.PHONY: all setup tool layout extract views check test signoff clean
 
 all: extract
 
-tool:
+# build packages from scripts/debian-packages, installed when missing
+setup:
+	scripts/setup
+
+tool: setup
 	cmake -S . -B $(CMAKE_BUILD) -DCMAKE_BUILD_TYPE=Release
 	cmake --build $(CMAKE_BUILD) -j $(JOBS)
 

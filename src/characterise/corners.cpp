@@ -1,0 +1,65 @@
+#include "characterise/corners.h"
+
+#include <toml++/toml.hpp>
+
+namespace rungclamp {
+
+namespace {
+
+double number(const toml::table& table, const std::string& key, const std::string& where) {
+  const auto* node = table.get(key);
+  if (!node) throw CornerError(where + ": no " + key);
+  if (auto value = node->value<double>()) return *value;
+  throw CornerError(where + ": " + key + " is not a number");
+}
+
+}  // namespace
+
+std::vector<Corner> read_corners(const std::string& limits_path) {
+  toml::table file;
+  try {
+    file = toml::parse_file(limits_path);
+  } catch (const toml::parse_error& error) {
+    throw CornerError(limits_path + ": " + std::string(error.description()));
+  }
+
+  const toml::array* tables = file["corner"].as_array();
+  if (!tables || tables->empty()) throw CornerError(limits_path + ": no [[corner]]");
+
+  std::vector<Corner> corners;
+  for (std::size_t i = 0; i < tables->size(); ++i) {
+    const toml::table* table = (*tables)[i].as_table();
+    const std::string where = limits_path + ": corner " + std::to_string(i + 1);
+    if (!table) throw CornerError(where + " is not a table");
+
+    Corner corner;
+    auto name = (*table)["name"].value<std::string>();
+    auto process = (*table)["process"].value<std::string>();
+    if (!name) throw CornerError(where + ": no name");
+    if (!process) throw CornerError(where + " (" + *name + "): no process");
+    corner.name = *name;
+    corner.process = *process;
+    corner.vdd = number(*table, "vdd", where + " (" + corner.name + ")");
+    corner.temp = number(*table, "temp", where + " (" + corner.name + ")");
+    if (const toml::table* params = (*table)["params"].as_table()) {
+      for (const auto& [key, value] : *params) {
+        auto figure = value.value<double>();
+        if (!figure) throw CornerError(where + " (" + corner.name + "): param " + std::string(key.str()) + " is not a number");
+        corner.params[std::string(key.str())] = *figure;
+      }
+    }
+    corners.push_back(corner);
+  }
+  return corners;
+}
+
+const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name) {
+  std::string known;
+  for (const Corner& corner : corners) {
+    if (corner.name == name) return corner;
+    known += (known.empty() ? "" : ", ") + corner.name;
+  }
+  throw CornerError("no corner " + name + " (corners: " + known + ")");
+}
+
+}  // namespace rungclamp

@@ -1,0 +1,45 @@
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/corners.h"
+
+namespace rungclamp {
+
+class NgspiceError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Figures a run printed as "name = number", in order; a name printed twice has
+// two values. Names are kept as printed, and ngspice prints them in lowercase.
+class NgspiceOutput {
+ public:
+  std::string source;
+  std::map<std::string, std::vector<double>> values;
+
+  bool has(const std::string& name) const { return values.count(name) != 0; }
+  // Exactly one value under name, else NgspiceError.
+  double single(const std::string& name) const;
+};
+
+// Reads the text that ngspice -b printed. A line that reports an error, a
+// "name = value" line whose value is not a number, or text with no figure at
+// all throws NgspiceError, so a garbled or cut log never reads as a result.
+NgspiceOutput parse_ngspice_output(const std::string& text, const std::string& source);
+
+// Model and corner lines for a deck: the kit's combined library section for
+// the corner's process, its temperature, gmin = 1e-15 and vdd as a parameter.
+// PDK_ROOT must be set.
+std::string corner_header(const Corner& corner);
+
+// Runs "ngspice -b" on a deck in its own folder with one thread, keeping the
+// log there as ngspice.log. A missing ngspice, a non-zero exit, an error line
+// or an empty log throws NgspiceError.
+NgspiceOutput run_ngspice(const std::filesystem::path& folder, const std::string& deck_text);
+
+}  // namespace rungclamp
