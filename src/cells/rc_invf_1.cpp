@@ -2,95 +2,139 @@
 
 #include "devices/mos.h"
 
-// rc_invf_1 is seven sites wide. The footer is four nfet_01v8 fingers on one
-// strip with the nfet_01v8_lvt logic device at its right end; the virtual
-// ground between them is strapped on met1.
+// rc_invf_1 is nine sites wide. One n strip carries five footer fingers and
+// the logic nfet at its right end, so the logic nfet's source is a footer
+// drain and Y is the only other region on it. The two pfet fingers share
+// their drain, which sits straight above Y's n drain.
 
 namespace rungclamp {
 
 namespace {
 
-constexpr Coord cell_sites = 7;
+constexpr Coord cell_sites = 9;
 
-// footer strip and the logic nfet, which is narrower so that its lvtn stays
-// 190 nm clear of the cell edge and of the flipped row below
-constexpr Coord ndiff_y0 = 235;
-constexpr Coord ndiff_y1 = 885;
-constexpr Coord logic_ndiff_y0 = 370;
+// n strip, 0.42 um wide, starting 0.37 um up so that lvtn stays 0.19 um
+// inside the cell edge
+constexpr Coord ndiff_y0 = 370;
+constexpr Coord ndiff_y1 = 790;
 constexpr Coord pdiff_y0 = 1485;
-constexpr Coord pdiff_y1 = 2160;
+constexpr Coord pdiff_y1 = 1985;
 constexpr Coord endcap = 130;
 constexpr Coord lvtn_over_gate = 180;
+
+constexpr Coord footer_length = 180;
+constexpr Coord logic_n_length = 150;
+constexpr Coord logic_p_length = 250;
+
+// A poly licon must keep 0.19 um from the n strip and stay under the
+// full-width psdm, so both gate contacts share this row.
+constexpr Coord poly_cut_y = 1075;
 
 }  // namespace
 
 Cell make_rc_invf_1(const Kit& kit) {
   const RowTemplate& row = kit.row();
   Cell cell("rc_invf_1", cell_sites * row.site_width, row.height);
-  Coord width = cell.width();
 
   row_rails(cell, kit);
   row_wells(cell, kit, 1015, 1355);
 
-  // footer: VGNDV, VGND, VGNDV, VGND, VGNDV between four fingers
-  MosStack footer(290, ndiff_y0, ndiff_y1, {285, 280, 280, 280, 265});
-  footer.draw(cell, ndiff_y0 - endcap, 1055);
-  Rect bar{footer.gate_left(0), 1055, footer.gate_right(3), 1325};
-  cell.add(Layer::Poly, bar, "SLEEP_B");
+  // n strip: VGND F5 VGNDV F4 VGND F3 VGNDV F2 VGND F1 VGNDV logic Y. F1
+  // keeps 0.415 um from the lvt gate across the shared region (Magic's
+  // lvtn.3b), which also leaves room for A's contact above it.
+  MosStack strip(320, ndiff_y0, ndiff_y1, {285, 280, 280, 280, 280, 415, 285},
+                 {footer_length, footer_length, footer_length, footer_length, footer_length, logic_n_length});
+  strip.draw(cell, ndiff_y0 - endcap, ndiff_y1);
+  const int logic_gate = 5;
 
-  // logic nfet shares the last footer region as its source
-  MosStack logic_n(2280, logic_ndiff_y0, ndiff_y1, {150, 435});
-  MosStack logic_p(2145, pdiff_y0, pdiff_y1, {285, 435});
-  logic_n.draw(cell, logic_ndiff_y0 - endcap, pdiff_y1 + endcap);
-  cell.add(Layer::Diff, logic_p.diffusion());
+  // pfet pair: VPWR P1 Y P2 VPWR, P1 over the logic nfet
+  const Coord p1_right = strip.gate_right(logic_gate);
+  MosStack pair(p1_right - logic_p_length - 285, pdiff_y0, pdiff_y1, {285, 280, 285}, {logic_p_length, logic_p_length});
+  pair.draw(cell, pdiff_y0, pdiff_y1 + endcap);
 
-  Rect gate_n{logic_n.gate_left(0), logic_n.bottom(), logic_n.gate_right(0), logic_n.top()};
+  // footer gates up to the SLEEP_B bar
+  const Coord bar_y0 = ndiff_y1 + 75;
+  const Coord bar_y1 = bar_y0 + 150;
+  for (int gate = 0; gate < 5; ++gate) {
+    cell.add(Layer::Poly, {strip.gate_left(gate), ndiff_y1, strip.gate_right(gate), bar_y1}, "SLEEP_B");
+  }
+  cell.add(Layer::Poly, {strip.gate_left(0), bar_y0, strip.gate_right(4), bar_y1}, "SLEEP_B");
+
+  // A: logic gate up into P1 and a bar across to P2
+  const Coord a_bar_y1 = pdiff_y0 - 75;
+  const Coord a_bar_y0 = a_bar_y1 - 150;
+  cell.add(Layer::Poly, {strip.gate_left(logic_gate), ndiff_y1, p1_right, a_bar_y1}, "A");
+  cell.add(Layer::Poly, {pair.gate_left(0), a_bar_y0, pair.gate_right(1), a_bar_y1}, "A");
+  cell.add(Layer::Poly, {pair.gate_left(0), a_bar_y1, pair.gate_right(0), pdiff_y0}, "A");
+  cell.add(Layer::Poly, {pair.gate_left(1), a_bar_y0, pair.gate_right(1), pdiff_y0}, "A");
+
+  Rect gate_n{strip.gate_left(logic_gate), ndiff_y0, strip.gate_right(logic_gate), ndiff_y1};
   cell.add(Layer::Lvtn, gate_n.grown(lvtn_over_gate));
   // The kit's hvtp band shrinks to the top of the cell, across its whole width,
   // so pfet_01v8 ends below it and flipped rows above meet a full band.
-  cell.add(Layer::Hvtp, {0, row.height - kit.rule(Layer::Hvtp)->width, width, row.height});
+  cell.add(Layer::Hvtp, {0, row.height - kit.rule(Layer::Hvtp)->width, cell.width(), row.height});
 
-  // virtual ground: one licon per VGNDV region, joined on met1
-  for (int region : {0, 2, 4}) {
-    Coord x = region == 0 ? footer.sd_right(0) - cut_to_gate - cut_size
-                          : footer.sd_left(region) + cut_to_gate;
-    diff_contacts(cell, x, {335});
-    cell.add(Layer::Mcon, cut_at(x, 505));
-    cell.add(Layer::Li1, {x, 255, x + cut_size, 675});
+  const Coord n_cut_y = 495;
+  const Coord p_cut_y = 1650;
+
+  // virtual ground: one licon per VGNDV region, joined on met1 through an
+  // mcon just above it (the .mag cannot stack the two)
+  const Coord v_cut_y = 410;
+  const Coord v_mcon_y = 610;
+  Coord strap_x0 = 0;
+  Coord strap_x1 = 0;
+  for (int region : {1, 3, 5}) {
+    Coord x = strip.sd_left(region) + cut_to_gate;
+    diff_contacts(cell, x, {v_cut_y});
+    cell.add(Layer::Mcon, cut_at(x, v_mcon_y));
+    cell.add(Layer::Li1, {x, v_cut_y - li1_over_cut, x + cut_size, v_mcon_y + cut_size});
+    if (region == 1) strap_x0 = x - 60;
+    strap_x1 = x + cut_size + 60;
   }
-  cell.add(Layer::Met1, {320, 445, 2270, 735});
+  cell.add(Layer::Met1, {strap_x0, v_mcon_y - 30, strap_x1, v_mcon_y + cut_size + 30});
 
   // footer sources to the VGND rail
-  for (int region : {1, 3}) {
-    Coord x = footer.sd_left(region) + cut_to_gate;
-    diff_contacts(cell, x, {295, 675});
-    cell.add(Layer::Li1, {x, -85, x + cut_size, 925}, "VGND");
+  for (int region : {0, 2, 4}) {
+    Coord x = region == 0 ? strip.sd_right(0) - cut_to_gate - cut_size : strip.sd_left(region) + cut_to_gate;
+    diff_contacts(cell, x, {n_cut_y});
+    cell.add(Layer::Li1, {x, -row.li1_rail_width / 2, x + cut_size, n_cut_y + cut_size + li1_over_cut}, "VGND");
   }
 
-  // output
-  Coord y_cut = logic_n.sd_right(1) - 60 - cut_size;
-  diff_contacts(cell, y_cut, {545, 1525, 1865});
-  cell.add(Layer::Li1, {y_cut, 465, 3075, 2115}, "Y");
+  // Y: n drain and shared p drain in one column, widened left to the pin track
+  const Coord y_x = strip.sd_left(6) + cut_to_gate;
+  diff_contacts(cell, y_x, {n_cut_y, p_cut_y});
+  cell.add(Layer::Li1, {y_x, n_cut_y - li1_over_cut, y_x + cut_size, p_cut_y + cut_size + li1_over_cut}, "Y");
+  const Coord y_track = row.track_x(7);
+  cell.add(Layer::Li1, {y_x, row.track_y(3) - 170, y_track + 85, row.track_y(3) + 170}, "Y");
   cell.add_pin({"Y", Direction::Output, Use::Signal, Layer::Li1,
-                {row.track_x(6) - 85, row.track_y(3) - 170, row.track_x(6) + 85, row.track_y(3) + 170}});
+                {y_track - 85, row.track_y(3) - 170, y_track + 85, row.track_y(3) + 170}});
 
-  // pfet source to the VPWR rail
-  Coord vpwr_cut = logic_p.gate_left(0) - cut_to_gate - cut_size;
-  diff_contacts(cell, vpwr_cut, {1565, 1905});
-  cell.add(Layer::Li1, {vpwr_cut - li1_over_cut, 1565, vpwr_cut + cut_size + li1_over_cut, 2635}, "VPWR");
+  // pfet sources to the VPWR rail
+  const Coord vpwr_left = pair.sd_right(0) - cut_to_gate - cut_size;
+  const Coord vpwr_right = pair.sd_left(2) + cut_to_gate;
+  for (Coord x : {vpwr_left, vpwr_right}) {
+    diff_contacts(cell, x, {p_cut_y});
+    cell.add(Layer::Li1, {x, p_cut_y - li1_over_cut, x + cut_size, row.height}, "VPWR");
+  }
 
-  // A: pad to the left of the shared gate, contact below the pfet's psdm reach
-  Coord a_x = row.track_x(5);
-  cell.add(Layer::Poly, {2365, 995, 2695, 1325}, "A");
-  poly_contact(cell, a_x - cut_size / 2, 1075);
-  cell.add_pin({"A", Direction::Input, Use::Signal, Layer::Li1, {a_x - 85, 995, a_x + 85, 1385}});
+  // A: contact on a pad left of the logic gate, over the wide VGNDV region,
+  // on track 6
+  const Coord a_x = row.track_x(6);
+  cell.add(Layer::Poly, {a_x - 135, poly_cut_y - 80, a_x + 135, poly_cut_y + cut_size + 80}, "A");
+  poly_contact(cell, a_x - cut_size / 2, poly_cut_y);
+  cell.add(Layer::Li1, {a_x - cut_size / 2, poly_cut_y - li1_over_cut, a_x + cut_size / 2,
+                        poly_cut_y + cut_size + li1_over_cut}, "A");
+  cell.add_pin({"A", Direction::Input, Use::Signal, Layer::Li1,
+                {a_x - 85, row.track_y(3) - 85, a_x + 85, row.track_y(3) + 85}});
 
-  // SLEEP_B: contact on the footer bar
-  Coord s_x = row.track_x(2);
-  Coord s_y = row.track_y(3);
-  poly_contact(cell, s_x - cut_size / 2, s_y - cut_size / 2);
+  // SLEEP_B: pad on the footer bar, on track 2
+  const Coord s_x = row.track_x(2);
+  cell.add(Layer::Poly, {s_x - 165, bar_y0, s_x + 165, poly_cut_y + cut_size + 50}, "SLEEP_B");
+  poly_contact(cell, s_x - cut_size / 2, poly_cut_y);
+  cell.add(Layer::Li1, {s_x - cut_size / 2, poly_cut_y - li1_over_cut, s_x + cut_size / 2,
+                        poly_cut_y + cut_size + li1_over_cut}, "SLEEP_B");
   cell.add_pin({"SLEEP_B", Direction::Input, Use::Signal, Layer::Li1,
-                {s_x - 165, s_y - 85, s_x + 165, s_y + 85}});
+                {s_x - 85, row.track_y(3) - 85, s_x + 85, row.track_y(3) + 85}});
 
   cell.add(Layer::Boundary, cell.bounds());
   return cell;

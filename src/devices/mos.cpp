@@ -6,14 +6,21 @@
 
 namespace rungclamp {
 
-MosStack::MosStack(Coord x0, Coord y0, Coord y1, std::vector<Coord> sd_widths)
-    : x0_(x0), y0_(y0), y1_(y1), sd_widths_(std::move(sd_widths)) {
+MosStack::MosStack(Coord x0, Coord y0, Coord y1, std::vector<Coord> sd_widths, std::vector<Coord> gate_lengths)
+    : x0_(x0), y0_(y0), y1_(y1), sd_widths_(std::move(sd_widths)), gate_lengths_(std::move(gate_lengths)) {
   if (sd_widths_.size() < 2) throw std::invalid_argument("a MOS stack needs at least one gate");
+  if (gate_lengths_.empty()) gate_lengths_.assign(sd_widths_.size() - 1, shortest_gate);
+  if (gate_lengths_.size() != sd_widths_.size() - 1) {
+    throw std::invalid_argument("a MOS stack needs one gate length per gate");
+  }
+  for (Coord length : gate_lengths_) {
+    if (length < shortest_gate) throw std::invalid_argument("gate shorter than the kit allows");
+  }
 }
 
 Coord MosStack::sd_left(int region) const {
   Coord x = x0_;
-  for (int i = 0; i < region; ++i) x += sd_widths_[i] + gate_length;
+  for (int i = 0; i < region; ++i) x += sd_widths_[i] + gate_lengths_[i];
   return x;
 }
 

@@ -9,15 +9,15 @@
 namespace rungclamp {
 
 // A diffusion strip crossed by poly fingers. Source and drain widths are
-// listed from left to right, one more than there are gates, and every gate
-// has the template length.
+// listed from left to right, one more than there are gates. Gate lengths are
+// listed the same way, or left empty for the kit's shortest gate everywhere.
 class MosStack {
  public:
-  MosStack(Coord x0, Coord y0, Coord y1, std::vector<Coord> sd_widths);
+  MosStack(Coord x0, Coord y0, Coord y1, std::vector<Coord> sd_widths, std::vector<Coord> gate_lengths = {});
 
   int gates() const { return static_cast<int>(sd_widths_.size()) - 1; }
   Coord gate_left(int gate) const;
-  Coord gate_right(int gate) const { return gate_left(gate) + gate_length; }
+  Coord gate_right(int gate) const { return gate_left(gate) + gate_lengths_[gate]; }
   Coord sd_left(int region) const;
   Coord sd_right(int region) const { return sd_left(region) + sd_widths_[region]; }
   Rect diffusion() const;
@@ -27,13 +27,14 @@ class MosStack {
   // Draws the diffusion and one poly finger per gate, from y0 to y1.
   void draw(Cell& cell, Coord poly_y0, Coord poly_y1) const;
 
-  static constexpr Coord gate_length = 150;
+  static constexpr Coord shortest_gate = 150;
 
  private:
   Coord x0_;
   Coord y0_;
   Coord y1_;
   std::vector<Coord> sd_widths_;
+  std::vector<Coord> gate_lengths_;
 };
 
 // Contact cut sizes and the enclosures we draw around them.
