@@ -1,13 +1,14 @@
 # rung-clamp: build the tool, draw the cells, extract them, and sign off.
 
 CELLS    := rc_invf_1
+FOOTED   := rc_invf_1
 BUILD    := build
 CMAKE_BUILD := $(BUILD)/cmake
 TOOL     := $(CMAKE_BUILD)/rungclamp
 CONFIG   := signoff/rung_clamp.toml
 JOBS     ?= 2
 
-.PHONY: all setup tool layout extract views check test signoff clean
+.PHONY: all setup tool layout extract views check test footer-point signoff clean
 
 all: extract
 
@@ -29,6 +30,11 @@ extract: layout
 views: layout
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
+# footer penalty at one point (10 fF, 50 ps), against the footer shorted
+footer-point: extract
+	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
+	  --corner tt --corner ss --out $(BUILD)/footer_point &&) true
+
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
@@ -37,7 +43,7 @@ signoff: layout
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test footer-point signoff
 
 clean:
 	rm -rf $(BUILD)

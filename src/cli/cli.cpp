@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <optional>
 
+#include "cli/footer_point.h"
 #include "writers/gds.h"
 #include "writers/views.h"
 
@@ -15,7 +16,9 @@ const char* usage =
     "usage: rungclamp cells\n"
     "       rungclamp layout CELL [CELL...] --out DIR [--kit sky130]\n"
     "       rungclamp layout --all --out DIR [--kit sky130]\n"
-    "       rungclamp dump CELL [--kit sky130]\n";
+    "       rungclamp dump CELL [--kit sky130]\n"
+    "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
+    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10]\n";
 
 struct Options {
   std::vector<std::string> cells;
@@ -126,6 +129,13 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     }
     if (command == "layout") return layout(parse(args), cells, out);
     if (command == "dump") return dump(parse(args), cells, out);
+    if (command == "footer-point") {
+      try {
+        return footer_point_command(args, out);
+      } catch (const std::invalid_argument& error) {
+        throw UsageError(error.what());
+      }
+    }
     throw UsageError("unknown command '" + command + "'");
   } catch (const UsageError& error) {
     err << "rungclamp: " << error.what() << "\n" << usage;

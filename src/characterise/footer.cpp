@@ -1,0 +1,185 @@
+#include "characterise/footer.h"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "sneak/spice.h"
+
+namespace rungclamp {
+
+namespace {
+
+std::string lower(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
+}
+
+bool is_sleep_port(const std::string& node) {
+  const std::string name = lower(node);
+  return name == "sleep_b" || name == "sleep";
+}
+
+const SpiceSubckt& find_cell(const SpiceNetlist& netlist, const std::string& cell) {
+  for (const auto& subckt : netlist.subckts) {
+    if (lower(subckt.name) == lower(cell)) return subckt;
+  }
+  throw FooterError(netlist.file + ": no subcircuit " + cell);
+}
+
+std::vector<std::string> read_lines(const std::string& path) {
+  std::ifstream input(path);
+  if (!input) throw FooterError(path + ": cannot read");
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(input, line);) lines.push_back(line);
+  return lines;
+}
+
+}  // namespace
+
+std::string short_sleep_devices(const std::string& netlist_path, const std::string& cell, const std::string& renamed) {
+  SpiceNetlist netlist;
+  try {
+    netlist = read_spice(netlist_path);
+  } catch (const SpiceError& error) {
+    throw FooterError(error.what());
+  }
+  const SpiceSubckt& subckt = find_cell(netlist, cell);
+
+  // first line of each sleep device, with the resistor that replaces it
+  std::map<int, std::string> replaced;
+  for (const auto& device : subckt.devices) {
+    if ((device.kind != 'X' && device.kind != 'M') || device.nodes.size() != 4) continue;
+    if (!is_sleep_port(device.nodes[1])) continue;
+    replaced[device.line] = "R" + device.name + " " + device.nodes[0] + " " + device.nodes[2] + " 1m";
+  }
+  if (replaced.empty()) throw FooterError(netlist_path + ": " + cell + " has no device gated by SLEEP_B or SLEEP");
+
+  const std::vector<std::string> lines = read_lines(netlist_path);
+  std::ostringstream out;
+  bool inside = false;
+  bool skipping = false;
+  for (std::size_t i = 0; i < lines.size(); ++i) {
+    const int number = static_cast<int>(i) + 1;
+    const std::string& line = lines[i];
+    if (number == subckt.line) {
+      inside = true;
+      std::istringstream words(line);
+      std::string card, name, rest;
+      words >> card >> name;
+      std::getline(words, rest);
+      out << card << " " << renamed << rest << "\n";
+      continue;
+    }
+    if (!inside) continue;
+
+    const bool continuation = !line.empty() && line[0] == '+';
+    if (continuation && skipping) continue;
+    skipping = false;
+    if (auto found = replaced.find(number); found != replaced.end()) {
+      out << found->second << "\n";
+      skipping = true;
+      continue;
+    }
+    out << line << "\n";
+    if (lower(line).rfind(".ends", 0) == 0) break;
+  }
+  return out.str();
+}
+
+double FooterPenalty::slowest_pct() const {
+  if (edges.empty()) throw FooterError("no edges measured");
+  double worst = 0;
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    if (edges[i].footed <= 0 || edges[i].shorted <= 0) throw FooterError(edges[i].edge + ": delay not positive");
+    worst = i == 0 ? edges[i].penalty_pct() : std::max(worst, edges[i].penalty_pct());
+  }
+  return worst;
+}
+
+double FooterPenalty::mean_pct() const {
+  slowest_pct();
+  double sum = 0;
+  for (const auto& edge : edges) sum += edge.penalty_pct();
+  return sum / static_cast<double>(edges.size());
+}
+
+std::string footer_point_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,
+                              const FooterPoint& point) {
+  SpiceNetlist netlist;
+  try {
+    netlist = read_spice(netlist_path);
+  } catch (const SpiceError& error) {
+    throw FooterError(error.what());
+  }
+  const SpiceSubckt& subckt = find_cell(netlist, cell);
+  const std::string reference = cell + "_shorted";
+
+  // port connections, the same for both instances but the output
+  std::vector<std::string> inputs;
+  std::string output;
+  std::vector<std::string> nodes;
+  for (const std::string& port : subckt.ports) {
+    const std::string name = lower(port);
+    if (name == "vpwr" || name == "vpb" || name == "sleep_b") {
+      nodes.push_back("vdd");
+    } else if (name == "vgnd" || name == "vnb" || name == "sleep") {
+      nodes.push_back("0");
+    } else if (name == "y" || name == "x") {
+      if (!output.empty()) throw FooterError(cell + ": more than one output");
+      output = port;
+      nodes.push_back("OUT");
+    } else {
+      inputs.push_back(port);
+      nodes.push_back("in");
+    }
+  }
+  if (output.empty()) throw FooterError(cell + ": no output Y or X");
+  if (inputs.size() != 1) throw FooterError(cell + ": the one-point bench takes a cell with one data input");
+
+  auto instance = [&](const std::string& name, const std::string& model, const std::string& out) {
+    std::string line = "X" + name;
+    for (const std::string& node : nodes) line += " " + (node == "OUT" ? out : node);
+    return line + " " + model + "\n";
+  };
+
+  // 20% to 80% in slew_ps is a full ramp of slew_ps / 0.6
+  const double ramp = point.slew_ps / 0.6;
+  std::ostringstream deck;
+  deck << "* footer penalty of " << cell << " at " << corner.name << ", " << point.load_ff << " fF, "
+       << point.slew_ps << " ps\n"
+       << corner_header(corner) << ".include " << std::filesystem::absolute(netlist_path).string() << "\n"
+       << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n"
+       << "Vin in 0 pwl(0 0 1n 0 " << 1000 + ramp << "p {vdd} 3n {vdd} " << 3000 + ramp << "p 0)\n"
+       << instance("footed", cell, "out_footed") << instance("shorted", reference, "out_shorted")
+       << "Cfooted out_footed 0 " << point.load_ff << "f\n"
+       << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
+       << ".control\ntran 0.2p 5n\n";
+  const double half = corner.vdd / 2;
+  for (const char* version : {"footed", "shorted"}) {
+    deck << "meas tran " << version << "_rise trig v(in) val=" << half << " rise=1 targ v(out_" << version
+         << ") val=" << half << " cross=1\n"
+         << "meas tran " << version << "_fall trig v(in) val=" << half << " fall=1 targ v(out_" << version
+         << ") val=" << half << " cross=2\n";
+  }
+  deck << ".endc\n.end\n";
+  return deck.str();
+}
+
+FooterPenalty read_footer_penalty(const NgspiceOutput& output) {
+  FooterPenalty penalty;
+  for (const char* edge : {"rise", "fall"}) {
+    penalty.edges.push_back({edge, output.single(std::string("footed_") + edge), output.single(std::string("shorted_") + edge)});
+  }
+  penalty.slowest_pct();
+  return penalty;
+}
+
+FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
+                               const FooterPoint& point, const std::filesystem::path& folder) {
+  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)));
+}
+
+}  // namespace rungclamp

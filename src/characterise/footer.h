@@ -1,0 +1,59 @@
+#pragma once
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/corners.h"
+#include "characterise/ngspice.h"
+
+namespace rungclamp {
+
+class FooterError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// The reference for a footer penalty: the subcircuit `cell` of a flat netlist
+// renamed to `renamed`, with every device whose gate is SLEEP_B or SLEEP
+// replaced by a 1 mOhm resistor from its drain to its source. Other lines are
+// kept as they are. Throws FooterError when the cell is missing or has no
+// sleep device.
+std::string short_sleep_devices(const std::string& netlist_path, const std::string& cell, const std::string& renamed);
+
+struct EdgeDelay {
+  std::string edge;  // input edge: rise or fall
+  double footed = 0;
+  double shorted = 0;
+
+  double penalty_pct() const { return (footed / shorted - 1) * 100; }
+};
+
+struct FooterPenalty {
+  std::vector<EdgeDelay> edges;
+
+  // Largest penalty over the edges, and their mean. Throws FooterError on no
+  // edges or a delay that is not positive.
+  double slowest_pct() const;
+  double mean_pct() const;
+};
+
+// One operating point of the footer penalty: delay from the data input at 50%
+// to the output at 50%, the input a straight ramp of `slew_ps` from 20% to
+// 80%, `load_ff` on the output, the cell awake. The cell has one data input.
+struct FooterPoint {
+  double slew_ps = 50;
+  double load_ff = 10;
+};
+
+std::string footer_point_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,
+                              const FooterPoint& point);
+
+// Reads the four delays a footer_point_deck run printed.
+FooterPenalty read_footer_penalty(const NgspiceOutput& output);
+
+FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
+                               const FooterPoint& point, const std::filesystem::path& folder);
+
+}  // namespace rungclamp

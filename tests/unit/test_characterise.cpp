@@ -1,0 +1,138 @@
+#include <gtest/gtest.h>
+
+#include <fstream>
+#include <sstream>
+#include <string>
+
+#include "characterise/corners.h"
+#include "characterise/footer.h"
+#include "characterise/ngspice.h"
+
+using namespace rungclamp;
+
+namespace {
+
+std::string case_path(const std::string& name) { return std::string(RUNGCLAMP_SOURCE_DIR) + "/tests/cases/" + name; }
+
+std::string text_of(const std::string& name) {
+  std::ifstream input(case_path(name));
+  std::stringstream text;
+  text << input.rdbuf();
+  return text.str();
+}
+
+NgspiceOutput parsed(const std::string& name) { return parse_ngspice_output(text_of(name), name); }
+
+void expect_ngspice_error(const std::string& name, const std::string& text) {
+  SCOPED_TRACE(name);
+  try {
+    parsed(name);
+    ADD_FAILURE() << "no error";
+  } catch (const NgspiceError& error) {
+    EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+// ngspice output
+
+TEST(NgspiceOutput, ReadsMeasuresWithTheirTrailingTimes) {
+  const NgspiceOutput output = parsed("ngspice/good.log");
+  EXPECT_DOUBLE_EQ(output.single("footed_rise"), 7.81e-11);
+  EXPECT_DOUBLE_EQ(output.single("shorted_fall"), 1.487e-10);
+  EXPECT_FALSE(output.has("targ"));
+}
+
+TEST(NgspiceOutput, ErrorLinesFail) {
+  expect_ngspice_error("ngspice/measure_failed.log", ":3: Error: measure");
+  expect_ngspice_error("ngspice/no_model.log", "Error on line 21");
+}
+
+TEST(NgspiceOutput, GarbledOrEmptyFails) {
+  expect_ngspice_error("ngspice/garbled.log", "footed_rise is not a number: 7.81x-11");
+  expect_ngspice_error("ngspice/cut.log", "no figures printed");
+}
+
+TEST(NgspiceOutput, SingleNeedsExactlyOneValue) {
+  const NgspiceOutput output = parse_ngspice_output("a = 1\na = 2\nb = 3\n", "twice");
+  EXPECT_THROW(output.single("a"), NgspiceError);
+  EXPECT_THROW(output.single("c"), NgspiceError);
+  EXPECT_DOUBLE_EQ(output.single("b"), 3);
+}
+
+TEST(NgspiceRun, MissingPdkFailsBeforeRunning) {
+  Corner corner{"tt", "tt", 1.8, 25, {}};
+  const char* saved = std::getenv("PDK_ROOT");
+  const std::string kept = saved ? saved : "";
+  ::unsetenv("PDK_ROOT");
+  EXPECT_THROW(corner_header(corner), NgspiceError);
+  if (saved) ::setenv("PDK_ROOT", kept.c_str(), 1);
+}
+
+// corners
+
+TEST(Corners, ReadsEveryCornerInOrder) {
+  const auto corners = read_corners(case_path("corners/good.toml"));
+  ASSERT_EQ(corners.size(), 2u);
+  EXPECT_EQ(corners[0].name, "tt");
+  EXPECT_DOUBLE_EQ(corners[0].params.at("vddl"), 1.2);
+  EXPECT_EQ(corners[1].process, "ss");
+  EXPECT_DOUBLE_EQ(corners[1].temp, 100);
+  EXPECT_EQ(find_corner(corners, "hot").vdd, 1.6);
+  EXPECT_THROW(find_corner(corners, "nokit"), CornerError);
+}
+
+TEST(Corners, IncompleteOrGarbledFilesFail) {
+  for (const std::string name : {"no_temp.toml", "no_corner.toml", "garbled.toml", "text_vdd.toml", "missing.toml"}) {
+    SCOPED_TRACE(name);
+    EXPECT_THROW(read_corners(case_path("corners/" + name)), CornerError);
+  }
+}
+
+// footer penalty
+
+TEST(FooterShort, ReplacesEverySleepDeviceAndKeepsTheRest) {
+  const std::string text = short_sleep_devices(case_path("footer/gated.spice"), "gated", "gated_shorted");
+  EXPECT_NE(text.find(".subckt gated_shorted A SLEEP SLEEP_B"), std::string::npos) << text;
+  EXPECT_NE(text.find("RXH vpwrv VPWR 1m\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("RXF vgndv VGND 1m\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find("+ l=0.25"), std::string::npos) << text;
+  EXPECT_NE(text.find("XP Y A vpwrv VPB"), std::string::npos) << text;
+  EXPECT_NE(text.find("C1 Y VGND 1f"), std::string::npos) << text;
+  EXPECT_NE(text.find(".ends"), std::string::npos) << text;
+}
+
+TEST(FooterShort, CellWithoutSleepDeviceOrMissingFails) {
+  EXPECT_THROW(short_sleep_devices(case_path("footer/ungated.spice"), "ungated", "x"), FooterError);
+  EXPECT_THROW(short_sleep_devices(case_path("footer/gated.spice"), "nokit_cell", "x"), FooterError);
+  EXPECT_THROW(short_sleep_devices(case_path("footer/missing.spice"), "gated", "x"), FooterError);
+  EXPECT_THROW(short_sleep_devices(case_path("spice/garbled.spice"), "gated", "x"), FooterError);
+}
+
+TEST(FooterPenalty, SlowestIsTheLargestInEitherOrder) {
+  FooterPenalty first_worse{{{"rise", 1.2, 1.0}, {"fall", 1.05, 1.0}}};
+  FooterPenalty second_worse{{{"rise", 1.05, 1.0}, {"fall", 1.2, 1.0}}};
+  EXPECT_NEAR(first_worse.slowest_pct(), 20, 1e-9);
+  EXPECT_NEAR(second_worse.slowest_pct(), 20, 1e-9);
+  EXPECT_NEAR(first_worse.mean_pct(), 12.5, 1e-9);
+}
+
+TEST(FooterPenalty, NegativePenaltyIsKeptAndBadDelaysFail) {
+  FooterPenalty faster{{{"rise", 0.9, 1.0}, {"fall", 0.95, 1.0}}};
+  EXPECT_NEAR(faster.slowest_pct(), -5, 1e-9);
+  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}}.slowest_pct()), FooterError);
+  EXPECT_THROW(FooterPenalty{}.mean_pct(), FooterError);
+}
+
+TEST(FooterPenalty, ReadsTheFourDelays) {
+  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.log"));
+  ASSERT_EQ(penalty.edges.size(), 2u);
+  EXPECT_NEAR(penalty.edges[0].penalty_pct(), (7.81 / 7.11 - 1) * 100, 1e-9);
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.log")), NgspiceError);
+}
+
+TEST(FooterPointDeck, OneDataInputOnly) {
+  Corner corner{"tt", "tt", 1.8, 25, {}};
+  EXPECT_THROW(footer_point_deck(case_path("footer/two_inputs.spice"), "two_inputs", corner, {}), FooterError);
+}
