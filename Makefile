@@ -2,6 +2,9 @@
 
 CELLS    := rc_invf_1
 FOOTED   := rc_invf_1
+# nearest kit cell of each gated cell
+KIT_rc_invf_1 := sky130_fd_sc_hd__inv_1
+KIT_CELLS := $(foreach cell,$(FOOTED),$(KIT_$(cell)))
 BUILD    := build
 CMAKE_BUILD := $(BUILD)/cmake
 TOOL     := $(CMAKE_BUILD)/rungclamp
@@ -24,7 +27,7 @@ layout: tool
 	$(TOOL) layout $(CELLS) --out $(BUILD)
 
 extract: layout
-	signoff extract $(CONFIG) $(CELLS)
+	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
 # committed views, held to the rebuilt ones by [[rebuilt]]
 views: layout
@@ -33,7 +36,8 @@ views: layout
 # footer penalty at one point (10 fF, 50 ps), against the footer shorted
 footer-point: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
-	  --corner tt --corner ss --out $(BUILD)/footer_point &&) true
+	  --corner tt --corner ss --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
+	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)

@@ -144,6 +144,17 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
     for (const std::string& node : nodes) line += " " + (node == "OUT" ? out : node);
     return line + " " + model + "\n";
   };
+  std::vector<std::string> versions{"footed", "shorted"};
+  std::string kit;
+  if (!point.kit_cell.empty()) {
+    kit = ".include " + std::filesystem::absolute(point.kit_netlist).string() + "\nXkit";
+    for (std::size_t i = 0; i < subckt.ports.size(); ++i) {
+      if (is_sleep_port(subckt.ports[i])) continue;
+      kit += " " + (nodes[i] == "OUT" ? std::string("out_kit") : nodes[i]);
+    }
+    kit += " " + point.kit_cell + "\nCkit out_kit 0 " + std::to_string(point.load_ff) + "f\n";
+    versions.push_back("kit");
+  }
 
   // 20% to 80% in slew_ps is a full ramp of slew_ps / 0.6
   const double ramp = point.slew_ps / 0.6;
@@ -156,9 +167,9 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
        << instance("footed", cell, "out_footed") << instance("shorted", reference, "out_shorted")
        << "Cfooted out_footed 0 " << point.load_ff << "f\n"
        << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
-       << ".control\ntran 0.2p 5n\n";
+       << kit << ".control\ntran 0.2p 5n\n";
   const double half = corner.vdd / 2;
-  for (const char* version : {"footed", "shorted"}) {
+  for (const std::string& version : versions) {
     deck << "meas tran " << version << "_rise trig v(in) val=" << half << " rise=1 targ v(out_" << version
          << ") val=" << half << " cross=1\n"
          << "meas tran " << version << "_fall trig v(in) val=" << half << " fall=1 targ v(out_" << version
@@ -172,6 +183,7 @@ FooterPenalty read_footer_penalty(const NgspiceOutput& output) {
   FooterPenalty penalty;
   for (const char* edge : {"rise", "fall"}) {
     penalty.edges.push_back({edge, output.single(std::string("footed_") + edge), output.single(std::string("shorted_") + edge)});
+    if (output.has(std::string("kit_") + edge)) penalty.kit.emplace_back(edge, output.single(std::string("kit_") + edge));
   }
   penalty.slowest_pct();
   return penalty;

@@ -32,6 +32,8 @@ struct EdgeDelay {
 
 struct FooterPenalty {
   std::vector<EdgeDelay> edges;
+  // the kit cell's delay at the same point, by input edge, when one was given
+  std::vector<std::pair<std::string, double>> kit;
 
   // Largest penalty over the edges, and their mean. Throws FooterError on no
   // edges or a delay that is not positive.
@@ -45,6 +47,9 @@ struct FooterPenalty {
 struct FooterPoint {
   double slew_ps = 50;
   double load_ff = 10;
+  // a kit cell with the same ports less the sleep ones, simulated beside
+  std::string kit_cell;
+  std::string kit_netlist;
 };
 
 std::string footer_point_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,

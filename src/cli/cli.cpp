@@ -18,7 +18,7 @@ const char* usage =
     "       rungclamp layout --all --out DIR [--kit sky130]\n"
     "       rungclamp dump CELL [--kit sky130]\n"
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
-    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10]\n";
+    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n";
 
 struct Options {
   std::vector<std::string> cells;

@@ -29,12 +29,17 @@ int footer_point_command(const std::vector<std::string>& args, std::ostream& out
       point.slew_ps = std::stod(value());
     } else if (arg == "--load-ff") {
       point.load_ff = std::stod(value());
+    } else if (arg == "--kit") {
+      point.kit_cell = value();
+    } else if (arg == "--kit-netlist") {
+      point.kit_netlist = value();
     } else if (!arg.empty() && arg[0] != '-' && cell.empty()) {
       cell = arg;
     } else {
       throw std::invalid_argument("footer-point: unexpected " + arg);
     }
   }
+  if (point.kit_cell.empty() != point.kit_netlist.empty()) throw std::invalid_argument("--kit needs --kit-netlist");
   if (cell.empty() || netlist.empty() || folder.empty() || corner_names.empty()) {
     throw std::invalid_argument("footer-point needs CELL, --netlist, --corner and --out");
   }
@@ -50,7 +55,11 @@ int footer_point_command(const std::vector<std::string>& args, std::ostream& out
           << edge.footed * 1e12 << " ps footed, " << edge.shorted * 1e12 << " ps shorted, "
           << std::setprecision(2) << edge.penalty_pct() << "%\n";
     }
-    out << cell << " " << corner.name << ": slowest " << penalty.slowest_pct() << "%, mean " << penalty.mean_pct()
+    for (const auto& [edge, delay] : penalty.kit) {
+      out << point.kit_cell << " " << corner.name << " input " << edge << ": " << std::setprecision(1) << delay * 1e12
+          << " ps\n";
+    }
+    out << cell << " " << corner.name << ": slowest " << std::setprecision(2) << penalty.slowest_pct() << "%, mean " << penalty.mean_pct()
         << "% (" << point.load_ff << " fF, " << point.slew_ps << " ps 20-80% input)\n";
   }
   return 0;

@@ -111,17 +111,17 @@ TEST(FooterShort, CellWithoutSleepDeviceOrMissingFails) {
 }
 
 TEST(FooterPenalty, SlowestIsTheLargestInEitherOrder) {
-  FooterPenalty first_worse{{{"rise", 1.2, 1.0}, {"fall", 1.05, 1.0}}};
-  FooterPenalty second_worse{{{"rise", 1.05, 1.0}, {"fall", 1.2, 1.0}}};
+  FooterPenalty first_worse{{{"rise", 1.2, 1.0}, {"fall", 1.05, 1.0}}, {}};
+  FooterPenalty second_worse{{{"rise", 1.05, 1.0}, {"fall", 1.2, 1.0}}, {}};
   EXPECT_NEAR(first_worse.slowest_pct(), 20, 1e-9);
   EXPECT_NEAR(second_worse.slowest_pct(), 20, 1e-9);
   EXPECT_NEAR(first_worse.mean_pct(), 12.5, 1e-9);
 }
 
 TEST(FooterPenalty, NegativePenaltyIsKeptAndBadDelaysFail) {
-  FooterPenalty faster{{{"rise", 0.9, 1.0}, {"fall", 0.95, 1.0}}};
+  FooterPenalty faster{{{"rise", 0.9, 1.0}, {"fall", 0.95, 1.0}}, {}};
   EXPECT_NEAR(faster.slowest_pct(), -5, 1e-9);
-  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}}.slowest_pct()), FooterError);
+  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}, {}}.slowest_pct()), FooterError);
   EXPECT_THROW(FooterPenalty{}.mean_pct(), FooterError);
 }
 
