@@ -1,0 +1,72 @@
+Leakage of every input state asleep and awake, beside the nearest kit cell
+
+* Every state is its own instance with its own VPWR and VPB sources, and its
+* leakage is vdd x (current out of both). Outputs have no load, so a sleeping
+* output floats. Inputs are tied to hi or 0.
+vhi hi 0 {vdd}
+vsupply vdd 0 {vdd}
+
+* rc_invf_1 (A SLEEP_B VGND VNB VPB VPWR Y)
+xrc_invf_1_sleep_a0 0  0  0 0 vpb_rc_invf_1_sleep_a0 vpwr_rc_invf_1_sleep_a0 y_rc_invf_1_sleep_a0 rc_invf_1
+xrc_invf_1_sleep_a1 hi 0  0 0 vpb_rc_invf_1_sleep_a1 vpwr_rc_invf_1_sleep_a1 y_rc_invf_1_sleep_a1 rc_invf_1
+xrc_invf_1_awake_a0 0  hi 0 0 vpb_rc_invf_1_awake_a0 vpwr_rc_invf_1_awake_a0 y_rc_invf_1_awake_a0 rc_invf_1
+xrc_invf_1_awake_a1 hi hi 0 0 vpb_rc_invf_1_awake_a1 vpwr_rc_invf_1_awake_a1 y_rc_invf_1_awake_a1 rc_invf_1
+vpwr_rc_invf_1_sleep_a0 vpwr_rc_invf_1_sleep_a0 0 {vdd}
+vpb_rc_invf_1_sleep_a0 vpb_rc_invf_1_sleep_a0 0 {vdd}
+vpwr_rc_invf_1_sleep_a1 vpwr_rc_invf_1_sleep_a1 0 {vdd}
+vpb_rc_invf_1_sleep_a1 vpb_rc_invf_1_sleep_a1 0 {vdd}
+vpwr_rc_invf_1_awake_a0 vpwr_rc_invf_1_awake_a0 0 {vdd}
+vpb_rc_invf_1_awake_a0 vpb_rc_invf_1_awake_a0 0 {vdd}
+vpwr_rc_invf_1_awake_a1 vpwr_rc_invf_1_awake_a1 0 {vdd}
+vpb_rc_invf_1_awake_a1 vpb_rc_invf_1_awake_a1 0 {vdd}
+
+* sky130_fd_sc_hd__inv_1 (A VGND VNB VPB VPWR Y)
+xinv_1_a0 0  0 0 vpb_inv_1_a0 vpwr_inv_1_a0 y_inv_1_a0 sky130_fd_sc_hd__inv_1
+xinv_1_a1 hi 0 0 vpb_inv_1_a1 vpwr_inv_1_a1 y_inv_1_a1 sky130_fd_sc_hd__inv_1
+vpwr_inv_1_a0 vpwr_inv_1_a0 0 {vdd}
+vpb_inv_1_a0 vpb_inv_1_a0 0 {vdd}
+vpwr_inv_1_a1 vpwr_inv_1_a1 0 {vdd}
+vpb_inv_1_a1 vpb_inv_1_a1 0 {vdd}
+
+.control
+op
+set numdgt=15
+let pw = 1e12*v(vdd)
+print v(vdd)
+
+* rc_invf_1 against inv_1
+let rc_invf_1_sleep_a0_pw = -pw*(i(vpwr_rc_invf_1_sleep_a0) + i(vpb_rc_invf_1_sleep_a0))
+let rc_invf_1_sleep_a1_pw = -pw*(i(vpwr_rc_invf_1_sleep_a1) + i(vpb_rc_invf_1_sleep_a1))
+let rc_invf_1_awake_a0_pw = -pw*(i(vpwr_rc_invf_1_awake_a0) + i(vpb_rc_invf_1_awake_a0))
+let rc_invf_1_awake_a1_pw = -pw*(i(vpwr_rc_invf_1_awake_a1) + i(vpb_rc_invf_1_awake_a1))
+let inv_1_a0_pw = -pw*(i(vpwr_inv_1_a0) + i(vpb_inv_1_a0))
+let inv_1_a1_pw = -pw*(i(vpwr_inv_1_a1) + i(vpb_inv_1_a1))
+
+* vector(n) starts as 0 to n-1, so every element must be set
+let sleep = vector(2)
+let sleep[0] = rc_invf_1_sleep_a0_pw
+let sleep[1] = rc_invf_1_sleep_a1_pw
+let awake = vector(2)
+let awake[0] = rc_invf_1_awake_a0_pw
+let awake[1] = rc_invf_1_awake_a1_pw
+let kit = vector(2)
+let kit[0] = inv_1_a0_pw
+let kit[1] = inv_1_a1_pw
+
+let rc_invf_1_sleep_worst_pw = vecmax(sleep)
+let rc_invf_1_sleep_mean_pw = mean(sleep)
+let rc_invf_1_awake_worst_pw = vecmax(awake)
+let rc_invf_1_awake_mean_pw = mean(awake)
+let inv_1_worst_pw = vecmax(kit)
+let sleep_kit_ratio = rc_invf_1_sleep_worst_pw/inv_1_worst_pw
+let awake_kit_ratio = rc_invf_1_awake_worst_pw/inv_1_worst_pw
+let active_sleep_ratio = rc_invf_1_awake_mean_pw/rc_invf_1_sleep_mean_pw
+
+print rc_invf_1_sleep_a0_pw rc_invf_1_sleep_a1_pw rc_invf_1_sleep_worst_pw rc_invf_1_sleep_mean_pw
+print rc_invf_1_awake_a0_pw rc_invf_1_awake_a1_pw rc_invf_1_awake_worst_pw rc_invf_1_awake_mean_pw
+print inv_1_a0_pw inv_1_a1_pw inv_1_worst_pw
+print v(y_rc_invf_1_sleep_a0) v(xrc_invf_1_sleep_a0.vgndv)
+print v(y_rc_invf_1_sleep_a1) v(xrc_invf_1_sleep_a1.vgndv)
+print sleep_kit_ratio awake_kit_ratio active_sleep_ratio
+.endc
+.end
