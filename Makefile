@@ -5,9 +5,11 @@ BUILD    := build
 CMAKE_BUILD := $(BUILD)/cmake
 TOOL     := $(CMAKE_BUILD)/rungclamp
 CONFIG   := signoff/rung_clamp.toml
+LIMITS   := signoff/rung_clamp.limits.toml
+LEAKAGE_RUNS := $(BUILD)/signoff/rung_clamp.sim.leakage
 JOBS     ?= 2
 
-.PHONY: all setup tool layout extract views check test signoff clean
+.PHONY: all setup tool layout extract views check test crosscheck signoff clean
 
 all: extract
 
@@ -32,12 +34,28 @@ views: layout
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
+# Bench leakage against a second simulation of the cell's bare devices: rc_invf_1 with
+# A = 1 asleep at ss and awake at tt. signoff sim also exits 1 when a row misses, which
+# make signoff judges, so its status is only printed here. Every sim run empties its
+# folder and the crosscheck fails on any figure the run did not print.
+crosscheck: extract
+	rm -rf $(LEAKAGE_RUNS)
+	signoff sim $(CONFIG) leakage --corner ss || echo "signoff sim exited $$?"
+	$(TOOL) crosscheck --bench-log $(LEAKAGE_RUNS)/spec/leakage/ss/run.log \
+	  --netlist $(BUILD)/extracted/rc_invf_1.spice --limits $(LIMITS) \
+	  --corner ss --state sleep_a1 --out $(BUILD)/crosscheck/ss
+	rm -rf $(LEAKAGE_RUNS)
+	signoff sim $(CONFIG) leakage --corner tt || echo "signoff sim exited $$?"
+	$(TOOL) crosscheck --bench-log $(LEAKAGE_RUNS)/spec/leakage/tt/run.log \
+	  --netlist $(BUILD)/extracted/rc_invf_1.spice --limits $(LIMITS) \
+	  --corner tt --state awake_a1 --out $(BUILD)/crosscheck/tt
+
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test signoff
+check: test crosscheck signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <optional>
 
+#include "characterise/crosscheck.h"
 #include "writers/gds.h"
 #include "writers/views.h"
 
@@ -15,7 +16,9 @@ const char* usage =
     "usage: rungclamp cells\n"
     "       rungclamp layout CELL [CELL...] --out DIR [--kit sky130]\n"
     "       rungclamp layout --all --out DIR [--kit sky130]\n"
-    "       rungclamp dump CELL [--kit sky130]\n";
+    "       rungclamp dump CELL [--kit sky130]\n"
+    "       rungclamp crosscheck --bench-log LOG --netlist SPICE --limits TOML --corner NAME\n"
+    "                            --state sleep_a1|awake_a1 --out DIR\n";
 
 struct Options {
   std::vector<std::string> cells;
@@ -105,6 +108,27 @@ int dump(const Options& options, const std::vector<CellEntry>& cells, std::ostre
   return 0;
 }
 
+int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
+  CrosscheckOptions options;
+  const std::pair<const char*, std::string*> keys[] = {
+      {"--bench-log", &options.bench_log}, {"--netlist", &options.netlist}, {"--limits", &options.limits},
+      {"--corner", &options.corner},       {"--state", &options.state},     {"--out", &options.out},
+  };
+  for (std::size_t i = 1; i < args.size(); ++i) {
+    std::string* value = nullptr;
+    for (const auto& [key, field] : keys) {
+      if (args[i] == key) value = field;
+    }
+    if (!value) throw UsageError("crosscheck: unknown argument " + args[i]);
+    if (i + 1 >= args.size()) throw UsageError(args[i] + " needs a value");
+    *value = args[++i];
+  }
+  for (const auto& [key, field] : keys) {
+    if (field->empty()) throw UsageError(std::string("crosscheck needs ") + key);
+  }
+  return run_crosscheck(options, out) ? 0 : 1;
+}
+
 }  // namespace
 
 int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
@@ -126,6 +150,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     }
     if (command == "layout") return layout(parse(args), cells, out);
     if (command == "dump") return dump(parse(args), cells, out);
+    if (command == "crosscheck") return crosscheck(args, out);
     throw UsageError("unknown command '" + command + "'");
   } catch (const UsageError& error) {
     err << "rungclamp: " << error.what() << "\n" << usage;

@@ -1,10 +1,13 @@
-"""Bad inputs of `rungclamp layout` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout` and `rungclamp crosscheck` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
 from pathlib import Path
 
 from common import finish, run
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "crosscheck"
 
 
 def files_under(folder):
@@ -54,6 +57,17 @@ def main():
             "pre-check failure after a good cell": (
                 [args.test_tool, "layout", "test_inv", "bad_spacing", "--out", out], ["bad_spacing"]),
         }
+        crosscheck = [args.tool, "crosscheck", "--netlist", str(CASES / "footed.spice"),
+                      "--limits", str(ROOT / "signoff" / "rung_clamp.limits.toml"), "--state", "sleep_a1", "--out", out]
+        cases.update({
+            "crosscheck, missing bench log": (
+                crosscheck + ["--corner", "ss", "--bench-log", str(Path(work) / "absent.log")],
+                ["cannot read the bench log"]),
+            "crosscheck, garbled bench log": (
+                crosscheck + ["--corner", "ss", "--bench-log", str(CASES / "bench_garbled.txt")], ["is not a number"]),
+            "crosscheck, unknown corner": (
+                crosscheck + ["--corner", "hot", "--bench-log", str(CASES / "bench_ss.txt")], ["no corner hot"]),
+        })
         passed = failed = 0
         for name, (command, words) in cases.items():
             try:

@@ -1,0 +1,394 @@
+#include "characterise/crosscheck.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <regex>
+#include <sstream>
+
+namespace rungclamp {
+
+namespace {
+
+const char* const junction_model = "sky130_fd_pr__diode_pw2nd_05v5";
+
+std::string lowercase(std::string text) {
+  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+bool same_name(const std::string& a, const std::string& b) { return lowercase(a) == lowercase(b); }
+
+bool starts_with(const std::string& text, const std::string& prefix) {
+  return text.size() >= prefix.size() && text.compare(0, prefix.size(), prefix) == 0;
+}
+
+bool ends_with(const std::string& text, const std::string& suffix) {
+  return text.size() >= suffix.size() && text.compare(text.size() - suffix.size(), suffix.size(), suffix) == 0;
+}
+
+std::string number(double value) {
+  std::ostringstream text;
+  text << std::setprecision(12) << value;
+  return text.str();
+}
+
+std::string figure(double value, int digits) {
+  std::ostringstream text;
+  text << std::setprecision(digits) << value;
+  return text.str();
+}
+
+bool is_mos(const SpiceDevice& device) {
+  return (device.kind == 'X' || device.kind == 'M') &&
+         (device.model.find("nfet") != std::string::npos || device.model.find("pfet") != std::string::npos);
+}
+
+bool is_nfet(const SpiceDevice& device) { return is_mos(device) && device.model.find("nfet") != std::string::npos; }
+bool is_pfet(const SpiceDevice& device) { return is_mos(device) && device.model.find("pfet") != std::string::npos; }
+
+std::string where(const SpiceSubckt& cell, const SpiceDevice& device) {
+  return cell.name + ": " + device.name + " (line " + std::to_string(device.line) + ")";
+}
+
+double required(const SpiceSubckt& cell, const SpiceDevice& device, const std::string& key) {
+  auto found = device.params.find(key);
+  if (found == device.params.end()) throw CrosscheckError(where(cell, device) + " has no " + key);
+  return found->second;
+}
+
+double width_um(const SpiceSubckt& cell, const SpiceDevice& device) {
+  if (!device.width_nm) throw CrosscheckError(where(cell, device) + " has no w");
+  return *device.width_nm / 1000.0;
+}
+
+double length_um(const SpiceSubckt& cell, const SpiceDevice& device) {
+  if (!device.length_nm) throw CrosscheckError(where(cell, device) + " has no l");
+  return *device.length_nm / 1000.0;
+}
+
+// The second deck stands for the cell only if it has nothing but single MOS
+// devices and capacitors, which carry no current at an operating point.
+void check_devices(const SpiceSubckt& cell) {
+  for (const SpiceDevice& device : cell.devices) {
+    if (device.kind == 'C') continue;
+    if (!is_mos(device)) throw CrosscheckError(where(cell, device) + " is neither a MOS device nor a capacitor");
+    if (device.nodes.size() != 4) throw CrosscheckError(where(cell, device) + " has not four nodes (d g s b)");
+    for (const char* key : {"m", "mult", "nf"}) {
+      auto found = device.params.find(key);
+      if (found != device.params.end() && found->second != 1) {
+        throw CrosscheckError(where(cell, device) + ": " + key + " other than 1");
+      }
+    }
+    width_um(cell, device);
+    length_um(cell, device);
+  }
+}
+
+// Magic writes um and um2 under the kit's scale of 1u; metres are taken too
+double area_um2(double value) { return value < 1e-6 ? value * 1e12 : value; }
+double perimeter_um(double value) { return spice_length_nm(value) / 1000.0; }
+
+std::string model_name(const std::string& model) {
+  const std::string prefix = "sky130_fd_pr__";
+  return starts_with(model, prefix) ? model.substr(prefix.size()) : model;
+}
+
+std::string control(const std::vector<SecondElement>& elements, const std::vector<std::string>& sources) {
+  std::string text = ".control\nop\nset numdgt=15\n";
+  for (std::size_t i = 0; i < elements.size(); ++i) {
+    text += "let " + elements[i].figure + " = -i(" + sources[i] + ")\n";
+  }
+  for (const SecondElement& element : elements) text += "print " + element.figure + "\n";
+  return text + ".endc\n.end\n";
+}
+
+double bench_temperature(const std::string& text, const std::string& source) {
+  static const std::regex line(R"(Doing analysis at TEMP\s*=\s*(\S+))");
+  std::vector<double> found;
+  for (auto match = std::sregex_iterator(text.begin(), text.end(), line); match != std::sregex_iterator(); ++match) {
+    const std::string value = (*match)[1];
+    char* end = nullptr;
+    const double temp = std::strtod(value.c_str(), &end);
+    if (end == value.c_str() || *end != '\0') throw CrosscheckError(source + ": temperature is not a number: " + value);
+    found.push_back(temp);
+  }
+  if (found.size() != 1) {
+    throw CrosscheckError(source + ": " + std::to_string(found.size()) + " analysis temperatures, expected one");
+  }
+  return found.front();
+}
+
+}  // namespace
+
+BenchState read_bench_state(const std::string& log_path, const std::string& cell, const std::string& state) {
+  std::ifstream input(log_path);
+  if (!input) throw CrosscheckError(log_path + ": cannot read the bench log");
+  std::stringstream text;
+  text << input.rdbuf();
+  return bench_state_from_text(text.str(), log_path, cell, state);
+}
+
+BenchState bench_state_from_text(const std::string& text, const std::string& source, const std::string& cell,
+                                 const std::string& state) {
+  BenchState result;
+  result.cell = lowercase(cell);
+  result.state = lowercase(state);
+  if (starts_with(result.state, "sleep_")) {
+    result.asleep = true;
+  } else if (!starts_with(result.state, "awake_")) {
+    throw CrosscheckError("state " + state + " is neither sleep_... nor awake_...");
+  }
+
+  const NgspiceOutput output = parse_ngspice_output(text, source);
+  const std::string instance = result.cell + "_" + result.state;
+  result.temp = bench_temperature(text, source);
+  result.vdd = output.single("v(vdd)");
+  result.leakage_pw = output.single(instance + "_pw");
+  if (result.asleep) {
+    result.output_v = output.single("v(y_" + instance + ")");
+    result.virtual_ground_v = output.single("v(x" + instance + ".vgndv)");
+  }
+  check_bench_summary(output, result.cell, "sleep");
+  check_bench_summary(output, result.cell, "awake");
+  return result;
+}
+
+void check_bench_summary(const NgspiceOutput& output, const std::string& cell, const std::string& mode) {
+  const std::string prefix = lowercase(cell) + "_" + mode + "_";
+  const std::string suffix = "_pw";
+
+  std::vector<double> states;
+  for (const auto& [name, values] : output.values) {
+    if (!starts_with(name, prefix) || !ends_with(name, suffix) || name.size() <= prefix.size() + suffix.size()) continue;
+    const std::string middle = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
+    if (middle == "worst" || middle == "mean") continue;
+    states.push_back(output.single(name));
+  }
+  if (states.empty()) throw CrosscheckError(output.source + ": no " + mode + " states of " + cell);
+
+  const double worst = *std::max_element(states.begin(), states.end());
+  double sum = 0;
+  for (double value : states) sum += value;
+  const double mean = sum / static_cast<double>(states.size());
+
+  auto agree = [&](const std::string& name, double expected) {
+    const double printed = output.single(name);
+    if (std::fabs(printed - expected) > 1e-9 * std::max(std::fabs(printed), std::fabs(expected))) {
+      throw CrosscheckError(output.source + ": " + name + " = " + figure(printed, 10) + ", but the " +
+                            std::to_string(states.size()) + " states printed give " + figure(expected, 10));
+    }
+  };
+  agree(prefix + "worst" + suffix, worst);
+  agree(prefix + "mean" + suffix, mean);
+}
+
+std::vector<const SpiceDevice*> footer_devices(const SpiceSubckt& cell) {
+  check_devices(cell);
+  std::vector<const SpiceDevice*> footers;
+  for (const SpiceDevice& device : cell.devices) {
+    if (!is_mos(device) || !same_name(device.nodes[1], "SLEEP_B")) continue;
+    const bool forward = same_name(device.nodes[0], "vgndv") && same_name(device.nodes[2], "VGND");
+    const bool reverse = same_name(device.nodes[0], "VGND") && same_name(device.nodes[2], "vgndv");
+    if (!is_nfet(device) || !(forward || reverse)) {
+      throw CrosscheckError(where(cell, device) + " has its gate on SLEEP_B but is not an nfet between VGND and vgndv");
+    }
+    footers.push_back(&device);
+  }
+  if (footers.empty()) throw CrosscheckError(cell.name + ": no device has its gate on SLEEP_B");
+  return footers;
+}
+
+std::vector<Junction> n_junctions(const SpiceSubckt& cell, const std::vector<std::string>& nodes) {
+  check_devices(cell);
+  auto floating = [&](const std::string& node) {
+    return std::any_of(nodes.begin(), nodes.end(), [&](const std::string& name) { return same_name(name, node); });
+  };
+
+  std::vector<Junction> junctions;
+  for (const SpiceDevice& device : cell.devices) {
+    if (!is_nfet(device)) continue;
+    const double width = width_um(cell, device);
+    const std::pair<int, const char*> terminals[] = {{0, "drain"}, {2, "source"}};
+    for (const auto& [index, terminal] : terminals) {
+      if (!floating(device.nodes[index])) continue;
+      const std::string side = index == 0 ? "d" : "s";
+      Junction junction;
+      junction.device = device.name;
+      junction.terminal = terminal;
+      junction.node = device.nodes[index];
+      junction.area_um2 = area_um2(required(cell, device, "a" + side));
+
+      // The MOS model clamps a perimeter shorter than its gate edge to 0, so we do too
+      junction.perimeter_um = std::max(0.0, perimeter_um(required(cell, device, "p" + side)) - width);
+      junctions.push_back(junction);
+    }
+  }
+  if (junctions.empty()) throw CrosscheckError(cell.name + ": no n diffusion on the floating nodes");
+  return junctions;
+}
+
+std::vector<const SpiceDevice*> pullup_devices(const SpiceSubckt& cell) {
+  check_devices(cell);
+  std::vector<const SpiceDevice*> pullups;
+  for (const SpiceDevice& device : cell.devices) {
+    if (!is_pfet(device)) continue;
+    if (!same_name(device.nodes[0], "VPWR") && !same_name(device.nodes[2], "VPWR")) {
+      throw CrosscheckError(where(cell, device) + " is a pfet with no terminal on VPWR");
+    }
+    pullups.push_back(&device);
+  }
+  if (pullups.empty()) throw CrosscheckError(cell.name + ": no pfet");
+  return pullups;
+}
+
+SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const BenchState& state) {
+  if (!state.asleep) throw CrosscheckError("the sleep deck needs a sleep state, not " + state.state);
+  auto voltage = [&](const std::string& node) {
+    if (same_name(node, "Y")) return state.output_v;
+    if (same_name(node, "vgndv")) return state.virtual_ground_v;
+    throw CrosscheckError(cell.name + ": no bench voltage for node " + node);
+  };
+
+  SecondDeck deck;
+  std::vector<std::string> sources;
+  std::string body;
+
+  // footer fingers, channel only
+  const auto footers = footer_devices(cell);
+  for (std::size_t i = 0; i < footers.size(); ++i) {
+    const SpiceDevice& device = *footers[i];
+    const std::string node = "nf" + std::to_string(i);
+    const double drain = voltage("vgndv");
+    body += "xf" + std::to_string(i) + " " + node + " 0 0 0 " + device.model + " w=" + number(width_um(cell, device)) +
+            " l=" + number(length_um(cell, device)) + "\n";
+    body += "vf" + std::to_string(i) + " " + node + " 0 " + number(drain) + "\n";
+    sources.push_back("vf" + std::to_string(i));
+    deck.elements.push_back({device.name + " footer " + model_name(device.model) + " w " +
+                                 figure(width_um(cell, device), 6) + " l " + figure(length_um(cell, device), 6) +
+                                 ", drain at " + figure(drain, 6) + " V",
+                             "footer_" + std::to_string(i) + "_a"});
+  }
+
+  // n diffusions to the p-well on the floating nodes. Y's p diffusion in the
+  // n-well is left out: its current flows from VPB into Y, so the bench
+  // already counts it on the supply side of the same total.
+  const auto junctions = n_junctions(cell, {"Y", "vgndv"});
+  for (std::size_t i = 0; i < junctions.size(); ++i) {
+    const Junction& junction = junctions[i];
+    const std::string node = "nj" + std::to_string(i);
+    const double bias = voltage(junction.node);
+    body += "xj" + std::to_string(i) + " 0 " + node + " " + junction_model + " area=" + number(junction.area_um2) +
+            " perim=" + number(junction.perimeter_um) + "\n";
+    body += "vj" + std::to_string(i) + " " + node + " 0 " + number(bias) + "\n";
+    sources.push_back("vj" + std::to_string(i));
+    deck.elements.push_back({junction.device + " " + junction.terminal + " junction on " + junction.node + ", " +
+                                 figure(junction.area_um2, 6) + " um2, " + figure(junction.perimeter_um, 6) +
+                                 " um, at " + figure(bias, 6) + " V",
+                             "junction_" + std::to_string(i) + "_a"});
+  }
+
+  deck.text = "Crosscheck of " + cell.name + " " + state.state + " at " + corner.name +
+              ": bare footer fingers and n junctions\n" + corner_header(corner) + body +
+              control(deck.elements, sources);
+  return deck;
+}
+
+SecondDeck awake_deck(const SpiceSubckt& cell, const Corner& corner) {
+  SecondDeck deck;
+  std::vector<std::string> sources;
+  std::string body = "vhi hi 0 {vdd}\n";
+
+  const auto pullups = pullup_devices(cell);
+  for (std::size_t i = 0; i < pullups.size(); ++i) {
+    const SpiceDevice& device = *pullups[i];
+    const std::string node = "np" + std::to_string(i);
+    body += "xp" + std::to_string(i) + " 0 hi " + node + " " + node + " " + device.model +
+            " w=" + number(width_um(cell, device)) + " l=" + number(length_um(cell, device)) + "\n";
+    body += "vp" + std::to_string(i) + " " + node + " 0 {vdd}\n";
+    sources.push_back("vp" + std::to_string(i));
+    deck.elements.push_back({device.name + " pull-up " + model_name(device.model) + " w " +
+                                 figure(width_um(cell, device), 6) + " l " + figure(length_um(cell, device), 6) +
+                                 ", off with " + figure(corner.vdd, 6) + " V across",
+                             "pullup_" + std::to_string(i) + "_a"});
+  }
+
+  deck.text = "Crosscheck of " + cell.name + " awake at " + corner.name + ": bare pull-up pfets\n" +
+              corner_header(corner) + body + control(deck.elements, sources);
+  return deck;
+}
+
+std::vector<double> element_currents(const NgspiceOutput& output, const SecondDeck& deck) {
+  std::vector<double> currents;
+  for (const SecondElement& element : deck.elements) currents.push_back(output.single(element.figure));
+  return currents;
+}
+
+double total_current(const std::vector<double>& currents) {
+  if (currents.empty()) throw CrosscheckError("no currents to add");
+  double total = 0;
+  for (double current : currents) total += current;
+  return total;
+}
+
+Comparison compare_leakage(double bench_pw, double second_pw) {
+  if (!std::isfinite(bench_pw) || bench_pw <= 0) throw CrosscheckError("bench leakage is not above 0: " + figure(bench_pw, 6));
+  if (!std::isfinite(second_pw) || second_pw <= 0) {
+    throw CrosscheckError("second simulation's leakage is not above 0: " + figure(second_pw, 6));
+  }
+  Comparison comparison;
+  comparison.bench_pw = bench_pw;
+  comparison.second_pw = second_pw;
+  comparison.ratio = bench_pw / second_pw;
+  comparison.within = comparison.ratio >= 1.0 / crosscheck_factor && comparison.ratio <= crosscheck_factor;
+  return comparison;
+}
+
+bool run_crosscheck(const CrosscheckOptions& options, std::ostream& out) {
+  const std::vector<Corner> corners = read_corners(options.limits);
+  const Corner& corner = find_corner(corners, options.corner);
+
+  const SpiceNetlist netlist = read_spice(options.netlist);
+  if (netlist.subckts.size() != 1) {
+    throw CrosscheckError(options.netlist + ": " + std::to_string(netlist.subckts.size()) + " subcircuits, expected one");
+  }
+  const SpiceSubckt& cell = netlist.subckts.front();
+
+  // The log must come from the same corner, because every corner's run lands in its own folder
+  const BenchState state = read_bench_state(options.bench_log, cell.name, options.state);
+  if (std::fabs(state.temp - corner.temp) > 1e-6) {
+    throw CrosscheckError(options.bench_log + ": analysis at " + figure(state.temp, 6) + " C, corner " + corner.name +
+                          " is at " + figure(corner.temp, 6) + " C");
+  }
+  if (std::fabs(state.vdd - corner.vdd) > 1e-9) {
+    throw CrosscheckError(options.bench_log + ": v(vdd) = " + figure(state.vdd, 6) + ", corner " + corner.name +
+                          " has vdd " + figure(corner.vdd, 6));
+  }
+
+  const SecondDeck deck = state.asleep ? sleep_deck(cell, corner, state) : awake_deck(cell, corner);
+  const NgspiceOutput output = run_ngspice(options.out, deck.text);
+  const std::vector<double> currents = element_currents(output, deck);
+  const double second_pw = total_current(currents) * corner.vdd * 1e12;
+  const Comparison comparison = compare_leakage(state.leakage_pw, second_pw);
+
+  out << "crosscheck " << cell.name << " " << state.state << " at " << corner.name << " (" << corner.vdd << " V, "
+      << corner.temp << " C)\n";
+  if (state.asleep) {
+    out << "  bench V(Y) " << figure(state.output_v, 6) << " V, V(vgndv) " << figure(state.virtual_ground_v, 6)
+        << " V\n";
+  }
+  for (std::size_t i = 0; i < currents.size(); ++i) {
+    out << "  " << deck.elements[i].label << ": " << figure(currents[i] * 1e12, 5) << " pA\n";
+  }
+  out << "  second simulation " << figure(comparison.second_pw, 5) << " pW\n"
+      << "  bench " << figure(comparison.bench_pw, 5) << " pW\n"
+      << "  bench/second " << figure(comparison.ratio, 4) << " (must lie within " << figure(1.0 / crosscheck_factor, 4)
+      << " to " << crosscheck_factor << ")\n"
+      << "crosscheck " << cell.name << " " << state.state << " " << corner.name << ": "
+      << (comparison.within ? "PASS" : "FAIL") << "\n";
+  return comparison.within;
+}
+
+}  // namespace rungclamp

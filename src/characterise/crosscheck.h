@@ -1,0 +1,111 @@
+#pragma once
+
+// Second simulation of one leakage bench state from the cell's bare devices
+
+#include <ostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/corners.h"
+#include "characterise/ngspice.h"
+#include "sneak/spice.h"
+
+namespace rungclamp {
+
+class CrosscheckError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// bench / second must lie within [1 / factor, factor]
+constexpr double crosscheck_factor = 1.5;
+
+// One state of one cell as bench leakage printed it. The state is a word such
+// as sleep_a1 or awake_a1, and the instance is x<cell>_<state>.
+struct BenchState {
+  std::string cell;
+  std::string state;
+  bool asleep = false;
+  double vdd = 0;
+  double temp = 0;
+  double leakage_pw = 0;
+  double output_v = 0;          // asleep only
+  double virtual_ground_v = 0;  // asleep only
+};
+
+// Reads the bench's run.log. A missing file, a garbled log or a missing
+// figure, temperature or voltage throws.
+BenchState read_bench_state(const std::string& log_path, const std::string& cell, const std::string& state);
+BenchState bench_state_from_text(const std::string& text, const std::string& source, const std::string& cell,
+                                 const std::string& state);
+
+// The worst and mean lines of a cell's sleep or awake states against the
+// states printed beside them. Throws when a line is missing or disagrees.
+void check_bench_summary(const NgspiceOutput& output, const std::string& cell, const std::string& mode);
+
+struct Junction {
+  std::string device;
+  std::string terminal;  // drain or source
+  std::string node;
+  double area_um2 = 0;
+  double perimeter_um = 0;  // without the gate edge
+};
+
+// Devices whose gate is SLEEP_B, each between VGND and vgndv
+std::vector<const SpiceDevice*> footer_devices(const SpiceSubckt& cell);
+
+// n diffusions of nfets on any of nodes, with the gate edge taken off the
+// perimeter because the kit's MOS models count it separately (permod = 1)
+std::vector<Junction> n_junctions(const SpiceSubckt& cell, const std::vector<std::string>& nodes);
+
+// pfets with one terminal on VPWR
+std::vector<const SpiceDevice*> pullup_devices(const SpiceSubckt& cell);
+
+// A deck of bare devices and junctions, each on its own source, and the
+// figure under which the deck prints the current out of that source (A)
+struct SecondElement {
+  std::string label;
+  std::string figure;
+};
+
+struct SecondDeck {
+  std::string text;
+  std::vector<SecondElement> elements;
+};
+
+// Footer fingers with w and l only, drain at the found vgndv and the rest at
+// 0, and every n junction on Y and vgndv at its node's voltage
+SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const BenchState& state);
+
+// Pull-up pfets with w and l only, gate, source and body at vdd, drain at 0
+SecondDeck awake_deck(const SpiceSubckt& cell, const Corner& corner);
+
+// Current of each element in deck order. A missing figure throws.
+std::vector<double> element_currents(const NgspiceOutput& output, const SecondDeck& deck);
+double total_current(const std::vector<double>& currents);
+
+struct Comparison {
+  double bench_pw = 0;
+  double second_pw = 0;
+  double ratio = 0;  // bench / second
+  bool within = false;
+};
+
+// Throws unless both figures are finite and above zero
+Comparison compare_leakage(double bench_pw, double second_pw);
+
+struct CrosscheckOptions {
+  std::string bench_log;
+  std::string netlist;
+  std::string limits;
+  std::string corner;
+  std::string state;
+  std::string out;
+};
+
+// Runs the second deck and prints both figures and their ratio. Returns true
+// within the factor. Any missing input or failed run throws.
+bool run_crosscheck(const CrosscheckOptions& options, std::ostream& out);
+
+}  // namespace rungclamp

@@ -1,0 +1,325 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <limits>
+#include <optional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "characterise/crosscheck.h"
+
+using namespace rungclamp;
+
+namespace {
+
+std::string source(const std::string& path) { return std::string(RUNGCLAMP_SOURCE_DIR) + "/" + path; }
+std::string case_path(const std::string& name) { return source("tests/cases/crosscheck/" + name); }
+
+std::string case_text(const std::string& name) {
+  std::ifstream input(case_path(name));
+  std::stringstream text;
+  text << input.rdbuf();
+  return text.str();
+}
+
+SpiceSubckt case_cell(const std::string& name) {
+  const SpiceNetlist netlist = read_spice(case_path(name));
+  return netlist.subckts.at(0);
+}
+
+template <typename Error, typename Call>
+void expect_error(Call call, const std::string& text) {
+  try {
+    call();
+    ADD_FAILURE() << "no error, expected one containing: " << text;
+  } catch (const Error& error) {
+    EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
+  }
+}
+
+Corner ss_corner() {
+  Corner corner;
+  corner.name = "ss";
+  corner.process = "ss";
+  corner.vdd = 1.6;
+  corner.temp = 100;
+  return corner;
+}
+
+BenchState footed_asleep() {
+  BenchState state;
+  state.cell = "footed";
+  state.state = "sleep_a1";
+  state.asleep = true;
+  state.vdd = 1.6;
+  state.temp = 100;
+  state.leakage_pw = 20;
+  state.output_v = 1.5;
+  state.virtual_ground_v = 1.25;
+  return state;
+}
+
+// corner_header needs PDK_ROOT, which only the deck text uses here
+class PdkRoot {
+ public:
+  PdkRoot() {
+    if (const char* value = std::getenv("PDK_ROOT")) saved_ = value;
+    setenv("PDK_ROOT", "/pdk", 1);
+  }
+  ~PdkRoot() {
+    if (saved_) {
+      setenv("PDK_ROOT", saved_->c_str(), 1);
+    } else {
+      unsetenv("PDK_ROOT");
+    }
+  }
+
+ private:
+  std::optional<std::string> saved_;
+};
+
+bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+}  // namespace
+
+// bench log
+
+TEST(CrosscheckBench, ReadsSleepState) {
+  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "sleep_a1");
+  EXPECT_TRUE(state.asleep);
+  EXPECT_DOUBLE_EQ(state.temp, 100);
+  EXPECT_DOUBLE_EQ(state.vdd, 1.6);
+  EXPECT_DOUBLE_EQ(state.leakage_pw, 22.86289282893428);
+  EXPECT_DOUBLE_EQ(state.output_v, 1.595535579553829);
+  EXPECT_DOUBLE_EQ(state.virtual_ground_v, 1.359391489513441);
+}
+
+TEST(CrosscheckBench, ReadsAwakeStateWithoutVoltages) {
+  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "RC_INVF_1", "awake_a1");
+  EXPECT_FALSE(state.asleep);
+  EXPECT_DOUBLE_EQ(state.leakage_pw, 1580.333852668758);
+}
+
+TEST(CrosscheckBench, MissingVoltageFails) {
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_no_vgndv.txt"), "rc_invf_1", "sleep_a1"); },
+                             "no figure v(xrc_invf_1_sleep_a1.vgndv)");
+}
+
+TEST(CrosscheckBench, GarbledLogFails) {
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_garbled.txt"), "rc_invf_1", "sleep_a1"); },
+                             "is not a number: 1.35939l489513441e+00");
+}
+
+TEST(CrosscheckBench, MissingFileFails) {
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_absent.txt"), "rc_invf_1", "sleep_a1"); },
+                                "cannot read the bench log");
+}
+
+TEST(CrosscheckBench, MissingTemperatureFails) {
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_no_temp.txt"), "rc_invf_1", "sleep_a1"); },
+                                "0 analysis temperatures");
+}
+
+TEST(CrosscheckBench, MissingStateFails) {
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "sleep_a2"); },
+                             "no figure rc_invf_1_sleep_a2_pw");
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_ss.txt"), "nokit", "sleep_a1"); },
+                             "no figure nokit_sleep_a1_pw");
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "a1"); },
+                                "neither sleep_");
+}
+
+TEST(CrosscheckBench, WorstAndMeanInEitherOrder) {
+  // bench_ss has the larger sleep state last, bench_larger_first has it first
+  for (const char* name : {"bench_ss.txt", "bench_larger_first.txt"}) {
+    const NgspiceOutput output = parse_ngspice_output(case_text(name), name);
+    EXPECT_NO_THROW(check_bench_summary(output, "rc_invf_1", "sleep")) << name;
+    EXPECT_NO_THROW(check_bench_summary(output, "rc_invf_1", "awake")) << name;
+  }
+}
+
+TEST(CrosscheckBench, WrongWorstOrMeanFails) {
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_wrong_worst.txt"), "rc_invf_1", "sleep_a1"); },
+                                "rc_invf_1_sleep_worst_pw = 7.685227454, but the 2 states printed give 22.86289283");
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_wrong_mean.txt"), "rc_invf_1", "awake_a1"); },
+                                "rc_invf_1_awake_mean_pw = 1580.333853, but the 2 states printed give 797.9170925");
+}
+
+TEST(CrosscheckBench, LogOfAnotherCornerFails) {
+  CrosscheckOptions options;
+  options.bench_log = case_path("bench_tt.txt");
+  options.netlist = source("cells/rc_invf_1/rc_invf_1.spice");
+  options.limits = source("signoff/rung_clamp.limits.toml");
+  options.corner = "ss";
+  options.state = "sleep_a1";
+  options.out = "unused";
+  std::ostringstream out;
+  expect_error<CrosscheckError>([&] { run_crosscheck(options, out); }, "analysis at 25 C, corner ss is at 100 C");
+  EXPECT_EQ(out.str(), "");
+}
+
+// selection from the netlist
+
+TEST(CrosscheckNetlist, FooterFingersBothWaysRound) {
+  const SpiceSubckt cell = case_cell("footed.spice");
+  const auto footers = footer_devices(cell);
+  ASSERT_EQ(footers.size(), 2u);
+  EXPECT_EQ(footers[0]->name, "X0");
+  EXPECT_EQ(footers[1]->name, "X1");
+}
+
+TEST(CrosscheckNetlist, JunctionsOnFloatingNodesOnly) {
+  const SpiceSubckt cell = case_cell("footed.spice");
+  const auto junctions = n_junctions(cell, {"Y", "vgndv"});
+  ASSERT_EQ(junctions.size(), 4u);
+
+  const struct {
+    const char* device;
+    const char* terminal;
+    const char* node;
+    double area;
+    double perimeter;
+  } expected[] = {
+      {"X0", "drain", "vgndv", 0.2, 1.0},
+      {"X1", "source", "vgndv", 0.3, 1.28},
+      {"X3", "drain", "Y", 0.22, 1.48},
+      // ps 0.3 is shorter than the 0.42 um gate edge
+      {"X3", "source", "vgndv", 0.12, 0.0},
+  };
+  for (std::size_t i = 0; i < junctions.size(); ++i) {
+    SCOPED_TRACE(i);
+    EXPECT_EQ(junctions[i].device, expected[i].device);
+    EXPECT_EQ(junctions[i].terminal, expected[i].terminal);
+    EXPECT_EQ(junctions[i].node, expected[i].node);
+    EXPECT_NEAR(junctions[i].area_um2, expected[i].area, 1e-12);
+    EXPECT_NEAR(junctions[i].perimeter_um, expected[i].perimeter, 1e-12);
+  }
+  EXPECT_EQ(n_junctions(cell, {"y"}).size(), 1u);
+}
+
+TEST(CrosscheckNetlist, PullupsBothWaysRound) {
+  const auto pullups = pullup_devices(case_cell("footed.spice"));
+  ASSERT_EQ(pullups.size(), 2u);
+  EXPECT_EQ(pullups[0]->name, "X2");
+  EXPECT_EQ(pullups[1]->name, "X4");
+}
+
+TEST(CrosscheckNetlist, RejectsWhatTheDeckCannotStandFor) {
+  expect_error<CrosscheckError>([] { footer_devices(case_cell("footer_pfet.spice")); },
+                                "X4 (line 7) has its gate on SLEEP_B but is not an nfet");
+  expect_error<CrosscheckError>([] { footer_devices(case_cell("footer_off_vgndv.spice")); },
+                                "X1 (line 4) has its gate on SLEEP_B but is not an nfet between VGND and vgndv");
+  expect_error<CrosscheckError>([] { footer_devices(case_cell("no_footer.spice")); }, "no device has its gate on SLEEP_B");
+  expect_error<CrosscheckError>([] { footer_devices(case_cell("resistor.spice")); },
+                                "R0 (line 8) is neither a MOS device nor a capacitor");
+  expect_error<CrosscheckError>([] { n_junctions(case_cell("no_area.spice"), {"Y", "vgndv"}); }, "X3 (line 6) has no as");
+  expect_error<CrosscheckError>([] { footer_devices(case_cell("multiplier.spice")); }, "X0 (line 3): m other than 1");
+  expect_error<CrosscheckError>([] { pullup_devices(case_cell("pfet_off_rail.spice")); },
+                                "X4 (line 7) is a pfet with no terminal on VPWR");
+  expect_error<CrosscheckError>([] { n_junctions(case_cell("footed.spice"), {"A"}); }, "no n diffusion");
+}
+
+// second deck
+
+TEST(CrosscheckDeck, SleepDeckBiasesEachElement) {
+  PdkRoot pdk;
+  const SecondDeck deck = sleep_deck(case_cell("footed.spice"), ss_corner(), footed_asleep());
+  const std::string& text = deck.text;
+  EXPECT_EQ(text.rfind("Crosscheck of footed sleep_a1 at ss", 0), 0u) << text;
+  EXPECT_TRUE(contains(text, ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n")) << text;
+  EXPECT_TRUE(contains(text, ".option gmin=1e-15\n")) << text;
+  EXPECT_TRUE(contains(text, "xf0 nf0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18\nvf0 nf0 0 1.25\n")) << text;
+  EXPECT_TRUE(contains(text, "xf1 nf1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.18\nvf1 nf1 0 1.25\n")) << text;
+  EXPECT_TRUE(contains(text, "xj0 0 nj0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2 perim=1\nvj0 nj0 0 1.25\n")) << text;
+  EXPECT_TRUE(contains(text, "xj2 0 nj2 sky130_fd_pr__diode_pw2nd_05v5 area=0.22 perim=1.48\nvj2 nj2 0 1.5\n")) << text;
+  EXPECT_TRUE(contains(text, "let junction_3_a = -i(vj3)\n")) << text;
+  EXPECT_FALSE(contains(text, "pfet")) << text;
+
+  ASSERT_EQ(deck.elements.size(), 6u);
+  EXPECT_EQ(deck.elements[1].figure, "footer_1_a");
+  EXPECT_EQ(deck.elements[4].figure, "junction_2_a");
+  EXPECT_EQ(deck.elements[4].label, "X3 drain junction on Y, 0.22 um2, 1.48 um, at 1.5 V");
+}
+
+TEST(CrosscheckDeck, AwakeDeckHasThePullupsOnly) {
+  PdkRoot pdk;
+  Corner corner = ss_corner();
+  const SecondDeck deck = awake_deck(case_cell("footed.spice"), corner);
+  EXPECT_TRUE(contains(deck.text, "xp0 0 hi np0 np0 sky130_fd_pr__pfet_01v8 w=0.65 l=0.25\nvp0 np0 0 {vdd}\n"));
+  EXPECT_TRUE(contains(deck.text, "xp1 0 hi np1 np1 sky130_fd_pr__pfet_01v8 w=0.7 l=0.25\nvp1 np1 0 {vdd}\n"));
+  EXPECT_FALSE(contains(deck.text, "nfet"));
+  ASSERT_EQ(deck.elements.size(), 2u);
+  EXPECT_EQ(deck.elements[1].figure, "pullup_1_a");
+}
+
+TEST(CrosscheckDeck, SleepDeckNeedsSleepState) {
+  PdkRoot pdk;
+  BenchState state = footed_asleep();
+  state.asleep = false;
+  expect_error<CrosscheckError>([&] { sleep_deck(case_cell("footed.spice"), ss_corner(), state); },
+                                "needs a sleep state");
+}
+
+// second deck output
+
+TEST(CrosscheckOutput, CurrentsByNameInEitherOrder) {
+  PdkRoot pdk;
+  const SecondDeck deck = sleep_deck(case_cell("footed.spice"), ss_corner(), footed_asleep());
+  SecondDeck two;
+  two.elements = {deck.elements[0], deck.elements[1], deck.elements[2], deck.elements[4]};
+  two.elements[3].figure = "junction_1_a";
+
+  for (const char* name : {"second_ss.txt", "second_reversed.txt"}) {
+    SCOPED_TRACE(name);
+    const auto currents = element_currents(parse_ngspice_output(case_text(name), name), two);
+    ASSERT_EQ(currents.size(), 4u);
+    EXPECT_DOUBLE_EQ(currents[0], 2.252887112974555e-12);
+    EXPECT_DOUBLE_EQ(currents[1], 1.126443556487278e-12);
+    EXPECT_DOUBLE_EQ(currents[2], 8.727100331657644e-13);
+    EXPECT_DOUBLE_EQ(currents[3], 2.660830933043648e-12);
+    EXPECT_NEAR(total_current(currents), 6.912871635e-12, 1e-21);
+  }
+}
+
+TEST(CrosscheckOutput, MissingOrGarbledSecondOutputFails) {
+  PdkRoot pdk;
+  SecondDeck deck;
+  deck.elements = {{"f0", "footer_0_a"}, {"f1", "footer_1_a"}, {"j0", "junction_0_a"}, {"j1", "junction_1_a"}};
+  expect_error<NgspiceError>(
+      [&] { element_currents(parse_ngspice_output(case_text("second_missing.txt"), "second_missing.txt"), deck); },
+      "no figure junction_1_a");
+  expect_error<NgspiceError>([] { parse_ngspice_output(case_text("second_garbled.txt"), "second_garbled.txt"); },
+                             "figure footer_1_a is not a number");
+  expect_error<NgspiceError>([] { parse_ngspice_output(case_text("second_timestep.txt"), "second_timestep.txt"); },
+                             "Timestep too small");
+  expect_error<NgspiceError>([] { parse_ngspice_output("", "empty"); }, "no figures printed");
+  expect_error<CrosscheckError>([] { total_current({}); }, "no currents");
+}
+
+TEST(CrosscheckOutput, DiodeKneeWarningIsNoError) {
+  const NgspiceOutput output = parse_ngspice_output(case_text("second_ss.txt"), "second_ss.txt");
+  EXPECT_EQ(output.values.size(), 4u);
+}
+
+// comparison
+
+TEST(CrosscheckCompare, FactorOnBothSides) {
+  EXPECT_TRUE(compare_leakage(1.499, 1).within);
+  EXPECT_FALSE(compare_leakage(1.501, 1).within);
+  EXPECT_TRUE(compare_leakage(1, 1.499).within);
+  EXPECT_FALSE(compare_leakage(1, 1.501).within);
+  EXPECT_TRUE(compare_leakage(1.5, 1).within);
+
+  const Comparison comparison = compare_leakage(22.86, 27.48);
+  EXPECT_NEAR(comparison.ratio, 22.86 / 27.48, 1e-15);
+  EXPECT_DOUBLE_EQ(comparison.bench_pw, 22.86);
+  EXPECT_DOUBLE_EQ(comparison.second_pw, 27.48);
+}
+
+TEST(CrosscheckCompare, RejectsFiguresNotAboveZero) {
+  expect_error<CrosscheckError>([] { compare_leakage(0, 1); }, "bench leakage is not above 0");
+  expect_error<CrosscheckError>([] { compare_leakage(1, -1); }, "second simulation's leakage is not above 0");
+  expect_error<CrosscheckError>([] { compare_leakage(1, std::numeric_limits<double>::quiet_NaN()); }, "not above 0");
+}

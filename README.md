@@ -38,13 +38,27 @@ To run the tests and the whole sign-off:
 make check
 ```
 
-This runs the unit and layout tests with ctest, prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+This runs the unit and layout tests with ctest and the leakage cross-check (`make crosscheck`, below), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, and later the models and the specification rows. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.
 
 signoff/rung_clamp.limits.toml holds the corners and every specification row of the library, and doc/design_review.rst keeps the design review with the test or run that covers each case.
+
+## Leakage bench
+
+Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load and floats. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows:
+
+| figure | meaning |
+|---|---|
+| leakage.sleep_kit_ratio | worst sleep state over the kit cell's worst state |
+| leakage.awake_kit_ratio | worst awake state over the kit cell's worst state |
+| leakage.active_sleep_ratio | mean awake over mean sleep, every input state |
+
+Each cell has its own block of instances and lines in the deck, and a new cell adds one. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
+
+`make crosscheck` holds the bench against a second simulation of the bare devices of rc_invf_1. With A = 1 asleep at ss, the second deck holds each footer finger (w and l only) at the V(vgndv) that the bench found, and every n diffusion on Y and vgndv as the kit's diode sky130_fd_pr__diode_pw2nd_05v5 at its node's voltage. The diode takes the area of the extracted netlist and its perimeter less the gate edge, because the MOS models count the gate edge themselves. With A = 1 awake at tt, it holds the bare pfet with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, so a current counted twice or missed fails.
 
 ## Row template
 
