@@ -223,6 +223,11 @@ std::vector<Junction> n_junctions(const SpiceSubckt& cell, const std::vector<std
 
       // The MOS model clamps a perimeter shorter than its gate edge to 0, so we do too
       junction.perimeter_um = std::max(0.0, perimeter_um(required(cell, device, "p" + side)) - width);
+
+      // The kit's diode passes no current at all at zero area, perimeter included
+      if (junction.area_um2 <= 0 && junction.perimeter_um > 0) {
+        throw CrosscheckError(where(cell, device) + ": " + terminal + " has a perimeter but no area");
+      }
       junctions.push_back(junction);
     }
   }

@@ -215,6 +215,8 @@ TEST(CrosscheckNetlist, RejectsWhatTheDeckCannotStandFor) {
   expect_error<CrosscheckError>([] { footer_devices(case_cell("resistor.spice")); },
                                 "R0 (line 8) is neither a MOS device nor a capacitor");
   expect_error<CrosscheckError>([] { n_junctions(case_cell("no_area.spice"), {"Y", "vgndv"}); }, "X3 (line 6) has no as");
+  expect_error<CrosscheckError>([] { n_junctions(case_cell("zero_area.spice"), {"Y", "vgndv"}); },
+                                "X1 (line 4): source has a perimeter but no area");
   expect_error<CrosscheckError>([] { footer_devices(case_cell("multiplier.spice")); }, "X0 (line 3): m other than 1");
   expect_error<CrosscheckError>([] { pullup_devices(case_cell("pfet_off_rail.spice")); },
                                 "X4 (line 7) is a pfet with no terminal on VPWR");
