@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <optional>
 
+#include "characterise/crosscheck.h"
 #include "cli/footer_point.h"
 #include "writers/gds.h"
 #include "writers/views.h"
@@ -18,7 +19,9 @@ const char* usage =
     "       rungclamp layout --all --out DIR [--kit sky130]\n"
     "       rungclamp dump CELL [--kit sky130]\n"
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
-    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n";
+    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
+    "       rungclamp crosscheck --bench-log LOG --netlist SPICE --limits TOML --corner NAME\n"
+    "                            --state sleep_a1|awake_a1 --out DIR\n";
 
 struct Options {
   std::vector<std::string> cells;
@@ -108,6 +111,27 @@ int dump(const Options& options, const std::vector<CellEntry>& cells, std::ostre
   return 0;
 }
 
+int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
+  CrosscheckOptions options;
+  const std::pair<const char*, std::string*> keys[] = {
+      {"--bench-log", &options.bench_log}, {"--netlist", &options.netlist}, {"--limits", &options.limits},
+      {"--corner", &options.corner},       {"--state", &options.state},     {"--out", &options.out},
+  };
+  for (std::size_t i = 1; i < args.size(); ++i) {
+    std::string* value = nullptr;
+    for (const auto& [key, field] : keys) {
+      if (args[i] == key) value = field;
+    }
+    if (!value) throw UsageError("crosscheck: unknown argument " + args[i]);
+    if (i + 1 >= args.size()) throw UsageError(args[i] + " needs a value");
+    *value = args[++i];
+  }
+  for (const auto& [key, field] : keys) {
+    if (field->empty()) throw UsageError(std::string("crosscheck needs ") + key);
+  }
+  return run_crosscheck(options, out) ? 0 : 1;
+}
+
 }  // namespace
 
 int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
@@ -136,6 +160,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
         throw UsageError(error.what());
       }
     }
+    if (command == "crosscheck") return crosscheck(args, out);
     throw UsageError("unknown command '" + command + "'");
   } catch (const UsageError& error) {
     err << "rungclamp: " << error.what() << "\n" << usage;
