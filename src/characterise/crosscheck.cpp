@@ -12,7 +12,6 @@ namespace rungclamp {
 
 namespace {
 
-const char* const junction_model = "sky130_fd_pr__diode_pw2nd_05v5";
 
 std::string lowercase(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
@@ -99,7 +98,7 @@ std::string model_name(const std::string& model) {
 std::string control(const std::vector<SecondElement>& elements, const std::vector<std::string>& sources) {
   std::string text = ".control\nop\nset numdgt=15\n";
   for (std::size_t i = 0; i < elements.size(); ++i) {
-    text += "let " + elements[i].figure + " = -i(" + sources[i] + ")\n";
+    text += "let " + elements[i].figure + " = " + sources[i] + "\n";
   }
   for (const SecondElement& element : elements) text += "print " + element.figure + "\n";
   return text + ".endc\n.end\n";
@@ -223,11 +222,9 @@ std::vector<Junction> n_junctions(const SpiceSubckt& cell, const std::vector<std
 
       // The MOS model clamps a perimeter shorter than its gate edge to 0, so we do too
       junction.perimeter_um = std::max(0.0, perimeter_um(required(cell, device, "p" + side)) - width);
-
-      // The kit's diode passes no current at all at zero area, perimeter included
-      if (junction.area_um2 <= 0 && junction.perimeter_um > 0) {
-        throw CrosscheckError(where(cell, device) + ": " + terminal + " has a perimeter but no area");
-      }
+      junction.model = device.model;
+      junction.width_um = width;
+      junction.length_um = length_um(cell, device);
       junctions.push_back(junction);
     }
   }
@@ -270,7 +267,7 @@ SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const Bench
     body += "xf" + std::to_string(i) + " " + node + " 0 0 0 " + device.model + " w=" + number(width_um(cell, device)) +
             " l=" + number(length_um(cell, device)) + "\n";
     body += "vf" + std::to_string(i) + " " + node + " 0 " + number(drain) + "\n";
-    sources.push_back("vf" + std::to_string(i));
+    sources.push_back("-i(vf" + std::to_string(i) + ")");
     deck.elements.push_back({device.name + " footer " + model_name(device.model) + " w " +
                                  figure(width_um(cell, device), 6) + " l " + figure(length_um(cell, device), 6) +
                                  ", drain at " + figure(drain, 6) + " V",
@@ -285,10 +282,17 @@ SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const Bench
     const Junction& junction = junctions[i];
     const std::string node = "nj" + std::to_string(i);
     const double bias = voltage(junction.node);
-    body += "xj" + std::to_string(i) + " 0 " + node + " " + junction_model + " area=" + number(junction.area_um2) +
-            " perim=" + number(junction.perimeter_um) + "\n";
+    const std::string twin = "nk" + std::to_string(i);
+    const std::string size = " " + junction.model + " w=" + number(junction.width_um) + " l=" + number(junction.length_um);
+    const std::string width = number(junction.width_um);
+    body += "xj" + std::to_string(i) + " " + node + " " + node + " " + node + " 0" + size +
+            " ad=" + number(junction.area_um2) + " pd=" + number(junction.perimeter_um + junction.width_um) +
+            " as=0 ps=" + width + "\n";
+    body += "xk" + std::to_string(i) + " " + twin + " " + twin + " " + twin + " 0" + size + " ad=0 pd=" + width +
+            " as=0 ps=" + width + "\n";
     body += "vj" + std::to_string(i) + " " + node + " 0 " + number(bias) + "\n";
-    sources.push_back("vj" + std::to_string(i));
+    body += "vk" + std::to_string(i) + " " + twin + " 0 " + number(bias) + "\n";
+    sources.push_back("i(vk" + std::to_string(i) + ") - i(vj" + std::to_string(i) + ")");
     deck.elements.push_back({junction.device + " " + junction.terminal + " junction on " + junction.node + ", " +
                                  figure(junction.area_um2, 6) + " um2, " + figure(junction.perimeter_um, 6) +
                                  " um, at " + figure(bias, 6) + " V",
@@ -313,7 +317,7 @@ SecondDeck awake_deck(const SpiceSubckt& cell, const Corner& corner) {
     body += "xp" + std::to_string(i) + " 0 hi " + node + " " + node + " " + device.model +
             " w=" + number(width_um(cell, device)) + " l=" + number(length_um(cell, device)) + "\n";
     body += "vp" + std::to_string(i) + " " + node + " 0 {vdd}\n";
-    sources.push_back("vp" + std::to_string(i));
+    sources.push_back("-i(vp" + std::to_string(i) + ")");
     deck.elements.push_back({device.name + " pull-up " + model_name(device.model) + " w " +
                                  figure(width_um(cell, device), 6) + " l " + figure(length_um(cell, device), 6) +
                                  ", off with " + figure(corner.vdd, 6) + " V across",

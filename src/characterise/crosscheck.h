@@ -50,6 +50,9 @@ struct Junction {
   std::string node;
   double area_um2 = 0;
   double perimeter_um = 0;  // without the gate edge
+  std::string model;         // of the device, whose own junction model is used
+  double width_um = 0;
+  double length_um = 0;
 };
 
 // Devices whose gate is SLEEP_B, each between VGND and vgndv
@@ -75,7 +78,9 @@ struct SecondDeck {
 };
 
 // Footer fingers with w and l only, drain at the found vgndv and the rest at
-// 0, and every n junction on Y and vgndv at its node's voltage
+// 0, and every n junction on Y and vgndv at its node's voltage. A junction is
+// its device's own model with every terminal but the body at the node, less
+// the same device with no diffusion, so that only the drain junction is left.
 SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const BenchState& state);
 
 // Pull-up pfets with w and l only, gate, source and body at vdd, drain at 0

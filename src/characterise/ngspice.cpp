@@ -19,10 +19,6 @@ const std::regex error_line(
     R"((^|\W)(error|fatal|aborted|abort|could not|cannot|can't|failed|singular|too small|no such|not found|unknown)(\W|$))",
     std::regex::icase);
 
-// The kit's diode models set ikr = 0, which only drops the high-injection knee
-// of a forward-biased junction, and ngspice warns about it for every instance.
-const std::regex harmless_line(R"(^Warning: \S+: IKR too small - model effect disabled!\s*$)");
-
 const std::regex figure_line(R"(^\s*([A-Za-z_][\w.()\[\]#:]*)\s*=\s*(\S+)(\s.*)?$)");
 
 std::string quoted(const std::filesystem::path& path) {
@@ -52,7 +48,7 @@ NgspiceOutput parse_ngspice_output(const std::string& text, const std::string& s
   while (std::getline(lines, line)) {
     ++number;
     const std::string where = source + ":" + std::to_string(number) + ": ";
-    if (std::regex_search(line, error_line) && !std::regex_match(line, harmless_line)) throw NgspiceError(where + line);
+    if (std::regex_search(line, error_line)) throw NgspiceError(where + line);
 
     std::smatch match;
     if (!std::regex_match(line, match, figure_line)) continue;

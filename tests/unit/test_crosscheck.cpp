@@ -170,6 +170,14 @@ TEST(CrosscheckNetlist, FooterFingersBothWaysRound) {
   EXPECT_EQ(footers[1]->name, "X1");
 }
 
+TEST(CrosscheckNetlist, ZeroAreaKeepsItsPerimeter) {
+  const auto junctions = n_junctions(case_cell("zero_area.spice"), {"vgndv"});
+  ASSERT_EQ(junctions.size(), 3u);
+  EXPECT_EQ(junctions[1].device, "X1");
+  EXPECT_DOUBLE_EQ(junctions[1].area_um2, 0);
+  EXPECT_NEAR(junctions[1].perimeter_um, 1.28, 1e-12);
+}
+
 TEST(CrosscheckNetlist, JunctionsOnFloatingNodesOnly) {
   const SpiceSubckt cell = case_cell("footed.spice");
   const auto junctions = n_junctions(cell, {"Y", "vgndv"});
@@ -215,8 +223,6 @@ TEST(CrosscheckNetlist, RejectsWhatTheDeckCannotStandFor) {
   expect_error<CrosscheckError>([] { footer_devices(case_cell("resistor.spice")); },
                                 "R0 (line 8) is neither a MOS device nor a capacitor");
   expect_error<CrosscheckError>([] { n_junctions(case_cell("no_area.spice"), {"Y", "vgndv"}); }, "X3 (line 6) has no as");
-  expect_error<CrosscheckError>([] { n_junctions(case_cell("zero_area.spice"), {"Y", "vgndv"}); },
-                                "X1 (line 4): source has a perimeter but no area");
   expect_error<CrosscheckError>([] { footer_devices(case_cell("multiplier.spice")); }, "X0 (line 3): m other than 1");
   expect_error<CrosscheckError>([] { pullup_devices(case_cell("pfet_off_rail.spice")); },
                                 "X4 (line 7) is a pfet with no terminal on VPWR");
@@ -234,9 +240,15 @@ TEST(CrosscheckDeck, SleepDeckBiasesEachElement) {
   EXPECT_TRUE(contains(text, ".option gmin=1e-15\n")) << text;
   EXPECT_TRUE(contains(text, "xf0 nf0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18\nvf0 nf0 0 1.25\n")) << text;
   EXPECT_TRUE(contains(text, "xf1 nf1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.18\nvf1 nf1 0 1.25\n")) << text;
-  EXPECT_TRUE(contains(text, "xj0 0 nj0 sky130_fd_pr__diode_pw2nd_05v5 area=0.2 perim=1\nvj0 nj0 0 1.25\n")) << text;
-  EXPECT_TRUE(contains(text, "xj2 0 nj2 sky130_fd_pr__diode_pw2nd_05v5 area=0.22 perim=1.48\nvj2 nj2 0 1.5\n")) << text;
-  EXPECT_TRUE(contains(text, "let junction_3_a = -i(vj3)\n")) << text;
+  EXPECT_TRUE(contains(text, "xj0 nj0 nj0 nj0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.2 pd=1.5 as=0 ps=0.5\n"
+                             "xk0 nk0 nk0 nk0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0 pd=0.5 as=0 ps=0.5\n"
+                             "vj0 nj0 0 1.25\nvk0 nk0 0 1.25\n"))
+      << text;
+  EXPECT_TRUE(contains(text, "xj2 nj2 nj2 nj2 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.22 pd=1.9 as=0 ps=0.42\n"))
+      << text;
+  EXPECT_TRUE(contains(text, "vj2 nj2 0 1.5\n")) << text;
+  EXPECT_TRUE(contains(text, "let junction_3_a = i(vk3) - i(vj3)\n")) << text;
+  EXPECT_TRUE(contains(text, "let footer_0_a = -i(vf0)\n")) << text;
   EXPECT_FALSE(contains(text, "pfet")) << text;
 
   ASSERT_EQ(deck.elements.size(), 6u);

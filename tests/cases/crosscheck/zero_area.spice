@@ -1,4 +1,4 @@
-* a footer finger whose vgndv diffusion has a perimeter and no area
+* a footer finger whose vgndv diffusion has a perimeter and no area, which the junction deck keeps
 .subckt footed A SLEEP_B VGND VNB VPB VPWR Y
 X0 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.2 pd=1.5 as=0.1 ps=0.9 w=0.5 l=0.18
 X1 VGND SLEEP_B vgndv VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=0.9 as=0 ps=1.7 w=0.42 l=0.18

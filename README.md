@@ -58,7 +58,7 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 
 Each cell has its own block of instances and lines in the deck, and a new cell adds one. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
-`make crosscheck` holds the bench against a second simulation of the bare devices of rc_invf_1. With A = 1 asleep at ss, the second deck holds each footer finger (w and l only) at the V(vgndv) that the bench found, and every n diffusion on Y and vgndv as the kit's diode sky130_fd_pr__diode_pw2nd_05v5 at its node's voltage. The diode takes the area of the extracted netlist and its perimeter less the gate edge, because the MOS models count the gate edge themselves. With A = 1 awake at tt, it holds the bare pfet with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, so a bench figure off by a factor of 2 fails.
+`make crosscheck` holds the bench against a second simulation of the bare devices of rc_invf_1. With A = 1 asleep at ss, the second deck holds each footer finger (w and l only) at the V(vgndv) that the bench found, and every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion, which leaves the drain junction alone. With A = 1 awake at tt, it holds the bare pfets with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, so a bench figure off by a factor of 2 fails.
 
 ## Row template
 
