@@ -1,5 +1,5 @@
 * rc_invf_1 inverter with a local footer
-* smallest widths: nfet_01v8 0.65 um, nfet_01v8_lvt 0.515 um, pfet_01v8 0.675 um
+* smallest widths: nfet_01v8 0.65 um at L 0.15 um, nfet_01v8_lvt 0.515 um at L 0.15 um, pfet_01v8 0.675 um at L 0.15 um
 
 .subckt rc_invf_1 A SLEEP_B VGND VNB VPB VPWR Y
 

@@ -1,9 +1,17 @@
 #include "cli/cli.h"
 
+#include <algorithm>
+#include <cctype>
 #include <exception>
+#include <set>
 #include <filesystem>
+#include <map>
 #include <optional>
 
+#include "characterise/bins.h"
+#include "characterise/corners.h"
+#include "characterise/jobs.h"
+#include "sneak/widths.h"
 #include "writers/gds.h"
 #include "writers/views.h"
 
@@ -15,7 +23,9 @@ const char* usage =
     "usage: rungclamp cells\n"
     "       rungclamp layout CELL [CELL...] --out DIR [--kit sky130]\n"
     "       rungclamp layout --all --out DIR [--kit sky130]\n"
-    "       rungclamp dump CELL [--kit sky130]\n";
+    "       rungclamp dump CELL [--kit sky130]\n"
+    "       rungclamp devices --limits FILE --cells DIR --out DIR --doc FILE [--jobs N]\n"
+    "       rungclamp widths --limits FILE --out DIR [--corner tt] [--jobs N] (--cells DIR | FILE...)\n";
 
 struct Options {
   std::vector<std::string> cells;
@@ -105,6 +115,112 @@ int dump(const Options& options, const std::vector<CellEntry>& cells, std::ostre
   return 0;
 }
 
+// Options of the ngspice commands: --name value pairs and plain arguments
+struct RunOptions {
+  std::map<std::string, std::string> values;
+  std::vector<std::string> plain;
+
+  std::string required(const std::string& name) const {
+    auto found = values.find(name);
+    if (found == values.end()) throw UsageError("missing --" + name);
+    return found->second;
+  }
+
+  std::string optional(const std::string& name, const std::string& fallback) const {
+    auto found = values.find(name);
+    return found == values.end() ? fallback : found->second;
+  }
+
+  int jobs() const {
+    const std::string text = optional("jobs", "1");
+    if (text.empty() || text.size() > 3 || !std::all_of(text.begin(), text.end(), ::isdigit) || std::stoi(text) < 1) {
+      throw UsageError("--jobs needs a whole number from 1");
+    }
+    return std::stoi(text);
+  }
+};
+
+RunOptions parse_run(const std::vector<std::string>& args, const std::vector<std::string>& names) {
+  RunOptions options;
+  for (std::size_t i = 1; i < args.size(); ++i) {
+    const std::string& arg = args[i];
+    if (arg.rfind("--", 0) != 0) {
+      options.plain.push_back(arg);
+      continue;
+    }
+    const std::string name = arg.substr(2);
+    if (std::find(names.begin(), names.end(), name) == names.end()) throw UsageError("unknown option " + arg);
+    if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+    if (!options.values.emplace(name, args[++i]).second) throw UsageError(arg + " given twice");
+  }
+  return options;
+}
+
+int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+  const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "jobs"});
+  if (!options.plain.empty()) throw UsageError("devices takes no cell names");
+  DevicesOptions settings;
+  settings.limits = options.required("limits");
+  settings.cells = options.required("cells");
+  settings.out = options.required("out");
+  settings.doc = options.required("doc");
+  settings.jobs = options.jobs();
+  const int status = run_devices(settings, out, err);
+  if (status != 0) err << "rungclamp: a sleep device is not at a sleep point\n";
+  return status;
+}
+
+int widths(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
+  namespace fs = std::filesystem;
+  const RunOptions options = parse_run(args, {"limits", "out", "corner", "jobs", "cells"});
+  const Corner corner = find_corner(read_corners(options.required("limits")), options.optional("corner", "tt"));
+  const fs::path folder(options.required("out"));
+
+  // schematics
+  std::vector<std::string> files = options.plain;
+  if (options.values.count("cells")) {
+    if (!files.empty()) throw UsageError("widths takes either --cells or files");
+    const std::string cells = options.required("cells");
+    std::error_code error;
+    if (!fs::is_directory(cells, error)) throw std::runtime_error(cells + ": no such folder");
+    for (const auto& cell : fs::directory_iterator(cells)) {
+      if (!cell.is_directory()) continue;
+      for (const auto& file : fs::directory_iterator(cell.path())) {
+        if (file.path().extension() == ".spice") files.push_back(file.path().string());
+      }
+    }
+    std::sort(files.begin(), files.end());
+  }
+  if (files.empty()) throw UsageError("widths needs --cells or schematic files");
+  std::set<std::string> stems;
+  for (const auto& file : files) {
+    if (!stems.insert(fs::path(file).stem().string()).second) {
+      throw std::runtime_error("two schematics named " + fs::path(file).stem().string());
+    }
+  }
+
+  // the template check, then one ngspice run per schematic
+  std::vector<std::vector<std::string>> findings(files.size());
+  for (std::size_t i = 0; i < files.size(); ++i) findings[i] = check_template_widths_file(files[i]);
+  const auto failed = run_jobs(files.size(), options.jobs(), [&](std::size_t i) {
+    const auto found = run_width_points(files[i], corner, folder / fs::path(files[i]).stem());
+    findings[i].insert(findings[i].end(), found.begin(), found.end());
+  });
+
+  std::size_t count = failed.size();
+  for (const auto& error : failed) err << error << "\n";
+  for (std::size_t i = 0; i < files.size(); ++i) {
+    for (const auto& finding : findings[i]) err << finding << "\n";
+    count += findings[i].size();
+    out << files[i] << ": " << (findings[i].empty() ? "ok" : std::to_string(findings[i].size()) + " findings") << "\n";
+  }
+  if (count != 0) {
+    err << "rungclamp: " << count << " width findings\n";
+    return 1;
+  }
+  return 0;
+}
+
 }  // namespace
 
 int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
@@ -126,6 +242,8 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     }
     if (command == "layout") return layout(parse(args), cells, out);
     if (command == "dump") return dump(parse(args), cells, out);
+    if (command == "devices") return devices(args, out, err);
+    if (command == "widths") return widths(args, out, err);
     throw UsageError("unknown command '" + command + "'");
   } catch (const UsageError& error) {
     err << "rungclamp: " << error.what() << "\n" << usage;

@@ -5,9 +5,13 @@
 #include <climits>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <regex>
+#include <set>
+#include <sstream>
 
+#include "characterise/ngspice.h"
 #include "kit/template_widths.h"
 
 namespace rungclamp {
@@ -81,9 +85,9 @@ class WidthCheck {
     }
     if (!device.length_nm) {
       report(device.line, name + " has no l");
-    } else if (std::fabs(*device.length_nm - template_length_nm) > tolerance_nm) {
-      report(device.line, name + ": L is " + microns(*device.length_nm) + ", the template L is " +
-                              microns(template_length_nm));
+    } else if (*device.length_nm < template_min_length_nm - tolerance_nm) {
+      report(device.line, name + ": L is " + microns(*device.length_nm) + ", below the template minimum of " +
+                              microns(template_min_length_nm));
     }
     if (!device.width_nm) {
       report(device.line, name + " has no w");
@@ -95,8 +99,13 @@ class WidthCheck {
       report(device.line, name + ": W is " + microns(width) + ", below the " + short_name(device.model) +
                               " minimum of " + microns(limits->min_width_nm));
     }
-    auto [entry, added] = smallest_.try_emplace(short_name(device.model), width);
-    if (!added) entry->second = std::min(entry->second, width);
+
+    // smallest width and the lengths drawn at it
+    Smallest& smallest = smallest_.try_emplace(short_name(device.model), Smallest{width, {}}).first->second;
+    if (width < smallest.width_nm - tolerance_nm) smallest = Smallest{width, {}};
+    if (std::fabs(width - smallest.width_nm) <= tolerance_nm && device.length_nm) {
+      smallest.lengths_pm.insert(std::llround(*device.length_nm * 1000.0));
+    }
   }
 
   void check_statement() {
@@ -125,8 +134,10 @@ class WidthCheck {
     }
 
     // stated figures
-    const std::regex entry_form(R"(^\s*(\w+)\s+(\d+(?:\.\d*)?|\.\d+)\s*um\s*$)", std::regex::icase);
-    std::map<std::string, double> stated;
+    const std::string number = R"((\d+(?:\.\d*)?|\.\d+))";
+    const std::regex entry_form(R"(^\s*(\w+)\s+)" + number + R"(\s*um\s+at\s+L\s+)" + number + R"(\s*um\s*$)",
+                                std::regex::icase);
+    std::map<std::string, Stated> stated;
     std::size_t start = 0;
     while (start <= body.size()) {
       auto end = body.find(',', start);
@@ -136,37 +147,62 @@ class WidthCheck {
 
       std::smatch match;
       if (!std::regex_match(part, match, entry_form)) {
-        report(statement->line, "cannot read \"" + trimmed(part) + "\" in the smallest-widths statement");
+        report(statement->line, "cannot read \"" + trimmed(part) +
+                                    "\" in the smallest-widths statement (the form is \"TYPE W um at L L um\")");
         continue;
       }
       std::string type = match[1];
       std::transform(type.begin(), type.end(), type.begin(), [](unsigned char c) { return std::tolower(c); });
       if (!template_for(std::string(kit_prefix) + type)) {
         report(statement->line, "statement names " + type + ", which is not a template MOS model");
-      } else if (!stated.emplace(type, std::stod(match[2]) * 1000.0).second) {
+      } else if (!stated.emplace(type, Stated{std::stod(match[2]) * 1000.0, std::stod(match[3]) * 1000.0}).second) {
         report(statement->line, "statement names " + type + " twice");
       }
     }
 
     // stated against drawn
-    for (const auto& [type, width] : stated) {
+    for (const auto& [type, figures] : stated) {
       const auto found = smallest_.find(type);
       if (found == smallest_.end()) {
         report(statement->line, "statement gives " + type + " but the netlist has no " + type);
-      } else if (std::fabs(found->second - width) > tolerance_nm) {
-        report(statement->line, "statement gives " + type + " " + microns(width) + ", the smallest " + type +
-                                    " is " + microns(found->second));
+        continue;
+      }
+      const Smallest& drawn = found->second;
+      if (std::fabs(drawn.width_nm - figures.width_nm) > tolerance_nm) {
+        report(statement->line, "statement gives " + type + " " + microns(figures.width_nm) + ", the smallest " +
+                                    type + " is " + microns(drawn.width_nm));
+      } else if (drawn.lengths_pm.size() == 1 &&
+                 std::fabs(*drawn.lengths_pm.begin() / 1000.0 - figures.length_nm) > tolerance_nm) {
+        report(statement->line, "statement gives " + type + " at L " + microns(figures.length_nm) + ", the " +
+                                    type + " devices of " + microns(drawn.width_nm) + " have L " +
+                                    microns(*drawn.lengths_pm.begin() / 1000.0));
       }
     }
-    for (const auto& [type, width] : smallest_) {
+    for (const auto& [type, drawn] : smallest_) {
+      if (drawn.lengths_pm.size() > 1) {
+        std::string lengths;
+        for (long long length : drawn.lengths_pm) lengths += (lengths.empty() ? "" : ", ") + microns(length / 1000.0);
+        report(statement->line, type + " devices of the smallest width " + microns(drawn.width_nm) +
+                                    " have different L (" + lengths + ")");
+      }
       if (!stated.count(type)) {
-        report(statement->line, "statement omits " + type + " (smallest " + microns(width) + ")");
+        report(statement->line, "statement omits " + type + " (smallest " + microns(drawn.width_nm) + ")");
       }
     }
   }
 
+  struct Smallest {
+    double width_nm = 0;
+    std::set<long long> lengths_pm;  // in pm, so 0.1805 um stays apart from 0.18 um
+  };
+
+  struct Stated {
+    double width_nm;
+    double length_nm;
+  };
+
   const SpiceNetlist& netlist_;
-  std::map<std::string, double> smallest_;
+  std::map<std::string, Smallest> smallest_;
   std::vector<std::string> findings_;
 };
 
@@ -180,6 +216,122 @@ std::vector<std::string> check_template_widths_file(const std::string& path) {
   } catch (const SpiceError& error) {
     return {error.what()};
   }
+}
+
+
+namespace {
+
+std::string deck_length(double nm) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.6g", nm / 1000.0);
+  return text;
+}
+
+std::string point_name(const WidthPoint& point) {
+  return point.device + " (" + short_name(point.model) + " W " + microns(point.width_nm) + " L " +
+         microns(point.length_nm) + ")";
+}
+
+}  // namespace
+
+std::vector<WidthPoint> width_points(const SpiceNetlist& netlist) {
+  std::vector<WidthPoint> points;
+  auto add = [&](const SpiceDevice& device) {
+    if (device.kind != 'X' && device.kind != 'M') return;
+    if (!template_for(device.model) || !device.width_nm || !device.length_nm) return;
+    for (const auto& point : points) {
+      if (point.model == device.model && std::fabs(point.width_nm - *device.width_nm) <= tolerance_nm &&
+          std::fabs(point.length_nm - *device.length_nm) <= tolerance_nm) {
+        return;
+      }
+    }
+    points.push_back({device.model, *device.width_nm, *device.length_nm, device.name, device.line});
+  };
+  for (const auto& device : netlist.devices) add(device);
+  for (const auto& subckt : netlist.subckts) {
+    for (const auto& device : subckt.devices) add(device);
+  }
+  return points;
+}
+
+std::string width_deck(const std::vector<WidthPoint>& points, const Corner& corner) {
+  std::ostringstream deck;
+  deck << "* one operating point for each drawn (type, W, L)\n" << corner_header(corner);
+  deck << "vgn gn 0 {vdd}\nvgp gp 0 {-vdd}\n";
+
+  // each device on, with vdd across it
+  for (std::size_t i = 0; i < points.size(); ++i) {
+    const bool pfet = points[i].model.find("pfet") != std::string::npos;
+    deck << "x" << i << " d" << i << (pfet ? " gp" : " gn") << " 0 0 " << points[i].model
+         << " w=" << deck_length(points[i].width_nm) << " l=" << deck_length(points[i].length_nm) << "\n";
+    deck << "v" << i << " d" << i << " 0 " << (pfet ? "{-vdd}" : "{vdd}") << "\n";
+  }
+
+  deck << ".control\nop\n";
+  for (std::size_t i = 0; i < points.size(); ++i) deck << "print i(v" << i << ")\n";
+  deck << ".endc\n.end\n";
+  return deck.str();
+}
+
+std::vector<std::string> run_width_points(const std::string& path, const Corner& corner,
+                                          const std::filesystem::path& folder) {
+  std::vector<WidthPoint> points;
+  try {
+    points = width_points(read_spice(path));
+  } catch (const SpiceError& error) {
+    return {error.what()};
+  }
+  if (points.empty()) return {path + ": no template MOS device to simulate"};
+
+  std::vector<std::string> findings;
+  auto report = [&](const WidthPoint& point, const std::string& message) {
+    findings.push_back(finding(path, point.line, point_name(point) + ": " + message));
+  };
+
+  // a log left by an earlier run must not be read as this one's
+  std::string deck;
+  try {
+    deck = width_deck(points, corner);
+    std::filesystem::remove(folder / "ngspice.log");
+  } catch (const std::exception& error) {
+    return {path + ": " + error.what()};
+  }
+
+  NgspiceOutput output;
+  try {
+    output = run_ngspice(folder, deck);
+  } catch (const NgspiceError& error) {
+    findings.push_back(path + ": " + error.what());
+
+    // ngspice prints the failing instance, then the reason
+    std::ifstream log(folder / "ngspice.log");
+    const std::regex instance(R"(^\s*m\.x(\d+)\.)", std::regex::icase);
+    std::string line;
+    std::string previous;
+    while (std::getline(log, line)) {
+      std::smatch match;
+      if (line.find("could not find a valid modelname") != std::string::npos &&
+          std::regex_search(previous, match, instance)) {
+        const std::size_t index = std::stoul(match[1]);
+        if (index < points.size()) report(points[index], "ngspice could not find a valid modelname");
+      }
+      previous = line;
+    }
+    return findings;
+  }
+
+  return missing_width_figures(path, points, output);
+}
+
+std::vector<std::string> missing_width_figures(const std::string& path, const std::vector<WidthPoint>& points,
+                                               const NgspiceOutput& output) {
+  std::vector<std::string> findings;
+  for (std::size_t i = 0; i < points.size(); ++i) {
+    if (!output.has("i(v" + std::to_string(i) + ")")) {
+      findings.push_back(finding(path, points[i].line, point_name(points[i]) + ": ngspice printed no figure"));
+    }
+  }
+  return findings;
 }
 
 }  // namespace rungclamp

@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/corners.h"
 #include "sneak/widths.h"
 
 using namespace rungclamp;
@@ -54,9 +55,13 @@ TEST(TemplateWidths, EachModelFailsJustUnderItsMinimum) {
   }
 }
 
-TEST(TemplateWidths, LengthMustBeTemplateLength) {
-  expect_one("long_l.spice", ":4:", "L is 0.16 um");
-  expect_one("short_l.spice", ":4:", "L is 0.14 um");
+TEST(TemplateWidths, NfetOf036FailsThoughTheRulesAllowIt) {
+  expect_one("nfet_01v8_036.spice", ":4:", "W is 0.36 um, below the nfet_01v8 minimum of 0.42 um");
+}
+
+TEST(TemplateWidths, LengthAtLeastTemplateMinimum) {
+  EXPECT_TRUE(check("long_l.spice").empty()) << joined(check("long_l.spice"));
+  expect_one("short_l.spice", ":4:", "L is 0.145 um, below the template minimum of 0.15 um");
 }
 
 TEST(TemplateWidths, RejectsIncompleteDevices) {
@@ -87,6 +92,16 @@ TEST(TemplateWidths, StatementGivesTheSmallestWidth) {
   expect_one("stated_largest.spice", ":2:", "pfet_01v8 1 um, the smallest pfet_01v8 is 0.42 um");
 }
 
+TEST(TemplateWidths, StatementGivesTheLengthAtTheSmallestWidth) {
+  expect_one("stated_wrong_l.spice", ":2:",
+             "statement gives nfet_01v8 at L 0.15 um, the nfet_01v8 devices of 0.42 um have L 0.18 um");
+  expect_one("smallest_mixed_l.spice", ":2:", "smallest width 0.42 um have different L (0.18 um, 0.25 um)");
+
+  const auto no_length = check("stated_no_l.spice");
+  ASSERT_FALSE(no_length.empty());
+  EXPECT_NE(no_length[0].find(":2: cannot read \"nfet_01v8 0.42 um\""), std::string::npos) << joined(no_length);
+}
+
 TEST(TemplateWidths, StatementMatchesTheTypesUsed) {
   expect_one("statement_missing.spice", ":", "no smallest-widths statement");
 
@@ -107,4 +122,61 @@ TEST(TemplateWidths, UnreadableInputFails) {
     ASSERT_EQ(findings.size(), 1u) << name;
     EXPECT_NE(findings[0].find(name + ":"), std::string::npos) << findings[0];
   }
+}
+
+TEST(WidthPoints, OnePointPerDistinctTypeWidthAndLength) {
+  const auto points = width_points(read_spice(source("tests/cases/widths/smallest_first.spice")));
+  ASSERT_EQ(points.size(), 3u);
+  EXPECT_EQ(points[0].device, "XMN");
+  EXPECT_EQ(points[1].device, "XMP0");
+  EXPECT_EQ(points[2].device, "XMP1");
+  EXPECT_DOUBLE_EQ(points[2].length_nm, 250);
+
+  const auto repeated = width_points(read_spice(source("tests/cases/widths/smallest_mixed_l.spice")));
+  EXPECT_EQ(repeated.size(), 2u);
+  const auto same = width_points(read_spice(source("tests/cases/bins/repeated_point.spice")));
+  ASSERT_EQ(same.size(), 1u);
+  EXPECT_EQ(same[0].device, "XM1");
+}
+
+TEST(WidthPoints, DeckHasOneDeviceAndOneFigurePerPoint) {
+  setenv("PDK_ROOT", "/pdk", 0);
+  Corner corner;
+  corner.name = "tt";
+  corner.process = "tt";
+  corner.vdd = 1.8;
+  corner.temp = 25;
+  const auto points = width_points(read_spice(source("tests/cases/widths/smallest_first.spice")));
+  const std::string deck = width_deck(points, corner);
+  EXPECT_NE(deck.find("x1 d1 gp 0 0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("v1 d1 0 {-vdd}\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("x0 d0 gn 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("print i(v2)\n"), std::string::npos) << deck;
+  EXPECT_EQ(deck.find("x3 "), std::string::npos) << deck;
+  EXPECT_EQ(deck.find("\nop\n"), deck.rfind("\nop\n"));
+}
+
+TEST(WidthPoints, MissingFigureFails) {
+  const std::string path = source("tests/cases/widths/smallest_first.spice");
+  const auto points = width_points(read_spice(path));
+  const auto output = parse_ngspice_output("i(v0) = -1.0e-4\ni(v2) = 2.0e-4\n", "cut.log");
+  const auto findings = missing_width_figures(path, points, output);
+  ASSERT_EQ(findings.size(), 1u);
+  EXPECT_NE(findings[0].find("smallest_first.spice:5: XMP0 (pfet_01v8 W 0.42 um L 0.15 um): ngspice printed no figure"),
+            std::string::npos)
+      << findings[0];
+  EXPECT_TRUE(missing_width_figures(path, points, parse_ngspice_output("i(v0) = 1\ni(v1) = 1\ni(v2) = 1\n", "full.log"))
+                  .empty());
+}
+
+TEST(WidthPoints, UnreadableSchematicFails) {
+  Corner corner;
+  corner.name = "tt";
+  const auto findings = run_width_points(source("tests/cases/spice/garbled.spice"), corner, "unused");
+  ASSERT_EQ(findings.size(), 1u);
+  EXPECT_NE(findings[0].find("garbled.spice:"), std::string::npos) << findings[0];
+
+  const auto empty = run_width_points(source("tests/cases/widths/no_mos.spice"), corner, "unused");
+  ASSERT_EQ(empty.size(), 1u);
+  EXPECT_NE(empty[0].find("no template MOS device"), std::string::npos) << empty[0];
 }

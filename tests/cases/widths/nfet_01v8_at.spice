@@ -1,5 +1,5 @@
 * nfet_01v8 at its minimum width
-* smallest widths: nfet_01v8 0.36 um
+* smallest widths: nfet_01v8 0.42 um at L 0.15 um
 .subckt nfet_01v8_at A Y VGND VNB
-XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=360n l=0.15
+XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420n l=0.15
 .ends

@@ -1,5 +1,5 @@
 * pfet_01v8 just under its minimum width
-* smallest widths: pfet_01v8 0.415 um
+* smallest widths: pfet_01v8 0.415 um at L 0.15 um
 .subckt pfet_01v8_under A Y VGND VNB
 XM1 Y A VGND VNB sky130_fd_pr__pfet_01v8 w=0.415u l=0.15
 .ends

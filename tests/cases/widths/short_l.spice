@@ -1,5 +1,5 @@
-* L just under the template length
-* smallest widths: nfet_01v8 0.65 um
+* L just under the template minimum
+* smallest widths: nfet_01v8 0.65 um at L 0.145 um
 .subckt short_l A Y VGND VNB
-XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.14
+XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.145
 .ends

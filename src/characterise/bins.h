@@ -1,0 +1,179 @@
+#pragma once
+
+// Sweep of the kit's MOS bins: off and on current per um at every corner, and
+// the (W, L) points where a sleep device leaks less than every logic device
+
+#include <iosfwd>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/corners.h"
+#include "characterise/ngspice.h"
+#include "sneak/spice.h"
+
+namespace rungclamp {
+
+class BinsError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Short type names, without the kit prefix
+inline const std::vector<std::string> bin_types = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt"};
+inline const std::vector<std::string> sleep_types = {"nfet_01v8", "pfet_01v8_hvt"};
+inline const std::vector<int> sweep_widths_nm = {420, 500, 550, 650, 740, 840, 1000};
+inline const std::vector<int> main_lengths_nm = {150, 180, 200, 250};
+inline constexpr int length_step_nm = 5;
+inline constexpr int min_length_nm = 150;
+
+struct BinPoint {
+  std::string type;
+  int width_nm = 0;
+  int length_nm = 0;
+
+  bool operator<(const BinPoint& other) const;
+  bool operator==(const BinPoint& other) const;
+};
+
+// "nfet_01v8 0.42/0.18"
+std::string point_text(const BinPoint& point);
+// 0.42, 0.50, 0.675, 1.00
+std::string length_text(int nm);
+
+// A MOS device of a schematic. A sleep device has SLEEP_B or SLEEP on its gate.
+struct DrawnDevice {
+  std::string cell;
+  std::string file;
+  int line = 0;
+  std::string name;
+  BinPoint point;
+  bool sleep = false;
+};
+
+// MOS devices of one netlist. Throws BinsError for a model outside bin_types
+// or a device without w or l, or whose W or L is not a whole nm.
+std::vector<DrawnDevice> drawn_devices(const SpiceNetlist& netlist, const std::string& cell);
+
+// Every FOLDER/*/*.spice in name order, and their devices. Throws BinsError
+// when there is none or one cannot be read.
+std::vector<DrawnDevice> read_drawn_devices(const std::string& folder, std::vector<std::string>& files);
+
+// Main lengths and their neighbours 5 nm away, never under min_length_nm
+std::vector<int> sweep_lengths_nm();
+
+// Points a sleep point is judged over: itself, L 5 nm either side (not under
+// min_length_nm) and the next smaller and next larger sweep width at its L
+std::vector<BinPoint> judged_points(const BinPoint& point);
+
+// Every type at every sweep width and length, every drawn point and the
+// points that judge it, sorted
+std::vector<BinPoint> sweep_points(const std::vector<DrawnDevice>& drawn);
+
+// Figures in A per um of drawn width
+struct PointFigures {
+  double off = 0;
+  double on_linear = 0;     // |Vgs| = vdd, |Vds| = 0.1 V
+  double on_saturated = 0;  // |Vgs| = |Vds| = vdd
+};
+
+// Junction leakage with the full vdd across it, A per um2 of drain area and A
+// per um of drain edge other than the gate edge. A figure too small to tell
+// from the channel current it rides on (the kit gives none for nfet area at
+// -40 C) is not resolved, and holds the most it can be.
+struct JunctionFigure {
+  double value = 0;
+  bool resolved = false;
+};
+
+struct JunctionFigures {
+  JunctionFigure area;
+  JunctionFigure edge;
+};
+
+// Part of the channel current below which a junction figure is not resolved
+inline constexpr double junction_resolution = 1e-12;
+
+struct CornerFigures {
+  std::string corner;
+  std::map<BinPoint, PointFigures> points;
+  std::map<std::string, JunctionFigures> junctions;
+};
+
+// Drain area of a device meant to have none. ngspice's BSIM4 gives a drain
+// with ad = 0 and pd = 0 a saturation current of 1e-14 A whatever the model
+// says, which is more than an nfet_01v8 of 0.42 um leaks at tt, so every
+// device gets this much area instead. Its own junction current is under 1e-20 A.
+inline constexpr double bare_drain_area_um2 = 1e-6;
+
+// Drain area of the junction area device and extra drain edge of the edge device
+inline constexpr double junction_area_um2 = 1.0;
+inline constexpr double junction_edge_um = 100.0;
+
+// One circuit with three biased devices per point and the junction devices of
+// each type, and one op
+std::string sweep_deck(const std::vector<BinPoint>& points, const Corner& corner);
+
+// Figures of a finished deck. Throws BinsError for a missing figure, a current
+// of the wrong sign or zero, or junction leakage that is not positive.
+CornerFigures read_sweep(const NgspiceOutput& output, const std::vector<BinPoint>& points, const std::string& corner);
+// Same from the text of a log; a garbled log throws NgspiceError.
+CornerFigures read_sweep_log(const std::string& text, const std::string& source, const std::vector<BinPoint>& points,
+                             const std::string& corner);
+
+// Off current of a point at a corner; throws BinsError when it was not swept
+double off_current(const CornerFigures& figures, const BinPoint& point);
+
+struct Worst {
+  double off = 0;
+  BinPoint point;
+};
+
+// The least off current per um among the logic points. Throws BinsError when
+// there is no logic point or one was not swept.
+Worst least_logic(const CornerFigures& figures, const std::vector<BinPoint>& logic);
+
+// The largest off current per um among judged_points(point)
+Worst judged_off(const CornerFigures& figures, const BinPoint& point);
+
+struct SleepPoint {
+  BinPoint point;
+  std::vector<Worst> judged;  // one per corner
+};
+
+struct BinJudgement {
+  std::vector<BinPoint> logic;          // drawn points of devices that are not sleep devices
+  std::vector<Worst> bars;              // least logic point, one per corner
+  std::vector<SleepPoint> sleep_points; // sleep types at sweep widths and main lengths
+  std::vector<std::string> findings;    // drawn sleep devices that are not at a sleep point
+};
+
+// Judges every candidate against the bar at every corner (strictly below) and
+// every drawn sleep device. Throws BinsError when there is no logic point or a
+// drawn point is missing from a corner.
+BinJudgement judge_bins(const std::vector<CornerFigures>& corners, const std::vector<DrawnDevice>& drawn);
+
+// What the document says made it
+struct BinsSource {
+  std::string command;
+  std::vector<std::string> schematics;
+};
+
+void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const std::vector<CornerFigures>& figures,
+                    const BinJudgement& judgement, const BinsSource& source);
+
+struct DevicesOptions {
+  std::string limits;
+  std::string cells;
+  std::string out;
+  std::string doc;
+  int jobs = 1;
+};
+
+// The whole sweep: one ngspice process per corner in out/CORNER, the
+// document, and the verdict. Returns 0 when every drawn sleep device is at a
+// sleep point; throws for a failed run.
+int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& err);
+
+}  // namespace rungclamp

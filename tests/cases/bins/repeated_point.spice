@@ -1,0 +1,6 @@
+* two fingers at one point
+* smallest widths: nfet_01v8 0.42 um at L 0.18 um
+.subckt repeated_point A Y VGND VNB
+XM1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+XM2 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420n l=180n
+.ends
