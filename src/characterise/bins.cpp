@@ -93,6 +93,7 @@ std::vector<std::string> swept_types(const std::vector<BinPoint>& points) {
   }
   return types;
 }
+
 }  // namespace
 
 bool BinPoint::operator<(const BinPoint& other) const {

@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices` and `widths` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -38,6 +38,8 @@ def main():
         blocker = Path(work) / "plain_file"
         blocker.write_text("a regular file in the way of --out\n")
         out = str(Path(work) / "out")
+        limits = str(Path(__file__).resolve().parents[2] / "signoff" / "rung_clamp.limits.toml")
+        cells = str(Path(__file__).resolve().parents[2] / "cells")
         before = files_under(work)
 
         cases = {
@@ -53,6 +55,15 @@ def main():
                 [args.test_tool, "layout", "bad_spacing", "--out", out], ["bad_spacing", "poly", "spacing", "0.210"]),
             "pre-check failure after a good cell": (
                 [args.test_tool, "layout", "test_inv", "bad_spacing", "--out", out], ["bad_spacing"]),
+            "devices without a cells folder": (
+                [args.tool, "devices", "--limits", limits, "--cells", str(Path(work) / "none"), "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md")], ["none", "no such folder"]),
+            "devices without a limits file": (
+                [args.tool, "devices", "--limits", str(Path(work) / "none.toml"), "--cells", cells, "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md")], ["none.toml"]),
+            "widths at a corner the limits file lacks": (
+                [args.tool, "widths", "--limits", limits, "--corner", "nocorner", "--out", out, "--cells", cells],
+                ["no corner nocorner"]),
         }
         passed = failed = 0
         for name, (command, words) in cases.items():
