@@ -11,9 +11,11 @@ TOOL     := $(CMAKE_BUILD)/rungclamp
 CONFIG   := signoff/rung_clamp.toml
 LIMITS   := signoff/rung_clamp.limits.toml
 LEAKAGE_RUNS := $(BUILD)/signoff/rung_clamp.sim.leakage
+DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
-.PHONY: all setup tool layout extract views check test footer-point crosscheck signoff clean
+.PHONY: all setup tool layout extract views check test devices device-sweep device-doc footer-point \
+	crosscheck signoff clean
 
 all: extract
 
@@ -35,14 +37,22 @@ extract: layout
 views: layout
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
 
+# bin sweep of every corner, held to the committed table
+device-sweep: tool
+	$(TOOL) devices --limits $(LIMITS) --cells cells --out $(BUILD)/devices --doc $(DEVICE_DOC) --jobs $(JOBS)
+
+devices: device-sweep
+	@cmp -s $(DEVICE_DOC) doc/device_bins.md || \
+	  { echo "doc/device_bins.md differs from $(DEVICE_DOC); run make device-doc and commit it"; exit 1; }
+
+device-doc: device-sweep
+	cp $(DEVICE_DOC) doc/device_bins.md
+
 # footer penalty at one point (10 fF, 50 ps), against the footer shorted
 footer-point: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
 	  --corner tt --corner ss --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
-
-test: tool
-	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
 # Bench leakage against a second simulation of the cell's bare devices: rc_invf_1 with
 # A = 1 asleep at ss and awake at tt. signoff sim also exits 1 when a row misses, which
@@ -60,12 +70,15 @@ crosscheck: extract
 	  --netlist $(BUILD)/extracted/rc_invf_1.spice --limits $(LIMITS) \
 	  --corner tt --state awake_a1 --out $(BUILD)/crosscheck/tt
 
+test: tool
+	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
+
 signoff: layout
 	@echo "open items (signoff/pending):"
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test footer-point crosscheck signoff
+check: test devices footer-point crosscheck signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -259,13 +259,14 @@ SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const Bench
   std::string body;
 
   // footer fingers, channel only
+  const std::string bare = " ad=" + number(bare_drain_area_um2) + " as=" + number(bare_drain_area_um2);
   const auto footers = footer_devices(cell);
   for (std::size_t i = 0; i < footers.size(); ++i) {
     const SpiceDevice& device = *footers[i];
     const std::string node = "nf" + std::to_string(i);
     const double drain = voltage("vgndv");
     body += "xf" + std::to_string(i) + " " + node + " 0 0 0 " + device.model + " w=" + number(width_um(cell, device)) +
-            " l=" + number(length_um(cell, device)) + "\n";
+            " l=" + number(length_um(cell, device)) + bare + "\n";
     body += "vf" + std::to_string(i) + " " + node + " 0 " + number(drain) + "\n";
     sources.push_back("-i(vf" + std::to_string(i) + ")");
     deck.elements.push_back({device.name + " footer " + model_name(device.model) + " w " +
@@ -286,10 +287,10 @@ SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const Bench
     const std::string size = " " + junction.model + " w=" + number(junction.width_um) + " l=" + number(junction.length_um);
     const std::string width = number(junction.width_um);
     body += "xj" + std::to_string(i) + " " + node + " " + node + " " + node + " 0" + size +
-            " ad=" + number(junction.area_um2) + " pd=" + number(junction.perimeter_um + junction.width_um) +
-            " as=0 ps=" + width + "\n";
-    body += "xk" + std::to_string(i) + " " + twin + " " + twin + " " + twin + " 0" + size + " ad=0 pd=" + width +
-            " as=0 ps=" + width + "\n";
+            " ad=" + number(junction.area_um2) + " pd=" + number(junction.perimeter_um + junction.width_um) + " as=" +
+            number(bare_drain_area_um2) + " ps=" + width + "\n";
+    body += "xk" + std::to_string(i) + " " + twin + " " + twin + " " + twin + " 0" + size + bare + " pd=" + width +
+            " ps=" + width + "\n";
     body += "vj" + std::to_string(i) + " " + node + " 0 " + number(bias) + "\n";
     body += "vk" + std::to_string(i) + " " + twin + " 0 " + number(bias) + "\n";
     sources.push_back("i(vk" + std::to_string(i) + ") - i(vj" + std::to_string(i) + ")");
@@ -315,7 +316,8 @@ SecondDeck awake_deck(const SpiceSubckt& cell, const Corner& corner) {
     const SpiceDevice& device = *pullups[i];
     const std::string node = "np" + std::to_string(i);
     body += "xp" + std::to_string(i) + " 0 hi " + node + " " + node + " " + device.model +
-            " w=" + number(width_um(cell, device)) + " l=" + number(length_um(cell, device)) + "\n";
+            " w=" + number(width_um(cell, device)) + " l=" + number(length_um(cell, device)) + " ad=" +
+            number(bare_drain_area_um2) + " as=" + number(bare_drain_area_um2) + "\n";
     body += "vp" + std::to_string(i) + " " + node + " 0 {vdd}\n";
     sources.push_back("-i(vp" + std::to_string(i) + ")");
     deck.elements.push_back({device.name + " pull-up " + model_name(device.model) + " w " +

@@ -10,6 +10,12 @@
 
 namespace rungclamp {
 
+// Diffusion area of a device meant to have none. ngspice's BSIM4 gives a drain
+// or source with ad = 0 and pd = 0 a saturation current of 1e-14 A whatever the
+// model says, which is more than an nfet_01v8 of 0.42 um leaks at tt, so such a
+// device gets this much area instead. Its own junction current is under 1e-20 A.
+inline constexpr double bare_drain_area_um2 = 1e-6;
+
 class NgspiceError : public std::runtime_error {
  public:
   using std::runtime_error::runtime_error;

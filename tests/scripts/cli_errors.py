@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout` and `rungclamp crosscheck` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices`, `widths` and `crosscheck` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -41,6 +41,8 @@ def main():
         blocker = Path(work) / "plain_file"
         blocker.write_text("a regular file in the way of --out\n")
         out = str(Path(work) / "out")
+        limits = str(Path(__file__).resolve().parents[2] / "signoff" / "rung_clamp.limits.toml")
+        cells = str(Path(__file__).resolve().parents[2] / "cells")
         before = files_under(work)
 
         cases = {
@@ -56,6 +58,15 @@ def main():
                 [args.test_tool, "layout", "bad_spacing", "--out", out], ["bad_spacing", "poly", "spacing", "0.210"]),
             "pre-check failure after a good cell": (
                 [args.test_tool, "layout", "test_inv", "bad_spacing", "--out", out], ["bad_spacing"]),
+            "devices without a cells folder": (
+                [args.tool, "devices", "--limits", limits, "--cells", str(Path(work) / "none"), "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md")], ["none", "no such folder"]),
+            "devices without a limits file": (
+                [args.tool, "devices", "--limits", str(Path(work) / "none.toml"), "--cells", cells, "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md")], ["none.toml"]),
+            "widths at a corner the limits file lacks": (
+                [args.tool, "widths", "--limits", limits, "--corner", "nocorner", "--out", out, "--cells", cells],
+                ["no corner nocorner"]),
         }
         crosscheck = [args.tool, "crosscheck", "--netlist", str(CASES / "footed.spice"),
                       "--limits", str(ROOT / "signoff" / "rung_clamp.limits.toml"), "--state", "sleep_a1", "--out", out]

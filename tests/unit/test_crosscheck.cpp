@@ -238,13 +238,13 @@ TEST(CrosscheckDeck, SleepDeckBiasesEachElement) {
   EXPECT_EQ(text.rfind("Crosscheck of footed sleep_a1 at ss", 0), 0u) << text;
   EXPECT_TRUE(contains(text, ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n")) << text;
   EXPECT_TRUE(contains(text, ".option gmin=1e-15\n")) << text;
-  EXPECT_TRUE(contains(text, "xf0 nf0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18\nvf0 nf0 0 1.25\n")) << text;
-  EXPECT_TRUE(contains(text, "xf1 nf1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.18\nvf1 nf1 0 1.25\n")) << text;
-  EXPECT_TRUE(contains(text, "xj0 nj0 nj0 nj0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.2 pd=1.5 as=0 ps=0.5\n"
-                             "xk0 nk0 nk0 nk0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0 pd=0.5 as=0 ps=0.5\n"
+  EXPECT_TRUE(contains(text, "xf0 nf0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=1e-06 as=1e-06\nvf0 nf0 0 1.25\n")) << text;
+  EXPECT_TRUE(contains(text, "xf1 nf1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=1e-06 as=1e-06\nvf1 nf1 0 1.25\n")) << text;
+  EXPECT_TRUE(contains(text, "xj0 nj0 nj0 nj0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=0.2 pd=1.5 as=1e-06 ps=0.5\n"
+                             "xk0 nk0 nk0 nk0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 ad=1e-06 as=1e-06 pd=0.5 ps=0.5\n"
                              "vj0 nj0 0 1.25\nvk0 nk0 0 1.25\n"))
       << text;
-  EXPECT_TRUE(contains(text, "xj2 nj2 nj2 nj2 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.22 pd=1.9 as=0 ps=0.42\n"))
+  EXPECT_TRUE(contains(text, "xj2 nj2 nj2 nj2 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.22 pd=1.9 as=1e-06 ps=0.42\n"))
       << text;
   EXPECT_TRUE(contains(text, "vj2 nj2 0 1.5\n")) << text;
   EXPECT_TRUE(contains(text, "let junction_3_a = i(vk3) - i(vj3)\n")) << text;
@@ -261,8 +261,8 @@ TEST(CrosscheckDeck, AwakeDeckHasThePullupsOnly) {
   PdkRoot pdk;
   Corner corner = ss_corner();
   const SecondDeck deck = awake_deck(case_cell("footed.spice"), corner);
-  EXPECT_TRUE(contains(deck.text, "xp0 0 hi np0 np0 sky130_fd_pr__pfet_01v8 w=0.65 l=0.25\nvp0 np0 0 {vdd}\n"));
-  EXPECT_TRUE(contains(deck.text, "xp1 0 hi np1 np1 sky130_fd_pr__pfet_01v8 w=0.7 l=0.25\nvp1 np1 0 {vdd}\n"));
+  EXPECT_TRUE(contains(deck.text, "xp0 0 hi np0 np0 sky130_fd_pr__pfet_01v8 w=0.65 l=0.25 ad=1e-06 as=1e-06\nvp0 np0 0 {vdd}\n"));
+  EXPECT_TRUE(contains(deck.text, "xp1 0 hi np1 np1 sky130_fd_pr__pfet_01v8 w=0.7 l=0.25 ad=1e-06 as=1e-06\nvp1 np1 0 {vdd}\n"));
   EXPECT_FALSE(contains(deck.text, "nfet"));
   ASSERT_EQ(deck.elements.size(), 2u);
   EXPECT_EQ(deck.elements[1].figure, "pullup_1_a");
