@@ -2,17 +2,19 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cstdlib>
 #include <exception>
-#include <set>
 #include <filesystem>
+#include <iomanip>
 #include <map>
 #include <optional>
+#include <set>
 
 #include "characterise/bins.h"
 #include "characterise/corners.h"
 #include "characterise/crosscheck.h"
+#include "characterise/footer.h"
 #include "characterise/jobs.h"
-#include "cli/footer_point.h"
 #include "sneak/widths.h"
 #include "writers/gds.h"
 #include "writers/views.h"
@@ -122,30 +124,10 @@ int dump(const Options& options, const std::vector<CellEntry>& cells, std::ostre
   return 0;
 }
 
-int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
-  CrosscheckOptions options;
-  const std::pair<const char*, std::string*> keys[] = {
-      {"--bench-log", &options.bench_log}, {"--netlist", &options.netlist}, {"--limits", &options.limits},
-      {"--corner", &options.corner},       {"--state", &options.state},     {"--out", &options.out},
-  };
-  for (std::size_t i = 1; i < args.size(); ++i) {
-    std::string* value = nullptr;
-    for (const auto& [key, field] : keys) {
-      if (args[i] == key) value = field;
-    }
-    if (!value) throw UsageError("crosscheck: unknown argument " + args[i]);
-    if (i + 1 >= args.size()) throw UsageError(args[i] + " needs a value");
-    *value = args[++i];
-  }
-  for (const auto& [key, field] : keys) {
-    if (field->empty()) throw UsageError(std::string("crosscheck needs ") + key);
-  }
-  return run_crosscheck(options, out) ? 0 : 1;
-}
-
 // Options of the ngspice commands: --name value pairs and plain arguments
 struct RunOptions {
   std::map<std::string, std::string> values;
+  std::map<std::string, std::vector<std::string>> lists;
   std::vector<std::string> plain;
 
   std::string required(const std::string& name) const {
@@ -168,7 +150,9 @@ struct RunOptions {
   }
 };
 
-RunOptions parse_run(const std::vector<std::string>& args, const std::vector<std::string>& names) {
+// names may be given once; repeated names any number of times, into lists
+RunOptions parse_run(const std::vector<std::string>& args, const std::vector<std::string>& names,
+                     const std::vector<std::string>& repeated = {}) {
   RunOptions options;
   for (std::size_t i = 1; i < args.size(); ++i) {
     const std::string& arg = args[i];
@@ -177,11 +161,75 @@ RunOptions parse_run(const std::vector<std::string>& args, const std::vector<std
       continue;
     }
     const std::string name = arg.substr(2);
-    if (std::find(names.begin(), names.end(), name) == names.end()) throw UsageError("unknown option " + arg);
+    const bool once = std::find(names.begin(), names.end(), name) != names.end();
+    const bool many = std::find(repeated.begin(), repeated.end(), name) != repeated.end();
+    if (!once && !many) throw UsageError("unknown option " + arg);
     if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
-    if (!options.values.emplace(name, args[++i]).second) throw UsageError(arg + " given twice");
+    if (many) {
+      options.lists[name].push_back(args[++i]);
+    } else if (!options.values.emplace(name, args[++i]).second) {
+      throw UsageError(arg + " given twice");
+    }
   }
   return options;
+}
+
+int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
+  const RunOptions options = parse_run(args, {"bench-log", "netlist", "limits", "corner", "state", "out"});
+  if (!options.plain.empty()) throw UsageError("crosscheck takes no plain arguments");
+  CrosscheckOptions settings;
+  settings.bench_log = options.required("bench-log");
+  settings.netlist = options.required("netlist");
+  settings.limits = options.required("limits");
+  settings.corner = options.required("corner");
+  settings.state = options.required("state");
+  settings.out = options.required("out");
+  return run_crosscheck(settings, out) ? 0 : 1;
+}
+
+double positive(const RunOptions& options, const std::string& name, double fallback) {
+  const std::string text = options.optional(name, "");
+  if (text.empty()) return fallback;
+  char* end = nullptr;
+  const double value = std::strtod(text.c_str(), &end);
+  if (end == text.c_str() || *end != '\0' || !(value > 0)) throw UsageError("--" + name + " needs a positive number");
+  return value;
+}
+
+int footer_point(const std::vector<std::string>& args, std::ostream& out) {
+  const RunOptions options =
+      parse_run(args, {"netlist", "limits", "out", "slew-ps", "load-ff", "kit", "kit-netlist"}, {"corner"});
+  if (options.plain.size() != 1) throw UsageError("footer-point takes one cell");
+  const std::string cell = options.plain.front();
+  const std::string netlist = options.required("netlist");
+  const std::filesystem::path folder = options.required("out");
+  FooterPoint point;
+  point.slew_ps = positive(options, "slew-ps", point.slew_ps);
+  point.load_ff = positive(options, "load-ff", point.load_ff);
+  point.kit_cell = options.optional("kit", "");
+  point.kit_netlist = options.optional("kit-netlist", "");
+  if (point.kit_cell.empty() != point.kit_netlist.empty()) throw UsageError("--kit needs --kit-netlist");
+  const auto found = options.lists.find("corner");
+  if (found == options.lists.end()) throw UsageError("missing --corner");
+
+  const std::vector<Corner> corners = read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml"));
+  out << std::fixed;
+  for (const std::string& name : found->second) {
+    const Corner& corner = find_corner(corners, name);
+    const FooterPenalty penalty = run_footer_point(netlist, cell, corner, point, folder / cell / corner.name);
+    for (const EdgeDelay& edge : penalty.edges) {
+      out << cell << " " << corner.name << " input " << edge.edge << ": " << std::setprecision(1)
+          << edge.footed * 1e12 << " ps footed, " << edge.shorted * 1e12 << " ps shorted, "
+          << std::setprecision(2) << edge.penalty_pct() << "%\n";
+    }
+    for (const auto& [edge, delay] : penalty.kit) {
+      out << point.kit_cell << " " << corner.name << " input " << edge << ": " << std::setprecision(1) << delay * 1e12
+          << " ps\n";
+    }
+    out << cell << " " << corner.name << ": slowest " << std::setprecision(2) << penalty.slowest_pct() << "%, mean "
+        << penalty.mean_pct() << "% (" << point.load_ff << " fF, " << point.slew_ps << " ps 20-80% input)\n";
+  }
+  return 0;
 }
 
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
@@ -270,13 +318,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     }
     if (command == "layout") return layout(parse(args), cells, out);
     if (command == "dump") return dump(parse(args), cells, out);
-    if (command == "footer-point") {
-      try {
-        return footer_point_command(args, out);
-      } catch (const std::invalid_argument& error) {
-        throw UsageError(error.what());
-      }
-    }
+    if (command == "footer-point") return footer_point(args, out);
     if (command == "crosscheck") return crosscheck(args, out);
     if (command == "devices") return devices(args, out, err);
     if (command == "widths") return widths(args, out, err);

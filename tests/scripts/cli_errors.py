@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout`, `devices`, `widths` and `crosscheck` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck` and `footer-point` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -20,6 +20,9 @@ def expect_failure(command, words, work, before):
     lines = [line for line in result.stderr.splitlines() if line.strip()]
     if result.returncode == 0:
         raise RuntimeError(f"exited 0: {' '.join(command)}")
+    # a usage error (exit 2) is followed by the usage text
+    if result.returncode == 2 and len(lines) > 1 and lines[1].startswith("usage:"):
+        lines = lines[:1]
     if len(lines) != 1:
         raise RuntimeError(f"stderr has {len(lines)} lines, expected one: {result.stderr!r}")
     for word in words:
@@ -78,6 +81,18 @@ def main():
                 crosscheck + ["--corner", "ss", "--bench-log", str(CASES / "bench_garbled.txt")], ["is not a number"]),
             "crosscheck, unknown corner": (
                 crosscheck + ["--corner", "hot", "--bench-log", str(CASES / "bench_ss.txt")], ["no corner hot"]),
+        })
+        gated = str(ROOT / "tests" / "cases" / "footer" / "gated.spice")
+        footer = [args.tool, "footer-point", "gated", "--limits", limits, "--out", out]
+        cases.update({
+            "footer-point without a corner": (footer + ["--netlist", gated], ["missing --corner"]),
+            "footer-point with a negative slew": (
+                footer + ["--netlist", gated, "--corner", "tt", "--slew-ps", "-50"], ["--slew-ps needs a positive"]),
+            "footer-point with a missing netlist": (
+                footer + ["--netlist", str(Path(work) / "absent.spice"), "--corner", "tt"], ["absent.spice"]),
+            "footer-point on a cell with no sleep device": (
+                [args.tool, "footer-point", "ungated", "--limits", limits, "--out", out, "--corner", "tt",
+                 "--netlist", str(ROOT / "tests" / "cases" / "footer" / "ungated.spice")], ["no device gated by SLEEP_B"]),
         })
         passed = failed = 0
         for name, (command, words) in cases.items():
