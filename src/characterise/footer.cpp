@@ -29,6 +29,14 @@ const SpiceSubckt& find_cell(const SpiceNetlist& netlist, const std::string& cel
   throw FooterError(netlist.file + ": no subcircuit " + cell);
 }
 
+SpiceNetlist read_netlist(const std::string& path) {
+  try {
+    return read_spice(path);
+  } catch (const SpiceError& error) {
+    throw FooterError(error.what());
+  }
+}
+
 std::vector<std::string> read_lines(const std::string& path) {
   std::ifstream input(path);
   if (!input) throw FooterError(path + ": cannot read");
@@ -40,12 +48,7 @@ std::vector<std::string> read_lines(const std::string& path) {
 }  // namespace
 
 std::string short_sleep_devices(const std::string& netlist_path, const std::string& cell, const std::string& renamed) {
-  SpiceNetlist netlist;
-  try {
-    netlist = read_spice(netlist_path);
-  } catch (const SpiceError& error) {
-    throw FooterError(error.what());
-  }
+  const SpiceNetlist netlist = read_netlist(netlist_path);
   const SpiceSubckt& subckt = find_cell(netlist, cell);
 
   // first line of each sleep device, with the resistor that replaces it
@@ -108,12 +111,7 @@ double FooterPenalty::mean_pct() const {
 
 std::string footer_point_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                               const FooterPoint& point) {
-  SpiceNetlist netlist;
-  try {
-    netlist = read_spice(netlist_path);
-  } catch (const SpiceError& error) {
-    throw FooterError(error.what());
-  }
+  const SpiceNetlist netlist = read_netlist(netlist_path);
   const SpiceSubckt& subckt = find_cell(netlist, cell);
   const std::string reference = cell + "_shorted";
 
