@@ -95,8 +95,8 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
    * - T2
      - An hvtp slot over the pfet that reaches the top edge fails against flipped cells in the row above. With slot edges off the site grid, edges landed 50 nm apart (signoff abutment). With edges on site boundaries, two rc_invf_1 offset by five sites still touch corner to corner, an offset that signoff's sample array does not place, so abutment passed.
      - high
-     - No slot reaches the top edge (T1's band is closed across the cell), and a pfet_01v8 gate ends 0.18 um below it, so one pfet finger is at most 0.675 um wide. rc_invf_1's pfet is 0.675 um.
-     - The pre-check's top-band rule. A one-off sweep of rc_invf_1 over rc_invf_1 at offsets of -8 to +8 sites in both flips, through the kit's KLayout deck, gave no marker on the current layout and 16 hvtp markers on the slotted one.
+     - No slot reaches the top edge (T1's band is closed across the cell), and a pfet_01v8 gate ends 0.18 um below it, so one pfet finger is at most 0.675 um wide. rc_invf_1 now has two pfet fingers of 0.5 um.
+     - The pre-check's top-band rule. A one-off sweep of rc_invf_1 over rc_invf_1 at offsets of -8 to +8 sites in both flips, through the kit's KLayout deck, gave no marker on the seven-site layout and 16 hvtp markers on the slotted one. The sweep was not run again on the nine-site redraw, whose band is the same full-width band.
    * - T3
      - Neither the kit's KLayout deck (width and spacing only) nor Magic (rules on device types) checks hvtp and lvtn against gates or against each other. In the template review, a pfet_01v8 gate 0.13 um from hvtp and lvtn 0.185 um from hvtp both passed signoff drc and abutment.
      - high
@@ -105,7 +105,7 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
    * - T4
      - lvtn drawn as Magic grows it from the gate (0.18 um) reached y = 0.055 um, so a mirrored rung-clamp cell in the row below put its lvtn 0.11 um away (lvtn.2).
      - medium
-     - lvtn stays 0.19 um inside every cell edge, so an lvt gate's diffusion starts at y = 0.37 um or higher and rc_invf_1's logic nfet is 0.515 um wide.
+     - lvtn stays 0.19 um inside every cell edge, so an lvt gate's diffusion starts at y = 0.37 um or higher. rc_invf_1's n strip runs from y = 0.37 to 0.79 um.
      - RowImplants.LvtnMarginAtAndJustUnder, and the .mag round trip, which needs the drawn lvtn to hold Magic's.
    * - T5
      - lvtn 0.19 um from a side edge and reaching above y = 0.87 um comes within 0.38 um of a neighbour's hvtp band (lvtn.9), and neither deck sees it.
@@ -120,7 +120,7 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
    * - T7
      - rc_invf_1's poly contact for A sat 0.21 um from the pfet's diffusion, under Magic's licon.9 + psdm.5a limit of 0.235 um.
      - medium
-     - Between n-diffusion ending at y = 0.885 um and p-diffusion starting at y = 1.485 um, a poly licon lies at y = 1.075 to 1.245 um, and the li1 pin around it is still centred on the track at y = 1.19 um.
+     - Between n-diffusion ending at y = 0.79 um and p-diffusion starting at y = 1.485 um, a poly licon lies at y = 1.075 to 1.245 um, and the li1 pin around it is still centred on the track at y = 1.19 um. Both of rc_invf_1's gate contacts sit in that row.
      - signoff drc.
    * - T8
      - The footer penalty rows named no domain. Over a characterisation grid, slow input edges with tiny loads give reference delays near zero or below it, and the template review found a ratio of 104% on inv_1's index at tt (0.5 fF, 650 ps), where the two delays differ by about 5 ps.
@@ -128,17 +128,82 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
      - The rows are taken over the characterisation grid at points where the reference delay is at least 20 ps.
      - Rows footer_penalty_slowest and footer_penalty_mean, open until the bench and the characteriser exist (rung_clamp:spec:footer_penalty_slowest, rung_clamp:spec:footer_penalty_mean).
    * - T9
-     - rc_invf_1 falls more slowly than inv_1, because its 0.515 um lvt nfet and the footer replace inv_1's 0.65 um nfet_01v8. A one-point run on the extracted netlists (10 fF, 50 ps edge) gave 57 ps against 52 ps at tt and 88 ps against 75 ps at ss, with rise within 2% of inv_1. In the template review a 0.65 um lvt nfet matched inv_1 but left 18.3% footer penalty at ss.
+     - rc_invf_1 is slower than inv_1 both ways. Its 0.42 um lvt nfet and the footer replace inv_1's 0.65 um nfet_01v8, and its two 0.5 um pfet_01v8 fingers at L = 0.25 um replace inv_1's 1.0 um pfet_01v8_hvt. In `make footer-point` (extracted netlists, 10 fF, a 50 ps input edge from 20% to 80%, inv_1 in the same deck) the output falls in 78.1 ps against 59.8 ps at tt and 122.5 ps against 83.9 ps at ss, and rises in 149.1 ps against 114.3 ps at tt and 178.8 ps against 152.7 ps at ss. A wider lvt nfet needs a wider footer, whose junctions break sleep_leakage_hot (D8), and a leakier pfet would stop the footer from being a sleep point (D6).
      - low
-     - None now. The footer rows keep their margin, and the datasheet will state the fall against inv_1 over the whole grid.
+     - None now. The datasheet will state both edges against inv_1 over the whole grid.
      - The characteriser's comparison with inv_1 in the same deck (plan:tool:characteriser).
    * - T10
-     - rc_invf_1 takes 7 sites (8.76 um2 against 3.75 um2), and its virtual-ground strap blocks the met1 tracks at y = 0.51 and 0.85 um over x = 0.32 to 2.27 um.
+     - rc_invf_1 takes 9 sites (11.26 um2 against 3.75 um2), and its virtual-ground strap blocks the met1 tracks at y = 0.51 and 0.85 um over x = 0.78 to 2.91 um. The n strip of five footer fingers and the lvt nfet is 3.22 um long, and the pfet pair must sit with its shared drain over Y's n drain, because Y's li1 cannot bend past A's contact. Eight sites would need Y on met1.
      - low
-     - None now. In the template review, five rc_invf_1 with three inv_1 routed in OpenROAD with no detailed-route violation.
+     - None now. In the template review, five seven-site rc_invf_1 with three inv_1 routed in OpenROAD with no detailed-route violation. The nine-site cell has not been routed.
      - The routed block (plan:block:routed).
    * - T11
      - The implant pre-check read the kit's hvtp and lvtn rules without testing that they exist.
      - low
      - A kit without those rules fails the check.
      - No unit test, because sky130 is the only kit that can be built.
+
+Device sizes
+------------
+
+rc_invf_1 as first drawn signed off but did not leak less than the kit cell it replaces. The cases below come from measuring it and from redrawing it. Each device is now chosen from the bin sweep of `make devices` (the generated table is doc/device_bins.md), and the sleep leakage rows are locked. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit 34434af, pinned with `taskset -c 0,1`: bench leakage in its `signoff run`, `make footer-point` and `make crosscheck`. Figures named as the sizing run come from schematic decks with estimated diffusion, which are not part of the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - rc_invf_1 as first drawn had a footer of four nfet_01v8 fingers of 0.65/0.15 um and a pfet_01v8 of 0.675/0.15 um, both in leaky bins. Extracted and simulated beside inv_1, it leaked 22.9 pW asleep at ss against 6.55 pW for inv_1 (3.49 times), and 229 pW awake at tt against 2.71 pW (84 times).
+     - high
+     - Every device comes from the bin sweep. The footer is five nfet_01v8 fingers of 0.42/0.18 um, a sleep point, with a 0.42/0.15 um nfet_01v8_lvt and two pfet_01v8 fingers of 0.5/0.25 um. Rows sleep_leakage (0.5 times the kit cell at tt) and sleep_leakage_hot (1.0 times at ss) bind every cell with a sleep device.
+     - Bench leakage. Asleep, rc_invf_1 leaks 0.049 pW at tt (0.018 times inv_1's 2.71 pW) and 6.15 pW at ss (0.938 times inv_1's 6.55 pW). Awake, its worst state leaks 7.10 pW at tt (2.62 times) and 43.5 pW at ss (6.64 times), with A = 1 in both. Mean awake over mean asleep is 141 at tt and 5.09 at ss.
+   * - D1
+     - inv_1's own netlist has no diffusion areas, so it has no junction leakage, while our extracted cell does. Asleep, Y and vgndv float high (1.59 V and 1.40 V at ss with A = 1), and their n diffusions leak to the substrate whatever the footer does. In the redrawn cell at ss these junctions carry 3.73 pA of the 3.84 pA asleep, and the footer channels only 0.30 pA.
+     - high
+     - Both cells are extracted by `signoff extract` and simulated in one deck, and the hot bound is 1.0 times the kit cell. The layout keeps the diffusion on Y and vgndv small. The logic nfet's source is the first footer drain, each other vgndv region is shared by two fingers, so five fingers need three vgndv regions, and Y's n drain is one end region of 0.285 um. The sweep gives junction leakage per um2 and per um of edge.
+     - Rows sleep_leakage and sleep_leakage_hot, and `make crosscheck`. Its second deck of bare footer fingers and junctions at the voltages the bench found gives 6.03 pW at ss against the bench's 6.15 pW (ratio 1.02, allowed 0.67 to 1.5). The junction columns of doc/device_bins.md.
+   * - D2
+     - Every model bin of the four device types starts at W = 0.42 um. A 0.36 um nfet_01v8 is legal to draw, passed the old width test and stops ngspice with "could not find a valid modelname".
+     - medium
+     - 0.42 um is the smallest width of all four types, L is at least 0.15 um, and each schematic header gives the length beside the smallest width. `rungclamp widths` runs one ngspice operating point for each (type, W, L) a schematic uses.
+     - TemplateWidths.NfetOf036FailsThoughTheRulesAllowIt and the rest of TemplateWidths and WidthPoints, ctest widths_ngspice_cells on every schematic, and widths_ngspice_catches_nfet_036, which needs ngspice's own error for a 0.36 um nfet_01v8.
+   * - D3
+     - rc_swf_4 has a sleep device but no kit cell, and rc_invv_1 and rc_nand2v_1 have none inside, so the shared footer would never be bounded asleep.
+     - medium
+     - The footless gates are measured as a group in bench leakage, four rc_invv_1 on one rc_swf_4 against four inv_1, and the same for rc_nand2v_1 against nand2_1.
+     - Bench leakage when the core set lands. Not built yet (plan:case:D3_shared_footer_leakage).
+   * - D4
+     - Bin minima are sharp. A footer at a point whose neighbours leak far more would count as high-Vt to the sneak-path checker and leak like low-Vt once drawn a little off.
+     - medium
+     - Sleep devices use only sleep points. Each is judged by the largest off current of itself, of L 5 nm either side and of the next smaller and larger swept width, and at every corner that must lie strictly below every logic point the schematics draw. `make devices` fails when a drawn sleep device is not at a sleep point, and when the committed table differs from a new run.
+     - DeviceBins.SleepFigureMustBeStrictlyBelowTheBar (equal fails), WorstNeighbourJudgesAPoint (L 5 nm shorter and longer, then the narrower and wider width, each the worse one in turn), LeastLogicPointIsTheBar, DrawnSleepDeviceOffASleepPointFails and BadSweepLogsFail, and `make devices` in CI.
+   * - D5
+     - The figures quoted in the plan do not come out of the kit's combined models, which signoff and our benches load. nfet_01v8 at 0.42/0.18 um leaks 0.134 pA per um at ss there, not 0.033, and 0.42/0.185 um leaks 0.253 pA per um.
+     - low
+     - doc/device_bins.md is the reference, and no figure is taken from the plan.
+     - `make devices`.
+   * - D6
+     - The least leaky logic point sets the bar for every sleep point. A pfet_01v8 of 0.65/0.25 um leaks 0.743 pA per um at sf, below the 1.26 pA per um of nfet_01v8 at 0.50/0.18 um, the width neighbour of the 0.42/0.18 um footer, so with that pfet no footer of 0.42 um is a sleep point. Any later logic device at a low-leakage point moves the bar for every cell, and no pfet_01v8_hvt point is a sleep point at all while the ff bar stands at 0.103 pA per um.
+     - medium
+     - rc_invf_1's pfet fingers are 0.5/0.25 um (3.69 pA per um at sf), which sets the sf bar at 3.69 and leaves 0.42/0.18 um a sleep point. Headers for rc_mux2fh_1 must be chosen against the bar of its day.
+     - `make devices`, which judges every drawn sleep device against the logic points of every schematic.
+   * - D7
+     - Magic's full rules ask for 0.415 um of diffusion between an lvt gate and a standard gate on the same strip (lvtn.3b), which the kit's KLayout deck does not check. The first redraw shared a 0.37 um vgndv region between the last footer finger and the lvt nfet.
+     - medium
+     - The shared region is 0.415 um, and A's poly contact sits above it.
+     - signoff drc and abutment.
+   * - D8
+     - Sleep leakage at ss binds rc_invf_1 against the footer penalty. Five fingers give 0.938 times inv_1 asleep at ss and a slowest penalty of 13.4% at one point. In the sizing run, four fingers left about 0.75 times and an 18% slowest penalty at one point, too close to 20% before the whole grid is run, and three fingers 24%.
+     - medium
+     - Five fingers. The hot sleep figure has 6% margin, and a later change that adds diffusion to Y or vgndv will show in sleep_leakage_hot first.
+     - Row sleep_leakage_hot, and `make footer-point`, which gives a slowest penalty of 9.9% (mean 5.1%) at tt and 13.4% (mean 6.8%) at ss, at 10 fF with a 50 ps input edge, against the extracted netlist with its footer shorted. The grid follows in bench footer_delay (rung_clamp:spec:footer_penalty_slowest, rung_clamp:spec:footer_penalty_mean).
+   * - D9
+     - ngspice gives a drain or source with neither area nor perimeter a junction of 1e-14 A whatever the model says. That is more than an nfet_01v8 of 0.42 um leaks at tt, so a bare device in a deck reads high, and the kit's n diode (sky130_fd_pr__diode_pw2nd_05v5) does not match the MOS models' own junctions. In a one-off deck at ss and 1.4 V, not kept, it gave 1.30 pA per um2 and 1.71 pA per um of edge against 3.00 and 0.65 for nfet_01v8, which put a junction-heavy cross-check at 0.64.
+     - medium
+     - Bare devices in the sweep and the cross-check carry a diffusion of 1e-6 um2. The cross-check takes each junction from its own device's model, less a twin with no diffusion.
+     - DeviceBins.DeckHasOneOpAndEveryDevice and CrosscheckDeck.SleepDeckBiasesEachElement, which hold the decks to those lines.

@@ -38,20 +38,20 @@ void expect_ngspice_error(const std::string& name, const std::string& text) {
 // ngspice output
 
 TEST(NgspiceOutput, ReadsMeasuresWithTheirTrailingTimes) {
-  const NgspiceOutput output = parsed("ngspice/good.log");
+  const NgspiceOutput output = parsed("ngspice/good.out");
   EXPECT_DOUBLE_EQ(output.single("footed_rise"), 7.81e-11);
   EXPECT_DOUBLE_EQ(output.single("shorted_fall"), 1.487e-10);
   EXPECT_FALSE(output.has("targ"));
 }
 
 TEST(NgspiceOutput, ErrorLinesFail) {
-  expect_ngspice_error("ngspice/measure_failed.log", ":3: Error: measure");
-  expect_ngspice_error("ngspice/no_model.log", "Error on line 21");
+  expect_ngspice_error("ngspice/measure_failed.out", ":3: Error: measure");
+  expect_ngspice_error("ngspice/no_model.out", "Error on line 21");
 }
 
 TEST(NgspiceOutput, GarbledOrEmptyFails) {
-  expect_ngspice_error("ngspice/garbled.log", "footed_rise is not a number: 7.81x-11");
-  expect_ngspice_error("ngspice/cut.log", "no figures printed");
+  expect_ngspice_error("ngspice/garbled.out", "footed_rise is not a number: 7.81x-11");
+  expect_ngspice_error("ngspice/cut.out", "no figures printed");
 }
 
 TEST(NgspiceOutput, SingleNeedsExactlyOneValue) {
@@ -126,10 +126,10 @@ TEST(FooterPenalty, NegativePenaltyIsKeptAndBadDelaysFail) {
 }
 
 TEST(FooterPenalty, ReadsTheFourDelays) {
-  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.log"));
+  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"));
   ASSERT_EQ(penalty.edges.size(), 2u);
   EXPECT_NEAR(penalty.edges[0].penalty_pct(), (7.81 / 7.11 - 1) * 100, 1e-9);
-  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.log")), NgspiceError);
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.out")), NgspiceError);
 }
 
 TEST(FooterPointDeck, OneDataInputOnly) {

@@ -8,11 +8,21 @@ Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer
 
 | cell | function (awake) | sleep device | nearest kit cell | area |
 |---|---|---|---|---|
-| rc_invf_1 | Y = !A | nfet_01v8 footer, four fingers of 0.65 um | sky130_fd_sc_hd__inv_1 (3.75 um2) | 8.76 um2, 7 sites |
+| rc_invf_1 | Y = !A | nfet_01v8 footer, five fingers of 0.42/0.18 um | sky130_fd_sc_hd__inv_1 (3.75 um2) | 11.26 um2, 9 sites |
 
-Areas are the figure CELL.area_um2 of `signoff run`. rc_invf_1 is 2.3 times the kit's inverter, mostly because its footer is four fingers (2.6 um, five times the 0.515 um logic nfet) on the same strip. Its pfet_01v8 is 0.675 um and its logic nfet_01v8_lvt 0.515 um, against 1.0 um pfet_01v8_hvt and 0.65 um nfet_01v8 in inv_1.
+Areas are the figure CELL.area_um2 of `signoff run`. rc_invf_1 is three times the kit's inverter. Its n strip carries the five footer fingers and the 0.42/0.15 um nfet_01v8_lvt, whose source is the first footer drain, and its two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. Every device sits at a point of the bin sweep (doc/device_bins.md), and the footer at a sleep point.
 
-The other cells of the plan are listed in signoff/pending until they are drawn.
+The figures below come from `.ci/run` on a clean clone of commit 34434af, with inv_1 extracted the same way and simulated in the same deck. Leakage is the worst input state, from bench leakage, and delay is from `make footer-point` at 10 fF with a 50 ps input edge (20% to 80%).
+
+| figure | rc_invf_1, tt | inv_1, tt | rc_invf_1, ss | inv_1, ss |
+|---|---|---|---|---|
+| leakage asleep | 0.049 pW | | 6.15 pW | |
+| leakage awake | 7.10 pW | 2.71 pW | 43.5 pW | 6.55 pW |
+| Y falling | 78.1 ps | 59.8 ps | 122.5 ps | 83.9 ps |
+| Y rising | 149.1 ps | 114.3 ps | 178.8 ps | 152.7 ps |
+| footer penalty, slowest and mean | 9.9%, 5.1% | | 13.4%, 6.8% | |
+
+Asleep, rc_invf_1 leaks 0.018 times inv_1 awake at tt and 0.938 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell: a wider footer or logic nfet would add diffusion to those nodes. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 | port | meaning |
 |---|---|
@@ -23,26 +33,43 @@ The other cells of the plan are listed in signoff/pending until they are drawn.
 
 ## Building
 
-On a fresh Debian machine of the project's kind (the SKY130 kit in $PDK_ROOT, Magic, Netgen, KLayout with $PYTHON_EXE, ngspice and `signoff` on the PATH), install the build packages and build the library:
+On a fresh Debian machine of the project's kind (the SKY130 kit in $PDK_ROOT, Magic, Netgen, KLayout with $PYTHON_EXE, ngspice and `signoff` on the PATH), build the library with
 
 ```
-apt-get install cmake g++ make libboost-dev libgtest-dev
 make
 ```
 
-`make` builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, and extracts them into build/extracted with `signoff extract`. `make views` copies the rebuilt LEF into lef/, where sign-off holds it equal to the rebuilt one.
-
-To run the tests and the whole sign-off:
+and run the tests and the whole sign-off with
 
 ```
 make check
 ```
 
-This runs the unit and layout tests with ctest and the leakage cross-check (`make crosscheck`, below), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+`make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, and extracts the cells and their kit cells into build/extracted with `signoff extract`. The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF into lef/, where sign-off holds it equal to the rebuilt one.
+
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+
+## Device bins
+
+The kit's models are binned by width and length, and off current jumps from one bin to the next. `make devices` sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt over W = 0.42 to 1.0 um and L = 0.15, 0.18, 0.2 and 0.25 um with their 5 nm neighbours, at all six corners, one ngspice run per corner. It writes off current per um, on current per um at 0.1 V and at vdd, and junction leakage per um2 and per um of drain edge, and fails when the committed doc/device_bins.md differs from the new table (`make device-doc` copies it in).
+
+A sleep device (gate on SLEEP_B or SLEEP) must sit at a sleep point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every logic point the schematics draw. `make devices` fails when a drawn sleep device is not at one. Note that the least leaky logic point sets the bar for every cell, so a new logic device at a low-leakage point can take a footer off the list.
+
+Each schematic's header states the smallest width of each device type with its length, for example
+
+```
+* smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.15 um, pfet_01v8 0.5 um at L 0.25 um
+```
+
+and the width test holds every device to 0.42 um and L to at least 0.15 um, the start of every model bin. It also runs one ngspice operating point for each (type, W, L) that a schematic uses, because ngspice stops on a size that has no model.
+
+## Footer penalty at one point
+
+`make footer-point` times each footed cell against the same extracted netlist with its sleep devices shorted, at tt and ss, with 10 fF on the output and a straight input edge of 50 ps from 20% to 80%. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source. The nearest kit cell runs in the same deck for comparison. The rows footer_penalty_slowest and footer_penalty_mean are judged over the whole characterisation grid by bench footer_delay, which comes with the characteriser.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, and later the models and the specification rows. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.
+The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, the logic of the Verilog model, our own benches against the specification rows, and later the Liberty models. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.
 
 signoff/rung_clamp.limits.toml holds the corners and every specification row of the library, and doc/design_review.rst keeps the design review with the test or run that covers each case.
 
@@ -58,7 +85,7 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 
 Each cell has its own block of instances and lines in the deck, and a new cell adds one. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
-`make crosscheck` holds the bench against a second simulation of the bare devices of rc_invf_1. With A = 1 asleep at ss, the second deck holds each footer finger (w and l only) at the V(vgndv) that the bench found, and every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion, which leaves the drain junction alone. With A = 1 awake at tt, it holds the bare pfets with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, so a bench figure off by a factor of 2 fails.
+`make crosscheck` holds the bench against a second simulation of the bare devices of rc_invf_1. With A = 1 asleep at ss, the second deck holds each footer finger (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion, which leaves the drain junction alone. With A = 1 awake at tt, it holds the bare pfets with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, so a bench figure off by a factor of 2 fails.
 
 ## Row template
 
@@ -78,6 +105,7 @@ hd cells carry hvtp from y = 1.25 um to their top edge, so that the flipped row 
 | src/cells | one generator per cell |
 | src/writers | GDS, Magic .mag and LEF writers |
 | src/sneak | flat SPICE reader and the schematic width check |
+| src/characterise | ngspice runs, the corner reader, the bin sweep, the footer penalty and the leakage cross-check |
 
 ```
 build/cmake/rungclamp layout rc_invf_1 --out build
