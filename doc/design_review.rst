@@ -146,7 +146,7 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
 Device sizes
 ------------
 
-rc_invf_1 as first drawn signed off but did not leak less than the kit cell it replaces. The cases below come from measuring it and from redrawing it. Each device is now chosen from the bin sweep of `make devices` (the generated table is doc/device_bins.md), and the sleep leakage rows are locked. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit 34434af, pinned with `taskset -c 0,1`: bench leakage in its `signoff run`, `make footer-point` and `make crosscheck`. Figures named as the sizing run come from schematic decks with estimated diffusion, which are not part of the repository.
+rc_invf_1 as first drawn signed off but did not leak less than the kit cell it replaces. The cases below come from measuring it and from redrawing it. Each device is now chosen from the bin sweep of `make devices` (the generated table is doc/device_bins.md), and the sleep leakage rows are locked. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit 92b7b91, pinned with `taskset -c 0,1`: bench leakage in its `signoff run`, `make footer-point` and `make crosscheck`. Figures named as the sizing run come from schematic decks with estimated diffusion, which are not part of the repository.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
      - Every device comes from the bin sweep. The footer is five nfet_01v8 fingers of 0.42/0.18 um, a sleep point, with a 0.42/0.15 um nfet_01v8_lvt and two pfet_01v8 fingers of 0.5/0.25 um. Rows sleep_leakage (0.5 times the kit cell at tt) and sleep_leakage_hot (1.0 times at ss) bind every cell with a sleep device.
      - Bench leakage. Asleep, rc_invf_1 leaks 0.049 pW at tt (0.018 times inv_1's 2.71 pW) and 6.15 pW at ss (0.938 times inv_1's 6.55 pW). Awake, its worst state leaks 7.10 pW at tt (2.62 times) and 43.5 pW at ss (6.64 times), with A = 1 in both. Mean awake over mean asleep is 141 at tt and 5.09 at ss.
    * - D1
-     - inv_1's own netlist has no diffusion areas, so it has no junction leakage, while our extracted cell does. Asleep, Y and vgndv float high (1.59 V and 1.40 V at ss with A = 1), and their n diffusions leak to the substrate whatever the footer does. In the redrawn cell at ss these junctions carry 3.73 pA of the 3.84 pA asleep, and the footer channels only 0.30 pA.
+     - inv_1's own netlist has no diffusion areas, so it has no junction leakage, while our extracted cell does. Asleep, Y and vgndv float high (1.59 V and 1.40 V at ss with A = 1), and their n diffusions leak to the substrate whatever the footer does. In the second deck of `make crosscheck` for the redrawn cell at ss with A = 1, these junctions carry 3.53 pA and the five footer channels 0.25 pA, against 3.84 pA from the supplies in the bench.
      - high
      - Both cells are extracted by `signoff extract` and simulated in one deck, and the hot bound is 1.0 times the kit cell. The layout keeps the diffusion on Y and vgndv small. The logic nfet's source is the first footer drain, each other vgndv region is shared by two fingers, so five fingers need three vgndv regions, and Y's n drain is one end region of 0.285 um. The sweep gives junction leakage per um2 and per um of edge.
      - Rows sleep_leakage and sleep_leakage_hot, and `make crosscheck`. Its second deck of bare footer fingers and junctions at the voltages the bench found gives 6.03 pW at ss against the bench's 6.15 pW (ratio 1.02, allowed 0.67 to 1.5). The junction columns of doc/device_bins.md.
