@@ -236,11 +236,7 @@ TEST(DeviceBins, BadSweepLogsFail) {
 
 TEST(DeviceBins, DeckHasOneOpAndEveryDevice) {
   setenv("PDK_ROOT", "/pdk", 0);
-  Corner corner;
-  corner.name = "ss";
-  corner.process = "ss";
-  corner.vdd = 1.6;
-  corner.temp = 100;
+  const Corner corner{"ss", "ss", 1.6, 100, {}};
   const std::string deck = sweep_deck({footer, logic_pfet}, corner);
   EXPECT_NE(deck.find("xo0 do0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=1e-06\nvo0 do0 0 {vdd}\n"),
             std::string::npos)

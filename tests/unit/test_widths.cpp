@@ -141,11 +141,7 @@ TEST(WidthPoints, OnePointPerDistinctTypeWidthAndLength) {
 
 TEST(WidthPoints, DeckHasOneDeviceAndOneFigurePerPoint) {
   setenv("PDK_ROOT", "/pdk", 0);
-  Corner corner;
-  corner.name = "tt";
-  corner.process = "tt";
-  corner.vdd = 1.8;
-  corner.temp = 25;
+  const Corner corner{"tt", "tt", 1.8, 25, {}};
   const auto points = width_points(read_spice(source("tests/cases/widths/smallest_first.spice")));
   const std::string deck = width_deck(points, corner);
   EXPECT_NE(deck.find("x1 d1 gp 0 0 sky130_fd_pr__pfet_01v8 w=0.42 l=0.15\n"), std::string::npos) << deck;
