@@ -190,18 +190,18 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
    * - D6
      - The least leaky logic point sets the bar for every sleep point. A pfet_01v8 of 0.65/0.25 um leaks 0.743 pA per um at sf, below the 1.26 pA per um of nfet_01v8 at 0.50/0.18 um, the width neighbour of the 0.42/0.18 um footer, so with that pfet no footer of 0.42 um is a sleep point. Any later logic device at a low-leakage point moves the bar for every cell, and no pfet_01v8_hvt point is a sleep point at all while the ff bar stands at 0.103 pA per um.
      - medium
-     - rc_invf_1's pfet fingers are 0.5/0.25 um (3.69 pA per um at sf), which sets the sf bar at 3.69 and leaves 0.42/0.18 um a sleep point. Headers for rc_mux2fh_1 must be chosen against the bar of its day.
-     - `make devices`, which judges every drawn sleep device against the logic points of every schematic.
+     - rc_invf_1's pfet fingers are 0.5/0.25 um (3.69 pA per um at sf), which sets the sf bar at 3.69 and leaves 0.42/0.18 um a sleep point. No header is possible yet. At ff the bar is 0.103 pA per um, set by the lvt nfet, and every pfet_01v8_hvt point has itself or a neighbour above it (1.00/0.25 um leaks 0.0568 pA per um, but 1.00/0.245 um leaks 0.116). rc_mux2fh_1 cannot be drawn under the locked rule as it stands, which needs a decision of the plan, for example judging a header against the pfet logic points only.
+     - `make devices`, which judges every drawn sleep device against the logic points of every schematic. The header question stays open (plan:cell:rc_mux2fh_1).
    * - D7
      - Magic's full rules ask for 0.415 um of diffusion between an lvt gate and a standard gate on the same strip (lvtn.3b), which the kit's KLayout deck does not check. The first redraw shared a 0.37 um vgndv region between the last footer finger and the lvt nfet.
      - medium
      - The shared region is 0.415 um, and A's poly contact sits above it.
      - signoff drc and abutment.
    * - D8
-     - Sleep leakage at ss binds rc_invf_1 against the footer penalty. Five fingers give 0.938 times inv_1 asleep at ss and a slowest penalty of 13.4% at one point. In the sizing run, four fingers left about 0.75 times and an 18% slowest penalty at one point, too close to 20% before the whole grid is run, and three fingers 24%.
+     - Sleep leakage at ss binds rc_invf_1 against the footer penalty. Five fingers give 0.938 times inv_1 asleep at ss and a largest penalty of 13.4% at one point. In the sizing run, four fingers left about 0.75 times and an 18% penalty at one point, too close to 20% before the whole grid is run, and three fingers 24%. Away from the one point, the largest penalty at ss reached 17.0% at 200 fF with a 10 ps edge in a one-off run of `rungclamp footer-point`, so the grid has about 3 points of margin there.
      - medium
      - Five fingers. The hot sleep figure has 6% margin, and a later change that adds diffusion to Y or vgndv will show in sleep_leakage_hot first.
-     - Row sleep_leakage_hot, and `make footer-point`, which gives a slowest penalty of 9.9% (mean 5.1%) at tt and 13.4% (mean 6.8%) at ss, at 10 fF with a 50 ps input edge, against the extracted netlist with its footer shorted. The grid follows in bench footer_delay (rung_clamp:spec:footer_penalty_slowest, rung_clamp:spec:footer_penalty_mean).
+     - Row sleep_leakage_hot, and `make footer-point`, which gives a largest penalty over the edges of 9.9% (mean 5.1%) at tt and 13.4% (mean 6.8%) at ss, at 10 fF with a 50 ps input edge, against the extracted netlist with its footer shorted. The grid follows in bench footer_delay (rung_clamp:spec:footer_penalty_slowest, rung_clamp:spec:footer_penalty_mean).
    * - D9
      - ngspice gives a drain or source with neither area nor perimeter a junction of 1e-14 A whatever the model says. That is more than an nfet_01v8 of 0.42 um leaks at tt, so a bare device in a deck reads high, and the kit's n diode (sky130_fd_pr__diode_pw2nd_05v5) does not match the MOS models' own junctions. In a one-off deck at ss and 1.4 V, not kept, it gave 1.30 pA per um2 and 1.71 pA per um of edge against 3.00 and 0.65 for nfet_01v8, which put a junction-heavy cross-check at 0.64.
      - medium

@@ -2,10 +2,7 @@
 
 #include "devices/mos.h"
 
-// rc_invf_1 is nine sites wide. One n strip carries five footer fingers and
-// the logic nfet at its right end, so the logic nfet's source is a footer
-// drain and Y is the only other region on it. The two pfet fingers share
-// their drain, which sits straight above Y's n drain.
+// rc_invf_1: nine sites, footer and logic nfet on one n strip
 
 namespace rungclamp {
 

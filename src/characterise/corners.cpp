@@ -1,5 +1,7 @@
 #include "characterise/corners.h"
 
+#include <algorithm>
+
 #include <toml++/toml.hpp>
 
 namespace rungclamp {
@@ -51,6 +53,45 @@ std::vector<Corner> read_corners(const std::string& limits_path) {
     corners.push_back(corner);
   }
   return corners;
+}
+
+bool SpecRow::applies_at(const std::string& corner) const {
+  return corners.empty() || std::find(corners.begin(), corners.end(), corner) != corners.end();
+}
+
+SpecRow read_spec_row(const std::string& limits_path, const std::string& name) {
+  toml::table file;
+  try {
+    file = toml::parse_file(limits_path);
+  } catch (const toml::parse_error& error) {
+    throw CornerError(limits_path + ": " + std::string(error.description()));
+  }
+  const toml::array* rows = file["spec"].as_array();
+  if (rows) {
+    for (const auto& node : *rows) {
+      const toml::table* row = node.as_table();
+      if (!row || (*row)["name"].value<std::string>() != name) continue;
+
+      SpecRow spec;
+      spec.name = name;
+      for (const char* bound : {"max", "min"}) {
+        const toml::node* value = row->get(bound);
+        if (!value) continue;
+        auto figure = value->value<double>();
+        if (!figure) throw CornerError(limits_path + ": row " + name + ": " + bound + " is not a number");
+        (std::string(bound) == "max" ? spec.max : spec.min) = *figure;
+      }
+      if (const toml::array* corners = (*row)["corners"].as_array()) {
+        for (const auto& corner : *corners) {
+          auto text = corner.value<std::string>();
+          if (!text) throw CornerError(limits_path + ": row " + name + ": a corner is not a name");
+          spec.corners.push_back(*text);
+        }
+      }
+      return spec;
+    }
+  }
+  throw CornerError(limits_path + ": no [[spec]] row " + name);
 }
 
 const Corner& find_corner(const std::vector<Corner>& corners, const std::string& name) {

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -92,7 +93,7 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
   return out.str();
 }
 
-double FooterPenalty::slowest_pct() const {
+double FooterPenalty::largest_pct() const {
   if (edges.empty()) throw FooterError("no edges measured");
   double worst = 0;
   for (std::size_t i = 0; i < edges.size(); ++i) {
@@ -103,7 +104,7 @@ double FooterPenalty::slowest_pct() const {
 }
 
 double FooterPenalty::mean_pct() const {
-  slowest_pct();
+  largest_pct();
   double sum = 0;
   for (const auto& edge : edges) sum += edge.penalty_pct();
   return sum / static_cast<double>(edges.size());
@@ -154,42 +155,74 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
     versions.push_back("kit");
   }
 
-  // 20% to 80% in slew_ps is a full ramp of slew_ps / 0.6
+  // 20% to 80% in slew_ps is a full ramp of slew_ps / 0.6. Each edge gets a
+  // window that grows with the load, and the output must have reached a rail
+  // by the end of it, or the next delay would start from mid-swing.
   const double ramp = point.slew_ps / 0.6;
+  const double window = settle_window_ps(point);
+  const double second_edge = 1000 + window;
+  const double stop = second_edge + window;
   std::ostringstream deck;
   deck << "* footer penalty of " << cell << " at " << corner.name << ", " << point.load_ff << " fF, "
        << point.slew_ps << " ps\n"
        << corner_header(corner) << ".include " << std::filesystem::absolute(netlist_path).string() << "\n"
        << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n"
-       << "Vin in 0 pwl(0 0 1n 0 " << 1000 + ramp << "p {vdd} 3n {vdd} " << 3000 + ramp << "p 0)\n"
+       << "Vin in 0 pwl(0 0 1n 0 " << 1000 + ramp << "p {vdd} " << second_edge << "p {vdd} " << second_edge + ramp
+       << "p 0)\n"
        << instance("footed", cell, "out_footed") << instance("shorted", reference, "out_shorted")
        << "Cfooted out_footed 0 " << point.load_ff << "f\n"
        << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
-       << kit << ".control\ntran 0.2p 5n\n";
+       << kit << ".control\ntran 0.2p " << stop << "p\n";
   const double half = corner.vdd / 2;
   for (const std::string& version : versions) {
     deck << "meas tran " << version << "_rise trig v(in) val=" << half << " rise=1 targ v(out_" << version
          << ") val=" << half << " cross=1\n"
          << "meas tran " << version << "_fall trig v(in) val=" << half << " fall=1 targ v(out_" << version
-         << ") val=" << half << " cross=2\n";
+         << ") val=" << half << " cross=2\n"
+         << "meas tran " << version << "_rise_settled find v(out_" << version << ") at=" << second_edge - 1 << "p\n"
+         << "meas tran " << version << "_fall_settled find v(out_" << version << ") at=" << stop - 1 << "p\n";
   }
   deck << ".endc\n.end\n";
   return deck.str();
 }
 
-FooterPenalty read_footer_penalty(const NgspiceOutput& output) {
+double settle_window_ps(const FooterPoint& point) { return 2000 + point.slew_ps / 0.6 + 50 * point.load_ff; }
+
+FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd) {
   FooterPenalty penalty;
-  for (const char* edge : {"rise", "fall"}) {
-    penalty.edges.push_back({edge, output.single(std::string("footed_") + edge), output.single(std::string("shorted_") + edge)});
-    if (output.has(std::string("kit_") + edge)) penalty.kit.emplace_back(edge, output.single(std::string("kit_") + edge));
+  for (const std::string edge : {"rise", "fall"}) {
+    for (const std::string version : {"footed", "shorted", "kit"}) {
+      const std::string settled = version + "_" + edge + "_settled";
+      if (version == "kit" && !output.has(settled)) continue;
+      const double level = output.single(settled);
+      if (std::min(std::fabs(level), std::fabs(vdd - level)) > 0.1 * vdd) {
+        throw FooterError(output.source + ": " + version + " output at " + std::to_string(level) + " V at the end of the " +
+                          edge + " window, not within 10% of a rail");
+      }
+    }
+    penalty.edges.push_back({edge, output.single("footed_" + edge), output.single("shorted_" + edge)});
+    if (output.has("kit_" + edge)) penalty.kit.emplace_back(edge, output.single("kit_" + edge));
   }
-  penalty.slowest_pct();
+  penalty.largest_pct();
   return penalty;
+}
+
+std::vector<std::string> footer_findings(const FooterPenalty& penalty, double max_largest_pct, double max_mean_pct) {
+  std::vector<std::string> findings;
+  if (penalty.largest_pct() > max_largest_pct) {
+    findings.push_back("largest penalty " + std::to_string(penalty.largest_pct()) + "% over " +
+                       std::to_string(max_largest_pct) + "%");
+  }
+  if (penalty.mean_pct() > max_mean_pct) {
+    findings.push_back("mean penalty " + std::to_string(penalty.mean_pct()) + "% over " + std::to_string(max_mean_pct) +
+                       "%");
+  }
+  return findings;
 }
 
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                                const FooterPoint& point, const std::filesystem::path& folder) {
-  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)));
+  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)), corner.vdd);
 }
 
 }  // namespace rungclamp

@@ -35,9 +35,10 @@ struct FooterPenalty {
   // the kit cell's delay at the same point, by input edge, when one was given
   std::vector<std::pair<std::string, double>> kit;
 
-  // Largest penalty over the edges, and their mean. Throws FooterError on no
-  // edges or a delay that is not positive.
-  double slowest_pct() const;
+  // Largest penalty over the edges (what the specification calls the slowest
+  // transition), and their mean. Throws FooterError on no edges or a delay
+  // that is not positive.
+  double largest_pct() const;
   double mean_pct() const;
 };
 
@@ -55,8 +56,16 @@ struct FooterPoint {
 std::string footer_point_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                               const FooterPoint& point);
 
-// Reads the four delays a footer_point_deck run printed.
-FooterPenalty read_footer_penalty(const NgspiceOutput& output);
+// Time given to each input edge, in ps: 2 ns plus the ramp plus 50 ps per fF.
+double settle_window_ps(const FooterPoint& point);
+
+// Reads the delays a footer_point_deck run printed. Throws when a figure is
+// missing or an output had not reached within 10% of a rail before the next
+// edge.
+FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd);
+
+// Findings when the largest or the mean penalty is over its limit (in %).
+std::vector<std::string> footer_findings(const FooterPenalty& penalty, double max_largest_pct, double max_mean_pct);
 
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                                const FooterPoint& point, const std::filesystem::path& folder);

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <exception>
 #include <filesystem>
@@ -212,7 +213,13 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
   const auto found = options.lists.find("corner");
   if (found == options.lists.end()) throw UsageError("missing --corner");
 
-  const std::vector<Corner> corners = read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml"));
+  const std::string limits = options.optional("limits", "signoff/rung_clamp.limits.toml");
+  const std::vector<Corner> corners = read_corners(limits);
+  const SpecRow largest_row = read_spec_row(limits, "footer_penalty_slowest");
+  const SpecRow mean_row = read_spec_row(limits, "footer_penalty_mean");
+  if (!largest_row.max || !mean_row.max) throw std::runtime_error(limits + ": the footer penalty rows have no max");
+
+  int missed = 0;
   out << std::fixed;
   for (const std::string& name : found->second) {
     const Corner& corner = find_corner(corners, name);
@@ -226,10 +233,18 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
       out << point.kit_cell << " " << corner.name << " input " << edge << ": " << std::setprecision(1) << delay * 1e12
           << " ps\n";
     }
-    out << cell << " " << corner.name << ": slowest " << std::setprecision(2) << penalty.slowest_pct() << "%, mean "
+    out << cell << " " << corner.name << ": largest " << std::setprecision(2) << penalty.largest_pct() << "%, mean "
         << penalty.mean_pct() << "% (" << point.load_ff << " fF, " << point.slew_ps << " ps 20-80% input)\n";
+
+    // the rows bound the whole grid, so one point past them already fails
+    const double largest_max = largest_row.applies_at(corner.name) ? *largest_row.max : HUGE_VAL;
+    const double mean_max = mean_row.applies_at(corner.name) ? *mean_row.max : HUGE_VAL;
+    for (const std::string& finding : footer_findings(penalty, largest_max, mean_max)) {
+      out << cell << " " << corner.name << ": " << finding << "\n";
+      ++missed;
+    }
   }
-  return 0;
+  return missed == 0 ? 0 : 1;
 }
 
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {

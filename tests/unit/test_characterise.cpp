@@ -97,6 +97,9 @@ TEST(FooterShort, ReplacesEverySleepDeviceAndKeepsTheRest) {
   EXPECT_NE(text.find(".subckt gated_shorted A SLEEP SLEEP_B"), std::string::npos) << text;
   EXPECT_NE(text.find("RXH vpwrv VPWR 1m\n"), std::string::npos) << text;
   EXPECT_NE(text.find("RXF vgndv VGND 1m\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find("XF vgndv SLEEP_B"), std::string::npos) << text;
+  EXPECT_EQ(text.find("XH vpwrv SLEEP"), std::string::npos) << text;
+  EXPECT_EQ(text.find(".subckt gated "), std::string::npos) << text;
   EXPECT_EQ(text.find("+ l=0.25"), std::string::npos) << text;
   EXPECT_NE(text.find("XP Y A vpwrv VPB"), std::string::npos) << text;
   EXPECT_NE(text.find("C1 Y VGND 1f"), std::string::npos) << text;
@@ -113,23 +116,60 @@ TEST(FooterShort, CellWithoutSleepDeviceOrMissingFails) {
 TEST(FooterPenalty, SlowestIsTheLargestInEitherOrder) {
   FooterPenalty first_worse{{{"rise", 1.2, 1.0}, {"fall", 1.05, 1.0}}, {}};
   FooterPenalty second_worse{{{"rise", 1.05, 1.0}, {"fall", 1.2, 1.0}}, {}};
-  EXPECT_NEAR(first_worse.slowest_pct(), 20, 1e-9);
-  EXPECT_NEAR(second_worse.slowest_pct(), 20, 1e-9);
+  EXPECT_NEAR(first_worse.largest_pct(), 20, 1e-9);
+  EXPECT_NEAR(second_worse.largest_pct(), 20, 1e-9);
   EXPECT_NEAR(first_worse.mean_pct(), 12.5, 1e-9);
 }
 
 TEST(FooterPenalty, NegativePenaltyIsKeptAndBadDelaysFail) {
   FooterPenalty faster{{{"rise", 0.9, 1.0}, {"fall", 0.95, 1.0}}, {}};
-  EXPECT_NEAR(faster.slowest_pct(), -5, 1e-9);
-  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}, {}}.slowest_pct()), FooterError);
+  EXPECT_NEAR(faster.largest_pct(), -5, 1e-9);
+  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}, {}}.largest_pct()), FooterError);
   EXPECT_THROW(FooterPenalty{}.mean_pct(), FooterError);
 }
 
 TEST(FooterPenalty, ReadsTheFourDelays) {
-  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"));
+  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"), 1.8);
   ASSERT_EQ(penalty.edges.size(), 2u);
   EXPECT_NEAR(penalty.edges[0].penalty_pct(), (7.81 / 7.11 - 1) * 100, 1e-9);
-  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.out")), NgspiceError);
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.out"), 1.8), NgspiceError);
+}
+
+TEST(FooterPenalty, OutputMustSettleBeforeTheNextEdge) {
+  // the footed output is 0.19 V from its rail at 1.8 V (just past 10%), then 0.17 V (just inside)
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/unsettled.out"), 1.8), FooterError);
+  EXPECT_NO_THROW(read_footer_penalty(parsed("ngspice/nearly_settled.out"), 1.8));
+}
+
+TEST(FooterPenalty, FindingsJustPastEachLimit) {
+  const FooterPenalty at_limits{{{"rise", 1.2, 1.0}, {"fall", 1.0, 1.0}}, {}};
+  EXPECT_TRUE(footer_findings(at_limits, 20, 10).empty());
+  const auto largest = footer_findings(at_limits, 19.99, 10);
+  ASSERT_EQ(largest.size(), 1u);
+  EXPECT_NE(largest[0].find("largest penalty"), std::string::npos);
+  const auto mean = footer_findings(at_limits, 20, 9.99);
+  ASSERT_EQ(mean.size(), 1u);
+  EXPECT_NE(mean[0].find("mean penalty"), std::string::npos);
+}
+
+TEST(FooterPointDeck, WindowGrowsWithTheLoad) {
+  FooterPoint light;
+  FooterPoint heavy;
+  heavy.load_ff = 200;
+  EXPECT_NEAR(settle_window_ps(light), 2000 + 50 / 0.6 + 500, 1e-9);
+  EXPECT_NEAR(settle_window_ps(heavy), 2000 + 50 / 0.6 + 10000, 1e-9);
+}
+
+TEST(SpecRow, ReadsBoundsAndCorners) {
+  const SpecRow row = read_spec_row(case_path("corners/rows.toml"), "penalty");
+  EXPECT_DOUBLE_EQ(*row.max, 20);
+  EXPECT_FALSE(row.min.has_value());
+  EXPECT_TRUE(row.applies_at("ss"));
+  EXPECT_FALSE(row.applies_at("ff"));
+  EXPECT_TRUE(read_spec_row(case_path("corners/rows.toml"), "everywhere").applies_at("ff"));
+  EXPECT_THROW(read_spec_row(case_path("corners/rows.toml"), "nokit_row"), CornerError);
+  EXPECT_THROW(read_spec_row(case_path("corners/rows.toml"), "text_max"), CornerError);
+  EXPECT_THROW(read_spec_row(case_path("corners/missing.toml"), "penalty"), CornerError);
 }
 
 TEST(FooterPointDeck, OneDataInputOnly) {

@@ -20,7 +20,7 @@ The figures below come from `.ci/run` on a clean clone of commit 92b7b91, with i
 | leakage awake | 7.10 pW | 2.71 pW | 43.5 pW | 6.55 pW |
 | Y falling | 78.1 ps | 59.8 ps | 122.5 ps | 83.9 ps |
 | Y rising | 149.1 ps | 114.3 ps | 178.8 ps | 152.7 ps |
-| footer penalty, slowest and mean | 9.9%, 5.1% | | 13.4%, 6.8% | |
+| footer penalty, largest over the edges and mean | 9.9%, 5.1% | | 13.4%, 6.8% | |
 
 Asleep, rc_invf_1 leaks 0.018 times inv_1 awake at tt and 0.938 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell: a wider footer or logic nfet would add diffusion to those nodes. The other cells of the plan are listed in signoff/pending until they are drawn.
 
@@ -65,7 +65,7 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 ## Footer penalty at one point
 
-`make footer-point` times each footed cell against the same extracted netlist with its sleep devices shorted, at tt and ss, with 10 fF on the output and a straight input edge of 50 ps from 20% to 80%. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source. The nearest kit cell runs in the same deck for comparison. The rows footer_penalty_slowest and footer_penalty_mean are judged over the whole characterisation grid by bench footer_delay, which comes with the characteriser.
+`make footer-point` times each footed cell against the same extracted netlist with its sleep devices shorted, at tt and ss, with 10 fF on the output and a straight input edge of 50 ps from 20% to 80%. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source. The nearest kit cell runs in the same deck for comparison. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge. Because the rows bound the whole grid, the target also fails when the largest penalty over the edges (the row's slowest transition) or the mean is over its row at this one point. The rows footer_penalty_slowest and footer_penalty_mean are judged over the whole characterisation grid by bench footer_delay, which comes with the characteriser.
 
 ## Sign-off
 
