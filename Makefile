@@ -54,20 +54,27 @@ footer-point: extract
 	  --corner tt --corner ss --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
-# Bench leakage against a second simulation of the cell's bare devices: rc_invf_1 with
-# A = 1 asleep at ss and awake at tt. signoff sim also exits 1 when a row misses, which
-# make signoff judges, so its status is only printed here. Every sim run empties its
-# folder and the crosscheck fails on any figure the run did not print.
+# Bench leakage against a second simulation of bare devices: rc_invf_1 with A = 1 asleep
+# and its kit cell with A = 0 at ss, and rc_invf_1 with A = 1 awake at tt. signoff sim
+# also exits 1 when a row misses, which make signoff judges, so its status is only
+# printed here. Every sim run empties its folder and the crosscheck fails on any figure
+# the run did not print.
 crosscheck: extract
 	rm -rf $(LEAKAGE_RUNS)
 	signoff sim $(CONFIG) leakage --corner ss || echo "signoff sim exited $$?"
-	$(TOOL) crosscheck --bench-log $(LEAKAGE_RUNS)/spec/leakage/ss/run.log \
-	  --netlist $(BUILD)/extracted/rc_invf_1.spice --limits $(LIMITS) \
+	$(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
+	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
+	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/ss/run.log \
 	  --corner ss --state sleep_a1 --out $(BUILD)/crosscheck/ss
+	$(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
+	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
+	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/ss/run.log \
+	  --corner ss --state kit_a0 --out $(BUILD)/crosscheck/ss_kit
 	rm -rf $(LEAKAGE_RUNS)
 	signoff sim $(CONFIG) leakage --corner tt || echo "signoff sim exited $$?"
-	$(TOOL) crosscheck --bench-log $(LEAKAGE_RUNS)/spec/leakage/tt/run.log \
-	  --netlist $(BUILD)/extracted/rc_invf_1.spice --limits $(LIMITS) \
+	$(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
+	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
+	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/tt/run.log \
 	  --corner tt --state awake_a1 --out $(BUILD)/crosscheck/tt
 
 test: tool

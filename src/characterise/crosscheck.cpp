@@ -5,6 +5,8 @@
 #include <cmath>
 #include <fstream>
 #include <iomanip>
+#include <limits>
+#include <map>
 #include <regex>
 #include <sstream>
 
@@ -120,68 +122,183 @@ double bench_temperature(const std::string& text, const std::string& source) {
   return found.front();
 }
 
+// States printed as <prefix><state>_pw, other than worst and mean, by state
+std::map<std::string, double> printed_states(const NgspiceOutput& output, const std::string& prefix) {
+  const std::string suffix = "_pw";
+  std::map<std::string, double> states;
+  for (const auto& [name, values] : output.values) {
+    if (!starts_with(name, prefix) || !ends_with(name, suffix) || name.size() <= prefix.size() + suffix.size()) continue;
+    const std::string state = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
+    if (state == "worst" || state == "mean") continue;
+    states[state] = output.single(name);
+  }
+  return states;
+}
+
+std::string state_names(const std::map<std::string, double>& states) {
+  std::string names;
+  for (const auto& [state, value] : states) names += (names.empty() ? "" : ", ") + state;
+  return names.empty() ? "none" : names;
+}
+
+double worst(const std::map<std::string, double>& states) {
+  double result = -std::numeric_limits<double>::infinity();
+  for (const auto& [state, value] : states) result = std::max(result, value);
+  return result;
+}
+
+double mean(const std::map<std::string, double>& states) {
+  double sum = 0;
+  for (const auto& [state, value] : states) sum += value;
+  return sum / static_cast<double>(states.size());
+}
+
+// A printed summary line against the figure recomputed from the states
+void agree(const NgspiceOutput& output, const std::string& name, double expected, const std::string& given) {
+  const double printed = output.single(name);
+  const bool finite = std::isfinite(printed) && std::isfinite(expected);
+  if (!finite || std::fabs(printed - expected) > 1e-9 * std::max(std::fabs(printed), std::fabs(expected))) {
+    throw CrosscheckError(output.source + ": " + name + " = " + figure(printed, 10) + ", but " + given + " " +
+                          figure(expected, 10));
+  }
+}
+
+bool between(const SpiceDevice& device, const std::string& one, const std::string& other) {
+  return (same_name(device.nodes[0], one) && same_name(device.nodes[2], other)) ||
+         (same_name(device.nodes[0], other) && same_name(device.nodes[2], one));
+}
+
+// Lines of a second deck as they are built
+struct DeckParts {
+  std::string body;
+  std::vector<std::string> sources;
+  std::vector<SecondElement> elements;
+};
+
+const std::string bare_diffusion = " ad=" + number(bare_drain_area_um2) + " as=" + number(bare_drain_area_um2);
+
+// An nfet with w and l only, drain at bias and the rest at 0, as element
+// x<id> on source v<id>
+void add_off_nfet(DeckParts& parts, const std::string& id, const std::string& role, const std::string& figure_name,
+                  const SpiceSubckt& cell, const SpiceDevice& device, double bias) {
+  const std::string node = "n" + id;
+  parts.body += "x" + id + " " + node + " 0 0 0 " + device.model + " w=" + number(width_um(cell, device)) +
+                " l=" + number(length_um(cell, device)) + bare_diffusion + "\n";
+  parts.body += "v" + id + " " + node + " 0 " + number(bias) + "\n";
+  parts.sources.push_back("-i(v" + id + ")");
+  parts.elements.push_back({device.name + " " + role + " " + model_name(device.model) + " w " +
+                                figure(width_um(cell, device), 6) + " l " + figure(length_um(cell, device), 6) +
+                                ", drain at " + figure(bias, 6) + " V",
+                            figure_name});
+}
+
+// One diffusion's junction at bias: its device with every terminal but the
+// body at bias, less a twin with no diffusion
+void add_junction(DeckParts& parts, std::size_t index, const Junction& junction, double bias) {
+  const std::string id = std::to_string(index);
+  const std::string node = "nj" + id;
+  const std::string twin = "nk" + id;
+  const std::string size = " " + junction.model + " w=" + number(junction.width_um) + " l=" + number(junction.length_um);
+  const std::string width = number(junction.width_um);
+  parts.body += "xj" + id + " " + node + " " + node + " " + node + " 0" + size + " ad=" + number(junction.area_um2) +
+                " pd=" + number(junction.perimeter_um + junction.width_um) + " as=" + number(bare_drain_area_um2) +
+                " ps=" + width + "\n";
+  parts.body += "xk" + id + " " + twin + " " + twin + " " + twin + " 0" + size + bare_diffusion + " pd=" + width +
+                " ps=" + width + "\n";
+  parts.body += "vj" + id + " " + node + " 0 " + number(bias) + "\n";
+  parts.body += "vk" + id + " " + twin + " 0 " + number(bias) + "\n";
+  parts.sources.push_back("i(vk" + id + ") - i(vj" + id + ")");
+  parts.elements.push_back({junction.device + " " + junction.terminal + " junction on " + junction.node + ", " +
+                                figure(junction.area_um2, 6) + " um2, " + figure(junction.perimeter_um, 6) +
+                                " um, at " + figure(bias, 6) + " V",
+                            "junction_" + id + "_a"});
+}
+
 }  // namespace
 
-BenchState read_bench_state(const std::string& log_path, const std::string& cell, const std::string& state) {
+std::string bench_name(const std::string& kit_cell) {
+  const std::string name = lowercase(kit_cell);
+  const std::size_t library = name.rfind("__");
+  return library == std::string::npos ? name : name.substr(library + 2);
+}
+
+BenchState read_bench_state(const std::string& log_path, const std::string& cell, const std::string& kit_cell,
+                            const std::string& state) {
   std::ifstream input(log_path);
   if (!input) throw CrosscheckError(log_path + ": cannot read the bench log");
   std::stringstream text;
   text << input.rdbuf();
-  return bench_state_from_text(text.str(), log_path, cell, state);
+  return bench_state_from_text(text.str(), log_path, cell, kit_cell, state);
 }
 
 BenchState bench_state_from_text(const std::string& text, const std::string& source, const std::string& cell,
-                                 const std::string& state) {
+                                 const std::string& kit_cell, const std::string& state) {
   BenchState result;
   result.cell = lowercase(cell);
+  result.kit = bench_name(kit_cell);
   result.state = lowercase(state);
+  std::string instance;
   if (starts_with(result.state, "sleep_")) {
-    result.asleep = true;
-  } else if (!starts_with(result.state, "awake_")) {
-    throw CrosscheckError("state " + state + " is neither sleep_... nor awake_...");
+    result.mode = BenchMode::sleep;
+    instance = result.cell + "_" + result.state;
+  } else if (starts_with(result.state, "awake_")) {
+    result.mode = BenchMode::awake;
+    instance = result.cell + "_" + result.state;
+  } else if (starts_with(result.state, "kit_")) {
+    result.mode = BenchMode::kit;
+    instance = result.kit + result.state.substr(3);
+  } else {
+    throw CrosscheckError("state " + state + " is none of sleep_..., awake_... and kit_...");
   }
 
   const NgspiceOutput output = parse_ngspice_output(text, source);
-  const std::string instance = result.cell + "_" + result.state;
   result.temp = bench_temperature(text, source);
   result.vdd = output.single("v(vdd)");
   result.leakage_pw = output.single(instance + "_pw");
-  if (result.asleep) {
+  if (result.mode == BenchMode::sleep) {
     result.output_v = output.single("v(y_" + instance + ")");
     result.virtual_ground_v = output.single("v(x" + instance + ".vgndv)");
   }
   check_bench_summary(output, result.cell, "sleep");
   check_bench_summary(output, result.cell, "awake");
+  check_kit_summary(output, result.cell, result.kit);
   return result;
 }
 
 void check_bench_summary(const NgspiceOutput& output, const std::string& cell, const std::string& mode) {
   const std::string prefix = lowercase(cell) + "_" + mode + "_";
-  const std::string suffix = "_pw";
-
-  std::vector<double> states;
-  for (const auto& [name, values] : output.values) {
-    if (!starts_with(name, prefix) || !ends_with(name, suffix) || name.size() <= prefix.size() + suffix.size()) continue;
-    const std::string middle = name.substr(prefix.size(), name.size() - prefix.size() - suffix.size());
-    if (middle == "worst" || middle == "mean") continue;
-    states.push_back(output.single(name));
-  }
+  const auto states = printed_states(output, prefix);
   if (states.empty()) throw CrosscheckError(output.source + ": no " + mode + " states of " + cell);
 
-  const double worst = *std::max_element(states.begin(), states.end());
-  double sum = 0;
-  for (double value : states) sum += value;
-  const double mean = sum / static_cast<double>(states.size());
+  const std::string given = "the " + std::to_string(states.size()) + " states printed give";
+  agree(output, prefix + "worst_pw", worst(states), given);
+  agree(output, prefix + "mean_pw", mean(states), given);
+}
 
-  auto agree = [&](const std::string& name, double expected) {
-    const double printed = output.single(name);
-    if (std::fabs(printed - expected) > 1e-9 * std::max(std::fabs(printed), std::fabs(expected))) {
-      throw CrosscheckError(output.source + ": " + name + " = " + figure(printed, 10) + ", but the " +
-                            std::to_string(states.size()) + " states printed give " + figure(expected, 10));
+void check_kit_summary(const NgspiceOutput& output, const std::string& cell, const std::string& kit_cell) {
+  const std::string name = lowercase(cell);
+  const std::string kit = bench_name(kit_cell);
+  const auto sleep = printed_states(output, name + "_sleep_");
+  const auto awake = printed_states(output, name + "_awake_");
+  const auto kit_states = printed_states(output, kit + "_");
+
+  // a kit state left out of the log could hide one left out of the kit's worst
+  auto same_inputs = [&](const std::map<std::string, double>& states, const std::string& label) {
+    if (state_names(states) != state_names(kit_states)) {
+      throw CrosscheckError(output.source + ": " + kit + " has states " + state_names(kit_states) + ", but the " +
+                            label + " states of " + name + " are " + state_names(states));
     }
   };
-  agree(prefix + "worst" + suffix, worst);
-  agree(prefix + "mean" + suffix, mean);
+  same_inputs(sleep, "sleep");
+  same_inputs(awake, "awake");
+  if (kit_states.empty()) throw CrosscheckError(output.source + ": no states of " + kit);
+
+  agree(output, kit + "_worst_pw", worst(kit_states),
+        "the " + std::to_string(kit_states.size()) + " states printed give");
+  const std::string by_states = "the states printed give";
+  agree(output, "sleep_kit_ratio", worst(sleep) / worst(kit_states), by_states);
+  agree(output, "awake_kit_ratio", worst(awake) / worst(kit_states), by_states);
+  agree(output, "active_sleep_ratio", mean(awake) / mean(sleep), by_states);
 }
 
 std::vector<const SpiceDevice*> footer_devices(const SpiceSubckt& cell) {
@@ -246,63 +363,45 @@ std::vector<const SpiceDevice*> pullup_devices(const SpiceSubckt& cell) {
   return pullups;
 }
 
+std::vector<const SpiceDevice*> pulldown_devices(const SpiceSubckt& cell) {
+  check_devices(cell);
+  std::vector<const SpiceDevice*> pulldowns;
+  for (const SpiceDevice& device : cell.devices) {
+    if (!is_nfet(device)) continue;
+    if (!between(device, "Y", "VGND")) throw CrosscheckError(where(cell, device) + " is an nfet but not between Y and VGND");
+    pulldowns.push_back(&device);
+  }
+  if (pulldowns.empty()) throw CrosscheckError(cell.name + ": no nfet");
+  return pulldowns;
+}
+
 SecondDeck sleep_deck(const SpiceSubckt& cell, const Corner& corner, const BenchState& state) {
-  if (!state.asleep) throw CrosscheckError("the sleep deck needs a sleep state, not " + state.state);
+  if (state.mode != BenchMode::sleep) throw CrosscheckError("the sleep deck needs a sleep state, not " + state.state);
   auto voltage = [&](const std::string& node) {
     if (same_name(node, "Y")) return state.output_v;
     if (same_name(node, "vgndv")) return state.virtual_ground_v;
     throw CrosscheckError(cell.name + ": no bench voltage for node " + node);
   };
 
-  SecondDeck deck;
-  std::vector<std::string> sources;
-  std::string body;
-
-  // footer fingers, channel only
-  const std::string bare = " ad=" + number(bare_drain_area_um2) + " as=" + number(bare_drain_area_um2);
+  // footer fingers, channel and drain gate edge
+  DeckParts parts;
   const auto footers = footer_devices(cell);
   for (std::size_t i = 0; i < footers.size(); ++i) {
-    const SpiceDevice& device = *footers[i];
-    const std::string node = "nf" + std::to_string(i);
-    const double drain = voltage("vgndv");
-    body += "xf" + std::to_string(i) + " " + node + " 0 0 0 " + device.model + " w=" + number(width_um(cell, device)) +
-            " l=" + number(length_um(cell, device)) + bare + "\n";
-    body += "vf" + std::to_string(i) + " " + node + " 0 " + number(drain) + "\n";
-    sources.push_back("-i(vf" + std::to_string(i) + ")");
-    deck.elements.push_back({device.name + " footer " + model_name(device.model) + " w " +
-                                 figure(width_um(cell, device), 6) + " l " + figure(length_um(cell, device), 6) +
-                                 ", drain at " + figure(drain, 6) + " V",
-                             "footer_" + std::to_string(i) + "_a"});
+    const std::string index = std::to_string(i);
+    add_off_nfet(parts, "f" + index, "footer", "footer_" + index + "_a", cell, *footers[i], voltage("vgndv"));
   }
 
   // n diffusions to the p-well on the floating nodes. Y's p diffusion in the
   // n-well is left out: its current flows from VPB into Y, so the bench
   // already counts it on the supply side of the same total.
   const auto junctions = n_junctions(cell, {"Y", "vgndv"});
-  for (std::size_t i = 0; i < junctions.size(); ++i) {
-    const Junction& junction = junctions[i];
-    const std::string node = "nj" + std::to_string(i);
-    const double bias = voltage(junction.node);
-    const std::string twin = "nk" + std::to_string(i);
-    const std::string size = " " + junction.model + " w=" + number(junction.width_um) + " l=" + number(junction.length_um);
-    const std::string width = number(junction.width_um);
-    body += "xj" + std::to_string(i) + " " + node + " " + node + " " + node + " 0" + size +
-            " ad=" + number(junction.area_um2) + " pd=" + number(junction.perimeter_um + junction.width_um) + " as=" +
-            number(bare_drain_area_um2) + " ps=" + width + "\n";
-    body += "xk" + std::to_string(i) + " " + twin + " " + twin + " " + twin + " 0" + size + bare + " pd=" + width +
-            " ps=" + width + "\n";
-    body += "vj" + std::to_string(i) + " " + node + " 0 " + number(bias) + "\n";
-    body += "vk" + std::to_string(i) + " " + twin + " 0 " + number(bias) + "\n";
-    sources.push_back("i(vk" + std::to_string(i) + ") - i(vj" + std::to_string(i) + ")");
-    deck.elements.push_back({junction.device + " " + junction.terminal + " junction on " + junction.node + ", " +
-                                 figure(junction.area_um2, 6) + " um2, " + figure(junction.perimeter_um, 6) +
-                                 " um, at " + figure(bias, 6) + " V",
-                             "junction_" + std::to_string(i) + "_a"});
-  }
+  for (std::size_t i = 0; i < junctions.size(); ++i) add_junction(parts, i, junctions[i], voltage(junctions[i].node));
 
+  SecondDeck deck;
+  deck.elements = parts.elements;
   deck.text = "Crosscheck of " + cell.name + " " + state.state + " at " + corner.name +
-              ": bare footer fingers and n junctions\n" + corner_header(corner) + body +
-              control(deck.elements, sources);
+              ": bare footer fingers and n junctions\n" + corner_header(corner) + parts.body +
+              control(parts.elements, parts.sources);
   return deck;
 }
 
@@ -328,6 +427,45 @@ SecondDeck awake_deck(const SpiceSubckt& cell, const Corner& corner) {
 
   deck.text = "Crosscheck of " + cell.name + " awake at " + corner.name + ": bare pull-up pfets\n" +
               corner_header(corner) + body + control(deck.elements, sources);
+  return deck;
+}
+
+SecondDeck kit_deck(const SpiceSubckt& kit, const Corner& corner, const BenchState& state) {
+  if (state.mode != BenchMode::kit) throw CrosscheckError("the kit deck needs a kit state, not " + state.state);
+  static const std::regex every_input_low("kit_([a-z]+0)+");
+  if (!std::regex_match(state.state, every_input_low)) {
+    throw CrosscheckError("the kit deck holds the state with every input at 0, not " + state.state);
+  }
+
+  // Every input at 0 leaves Y at vdd only if each gate is an input and each pfet pulls Y up
+  check_devices(kit);
+  for (const SpiceDevice& device : kit.devices) {
+    if (!is_mos(device)) continue;
+    const std::string& gate = device.nodes[1];
+    const bool port = std::any_of(kit.ports.begin(), kit.ports.end(),
+                                  [&](const std::string& name) { return same_name(name, gate); });
+    const bool rail = same_name(gate, "Y") || same_name(gate, "VGND") || same_name(gate, "VNB") ||
+                      same_name(gate, "VPB") || same_name(gate, "VPWR");
+    if (!port || rail) throw CrosscheckError(where(kit, device) + " has its gate on " + gate + ", which is no input");
+    if (is_pfet(device) && !between(device, "VPWR", "Y")) {
+      throw CrosscheckError(where(kit, device) + " is a pfet but not between VPWR and Y");
+    }
+  }
+
+  DeckParts parts;
+  const auto pulldowns = pulldown_devices(kit);
+  for (std::size_t i = 0; i < pulldowns.size(); ++i) {
+    const std::string index = std::to_string(i);
+    add_off_nfet(parts, "n" + index, "pull-down", "pulldown_" + index + "_a", kit, *pulldowns[i], corner.vdd);
+  }
+  const auto junctions = n_junctions(kit, {"Y"});
+  for (std::size_t i = 0; i < junctions.size(); ++i) add_junction(parts, i, junctions[i], corner.vdd);
+
+  SecondDeck deck;
+  deck.elements = parts.elements;
+  deck.text = "Crosscheck of " + kit.name + " " + state.state + " at " + corner.name +
+              ": bare pull-down nfets and n junctions on Y\n" + corner_header(corner) + parts.body +
+              control(parts.elements, parts.sources);
   return deck;
 }
 
@@ -361,14 +499,18 @@ bool run_crosscheck(const CrosscheckOptions& options, std::ostream& out) {
   const std::vector<Corner> corners = read_corners(options.limits);
   const Corner& corner = find_corner(corners, options.corner);
 
-  const SpiceNetlist netlist = read_spice(options.netlist);
-  if (netlist.subckts.size() != 1) {
-    throw CrosscheckError(options.netlist + ": " + std::to_string(netlist.subckts.size()) + " subcircuits, expected one");
-  }
-  const SpiceSubckt& cell = netlist.subckts.front();
+  auto only_cell = [](const std::string& path) {
+    SpiceNetlist netlist = read_spice(path);
+    if (netlist.subckts.size() != 1) {
+      throw CrosscheckError(path + ": " + std::to_string(netlist.subckts.size()) + " subcircuits, expected one");
+    }
+    return netlist.subckts.front();
+  };
+  const SpiceSubckt cell = only_cell(options.netlist);
+  const SpiceSubckt kit = only_cell(options.kit_netlist);
 
   // The log must come from the same corner, because every corner's run lands in its own folder
-  const BenchState state = read_bench_state(options.bench_log, cell.name, options.state);
+  const BenchState state = read_bench_state(options.bench_log, cell.name, kit.name, options.state);
   if (std::fabs(state.temp - corner.temp) > 1e-6) {
     throw CrosscheckError(options.bench_log + ": analysis at " + figure(state.temp, 6) + " C, corner " + corner.name +
                           " is at " + figure(corner.temp, 6) + " C");
@@ -378,15 +520,22 @@ bool run_crosscheck(const CrosscheckOptions& options, std::ostream& out) {
                           " has vdd " + figure(corner.vdd, 6));
   }
 
-  const SecondDeck deck = state.asleep ? sleep_deck(cell, corner, state) : awake_deck(cell, corner);
+  SecondDeck deck;
+  switch (state.mode) {
+    case BenchMode::sleep: deck = sleep_deck(cell, corner, state); break;
+    case BenchMode::awake: deck = awake_deck(cell, corner); break;
+    case BenchMode::kit: deck = kit_deck(kit, corner, state); break;
+  }
   const NgspiceOutput output = run_ngspice(options.out, deck.text);
   const std::vector<double> currents = element_currents(output, deck);
   const double second_pw = total_current(currents) * corner.vdd * 1e12;
   const Comparison comparison = compare_leakage(state.leakage_pw, second_pw);
 
-  out << "crosscheck " << cell.name << " " << state.state << " at " << corner.name << " (" << corner.vdd << " V, "
-      << corner.temp << " C)\n";
-  if (state.asleep) {
+  const std::string& name = state.mode == BenchMode::kit ? kit.name : cell.name;
+  out << "crosscheck " << name << " " << state.state << " at " << corner.name << " (" << corner.vdd << " V, "
+      << corner.temp << " C)\n"
+      << "  bench worst, mean and ratio lines of " << cell.name << " and " << kit.name << " agree with their states\n";
+  if (state.mode == BenchMode::sleep) {
     out << "  bench V(Y) " << figure(state.output_v, 6) << " V, V(vgndv) " << figure(state.virtual_ground_v, 6)
         << " V\n";
   }
@@ -397,7 +546,7 @@ bool run_crosscheck(const CrosscheckOptions& options, std::ostream& out) {
       << "  bench " << figure(comparison.bench_pw, 5) << " pW\n"
       << "  bench/second " << figure(comparison.ratio, 4) << " (must lie within " << figure(1.0 / crosscheck_factor, 4)
       << " to " << crosscheck_factor << ")\n"
-      << "crosscheck " << cell.name << " " << state.state << " " << corner.name << ": "
+      << "crosscheck " << name << " " << state.state << " " << corner.name << ": "
       << (comparison.within ? "PASS" : "FAIL") << "\n";
   return comparison.within;
 }

@@ -30,8 +30,8 @@ const char* usage =
     "       rungclamp dump CELL [--kit sky130]\n"
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
     "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
-    "       rungclamp crosscheck --bench-log LOG --netlist SPICE --limits TOML --corner NAME\n"
-    "                            --state sleep_a1|awake_a1 --out DIR\n"
+    "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
+    "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
     "       rungclamp devices --limits FILE --cells DIR --out DIR --doc FILE [--jobs N]\n"
     "       rungclamp widths --limits FILE --out DIR [--corner tt] [--jobs N] (--cells DIR | FILE...)\n";
@@ -175,11 +175,12 @@ RunOptions parse_run(const std::vector<std::string>& args, const std::vector<std
 }
 
 int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
-  const RunOptions options = parse_run(args, {"bench-log", "netlist", "limits", "corner", "state", "out"});
+  const RunOptions options = parse_run(args, {"bench-log", "netlist", "kit-netlist", "limits", "corner", "state", "out"});
   if (!options.plain.empty()) throw UsageError("crosscheck takes no plain arguments");
   CrosscheckOptions settings;
   settings.bench_log = options.required("bench-log");
   settings.netlist = options.required("netlist");
+  settings.kit_netlist = options.required("kit-netlist");
   settings.limits = options.required("limits");
   settings.corner = options.required("corner");
   settings.state = options.required("state");

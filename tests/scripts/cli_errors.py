@@ -71,8 +71,9 @@ def main():
                 [args.tool, "widths", "--limits", limits, "--corner", "nocorner", "--out", out, "--cells", cells],
                 ["no corner nocorner"]),
         }
-        crosscheck = [args.tool, "crosscheck", "--netlist", str(CASES / "footed.spice"),
-                      "--limits", str(ROOT / "signoff" / "rung_clamp.limits.toml"), "--state", "sleep_a1", "--out", out]
+        checked = [args.tool, "crosscheck", "--netlist", str(CASES / "footed.spice"),
+                   "--limits", str(ROOT / "signoff" / "rung_clamp.limits.toml"), "--out", out]
+        crosscheck = checked + ["--kit-netlist", str(CASES / "kit_inv_1.spice"), "--state", "sleep_a1"]
         cases.update({
             "crosscheck, missing bench log": (
                 crosscheck + ["--corner", "ss", "--bench-log", str(Path(work) / "absent.log")],
@@ -81,6 +82,15 @@ def main():
                 crosscheck + ["--corner", "ss", "--bench-log", str(CASES / "bench_garbled.txt")], ["is not a number"]),
             "crosscheck, unknown corner": (
                 crosscheck + ["--corner", "hot", "--bench-log", str(CASES / "bench_ss.txt")], ["no corner hot"]),
+            "crosscheck without a kit netlist": (
+                checked + ["--state", "kit_a0", "--corner", "ss", "--bench-log", str(CASES / "bench_ss.txt")],
+                ["missing --kit-netlist"]),
+            "crosscheck, missing kit netlist": (
+                checked + ["--state", "kit_a0", "--corner", "ss", "--bench-log", str(CASES / "bench_ss.txt"),
+                           "--kit-netlist", str(Path(work) / "absent.spice")], ["absent.spice"]),
+            "crosscheck, kit state missing from the log": (
+                checked + ["--state", "kit_a1", "--corner", "ss", "--bench-log", str(CASES / "bench_no_kit_state.txt"),
+                           "--kit-netlist", str(CASES / "kit_inv_1.spice")], ["no figure inv_1_a1_pw"]),
         })
         gated = str(ROOT / "tests" / "cases" / "footer" / "gated.spice")
         footer = [args.tool, "footer-point", "gated", "--limits", limits, "--out", out]

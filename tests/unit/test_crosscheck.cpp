@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <limits>
@@ -16,6 +17,8 @@ namespace {
 
 std::string source(const std::string& path) { return std::string(RUNGCLAMP_SOURCE_DIR) + "/" + path; }
 std::string case_path(const std::string& name) { return source("tests/cases/crosscheck/" + name); }
+
+const std::string kit = "sky130_fd_sc_hd__inv_1";
 
 std::string case_text(const std::string& name) {
   std::ifstream input(case_path(name));
@@ -52,7 +55,7 @@ BenchState footed_asleep() {
   BenchState state;
   state.cell = "footed";
   state.state = "sleep_a1";
-  state.asleep = true;
+  state.mode = BenchMode::sleep;
   state.vdd = 1.6;
   state.temp = 100;
   state.leakage_pw = 20;
@@ -87,8 +90,8 @@ bool contains(const std::string& text, const std::string& part) { return text.fi
 // bench log
 
 TEST(CrosscheckBench, ReadsSleepState) {
-  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "sleep_a1");
-  EXPECT_TRUE(state.asleep);
+  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", kit, "sleep_a1");
+  EXPECT_EQ(state.mode, BenchMode::sleep);
   EXPECT_DOUBLE_EQ(state.temp, 100);
   EXPECT_DOUBLE_EQ(state.vdd, 1.6);
   EXPECT_DOUBLE_EQ(state.leakage_pw, 22.86289282893428);
@@ -97,38 +100,38 @@ TEST(CrosscheckBench, ReadsSleepState) {
 }
 
 TEST(CrosscheckBench, ReadsAwakeStateWithoutVoltages) {
-  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "RC_INVF_1", "awake_a1");
-  EXPECT_FALSE(state.asleep);
+  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "RC_INVF_1", kit, "awake_a1");
+  EXPECT_EQ(state.mode, BenchMode::awake);
   EXPECT_DOUBLE_EQ(state.leakage_pw, 1580.333852668758);
 }
 
 TEST(CrosscheckBench, MissingVoltageFails) {
-  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_no_vgndv.txt"), "rc_invf_1", "sleep_a1"); },
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_no_vgndv.txt"), "rc_invf_1", kit, "sleep_a1"); },
                              "no figure v(xrc_invf_1_sleep_a1.vgndv)");
 }
 
 TEST(CrosscheckBench, GarbledLogFails) {
-  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_garbled.txt"), "rc_invf_1", "sleep_a1"); },
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_garbled.txt"), "rc_invf_1", kit, "sleep_a1"); },
                              "is not a number: 1.35939l489513441e+00");
 }
 
 TEST(CrosscheckBench, MissingFileFails) {
-  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_absent.txt"), "rc_invf_1", "sleep_a1"); },
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_absent.txt"), "rc_invf_1", kit, "sleep_a1"); },
                                 "cannot read the bench log");
 }
 
 TEST(CrosscheckBench, MissingTemperatureFails) {
-  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_no_temp.txt"), "rc_invf_1", "sleep_a1"); },
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_no_temp.txt"), "rc_invf_1", kit, "sleep_a1"); },
                                 "0 analysis temperatures");
 }
 
 TEST(CrosscheckBench, MissingStateFails) {
-  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "sleep_a2"); },
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", kit, "sleep_a2"); },
                              "no figure rc_invf_1_sleep_a2_pw");
-  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_ss.txt"), "nokit", "sleep_a1"); },
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_ss.txt"), "nokit", kit, "sleep_a1"); },
                              "no figure nokit_sleep_a1_pw");
-  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "a1"); },
-                                "neither sleep_");
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", kit, "a1"); },
+                                "none of sleep_");
 }
 
 TEST(CrosscheckBench, WorstAndMeanInEitherOrder) {
@@ -141,16 +144,73 @@ TEST(CrosscheckBench, WorstAndMeanInEitherOrder) {
 }
 
 TEST(CrosscheckBench, WrongWorstOrMeanFails) {
-  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_wrong_worst.txt"), "rc_invf_1", "sleep_a1"); },
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_wrong_worst.txt"), "rc_invf_1", kit, "sleep_a1"); },
                                 "rc_invf_1_sleep_worst_pw = 7.685227454, but the 2 states printed give 22.86289283");
-  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_wrong_mean.txt"), "rc_invf_1", "awake_a1"); },
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_wrong_mean.txt"), "rc_invf_1", kit, "awake_a1"); },
                                 "rc_invf_1_awake_mean_pw = 1580.333853, but the 2 states printed give 797.9170925");
+}
+
+TEST(CrosscheckBench, ReadsKitState) {
+  const BenchState state = read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", kit, "kit_a0");
+  EXPECT_EQ(state.mode, BenchMode::kit);
+  EXPECT_EQ(state.kit, "inv_1");
+  EXPECT_DOUBLE_EQ(state.leakage_pw, 6.554254361468281);
+  EXPECT_DOUBLE_EQ(state.output_v, 0);
+}
+
+TEST(CrosscheckBench, KitNameWithoutLibrary) {
+  EXPECT_EQ(bench_name("sky130_fd_sc_hd__inv_1"), "inv_1");
+  EXPECT_EQ(bench_name("SKY130_FD_SC_HD__INV_1"), "inv_1");
+  EXPECT_EQ(bench_name("inv_1"), "inv_1");
+}
+
+TEST(CrosscheckBench, KitWorstAndRatiosInEitherOrder) {
+  // bench_ss has the larger kit state first, bench_kit_larger_last has it last
+  for (const char* name : {"bench_ss.txt", "bench_kit_larger_last.txt"}) {
+    const NgspiceOutput output = parse_ngspice_output(case_text(name), name);
+    EXPECT_NO_THROW(check_kit_summary(output, "rc_invf_1", kit)) << name;
+  }
+  EXPECT_DOUBLE_EQ(read_bench_state(case_path("bench_kit_larger_last.txt"), "rc_invf_1", kit, "kit_a1").leakage_pw,
+                   6.554254361468281);
+}
+
+TEST(CrosscheckBench, WrongKitWorstOrRatioFails) {
+  const struct {
+    const char* name;
+    const char* error;
+  } cases[] = {
+      {"bench_wrong_kit_worst.txt", "inv_1_worst_pw = 3.790939784, but the 2 states printed give 6.554254361"},
+      {"bench_wrong_sleep_kit_ratio.txt", "sleep_kit_ratio = 1.744126148, but the states printed give 3.488252297"},
+      {"bench_wrong_awake_kit_ratio.txt", "awake_kit_ratio = 121.7403305, but the states printed give 241.1157342"},
+      {"bench_wrong_active_sleep_ratio.txt", "active_sleep_ratio = 69.12221758, but the states printed give 52.24001248"},
+  };
+  for (const auto& wrong : cases) {
+    SCOPED_TRACE(wrong.name);
+    expect_error<CrosscheckError>([&] { read_bench_state(case_path(wrong.name), "rc_invf_1", kit, "sleep_a1"); },
+                                  wrong.error);
+  }
+}
+
+TEST(CrosscheckBench, MissingOrGarbledKitLineFails) {
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_no_kit_state.txt"), "rc_invf_1", kit, "sleep_a1"); },
+                                "inv_1 has states a0, but the sleep states of rc_invf_1 are a0, a1");
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_no_kit_state.txt"), "rc_invf_1", kit, "kit_a1"); },
+                             "no figure inv_1_a1_pw");
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_no_kit_worst.txt"), "rc_invf_1", kit, "kit_a0"); },
+                             "no figure inv_1_worst_pw");
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_no_ratio.txt"), "rc_invf_1", kit, "sleep_a1"); },
+                             "no figure active_sleep_ratio");
+  expect_error<NgspiceError>([] { read_bench_state(case_path("bench_kit_garbled.txt"), "rc_invf_1", kit, "kit_a0"); },
+                             "is not a number: 6.55425436l468281e+00");
+  expect_error<CrosscheckError>([] { read_bench_state(case_path("bench_ss.txt"), "rc_invf_1", "nokit", "sleep_a1"); },
+                                "nokit has states none, but the sleep states of rc_invf_1 are a0, a1");
 }
 
 TEST(CrosscheckBench, LogOfAnotherCornerFails) {
   CrosscheckOptions options;
   options.bench_log = case_path("bench_tt.txt");
   options.netlist = source("cells/rc_invf_1/rc_invf_1.spice");
+  options.kit_netlist = case_path("kit_inv_1.spice");
   options.limits = source("signoff/rung_clamp.limits.toml");
   options.corner = "ss";
   options.state = "sleep_a1";
@@ -208,10 +268,19 @@ TEST(CrosscheckNetlist, JunctionsOnFloatingNodesOnly) {
 }
 
 TEST(CrosscheckNetlist, PullupsBothWaysRound) {
-  const auto pullups = pullup_devices(case_cell("footed.spice"));
+  const SpiceSubckt cell = case_cell("footed.spice");
+  const auto pullups = pullup_devices(cell);
   ASSERT_EQ(pullups.size(), 2u);
   EXPECT_EQ(pullups[0]->name, "X2");
   EXPECT_EQ(pullups[1]->name, "X4");
+}
+
+TEST(CrosscheckNetlist, PulldownsBothWaysRound) {
+  const SpiceSubckt cell = case_cell("kit_fingers.spice");
+  const auto pulldowns = pulldown_devices(cell);
+  ASSERT_EQ(pulldowns.size(), 2u);
+  EXPECT_EQ(pulldowns[0]->name, "X0");
+  EXPECT_EQ(pulldowns[1]->name, "X2");
 }
 
 TEST(CrosscheckNetlist, RejectsWhatTheDeckCannotStandFor) {
@@ -227,6 +296,22 @@ TEST(CrosscheckNetlist, RejectsWhatTheDeckCannotStandFor) {
   expect_error<CrosscheckError>([] { pullup_devices(case_cell("pfet_off_rail.spice")); },
                                 "X4 (line 7) is a pfet with no terminal on VPWR");
   expect_error<CrosscheckError>([] { n_junctions(case_cell("footed.spice"), {"A"}); }, "no n diffusion");
+}
+
+TEST(CrosscheckNetlist, RejectsWhatTheKitDeckCannotStandFor) {
+  PdkRoot pdk;
+  BenchState state;
+  state.state = "kit_a0";
+  state.mode = BenchMode::kit;
+  expect_error<CrosscheckError>([&] { kit_deck(case_cell("kit_series.spice"), ss_corner(), state); },
+                                "X0 (line 3) is an nfet but not between Y and VGND");
+  expect_error<CrosscheckError>([&] { kit_deck(case_cell("kit_buffer.spice"), ss_corner(), state); },
+                                "X0 (line 3) has its gate on mid, which is no input");
+  expect_error<CrosscheckError>([&] { kit_deck(case_cell("kit_pfet_off_y.spice"), ss_corner(), state); },
+                                "X1 (line 4) is a pfet but not between VPWR and Y");
+  expect_error<CrosscheckError>([&] { kit_deck(case_cell("footed.spice"), ss_corner(), state); },
+                                "X0 (line 3) is an nfet but not between Y and VGND");
+  expect_error<CrosscheckError>([] { pulldown_devices(case_cell("footer_pfet.spice")); }, "not between Y and VGND");
 }
 
 // second deck
@@ -268,10 +353,57 @@ TEST(CrosscheckDeck, AwakeDeckHasThePullupsOnly) {
   EXPECT_EQ(deck.elements[1].figure, "pullup_1_a");
 }
 
+TEST(CrosscheckDeck, KitDeckBiasesEachElement) {
+  PdkRoot pdk;
+  BenchState state;
+  state.state = "kit_a0";
+  state.mode = BenchMode::kit;
+  const SecondDeck deck = kit_deck(case_cell("kit_fingers.spice"), ss_corner(), state);
+  const std::string& text = deck.text;
+  EXPECT_EQ(text.rfind("Crosscheck of kitinv kit_a0 at ss", 0), 0u) << text;
+  EXPECT_TRUE(contains(text, ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss\n")) << text;
+  EXPECT_TRUE(contains(text, ".option gmin=1e-15\n")) << text;
+  EXPECT_TRUE(contains(text, "xn0 nn0 0 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=1e-06 as=1e-06\nvn0 nn0 0 1.6\n")) << text;
+  EXPECT_TRUE(contains(text, "xn1 nn1 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1e-06 as=1e-06\nvn1 nn1 0 1.6\n")) << text;
+  EXPECT_TRUE(contains(text, "xj0 nj0 nj0 nj0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.169 pd=1.82 as=1e-06 ps=0.65\n"
+                             "xk0 nk0 nk0 nk0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=1e-06 as=1e-06 pd=0.65 ps=0.65\n"
+                             "vj0 nj0 0 1.6\nvk0 nk0 0 1.6\n"))
+      << text;
+  // X2 is drawn the other way round, so its source is the diffusion on Y
+  EXPECT_TRUE(contains(text, "xj1 nj1 nj1 nj1 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 pd=1.4 as=1e-06 ps=0.42\n"))
+      << text;
+  EXPECT_TRUE(contains(text, "let pulldown_1_a = -i(vn1)\n")) << text;
+  EXPECT_TRUE(contains(text, "let junction_1_a = i(vk1) - i(vj1)\n")) << text;
+  EXPECT_FALSE(contains(text, "pfet")) << text;
+  EXPECT_FALSE(contains(text, "VGND")) << text;
+
+  ASSERT_EQ(deck.elements.size(), 4u);
+  EXPECT_EQ(deck.elements[1].figure, "pulldown_1_a");
+  EXPECT_EQ(deck.elements[1].label, "X2 pull-down nfet_01v8 w 0.42 l 0.15, drain at 1.6 V");
+  EXPECT_EQ(deck.elements[3].figure, "junction_1_a");
+  EXPECT_EQ(deck.elements[3].label, "X2 source junction on Y, 0.12 um2, 0.98 um, at 1.6 V");
+}
+
+TEST(CrosscheckDeck, KitDeckNeedsEveryInputLow) {
+  PdkRoot pdk;
+  BenchState state;
+  state.mode = BenchMode::kit;
+  for (const char* name : {"kit_a1", "kit_a0b1", "kit_a00", "kit_"}) {
+    state.state = name;
+    expect_error<CrosscheckError>([&] { kit_deck(case_cell("kit_inv_1.spice"), ss_corner(), state); },
+                                  std::string("every input at 0, not ") + name);
+  }
+  state.state = "kit_a0b0";
+  EXPECT_NO_THROW(kit_deck(case_cell("kit_inv_1.spice"), ss_corner(), state));
+  state.mode = BenchMode::sleep;
+  expect_error<CrosscheckError>([&] { kit_deck(case_cell("kit_inv_1.spice"), ss_corner(), state); },
+                                "needs a kit state");
+}
+
 TEST(CrosscheckDeck, SleepDeckNeedsSleepState) {
   PdkRoot pdk;
   BenchState state = footed_asleep();
-  state.asleep = false;
+  state.mode = BenchMode::awake;
   expect_error<CrosscheckError>([&] { sleep_deck(case_cell("footed.spice"), ss_corner(), state); },
                                 "needs a sleep state");
 }
@@ -312,6 +444,27 @@ TEST(CrosscheckOutput, MissingOrGarbledSecondOutputFails) {
   expect_error<CrosscheckError>([] { total_current({}); }, "no currents");
 }
 
+TEST(CrosscheckOutput, KitCurrentsAndMissingOrGarbledLine) {
+  PdkRoot pdk;
+  BenchState state;
+  state.state = "kit_a0";
+  state.mode = BenchMode::kit;
+  const SecondDeck deck = kit_deck(case_cell("kit_inv_1.spice"), ss_corner(), state);
+  ASSERT_EQ(deck.elements.size(), 2u);
+
+  const auto currents = element_currents(parse_ngspice_output(case_text("second_kit_ss.txt"), "second_kit_ss.txt"), deck);
+  ASSERT_EQ(currents.size(), 2u);
+  EXPECT_DOUBLE_EQ(currents[0], 2.818474620358558e-12);
+  EXPECT_DOUBLE_EQ(currents[1], 1.277901395813075e-12);
+
+  expect_error<NgspiceError>(
+      [&] { element_currents(parse_ngspice_output(case_text("second_kit_missing.txt"), "second_kit_missing.txt"), deck); },
+      "no figure junction_0_a");
+  expect_error<NgspiceError>(
+      [] { parse_ngspice_output(case_text("second_kit_garbled.txt"), "second_kit_garbled.txt"); },
+      "figure pulldown_0_a is not a number");
+}
+
 TEST(CrosscheckOutput, DiodeKneeWarningIsNoError) {
   const NgspiceOutput output = parse_ngspice_output(case_text("second_ss.txt"), "second_ss.txt");
   EXPECT_EQ(output.values.size(), 4u);
@@ -330,6 +483,19 @@ TEST(CrosscheckCompare, FactorOnBothSides) {
   EXPECT_NEAR(comparison.ratio, 22.86 / 27.48, 1e-15);
   EXPECT_DOUBLE_EQ(comparison.bench_pw, 22.86);
   EXPECT_DOUBLE_EQ(comparison.second_pw, 27.48);
+}
+
+TEST(CrosscheckCompare, EdgesPassAndNextValuesFail) {
+  const double low = 1.0 / crosscheck_factor;
+  EXPECT_TRUE(compare_leakage(1.5, 1).within);
+  EXPECT_TRUE(compare_leakage(3, 2).within);
+  EXPECT_TRUE(compare_leakage(1, 1.5).within);
+  EXPECT_TRUE(compare_leakage(2, 3).within);
+  EXPECT_TRUE(compare_leakage(low, 1).within);
+  EXPECT_FALSE(compare_leakage(std::nextafter(1.5, 2.0), 1).within);
+  EXPECT_FALSE(compare_leakage(std::nextafter(low, 0.0), 1).within);
+  EXPECT_TRUE(compare_leakage(std::nextafter(1.5, 0.0), 1).within);
+  EXPECT_TRUE(compare_leakage(std::nextafter(low, 1.0), 1).within);
 }
 
 TEST(CrosscheckCompare, RejectsFiguresNotAboveZero) {
