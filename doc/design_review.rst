@@ -166,7 +166,7 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
      - inv_1's own netlist has no diffusion areas, so it has no junction leakage, while our extracted cell does. Asleep, Y and vgndv float high (1.59 V and 1.40 V at ss with A = 1), and their n diffusions leak to the substrate whatever the footer does. In the second deck of `make crosscheck` for the redrawn cell at ss with A = 1, these junctions carry 3.53 pA and the five footer channels 0.25 pA, against 3.84 pA from the supplies in the bench.
      - high
      - Both cells are extracted by `signoff extract` and simulated in one deck, and the hot bound is 1.0 times the kit cell. The layout keeps the diffusion on Y and vgndv small. The logic nfet's source is the first footer drain, each other vgndv region is shared by two fingers, so five fingers need three vgndv regions, and Y's n drain is one end region of 0.285 um. The sweep gives junction leakage per um2 and per um of edge.
-     - Rows sleep_leakage and sleep_leakage_hot, and `make crosscheck`. Its second deck of bare footer fingers and junctions at the voltages the bench found gives 6.03 pW at ss against the bench's 6.15 pW (ratio 1.02, allowed 0.67 to 1.5). The junction columns of doc/device_bins.md.
+     - Rows sleep_leakage and sleep_leakage_hot, and `make crosscheck`. Its second deck of bare footer fingers and junctions at the voltages the bench found gives 6.03 pW at ss against the bench's 6.15 pW (ratio 1.02, allowed 0.67 to 1.5). The logic nfet's gate-edge junctions are left out of that deck, 0.11 pW in a one-off measurement at ss. inv_1's worst state at ss (A = 0) is held the same way against its bare nfet and drain junction, 6.554 pW both. The kit's worst state at tt (A = 1) has no second deck. The junction columns of doc/device_bins.md.
    * - D2
      - Every model bin of the four device types starts at W = 0.42 um. A 0.36 um nfet_01v8 is legal to draw, passed the old width test and stops ngspice with "could not find a valid modelname".
      - medium
