@@ -43,7 +43,8 @@ device-sweep: tool
 
 devices: device-sweep
 	@cmp -s $(DEVICE_DOC) doc/device_bins.md || \
-	  { echo "doc/device_bins.md differs from $(DEVICE_DOC); run make device-doc and commit it"; exit 1; }
+	  { echo "doc/device_bins.md differs from $(DEVICE_DOC). A changed ngspice or kit changes the table too" \
+	    "(its header names the ones it was made with). Run make device-doc and commit it."; exit 1; }
 
 device-doc: device-sweep
 	cp $(DEVICE_DOC) doc/device_bins.md

@@ -4,11 +4,15 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <regex>
 #include <set>
 #include <sstream>
 #include <tuple>
+
+#include <sys/wait.h>
 
 #include "characterise/jobs.h"
 
@@ -265,7 +269,7 @@ std::string sweep_deck(const std::vector<BinPoint>& points, const Corner& corner
     }
   }
 
-  deck << ".control\nset numdgt=15\nop\n";
+  deck << ".control\nset numdgt=" << printed_digits << "\nop\n";
   for (std::size_t i = 0; i < sources.size(); i += 10) {
     deck << "print";
     for (std::size_t j = i; j < std::min(sources.size(), i + 10); ++j) deck << " i(" << sources[j] << ")";
@@ -273,6 +277,43 @@ std::string sweep_deck(const std::vector<BinPoint>& points, const Corner& corner
   }
   deck << ".endc\n.end\n";
   return deck.str();
+}
+
+double current_step(const std::vector<double>& currents) {
+  if (currents.empty()) throw BinsError("no current to take the step of");
+  double least = currents.front();
+  double printed = 0;
+  for (double current : currents) {
+    if (!(current > 0) || !std::isfinite(current)) {
+      char text[48];
+      std::snprintf(text, sizeof text, "%g A", current);
+      throw BinsError(std::string("cannot take the step of a current of ") + text);
+    }
+    least = std::min(least, current);
+    printed = std::max(printed, std::pow(10.0, std::floor(std::log10(current)) - (printed_digits - 1)));
+  }
+
+  // From the largest power of two that fits in the least current down. A grid
+  // not far over the printed digit holds any figure, so it tells nothing.
+  for (int exponent = std::ilogb(least);; --exponent) {
+    const double step = std::ldexp(1.0, exponent);
+    if (step <= 8 * printed) return printed;
+    bool on_grid = true;
+    for (double current : currents) {
+      on_grid = on_grid && std::fabs(current - std::round(current / step) * step) <= printed;
+    }
+    if (on_grid) return step;
+  }
+}
+
+double junction_floor(double bare, double step) {
+  return std::max(bare * junction_resolution, step * junction_steps);
+}
+
+JunctionFigure reported_junction(const JunctionFigure& first, const JunctionFigure& second) {
+  if (first.resolved != second.resolved) return first.resolved ? first : second;
+  if (first.resolved) return first.value >= second.value ? first : second;
+  return first.value <= second.value ? first : second;
 }
 
 CornerFigures read_sweep(const NgspiceOutput& output, const std::vector<BinPoint>& points, const std::string& corner) {
@@ -309,18 +350,20 @@ CornerFigures read_sweep(const NgspiceOutput& output, const std::vector<BinPoint
       const std::string what = "junction device of " + point_text(chosen[i]) + " at " + corner;
       const std::string suffix = "_" + type + "_" + std::to_string(i);
       const double channel = current("vjc" + suffix, type, what + " with the bare drain");
-      auto junction_figure = [&](const std::string& source, const std::string& kind, double size) {
-        const double extra = current(source, type, what + " with drain " + kind) - channel;
-        const double resolution = channel * junction_resolution;
-        if (extra < -resolution) {
+      const double with_area = current("vja" + suffix, type, what + " with drain area");
+      const double with_edge = current("vje" + suffix, type, what + " with drain edge");
+      const double floor = junction_floor(channel, current_step({channel, with_area, with_edge}));
+      auto junction_figure = [&](double with_junction, const std::string& kind, double size) {
+        const double extra = with_junction - channel;
+        if (extra < -floor) {
           throw BinsError(output.source + ": drain " + kind + " of the " + what + " lowers its current");
         }
-        return extra > resolution ? JunctionFigure{extra / size, true} : JunctionFigure{resolution / size, false};
+        return extra > floor ? JunctionFigure{extra / size, true} : JunctionFigure{floor / size, false};
       };
-      const JunctionFigure area = junction_figure("vja" + suffix, "area", junction_area_um2);
-      const JunctionFigure edge = junction_figure("vje" + suffix, "edge", junction_edge_um);
-      if (i == 0 || area.value > junction.area.value) junction.area = area;
-      if (i == 0 || edge.value > junction.edge.value) junction.edge = edge;
+      const JunctionFigure area = junction_figure(with_area, "area", junction_area_um2);
+      const JunctionFigure edge = junction_figure(with_edge, "edge", junction_edge_um);
+      junction.area = i == 0 ? area : reported_junction(junction.area, area);
+      junction.edge = i == 0 ? edge : reported_junction(junction.edge, edge);
     }
   }
   return figures;
@@ -417,6 +460,69 @@ BinJudgement judge_bins(const std::vector<CornerFigures>& corners, const std::ve
   return judgement;
 }
 
+// Simulator and kit
+
+std::string ngspice_version_of(const std::string& text) {
+  static const std::regex version(R"(\bngspice-[0-9]+(\.[0-9]+)*)");
+  std::smatch match;
+  if (!std::regex_search(text, match, version)) throw BinsError("ngspice --version names no version");
+  return match.str();
+}
+
+std::string ngspice_version() {
+  FILE* pipe = popen("ngspice --version 2>&1", "r");
+  if (!pipe) throw BinsError("cannot run ngspice --version");
+  std::string text;
+  char buffer[256];
+  while (std::fgets(buffer, sizeof buffer, pipe)) text += buffer;
+  const int status = pclose(pipe);
+  if (status == -1 || !WIFEXITED(status)) throw BinsError("ngspice --version did not run");
+  if (WEXITSTATUS(status) == 127) throw BinsError("ngspice is not on the PATH");
+  if (WEXITSTATUS(status) != 0) {
+    throw BinsError("ngspice --version exited with " + std::to_string(WEXITSTATUS(status)));
+  }
+  return ngspice_version_of(text);
+}
+
+std::string kit_text(const std::string& pdk, const std::string& kit_folder) {
+  namespace fs = std::filesystem;
+  const std::string kit = pdk.empty() ? "sky130A" : pdk;
+  if (kit != "sky130A") {
+    throw BinsError("PDK is " + kit + ", but the sweep reads the models of $PDK_ROOT/sky130A");
+  }
+
+  auto read = [](const fs::path& file) {
+    std::ifstream input(file);
+    std::stringstream text;
+    text << input.rdbuf();
+    if (!input) throw BinsError(file.string() + ": cannot read");
+    return text.str();
+  };
+
+  std::error_code error;
+  const fs::path nodeinfo = fs::path(kit_folder) / ".config" / "nodeinfo.json";
+  const fs::path sources = fs::path(kit_folder) / "SOURCES";
+  std::smatch match;
+  if (fs::exists(nodeinfo, error)) {
+    const std::string text = read(nodeinfo);
+    static const std::regex open_pdks(R"re("build"\s*:\s*\{[^{}]*"open_pdks"\s*:\s*"([^"]+)")re");
+    static const std::regex primitives(R"re("primitive"\s*:\s*\{[^{}]*"sky130_fd_pr"\s*:\s*"([^"]+)")re");
+    if (!std::regex_search(text, match, open_pdks)) {
+      throw BinsError(nodeinfo.string() + ": no open_pdks version under \"build\"");
+    }
+    std::string version = kit + " of open_pdks " + match.str(1);
+    if (std::regex_search(text, match, primitives)) version += " (sky130_fd_pr " + match.str(1).substr(0, 12) + ")";
+    return version;
+  }
+  if (fs::exists(sources, error)) {
+    const std::string text = read(sources);
+    static const std::regex open_pdks(R"(^\s*open_pdks[\s:]+(\S+))", std::regex::multiline);
+    if (!std::regex_search(text, match, open_pdks)) throw BinsError(sources.string() + ": no open_pdks version");
+    return kit + " of open_pdks " + match.str(1);
+  }
+  return kit + " (no version file)";
+}
+
 // Document
 
 void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const std::vector<CornerFigures>& figures,
@@ -450,6 +556,8 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
   out << "These tables come from `" << source.command << "` on the kit's combined models "
       << "($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners " << corner_list
       << " of the limits file. The schematics read were " << schematics << ".\n\n";
+  out << "They were made with " << source.simulator << " and the kit " << source.kit
+      << ", and another ngspice or kit changes them.\n\n";
 
   out << "## How the figures are taken\n\n"
       << "Each corner is one ngspice run with every device of the sweep in one circuit and one operating point, "
@@ -469,8 +577,19 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
       << "again, which means pd = W adds no drain edge. The area figure is the second device less the first, and "
       << "the edge figure is the third less the first, divided by 100 um. The edge is drain edge other than the "
       << "gate edge. Each type is measured at its smallest and its largest swept point and the larger figure is "
-      << "given. A figure marked < is too small to tell from the channel current it rides on (1e-12 of it), and "
-      << "the bound is given instead. At -40 C every area figure is below that bound.\n\n"
+      << "given.\n\n"
+      << "Not every junction figure can be told from the channel current. The kit puts rsh times nrd in series "
+      << "with each drain, and ngspice finds the drain current as the difference of two currents near vdd divided "
+      << "by that resistance. So the current of a junction device comes out in whole rounding units of "
+      << "vdd / (rsh * nrd), which are 2^-61 to 2^-58 A (0.4 to 3.5 aA) in this sweep and far coarser than the 15 "
+      << "digits printed. We take the step of the three devices as the coarsest power of two of which their "
+      << "currents are all whole multiples, which can overstate the step but never understates it. A figure is "
+      << "given when it is more than " << junction_steps << " steps and more than " << junction_resolution
+      << " of the current of the first device, so "
+      << "rounding moves it by 1 % at most. Otherwise it is "
+      << "marked < with the larger of the two bounds. When neither point of a type gives a figure, the smaller "
+      << "bound is given, because the junction leaks less than both. At -40 C every area and edge figure is a "
+      << "bound, and so is the pfet area figure at every corner but ss.\n\n"
       << "Sleep points are sought for nfet_01v8 and pfet_01v8_hvt at every swept width and at L = 0.15, 0.18, "
       << "0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current "
       << "per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger "
@@ -545,6 +664,13 @@ int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& 
   const std::vector<DrawnDevice> drawn = read_drawn_devices(options.cells, files);
   const std::vector<BinPoint> points = sweep_points(drawn);
 
+  BinsSource source;
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw BinsError("PDK_ROOT is not set");
+  const char* pdk = std::getenv("PDK");
+  source.kit = kit_text(pdk ? pdk : "", (fs::path(root) / "sky130A").string());
+  source.simulator = ngspice_version();
+
   // one ngspice process per corner
   std::vector<CornerFigures> figures(corners.size());
   const auto failed = run_jobs(corners.size(), options.jobs, [&](std::size_t c) {
@@ -559,7 +685,6 @@ int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& 
 
   const BinJudgement judgement = judge_bins(figures, drawn);
 
-  BinsSource source;
   source.command = "rungclamp devices --limits " + options.limits + " --cells " + options.cells;
   for (const auto& file : files) source.schematics.push_back(fs::path(file).lexically_normal().generic_string());
   const fs::path doc(options.doc);

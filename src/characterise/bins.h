@@ -79,9 +79,9 @@ struct PointFigures {
 };
 
 // Junction leakage with the full vdd across it, A per um2 of drain area and A
-// per um of drain edge other than the gate edge. A figure too small to tell
-// from the channel current it rides on (the kit gives none for nfet area at
-// -40 C) is not resolved, and holds the most it can be.
+// per um of drain edge other than the gate edge. A figure the run cannot tell
+// from the channel current it rides on is not resolved, and holds the most it
+// can be.
 struct JunctionFigure {
   double value = 0;
   bool resolved = false;
@@ -94,6 +94,28 @@ struct JunctionFigures {
 
 // Part of the channel current below which a junction figure is not resolved
 inline constexpr double junction_resolution = 1e-12;
+// Steps of the device's current below which a junction figure is not resolved
+inline constexpr double junction_steps = 100;
+// Significant figures the deck prints
+inline constexpr int printed_digits = 15;
+
+// Step in which a run reports the currents of one device. The kit puts rsh * nrd
+// in series with the drain, and ngspice finds the drain current as a difference
+// of two currents near vdd / (rsh * nrd), so the current comes out in rounding
+// units of that. The step is the coarsest power of two of which every current
+// is a whole multiple to within its printed digits, or the last printed digit
+// when there is none. Throws BinsError for no current or one that is not
+// positive.
+double current_step(const std::vector<double>& currents);
+
+// Least extra current a junction figure can be told by: junction_resolution of
+// the bare device's current or junction_steps steps, whichever is larger
+double junction_floor(double bare, double step);
+
+// Figure of a type from its two junction points: the larger of two figures, a
+// figure over a bound, and the smaller of two bounds, because the junction
+// leaks less than either
+JunctionFigure reported_junction(const JunctionFigure& first, const JunctionFigure& second);
 
 struct CornerFigures {
   std::string corner;
@@ -152,7 +174,22 @@ BinJudgement judge_bins(const std::vector<CornerFigures>& corners, const std::ve
 struct BinsSource {
   std::string command;
   std::vector<std::string> schematics;
+  std::string simulator;  // "ngspice-45"
+  std::string kit;        // "sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811)"
 };
+
+// "ngspice-45" from the text of ngspice --version; throws BinsError when it names
+// no version
+std::string ngspice_version_of(const std::string& text);
+// Same from running ngspice --version; throws BinsError when it does not run
+std::string ngspice_version();
+
+// The kit named by PDK (pdk, sky130A when empty) with the version of open_pdks
+// and sky130_fd_pr in kit_folder/.config/nodeinfo.json, else of open_pdks in
+// kit_folder/SOURCES, else none. Throws BinsError for a kit other than sky130A,
+// whose models the decks read, or a version file that cannot be read or names
+// no open_pdks version.
+std::string kit_text(const std::string& pdk, const std::string& kit_folder);
 
 void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const std::vector<CornerFigures>& figures,
                     const BinJudgement& judgement, const BinsSource& source);

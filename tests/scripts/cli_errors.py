@@ -67,6 +67,9 @@ def main():
             "devices without a limits file": (
                 [args.tool, "devices", "--limits", str(Path(work) / "none.toml"), "--cells", cells, "--out", out,
                  "--doc", str(Path(out) / "device_bins.md")], ["none.toml"]),
+            "devices with PDK nokit": (
+                ["env", "PDK=nokit", args.tool, "devices", "--limits", limits, "--cells", cells, "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md")], ["PDK is nokit", "sky130A"]),
             "widths at a corner the limits file lacks": (
                 [args.tool, "widths", "--limits", limits, "--corner", "nocorner", "--out", out, "--cells", cells],
                 ["no corner nocorner"]),

@@ -1,10 +1,12 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "characterise/bins.h"
@@ -163,16 +165,29 @@ TEST(DeviceBins, LeastLogicPointIsTheBar) {
 }
 
 TEST(DeviceBins, DrawnSleepDeviceOffASleepPointFails) {
-  CornerFigures tt = corner_figures("tt", 1e-15, 1e-12);
-  CornerFigures ss = corner_figures("ss", 1e-15, 1e-12);
-  ss.points[footer].off = 2e-12;
-  const BinJudgement judgement = judge_bins({tt, ss}, library());
-  ASSERT_EQ(judgement.findings.size(), 1u) << joined(judgement.findings);
-  const std::string& finding = judgement.findings[0];
-  for (const std::string part :
-       {"cell inv_footer", "XMF0", "inv_footer.spice:5", "nfet_01v8 0.42/0.18 is not a sleep point at ss",
-        "leaks 2 pA/um", "least logic point nfet_01v8_lvt 0.42/0.15 at 1 pA/um"}) {
-    EXPECT_NE(finding.find(part), std::string::npos) << part << " in " << finding;
+  // the last corner over the bar, then the first
+  for (const std::size_t over : {std::size_t{1}, std::size_t{0}}) {
+    std::vector<CornerFigures> corners = {corner_figures("tt", 1e-15, 1e-12), corner_figures("ss", 1e-15, 1e-12)};
+    corners[over].points[footer].off = 2e-12;
+    const std::string name = corners[over].corner;
+    SCOPED_TRACE(name);
+    const BinJudgement judgement = judge_bins(corners, library());
+
+    ASSERT_EQ(judgement.findings.size(), 1u) << joined(judgement.findings);
+    const std::string& finding = judgement.findings[0];
+    for (const std::string& part : std::vector<std::string>{
+             "cell inv_footer", "XMF0", "inv_footer.spice:5", "nfet_01v8 0.42/0.18 is not a sleep point at " + name,
+             "leaks 2 pA/um", "least logic point nfet_01v8_lvt 0.42/0.15 at 1 pA/um"}) {
+      EXPECT_NE(finding.find(part), std::string::npos) << part << " in " << finding;
+    }
+
+    // the footer and the wider point it judges are off the list, the others stay
+    std::vector<BinPoint> listed;
+    for (const auto& sleep : judgement.sleep_points) listed.push_back(sleep.point);
+    EXPECT_EQ(std::count(listed.begin(), listed.end(), footer), 0);
+    EXPECT_EQ(std::count(listed.begin(), listed.end(), BinPoint{"nfet_01v8", 500, 180}), 0);
+    EXPECT_EQ(std::count(listed.begin(), listed.end(), BinPoint{"nfet_01v8", 420, 150}), 1);
+    EXPECT_EQ(listed.size(), sleep_types.size() * sweep_widths_nm.size() * main_lengths_nm.size() - 2);
   }
 }
 
@@ -218,6 +233,57 @@ TEST(DeviceBins, ReadsASweepLog) {
       read_sweep_log(text_of("tests/cases/bins/junction_unresolved.out"), "junction_unresolved.out", points, "tt");
   EXPECT_FALSE(tiny.junctions.at("nfet_01v8").area.resolved);
   EXPECT_TRUE(tiny.junctions.at("nfet_01v8").edge.resolved);
+}
+
+TEST(DeviceBins, CurrentStepIsTheCoarsestGrid) {
+  const double step = std::ldexp(1.0, -59);
+  EXPECT_EQ(current_step({2491 * step, 2591 * step, 2592 * step}), step);
+  EXPECT_EQ(current_step({2592 * step, 2491 * step}), step);
+  // every current an even multiple reads as twice the step
+  EXPECT_EQ(current_step({2490 * step, 2592 * step}), 2 * step);
+
+  // figures on no grid: the last printed digit
+  EXPECT_EQ(current_step({4.62e-15, 6.1e-15, 3.692e-14}), 1e-28);
+
+  EXPECT_THROW(current_step({}), BinsError);
+  EXPECT_THROW(current_step({2491 * step, 0}), BinsError);
+  EXPECT_THROW(current_step({-2491 * step}), BinsError);
+}
+
+TEST(DeviceBins, JunctionFloorIsTheLargerBound) {
+  const double step = std::ldexp(1.0, -59);
+  // steps over the relative bound, then the reverse
+  EXPECT_EQ(junction_floor(4e-15, step), junction_steps * step);
+  EXPECT_EQ(junction_floor(4e-3, step), 4e-3 * junction_resolution);
+}
+
+TEST(DeviceBins, TypeGivesTheLargerFigureOrTheSmallerBound) {
+  const JunctionFigure small{1e-17, true};
+  const JunctionFigure large{2e-17, true};
+  const JunctionFigure tight{3e-18, false};
+  const JunctionFigure loose{4e-17, false};
+  auto same = [](const JunctionFigure& a, const JunctionFigure& b) {
+    return a.value == b.value && a.resolved == b.resolved;
+  };
+  for (const auto& [first, second, given] : {std::tuple{small, large, large}, std::tuple{large, small, large},
+                                             std::tuple{tight, loose, tight}, std::tuple{loose, tight, tight},
+                                             std::tuple{small, loose, small}, std::tuple{loose, small, small},
+                                             std::tuple{large, tight, large}, std::tuple{tight, large, large}}) {
+    const JunctionFigure reported = reported_junction(first, second);
+    EXPECT_TRUE(same(reported, given)) << first.value << " and " << second.value << " gave " << reported.value;
+  }
+}
+
+TEST(DeviceBins, JunctionFigureAtTheStepFloor) {
+  // bare drain 2491 steps of 2^-59 A, area 100 steps more (at the floor), edge 101 (one past)
+  const double step = std::ldexp(1.0, -59);
+  const CornerFigures figures =
+      read_sweep_log(text_of("tests/cases/bins/junction_floor.out"), "junction_floor.out", {footer}, "sf_cold");
+  const JunctionFigures& junction = figures.junctions.at("nfet_01v8");
+  EXPECT_FALSE(junction.area.resolved);
+  EXPECT_EQ(junction.area.value, junction_steps * step / junction_area_um2);
+  EXPECT_TRUE(junction.edge.resolved);
+  EXPECT_EQ(junction.edge.value, (junction_steps + 1) * step / junction_edge_um);
 }
 
 TEST(DeviceBins, BadSweepLogsFail) {
@@ -281,13 +347,35 @@ TEST(DeviceBins, UnsweptOrUnreadableSchematicsFail) {
   EXPECT_EQ(drawn.size(), 4u);
 }
 
+TEST(DeviceBins, NgspiceVersion) {
+  EXPECT_EQ(ngspice_version_of(text_of("tests/cases/bins/ngspice_version.txt")), "ngspice-45");
+  EXPECT_EQ(ngspice_version_of("** ngspice-42.1 : Circuit level simulation program"), "ngspice-42.1");
+  EXPECT_THROW(ngspice_version_of(text_of("tests/cases/bins/ngspice_version_garbled.txt")), BinsError);
+  EXPECT_THROW(ngspice_version_of(""), BinsError);
+}
+
+TEST(DeviceBins, KitAndItsVersion) {
+  const std::string kits = source("tests/cases/bins/kits/");
+  EXPECT_EQ(kit_text("", kits + "nodeinfo"), "sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811)");
+  EXPECT_EQ(kit_text("sky130A", kits + "nodeinfo"), "sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811)");
+  EXPECT_EQ(kit_text("", kits + "sources"), "sky130A of open_pdks 3e0e31dcce8519a7dbb82590346db16d91b7244f");
+  EXPECT_EQ(kit_text("", kits + "unversioned"), "sky130A (no version file)");
+
+  EXPECT_THROW(kit_text("nokit", kits + "nodeinfo"), BinsError);
+  EXPECT_THROW(kit_text("", kits + "garbled_nodeinfo"), BinsError);
+  EXPECT_THROW(kit_text("", kits + "garbled_sources"), BinsError);
+}
+
 TEST(DeviceBins, DocumentIsRepeatable) {
   Corner tt;
   tt.name = "tt";
   CornerFigures figures = corner_figures("tt", 1.234e-15, 1e-12);
   figures.junctions["nfet_01v8"] = {{1.48e-15, true}, {3.2e-30, false}};
   const BinJudgement judgement = judge_bins({figures}, library());
-  const BinsSource made{"rungclamp devices --limits limits.toml --cells library", {"library/inv_footer/inv_footer.spice"}};
+  const BinsSource made{"rungclamp devices --limits limits.toml --cells library",
+                        {"library/inv_footer/inv_footer.spice"},
+                        "ngspice-45",
+                        "sky130A of open_pdks 1.0.493"};
 
   std::ostringstream first;
   std::ostringstream second;
@@ -297,6 +385,9 @@ TEST(DeviceBins, DocumentIsRepeatable) {
 
   const std::string text = first.str();
   EXPECT_EQ(text.rfind("<!-- Generated by make devices (rungclamp devices)", 0), 0u);
+  EXPECT_NE(text.find("\nThey were made with ngspice-45 and the kit sky130A of open_pdks 1.0.493, and another "
+                      "ngspice or kit changes them.\n"),
+            std::string::npos);
   EXPECT_NE(text.find("| 0.42 | 0.18 | 0.00123 |"), std::string::npos);
   EXPECT_NE(text.find("| nfet_01v8 | 0.00148 | < 3.20e-18 |"), std::string::npos);
   EXPECT_NE(text.find("| least | 1.00 |"), std::string::npos);

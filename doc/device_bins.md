@@ -4,13 +4,17 @@
 
 These tables come from `rungclamp devices --limits signoff/rung_clamp.limits.toml --cells cells` on the kit's combined models ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners tt, ss, ff, sf, fs and sf_cold of the limits file. The schematics read were cells/rc_invf_1/rc_invf_1.spice.
 
+They were made with ngspice-45 and the kit sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811), and another ngspice or kit changes them.
+
 ## How the figures are taken
 
 Each corner is one ngspice run with every device of the sweep in one circuit and one operating point, at gmin = 1e-15. Every device stands alone with its source and body at 0 V and its own drain source, and a pfet sees the same voltages with their signs reversed. Off current is the drain current with the gate at the source and the full vdd across drain and source. On current is taken with vdd on the gate, at 0.1 V (lin) and at vdd (sat) across drain and source. Every figure is divided by the drawn W. Off current is in pA per um and on current in uA per um.
 
 The devices carry no diffusion, apart from a drain area of 1e-6 um2. We need that speck because ngspice's BSIM4 gives a drain with neither area nor perimeter a junction of 1e-14 A whatever the model says, which is more than an nfet_01v8 of 0.42 um leaks at tt and would swamp every cold figure. The speck itself leaks under 1e-20 A. So off current is channel current plus the model's gate-edge junction and gmin, which adds vdd times 1e-15 A to each device and sets the floor of the cold nfet_01v8 figures.
 
-Junction leakage is taken from three off devices with vdd across the drain junction. The first has the bare drain, the second has ad = 1 um2 and pd = W, and the third has the bare drain area and pd = W + 100 um. The models use permod = 1, so pd includes the gate edge and the model takes it off again, which means pd = W adds no drain edge. The area figure is the second device less the first, and the edge figure is the third less the first, divided by 100 um. The edge is drain edge other than the gate edge. Each type is measured at its smallest and its largest swept point and the larger figure is given. A figure marked < is too small to tell from the channel current it rides on (1e-12 of it), and the bound is given instead. At -40 C every area figure is below that bound.
+Junction leakage is taken from three off devices with vdd across the drain junction. The first has the bare drain, the second has ad = 1 um2 and pd = W, and the third has the bare drain area and pd = W + 100 um. The models use permod = 1, so pd includes the gate edge and the model takes it off again, which means pd = W adds no drain edge. The area figure is the second device less the first, and the edge figure is the third less the first, divided by 100 um. The edge is drain edge other than the gate edge. Each type is measured at its smallest and its largest swept point and the larger figure is given.
+
+Not every junction figure can be told from the channel current. The kit puts rsh times nrd in series with each drain, and ngspice finds the drain current as the difference of two currents near vdd divided by that resistance. So the current of a junction device comes out in whole rounding units of vdd / (rsh * nrd), which are 2^-61 to 2^-58 A (0.4 to 3.5 aA) in this sweep and far coarser than the 15 digits printed. We take the step of the three devices as the coarsest power of two of which their currents are all whole multiples, which can overstate the step but never understates it. A figure is given when it is more than 100 steps and more than 1e-12 of the current of the first device, so rounding moves it by 1 % at most. Otherwise it is marked < with the larger of the two bounds. When neither point of a type gives a figure, the smaller bound is given, because the junction leaks less than both. At -40 C every area and edge figure is a bound, and so is the pfet area figure at every corner but ss.
 
 Sleep points are sought for nfet_01v8 and pfet_01v8_hvt at every swept width and at L = 0.15, 0.18, 0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger swept width at the same L. It is a sleep point when the judged figure is strictly below the off current per um of every logic point at every corner. Logic points are the (type, W, L) of every device in the schematics whose gate is not SLEEP_B or SLEEP. `make devices` fails when a device with a sleep gate is not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are rounded to three significant figures, and the judgement uses the unrounded figures.
 
@@ -350,10 +354,10 @@ Area leakage is in pA per um2 of drain and edge leakage in pA per um of drain ed
 
 | type | area tt | area ss | area ff | area sf | area fs | area sf_cold | edge tt | edge ss | edge ff | edge sf | edge fs | edge sf_cold |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet_01v8 | 0.00148 | 3.01 | < 3.23e-15 | 0.00148 | 0.00148 | < 4.32e-15 | 3.23e-04 | 0.657 | < 3.23e-17 | 3.23e-04 | 3.23e-04 | 1.73e-08 |
-| nfet_01v8_lvt | 0.00150 | 3.05 | < 4.31e-14 | 0.00150 | 0.00150 | < 1.30e-13 | 3.23e-04 | 0.658 | 3.47e-08 | 3.23e-04 | 3.23e-04 | 3.47e-08 |
-| pfet_01v8 | 1.17e-05 | 0.0267 | < 2.40e-12 | 1.21e-05 | 1.21e-05 | < 1.15e-12 | 4.30e-04 | 0.999 | 1.73e-08 | 4.30e-04 | 4.30e-04 | 1.73e-08 |
-| pfet_01v8_hvt | 1.30e-05 | 0.0292 | < 4.76e-12 | 1.17e-05 | 1.13e-05 | < 2.25e-12 | 4.33e-04 | 1.11 | 8.67e-09 | 4.33e-04 | 4.33e-04 | 8.67e-09 |
+| nfet_01v8 | 0.00148 | 3.01 | < 1.73e-04 | 0.00148 | 0.00148 | < 1.73e-04 | 3.23e-04 | 0.657 | < 1.73e-06 | 3.23e-04 | 3.23e-04 | < 1.73e-06 |
+| nfet_01v8_lvt | 0.00150 | 3.05 | < 1.73e-04 | 0.00150 | 0.00150 | < 3.47e-04 | 3.23e-04 | 0.658 | < 1.73e-06 | 3.23e-04 | 3.23e-04 | < 3.47e-06 |
+| pfet_01v8 | < 4.34e-05 | 0.0267 | < 4.34e-05 | < 4.34e-05 | < 4.34e-05 | < 4.34e-05 | 4.30e-04 | 0.999 | < 4.34e-07 | 4.30e-04 | 4.30e-04 | < 4.34e-07 |
+| pfet_01v8_hvt | < 4.34e-05 | 0.0292 | < 8.67e-05 | < 4.34e-05 | < 4.34e-05 | < 4.34e-05 | 4.33e-04 | 1.11 | < 8.67e-07 | 4.33e-04 | 4.33e-04 | < 4.34e-07 |
 
 ## Logic points
 
