@@ -352,10 +352,13 @@ CornerFigures read_sweep(const NgspiceOutput& output, const std::vector<BinPoint
       const double channel = current("vjc" + suffix, type, what + " with the bare drain");
       const double with_area = current("vja" + suffix, type, what + " with drain area");
       const double with_edge = current("vje" + suffix, type, what + " with drain edge");
-      const double floor = junction_floor(channel, current_step({channel, with_area, with_edge}));
+      const double step = current_step({channel, with_area, with_edge});
+      const double floor = junction_floor(channel, step);
+      // The difference of two rounded currents may dip by a step or two, no more.
+      const double dip = channel * junction_resolution + 2 * step;
       auto junction_figure = [&](double with_junction, const std::string& kind, double size) {
         const double extra = with_junction - channel;
-        if (extra < -floor) {
+        if (extra < -dip) {
           throw BinsError(output.source + ": drain " + kind + " of the " + what + " lowers its current");
         }
         return extra > floor ? JunctionFigure{extra / size, true} : JunctionFigure{floor / size, false};

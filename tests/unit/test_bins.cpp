@@ -286,6 +286,19 @@ TEST(DeviceBins, JunctionFigureAtTheStepFloor) {
   EXPECT_EQ(junction.edge.value, (junction_steps + 1) * step / junction_edge_um);
 }
 
+TEST(DeviceBins, JunctionDipOfAStepIsRoundingButThreeFail) {
+  // the area device reads one step of 2^-59 A under the bare drain, then three
+  EXPECT_NO_THROW(read_sweep_log(text_of("tests/cases/bins/junction_dip_one_step.out"), "junction_dip_one_step.out",
+                                 {footer}, "sf_cold"));
+  try {
+    read_sweep_log(text_of("tests/cases/bins/junction_dip_three_steps.out"), "junction_dip_three_steps.out", {footer},
+                   "sf_cold");
+    ADD_FAILURE() << "no error";
+  } catch (const BinsError& error) {
+    EXPECT_NE(std::string(error.what()).find("lowers its current"), std::string::npos) << error.what();
+  }
+}
+
 TEST(DeviceBins, BadSweepLogsFail) {
   const std::vector<BinPoint> points = {footer};
   EXPECT_THROW(read_sweep_log(text_of("tests/cases/bins/garbled.out"), "garbled.out", points, "tt"), NgspiceError);
