@@ -146,7 +146,7 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
 Device sizes
 ------------
 
-rc_invf_1 as first drawn signed off but did not leak less than the kit cell it replaces. The cases below come from measuring it and from redrawing it. Each device is now chosen from the bin sweep of `make devices` (the generated table is doc/device_bins.md), and the sleep leakage rows are locked. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit 92b7b91, pinned with `taskset -c 0,1`: bench leakage in its `signoff run`, `make footer-point` and `make crosscheck`. Figures named as the sizing run come from schematic decks with estimated diffusion, which are not part of the repository.
+rc_invf_1 as first drawn signed off but did not leak less than the kit cell it replaces. The cases below come from measuring it and from redrawing it. Each device is now chosen from the bin sweep of `make devices` (the generated table is doc/device_bins.md), and the sleep leakage rows are locked. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit 9bd204c, pinned with `taskset -c 0,1`: bench leakage in its `signoff run`, `make footer-point` and `make crosscheck`. Figures named as the sizing run come from schematic decks with estimated diffusion, which are not part of the repository.
 
 .. list-table::
    :header-rows: 1
