@@ -83,9 +83,9 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 | leakage.awake_kit_ratio | worst awake state over the kit cell's worst state |
 | leakage.active_sleep_ratio | mean awake over mean sleep, every input state |
 
-Each cell has its own block of instances and lines in the deck, and a new cell adds one. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
+Each cell has its own block of instances and lines in the deck, and a new cell adds one. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
-`make crosscheck` holds the bench against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. We measured them once at ss, where they came to 0.11 pW beside the 6.03 pW of the deck.
+`make crosscheck` holds the bench against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
 
 With A = 0 at ss, the nfet of sky130_fd_sc_hd__inv_1 is off with Y at vdd. The second deck holds that nfet bare with vdd across and the n junction of its drain on Y at vdd, built as above. Its pfet is on, and the pfet's drain on Y sits at vdd like the n-well, so the pfet is left out. With A = 1 awake at tt, the second deck holds the bare pfets of rc_invf_1 with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, with both edges passing, so a bench figure off by a factor of 2 fails.
 
