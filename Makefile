@@ -60,23 +60,18 @@ footer-point: extract
 # also exits 1 when a row misses, which make signoff judges, so its status is only
 # printed here. Every sim run empties its folder and the crosscheck fails on any figure
 # the run did not print.
+CROSSCHECK = $(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
+	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
+	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/$(1)/run.log --corner $(1)
+
 crosscheck: extract
 	rm -rf $(LEAKAGE_RUNS)
 	signoff sim $(CONFIG) leakage --corner ss || echo "signoff sim exited $$?"
-	$(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
-	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
-	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/ss/run.log \
-	  --corner ss --state sleep_a1 --out $(BUILD)/crosscheck/ss
-	$(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
-	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
-	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/ss/run.log \
-	  --corner ss --state kit_a0 --out $(BUILD)/crosscheck/ss_kit
+	$(call CROSSCHECK,ss) --state sleep_a1 --out $(BUILD)/crosscheck/ss
+	$(call CROSSCHECK,ss) --state kit_a0 --out $(BUILD)/crosscheck/ss_kit
 	rm -rf $(LEAKAGE_RUNS)
 	signoff sim $(CONFIG) leakage --corner tt || echo "signoff sim exited $$?"
-	$(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
-	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
-	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/tt/run.log \
-	  --corner tt --state awake_a1 --out $(BUILD)/crosscheck/tt
+	$(call CROSSCHECK,tt) --state awake_a1 --out $(BUILD)/crosscheck/tt
 
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)

@@ -22,11 +22,6 @@ namespace {
 
 constexpr std::string_view kit_prefix = "sky130_fd_pr__";
 
-std::string lowercase(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
 bool is_pfet(const std::string& type) { return type.rfind("pfet", 0) == 0; }
 
 bool is_sleep_type(const std::string& type) {
@@ -145,8 +140,7 @@ std::vector<DrawnDevice> drawn_devices(const SpiceNetlist& netlist, const std::s
     entry.line = device.line;
     entry.name = device.name;
     entry.point = {type, whole_nm(*device.width_nm, where, "W"), whole_nm(*device.length_nm, where, "L")};
-    const std::string gate = lowercase(device.nodes[1]);
-    entry.sleep = gate == "sleep_b" || gate == "sleep";
+    entry.sleep = is_sleep_port(device.nodes[1]);
     drawn.push_back(entry);
   };
   for (const auto& device : netlist.devices) add(device, cell);

@@ -8,6 +8,14 @@ namespace rungclamp {
 
 namespace {
 
+toml::table parse_limits(const std::string& path) {
+  try {
+    return toml::parse_file(path);
+  } catch (const toml::parse_error& error) {
+    throw CornerError(path + ": " + std::string(error.description()));
+  }
+}
+
 double number(const toml::table& table, const std::string& key, const std::string& where) {
   const auto* node = table.get(key);
   if (!node) throw CornerError(where + ": no " + key);
@@ -18,12 +26,7 @@ double number(const toml::table& table, const std::string& key, const std::strin
 }  // namespace
 
 std::vector<Corner> read_corners(const std::string& limits_path) {
-  toml::table file;
-  try {
-    file = toml::parse_file(limits_path);
-  } catch (const toml::parse_error& error) {
-    throw CornerError(limits_path + ": " + std::string(error.description()));
-  }
+  const toml::table file = parse_limits(limits_path);
 
   const toml::array* tables = file["corner"].as_array();
   if (!tables || tables->empty()) throw CornerError(limits_path + ": no [[corner]]");
@@ -60,12 +63,7 @@ bool SpecRow::applies_at(const std::string& corner) const {
 }
 
 SpecRow read_spec_row(const std::string& limits_path, const std::string& name) {
-  toml::table file;
-  try {
-    file = toml::parse_file(limits_path);
-  } catch (const toml::parse_error& error) {
-    throw CornerError(limits_path + ": " + std::string(error.description()));
-  }
+  const toml::table file = parse_limits(limits_path);
   const toml::array* rows = file["spec"].as_array();
   if (rows) {
     for (const auto& node : *rows) {

@@ -14,14 +14,6 @@ namespace rungclamp {
 
 namespace {
 
-
-std::string lowercase(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
-bool same_name(const std::string& a, const std::string& b) { return lowercase(a) == lowercase(b); }
-
 bool starts_with(const std::string& text, const std::string& prefix) {
   return text.size() >= prefix.size() && text.compare(0, prefix.size(), prefix) == 0;
 }
@@ -415,8 +407,7 @@ SecondDeck awake_deck(const SpiceSubckt& cell, const Corner& corner) {
     const SpiceDevice& device = *pullups[i];
     const std::string node = "np" + std::to_string(i);
     body += "xp" + std::to_string(i) + " 0 hi " + node + " " + node + " " + device.model +
-            " w=" + number(width_um(cell, device)) + " l=" + number(length_um(cell, device)) + " ad=" +
-            number(bare_drain_area_um2) + " as=" + number(bare_drain_area_um2) + "\n";
+            " w=" + number(width_um(cell, device)) + " l=" + number(length_um(cell, device)) + bare_diffusion + "\n";
     body += "vp" + std::to_string(i) + " " + node + " 0 {vdd}\n";
     sources.push_back("-i(vp" + std::to_string(i) + ")");
     deck.elements.push_back({device.name + " pull-up " + model_name(device.model) + " w " +

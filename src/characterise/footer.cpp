@@ -13,19 +13,9 @@ namespace rungclamp {
 
 namespace {
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-bool is_sleep_port(const std::string& node) {
-  const std::string name = lower(node);
-  return name == "sleep_b" || name == "sleep";
-}
-
 const SpiceSubckt& find_cell(const SpiceNetlist& netlist, const std::string& cell) {
   for (const auto& subckt : netlist.subckts) {
-    if (lower(subckt.name) == lower(cell)) return subckt;
+    if (same_name(subckt.name, cell)) return subckt;
   }
   throw FooterError(netlist.file + ": no subcircuit " + cell);
 }
@@ -88,7 +78,7 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
       continue;
     }
     out << line << "\n";
-    if (lower(line).rfind(".ends", 0) == 0) break;
+    if (lowercase(line).rfind(".ends", 0) == 0) break;
   }
   return out.str();
 }
@@ -121,7 +111,7 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   std::string output;
   std::vector<std::string> nodes;
   for (const std::string& port : subckt.ports) {
-    const std::string name = lower(port);
+    const std::string name = lowercase(port);
     if (name == "vpwr" || name == "vpb" || name == "sleep_b") {
       nodes.push_back("vdd");
     } else if (name == "vgnd" || name == "vnb" || name == "sleep") {

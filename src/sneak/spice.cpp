@@ -8,6 +8,16 @@
 
 namespace rungclamp {
 
+std::string lowercase(std::string_view text) {
+  std::string result(text);
+  for (char& c : result) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return result;
+}
+
+bool same_name(std::string_view a, std::string_view b) { return lowercase(a) == lowercase(b); }
+
+bool is_sleep_port(std::string_view node) { return same_name(node, "SLEEP_B") || same_name(node, "SLEEP"); }
+
 namespace {
 
 struct Token {
@@ -19,14 +29,6 @@ struct Card {
   std::vector<Token> tokens;
   int line = 0;
 };
-
-std::string lowercase(std::string_view text) {
-  std::string result(text);
-  for (char& c : result) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return result;
-}
-
-bool same_name(std::string_view a, std::string_view b) { return lowercase(a) == lowercase(b); }
 
 std::string trimmed(std::string_view text) {
   const auto first = text.find_first_not_of(" \t");

@@ -57,6 +57,13 @@ struct SpiceNetlist {
   const SpiceSubckt* find_subckt(std::string_view name) const;
 };
 
+// SPICE compares names without regard to case
+std::string lowercase(std::string_view text);
+bool same_name(std::string_view a, std::string_view b);
+
+// A gate on one of these ports is a sleep device's (SLEEP_B footers, SLEEP headers)
+bool is_sleep_port(std::string_view node);
+
 // SPICE number with an optional scale suffix (t g meg k m mil u n p f a, any
 // case), for example 650n, 0.65u, 6.5e-7 or 1meg. Letters after the number
 // and suffix are ignored as in SPICE (0.65um, 10v), so 1m is milli and 1f is
