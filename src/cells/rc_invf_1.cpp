@@ -137,4 +137,14 @@ Cell make_rc_invf_1(const Kit& kit) {
   return cell;
 }
 
+CellLogic rc_invf_1_logic() {
+  CellLogic logic;
+  logic.name = "rc_invf_1";
+  logic.inputs = {"A", "SLEEP_B"};
+  logic.outputs = {{"Y", Expression::parse("!A"), Expression::parse("!SLEEP_B & A")}};
+  logic.switch_pin = "SLEEP_B";
+  logic.virtual_ground = "vgndv";
+  return logic;
+}
+
 }  // namespace rungclamp

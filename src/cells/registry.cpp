@@ -6,7 +6,7 @@ namespace rungclamp {
 
 const std::vector<CellEntry>& registered_cells() {
   static const std::vector<CellEntry> cells = {
-      {"rc_invf_1", make_rc_invf_1},
+      {"rc_invf_1", make_rc_invf_1, rc_invf_1_logic},
   };
   return cells;
 }

@@ -3,6 +3,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/logic.h"
 #include "geometry/geometry.h"
 #include "kit/kit.h"
 
@@ -13,6 +14,8 @@ using Generator = Cell (*)(const Kit&);
 struct CellEntry {
   std::string name;
   Generator generate = nullptr;
+  // the logic that Liberty and Verilog state, for the characteriser
+  CellLogic (*logic)() = nullptr;
 };
 
 // Every cell of the library, in the order `rungclamp cells` lists them

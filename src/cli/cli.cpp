@@ -12,10 +12,12 @@
 #include <set>
 
 #include "characterise/bins.h"
+#include "characterise/characterise.h"
 #include "characterise/corners.h"
 #include "characterise/crosscheck.h"
 #include "characterise/footer.h"
 #include "characterise/jobs.h"
+#include "characterise/liberty.h"
 #include "sneak/widths.h"
 #include "writers/gds.h"
 #include "writers/views.h"
@@ -31,6 +33,7 @@ const char* usage =
     "       rungclamp dump CELL [--kit sky130]\n"
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
     "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
+    "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N]\n"
     "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
@@ -248,6 +251,67 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
   return missed == 0 ? 0 : 1;
 }
 
+// Reads DIR/extracted/CELL.spice and writes DIR/lib/rung_clamp__CORNER.lib for
+// each corner. A corner whose cells did not all characterise gets no library.
+int characterise(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
+                 std::ostream& err) {
+  namespace fs = std::filesystem;
+  const RunOptions options = parse_run(args, {"out", "limits", "jobs", "kit"}, {"corner"});
+  if (options.plain.empty()) throw UsageError("characterise needs at least one cell");
+  const auto named = options.lists.find("corner");
+  if (named == options.lists.end()) throw UsageError("missing --corner");
+  const fs::path dir(options.required("out"));
+  const std::vector<Corner> all = read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml"));
+  const Kit& kit = find_kit(options.optional("kit", "sky130"));
+
+  std::vector<Corner> corners;
+  for (const std::string& name : named->second) corners.push_back(find_corner(all, name));
+  const std::vector<const CellEntry*> entries = resolve(options.plain, cells);
+  std::vector<CellLogic> logic;
+  std::vector<double> areas;
+  for (const CellEntry* entry : entries) {
+    if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic to characterise");
+    logic.push_back(entry->logic());
+    const Cell layout = generate(*entry, kit);
+    areas.push_back(static_cast<double>(layout.width()) * static_cast<double>(layout.height()) * 1e-6);
+  }
+
+  // no stale library survives a failed run
+  for (const Corner& corner : corners) fs::remove(dir / "lib" / ("rung_clamp__" + corner.name + ".lib"));
+
+  const std::size_t count = corners.size() * entries.size();
+  std::vector<CellModel> models(count);
+  const auto failed = run_jobs(count, options.jobs(), [&](std::size_t index) {
+    const Corner& corner = corners[index / entries.size()];
+    const std::size_t cell = index % entries.size();
+    SimSetup setup;
+    setup.header = corner_header(corner);
+    setup.netlist = (dir / "extracted" / (logic[cell].name + ".spice")).string();
+    if (!fs::is_regular_file(setup.netlist)) throw CharacteriseError(setup.netlist + ": no extracted netlist");
+    setup.vdd = corner.vdd;
+    setup.grid = drive1_grid();
+    models[index] =
+        characterise_cell(logic[cell], areas[cell], setup, dir / "characterise" / corner.name / logic[cell].name);
+  });
+  for (const std::string& error : failed) err << error << "\n";
+  if (!failed.empty()) {
+    err << "rungclamp: " << failed.size() << " of " << count << " characterisations failed, so no library is written\n";
+    return 1;
+  }
+
+  fs::create_directories(dir / "lib");
+  for (std::size_t c = 0; c < corners.size(); ++c) {
+    LibraryModel library;
+    library.name = "rung_clamp__" + corners[c].name;
+    library.corner = corners[c];
+    for (std::size_t cell = 0; cell < entries.size(); ++cell) library.cells.push_back(models[c * entries.size() + cell]);
+    const fs::path path = dir / "lib" / (library.name + ".lib");
+    write_file_atomically(path.string(), write_liberty(library));
+    out << path.string() << ": " << entries.size() << " cells at " << corners[c].name << "\n";
+  }
+  return 0;
+}
+
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "jobs"});
   if (!options.plain.empty()) throw UsageError("devices takes no cell names");
@@ -334,6 +398,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     }
     if (command == "layout") return layout(parse(args), cells, out);
     if (command == "dump") return dump(parse(args), cells, out);
+    if (command == "characterise") return characterise(args, cells, out, err);
     if (command == "footer-point") return footer_point(args, out);
     if (command == "crosscheck") return crosscheck(args, out);
     if (command == "devices") return devices(args, out, err);

@@ -1,0 +1,656 @@
+#include "characterise/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include "sneak/spice.h"
+
+namespace rungclamp {
+
+namespace {
+
+// input edges start here, after the switch that precharges a floating output has opened
+constexpr double first_edge_ps = 1000;
+constexpr double switch_open_ps = 500;
+// slew and load of the capacitance runs
+constexpr double capacitance_slew_ps = 100;
+constexpr double tiny_load_ff = 1e-3;
+
+double ramp_ps(double slew_ps) { return slew_ps / 0.6; }
+
+// Time each input edge gets: the ramp, 2 ns, and 50 ps per fF for the output to settle
+double window_ps(double slew_ps, double load_ff) { return 2000 + ramp_ps(slew_ps) + 50 * load_ff; }
+
+std::string node_name(const std::string& prefix, const std::string& pin) { return prefix + "_" + lowercase(pin); }
+
+bool is_power(const std::string& port) {
+  const std::string name = lowercase(port);
+  return name == "vpwr" || name == "vpb";
+}
+
+bool is_ground(const std::string& port) {
+  const std::string name = lowercase(port);
+  return name == "vgnd" || name == "vnb";
+}
+
+std::string number(double value) {
+  std::ostringstream text;
+  text << std::setprecision(8) << value;
+  return text.str();
+}
+
+std::string side_text(const State& side) {
+  std::string text;
+  for (const auto& [pin, value] : side) text += (text.empty() ? "" : " ") + pin + "=" + (value ? "1" : "0");
+  return text.empty() ? "no side input" : text;
+}
+
+// A load run: one input toggled twice with the other inputs held. The edge
+// that enables a floating output goes first, and the output starts at the
+// rail it leaves from.
+struct LoadRun {
+  std::string pin;
+  State side;
+  bool rise_first = true;
+  std::vector<const Toggle*> edges;  // in time order, one per edge that moves an output
+};
+
+// A held run: the output is held 10% of vdd off the rail it is driven to, and
+// the disable time is when the current into the holding source falls to 10%.
+struct HeldRun {
+  const Toggle* toggle = nullptr;
+};
+
+struct Plan {
+  std::vector<LoadRun> load_runs;
+  std::vector<HeldRun> held_runs;
+  std::vector<std::pair<std::string, State>> capacitance_runs;  // input pin, side state
+  std::vector<std::pair<std::string, State>> output_runs;       // output pin, a state it floats in
+  std::vector<State> leakage_states;
+};
+
+bool same_state(const State& a, const State& b) { return a == b; }
+
+Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool data_arcs_only) {
+  Plan plan;
+  for (const Toggle& toggle : toggles) {
+    if (data_arcs_only && (toggle.type() != ArcType::combinational || toggle.pin == logic.switch_pin)) continue;
+    auto run = std::find_if(plan.load_runs.begin(), plan.load_runs.end(), [&](const LoadRun& r) {
+      return r.pin == toggle.pin && same_state(r.side, toggle.side);
+    });
+    if (run == plan.load_runs.end()) {
+      plan.load_runs.push_back({toggle.pin, toggle.side, true, {}});
+      run = plan.load_runs.end() - 1;
+    }
+    run->edges.push_back(&toggle);
+    if (toggle.type() == ArcType::three_state_disable) plan.held_runs.push_back({&toggle});
+  }
+  if (plan.load_runs.empty()) throw CharacteriseError(logic.name + ": no data input moves an output while awake");
+  for (LoadRun& run : plan.load_runs) {
+    for (const Toggle* edge : run.edges) {
+      if (edge->type() == ArcType::three_state_enable) run.rise_first = edge->pin_rises;
+    }
+    std::stable_sort(run.edges.begin(), run.edges.end(), [&](const Toggle* a, const Toggle* b) {
+      return (a->pin_rises == run.rise_first) > (b->pin_rises == run.rise_first);
+    });
+  }
+
+  if (data_arcs_only) return plan;
+  const std::vector<State> states = logic.states();
+  for (const std::string& pin : logic.inputs) {
+    std::set<State> sides;
+    for (const State& state : states) {
+      State side = state;
+      side.erase(pin);
+      State low = side, high = side;
+      low[pin] = false;
+      high[pin] = true;
+      if (std::find(states.begin(), states.end(), low) == states.end()) continue;
+      if (std::find(states.begin(), states.end(), high) == states.end()) continue;
+      sides.insert(side);
+    }
+    if (sides.empty()) throw CharacteriseError(logic.name + ": input " + pin + " cannot toggle in any legal state");
+    for (const State& side : sides) plan.capacitance_runs.emplace_back(pin, side);
+  }
+  for (const OutputLogic& output : logic.outputs) {
+    if (output.three_state.empty()) continue;
+    for (const State& state : states) {
+      if (logic.level(output, state) == Level::floating) {
+        plan.output_runs.emplace_back(output.pin, state);
+        break;
+      }
+    }
+  }
+  plan.leakage_states = states;
+  return plan;
+}
+
+// "name = value" names for every figure; ngspice prints them in lowercase
+std::string load_name(std::size_t run, std::size_t i, std::size_t j, std::size_t edge, const std::string& what) {
+  return "l" + std::to_string(run) + "_" + std::to_string(i) + "_" + std::to_string(j) + "_e" + std::to_string(edge) +
+         "_" + what;
+}
+
+std::string held_name(std::size_t run, std::size_t i, const std::string& what) {
+  return "h" + std::to_string(run) + "_" + std::to_string(i) + "_" + what;
+}
+
+std::string pwl(const std::vector<std::pair<double, double>>& points) {
+  std::string text = "[";
+  for (const auto& [time_ps, volts] : points) text += " " + number(time_ps) + "p " + number(volts);
+  return text + " ]";
+}
+
+const SpiceSubckt& cell_subckt(const SpiceNetlist& netlist, const std::string& cell) {
+  const SpiceSubckt* subckt = netlist.find_subckt(cell);
+  if (subckt == nullptr) throw CharacteriseError(netlist.file + ": no subcircuit " + cell);
+  return *subckt;
+}
+
+// The instance line, with each port on its supply or its pin's node
+std::string instance_line(const CellLogic& logic, const SpiceSubckt& subckt, const std::string& file) {
+  std::set<std::string> pins;
+  for (const std::string& input : logic.inputs) pins.insert(lowercase(input));
+  for (const OutputLogic& output : logic.outputs) pins.insert(lowercase(output.pin));
+
+  std::string line = "Xdut";
+  std::set<std::string> seen;
+  for (const std::string& port : subckt.ports) {
+    const std::string name = lowercase(port);
+    seen.insert(name);
+    if (is_power(port)) {
+      line += " vpwr";
+    } else if (is_ground(port)) {
+      line += " 0";
+    } else if (std::find_if(logic.inputs.begin(), logic.inputs.end(),
+                            [&](const std::string& pin) { return same_name(pin, port); }) != logic.inputs.end()) {
+      line += " " + node_name("in", port);
+    } else if (pins.count(name)) {
+      line += " " + node_name("out", port);
+    } else {
+      throw CharacteriseError(file + ": port " + port + " of " + logic.name + " is neither a supply nor a pin");
+    }
+  }
+  for (const std::string& pin : pins) {
+    if (!seen.count(pin)) throw CharacteriseError(file + ": " + logic.name + " has no port " + pin);
+  }
+  return line + " " + subckt.name + "\n";
+}
+
+struct DeckWriter {
+  const CellLogic& logic;
+  const SimSetup& setup;
+  std::ostringstream text;
+
+  double vdd() const { return setup.vdd; }
+
+  // Every input at its level, every hold switch open, every load as given
+  void hold_inputs(const State& state) {
+    for (const auto& [pin, value] : state) {
+      text << "alter @" << node_name("v", pin) << "[pwl] = " << pwl({{0, value ? vdd() : 0}}) << "\n";
+    }
+  }
+
+  void open_switches(double load_ff) {
+    for (const OutputLogic& output : logic.outputs) {
+      text << "alter @" << node_name("v_ctl", output.pin) << "[pwl] = " << pwl({{0, 0}}) << "\n"
+           << "alter @" << node_name("v_hold", output.pin) << "[pwl] = " << pwl({{0, 0}}) << "\n"
+           << "alter " << node_name("c", output.pin) << " " << number(load_ff) << "f\n";
+    }
+  }
+
+  void transient(double stop_ps, double slew_ps) {
+    text << "tran " << number(std::max(1.0, ramp_ps(slew_ps) / 50)) << "p " << number(stop_ps) << "p\n";
+  }
+
+  void load_run(std::size_t index, const LoadRun& run) {
+    const std::string in = node_name("in", run.pin);
+    for (std::size_t i = 0; i < setup.grid.slew_ps.size(); ++i) {
+      for (std::size_t j = 0; j < setup.grid.load_ff.size(); ++j) {
+        const double slew = setup.grid.slew_ps[i];
+        const double load_ff = setup.grid.load_ff[j];
+        const double ramp = ramp_ps(slew);
+        const double window = window_ps(slew, load_ff);
+        const double second = first_edge_ps + window;
+        const double stop = second + window;
+        const double start_level = run.rise_first ? 0 : vdd();
+
+        text << "* " << run.pin << " with " << side_text(run.side) << ", slew " << slew << " ps, load " << load_ff
+             << " fF\n";
+        hold_inputs(run.side);
+        open_switches(load_ff);
+        text << "alter @" << node_name("v", run.pin) << "[pwl] = "
+             << pwl({{0, start_level},
+                     {first_edge_ps, start_level},
+                     {first_edge_ps + ramp, vdd() - start_level},
+                     {second, vdd() - start_level},
+                     {second + ramp, start_level}})
+             << "\n";
+        // a floating output starts at the rail it leaves
+        for (const Toggle* edge : run.edges) {
+          if (edge->type() != ArcType::three_state_enable) continue;
+          const double from = edge->to == Level::high ? 0 : vdd();
+          text << "alter @" << node_name("v_ctl", edge->output) << "[pwl] = "
+               << pwl({{0, 1}, {switch_open_ps, 1}, {switch_open_ps + 10, 0}}) << "\n"
+               << "alter @" << node_name("v_hold", edge->output) << "[pwl] = " << pwl({{0, from}}) << "\n";
+        }
+        transient(stop, slew);
+
+        const double half = vdd() / 2;
+        for (std::size_t e = 0; e < run.edges.size(); ++e) {
+          const Toggle& edge = *run.edges[e];
+          const bool first = edge.pin_rises == run.rise_first;
+          const double begin = first ? first_edge_ps : second;
+          const double end = begin + window;
+          const std::string out = node_name("out", edge.output);
+          auto name = [&](const std::string& what) { return load_name(index, i, j, e, what); };
+
+          text << "meas tran " << name("q") << " integ i(vvpwr) from=" << number(begin) << "p to=" << number(end)
+               << "p\n"
+               << "meas tran " << name("idle") << " find i(vvpwr) at=" << number(end - 1) << "p\n";
+          if (edge.to == Level::floating) continue;
+          const std::string in_edge = edge.pin_rises ? "rise=1" : "fall=1";
+          const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
+          text << "meas tran " << name("delay") << " trig v(" << in << ") val=" << number(half) << " td="
+               << number(begin) << "p " << in_edge << " targ v(" << out << ") val=" << number(half)
+               << " td=" << number(begin) << "p " << out_edge << "\n"
+               << "meas tran " << name("t20") << " when v(" << out << ")=" << number(0.2 * vdd())
+               << " td=" << number(begin) << "p " << out_edge << "\n"
+               << "meas tran " << name("t80") << " when v(" << out << ")=" << number(0.8 * vdd())
+               << " td=" << number(begin) << "p " << out_edge << "\n"
+               << "meas tran " << name("settled") << " find v(" << out << ") at=" << number(end - 1) << "p\n";
+        }
+        text << "destroy all\n";
+      }
+    }
+  }
+
+  void held_run(std::size_t index, const HeldRun& held) {
+    const Toggle& toggle = *held.toggle;
+    const double hold = toggle.from == Level::high ? 0.9 * vdd() : 0.1 * vdd();
+    const double start_level = toggle.pin_rises ? 0 : vdd();
+    const std::string source = node_name("v_hold", toggle.output);
+    for (std::size_t i = 0; i < setup.grid.slew_ps.size(); ++i) {
+      const double slew = setup.grid.slew_ps[i];
+      const double ramp = ramp_ps(slew);
+      const double stop = first_edge_ps + window_ps(slew, 0);
+      auto name = [&](const std::string& what) { return held_name(index, i, what); };
+
+      text << "* " << toggle.pin << " disabling " << toggle.output << " with " << side_text(toggle.side) << ", slew "
+           << slew << " ps, output held at " << hold << " V\n";
+      hold_inputs(toggle.side);
+      open_switches(tiny_load_ff);
+      text << "alter @" << node_name("v", toggle.pin) << "[pwl] = "
+           << pwl({{0, start_level}, {first_edge_ps, start_level}, {first_edge_ps + ramp, vdd() - start_level}})
+           << "\n"
+           << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
+           << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
+      transient(stop, slew);
+      text << "meas tran " << name("on") << " find i(" << source << ") at=" << number(first_edge_ps) << "p\n"
+           << "let " << name("limit") << " = 0.1 * " << name("on") << "\n"
+           << "meas tran " << name("off") << " when i(" << source << ")=$&" << name("limit")
+           << " td=" << number(first_edge_ps) << "p cross=1\n"
+           << "destroy all\n";
+    }
+  }
+
+  // Charge into an input over each edge of a slow ramp
+  void capacitance_run(std::size_t index, const std::string& pin, const State& side) {
+    const double ramp = ramp_ps(capacitance_slew_ps);
+    const double window = window_ps(capacitance_slew_ps, 0);
+    const double second = first_edge_ps + window;
+    const std::string prefix = "c" + std::to_string(index) + "_";
+    text << "* capacitance of " << pin << " with " << side_text(side) << "\n";
+    hold_inputs(side);
+    open_switches(tiny_load_ff);
+    text << "alter @" << node_name("v", pin) << "[pwl] = "
+         << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
+         << "\n";
+    transient(second + window, capacitance_slew_ps);
+    text << "meas tran " << prefix << "rise integ i(" << node_name("v", pin) << ") from=" << number(first_edge_ps)
+         << "p to=" << number(second) << "p\n"
+         << "meas tran " << prefix << "fall integ i(" << node_name("v", pin) << ") from=" << number(second)
+         << "p to=" << number(second + window) << "p\n"
+         << "destroy all\n";
+  }
+
+  // Charge into a floating output driven from outside
+  void output_run(std::size_t index, const std::string& pin, const State& state) {
+    const double ramp = ramp_ps(capacitance_slew_ps);
+    const double window = window_ps(capacitance_slew_ps, 0);
+    const double second = first_edge_ps + window;
+    const std::string prefix = "o" + std::to_string(index) + "_";
+    const std::string source = node_name("v_hold", pin);
+    text << "* capacitance of " << pin << " with the driver off, " << side_text(state) << "\n";
+    hold_inputs(state);
+    open_switches(tiny_load_ff);
+    text << "alter @" << node_name("v_ctl", pin) << "[pwl] = " << pwl({{0, 1}}) << "\n"
+         << "alter @" << source << "[pwl] = "
+         << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
+         << "\n";
+    transient(second + window, capacitance_slew_ps);
+    text << "meas tran " << prefix << "rise integ i(" << source << ") from=" << number(first_edge_ps) << "p to="
+         << number(second) << "p\n"
+         << "meas tran " << prefix << "fall integ i(" << source << ") from=" << number(second) << "p to="
+         << number(second + window) << "p\n"
+         << "destroy all\n";
+  }
+
+  void leakage_run(std::size_t index, const State& state) {
+    text << "* leakage with " << side_text(state) << "\n";
+    hold_inputs(state);
+    open_switches(tiny_load_ff);
+    text << "op\nlet s" << index << "_current = i(vvpwr)\nprint s" << index << "_current\ndestroy all\n";
+  }
+};
+
+std::vector<Toggle> checked_toggles(const CellLogic& logic) {
+  std::vector<Toggle> toggles = find_toggles(logic);
+  if (toggles.empty()) throw CharacteriseError(logic.name + ": no input edge moves an output");
+  return toggles;
+}
+
+void check_grid(const Grid& grid) {
+  if (grid.slew_ps.empty() || grid.load_ff.empty()) throw CharacteriseError("empty grid");
+  for (const auto* axis : {&grid.slew_ps, &grid.load_ff}) {
+    for (std::size_t i = 0; i < axis->size(); ++i) {
+      if (!((*axis)[i] > 0) || (i > 0 && !((*axis)[i] > (*axis)[i - 1]))) {
+        throw CharacteriseError("grid axes must be positive and rising");
+      }
+    }
+  }
+}
+
+}  // namespace
+
+Grid drive1_grid() {
+  return {{10, 23, 53, 122, 282, 650, 1500}, {0.5, 1.3, 3.2, 8, 20, 51, 130}};
+}
+
+std::vector<std::vector<std::size_t>> slowest_index(const std::vector<std::vector<std::vector<double>>>& tables) {
+  if (tables.empty()) throw CharacteriseError("no tables to take the slowest of");
+  const auto& first = tables.front();
+  std::vector<std::vector<std::size_t>> index(first.size(), std::vector<std::size_t>());
+  for (std::size_t i = 0; i < first.size(); ++i) {
+    index[i].assign(first[i].size(), 0);
+    for (std::size_t t = 0; t < tables.size(); ++t) {
+      if (tables[t].size() != first.size() || tables[t][i].size() != first[i].size()) {
+        throw CharacteriseError("tables of different shapes");
+      }
+      for (std::size_t j = 0; j < first[i].size(); ++j) {
+        if (tables[t][i][j] > tables[index[i][j]][i][j]) index[i][j] = t;
+      }
+    }
+  }
+  return index;
+}
+
+std::vector<std::vector<double>> slowest(const std::vector<std::vector<std::vector<double>>>& tables) {
+  const auto index = slowest_index(tables);
+  std::vector<std::vector<double>> result(index.size());
+  for (std::size_t i = 0; i < index.size(); ++i) {
+    for (std::size_t j = 0; j < index[i].size(); ++j) result[i].push_back(tables[index[i][j]][i][j]);
+  }
+  return result;
+}
+
+std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
+  check_grid(setup.grid);
+  const SpiceNetlist netlist = read_spice(setup.netlist);
+  const SpiceSubckt& subckt = cell_subckt(netlist, logic.name);
+  const std::vector<Toggle> toggles = checked_toggles(logic);
+  const Plan plan = make_plan(logic, toggles, setup.data_arcs_only);
+
+  DeckWriter writer{logic, setup, {}};
+  std::ostringstream& deck = writer.text;
+  deck << "* characterisation of " << logic.name << "\n"
+       << setup.header << ".include " << std::filesystem::absolute(setup.netlist).string() << "\n"
+       << "Vvpwr vpwr 0 " << number(setup.vdd) << "\n";
+  for (const std::string& pin : logic.inputs) {
+    deck << node_name("V", pin) << " " << node_name("in", pin) << " 0 pwl(0 0)\n";
+  }
+  // A switch with 1e18 ohm off holds each output before an enable and for the
+  // disable and capacitance runs, and leaks 1e-18 A otherwise.
+  for (const OutputLogic& output : logic.outputs) {
+    deck << node_name("C", output.pin) << " " << node_name("out", output.pin) << " 0 1f\n"
+         << node_name("S", output.pin) << " " << node_name("out", output.pin) << " "
+         << node_name("hold", output.pin) << " " << node_name("ctl", output.pin) << " 0 hold_switch\n"
+         << node_name("V_hold", output.pin) << " " << node_name("hold", output.pin) << " 0 pwl(0 0)\n"
+         << node_name("V_ctl", output.pin) << " " << node_name("ctl", output.pin) << " 0 pwl(0 0)\n";
+  }
+  deck << ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18\n"
+       << instance_line(logic, subckt, setup.netlist) << ".control\n";
+
+  for (std::size_t k = 0; k < plan.leakage_states.size(); ++k) writer.leakage_run(k, plan.leakage_states[k]);
+  for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) {
+    writer.capacitance_run(k, plan.capacitance_runs[k].first, plan.capacitance_runs[k].second);
+  }
+  for (std::size_t k = 0; k < plan.output_runs.size(); ++k) {
+    writer.output_run(k, plan.output_runs[k].first, plan.output_runs[k].second);
+  }
+  for (std::size_t k = 0; k < plan.load_runs.size(); ++k) writer.load_run(k, plan.load_runs[k]);
+  for (std::size_t k = 0; k < plan.held_runs.size(); ++k) writer.held_run(k, plan.held_runs[k]);
+  deck << ".endc\n.end\n";
+  return deck.str();
+}
+
+namespace {
+
+struct Measured {
+  std::vector<std::vector<double>> delay_ns, slew_ns, energy_pj;
+};
+
+std::string when_of(const CellLogic& logic, const State& state) {
+  std::string text;
+  for (const std::string& pin : logic.inputs) {
+    auto found = state.find(pin);
+    if (found == state.end()) continue;
+    text += (text.empty() ? "" : "&") + std::string(found->second ? "" : "!") + pin;
+  }
+  return text;
+}
+
+Table make_table(const Grid& grid, std::vector<std::vector<double>> values, bool one_load) {
+  Table table;
+  for (double slew : grid.slew_ps) table.index_1.push_back(slew / 1000);
+  if (one_load) {
+    table.index_2.push_back(grid.load_ff.front() / 1000);
+  } else {
+    for (double load : grid.load_ff) table.index_2.push_back(load / 1000);
+  }
+  table.values = std::move(values);
+  table.check("characterised table");
+  return table;
+}
+
+}  // namespace
+
+CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetup& setup, const NgspiceOutput& output) {
+  const std::vector<Toggle> toggles = checked_toggles(logic);
+  const Plan plan = make_plan(logic, toggles, setup.data_arcs_only);
+  const double vdd = setup.vdd;
+  const Grid& grid = setup.grid;
+  auto figure = [&](const std::string& name) { return output.single(lowercase(name)); };
+
+  CellModel cell;
+  cell.name = logic.name;
+  cell.area_um2 = area_um2;
+  cell.switch_pin = logic.switch_pin;
+  cell.virtual_ground = logic.virtual_ground;
+
+  // leakage: power drawn from VPWR, in nW
+  for (std::size_t k = 0; k < plan.leakage_states.size(); ++k) {
+    const double current = figure("s" + std::to_string(k) + "_current");
+    cell.leakage.push_back({when_of(logic, plan.leakage_states[k]), -current * vdd * 1e9});
+  }
+
+  // input capacitance: the largest over side states of each edge, in pF
+  for (const std::string& pin : logic.inputs) {
+    PinModel model;
+    model.name = pin;
+    model.switch_pin = pin == logic.switch_pin;
+    bool any = false;
+    for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) {
+      if (plan.capacitance_runs[k].first != pin) continue;
+      const std::string prefix = "c" + std::to_string(k) + "_";
+      const double rise = std::fabs(figure(prefix + "rise")) / vdd * 1e12;
+      const double fall = std::fabs(figure(prefix + "fall")) / vdd * 1e12;
+      model.rise_capacitance = any ? std::max(model.rise_capacitance, rise) : rise;
+      model.fall_capacitance = any ? std::max(model.fall_capacitance, fall) : fall;
+      any = true;
+    }
+    model.capacitance = (model.rise_capacitance + model.fall_capacitance) / 2;
+    cell.pins.push_back(model);
+  }
+
+  // measured tables of each edge of each load run, then of each held run
+  std::map<const Toggle*, Measured> measured;
+  for (std::size_t k = 0; k < plan.load_runs.size(); ++k) {
+    const LoadRun& run = plan.load_runs[k];
+    for (std::size_t e = 0; e < run.edges.size(); ++e) {
+      const Toggle& edge = *run.edges[e];
+      Measured& tables = measured[&edge];
+      for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
+        std::vector<double> delay_row, slew_row, energy_row;
+        for (std::size_t j = 0; j < grid.load_ff.size(); ++j) {
+          auto name = [&](const std::string& what) { return load_name(k, i, j, e, what); };
+          const double window = window_ps(grid.slew_ps[i], grid.load_ff[j]) * 1e-12;
+          const double load = grid.load_ff[j] * 1e-15;
+          // supply energy less leakage, and less the load's C V^2 where the supply charges it
+          double energy = -vdd * (figure(name("q")) - figure(name("idle")) * window);
+          if (edge.to == Level::high) energy -= load * vdd * vdd;
+          energy_row.push_back(energy * 1e12);
+          if (edge.to == Level::floating) continue;
+
+          const double settled = figure(name("settled"));
+          const double target = edge.to == Level::high ? vdd : 0;
+          if (std::fabs(settled - target) > 0.1 * vdd) {
+            throw CharacteriseError(output.source + ": " + logic.name + " " + edge.pin + " with " +
+                                    side_text(edge.side) + ": " + edge.output + " at " + number(settled) +
+                                    " V at the end of its window (slew " + number(grid.slew_ps[i]) + " ps, load " +
+                                    number(grid.load_ff[j]) + " fF)");
+          }
+          delay_row.push_back(figure(name("delay")) * 1e9);
+          slew_row.push_back(std::fabs(figure(name("t80")) - figure(name("t20"))) / 0.6 * 1e9);
+        }
+        tables.energy_pj.push_back(energy_row);
+        if (!delay_row.empty()) {
+          tables.delay_ns.push_back(delay_row);
+          tables.slew_ns.push_back(slew_row);
+        }
+      }
+    }
+  }
+  for (std::size_t k = 0; k < plan.held_runs.size(); ++k) {
+    Measured& tables = measured[plan.held_runs[k].toggle];
+    for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
+      const double input_half = (first_edge_ps + ramp_ps(grid.slew_ps[i]) / 2) * 1e-12;
+      tables.delay_ns.push_back({(figure(held_name(k, i, "off")) - input_half) * 1e9});
+    }
+  }
+
+  // the output pins, with one timing and one power group per arc group
+  for (const OutputLogic& out : logic.outputs) {
+    PinModel model;
+    model.name = out.pin;
+    model.output = true;
+    model.function = out.function.text();
+    model.three_state = out.three_state.text();
+    for (std::size_t k = 0; k < plan.output_runs.size(); ++k) {
+      if (plan.output_runs[k].first != out.pin) continue;
+      const std::string prefix = "o" + std::to_string(k) + "_";
+      model.rise_capacitance = std::fabs(figure(prefix + "rise")) / vdd * 1e12 - tiny_load_ff * 1e-3;
+      model.fall_capacitance = std::fabs(figure(prefix + "fall")) / vdd * 1e12 - tiny_load_ff * 1e-3;
+      model.capacitance = (model.rise_capacitance + model.fall_capacitance) / 2;
+    }
+
+    for (const ArcGroup& group : group_arcs(logic, toggles)) {
+      if (group.output != out.pin) continue;
+      TimingArc arc;
+      arc.related_pin = group.pin;
+      arc.type = group.type;
+      arc.positive = group.positive;
+      arc.when = group.when;
+      InternalPower power;
+      power.related_pin = group.pin;
+      power.when = group.when;
+
+      for (const bool output_rises : {true, false}) {
+        // Liberty's rise of a disable arc is 0 to Z, its fall 1 to Z
+        std::vector<const Toggle*> members;
+        for (const Toggle& toggle : group.toggles) {
+          const Level landing = group.type == ArcType::three_state_disable ? toggle.from : toggle.to;
+          if ((landing == Level::high) == output_rises) members.push_back(&toggle);
+        }
+        if (members.empty()) continue;
+
+        // the slowest side state at each grid point gives delay, slew and energy there
+        auto find_measured = [&](const Toggle* member) -> const Measured& {
+          for (const auto& [toggle, tables] : measured) {
+            if (toggle->pin == member->pin && toggle->output == member->output &&
+                toggle->pin_rises == member->pin_rises && toggle->side == member->side) {
+              return tables;
+            }
+          }
+          throw CharacteriseError(logic.name + ": no run for " + member->pin + " with " + side_text(member->side));
+        };
+        std::vector<std::vector<std::vector<double>>> delays;
+        for (const Toggle* member : members) delays.push_back(find_measured(member).delay_ns);
+        const auto pick = slowest_index(delays);
+        std::vector<std::vector<double>> delay(pick.size()), slew(pick.size()), energy;
+        for (std::size_t i = 0; i < pick.size(); ++i) {
+          for (std::size_t j = 0; j < pick[i].size(); ++j) {
+            const Measured& tables = find_measured(members[pick[i][j]]);
+            delay[i].push_back(tables.delay_ns[i][j]);
+            if (group.type != ArcType::three_state_disable) slew[i].push_back(tables.slew_ns[i][j]);
+          }
+        }
+        // energy of a disable is taken from its load run, the slowest state's of the first member
+        {
+          std::vector<std::vector<std::vector<double>>> energies;
+          for (const Toggle* member : members) energies.push_back(find_measured(member).energy_pj);
+          energy = slowest(energies);
+        }
+
+        const bool one_load = group.type == ArcType::three_state_disable;
+        Table delay_table = make_table(grid, delay, one_load);
+        Table energy_table = make_table(grid, energy, false);
+        if (output_rises) {
+          arc.cell_rise = delay_table;
+          power.rise_power = energy_table;
+          if (!one_load) arc.rise_transition = make_table(grid, slew, false);
+        } else {
+          arc.cell_fall = delay_table;
+          power.fall_power = energy_table;
+          if (!one_load) arc.fall_transition = make_table(grid, slew, false);
+        }
+      }
+      model.timing.push_back(arc);
+
+      // one power group per related pin and condition
+      auto same = std::find_if(model.power.begin(), model.power.end(), [&](const InternalPower& p) {
+        return p.related_pin == power.related_pin && p.when == power.when;
+      });
+      if (same == model.power.end()) {
+        model.power.push_back(power);
+      } else {
+        if (power.rise_power) same->rise_power = power.rise_power;
+        if (power.fall_power) same->fall_power = power.fall_power;
+      }
+    }
+    cell.pins.push_back(model);
+  }
+  return cell;
+}
+
+CellModel characterise_cell(const CellLogic& logic, double area_um2, const SimSetup& setup,
+                            const std::filesystem::path& folder) {
+  const std::string deck = characterise_deck(logic, setup);
+  return read_cell_model(logic, area_um2, setup, run_ngspice(folder, deck));
+}
+
+}  // namespace rungclamp

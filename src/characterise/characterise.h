@@ -1,0 +1,70 @@
+#pragma once
+
+#include <filesystem>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "characterise/corners.h"
+#include "characterise/liberty.h"
+#include "characterise/logic.h"
+#include "characterise/ngspice.h"
+
+namespace rungclamp {
+
+class CharacteriseError : public std::runtime_error {
+ public:
+  using std::runtime_error::runtime_error;
+};
+
+// Input slews (20% to 80%) and output loads of every table
+struct Grid {
+  std::vector<double> slew_ps;
+  std::vector<double> load_ff;
+};
+
+// The 7 x 7 grid of a drive-1 cell (see the characterisation notes)
+Grid drive1_grid();
+
+// What one ngspice run needs besides the cell
+struct SimSetup {
+  std::string header;   // model, temperature and option lines
+  std::string netlist;  // the extracted netlist to include
+  double vdd = 0;
+  Grid grid;
+  // only the awake arcs between data pins and outputs, for the footer penalty
+  bool data_arcs_only = false;
+};
+
+// The tables of one input edge with one side state, before the slowest side
+// state of a group is taken. A disable edge has no delay or slew here.
+struct ToggleTables {
+  Toggle toggle;
+  std::vector<std::vector<double>> delay_ns;
+  std::vector<std::vector<double>> slew_ns;
+  std::vector<std::vector<double>> energy_pj;
+};
+
+// For each entry, which of the tables holds the largest value (the first of
+// equal ones), and the table of those values. A delay table is taken over
+// the side states of a group this way. Throws CharacteriseError on no tables
+// or tables of different shapes.
+std::vector<std::vector<std::size_t>> slowest_index(const std::vector<std::vector<std::vector<double>>>& tables);
+std::vector<std::vector<double>> slowest(const std::vector<std::vector<std::vector<double>>>& tables);
+
+// The deck that measures every arc, pin capacitance and leakage state of one
+// cell in one control block, so the models load once. Throws
+// CharacteriseError when the netlist has no such subcircuit or its ports do
+// not match the logic.
+std::string characterise_deck(const CellLogic& logic, const SimSetup& setup);
+
+// Reads a characterise_deck run. Throws CharacteriseError (or NgspiceError)
+// naming the figure for a measurement that is missing, not a number, or an
+// output that had not settled within 10% of a rail by the end of its window.
+std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSetup& setup, const NgspiceOutput& output);
+CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetup& setup, const NgspiceOutput& output);
+
+CellModel characterise_cell(const CellLogic& logic, double area_um2, const SimSetup& setup,
+                            const std::filesystem::path& folder);
+
+}  // namespace rungclamp
