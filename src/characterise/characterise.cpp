@@ -60,7 +60,10 @@ struct LoadRun {
 };
 
 // A held run: the output is held 10% of vdd off the rail it is driven to, and
-// the disable time is when the current into the holding source falls to 10%.
+// the disable time is when the current into the holding source last falls
+// under 10% of its value before the edge. Asleep, the logic nfet of a footed
+// cell first draws charge from the output into the floating virtual ground,
+// so the first such crossing comes too early.
 struct HeldRun {
   const Toggle* toggle = nullptr;
 };
@@ -74,6 +77,10 @@ struct Plan {
 };
 
 bool same_state(const State& a, const State& b) { return a == b; }
+
+bool same_edge(const Toggle& a, const Toggle& b) {
+  return a.pin == b.pin && a.output == b.output && a.pin_rises == b.pin_rises && a.side == b.side;
+}
 
 Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool data_arcs_only) {
   Plan plan;
@@ -291,9 +298,9 @@ struct DeckWriter {
            << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
       transient(stop, slew);
       text << "meas tran " << name("on") << " find i(" << source << ") at=" << number(first_edge_ps) << "p\n"
-           << "let " << name("limit") << " = 0.1 * " << name("on") << "\n"
-           << "meas tran " << name("off") << " when i(" << source << ")=$&" << name("limit")
-           << " td=" << number(first_edge_ps) << "p cross=1\n"
+           << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
+           << "let " << name("drive") << " = abs(i(" << source << "))\n"
+           << "meas tran " << name("off") << " when " << name("drive") << "=$&" << name("limit") << " fall=last\n"
            << "destroy all\n";
     }
   }
@@ -368,7 +375,7 @@ void check_grid(const Grid& grid) {
 }  // namespace
 
 Grid drive1_grid() {
-  return {{10, 23, 53, 122, 282, 650, 1500}, {0.5, 1.3, 3.2, 8, 20, 51, 130}};
+  return {{10, 23, 53, 122, 282, 650, 1500}, {0.5, 1.2, 2.9, 7.1, 17, 41, 100}};
 }
 
 std::vector<std::vector<std::size_t>> slowest_index(const std::vector<std::vector<std::vector<double>>>& tables) {
@@ -440,10 +447,6 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
 
 namespace {
 
-struct Measured {
-  std::vector<std::vector<double>> delay_ns, slew_ns, energy_pj;
-};
-
 std::string when_of(const CellLogic& logic, const State& state) {
   std::string text;
   for (const std::string& pin : logic.inputs) {
@@ -469,7 +472,66 @@ Table make_table(const Grid& grid, std::vector<std::vector<double>> values, bool
 
 }  // namespace
 
+std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSetup& setup, const NgspiceOutput& output) {
+  const std::vector<Toggle> toggles = checked_toggles(logic);
+  const Plan plan = make_plan(logic, toggles, setup.data_arcs_only);
+  const double vdd = setup.vdd;
+  const Grid& grid = setup.grid;
+  auto figure = [&](const std::string& name) { return output.single(lowercase(name)); };
+
+  // each edge of each load run, then the delay of each held run
+  std::vector<ToggleTables> measured;
+  for (std::size_t k = 0; k < plan.load_runs.size(); ++k) {
+    const LoadRun& run = plan.load_runs[k];
+    for (std::size_t e = 0; e < run.edges.size(); ++e) {
+      const Toggle& edge = *run.edges[e];
+      ToggleTables tables;
+      tables.toggle = edge;
+      for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
+        std::vector<double> delay_row, slew_row, energy_row;
+        for (std::size_t j = 0; j < grid.load_ff.size(); ++j) {
+          auto name = [&](const std::string& what) { return load_name(k, i, j, e, what); };
+          const double window = window_ps(grid.slew_ps[i], grid.load_ff[j]) * 1e-12;
+          const double load = grid.load_ff[j] * 1e-15;
+          // supply energy less leakage, and less the load's C V^2 where the supply charges it
+          double energy = -vdd * (figure(name("q")) - figure(name("idle")) * window);
+          if (edge.to == Level::high) energy -= load * vdd * vdd;
+          energy_row.push_back(energy * 1e12);
+          if (edge.to == Level::floating) continue;
+
+          const double settled = figure(name("settled"));
+          const double target = edge.to == Level::high ? vdd : 0;
+          if (std::fabs(settled - target) > 0.1 * vdd) {
+            throw CharacteriseError(output.source + ": " + logic.name + " " + edge.pin + " with " +
+                                    side_text(edge.side) + ": " + edge.output + " at " + number(settled) +
+                                    " V at the end of its window (slew " + number(grid.slew_ps[i]) + " ps, load " +
+                                    number(grid.load_ff[j]) + " fF)");
+          }
+          delay_row.push_back(figure(name("delay")) * 1e9);
+          slew_row.push_back(std::fabs(figure(name("t80")) - figure(name("t20"))) * 1e9);
+        }
+        tables.energy_pj.push_back(energy_row);
+        if (!delay_row.empty()) {
+          tables.delay_ns.push_back(delay_row);
+          tables.slew_ns.push_back(slew_row);
+        }
+      }
+      measured.push_back(tables);
+    }
+  }
+  for (std::size_t k = 0; k < plan.held_runs.size(); ++k) {
+    auto tables = std::find_if(measured.begin(), measured.end(),
+                               [&](const ToggleTables& t) { return same_edge(t.toggle, *plan.held_runs[k].toggle); });
+    for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
+      const double input_half = (first_edge_ps + ramp_ps(grid.slew_ps[i]) / 2) * 1e-12;
+      tables->delay_ns.push_back({(figure(held_name(k, i, "off")) - input_half) * 1e9});
+    }
+  }
+  return measured;
+}
+
 CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetup& setup, const NgspiceOutput& output) {
+  if (setup.data_arcs_only) throw CharacteriseError(logic.name + ": a run of the data arcs alone is no cell model");
   const std::vector<Toggle> toggles = checked_toggles(logic);
   const Plan plan = make_plan(logic, toggles, setup.data_arcs_only);
   const double vdd = setup.vdd;
@@ -507,51 +569,7 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
     cell.pins.push_back(model);
   }
 
-  // measured tables of each edge of each load run, then of each held run
-  std::map<const Toggle*, Measured> measured;
-  for (std::size_t k = 0; k < plan.load_runs.size(); ++k) {
-    const LoadRun& run = plan.load_runs[k];
-    for (std::size_t e = 0; e < run.edges.size(); ++e) {
-      const Toggle& edge = *run.edges[e];
-      Measured& tables = measured[&edge];
-      for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
-        std::vector<double> delay_row, slew_row, energy_row;
-        for (std::size_t j = 0; j < grid.load_ff.size(); ++j) {
-          auto name = [&](const std::string& what) { return load_name(k, i, j, e, what); };
-          const double window = window_ps(grid.slew_ps[i], grid.load_ff[j]) * 1e-12;
-          const double load = grid.load_ff[j] * 1e-15;
-          // supply energy less leakage, and less the load's C V^2 where the supply charges it
-          double energy = -vdd * (figure(name("q")) - figure(name("idle")) * window);
-          if (edge.to == Level::high) energy -= load * vdd * vdd;
-          energy_row.push_back(energy * 1e12);
-          if (edge.to == Level::floating) continue;
-
-          const double settled = figure(name("settled"));
-          const double target = edge.to == Level::high ? vdd : 0;
-          if (std::fabs(settled - target) > 0.1 * vdd) {
-            throw CharacteriseError(output.source + ": " + logic.name + " " + edge.pin + " with " +
-                                    side_text(edge.side) + ": " + edge.output + " at " + number(settled) +
-                                    " V at the end of its window (slew " + number(grid.slew_ps[i]) + " ps, load " +
-                                    number(grid.load_ff[j]) + " fF)");
-          }
-          delay_row.push_back(figure(name("delay")) * 1e9);
-          slew_row.push_back(std::fabs(figure(name("t80")) - figure(name("t20"))) / 0.6 * 1e9);
-        }
-        tables.energy_pj.push_back(energy_row);
-        if (!delay_row.empty()) {
-          tables.delay_ns.push_back(delay_row);
-          tables.slew_ns.push_back(slew_row);
-        }
-      }
-    }
-  }
-  for (std::size_t k = 0; k < plan.held_runs.size(); ++k) {
-    Measured& tables = measured[plan.held_runs[k].toggle];
-    for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
-      const double input_half = (first_edge_ps + ramp_ps(grid.slew_ps[i]) / 2) * 1e-12;
-      tables.delay_ns.push_back({(figure(held_name(k, i, "off")) - input_half) * 1e9});
-    }
-  }
+  const std::vector<ToggleTables> measured = read_toggle_tables(logic, setup, output);
 
   // the output pins, with one timing and one power group per arc group
   for (const OutputLogic& out : logic.outputs) {
@@ -583,18 +601,16 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
         // Liberty's rise of a disable arc is 0 to Z, its fall 1 to Z
         std::vector<const Toggle*> members;
         for (const Toggle& toggle : group.toggles) {
-          const Level landing = group.type == ArcType::three_state_disable ? toggle.from : toggle.to;
-          if ((landing == Level::high) == output_rises) members.push_back(&toggle);
+          const bool rises =
+              group.type == ArcType::three_state_disable ? toggle.from == Level::low : toggle.to == Level::high;
+          if (rises == output_rises) members.push_back(&toggle);
         }
         if (members.empty()) continue;
 
         // the slowest side state at each grid point gives delay, slew and energy there
-        auto find_measured = [&](const Toggle* member) -> const Measured& {
-          for (const auto& [toggle, tables] : measured) {
-            if (toggle->pin == member->pin && toggle->output == member->output &&
-                toggle->pin_rises == member->pin_rises && toggle->side == member->side) {
-              return tables;
-            }
+        auto find_measured = [&](const Toggle* member) -> const ToggleTables& {
+          for (const ToggleTables& tables : measured) {
+            if (same_edge(tables.toggle, *member)) return tables;
           }
           throw CharacteriseError(logic.name + ": no run for " + member->pin + " with " + side_text(member->side));
         };
@@ -604,7 +620,7 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
         std::vector<std::vector<double>> delay(pick.size()), slew(pick.size()), energy;
         for (std::size_t i = 0; i < pick.size(); ++i) {
           for (std::size_t j = 0; j < pick[i].size(); ++j) {
-            const Measured& tables = find_measured(members[pick[i][j]]);
+            const ToggleTables& tables = find_measured(members[pick[i][j]]);
             delay[i].push_back(tables.delay_ns[i][j]);
             if (group.type != ArcType::three_state_disable) slew[i].push_back(tables.slew_ns[i][j]);
           }

@@ -215,4 +215,75 @@ FooterPenalty run_footer_point(const std::string& netlist_path, const std::strin
   return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)), corner.vdd);
 }
 
+const PenaltyPoint& GridPenalty::slowest() const {
+  if (points.empty()) throw FooterError("no grid point has a reference delay of at least 20 ps");
+  std::size_t worst = 0;
+  for (std::size_t i = 1; i < points.size(); ++i) {
+    if (points[i].pct() > points[worst].pct()) worst = i;
+  }
+  return points[worst];
+}
+
+double GridPenalty::mean_pct() const {
+  slowest();
+  double sum = 0;
+  for (const PenaltyPoint& point : points) sum += point.pct();
+  return sum / static_cast<double>(points.size());
+}
+
+GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vector<ToggleTables>& shorted,
+                         double min_reference_ps) {
+  if (footed.size() != shorted.size()) throw FooterError("the footed and shorted cells have different input edges");
+  GridPenalty penalty;
+  for (const ToggleTables& edge : footed) {
+    auto match = std::find_if(shorted.begin(), shorted.end(), [&](const ToggleTables& other) {
+      return other.toggle.pin == edge.toggle.pin && other.toggle.output == edge.toggle.output &&
+             other.toggle.pin_rises == edge.toggle.pin_rises && other.toggle.side == edge.toggle.side;
+    });
+    if (match == shorted.end()) throw FooterError("the shorted cell has no edge of " + edge.toggle.pin + " like the footed one");
+    if (match->delay_ns.size() != edge.delay_ns.size()) throw FooterError("tables of different shapes");
+    for (std::size_t i = 0; i < edge.delay_ns.size(); ++i) {
+      if (match->delay_ns[i].size() != edge.delay_ns[i].size()) throw FooterError("tables of different shapes");
+      for (std::size_t j = 0; j < edge.delay_ns[i].size(); ++j) {
+        const double reference = match->delay_ns[i][j];
+        if (reference * 1000 < min_reference_ps) {
+          ++penalty.left_out;
+          continue;
+        }
+        penalty.points.push_back({edge.toggle, i, j, edge.delay_ns[i][j], reference});
+      }
+    }
+  }
+  penalty.slowest();
+  return penalty;
+}
+
+GridPenalty run_footer_delay(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {
+  namespace fs = std::filesystem;
+  fs::create_directories(folder);
+
+  // the extracted netlist with the shorted copy after it
+  const std::string shorted_name = logic.name + "_shorted";
+  const fs::path netlist = folder / "netlist.spice";
+  {
+    std::ifstream original(setup.netlist);
+    if (!original) throw FooterError(setup.netlist + ": cannot read");
+    std::ofstream copy(netlist);
+    copy << original.rdbuf() << "\n" << short_sleep_devices(setup.netlist, logic.name, shorted_name);
+    if (!copy) throw FooterError(netlist.string() + ": cannot write");
+  }
+
+  SimSetup awake = setup;
+  awake.netlist = netlist.string();
+  awake.data_arcs_only = true;
+  CellLogic reference = logic;
+  reference.name = shorted_name;
+
+  const std::vector<ToggleTables> footed =
+      read_toggle_tables(logic, awake, run_ngspice(folder / "footed", characterise_deck(logic, awake)));
+  const std::vector<ToggleTables> shorted =
+      read_toggle_tables(reference, awake, run_ngspice(folder / "shorted", characterise_deck(reference, awake)));
+  return compare_grid(footed, shorted);
+}
+
 }  // namespace rungclamp

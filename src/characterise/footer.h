@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/characterise.h"
 #include "characterise/corners.h"
 #include "characterise/ngspice.h"
 
@@ -69,5 +70,39 @@ std::vector<std::string> footer_findings(const FooterPenalty& penalty, double ma
 
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                                const FooterPoint& point, const std::filesystem::path& folder);
+
+// One grid point of one input edge, footed against shorted
+struct PenaltyPoint {
+  Toggle toggle;
+  std::size_t slew_index = 0;
+  std::size_t load_index = 0;
+  double footed_ns = 0;
+  double shorted_ns = 0;
+
+  double pct() const { return (footed_ns / shorted_ns - 1) * 100; }
+};
+
+// The footer penalty over a grid: every input edge and side state at every
+// point where the shorted cell's delay is at least min_reference_ps
+struct GridPenalty {
+  std::vector<PenaltyPoint> points;
+  std::size_t left_out = 0;  // points under the reference delay
+
+  // Throws FooterError when no point is in the domain
+  const PenaltyPoint& slowest() const;
+  double slowest_pct() const { return slowest().pct(); }
+  double mean_pct() const;
+};
+
+inline constexpr double footer_reference_min_ps = 20;
+
+// Throws FooterError when the two sets of edges or their table shapes differ.
+GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vector<ToggleTables>& shorted,
+                         double min_reference_ps = footer_reference_min_ps);
+
+// Characterises the awake data arcs of `logic.name` and of its copy with the
+// sleep devices shorted (short_sleep_devices), each in its own ngspice run
+// under folder, over setup's grid.
+GridPenalty run_footer_delay(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder);
 
 }  // namespace rungclamp

@@ -5,6 +5,8 @@
 #include <cmath>
 #include <cstdlib>
 #include <exception>
+#include <fstream>
+#include <sstream>
 #include <filesystem>
 #include <iomanip>
 #include <map>
@@ -26,6 +28,9 @@ namespace rungclamp {
 
 namespace {
 
+// how far the grid's delays may lie from the one-point deck's at the same point
+constexpr double footer_check_tolerance = 0.02;
+
 const char* usage =
     "usage: rungclamp cells\n"
     "       rungclamp layout CELL [CELL...] --out DIR [--kit sky130]\n"
@@ -34,6 +39,7 @@ const char* usage =
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
     "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
     "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N]\n"
+    "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME [--limits FILE]] [--check-point I,J]\n"
     "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
@@ -312,6 +318,121 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
   return 0;
 }
 
+std::string environment(const char* name) {
+  const char* value = std::getenv(name);
+  if (value == nullptr || !*value) throw std::runtime_error(std::string(name) + " is not set, and --netlist is not given");
+  return value;
+}
+
+std::string read_text(const std::string& path) {
+  std::ifstream input(path);
+  std::stringstream text;
+  text << input.rdbuf();
+  if (!input) throw std::runtime_error(path + ": cannot read");
+  return text.str();
+}
+
+std::string edge_text(const Toggle& toggle) {
+  std::string text = toggle.pin + (toggle.pin_rises ? " rising" : " falling");
+  for (const auto& [pin, value] : toggle.side) text += std::string(", ") + pin + (value ? " high" : " low");
+  return text;
+}
+
+// The footer penalty over the characterisation grid. Under signoff (no
+// --netlist) the netlist, header, vdd and folder come from its SIGNOFF_
+// variables, and every figure is printed for the bench.
+int footer_delay(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
+  namespace fs = std::filesystem;
+  const RunOptions options = parse_run(args, {"out", "netlist", "corner", "limits", "check-point"});
+  if (options.plain.empty()) throw UsageError("footer-delay needs at least one cell");
+  const bool direct = options.values.count("netlist") != 0;
+  if (direct != (options.values.count("corner") != 0)) throw UsageError("--netlist and --corner go together");
+  // grid indices of the point that a second deck simulates again
+  const std::string check_text = options.optional("check-point", "");
+  const bool check_point = !check_text.empty();
+  std::size_t slew_index = 0, load_index = 0;
+  if (check_point) {
+    char comma = 0;
+    std::istringstream indices(check_text);
+    if (!(indices >> slew_index >> comma >> load_index) || comma != ',' || !indices.eof()) {
+      throw UsageError("--check-point needs two grid indices, as 2,3");
+    }
+  }
+
+  SimSetup setup;
+  setup.grid = drive1_grid();
+  std::optional<Corner> corner;
+  std::string corner_name;
+  fs::path folder;
+  if (direct) {
+    corner = find_corner(read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml")),
+                         options.required("corner"));
+    corner_name = corner->name;
+    setup.header = corner_header(*corner);
+    setup.netlist = options.required("netlist");
+    setup.vdd = corner->vdd;
+    folder = fs::path(options.required("out")) / corner_name;
+  } else {
+    if (check_point) throw UsageError("--check-point needs --netlist and --corner");
+    corner_name = environment("SIGNOFF_CORNER");
+    setup.header = read_text(environment("SIGNOFF_HEADER"));
+    setup.netlist = environment("SIGNOFF_NETLIST");
+    setup.vdd = std::stod(environment("SIGNOFF_VDD"));
+    folder = options.optional("out", environment("SIGNOFF_DIR"));
+  }
+  if (!fs::is_regular_file(setup.netlist)) throw std::runtime_error(setup.netlist + ": no netlist");
+
+  int missed = 0;
+  for (const CellEntry* entry : resolve(options.plain, cells)) {
+    if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
+    const CellLogic logic = entry->logic();
+    const GridPenalty penalty = run_footer_delay(logic, setup, folder / logic.name);
+    const PenaltyPoint& slowest = penalty.slowest();
+    out << std::setprecision(4) << logic.name << " " << corner_name << ": " << penalty.points.size()
+        << " points with a reference delay of at least " << footer_reference_min_ps << " ps, " << penalty.left_out
+        << " left out\n"
+        << logic.name << " " << corner_name << ": slowest is " << edge_text(slowest.toggle) << " at "
+        << setup.grid.slew_ps[slowest.slew_index] << " ps, " << setup.grid.load_ff[slowest.load_index] << " fF, "
+        << slowest.footed_ns * 1000 << " ps footed against " << slowest.shorted_ns * 1000 << " ps shorted\n"
+        << logic.name << "_penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
+        << logic.name << "_penalty_mean_pct = " << penalty.mean_pct() << "\n"
+        << "penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
+        << "penalty_mean_pct = " << penalty.mean_pct() << "\n";
+    if (!check_point) continue;
+
+    // a second simulation of one grid point: the one-point deck, both cells in one transient
+    if (slew_index >= setup.grid.slew_ps.size() || load_index >= setup.grid.load_ff.size()) {
+      throw UsageError("--check-point lies outside the grid");
+    }
+    FooterPoint point;
+    point.slew_ps = setup.grid.slew_ps[slew_index];
+    point.load_ff = setup.grid.load_ff[load_index];
+    const FooterPenalty second =
+        run_footer_point(setup.netlist, logic.name, *corner, point, folder / logic.name / "check_point");
+    for (const EdgeDelay& edge : second.edges) {
+      const PenaltyPoint* grid = nullptr;
+      for (const PenaltyPoint& candidate : penalty.points) {
+        if (candidate.slew_index == slew_index && candidate.load_index == load_index &&
+            candidate.toggle.pin_rises == (edge.edge == "rise")) {
+          grid = &candidate;
+        }
+      }
+      if (grid == nullptr) throw std::runtime_error(logic.name + ": the grid has no point for the input " + edge.edge);
+      const double footed_ratio = grid->footed_ns * 1e-9 / edge.footed;
+      const double shorted_ratio = grid->shorted_ns * 1e-9 / edge.shorted;
+      const bool agree = std::fabs(footed_ratio - 1) <= footer_check_tolerance &&
+                         std::fabs(shorted_ratio - 1) <= footer_check_tolerance;
+      out << logic.name << " " << corner_name << " input " << edge.edge << " at " << point.slew_ps << " ps, "
+          << point.load_ff << " fF: grid " << grid->footed_ns * 1000 << " / " << grid->shorted_ns * 1000
+          << " ps, one-point deck " << edge.footed * 1e12 << " / " << edge.shorted * 1e12 << " ps, penalty "
+          << grid->pct() << "% against " << edge.penalty_pct() << "%" << (agree ? "" : ", more than 2% apart")
+          << "\n";
+      if (!agree) ++missed;
+    }
+  }
+  return missed == 0 ? 0 : 1;
+}
+
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "jobs"});
   if (!options.plain.empty()) throw UsageError("devices takes no cell names");
@@ -399,6 +520,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "layout") return layout(parse(args), cells, out);
     if (command == "dump") return dump(parse(args), cells, out);
     if (command == "characterise") return characterise(args, cells, out, err);
+    if (command == "footer-delay") return footer_delay(args, cells, out);
     if (command == "footer-point") return footer_point(args, out);
     if (command == "crosscheck") return crosscheck(args, out);
     if (command == "devices") return devices(args, out, err);
