@@ -91,7 +91,14 @@ struct LibraryModel {
 
 // The Liberty text. Throws LibertyError for a table of the wrong shape, a pin
 // with no name or an output with no function, so nothing partial is written.
+// It also throws for a nan or inf, and for a delay table without the
+// transition table of the same edge or the other way round, which OpenSTA
+// reads with a warning.
 std::string write_liberty(const LibraryModel& library);
+
+// Ten significant figures. Throws LibertyError naming `what` for nan or inf,
+// so neither ever reaches a library or a model.
+std::string liberty_number(double value, const std::string& what);
 
 // Writes the text to a temporary file beside `path` and renames it, so a
 // reader never sees part of a library.

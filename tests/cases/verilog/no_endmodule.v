@@ -1,0 +1,4 @@
+// A model cut short before its endmodule
+`timescale 1ns / 1ps
+module rc_invf_1 (output wire Y, input wire A, input wire SLEEP_B);
+  assign Y = (!SLEEP_B && A) ? 1'bz : !A;
