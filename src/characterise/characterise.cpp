@@ -4,6 +4,7 @@
 #include <cmath>
 #include <iomanip>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -13,9 +14,13 @@ namespace rungclamp {
 
 namespace {
 
-// input edges start here, after the switch that precharges a floating output has opened
+// input edges start here
 constexpr double first_edge_ps = 1000;
-constexpr double switch_open_ps = 500;
+// before an enable: the disable, the pull to the other rail, and the edge
+constexpr double disable_ps = 500;
+constexpr double pull_start_ps = 1000;
+constexpr double pull_end_ps = 2500;
+constexpr double enable_edge_ps = 3000;
 // slew and load of the capacitance runs
 constexpr double capacitance_slew_ps = 100;
 constexpr double tiny_load_ff = 1e-3;
@@ -57,11 +62,16 @@ struct LoadRun {
   State side;
   bool rise_first = true;
   std::vector<const Toggle*> edges;  // in time order, one per edge that moves an output
+  // The first edge enables a floating output. The run starts with the pin at
+  // its level after that edge, so the output is driven there, then disables
+  // it, pulls it to the other rail for 1.5 ns and lets it go before the edge.
+  bool enable_first = false;
 };
 
 // A held run: the output is held 10% of vdd off the rail it is driven to, and
 // the disable time is when the current into the holding source last falls
-// under 10% of its value before the edge. Asleep, the logic nfet of a footed
+// under 10% of its value before the edge, and its transition the time from
+// 90% to there. Asleep, the logic nfet of a footed
 // cell first draws charge from the output into the floating virtual ground,
 // so the first such crossing comes too early.
 struct HeldRun {
@@ -90,7 +100,7 @@ Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool 
       return r.pin == toggle.pin && same_state(r.side, toggle.side);
     });
     if (run == plan.load_runs.end()) {
-      plan.load_runs.push_back({toggle.pin, toggle.side, true, {}});
+      plan.load_runs.push_back({toggle.pin, toggle.side, true, {}, false});
       run = plan.load_runs.end() - 1;
     }
     run->edges.push_back(&toggle);
@@ -104,6 +114,7 @@ Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool 
     std::stable_sort(run.edges.begin(), run.edges.end(), [&](const Toggle* a, const Toggle* b) {
       return (a->pin_rises == run.rise_first) > (b->pin_rises == run.rise_first);
     });
+    run.enable_first = run.edges.front()->type() == ArcType::three_state_enable;
   }
 
   if (data_arcs_only) return plan;
@@ -222,37 +233,44 @@ struct DeckWriter {
         const double load_ff = setup.grid.load_ff[j];
         const double ramp = ramp_ps(slew);
         const double window = window_ps(slew, load_ff);
-        const double second = first_edge_ps + window;
+        const double first_edge = run.enable_first ? enable_edge_ps : first_edge_ps;
+        const double second = first_edge + window;
         const double stop = second + window;
         const double start_level = run.rise_first ? 0 : vdd();
 
         text << "* " << run.pin << " with " << side_text(run.side) << ", slew " << slew << " ps, load " << load_ff
              << " fF\n";
-        hold_inputs(run.side);
         open_switches(load_ff);
-        text << "alter @" << node_name("v", run.pin) << "[pwl] = "
-             << pwl({{0, start_level},
-                     {first_edge_ps, start_level},
-                     {first_edge_ps + ramp, vdd() - start_level},
-                     {second, vdd() - start_level},
-                     {second + ramp, start_level}})
-             << "\n";
-        // a floating output starts at the rail it leaves
-        for (const Toggle* edge : run.edges) {
-          if (edge->type() != ArcType::three_state_enable) continue;
-          const double from = edge->to == Level::high ? 0 : vdd();
-          text << "alter @" << node_name("v_ctl", edge->output) << "[pwl] = "
-               << pwl({{0, 1}, {switch_open_ps, 1}, {switch_open_ps + 10, 0}}) << "\n"
-               << "alter @" << node_name("v_hold", edge->output) << "[pwl] = " << pwl({{0, from}}) << "\n";
+        std::vector<std::pair<double, double>> edges{{first_edge, start_level},
+                                                     {first_edge + ramp, vdd() - start_level},
+                                                     {second, vdd() - start_level},
+                                                     {second + ramp, start_level}};
+        hold_inputs(run.side);
+        if (run.enable_first) {
+          // driven to the rail the edge drives it to, disabled, pulled to the other rail, let go
+          const Toggle& enable = *run.edges.front();
+          edges.insert(edges.begin(), {{0, vdd() - start_level},
+                                       {disable_ps, vdd() - start_level},
+                                       {disable_ps + 10, start_level}});
+          text << "alter @" << node_name("v_ctl", enable.output) << "[pwl] = "
+               << pwl({{0, 0}, {pull_start_ps, 0}, {pull_start_ps + 10, 1}, {pull_end_ps, 1}, {pull_end_ps + 10, 0}})
+               << "\n"
+               << "alter @" << node_name("v_hold", enable.output) << "[pwl] = "
+               << pwl({{0, enable.to == Level::high ? 0 : vdd()}}) << "\n";
+        } else {
+          edges.insert(edges.begin(), {0, start_level});
         }
+        text << "alter @" << node_name("v", run.pin) << "[pwl] = " << pwl(edges) << "\n";
         transient(stop, slew);
 
         const double half = vdd() / 2;
         for (std::size_t e = 0; e < run.edges.size(); ++e) {
           const Toggle& edge = *run.edges[e];
           const bool first = edge.pin_rises == run.rise_first;
-          const double begin = first ? first_edge_ps : second;
+          const double begin = first ? first_edge : second;
           const double end = begin + window;
+          // a released output may drift before the edge
+          const double look_from = first && run.enable_first ? pull_end_ps + 10 : begin;
           const std::string out = node_name("out", edge.output);
           auto name = [&](const std::string& what) { return load_name(index, i, j, e, what); };
 
@@ -264,11 +282,11 @@ struct DeckWriter {
           const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
           text << "meas tran " << name("delay") << " trig v(" << in << ") val=" << number(half) << " td="
                << number(begin) << "p " << in_edge << " targ v(" << out << ") val=" << number(half)
-               << " td=" << number(begin) << "p " << out_edge << "\n"
+               << " td=" << number(look_from) << "p " << out_edge << "\n"
                << "meas tran " << name("t20") << " when v(" << out << ")=" << number(0.2 * vdd())
-               << " td=" << number(begin) << "p " << out_edge << "\n"
+               << " td=" << number(look_from) << "p " << out_edge << "\n"
                << "meas tran " << name("t80") << " when v(" << out << ")=" << number(0.8 * vdd())
-               << " td=" << number(begin) << "p " << out_edge << "\n"
+               << " td=" << number(look_from) << "p " << out_edge << "\n"
                << "meas tran " << name("settled") << " find v(" << out << ") at=" << number(end - 1) << "p\n";
         }
         text << "destroy all\n";
@@ -301,6 +319,8 @@ struct DeckWriter {
            << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
            << "let " << name("drive") << " = abs(i(" << source << "))\n"
            << "meas tran " << name("off") << " when " << name("drive") << "=$&" << name("limit") << " fall=last\n"
+           << "let " << name("limit90") << " = 0.9 * abs(" << name("on") << ")\n"
+           << "meas tran " << name("start") << " when " << name("drive") << "=$&" << name("limit90") << " fall=last\n"
            << "destroy all\n";
     }
   }
@@ -420,8 +440,8 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
   for (const std::string& pin : logic.inputs) {
     deck << node_name("V", pin) << " " << node_name("in", pin) << " 0 pwl(0 0)\n";
   }
-  // A switch with 1e18 ohm off holds each output before an enable and for the
-  // disable and capacitance runs, and leaks 1e-18 A otherwise.
+  // A switch with 1e18 ohm off holds each output for the disable and
+  // capacitance runs, and leaks 1e-18 A otherwise.
   for (const OutputLogic& output : logic.outputs) {
     deck << node_name("C", output.pin) << " " << node_name("out", output.pin) << " 0 1f\n"
          << node_name("S", output.pin) << " " << node_name("out", output.pin) << " "
@@ -524,7 +544,9 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
                                [&](const ToggleTables& t) { return same_edge(t.toggle, *plan.held_runs[k].toggle); });
     for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
       const double input_half = (first_edge_ps + ramp_ps(grid.slew_ps[i]) / 2) * 1e-12;
-      tables->delay_ns.push_back({(figure(held_name(k, i, "off")) - input_half) * 1e9});
+      const double off = figure(held_name(k, i, "off"));
+      tables->delay_ns.push_back({(off - input_half) * 1e9});
+      tables->slew_ns.push_back({(off - figure(held_name(k, i, "start"))) * 1e9});
     }
   }
   return measured;
@@ -622,7 +644,7 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
           for (std::size_t j = 0; j < pick[i].size(); ++j) {
             const ToggleTables& tables = find_measured(members[pick[i][j]]);
             delay[i].push_back(tables.delay_ns[i][j]);
-            if (group.type != ArcType::three_state_disable) slew[i].push_back(tables.slew_ns[i][j]);
+            slew[i].push_back(tables.slew_ns[i][j]);
           }
         }
         // energy of a disable is taken from its load run, the slowest state's of the first member
@@ -637,12 +659,12 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
         Table energy_table = make_table(grid, energy, false);
         if (output_rises) {
           arc.cell_rise = delay_table;
+          arc.rise_transition = make_table(grid, slew, one_load);
           power.rise_power = energy_table;
-          if (!one_load) arc.rise_transition = make_table(grid, slew, false);
         } else {
           arc.cell_fall = delay_table;
+          arc.fall_transition = make_table(grid, slew, one_load);
           power.fall_power = energy_table;
-          if (!one_load) arc.fall_transition = make_table(grid, slew, false);
         }
       }
       model.timing.push_back(arc);

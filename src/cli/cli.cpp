@@ -20,6 +20,7 @@
 #include "characterise/footer.h"
 #include "characterise/jobs.h"
 #include "characterise/liberty.h"
+#include "characterise/verilog.h"
 #include "sneak/widths.h"
 #include "writers/gds.h"
 #include "writers/views.h"
@@ -38,7 +39,7 @@ const char* usage =
     "       rungclamp dump CELL [--kit sky130]\n"
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
     "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
-    "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N]\n"
+    "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N] [--cells DIR]\n"
     "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME [--limits FILE]] [--check-point I,J]\n"
     "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
@@ -257,13 +258,24 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
   return missed == 0 ? 0 : 1;
 }
 
+std::string read_text(const std::string& path) {
+  std::ifstream input(path);
+  std::stringstream text;
+  text << input.rdbuf();
+  if (!input) throw std::runtime_error(path + ": cannot read");
+  return text.str();
+}
+
 // Reads DIR/extracted/CELL.spice and writes DIR/lib/rung_clamp__CORNER.lib for
-// each corner. A corner whose cells did not all characterise gets no library.
+// each corner, and with tt, DIR/verilog/CELL.v from the hand-written model in
+// the cells folder. A corner whose cells did not all characterise gets no
+// library.
 int characterise(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
                  std::ostream& err) {
   namespace fs = std::filesystem;
-  const RunOptions options = parse_run(args, {"out", "limits", "jobs", "kit"}, {"corner"});
+  const RunOptions options = parse_run(args, {"out", "limits", "jobs", "kit", "cells"}, {"corner"});
   if (options.plain.empty()) throw UsageError("characterise needs at least one cell");
+  const fs::path sources(options.optional("cells", "cells"));
   const auto named = options.lists.find("corner");
   if (named == options.lists.end()) throw UsageError("missing --corner");
   const fs::path dir(options.required("out"));
@@ -282,8 +294,9 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
     areas.push_back(static_cast<double>(layout.width()) * static_cast<double>(layout.height()) * 1e-6);
   }
 
-  // no stale library survives a failed run
+  // no stale view survives a failed run
   for (const Corner& corner : corners) fs::remove(dir / "lib" / ("rung_clamp__" + corner.name + ".lib"));
+  for (const CellEntry* entry : entries) fs::remove(dir / "verilog" / (entry->name + ".v"));
 
   const std::size_t count = corners.size() * entries.size();
   std::vector<CellModel> models(count);
@@ -314,6 +327,18 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
     const fs::path path = dir / "lib" / (library.name + ".lib");
     write_file_atomically(path.string(), write_liberty(library));
     out << path.string() << ": " << entries.size() << " cells at " << corners[c].name << "\n";
+    if (corners[c].name != "tt") continue;
+
+    // the Verilog models take their delays from the tt tables
+    fs::create_directories(dir / "verilog");
+    for (const CellModel& model : library.cells) {
+      const fs::path source = sources / model.name / (model.name + ".v");
+      const fs::path target = dir / "verilog" / (model.name + ".v");
+      write_file_atomically(target.string(),
+                            timed_verilog(model, read_text(source.string()), source.generic_string(),
+                                          "lib/" + library.name + ".lib"));
+      out << target.string() << ": from " << source.string() << "\n";
+    }
   }
   return 0;
 }
@@ -322,14 +347,6 @@ std::string environment(const char* name) {
   const char* value = std::getenv(name);
   if (value == nullptr || !*value) throw std::runtime_error(std::string(name) + " is not set, and --netlist is not given");
   return value;
-}
-
-std::string read_text(const std::string& path) {
-  std::ifstream input(path);
-  std::stringstream text;
-  text << input.rdbuf();
-  if (!input) throw std::runtime_error(path + ": cannot read");
-  return text.str();
 }
 
 std::string edge_text(const Toggle& toggle) {
