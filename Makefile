@@ -5,6 +5,8 @@ FOOTED   := rc_invf_1
 # nearest kit cell of each gated cell
 KIT_rc_invf_1 := sky130_fd_sc_hd__inv_1
 KIT_CELLS := $(foreach cell,$(FOOTED),$(KIT_$(cell)))
+# corners with Liberty; the limits file holds their process, vdd and temperature
+LIB_CORNERS := tt ss ff
 BUILD    := build
 CMAKE_BUILD := $(BUILD)/cmake
 TOOL     := $(CMAKE_BUILD)/rungclamp
@@ -14,10 +16,10 @@ LEAKAGE_RUNS := $(BUILD)/signoff/rung_clamp.sim.leakage
 DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
-.PHONY: all setup tool layout extract views check test devices device-sweep device-doc footer-point \
-	crosscheck signoff clean
+.PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
+	footer-point footer-check crosscheck signoff clean
 
-all: extract
+all: characterise
 
 # build packages from scripts/debian-packages, installed when missing
 setup:
@@ -33,9 +35,15 @@ layout: tool
 extract: layout
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
+# Liberty at each corner and Verilog from the tt tables, cells and corners side by side
+characterise: extract
+	$(TOOL) characterise $(CELLS) $(foreach corner,$(LIB_CORNERS),--corner $(corner)) --out $(BUILD) --jobs $(JOBS)
+
 # committed views, held to the rebuilt ones by [[rebuilt]]
-views: layout
+views: characterise
 	cp $(foreach cell,$(CELLS),$(BUILD)/lef/$(cell).lef) lef/
+	cp $(foreach corner,$(LIB_CORNERS),$(BUILD)/lib/rung_clamp__$(corner).lib) lib/
+	cp $(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v) verilog/
 
 # bin sweep of every corner, held to the committed table
 device-sweep: tool
@@ -54,6 +62,12 @@ footer-point: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
 	  --corner tt --corner ss --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
+
+# The footer penalty over the grid at tt, with one grid point simulated again
+# by the one-point deck (53 ps, 7.1 fF)
+footer-check: extract
+	$(foreach cell,$(FOOTED),$(TOOL) footer-delay $(cell) --netlist $(BUILD)/extracted/$(cell).spice --corner tt \
+	  --out $(BUILD)/footer_delay --check-point 2,3 &&) true
 
 # Bench leakage against a second simulation of bare devices: rc_invf_1 with A = 1 asleep
 # and its kit cell with A = 0 at ss, and rc_invf_1 with A = 1 awake at tt. signoff sim
@@ -76,12 +90,12 @@ crosscheck: extract
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
-signoff: layout
+signoff: characterise
 	@echo "open items (signoff/pending):"
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test devices footer-point crosscheck signoff
+check: test devices footer-point footer-check crosscheck signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -23,21 +23,21 @@ module rc_invf_1 (
 
   specify
     // cell_rise and cell_fall of A to Y when SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (SLEEP_B) (A => Y) = (0.153, 0.085);
+    if (SLEEP_B) (A => Y) = (0.153, 0.092);
 
     // A to Y when !SLEEP_B
     //   tz1 is cell_rise of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   t01 and t0z repeat tz1
     //   t10 and tz0 repeat t1z
-    if (!SLEEP_B) (A => Y) = (0.157, 0.142, 0.157, 0.157, 0.142, 0.142);
+    if (!SLEEP_B) (A => Y) = (0.158, 0.150, 0.158, 0.158, 0.150, 0.150);
 
     // SLEEP_B to Y when A
     //   t0z is cell_rise of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   tz0 is cell_fall of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t01 and tz1 repeat t0z
     //   t10 and t1z repeat tz0
-    if (A) (SLEEP_B => Y) = (0.059, 0.066, 0.059, 0.059, 0.066, 0.066);
+    if (A) (SLEEP_B => Y) = (0.071, 0.071, 0.071, 0.071, 0.071, 0.071);
   endspecify
 
 endmodule

@@ -1,12 +1,12 @@
 * rc_invf_1 inverter with a local footer
-* smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.15 um, pfet_01v8 0.5 um at L 0.25 um
+* smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um
 
 .subckt rc_invf_1 A SLEEP_B VGND VNB VPB VPWR Y
 
 * logic
 XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
 XMP2 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
-XMN Y A vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
+XMN Y A vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
 
 * footer, five fingers at a sleep point
 XMF1 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18

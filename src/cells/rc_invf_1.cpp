@@ -20,7 +20,7 @@ constexpr Coord endcap = 130;
 constexpr Coord lvtn_over_gate = 180;
 
 constexpr Coord footer_length = 180;
-constexpr Coord logic_n_length = 150;
+constexpr Coord logic_n_length = 180;
 constexpr Coord logic_p_length = 250;
 
 // A poly licon must keep 0.19 um from the n strip and stay under the
@@ -39,7 +39,7 @@ Cell make_rc_invf_1(const Kit& kit) {
   // n strip: VGND F5 VGNDV F4 VGND F3 VGNDV F2 VGND F1 VGNDV logic Y. F1
   // keeps 0.415 um from the lvt gate across the shared region (Magic's
   // lvtn.3b), which also leaves room for A's contact above it.
-  MosStack strip(320, ndiff_y0, ndiff_y1, {285, 280, 280, 280, 280, 415, 285},
+  MosStack strip(290, ndiff_y0, ndiff_y1, {285, 280, 280, 280, 280, 415, 285},
                  {footer_length, footer_length, footer_length, footer_length, footer_length, logic_n_length});
   strip.draw(cell, ndiff_y0 - endcap, ndiff_y1);
   const int logic_gate = 5;

@@ -77,8 +77,11 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
       skipping = true;
       continue;
     }
+    if (lowercase(line).rfind(".ends", 0) == 0) {
+      out << ".ends " << renamed << "\n";
+      break;
+    }
     out << line << "\n";
-    if (lowercase(line).rfind(".ends", 0) == 0) break;
   }
   return out.str();
 }
