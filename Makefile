@@ -60,7 +60,7 @@ device-doc: device-sweep
 # footer penalty at one point (10 fF, 50 ps), against the footer shorted
 footer-point: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
-	  --corner tt --corner ss --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
+	  --corner tt --corner ss --slew-ps 53 --load-ff 7.1 --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
 # The footer penalty over the grid at tt, with one grid point simulated again

@@ -115,7 +115,9 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   std::vector<std::string> nodes;
   for (const std::string& port : subckt.ports) {
     const std::string name = lowercase(port);
-    if (name == "vpwr" || name == "vpb" || name == "sleep_b") {
+    if (name == "vpwr" || name == "vpb") {
+      nodes.push_back("SUPPLY");
+    } else if (name == "sleep_b") {
       nodes.push_back("vdd");
     } else if (name == "vgnd" || name == "vnb" || name == "sleep") {
       nodes.push_back("0");
@@ -131,10 +133,16 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   if (output.empty()) throw FooterError(cell + ": no output Y or X");
   if (inputs.size() != 1) throw FooterError(cell + ": the one-point bench takes a cell with one data input");
 
-  auto instance = [&](const std::string& name, const std::string& model, const std::string& out) {
-    std::string line = "X" + name;
-    for (const std::string& node : nodes) line += " " + (node == "OUT" ? out : node);
-    return line + " " + model + "\n";
+  // each instance has its own supply, so its energy can be told apart
+  auto connect = [](const std::string& node, const std::string& version) {
+    if (node == "OUT") return "out_" + version;
+    if (node == "SUPPLY") return "vdd_" + version;
+    return node;
+  };
+  auto instance = [&](const std::string& version, const std::string& model) {
+    std::string line = "X" + version;
+    for (const std::string& node : nodes) line += " " + connect(node, version);
+    return line + " " + model + "\nV" + version + " vdd_" + version + " 0 {vdd}\n";
   };
   std::vector<std::string> versions{"footed", "shorted"};
   std::string kit;
@@ -142,9 +150,9 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
     kit = ".include " + std::filesystem::absolute(point.kit_netlist).string() + "\nXkit";
     for (std::size_t i = 0; i < subckt.ports.size(); ++i) {
       if (is_sleep_port(subckt.ports[i])) continue;
-      kit += " " + (nodes[i] == "OUT" ? std::string("out_kit") : nodes[i]);
+      kit += " " + connect(nodes[i], "kit");
     }
-    kit += " " + point.kit_cell + "\nCkit out_kit 0 " + std::to_string(point.load_ff) + "f\n";
+    kit += " " + point.kit_cell + "\nVkit vdd_kit 0 {vdd}\nCkit out_kit 0 " + std::to_string(point.load_ff) + "f\n";
     versions.push_back("kit");
   }
 
@@ -162,7 +170,7 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
        << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n"
        << "Vin in 0 pwl(0 0 1n 0 " << 1000 + ramp << "p {vdd} " << second_edge << "p {vdd} " << second_edge + ramp
        << "p 0)\n"
-       << instance("footed", cell, "out_footed") << instance("shorted", reference, "out_shorted")
+       << instance("footed", cell) << instance("shorted", reference)
        << "Cfooted out_footed 0 " << point.load_ff << "f\n"
        << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
        << kit << ".control\ntran 0.2p " << stop << "p\n";
@@ -173,7 +181,13 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
          << "meas tran " << version << "_fall trig v(in) val=" << half << " fall=1 targ v(out_" << version
          << ") val=" << half << " cross=2\n"
          << "meas tran " << version << "_rise_settled find v(out_" << version << ") at=" << second_edge - 1 << "p\n"
-         << "meas tran " << version << "_fall_settled find v(out_" << version << ") at=" << stop - 1 << "p\n";
+         << "meas tran " << version << "_fall_settled find v(out_" << version << ") at=" << stop - 1 << "p\n"
+         << "meas tran " << version << "_rise_charge integ i(v" << version << ") from=1000p to=" << second_edge
+         << "p\n"
+         << "meas tran " << version << "_rise_idle find i(v" << version << ") at=" << second_edge - 1 << "p\n"
+         << "meas tran " << version << "_fall_charge integ i(v" << version << ") from=" << second_edge
+         << "p to=" << stop << "p\n"
+         << "meas tran " << version << "_fall_idle find i(v" << version << ") at=" << stop - 1 << "p\n";
   }
   deck << ".endc\n.end\n";
   return deck.str();
@@ -181,7 +195,7 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
 
 double settle_window_ps(const FooterPoint& point) { return 2000 + point.slew_ps / 0.6 + 50 * point.load_ff; }
 
-FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd) {
+FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, double load_ff, double window_ps) {
   FooterPenalty penalty;
   for (const std::string edge : {"rise", "fall"}) {
     for (const std::string version : {"footed", "shorted", "kit"}) {
@@ -195,6 +209,17 @@ FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd) {
     }
     penalty.edges.push_back({edge, output.single("footed_" + edge), output.single("shorted_" + edge)});
     if (output.has("kit_" + edge)) penalty.kit.emplace_back(edge, output.single("kit_" + edge));
+  }
+  // supply energy of each edge, less leakage, and less the load's C V^2 where the input falls
+  for (const std::string edge : {"rise", "fall"}) {
+    for (const std::string version : {"footed", "shorted", "kit"}) {
+      if (version == "kit" && !output.has("kit_" + edge + "_charge")) continue;
+      const double charge = output.single(version + "_" + edge + "_charge");
+      const double idle = output.single(version + "_" + edge + "_idle");
+      double energy = -vdd * (charge - idle * window_ps * 1e-12);
+      if (edge == "fall") energy -= load_ff * 1e-15 * vdd * vdd;
+      penalty.energy_fj[version + " " + edge] = energy * 1e15;
+    }
   }
   penalty.largest_pct();
   return penalty;
@@ -215,7 +240,8 @@ std::vector<std::string> footer_findings(const FooterPenalty& penalty, double ma
 
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                                const FooterPoint& point, const std::filesystem::path& folder) {
-  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)), corner.vdd);
+  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)), corner.vdd,
+                             point.load_ff, settle_window_ps(point));
 }
 
 const PenaltyPoint& GridPenalty::slowest() const {
@@ -253,7 +279,8 @@ GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vec
           ++penalty.left_out;
           continue;
         }
-        penalty.points.push_back({edge.toggle, i, j, edge.delay_ns[i][j], reference});
+        const double energy = i < edge.energy_pj.size() && j < edge.energy_pj[i].size() ? edge.energy_pj[i][j] : 0;
+        penalty.points.push_back({edge.toggle, i, j, edge.delay_ns[i][j], reference, energy});
       }
     }
   }

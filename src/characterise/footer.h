@@ -1,6 +1,7 @@
 #pragma once
 
 #include <filesystem>
+#include <map>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -35,6 +36,8 @@ struct FooterPenalty {
   std::vector<EdgeDelay> edges;
   // the kit cell's delay at the same point, by input edge, when one was given
   std::vector<std::pair<std::string, double>> kit;
+  // internal energy in fJ by version and input edge ("footed rise", "kit fall")
+  std::map<std::string, double> energy_fj;
 
   // Largest penalty over the edges (what the specification calls the slowest
   // transition), and their mean. Throws FooterError on no edges or a delay
@@ -60,10 +63,10 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
 // Time given to each input edge, in ps: 2 ns plus the ramp plus 50 ps per fF.
 double settle_window_ps(const FooterPoint& point);
 
-// Reads the delays a footer_point_deck run printed. Throws when a figure is
-// missing or an output had not reached within 10% of a rail before the next
-// edge.
-FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd);
+// Reads the delays and energies a footer_point_deck run printed. Throws when
+// a figure is missing or an output had not reached within 10% of a rail
+// before the next edge.
+FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, double load_ff, double window_ps);
 
 // Findings when the largest or the mean penalty is over its limit (in %).
 std::vector<std::string> footer_findings(const FooterPenalty& penalty, double max_largest_pct, double max_mean_pct);
@@ -78,6 +81,7 @@ struct PenaltyPoint {
   std::size_t load_index = 0;
   double footed_ns = 0;
   double shorted_ns = 0;
+  double footed_energy_pj = 0;
 
   double pct() const { return (footed_ns / shorted_ns - 1) * 100; }
 };

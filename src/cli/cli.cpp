@@ -31,6 +31,9 @@ namespace {
 
 // how far the grid's delays may lie from the one-point deck's at the same point
 constexpr double footer_check_tolerance = 0.02;
+// and the footed cell's energy, within 10% or 0.2 fJ
+constexpr double energy_check_tolerance = 0.10;
+constexpr double energy_check_floor_fj = 0.2;
 
 const char* usage =
     "usage: rungclamp cells\n"
@@ -244,6 +247,11 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
       out << point.kit_cell << " " << corner.name << " input " << edge << ": " << std::setprecision(1) << delay * 1e12
           << " ps\n";
     }
+    for (const auto& [key, energy] : penalty.energy_fj) {
+      const std::string version = key.substr(0, key.find(' '));
+      out << (version == "kit" ? point.kit_cell : cell) << " " << corner.name << " input " << key.substr(key.find(' ') + 1)
+          << " energy: " << std::setprecision(2) << energy << " fJ" << (version == "kit" ? "" : " " + version) << "\n";
+    }
     out << cell << " " << corner.name << ": largest " << std::setprecision(2) << penalty.largest_pct() << "%, mean "
         << penalty.mean_pct() << "% (" << point.load_ff << " fF, " << point.slew_ps << " ps 20-80% input)\n";
 
@@ -439,11 +447,17 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
       const double shorted_ratio = grid->shorted_ns * 1e-9 / edge.shorted;
       const bool agree = std::fabs(footed_ratio - 1) <= footer_check_tolerance &&
                          std::fabs(shorted_ratio - 1) <= footer_check_tolerance;
+      const double grid_energy = grid->footed_energy_pj * 1000;
+      const double deck_energy = second.energy_fj.at("footed " + edge.edge);
+      const bool energy_agrees = std::fabs(grid_energy - deck_energy) <=
+                                 std::max(energy_check_tolerance * std::fabs(deck_energy), energy_check_floor_fj);
       out << logic.name << " " << corner_name << " input " << edge.edge << " at " << point.slew_ps << " ps, "
           << point.load_ff << " fF: grid " << grid->footed_ns * 1000 << " / " << grid->shorted_ns * 1000
           << " ps, one-point deck " << edge.footed * 1e12 << " / " << edge.shorted * 1e12 << " ps, penalty "
           << grid->pct() << "% against " << edge.penalty_pct() << "%" << (agree ? "" : ", more than 2% apart")
-          << "\n";
+          << "; energy " << grid_energy << " fJ against " << deck_energy << " fJ"
+          << (energy_agrees ? "" : ", more than 10% apart") << "\n";
+      if (!energy_agrees) ++missed;
       if (!agree) ++missed;
     }
   }

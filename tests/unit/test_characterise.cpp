@@ -129,16 +129,28 @@ TEST(FooterPenalty, NegativePenaltyIsKeptAndBadDelaysFail) {
 }
 
 TEST(FooterPenalty, ReadsTheFourDelays) {
-  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"), 1.8);
+  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"), 1.8, 7.1, 2443.33);
   ASSERT_EQ(penalty.edges.size(), 2u);
   EXPECT_NEAR(penalty.edges[0].penalty_pct(), (7.81 / 7.11 - 1) * 100, 1e-9);
-  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.out"), 1.8), NgspiceError);
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.out"), 1.8, 7.1, 2443.33), NgspiceError);
+}
+
+TEST(FooterPenalty, EnergyByHand) {
+  // footed, input fall: 1.8 V x 17.1681 fC, less 1.8 V x 0.405 pA x 2.443 ns of leakage and 7.1 fF x 1.8 V^2
+  const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"), 1.8, 7.1, 2443.33);
+  EXPECT_NEAR(penalty.energy_fj.at("footed fall"), 30.90258 - 0.0000018 - 23.004, 1e-3);
+  // input rise: no load term, and the supply takes charge back
+  EXPECT_NEAR(penalty.energy_fj.at("footed rise"), -1.8 * 1.50942, 1e-3);
+
+  std::string text = text_of("ngspice/good.out");
+  text.erase(text.find("shorted_fall_idle"), std::string("shorted_fall_idle    =  -4.051190e-13\n").size());
+  EXPECT_THROW(read_footer_penalty(parse_ngspice_output(text, "cut"), 1.8, 7.1, 2443.33), NgspiceError);
 }
 
 TEST(FooterPenalty, OutputMustSettleBeforeTheNextEdge) {
   // the footed output is 0.19 V from its rail at 1.8 V (just past 10%), then 0.17 V (just inside)
-  EXPECT_THROW(read_footer_penalty(parsed("ngspice/unsettled.out"), 1.8), FooterError);
-  EXPECT_NO_THROW(read_footer_penalty(parsed("ngspice/nearly_settled.out"), 1.8));
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/unsettled.out"), 1.8, 7.1, 2443.33), FooterError);
+  EXPECT_NO_THROW(read_footer_penalty(parsed("ngspice/nearly_settled.out"), 1.8, 7.1, 2443.33));
 }
 
 TEST(FooterPenalty, FindingsJustPastEachLimit) {

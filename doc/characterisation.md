@@ -1,0 +1,48 @@
+# Characterisation
+
+`rungclamp characterise` turns each extracted netlist (build/extracted/CELL.spice, from `signoff extract`) into Liberty at tt, ss and ff and a Verilog model with delays. Every cell and corner is one ngspice process with one thread and gmin = 1e-15, and every grid point of that cell is a `tran` inside one control block, so the models load once. The processes run side by side, as many as `--jobs` (the Makefile's JOBS), each in build/characterise/CORNER/CELL. A corner's library is written only when every cell of it has characterised, and a failed run removes the old library and Verilog first, so nothing stale or partial is left in build/lib or build/verilog.
+
+The arcs come from the cell's logic, which its generator states as Liberty expressions (src/cells). For rc_invf_1 that is function "!A" and three_state "!SLEEP_B & A". Every input edge that changes the output, with the other inputs held at each legal state, is a toggle, and toggles are grouped into timing groups by pin, type (combinational, three_state_enable, three_state_disable) and sense. A group's `when` is what its side states share. rc_invf_1 has five groups:
+
+| related pin | type | sense | when | tables |
+|---|---|---|---|---|
+| A | combinational | negative | SLEEP_B | cell_rise, cell_fall, both transitions |
+| A | three_state_enable | negative | !SLEEP_B | cell_rise, rise_transition (Y from Z to 1) |
+| A | three_state_disable | positive | !SLEEP_B | cell_fall, fall_transition (Y from 1 to Z) |
+| SLEEP_B | three_state_enable | positive | A | cell_fall, fall_transition (the wake-up, Y from Z to 0) |
+| SLEEP_B | three_state_disable | negative | A | cell_rise, rise_transition (Y from 0 to Z) |
+
+Where a `when` allows more than one side state, each table entry takes the side state with the largest delay at that grid point, and the slew and energy of that entry come from the same state.
+
+## Grid
+
+| index | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| input slew, ps | 10 | 23 | 53 | 122 | 282 | 650 | 1500 |
+| load, fF | 0.5 | 1.2 | 2.9 | 7.1 | 17 | 41 | 100 |
+
+The slews are the kit's own index, because a cell in a row is driven by hd cells as often as by ours. The loads are spaced by a factor of 2.42 from 0.5 fF up to the load at which rc_invf_1's output rises in about 1.5 ns from 20% to 80% at tt, the kit's max_transition (1.46 ns at 100 fF with a 10 ps input in lib/rung_clamp__tt.lib), which is also the max_capacitance that Liberty gives Y. A drive-2 cell will get the same slews and twice the loads.
+
+## Measurements
+
+Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. Each edge gets a window of 2 ns plus the ramp plus 50 ps per fF of load, and the output must lie within 10% of its rail at the end of it, or the run fails. The largest time step is a fiftieth of the ramp, and never under 1 ps.
+
+A load run toggles one input twice at every grid point. An edge that enables a floating output goes first, and the run starts with the pin at its level after that edge, so the output is driven to the rail it will end at. The pin then moves to the level before the edge, which floats the output, a 1 ohm switch pulls the output to the other rail from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The cell's inner nodes, the virtual ground in particular, are then where a real sleep of that length leaves them. An enable from an operating point with the output held at the other rail instead puts the virtual ground of rc_invf_1 near VPWR, and the wake-up came out 8.5 ps slower than signoff's simulation at ff (650 ps, 1.2 fF).
+
+A disable has no output swing to time. The output is held 10% of vdd off the rail it is driven to (0.18 V for a low Y at tt) through the switch, and the disable delay runs from the input's 50% to the last time the current into that source falls under 10% of its value before the edge. The transition is the time from the current's last fall under 90% to that point. Asleep, rc_invf_1's logic nfet first draws charge from Y into the floating virtual ground as A rises, so the net current can fall under 10% before the pfet is off. With slow inputs that comes before A reaches 50%, and the disable delay of A asleep is negative at 650 and 1500 ps. Signoff does not simulate disable arcs, so `make second-check` measures them again in a deck of its own.
+
+Internal energy is the energy drawn from VPWR over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative, as it is in the kit's inv_1.
+
+An input's capacitance is the charge into it over each edge of a 100 ps ramp divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR.
+
+## Liberty and Verilog
+
+Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table.
+
+build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a specify block from the tt tables at slew 122 ps and load 7.1 fF (entry 4, 4). Each path's comment names the table and entry of each delay, and a six-value path (01, 10, 0z, z1, 1z, z0) fills a slot that no arc of its condition makes with a delay of the same path. Delays are written to the picosecond, so a rebuild elsewhere writes the same file. `make views` copies both into lib/ and verilog/, and signoff's [[rebuilt]] holds them to the rebuilt ones.
+
+## Footer penalty
+
+Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its footer shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every device whose gate is SLEEP_B or SLEEP becomes a 1 mOhm resistor from its drain to its source. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean.
+
+`make footer-check` runs the same grid at tt and simulates entry (3, 4), 53 ps and 7.1 fF, again with the one-point deck of `make footer-point`, which puts both cells in one transient. The delays must agree within 2% and the footed energy within 10%.
