@@ -126,12 +126,12 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
      - The footer penalty rows named no domain. Over a characterisation grid, slow input edges with tiny loads give reference delays near zero or below it, and the template review found a ratio of 104% on inv_1's index at tt (0.5 fF, 650 ps), where the two delays differ by about 5 ps.
      - medium
      - The rows are taken over the characterisation grid at points where the reference delay is at least 20 ps.
-     - Rows footer_penalty_slowest and footer_penalty_mean, open until the bench and the characteriser exist (rung_clamp:spec:footer_penalty_slowest, rung_clamp:spec:footer_penalty_mean).
+     - Bench footer_delay for rows footer_penalty_slowest and footer_penalty_mean. At tt it leaves out 6 of the 98 points of rc_invf_1 (see C1 for the figures).
    * - T9
-     - rc_invf_1 is slower than inv_1 both ways. Its 0.42 um lvt nfet and the footer replace inv_1's 0.65 um nfet_01v8, and its two 0.5 um pfet_01v8 fingers at L = 0.25 um replace inv_1's 1.0 um pfet_01v8_hvt. In `make footer-point` (extracted netlists, 10 fF, a 50 ps input edge from 20% to 80%, inv_1 in the same deck) the output falls in 78.1 ps against 59.8 ps at tt and 122.5 ps against 83.9 ps at ss, and rises in 149.1 ps against 114.3 ps at tt and 178.8 ps against 152.7 ps at ss. A wider lvt nfet needs a wider footer, whose junctions break sleep_leakage_hot (D8), and a leakier pfet would stop the footer from being a sleep point (D6).
+     - rc_invf_1 is slower than inv_1 both ways. Its 0.42 um lvt nfet and the footer replace inv_1's 0.65 um nfet_01v8, and its two 0.5 um pfet_01v8 fingers at L = 0.25 um replace inv_1's 1.0 um pfet_01v8_hvt. In `make footer-point` at grid entry (3, 4) (extracted netlists, 7.1 fF, a 53 ps input edge from 20% to 80%, inv_1 in the same deck) the output falls in 70.2 ps against 51.5 ps at tt and 110.9 ps against 70.8 ps at ss, and rises in 120.3 ps against 93.9 ps at tt and 143.4 ps against 124.1 ps at ss. A wider lvt nfet needs a wider footer, whose junctions break sleep_leakage_hot (D8), and a leakier pfet would stop the footer from being a sleep point (D6).
      - low
-     - None now. The datasheet will state both edges against inv_1 over the whole grid.
-     - The characteriser's comparison with inv_1 in the same deck (plan:tool:characteriser).
+     - None. Liberty carries both edges over the whole grid at tt, ss and ff, and the README gives the entry above beside inv_1.
+     - `make footer-point` and signoff arcs.
    * - T10
      - rc_invf_1 takes 9 sites (11.26 um2 against 3.75 um2), and its virtual-ground strap blocks the met1 tracks at y = 0.51 and 0.85 um over x = 0.78 to 2.91 um. The n strip of five footer fingers and the lvt nfet is 3.22 um long, and the pfet pair must sit with its shared drain over Y's n drain, because Y's li1 cannot bend past A's contact. Eight sites would need Y on met1.
      - low
@@ -160,8 +160,8 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
    * - L1
      - rc_invf_1 as first drawn had a footer of four nfet_01v8 fingers of 0.65/0.15 um and a pfet_01v8 of 0.675/0.15 um, both in leaky bins. Extracted and simulated beside inv_1, it leaked 22.9 pW asleep at ss against 6.55 pW for inv_1 (3.49 times), and 229 pW awake at tt against 2.71 pW (84 times).
      - high
-     - Every device comes from the bin sweep. The footer is five nfet_01v8 fingers of 0.42/0.18 um, a sleep point, with a 0.42/0.15 um nfet_01v8_lvt and two pfet_01v8 fingers of 0.5/0.25 um. Rows sleep_leakage (0.5 times the kit cell at tt) and sleep_leakage_hot (1.0 times at ss) bind every cell with a sleep device.
-     - Bench leakage. Asleep, rc_invf_1 leaks 0.049 pW at tt (0.018 times inv_1's 2.71 pW) and 6.15 pW at ss (0.938 times inv_1's 6.55 pW). Awake, its worst state leaks 7.10 pW at tt (2.62 times) and 43.5 pW at ss (6.64 times), with A = 1 in both. Mean awake over mean asleep is 141 at tt and 5.09 at ss.
+     - Every device comes from the bin sweep. The footer is five nfet_01v8 fingers of 0.42/0.18 um, a sleep point, with a 0.42/0.18 um nfet_01v8_lvt (0.42/0.15 um until C1) and two pfet_01v8 fingers of 0.5/0.25 um. Rows sleep_leakage (0.5 times the kit cell at tt) and sleep_leakage_hot (1.0 times at ss) bind every cell with a sleep device.
+     - Bench leakage, in the run of commit RUNREF with the logic nfet of C1. Asleep, rc_invf_1 leaks 0.047 pW at tt (0.017 times inv_1's 2.71 pW) and 6.14 pW at ss (0.937 times inv_1's 6.55 pW). Awake, its worst state leaks 7.10 pW at tt (2.62 times) and 43.5 pW at ss (6.64 times), with A = 1 in both. Mean awake over mean asleep is 134 at tt and 5.04 at ss. At 9bd204c, with the logic nfet at L = 0.15 um, the figures were 0.049 pW, 6.15 pW, the same awake figures, and ratios of 141 and 5.09.
    * - D1
      - inv_1's own netlist has no diffusion areas, so it has no junction leakage, while our extracted cell does. Asleep, Y and vgndv float high (1.59 V and 1.40 V at ss with A = 1), and their n diffusions leak to the substrate whatever the footer does. In the second deck of `make crosscheck` for the redrawn cell at ss with A = 1, these junctions carry 3.53 pA and the five footer channels 0.25 pA, against 3.84 pA from the supplies in the bench.
      - high
@@ -198,12 +198,63 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
      - The shared region is 0.415 um, and A's poly contact sits above it.
      - signoff drc and abutment.
    * - D8
-     - Sleep leakage at ss binds rc_invf_1 against the footer penalty. Five fingers give 0.938 times inv_1 asleep at ss and a largest penalty of 13.4% at one point. In the sizing run, four fingers left about 0.75 times and an 18% penalty at one point, too close to 20% before the whole grid is run, and three fingers 24%. Away from the one point, the largest penalty at ss reached 17.0% at 200 fF with a 10 ps edge in a one-off run of `rungclamp footer-point`, so the grid has about 3 points of margin there.
+     - Sleep leakage at ss binds rc_invf_1 against the footer penalty. Five fingers give 0.937 times inv_1 asleep at ss. In the sizing run, four fingers left about 0.75 times and an 18% penalty at one point, too close to 20% before the whole grid is run, and three fingers 24%.
      - medium
      - Five fingers. The hot sleep figure has 6% margin, and a later change that adds diffusion to Y or vgndv will show in sleep_leakage_hot first.
-     - Row sleep_leakage_hot, and `make footer-point`, which gives a largest penalty over the edges of 9.9% (mean 5.1%) at tt and 13.4% (mean 6.8%) at ss, at 10 fF with a 50 ps input edge, against the extracted netlist with its footer shorted. The grid follows in bench footer_delay (rung_clamp:spec:footer_penalty_slowest, rung_clamp:spec:footer_penalty_mean).
+     - Row sleep_leakage_hot, and bench footer_delay over the grid, which gives a slowest penalty of 16.2% (mean 4.6%) at tt and 15.2% (mean 5.2%) at ss.
    * - D9
      - ngspice gives a drain or source with neither area nor perimeter a junction of 1e-14 A whatever the model says. That is more than an nfet_01v8 of 0.42 um leaks at tt, so a bare device in a deck reads high, and the kit's n diode (sky130_fd_pr__diode_pw2nd_05v5) does not match the MOS models' own junctions. In a one-off deck at ss and 1.4 V, not kept, it gave 1.30 pA per um2 and 1.71 pA per um of edge against 3.00 and 0.65 for nfet_01v8, which put a junction-heavy cross-check at 0.64.
      - medium
      - Bare devices in the sweep and the cross-check carry a diffusion of 1e-6 um2. The cross-check takes each junction from its own device's model, less a twin with no diffusion.
      - DeviceBins.DeckHasOneOpAndEveryDevice and CrosscheckDeck.SleepDeckBiasesEachElement, which hold the decks to those lines.
+
+Characterisation
+----------------
+
+Building the characteriser and running it against signoff's models checks turned up the cases below. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit RUNREF, pinned with `taskset -c 0,1`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With the logic nfet at L = 0.15 um, bench footer_delay gave a slowest penalty of 20.9% at tt, at the slowest input edge (1.5 ns) with 7.1 fF, where the shorted cell takes 82.8 ps. While the input crosses slowly, the crowbar current through the pfet and the footer lifts vgndv and moves the switching point up. A wider footer breaks sleep_leakage_hot (D8), and a narrower pfet (0.42 um) left the penalty at 21.0% in a one-off run on an edited netlist.
+     - high
+     - The logic nfet is nfet_01v8_lvt 0.42/0.18 um, a logic point whose off current per um stays above every sleep point's (doc/device_bins.md). The slowest penalty falls to 16.2% at tt and 15.2% at ss, and the shorted cell's delay at that point rises to 106.3 ps.
+     - Bench footer_delay at tt and ss, and `make devices` for the sleep points.
+   * - C2
+     - A wake-up started from an operating point with Y held at the other rail puts vgndv of rc_invf_1 near VPWR. Signoff's own run starts from a cell that was driven, put to sleep and pulled for a while, and its wake-up at ff (650 ps, 1.2 fF) came 8.5 ps earlier (-49.4 ps against -40.8 ps), past the 2 ps allowed.
+     - medium
+     - An enable run starts with the output driven to its final rail, floats it, pulls it to the other rail through a 1 ohm switch from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The same point now gives -49.1 ps.
+     - signoff arcs at tt, ss and ff (the delay and slew items of SLEEP_B to Y).
+   * - C3
+     - A three_state_disable arc with a delay table and no transition table draws warning 1210 from OpenSTA, which fails signoff's liberty check. The kit writes a scalar 0 there, which the same check refuses as a slew of zero or less.
+     - medium
+     - A disable arc's transition is the time the held output's current takes from its last fall under 90% to its last fall under 10%.
+     - LibertyWriter.DisableArcMustCarryItsTransition, and signoff liberty at tt, ss and ff.
+   * - C4
+     - Signoff does not simulate disable arcs, the energies of enable and disable edges or the capacitance of a three-state output, so a factor of 2 or a swapped edge in those would pass.
+     - medium
+     - `rungclamp second-check` measures them again at one grid point in decks of its own.
+     - `make second-check` at tt and ss.
+   * - C5
+     - Asleep, rc_invf_1's logic nfet draws charge from Y into the floating vgndv as A rises, so with a slow input the current into a held Y falls under 10% before A reaches 50%. The disable delay of A asleep is negative at 650 and 1500 ps.
+     - low
+     - None. The disable time is the last fall of the net current, which is when Y stops being driven, and doc/characterisation.md says so.
+     - `make second-check`.
+   * - C6
+     - The shorted copy of the footer bench kept `.ends rc_invf_1`, which signoff's extracted netlists write with the name, so the copy closed the wrong subcircuit and the bench stopped.
+     - low
+     - The copy's `.ends` carries its new name.
+     - FooterShort.NamedEndsTakesTheNewName.
+   * - C7
+     - Verilog delays written with ten figures would differ in the last digits between machines, and [[rebuilt]] compares Verilog as text.
+     - low
+     - Delays are written to the picosecond.
+     - signoff rebuilt.
+

@@ -106,6 +106,13 @@ TEST(FooterShort, ReplacesEverySleepDeviceAndKeepsTheRest) {
   EXPECT_NE(text.find(".ends"), std::string::npos) << text;
 }
 
+TEST(FooterShort, NamedEndsTakesTheNewName) {
+  const std::string text =
+      short_sleep_devices(case_path("footer/gated_named_ends.spice"), "gated", "gated_shorted");
+  EXPECT_NE(text.find(".ends gated_shorted\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find(".ends gated\n"), std::string::npos) << text;
+}
+
 TEST(FooterShort, CellWithoutSleepDeviceOrMissingFails) {
   EXPECT_THROW(short_sleep_devices(case_path("footer/ungated.spice"), "ungated", "x"), FooterError);
   EXPECT_THROW(short_sleep_devices(case_path("footer/gated.spice"), "nokit_cell", "x"), FooterError);

@@ -10,25 +10,27 @@ Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer
 |---|---|---|---|---|
 | rc_invf_1 | Y = !A | nfet_01v8 footer, five fingers of 0.42/0.18 um | sky130_fd_sc_hd__inv_1 (3.75 um2) | 11.26 um2, 9 sites |
 
-Areas are the figure CELL.area_um2 of `signoff run`. rc_invf_1 is three times the kit's inverter. Its n strip carries the five footer fingers and the 0.42/0.15 um nfet_01v8_lvt, whose source is the first footer drain, and its two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. Every device sits at a point of the bin sweep (doc/device_bins.md), and the footer at a sleep point.
+Areas are the figure CELL.area_um2 of `signoff run`. rc_invf_1 is three times the kit's inverter. Its n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, whose source is the first footer drain, and its two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. Every device sits at a point of the bin sweep (doc/device_bins.md), and the footer at a sleep point.
 
-The figures below come from `.ci/run` on a clean clone of commit 9bd204c, with inv_1 extracted the same way and simulated in the same deck. Leakage is the worst input state, from bench leakage, and delay is from `make footer-point` at 10 fF with a 50 ps input edge (20% to 80%).
+The figures below come from `.ci/run` on a clean clone of commit RUNREF, with inv_1 extracted the same way and simulated in the same deck. Leakage is the worst input state, from bench leakage. Delay and energy are from `make footer-point` at grid entry (3, 4) of the characterisation, 7.1 fF with a 53 ps input edge (20% to 80%), and energy is the internal energy of one rise and one fall of the input together. The wake-up is the three_state_enable delay from SLEEP_B in Liberty at the same entry, and the footer penalty is from bench footer_delay over the whole grid.
 
 | figure | rc_invf_1, tt | inv_1, tt | rc_invf_1, ss | inv_1, ss |
 |---|---|---|---|---|
-| leakage asleep | 0.049 pW | | 6.15 pW | |
+| leakage asleep | 0.047 pW | | 6.14 pW | |
 | leakage awake | 7.10 pW | 2.71 pW | 43.5 pW | 6.55 pW |
-| Y falling | 78.1 ps | 59.8 ps | 122.5 ps | 83.9 ps |
-| Y rising | 149.1 ps | 114.3 ps | 178.8 ps | 152.7 ps |
-| footer penalty, largest over the edges and mean | 9.9%, 5.1% | | 13.4%, 6.8% | |
+| Y falling | 70.2 ps | 51.5 ps | 110.9 ps | 70.8 ps |
+| Y rising | 120.3 ps | 93.9 ps | 143.4 ps | 124.1 ps |
+| energy per input cycle | 5.18 fJ | 6.27 fJ | 4.45 fJ | 5.38 fJ |
+| wake-up, SLEEP_B rising to Y falling | 63.4 ps | | 105.6 ps | |
+| footer penalty, slowest and mean over the grid | 16.2%, 4.6% | | 15.2%, 5.2% | |
 
-Asleep, rc_invf_1 leaks 0.018 times inv_1 awake at tt and 0.938 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell: a wider footer or logic nfet would add diffusion to those nodes. The other cells of the plan are listed in signoff/pending until they are drawn.
+Asleep, rc_invf_1 leaks 0.017 times inv_1 awake at tt and 0.937 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell: a wider footer or logic nfet would add diffusion to those nodes. The logic nfet is 0.18 um long because at 0.15 um the footer cost 20.9% at tt with the slowest input edge (1.5 ns) and 7.1 fF, where the crowbar current through the footer lifts the virtual ground while the input crosses. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 | port | meaning |
 |---|---|
 | VPWR, VGND | met1 row rails, as in hd |
 | VPB, VNB | nwell and substrate bias |
-| SLEEP_B | footer gate, high while awake |
+| SLEEP_B | footer gate, high while awake (Liberty's switch_pin) |
 | A, Y | data in and out, li1 pins on the kit's li1 tracks |
 
 ## Building
@@ -45,9 +47,9 @@ and run the tests and the whole sign-off with
 make check
 ```
 
-`make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, and extracts the cells and their kit cells into build/extracted with `signoff extract`. The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF into lef/, where sign-off holds it equal to the rebuilt one.
+`make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the footer penalty over the grid with one point simulated again (`make footer-check`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
 
 ## Device bins
 
@@ -58,18 +60,24 @@ A sleep device (gate on SLEEP_B or SLEEP) must sit at a sleep point. A point is 
 Each schematic's header states the smallest width of each device type with its length, for example
 
 ```
-* smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.15 um, pfet_01v8 0.5 um at L 0.25 um
+* smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um
 ```
 
 and the width test holds every device to 0.42 um and L to at least 0.15 um, the start of every model bin. It also runs one ngspice operating point for each (type, W, L) that a schematic uses, because ngspice stops on a size that has no model.
 
-## Footer penalty at one point
+## Characterisation
 
-`make footer-point` times each footed cell against the same extracted netlist with its sleep devices shorted, at tt and ss, with 10 fF on the output and a straight input edge of 50 ps from 20% to 80%. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source. The nearest kit cell runs in the same deck for comparison. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge. Because the rows bound the whole grid, the target also fails when the largest penalty over the edges (the row's slowest transition) or the mean is over its row at this one point. The rows footer_penalty_slowest and footer_penalty_mean are judged over the whole characterisation grid by bench footer_delay, which comes with the characteriser.
+`rungclamp characterise` reads each extracted netlist and writes a whole Liberty library per corner, with one ngspice process per cell and corner running every grid point, and the cells and corners side by side. doc/characterisation.md gives the 7 x 7 grid, the measurements, the sleep attributes (three_state, switch_cell_type fine_grain, the virtual ground as an internal_ground pg_pin) and how the Verilog delays are chosen. Each Verilog model's comments name the table entry of each delay.
+
+## Footer penalty
+
+Bench footer_delay (`build/cmake/rungclamp footer-delay`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point where the reference delay is at least 20 ps. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source.
+
+`make footer-point` times the same two netlists and the nearest kit cell in one deck, at tt and ss, with 7.1 fF on the output and a straight input edge of 53 ps from 20% to 80%, and gives each one's delay and internal energy. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires its delays at that point within 2% of the one-point deck's, and the footed energy within 10%.
 
 ## Sign-off
 
-The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, the logic of the Verilog model, our own benches against the specification rows, and later the Liberty models. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.
+The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, the logic of the Verilog model, our own benches against the specification rows, and the Liberty models, which it reads with OpenSTA and Yosys and simulates again at sample points. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.
 
 signoff/rung_clamp.limits.toml holds the corners and every specification row of the library, and doc/design_review.rst keeps the design review with the test or run that covers each case.
 
@@ -109,7 +117,7 @@ hd cells carry hvtp from y = 1.25 um to their top edge, so that the flipped row 
 | src/cells | one generator per cell |
 | src/writers | GDS, Magic .mag and LEF writers |
 | src/sneak | flat SPICE reader and the schematic width check |
-| src/characterise | ngspice runs, the corner reader, the bin sweep, the footer penalty and the leakage cross-check |
+| src/characterise | ngspice runs, the corner reader, the bin sweep, the characteriser and its Liberty and Verilog writers, the footer penalty and the leakage cross-check |
 
 ```
 build/cmake/rungclamp layout rc_invf_1 --out build
