@@ -401,13 +401,14 @@ Grid drive1_grid() {
 std::vector<std::vector<std::size_t>> slowest_index(const std::vector<std::vector<std::vector<double>>>& tables) {
   if (tables.empty()) throw CharacteriseError("no tables to take the slowest of");
   const auto& first = tables.front();
+  for (const auto& table : tables) {
+    if (table.size() != first.size()) throw CharacteriseError("tables of different shapes");
+  }
   std::vector<std::vector<std::size_t>> index(first.size(), std::vector<std::size_t>());
   for (std::size_t i = 0; i < first.size(); ++i) {
     index[i].assign(first[i].size(), 0);
     for (std::size_t t = 0; t < tables.size(); ++t) {
-      if (tables[t].size() != first.size() || tables[t][i].size() != first[i].size()) {
-        throw CharacteriseError("tables of different shapes");
-      }
+      if (tables[t][i].size() != first[i].size()) throw CharacteriseError("tables of different shapes");
       for (std::size_t j = 0; j < first[i].size(); ++j) {
         if (tables[t][i][j] > tables[index[i][j]][i][j]) index[i][j] = t;
       }
