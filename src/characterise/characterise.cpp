@@ -640,22 +640,20 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
         std::vector<std::vector<std::vector<double>>> delays;
         for (const Toggle* member : members) delays.push_back(find_measured(member).delay_ns);
         const auto pick = slowest_index(delays);
-        std::vector<std::vector<double>> delay(pick.size()), slew(pick.size()), energy;
+        const bool one_load = group.type == ArcType::three_state_disable;
+        std::vector<std::vector<double>> delay(pick.size()), slew(pick.size()), energy(pick.size());
         for (std::size_t i = 0; i < pick.size(); ++i) {
           for (std::size_t j = 0; j < pick[i].size(); ++j) {
             const ToggleTables& tables = find_measured(members[pick[i][j]]);
             delay[i].push_back(tables.delay_ns[i][j]);
             slew[i].push_back(tables.slew_ns[i][j]);
           }
-        }
-        // energy of a disable is taken from its load run, the slowest state's of the first member
-        {
-          std::vector<std::vector<std::vector<double>>> energies;
-          for (const Toggle* member : members) energies.push_back(find_measured(member).energy_pj);
-          energy = slowest(energies);
+          // A disable's delay has one load, so the slowest state at a slew gives the energy at every load
+          for (std::size_t j = 0; j < grid.load_ff.size(); ++j) {
+            energy[i].push_back(find_measured(members[pick[i][one_load ? 0 : j]]).energy_pj[i][j]);
+          }
         }
 
-        const bool one_load = group.type == ArcType::three_state_disable;
         Table delay_table = make_table(grid, delay, one_load);
         Table energy_table = make_table(grid, energy, false);
         if (output_rises) {
