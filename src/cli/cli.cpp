@@ -378,6 +378,9 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
 
   SimSetup setup;
   setup.grid = drive1_grid();
+  if (check_point && (slew_index >= setup.grid.slew_ps.size() || load_index >= setup.grid.load_ff.size())) {
+    throw UsageError("--check-point lies outside the grid");
+  }
   std::optional<Corner> corner;
   std::string corner_name;
   fs::path folder;
@@ -418,9 +421,6 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     if (!check_point) continue;
 
     // a second simulation of one grid point: the one-point deck, both cells in one transient
-    if (slew_index >= setup.grid.slew_ps.size() || load_index >= setup.grid.load_ff.size()) {
-      throw UsageError("--check-point lies outside the grid");
-    }
     FooterPoint point;
     point.slew_ps = setup.grid.slew_ps[slew_index];
     point.load_ff = setup.grid.load_ff[load_index];
