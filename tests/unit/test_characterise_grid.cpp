@@ -1,0 +1,255 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "cells/rc_invf_1.h"
+#include "cells/registry.h"
+#include "characterise/characterise.h"
+#include "characterise/footer.h"
+#include "characterise/ngspice.h"
+#include "cli/cli.h"
+#include "support/scratch.h"
+
+using namespace rungclamp;
+using namespace rungclamp::test_support;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string limits = std::string(RUNGCLAMP_SOURCE_DIR) + "/signoff/rung_clamp.limits.toml";
+
+// The setup that tests/cases/characterise/invf_tt.out was run with
+SimSetup invf_setup() {
+  SimSetup setup;
+  setup.netlist = case_path("characterise/invf.spice");
+  setup.vdd = 1.8;
+  setup.grid = {{50}, {1.2, 7.1}};
+  return setup;
+}
+
+NgspiceOutput parsed(const std::string& name) {
+  return parse_ngspice_output(read_text(case_path("characterise/" + name)), name);
+}
+
+void expect_error(const std::function<void()>& read, const std::string& part) {
+  try {
+    read();
+    ADD_FAILURE() << "no error, expected one with: " << part;
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+  }
+}
+
+// Both readers on one case must fail naming `part`
+void expect_unreadable(const std::string& name, const std::string& part) {
+  SCOPED_TRACE(name);
+  const CellLogic logic = rc_invf_1_logic();
+  expect_error([&] { read_toggle_tables(logic, invf_setup(), parsed(name)); }, part);
+  expect_error([&] { read_cell_model(logic, 1, invf_setup(), parsed(name)); }, part);
+}
+
+ToggleTables edge_tables(bool pin_rises, std::vector<std::vector<double>> delay_ns) {
+  ToggleTables tables;
+  tables.toggle.pin = "A";
+  tables.toggle.output = "Y";
+  tables.toggle.pin_rises = pin_rises;
+  tables.delay_ns = std::move(delay_ns);
+  return tables;
+}
+
+int cli(const std::vector<std::string>& args, std::string& err) {
+  std::ostringstream out, errors;
+  const int status = run_cli(args, registered_cells(), out, errors);
+  err = errors.str();
+  return status;
+}
+
+}  // namespace
+
+// Reading a characterise run
+
+TEST(CharacteriseRead, CompleteRunReads) {
+  const CellModel model = read_cell_model(rc_invf_1_logic(), 1, invf_setup(), parsed("invf_tt.out"));
+  for (const TimingArc& arc : model.pin("Y").timing) {
+    if (arc.related_pin != "A" || arc.type != ArcType::combinational) continue;
+    ASSERT_TRUE(arc.cell_fall);
+    EXPECT_NEAR(arc.cell_fall->values[0][0], 0.02859, 1e-9);
+    EXPECT_NEAR(arc.cell_fall->values[0][1], 0.06473602, 1e-9);
+    return;
+  }
+  ADD_FAILURE() << "no combinational arc from A";
+}
+
+TEST(CharacteriseRead, GarbledCutOrMissingFigureFails) {
+  expect_unreadable("invf_garbled.out", "invf_garbled.out:222: figure l0_0_1_e0_delay is not a number: 1.11#845e-10");
+  expect_unreadable("invf_cut.out", "no figure l1_0_0_e0_settled");
+  expect_unreadable("invf_missing.out", "no figure l2_0_1_e0_t80");
+}
+
+TEST(CharacteriseRead, OutputMustSettleWithinTenPercent) {
+  expect_unreadable("invf_unsettled.out", "Y at 1.619 V at the end of its window (slew 50 ps, load 1.2 fF)");
+  EXPECT_NO_THROW(read_cell_model(rc_invf_1_logic(), 1, invf_setup(), parsed("invf_nearly_settled.out")));
+}
+
+// The slowest side state at each point gives the delay, and the slew and energy there
+TEST(CharacteriseRead, SlowestSideStateGivesDelaySlewAndEnergy) {
+  CellLogic logic;
+  logic.name = "two_sides";
+  logic.inputs = {"A", "B"};
+  logic.outputs = {{"Y", Expression::parse("!A"), Expression()}};
+  SimSetup setup = invf_setup();
+  const CellModel model = read_cell_model(logic, 1, setup, parsed("two_sides.out"));
+
+  const PinModel& y = model.pin("Y");
+  ASSERT_EQ(y.timing.size(), 1u);
+  ASSERT_EQ(y.power.size(), 1u);
+  const TimingArc& arc = y.timing[0];
+  ASSERT_TRUE(arc.cell_fall && arc.fall_transition && y.power[0].fall_power);
+  // B = 1 is slower at 1.2 fF and B = 0 at 7.1 fF
+  EXPECT_NEAR(arc.cell_fall->values[0][0], 0.040, 1e-9);
+  EXPECT_NEAR(arc.cell_fall->values[0][1], 0.090, 1e-9);
+  EXPECT_NEAR(arc.fall_transition->values[0][0], 0.022, 1e-9);
+  EXPECT_NEAR(arc.fall_transition->values[0][1], 0.050, 1e-9);
+  EXPECT_NEAR(y.power[0].fall_power->values[0][0], 1.8 * 1e-3, 1e-12);
+  EXPECT_NEAR(y.power[0].fall_power->values[0][1], 1.8 * 3e-3, 1e-12);
+}
+
+// Slowest of several tables
+
+TEST(Slowest, LargestInEitherOrder) {
+  const std::vector<std::vector<double>> first{{5, 1}}, second{{3, 4}};
+  EXPECT_EQ(slowest_index({first, second}), (std::vector<std::vector<std::size_t>>{{0, 1}}));
+  EXPECT_EQ(slowest_index({second, first}), (std::vector<std::vector<std::size_t>>{{1, 0}}));
+  EXPECT_EQ(slowest({first, second}), (std::vector<std::vector<double>>{{5, 4}}));
+  EXPECT_EQ(slowest({second, first}), (std::vector<std::vector<double>>{{5, 4}}));
+}
+
+TEST(Slowest, EqualValuesPickTheFirst) {
+  EXPECT_EQ(slowest_index({{{2, 2}}, {{2, 2}}}), (std::vector<std::vector<std::size_t>>{{0, 0}}));
+}
+
+TEST(Slowest, DifferentShapesOrNoTablesFail) {
+  using Tables = std::vector<std::vector<std::vector<double>>>;
+  EXPECT_THROW(slowest(Tables{}), CharacteriseError);
+  EXPECT_THROW(slowest(Tables{{{1, 2}}, {{1}}}), CharacteriseError);
+  EXPECT_THROW(slowest(Tables{{{1}}, {{1, 2}}}), CharacteriseError);
+  EXPECT_THROW(slowest(Tables{{{1}}, {{1}, {2}}}), CharacteriseError);
+  EXPECT_THROW(slowest(Tables{{{1}, {2}}, {{1}}}), CharacteriseError);
+  EXPECT_THROW(slowest(Tables{{}, {{1}}}), CharacteriseError);
+  EXPECT_THROW(slowest(Tables{{{1}}, {}}), CharacteriseError);
+}
+
+// Footer penalty over the grid
+
+TEST(CompareGrid, ReferenceOfTwentyPicosecondsIsIn) {
+  const GridPenalty penalty =
+      compare_grid({edge_tables(true, {{0.022, 0.022}})}, {edge_tables(true, {{0.02001, 0.01999}})});
+  ASSERT_EQ(penalty.points.size(), 1u);
+  EXPECT_EQ(penalty.points[0].load_index, 0u);
+  EXPECT_EQ(penalty.left_out, 1u);
+}
+
+TEST(CompareGrid, SlowestInEitherOrderAndMean) {
+  // 20% at one point and 10% at the other
+  const GridPenalty first = compare_grid({edge_tables(true, {{0.030, 0.033}})}, {edge_tables(true, {{0.025, 0.030}})});
+  const GridPenalty second = compare_grid({edge_tables(true, {{0.033, 0.030}})}, {edge_tables(true, {{0.030, 0.025}})});
+  EXPECT_EQ(first.slowest().load_index, 0u);
+  EXPECT_EQ(second.slowest().load_index, 1u);
+  EXPECT_NEAR(first.slowest_pct(), 20, 1e-9);
+  EXPECT_NEAR(second.slowest_pct(), 20, 1e-9);
+  EXPECT_NEAR(first.mean_pct(), 15, 1e-9);
+}
+
+TEST(CompareGrid, MismatchedEdgesOrShapesFail) {
+  const ToggleTables rise = edge_tables(true, {{0.03, 0.03}});
+  EXPECT_THROW(compare_grid({rise}, {edge_tables(false, {{0.03, 0.03}})}), FooterError);
+  EXPECT_THROW(compare_grid({rise}, {rise, edge_tables(false, {{0.03, 0.03}})}), FooterError);
+  EXPECT_THROW(compare_grid({rise}, {edge_tables(true, {{0.03}})}), FooterError);
+  EXPECT_THROW(compare_grid({rise}, {edge_tables(true, {{0.03, 0.03}, {0.03, 0.03}})}), FooterError);
+}
+
+TEST(CompareGrid, NoPointInTheDomainFails) {
+  EXPECT_THROW(compare_grid({edge_tables(true, {{0.03}})}, {edge_tables(true, {{0.019}})}), FooterError);
+}
+
+// Command line
+
+TEST(CharacteriseCommand, MissingNetlistFailsAndLeavesNoViews) {
+  ScratchFolder out;
+  fs::create_directories(out / "lib");
+  fs::create_directories(out / "verilog");
+  write_text(out / "lib/rung_clamp__tt.lib", "library (stale) {}\n");
+  write_text(out / "verilog/rc_invf_1.v", "module stale; endmodule\n");
+
+  std::string err;
+  EXPECT_EQ(cli({"characterise", "rc_invf_1", "--corner", "tt", "--out", out.path().string(), "--limits", limits}, err),
+            1);
+  EXPECT_NE(err.find("extracted/rc_invf_1.spice: no extracted netlist"), std::string::npos) << err;
+  EXPECT_NE(err.find("no library is written"), std::string::npos) << err;
+  EXPECT_FALSE(fs::exists(out / "lib/rung_clamp__tt.lib"));
+  EXPECT_FALSE(fs::exists(out / "verilog/rc_invf_1.v"));
+}
+
+TEST(FooterDelayCommand, NetlistWithoutCorner) {
+  std::string err;
+  EXPECT_EQ(cli({"footer-delay", "rc_invf_1", "--netlist", case_path("characterise/invf.spice"), "--out", "x"}, err), 2);
+  EXPECT_NE(err.find("--netlist and --corner go together"), std::string::npos) << err;
+}
+
+// A netlist without rc_invf_1 would fail at once if the grid ran, so an
+// index outside the grid must be caught before any simulation.
+TEST(FooterDelayCommand, CheckPointMustBeTwoIndicesInsideTheGrid) {
+  ScratchFolder out;
+  const std::vector<std::string> direct{"footer-delay", "rc_invf_1", "--netlist", case_path("footer/gated.spice"),
+                                        "--corner", "tt", "--limits", limits, "--out", out.path().string()};
+  std::string err;
+  for (const std::string text : {"2", "1,2,3", "a,b"}) {
+    std::vector<std::string> args = direct;
+    args.insert(args.end(), {"--check-point", text});
+    EXPECT_EQ(cli(args, err), 2) << text;
+    EXPECT_NE(err.find("--check-point needs two grid indices"), std::string::npos) << err;
+  }
+  for (const std::string text : {"7,0", "0,7"}) {
+    std::vector<std::string> args = direct;
+    args.insert(args.end(), {"--check-point", text});
+    EXPECT_EQ(cli(args, err), 2) << text;
+    EXPECT_NE(err.find("--check-point lies outside the grid"), std::string::npos) << err;
+  }
+  EXPECT_EQ(cli({"footer-delay", "rc_invf_1", "--check-point", "1,1"}, err), 2);
+  EXPECT_NE(err.find("--check-point needs --netlist and --corner"), std::string::npos) << err;
+}
+
+TEST(FooterDelayCommand, NoSignoffVariablesAndNoNetlist) {
+  const std::vector<std::string> names{"SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                                       "SIGNOFF_DIR"};
+  std::map<std::string, std::string> saved;
+  for (const std::string& name : names) {
+    if (const char* value = std::getenv(name.c_str())) saved[name] = value;
+    ::unsetenv(name.c_str());
+  }
+
+  std::string err;
+  const int status = cli({"footer-delay", "rc_invf_1"}, err);
+  for (const auto& [name, value] : saved) ::setenv(name.c_str(), value.c_str(), 1);
+  EXPECT_EQ(status, 1);
+  EXPECT_NE(err.find("SIGNOFF_CORNER is not set, and --netlist is not given"), std::string::npos) << err;
+}
+
+// The committed library
+
+TEST(CommittedLibrary, OpenStaReadsTtWithoutComplaint) {
+  ScratchFolder folder;
+  write_text(folder / "read.tcl", "read_liberty " + std::string(RUNGCLAMP_SOURCE_DIR) +
+                                      "/lib/rung_clamp__tt.lib\nreport_lib_cell rung_clamp__tt/rc_invf_1\n");
+  const ToolRun run = run_tool("sta -no_init -no_splash -exit read.tcl", folder.path());
+  ASSERT_NE(run.status, 127) << "sta is not on PATH";
+  EXPECT_EQ(run.status, 0) << run.output;
+  EXPECT_TRUE(complaints(run.output).empty()) << joined(complaints(run.output));
+  EXPECT_NE(run.output.find("Cell rc_invf_1"), std::string::npos) << run.output;
+}
