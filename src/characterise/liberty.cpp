@@ -59,15 +59,6 @@ std::string template_name(const std::string& prefix, const Shape& shape) {
   return prefix + "_" + std::to_string(shape.first) + "_" + std::to_string(shape.second);
 }
 
-const char* type_name(ArcType type) {
-  switch (type) {
-    case ArcType::combinational: return "combinational";
-    case ArcType::three_state_enable: return "three_state_enable";
-    case ArcType::three_state_disable: return "three_state_disable";
-  }
-  return "combinational";
-}
-
 // Every table of a pin, with its Liberty name
 template <typename Visit>
 void for_each_table(const PinModel& pin, Visit visit) {
@@ -349,7 +340,7 @@ class Writer {
       out_ << "            timing () {\n";
       out_ << "                related_pin : \"" << arc.related_pin << "\";\n";
       out_ << "                timing_sense : \"" << (arc.positive ? "positive_unate" : "negative_unate") << "\";\n";
-      out_ << "                timing_type : \"" << type_name(arc.type) << "\";\n";
+      out_ << "                timing_type : \"" << to_string(arc.type) << "\";\n";
       if (!arc.when.empty()) {
         out_ << "                when : \"" << arc.when << "\";\n";
         out_ << "                sdf_cond : \"" << arc.when << "\";\n";

@@ -155,15 +155,6 @@ Slot slot_of(ArcType type, bool rise) {
   return rise ? t01 : t10;
 }
 
-const char* type_name(ArcType type) {
-  switch (type) {
-    case ArcType::combinational: return "combinational";
-    case ArcType::three_state_enable: return "three_state_enable";
-    case ArcType::three_state_disable: return "three_state_disable";
-  }
-  return "combinational";
-}
-
 std::string figure(double value) {
   char text[32];
   std::snprintf(text, sizeof text, "%.4g", value);
@@ -263,7 +254,7 @@ std::string specify_lines(const Path& path) {
     std::vector<std::string> repeats;
     for (Slot slot : slots) {
       if (const auto& delay = path.delays[slot]) {
-        text += "    //   " + label(slot) + " is " + delay->table + " of " + type_name(delay->type) + " " +
+        text += "    //   " + label(slot) + " is " + delay->table + " of " + to_string(delay->type) + " " +
                 delay->entry() + "\n";
       }
     }
@@ -316,7 +307,7 @@ std::vector<Path> collect_paths(const CellModel& cell, const SpecifyEntry& entry
       }
 
       Path& path = *found;
-      const std::string where = cell.name + ": " + type_name(arc.type) + " of " + path_name(path);
+      const std::string where = cell.name + ": " + to_string(arc.type) + " of " + path_name(path);
       if (!arc.cell_rise && !arc.cell_fall) throw VerilogError(where + " has no cell_rise or cell_fall");
       if (arc.type != ArcType::combinational) path.three_state = true;
       for (bool rise : {true, false}) {
