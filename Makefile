@@ -17,7 +17,7 @@ DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
-	footer-point footer-check crosscheck signoff clean
+	footer-point footer-check crosscheck second-check signoff clean
 
 all: characterise
 
@@ -87,6 +87,12 @@ crosscheck: extract
 	signoff sim $(CONFIG) leakage --corner tt || echo "signoff sim exited $$?"
 	$(call CROSSCHECK,tt) --state awake_a1 --out $(BUILD)/crosscheck/tt
 
+# The disable arcs, enable and disable energies and off capacitance of rc_invf_1
+# at 53 ps and 7.1 fF, against a second deck of our own
+second-check: extract
+	$(foreach corner,tt ss,$(TOOL) second-check rc_invf_1 --netlist $(BUILD)/extracted/rc_invf_1.spice \
+	  --corner $(corner) --out $(BUILD)/second_check &&) true
+
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
@@ -95,7 +101,7 @@ signoff: characterise
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test devices footer-point footer-check crosscheck signoff
+check: test devices footer-point footer-check crosscheck second-check signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -20,6 +20,7 @@
 #include "characterise/footer.h"
 #include "characterise/jobs.h"
 #include "characterise/liberty.h"
+#include "characterise/second_check.h"
 #include "characterise/verilog.h"
 #include "sneak/widths.h"
 #include "writers/gds.h"
@@ -41,6 +42,7 @@ const char* usage =
     "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
     "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N] [--cells DIR]\n"
     "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME [--limits FILE]] [--check-point I,J]\n"
+    "       rungclamp second-check CELL --netlist FILE --corner NAME --out DIR [--limits FILE]\n"
     "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
@@ -450,6 +452,22 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
   return missed == 0 ? 0 : 1;
 }
 
+// The disable arcs, enable and disable energies and off capacitance of the
+// footed inverter at one grid point, against a second deck of our own
+int second_check(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
+  const RunOptions options = parse_run(args, {"netlist", "corner", "out", "limits"});
+  if (options.plain.size() != 1) throw UsageError("second-check takes one cell");
+  const CellEntry* entry = resolve(options.plain, cells).front();
+  if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
+  const std::string netlist = options.required("netlist");
+  const Corner corner = find_corner(read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml")),
+                                    options.required("corner"));
+  const std::filesystem::path folder = std::filesystem::path(options.required("out")) / entry->name / corner.name;
+  if (run_second_check(entry->logic(), corner, netlist, folder, out)) return 0;
+  out << entry->name << " " << corner.name << ": the characteriser and the second deck disagree\n";
+  return 1;
+}
+
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "jobs"});
   if (!options.plain.empty()) throw UsageError("devices takes no cell names");
@@ -540,6 +558,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "footer-delay") return footer_delay(args, cells, out);
     if (command == "footer-point") return footer_point(args, out);
     if (command == "crosscheck") return crosscheck(args, out);
+    if (command == "second-check") return second_check(args, cells, out);
     if (command == "devices") return devices(args, out, err);
     if (command == "widths") return widths(args, out, err);
     throw UsageError("unknown command '" + command + "'");

@@ -47,7 +47,7 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, and extracts the cells and their kit cells into build/extracted with `signoff extract`. The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF into lef/, where sign-off holds it equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the leakage cross-check (`make crosscheck`) and the second check of the three-state figures (`make second-check`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
 
 ## Device bins
 
@@ -66,6 +66,18 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 ## Footer penalty at one point
 
 `make footer-point` times each footed cell against the same extracted netlist with its sleep devices shorted, at tt and ss, with 10 fF on the output and a straight input edge of 50 ps from 20% to 80%. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source. The nearest kit cell runs in the same deck for comparison. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge. Because the rows bound the whole grid, the target also fails when the largest penalty over the edges (the row's slowest transition) or the mean is over its row at this one point. The rows footer_penalty_slowest and footer_penalty_mean are judged over the whole characterisation grid by bench footer_delay, which comes with the characteriser.
+
+## Second check of the three-state figures
+
+Signoff's arcs check simulates the awake and enable arcs again, but not the disable arcs, the energies of the enable and disable edges or the capacitance of Y with the driver off. `make second-check` characterises rc_invf_1 at tt and ss on a one-point grid (53 ps, 7.1 fF, entry (2,3) of the drive-1 grid) and compares those figures with a deck of our own, written separately from the characteriser:
+
+| figure | second deck |
+|---|---|
+| disable delay and transition (SLEEP_B falling with A = 1, A rising with SLEEP_B = 0) | Y held at 10% of vdd off its rail by a plain source. From its printed current, the time that the current's magnitude last falls under 10% of its value at the edge, less the input's 50% crossing, and the time from its last fall under 90% |
+| enable and disable energy | Y precharged to the rail the enable leaves by an initial condition, then the enable and the disable edge one window apart. Energy from VPWR and VPB (each on its own source) over the window, less the leakage of the window's last 50 ps, and less the load's C V^2 when Y is charged high |
+| Y capacitance, SLEEP_B = 0 and A = 1 | AC at 1 MHz with Y biased at 21 points across the rail, averaged over the swing |
+
+A delay must agree within 5% or 2 ps, a transition within 10% or 3 ps, an energy within 15% or 0.1 fJ and the capacitance within 10%, so a factor of 2 or a swapped edge fails. A missing figure, a failed run or an unreadable waveform fails too. Note that the capacitance depends on time scale. At 1 MHz the virtual ground follows Y through the logic nfet further up than in the characteriser's ramp, so the deck reads 6% (tt) to 9% (ss) more, and at 100 MHz within 1%. Most of a SLEEP_B edge's energy flows in VPB, which the characteriser ties to VPWR as the taps do, and the check prints that part for each edge.
 
 ## Sign-off
 
