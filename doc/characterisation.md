@@ -31,9 +31,9 @@ A load run toggles one input twice at every grid point. An edge that enables a f
 
 A disable has no output swing to time. The output is held 10% of vdd off the rail it is driven to (0.18 V for a low Y at tt) through the switch, and the disable delay runs from the input's 50% to the last time the current into that source falls under 10% of its value before the edge. The transition is the time from the current's last fall under 90% to that point. Asleep, rc_invf_1's logic nfet first draws charge from Y into the floating virtual ground as A rises, so the net current can fall under 10% before the pfet is off. With slow inputs that comes before A reaches 50%, and the disable delay of A asleep is negative at 650 and 1500 ps. Signoff does not simulate disable arcs, so `make second-check` measures them again in a deck of its own.
 
-Internal energy is the energy drawn from VPWR over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative, as it is in the kit's inv_1.
+Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative, as it is in the kit's inv_1.
 
-An input's capacitance is the charge into it over each edge of a 100 ps ramp divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR.
+An input's capacitance is the charge into it over each edge of a 100 ps ramp divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
 
 ## Liberty and Verilog
 
