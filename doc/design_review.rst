@@ -190,7 +190,7 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
    * - D6
      - The least leaky logic point sets the bar for every sleep point. A pfet_01v8 of 0.65/0.25 um leaks 0.743 pA per um at sf, below the 1.26 pA per um of nfet_01v8 at 0.50/0.18 um, the width neighbour of the 0.42/0.18 um footer, so with that pfet no footer of 0.42 um is a sleep point. Any later logic device at a low-leakage point moves the bar for every cell, and no pfet_01v8_hvt point is a sleep point at all while the ff bar stands at 0.103 pA per um.
      - medium
-     - rc_invf_1's pfet fingers are 0.5/0.25 um (3.69 pA per um at sf), which sets the sf bar at 3.69 and leaves 0.42/0.18 um a sleep point. No header is possible yet. At ff the bar is 0.103 pA per um, set by the lvt nfet, and every pfet_01v8_hvt point has itself or a neighbour above it (1.00/0.25 um leaks 0.0568 pA per um, but 1.00/0.245 um leaks 0.116). rc_mux2fh_1 cannot be drawn under the locked rule as it stands, which needs a decision of the plan, for example judging a header against the pfet logic points only.
+     - rc_invf_1's pfet fingers are 0.5/0.25 um (3.69 pA per um at sf), which sets the sf bar at 3.69 and leaves 0.42/0.18 um a sleep point. No header is possible yet. At ff the bar is 0.0754 pA per um (0.103 before C1), set by the lvt nfet, and every pfet_01v8_hvt point has itself or a neighbour above it (1.00/0.25 um leaks 0.0568 pA per um, but 1.00/0.245 um leaks 0.116). rc_mux2fh_1 cannot be drawn under the locked rule as it stands, which needs a decision of the plan, for example judging a header against the pfet logic points only.
      - `make devices`, which judges every drawn sleep device against the logic points of every schematic. The header question stays open (plan:cell:rc_mux2fh_1).
    * - D7
      - Magic's full rules ask for 0.415 um of diffusion between an lvt gate and a standard gate on the same strip (lvtn.3b), which the kit's KLayout deck does not check. The first redraw shared a 0.37 um vgndv region between the last footer finger and the lvt nfet.
@@ -240,12 +240,12 @@ Building the characteriser and running it against signoff's models checks turned
    * - C4
      - Signoff does not simulate disable arcs, the energies of enable and disable edges or the capacitance of a three-state output, so a factor of 2 or a swapped edge in those would pass.
      - medium
-     - `rungclamp second-check` measures them again at one grid point in decks of its own.
+     - `rungclamp second-check` measures them again at one grid point in decks of its own. It takes the characteriser's definitions, so it can catch a slip in the deck or in reading it but not a wrong definition (C8).
      - `make second-check` at tt and ss.
    * - C5
-     - Asleep, rc_invf_1's logic nfet draws charge from Y into the floating vgndv as A rises, so with a slow input the current into a held Y falls under 10% before A reaches 50%. The disable delay of A asleep is negative at 650 and 1500 ps.
+     - With Y held 0.18 V under VPWR, the pfet's current falls under 10% before A reaches 50% when A rises slowly, so the disable delay of A asleep is negative from a 282 ps input slew up (-11 ps at 282 ps and -124 ps at 1.5 ns at tt).
      - low
-     - None. The disable time is the last fall of the net current, which is when Y stops being driven, and doc/characterisation.md says so.
+     - None. The disable time is when Y stops being driven, and doc/characterisation.md says so.
      - `make second-check`.
    * - C6
      - The shorted copy of the footer bench kept `.ends rc_invf_1`, which signoff's extracted netlists write with the name, so the copy closed the wrong subcircuit and the bench stopped.
@@ -257,4 +257,14 @@ Building the characteriser and running it against signoff's models checks turned
      - low
      - Delays are written to the picosecond.
      - signoff rebuilt.
+   * - C8
+     - The disable time first took the size of the held current. Asleep, rc_invf_1's logic nfet draws charge from Y into the floating vgndv as A rises, which reverses that current (-12.5 uA against +27.1 uA before the edge at 122 ps, tt), so the charge counted as drive. The disable of A read 80 ps at 10 ps, 266 ps at 282 ps and -45 ps at 650 ps, and the second check agreed, because it took the same definition. An independent review of the characteriser found it.
+     - high
+     - The current is taken in the sense it had before the edge, and the run fails when it is still 10% or more at the window's end. The same row now reads 3.8, 5.0, 5.4, 2.1, -10.9, -45.0 and -124.0 ps at tt.
+     - SecondCheck.HeldReleaseCountsOnlyCurrentInItsOwnSense, CharacteriseRead.DisabledOutputMustBeReleasedByTheEndOfItsWindow, and `make second-check`.
+   * - C9
+     - The characteriser toggles one input at a time. rc_mux2fh_1 declares SLEEP and SLEEP_B complementary (legal "SLEEP ^ SLEEP_B"), so neither can toggle alone, the run stops with "input SLEEP cannot toggle in any legal state", and no wake-up or sleep arc could be found. Liberty also has room for one switch pin and one virtual rail, and the MUX2 has a footer and a header.
+     - medium
+     - Not fixed in this release, which characterises rc_invf_1 only. A legal pair must switch as one edge, and the cell model must take a second switch pin and a virtual power rail, before the MUX2 is characterised.
+     - rc_mux2fh_1's characterisation (plan:cell:rc_mux2fh_1).
 

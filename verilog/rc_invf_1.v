@@ -30,7 +30,7 @@ module rc_invf_1 (
     //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   t01 and t0z repeat tz1
     //   t10 and tz0 repeat t1z
-    if (!SLEEP_B) (A => Y) = (0.158, 0.150, 0.158, 0.158, 0.150, 0.150);
+    if (!SLEEP_B) (A => Y) = (0.158, 0.002, 0.158, 0.158, 0.002, 0.002);
 
     // SLEEP_B to Y when A
     //   t0z is cell_rise of three_state_disable at slew 0.122 ns, load 0.5 fF

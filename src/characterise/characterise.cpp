@@ -69,11 +69,12 @@ struct LoadRun {
 };
 
 // A held run: the output is held 10% of vdd off the rail it is driven to, and
-// the disable time is when the current into the holding source last falls
-// under 10% of its value before the edge, and its transition the time from
-// 90% to there. Asleep, the logic nfet of a footed
-// cell first draws charge from the output into the floating virtual ground,
-// so the first such crossing comes too early.
+// the disable time is when the current into the holding source, taken in the
+// sense it had before the edge, last falls under 10% of that value, and its
+// transition the time from 90% to there. Asleep, the logic nfet of a footed
+// cell draws charge from the output into the floating virtual ground as A
+// rises, which reverses the current for a while, so its size alone would
+// count that charge as drive.
 struct HeldRun {
   const Toggle* toggle = nullptr;
 };
@@ -136,11 +137,12 @@ Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool 
   }
   for (const OutputLogic& output : logic.outputs) {
     if (output.three_state.empty()) continue;
+    const std::size_t before = plan.output_runs.size();
     for (const State& state : states) {
-      if (logic.level(output, state) == Level::floating) {
-        plan.output_runs.emplace_back(output.pin, state);
-        break;
-      }
+      if (logic.level(output, state) == Level::floating) plan.output_runs.emplace_back(output.pin, state);
+    }
+    if (plan.output_runs.size() == before) {
+      throw CharacteriseError(logic.name + ": " + output.pin + " has a three_state but floats in no legal state");
     }
   }
   plan.leakage_states = states;
@@ -317,10 +319,11 @@ struct DeckWriter {
       transient(stop, slew);
       text << "meas tran " << name("on") << " find i(" << source << ") at=" << number(first_edge_ps) << "p\n"
            << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
-           << "let " << name("drive") << " = abs(i(" << source << "))\n"
+           << "let " << name("drive") << " = i(" << source << ") * " << name("on") << " / abs(" << name("on") << ")\n"
            << "meas tran " << name("off") << " when " << name("drive") << "=$&" << name("limit") << " fall=last\n"
            << "let " << name("limit90") << " = 0.9 * abs(" << name("on") << ")\n"
            << "meas tran " << name("start") << " when " << name("drive") << "=$&" << name("limit90") << " fall=last\n"
+           << "meas tran " << name("end") << " find i(" << source << ") at=" << number(stop - 1) << "p\n"
            << "destroy all\n";
     }
   }
@@ -545,6 +548,13 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
                                [&](const ToggleTables& t) { return same_edge(t.toggle, *plan.held_runs[k].toggle); });
     for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
       const double input_half = (first_edge_ps + ramp_ps(grid.slew_ps[i]) / 2) * 1e-12;
+      const double on = figure(held_name(k, i, "on"));
+      const double end = figure(held_name(k, i, "end"));
+      if (on == 0 || end / on >= 0.1) {
+        throw CharacteriseError(output.source + ": " + logic.name + " " + plan.held_runs[k].toggle->pin +
+                                " does not disable " + plan.held_runs[k].toggle->output +
+                                " by the end of its window (slew " + number(grid.slew_ps[i]) + " ps)");
+      }
       const double off = figure(held_name(k, i, "off"));
       tables->delay_ns.push_back({(off - input_half) * 1e9});
       tables->slew_ns.push_back({(off - figure(held_name(k, i, "start"))) * 1e9});
@@ -601,11 +611,14 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
     model.output = true;
     model.function = out.function.text();
     model.three_state = out.three_state.text();
+    // the largest over every state it floats in
     for (std::size_t k = 0; k < plan.output_runs.size(); ++k) {
       if (plan.output_runs[k].first != out.pin) continue;
       const std::string prefix = "o" + std::to_string(k) + "_";
-      model.rise_capacitance = std::fabs(figure(prefix + "rise")) / vdd * 1e12 - tiny_load_ff * 1e-3;
-      model.fall_capacitance = std::fabs(figure(prefix + "fall")) / vdd * 1e12 - tiny_load_ff * 1e-3;
+      const double rise = std::fabs(figure(prefix + "rise")) / vdd * 1e12 - tiny_load_ff * 1e-3;
+      const double fall = std::fabs(figure(prefix + "fall")) / vdd * 1e12 - tiny_load_ff * 1e-3;
+      model.rise_capacitance = std::max(model.rise_capacitance, rise);
+      model.fall_capacitance = std::max(model.fall_capacitance, fall);
       model.capacitance = (model.rise_capacitance + model.fall_capacitance) / 2;
     }
 

@@ -279,8 +279,10 @@ GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vec
           ++penalty.left_out;
           continue;
         }
-        const double energy = i < edge.energy_pj.size() && j < edge.energy_pj[i].size() ? edge.energy_pj[i][j] : 0;
-        penalty.points.push_back({edge.toggle, i, j, edge.delay_ns[i][j], reference, energy});
+        if (i >= edge.energy_pj.size() || j >= edge.energy_pj[i].size()) {
+          throw FooterError("the footed cell's energy table is smaller than its delay table");
+        }
+        penalty.points.push_back({edge.toggle, i, j, edge.delay_ns[i][j], reference, edge.energy_pj[i][j]});
       }
     }
   }

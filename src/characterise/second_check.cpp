@@ -373,14 +373,17 @@ double first_crossing(const std::vector<double>& time, const std::vector<double>
 }
 
 HeldRelease held_release(const std::vector<double>& time, const std::vector<double>& current, double edge) {
-  const double on = std::fabs(value_at(time, current, edge));
+  // the current in the sense it had at the edge; charge drawn back the other way is no drive
+  const double at_edge = value_at(time, current, edge);
+  const double on = std::fabs(at_edge);
   if (!(on > 0)) throw SecondCheckError("no current in the holding source at the edge");
-  if (std::fabs(current.back()) >= 0.1 * on) throw SecondCheckError("the holding source still drives at the end");
+  const double sense = at_edge > 0 ? 1 : -1;
+  if (sense * current.back() >= 0.1 * on) throw SecondCheckError("the holding source still drives at the end");
   auto last_fall = [&](double level) {
     std::optional<double> found;
     for (std::size_t i = 1; i < time.size(); ++i) {
       if (time[i] <= edge) continue;
-      const double a = std::fabs(current[i - 1]), b = std::fabs(current[i]);
+      const double a = sense * current[i - 1], b = sense * current[i];
       if (a >= level && b < level) found = time[i - 1] + (time[i] - time[i - 1]) * (a - level) / (a - b);
     }
     if (!found) throw SecondCheckError("the holding current never falls under " + number(level) + " A");

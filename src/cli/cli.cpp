@@ -306,7 +306,10 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
 
   // no stale view survives a failed run
   for (const Corner& corner : corners) fs::remove(dir / "lib" / ("rung_clamp__" + corner.name + ".lib"));
-  for (const CellEntry* entry : entries) fs::remove(dir / "verilog" / (entry->name + ".v"));
+  const bool typical = std::any_of(corners.begin(), corners.end(), [](const Corner& corner) { return corner.name == "tt"; });
+  for (const CellEntry* entry : entries) {
+    if (typical) fs::remove(dir / "verilog" / (entry->name + ".v"));
+  }
 
   const std::size_t count = corners.size() * entries.size();
   std::vector<CellModel> models(count);

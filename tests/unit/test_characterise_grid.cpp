@@ -60,6 +60,7 @@ ToggleTables edge_tables(bool pin_rises, std::vector<std::vector<double>> delay_
   tables.toggle.output = "Y";
   tables.toggle.pin_rises = pin_rises;
   tables.delay_ns = std::move(delay_ns);
+  for (const auto& row : tables.delay_ns) tables.energy_pj.emplace_back(row.size(), 0.005);
   return tables;
 }
 
@@ -87,9 +88,17 @@ TEST(CharacteriseRead, CompleteRunReads) {
 }
 
 TEST(CharacteriseRead, GarbledCutOrMissingFigureFails) {
-  expect_unreadable("invf_garbled.out", "invf_garbled.out:222: figure l0_0_1_e0_delay is not a number: 1.11#845e-10");
+  expect_unreadable("invf_garbled.out", "invf_garbled.out:222: figure l0_0_1_e0_delay is not a number: 1.#117845e-10");
   expect_unreadable("invf_cut.out", "no figure l1_0_0_e0_settled");
   expect_unreadable("invf_missing.out", "no figure l2_0_1_e0_t80");
+}
+
+TEST(CharacteriseRead, DisabledOutputMustBeReleasedByTheEndOfItsWindow) {
+  // the held current at the window's end, against its value at the edge: 10.3% fails, 9.8% reads
+  const CellLogic logic = rc_invf_1_logic();
+  expect_error([&] { read_toggle_tables(logic, invf_setup(), parsed("invf_still_driving.out")); },
+               "SLEEP_B does not disable Y by the end of its window");
+  EXPECT_NO_THROW(read_toggle_tables(logic, invf_setup(), parsed("invf_nearly_released.out")));
 }
 
 TEST(CharacteriseRead, OutputMustSettleWithinTenPercent) {
@@ -172,6 +181,11 @@ TEST(CompareGrid, MismatchedEdgesOrShapesFail) {
   EXPECT_THROW(compare_grid({rise}, {rise, edge_tables(false, {{0.03, 0.03}})}), FooterError);
   EXPECT_THROW(compare_grid({rise}, {edge_tables(true, {{0.03}})}), FooterError);
   EXPECT_THROW(compare_grid({rise}, {edge_tables(true, {{0.03, 0.03}, {0.03, 0.03}})}), FooterError);
+
+  // a footed edge whose energy table is short of its delay table
+  ToggleTables short_energy = rise;
+  short_energy.energy_pj[0].pop_back();
+  EXPECT_THROW(compare_grid({short_energy}, {rise}), FooterError);
 }
 
 TEST(CompareGrid, NoPointInTheDomainFails) {

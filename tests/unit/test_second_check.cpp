@@ -121,23 +121,24 @@ TEST(SecondCheck, IntegratesAndInterpolatesInsideTheSamples) {
   EXPECT_THROW(first_crossing(time, values, 3, 0), SecondCheckError);
 }
 
-TEST(SecondCheck, HeldReleaseTakesTheLastFalls) {
-  // the current falls, comes back in the other direction, and falls again
+TEST(SecondCheck, HeldReleaseCountsOnlyCurrentInItsOwnSense) {
+  // the drive falls, then charge flows back the other way, which is no drive
   const std::vector<double> time{0, 1, 2, 3, 4, 5, 6};
   const std::vector<double> current{-10, -10, -0.5, 9.5, 9.5, 0.5, 0.2};
   const HeldRelease release = held_release(time, current, 1);
-  EXPECT_DOUBLE_EQ(release.start, 4 + 0.5 / 9.0);
-  EXPECT_DOUBLE_EQ(release.off, 5 - 0.5 / 9.0);
+  EXPECT_DOUBLE_EQ(release.start, 1 + 1 / 9.5);
+  EXPECT_DOUBLE_EQ(release.off, 1 + 9 / 9.5);
 
-  // the same with the falls in the other order of size
-  const std::vector<double> reversed{-10, -10, -0.5, 5, 5, 0.5, 0.2};
-  EXPECT_DOUBLE_EQ(held_release(time, reversed, 1).off, 5 - 0.5 / 4.5);
-  EXPECT_DOUBLE_EQ(held_release(time, reversed, 1).start, 1 + 1 / 9.5);
+  // the drive comes back in its own sense and falls again, so the last fall counts
+  const std::vector<double> again{-10, -10, -0.5, -5, -5, -0.5, -0.2};
+  EXPECT_DOUBLE_EQ(held_release(time, again, 1).start, 1 + 1 / 9.5);
+  EXPECT_DOUBLE_EQ(held_release(time, again, 1).off, 4 + 4 / 4.5);
 }
 
 TEST(SecondCheck, HeldReleaseFailsWhenTheSourceStillDrives) {
   const std::vector<double> time{0, 1, 2, 3};
   EXPECT_THROW(held_release(time, {-10, -10, -0.5, -2}, 1), SecondCheckError);
+  EXPECT_NO_THROW(held_release(time, {-10, -10, -0.5, 2}, 1));
   EXPECT_THROW(held_release(time, {0, 0, 0, 0}, 1), SecondCheckError);
 }
 

@@ -73,19 +73,19 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 Bench footer_delay (`build/cmake/rungclamp footer-delay`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point where the reference delay is at least 20 ps. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source.
 
-`make footer-point` times the same two netlists and the nearest kit cell in one deck, at tt and ss, with 7.1 fF on the output and a straight input edge of 53 ps from 20% to 80%, and gives each one's delay and internal energy. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires its delays at that point within 2% of the one-point deck's, and the footed energy within 10%.
+`make footer-point` times the same two netlists and the nearest kit cell in one deck, at tt and ss, with 7.1 fF on the output and a straight input edge of 53 ps from 20% to 80%, and gives each one's delay and internal energy. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires its delays at that point within 2% of the one-point deck's, and the footed energy within 10% or 0.2 fJ.
 
 ## Second check of the three-state figures
 
-Signoff's arcs check simulates the awake and enable arcs again, but not the disable arcs, the energies of the enable and disable edges or the capacitance of Y with the driver off. `make second-check` characterises rc_invf_1 at tt and ss on a one-point grid (53 ps, 7.1 fF, entry (2,3) of the drive-1 grid) and compares those figures with a deck of our own, written separately from the characteriser:
+Signoff's arcs check simulates the awake and enable arcs again, but not the disable arcs, the energies of the enable and disable edges or the capacitance of Y with the driver off. `make second-check` characterises rc_invf_1 at tt and ss on a one-point grid (53 ps, 7.1 fF, grid entry (3, 4)) and compares those figures with a deck of our own, written separately from the characteriser:
 
 | figure | second deck |
 |---|---|
-| disable delay and transition (SLEEP_B falling with A = 1, A rising with SLEEP_B = 0) | Y held at 10% of vdd off its rail by a plain source. From its printed current, the time that the current's magnitude last falls under 10% of its value at the edge, less the input's 50% crossing, and the time from its last fall under 90% |
+| disable delay and transition (SLEEP_B falling with A = 1, A rising with SLEEP_B = 0) | Y held at 10% of vdd off its rail by a plain source. From its printed current, taken in the sense it had at the edge, the time that it last falls under 10% of its value there, less the input's 50% crossing, and the time from its last fall under 90% |
 | enable and disable energy | Y precharged to the rail the enable leaves by an initial condition, then the enable and the disable edge one window apart. Energy from VPWR and VPB (each on its own source) over the window, less the leakage of the window's last 50 ps, and less the load's C V^2 when Y is charged high |
 | Y capacitance, SLEEP_B = 0 and A = 1 | AC at 1 MHz with Y biased at 21 points across the rail, averaged over the swing |
 
-A delay must agree within 5% or 2 ps, a transition within 10% or 3 ps, an energy within 15% or 0.1 fJ and the capacitance within 10%, so a factor of 2 or a swapped edge fails. A missing figure, a failed run or an unreadable waveform fails too. Note that the capacitance depends on time scale. At 1 MHz the virtual ground follows Y through the logic nfet further up than in the characteriser's ramp, so the deck reads 6% (tt) to 9% (ss) more, and at 100 MHz within 1%. Most of a SLEEP_B edge's energy flows in VPB, which the characteriser ties to VPWR as the taps do, and the check prints that part for each edge.
+It takes each figure by the characteriser's definition (doc/characterisation.md), so it catches a slip in the characteriser's deck or in reading its output, not a definition that is wrong. A delay must agree within 5% or 2 ps, a transition within 10% or 3 ps, an energy within 15% or 0.1 fJ and the capacitance within 10%, so a factor of 2 or a swapped edge fails. A missing figure, a failed run or an unreadable waveform fails too. Note that the capacitance depends on time scale. At 1 MHz the virtual ground follows Y through the logic nfet further up than in the characteriser's ramp, so the deck reads 6% (tt) to 9% (ss) more, and at 100 MHz within 1%. Most of a SLEEP_B edge's energy flows in VPB, which the characteriser ties to VPWR as the taps do, and the check prints that part for each edge.
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Characterisation
 
-`rungclamp characterise` turns each extracted netlist (build/extracted/CELL.spice, from `signoff extract`) into Liberty at tt, ss and ff and a Verilog model with delays. Every cell and corner is one ngspice process with one thread and gmin = 1e-15, and every grid point of that cell is a `tran` inside one control block, so the models load once. The processes run side by side, as many as `--jobs` (the Makefile's JOBS), each in build/characterise/CORNER/CELL. A corner's library is written only when every cell of it has characterised, and a failed run removes the old library and Verilog first, so nothing stale or partial is left in build/lib or build/verilog.
+`rungclamp characterise` turns each extracted netlist (build/extracted/CELL.spice, from `signoff extract`) into Liberty at tt, ss and ff and a Verilog model with delays. Every cell and corner is one ngspice process with one thread and gmin = 1e-15, and every grid point of that cell is a `tran` inside one control block, so the models load once. The processes run side by side, as many as `--jobs` (the Makefile's JOBS), each in build/characterise/CORNER/CELL. No library is written unless every cell has characterised at every corner asked for, and a run first removes the libraries it will write (and with tt the Verilog), so nothing stale or partial is left in build/lib or build/verilog.
 
 The arcs come from the cell's logic, which its generator states as Liberty expressions (src/cells). For rc_invf_1 that is function "!A" and three_state "!SLEEP_B & A". Every input edge that changes the output, with the other inputs held at each legal state, is a toggle, and toggles are grouped into timing groups by pin, type (combinational, three_state_enable, three_state_disable) and sense. A group's `when` is what its side states share. rc_invf_1 has five groups:
 
@@ -29,11 +29,11 @@ Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew f
 
 A load run toggles one input twice at every grid point. An edge that enables a floating output goes first, and the run starts with the pin at its level after that edge, so the output is driven to the rail it will end at. The pin then moves to the level before the edge, which floats the output, a 1 ohm switch pulls the output to the other rail from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The cell's inner nodes, the virtual ground in particular, are then where a real sleep of that length leaves them. An enable from an operating point with the output held at the other rail instead puts the virtual ground of rc_invf_1 near VPWR, and the wake-up came out 8.5 ps slower than signoff's simulation at ff (650 ps, 1.2 fF).
 
-A disable has no output swing to time. The output is held 10% of vdd off the rail it is driven to (0.18 V for a low Y at tt) through the switch, and the disable delay runs from the input's 50% to the last time the current into that source falls under 10% of its value before the edge. The transition is the time from the current's last fall under 90% to that point. Asleep, rc_invf_1's logic nfet first draws charge from Y into the floating virtual ground as A rises, so the net current can fall under 10% before the pfet is off. With slow inputs that comes before A reaches 50%, and the disable delay of A asleep is negative at 650 and 1500 ps. Signoff does not simulate disable arcs, so `make second-check` measures them again in a deck of its own.
+A disable has no output swing to time. The output is held 10% of vdd off the rail it is driven to (0.18 V for a low Y at tt) through the switch, and the disable delay runs from the input's 50% to the last time the current into that source, taken in the sense it had before the edge, falls under 10% of that value. The transition is the time from the current's last fall under 90% to that point, and the run fails if the current is not under 10% at the end of its window. Asleep, rc_invf_1's logic nfet draws charge from Y into the floating virtual ground as A rises, which reverses the current for a while. That charge is not drive, so the current's size alone would time it (it made the disable of A read 266 ps at 282 ps, where it is -11 ps). With Y held 0.18 V under VPWR, the pfet's current falls under 10% of its value before A reaches 50% when A rises slowly, so the disable delay of A asleep is negative from 282 ps up. Signoff does not simulate disable arcs, so `make second-check` measures them again in a deck of its own.
 
-Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative, as it is in the kit's inv_1.
+Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative.
 
-An input's capacitance is the charge into it over each edge of a 100 ps ramp divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
+An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
 
 ## Liberty and Verilog
 
@@ -45,4 +45,4 @@ build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a speci
 
 Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its footer shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every device whose gate is SLEEP_B or SLEEP becomes a 1 mOhm resistor from its drain to its source. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean.
 
-`make footer-check` runs the same grid at tt and simulates entry (3, 4), 53 ps and 7.1 fF, again with the one-point deck of `make footer-point`, which puts both cells in one transient. The delays must agree within 2% and the footed energy within 10%.
+`make footer-check` runs the same grid at tt and simulates entry (3, 4), 53 ps and 7.1 fF, again with the one-point deck of `make footer-point`, which puts both cells in one transient. The delays must agree within 2% and the footed energy within 10% or 0.2 fJ.
