@@ -7,19 +7,14 @@
 #include "characterise/corners.h"
 #include "characterise/footer.h"
 #include "characterise/ngspice.h"
+#include "support/scratch.h"
 
 using namespace rungclamp;
+using test_support::case_path;
 
 namespace {
 
-std::string case_path(const std::string& name) { return std::string(RUNGCLAMP_SOURCE_DIR) + "/tests/cases/" + name; }
-
-std::string text_of(const std::string& name) {
-  std::ifstream input(case_path(name));
-  std::stringstream text;
-  text << input.rdbuf();
-  return text.str();
-}
+std::string text_of(const std::string& name) { return test_support::read_text(case_path(name)); }
 
 NgspiceOutput parsed(const std::string& name) { return parse_ngspice_output(text_of(name), name); }
 

@@ -7,16 +7,14 @@
 
 #include "cells/rc_invf_1.h"
 #include "characterise/second_check.h"
+#include "support/scratch.h"
 
 using namespace rungclamp;
 
 namespace {
 
 std::string case_text(const std::string& name) {
-  std::ifstream input(std::string(RUNGCLAMP_SOURCE_DIR) + "/tests/cases/second_check/" + name);
-  std::stringstream text;
-  text << input.rdbuf();
-  return text.str();
+  return test_support::read_text(test_support::case_path("second_check/" + name));
 }
 
 bool agree(FigureKind kind, double characterised, double second) {
@@ -174,7 +172,7 @@ TEST(SecondCheck, TakesDisableEdgesFromTheirLibertySide) {
 
 TEST(SecondCheck, OtherCellOrMissingNetlistFails) {
   const Corner corner{"tt", "tt", 1.8, 25, {}};
-  const std::string missing = std::string(RUNGCLAMP_SOURCE_DIR) + "/tests/cases/second_check/missing.spice";
+  const std::string missing = test_support::case_path("second_check/missing.spice");
   std::ostringstream out;
   EXPECT_THROW(run_second_check(rc_invf_1_logic(), corner, missing, "unused", out), SecondCheckError);
 
