@@ -35,9 +35,23 @@ layout: tool
 extract: layout
 	signoff extract $(CONFIG) $(CELLS) $(KIT_CELLS)
 
-# Liberty at each corner and Verilog from the tt tables, cells and corners side by side
+# Liberty at each corner and Verilog from the tt tables, cells and corners side by side.
+# It runs again only when the tool, the limits, a netlist or a model has changed, so
+# make check after make does not characterise twice.
+CHAR_INPUTS := $(TOOL) $(LIMITS) $(foreach cell,$(CELLS),$(BUILD)/extracted/$(cell).spice cells/$(cell)/$(cell).v)
+CHAR_VIEWS := $(foreach corner,$(LIB_CORNERS),$(BUILD)/lib/rung_clamp__$(corner).lib) \
+	$(foreach cell,$(CELLS),$(BUILD)/verilog/$(cell).v)
+
 characterise: extract
-	$(TOOL) characterise $(CELLS) $(foreach corner,$(LIB_CORNERS),--corner $(corner)) --out $(BUILD) --jobs $(JOBS)
+	@sha256sum $(CHAR_INPUTS) > $(BUILD)/characterise.inputs
+	@if cmp -s $(BUILD)/characterise.inputs $(BUILD)/characterise.done && ls $(CHAR_VIEWS) > /dev/null 2>&1; then \
+	  echo "characterisation is up to date with its inputs"; \
+	else \
+	  rm -f $(BUILD)/characterise.done && \
+	  echo "$(TOOL) characterise $(CELLS) $(foreach corner,$(LIB_CORNERS),--corner $(corner)) --out $(BUILD) --jobs $(JOBS)" && \
+	  $(TOOL) characterise $(CELLS) $(foreach corner,$(LIB_CORNERS),--corner $(corner)) --out $(BUILD) --jobs $(JOBS) && \
+	  cp $(BUILD)/characterise.inputs $(BUILD)/characterise.done; \
+	fi
 
 # committed views, held to the rebuilt ones by [[rebuilt]]
 views: characterise
