@@ -161,7 +161,7 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
      - rc_invf_1 as first drawn had a footer of four nfet_01v8 fingers of 0.65/0.15 um and a pfet_01v8 of 0.675/0.15 um, both in leaky bins. Extracted and simulated beside inv_1, it leaked 22.9 pW asleep at ss against 6.55 pW for inv_1 (3.49 times), and 229 pW awake at tt against 2.71 pW (84 times).
      - high
      - Every device comes from the bin sweep. The footer is five nfet_01v8 fingers of 0.42/0.18 um, a sleep point, with a 0.42/0.18 um nfet_01v8_lvt (0.42/0.15 um until C1) and two pfet_01v8 fingers of 0.5/0.25 um. Rows sleep_leakage (0.5 times the kit cell at tt) and sleep_leakage_hot (1.0 times at ss) bind every cell with a sleep device.
-     - Bench leakage, in the run of commit RUNREF with the logic nfet of C1. Asleep, rc_invf_1 leaks 0.047 pW at tt (0.017 times inv_1's 2.71 pW) and 6.14 pW at ss (0.937 times inv_1's 6.55 pW). Awake, its worst state leaks 7.10 pW at tt (2.62 times) and 43.5 pW at ss (6.64 times), with A = 1 in both. Mean awake over mean asleep is 134 at tt and 5.04 at ss. At 9bd204c, with the logic nfet at L = 0.15 um, the figures were 0.049 pW, 6.15 pW, the same awake figures, and ratios of 141 and 5.09.
+     - Bench leakage, in the run of commit bbf1b74 with the logic nfet of C1. Asleep, rc_invf_1 leaks 0.047 pW at tt (0.017 times inv_1's 2.71 pW) and 6.14 pW at ss (0.937 times inv_1's 6.55 pW). Awake, its worst state leaks 7.10 pW at tt (2.62 times) and 43.5 pW at ss (6.64 times), with A = 1 in both. Mean awake over mean asleep is 134 at tt and 5.04 at ss. At 9bd204c, with the logic nfet at L = 0.15 um, the figures were 0.049 pW, 6.15 pW, the same awake figures, and ratios of 141 and 5.09.
    * - D1
      - inv_1's own netlist has no diffusion areas, so it has no junction leakage, while our extracted cell does. Asleep, Y and vgndv float high (1.59 V and 1.40 V at ss with A = 1), and their n diffusions leak to the substrate whatever the footer does. In the second deck of `make crosscheck` for the redrawn cell at ss with A = 1, these junctions carry 3.53 pA and the five footer channels 0.25 pA, against 3.84 pA from the supplies in the bench.
      - high
@@ -211,7 +211,7 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
 Characterisation
 ----------------
 
-Building the characteriser and running it against signoff's models checks turned up the cases below. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit RUNREF, pinned with `taskset -c 0,1`.
+Building the characteriser and running it against signoff's models checks turned up the cases below. Unless a row says otherwise, figures are from `.ci/run` on a clean clone of commit bbf1b74, pinned with `taskset -c 0,1`.
 
 .. list-table::
    :header-rows: 1

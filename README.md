@@ -12,7 +12,7 @@ Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer
 
 Areas are the figure CELL.area_um2 of `signoff run`. rc_invf_1 is three times the kit's inverter. Its n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, whose source is the first footer drain, and its two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. Every device sits at a point of the bin sweep (doc/device_bins.md), and the footer at a sleep point.
 
-The figures below come from `.ci/run` on a clean clone of commit RUNREF, with inv_1 extracted the same way and simulated in the same deck. Leakage is the worst input state, from bench leakage. Delay and energy are from `make footer-point` at grid entry (3, 4) of the characterisation, 7.1 fF with a 53 ps input edge (20% to 80%), and energy is the internal energy of one rise and one fall of the input together. The wake-up is the three_state_enable delay from SLEEP_B in Liberty at the same entry, and the footer penalty is from bench footer_delay over the whole grid.
+The figures below come from `.ci/run` on a clean clone of commit bbf1b74, with inv_1 extracted the same way and simulated in the same deck. Leakage is the worst input state, from bench leakage. Delay and energy are from `make footer-point` at grid entry (3, 4) of the characterisation, 7.1 fF with a 53 ps input edge (20% to 80%), and energy is the internal energy of one rise and one fall of the input together. The wake-up is the three_state_enable delay from SLEEP_B in Liberty at the same entry, and the footer penalty is from bench footer_delay over the whole grid.
 
 | figure | rc_invf_1, tt | inv_1, tt | rc_invf_1, ss | inv_1, ss |
 |---|---|---|---|---|
