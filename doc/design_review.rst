@@ -223,12 +223,12 @@ Building the characteriser and running it against signoff's models checks turned
      - Fix
      - Covered by
    * - C1
-     - With the logic nfet at L = 0.15 um, bench footer_delay gave a slowest penalty of 20.9% at tt, at the slowest input edge (1.5 ns) with 7.1 fF, where the shorted cell takes 82.8 ps. While the input crosses slowly, the crowbar current through the pfet and the footer lifts vgndv and moves the switching point up. A wider footer breaks sleep_leakage_hot (D8), and a narrower pfet (0.42 um) left the penalty at 21.0% in a one-off run on an edited netlist.
+     - With the logic nfet at L = 0.15 um, bench footer_delay (one `signoff sim` run before the change) gave a slowest penalty of 20.9% at tt, at the slowest input edge (1.5 ns) with 7.1 fF, where the shorted cell takes 82.8 ps. While the input crosses slowly, the crowbar current through the pfet and the footer lifts vgndv and moves the switching point up. A wider footer breaks sleep_leakage_hot (D8), and a narrower pfet (0.42 um) left the penalty at 21.0% in a one-off run on an edited netlist.
      - high
      - The logic nfet is nfet_01v8_lvt 0.42/0.18 um, a logic point whose off current per um stays above every sleep point's (doc/device_bins.md). The slowest penalty falls to 16.2% at tt and 15.2% at ss, and the shorted cell's delay at that point rises to 106.3 ps.
      - Bench footer_delay at tt and ss, and `make devices` for the sleep points.
    * - C2
-     - A wake-up started from an operating point with Y held at the other rail puts vgndv of rc_invf_1 near VPWR. Signoff's own run starts from a cell that was driven, put to sleep and pulled for a while, and its wake-up at ff (650 ps, 1.2 fF) came 8.5 ps earlier (-49.4 ps against -40.8 ps), past the 2 ps allowed.
+     - A wake-up started from an operating point with Y held at the other rail puts vgndv of rc_invf_1 near VPWR. Signoff's own run starts from a cell that was driven, put to sleep and pulled for a while, and in a `signoff run --only arcs` before the fix its wake-up at ff (650 ps, 1.2 fF) came 8.5 ps earlier (-49.4 ps against -40.8 ps), past the 2 ps allowed.
      - medium
      - An enable run starts with the output driven to its final rail, floats it, pulls it to the other rail through a 1 ohm switch from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The same point now gives -49.1 ps.
      - signoff arcs at tt, ss and ff (the delay and slew items of SLEEP_B to Y).
@@ -258,7 +258,7 @@ Building the characteriser and running it against signoff's models checks turned
      - Delays are written to the picosecond.
      - signoff rebuilt.
    * - C8
-     - The disable time first took the size of the held current. Asleep, rc_invf_1's logic nfet draws charge from Y into the floating vgndv as A rises, which reverses that current (-12.5 uA against +27.1 uA before the edge at 122 ps, tt), so the charge counted as drive. The disable of A read 80 ps at 10 ps, 266 ps at 282 ps and -45 ps at 650 ps, and the second check agreed, because it took the same definition. An independent review of the characteriser found it.
+     - The disable time first took the size of the held current. Asleep, rc_invf_1's logic nfet draws charge from Y into the floating vgndv as A rises, which reverses that current (-12.5 uA against +27.1 uA before the edge at 122 ps, tt), so the charge counted as drive. In the Liberty of the characteriser before the fix, the disable of A read 80 ps at 10 ps, 266 ps at 282 ps and -45 ps at 650 ps, and the second check agreed, because it took the same definition. An independent review of the characteriser found it, and its reversed-current figures come from its own decks, which are not kept.
      - high
      - The current is taken in the sense it had before the edge, and the run fails when it is still 10% or more at the window's end. The same row now reads 3.8, 5.0, 5.4, 2.1, -10.9, -45.0 and -124.0 ps at tt.
      - SecondCheck.HeldReleaseCountsOnlyCurrentInItsOwnSense, CharacteriseRead.DisabledOutputMustBeReleasedByTheEndOfItsWindow, and `make second-check`.
