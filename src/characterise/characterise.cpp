@@ -42,11 +42,6 @@ bool is_ground(const std::string& port) {
   return name == "vgnd" || name == "vnb";
 }
 
-std::string number(double value) {
-  std::ostringstream text;
-  text << std::setprecision(8) << value;
-  return text.str();
-}
 
 std::string side_text(const State& side) {
   std::string text;
@@ -161,7 +156,7 @@ std::string held_name(std::size_t run, std::size_t i, const std::string& what) {
 
 std::string pwl(const std::vector<std::pair<double, double>>& points) {
   std::string text = "[";
-  for (const auto& [time_ps, volts] : points) text += " " + number(time_ps) + "p " + number(volts);
+  for (const auto& [time_ps, volts] : points) text += " " + deck_number(time_ps) + "p " + deck_number(volts);
   return text + " ]";
 }
 
@@ -219,12 +214,12 @@ struct DeckWriter {
     for (const OutputLogic& output : logic.outputs) {
       text << "alter @" << node_name("v_ctl", output.pin) << "[pwl] = " << pwl({{0, 0}}) << "\n"
            << "alter @" << node_name("v_hold", output.pin) << "[pwl] = " << pwl({{0, 0}}) << "\n"
-           << "alter " << node_name("c", output.pin) << " " << number(load_ff) << "f\n";
+           << "alter " << node_name("c", output.pin) << " " << deck_number(load_ff) << "f\n";
     }
   }
 
   void transient(double stop_ps, double slew_ps) {
-    text << "tran " << number(std::max(1.0, ramp_ps(slew_ps) / 50)) << "p " << number(stop_ps) << "p\n";
+    text << "tran " << deck_number(std::max(1.0, ramp_ps(slew_ps) / 50)) << "p " << deck_number(stop_ps) << "p\n";
   }
 
   void load_run(std::size_t index, const LoadRun& run) {
@@ -276,20 +271,20 @@ struct DeckWriter {
           const std::string out = node_name("out", edge.output);
           auto name = [&](const std::string& what) { return load_name(index, i, j, e, what); };
 
-          text << "meas tran " << name("q") << " integ i(vvpwr) from=" << number(begin) << "p to=" << number(end)
+          text << "meas tran " << name("q") << " integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
                << "p\n"
-               << "meas tran " << name("idle") << " find i(vvpwr) at=" << number(end - 1) << "p\n";
+               << "meas tran " << name("idle") << " find i(vvpwr) at=" << deck_number(end - 1) << "p\n";
           if (edge.to == Level::floating) continue;
           const std::string in_edge = edge.pin_rises ? "rise=1" : "fall=1";
           const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
-          text << "meas tran " << name("delay") << " trig v(" << in << ") val=" << number(half) << " td="
-               << number(begin) << "p " << in_edge << " targ v(" << out << ") val=" << number(half)
-               << " td=" << number(look_from) << "p " << out_edge << "\n"
-               << "meas tran " << name("t20") << " when v(" << out << ")=" << number(0.2 * vdd())
-               << " td=" << number(look_from) << "p " << out_edge << "\n"
-               << "meas tran " << name("t80") << " when v(" << out << ")=" << number(0.8 * vdd())
-               << " td=" << number(look_from) << "p " << out_edge << "\n"
-               << "meas tran " << name("settled") << " find v(" << out << ") at=" << number(end - 1) << "p\n";
+          text << "meas tran " << name("delay") << " trig v(" << in << ") val=" << deck_number(half) << " td="
+               << deck_number(begin) << "p " << in_edge << " targ v(" << out << ") val=" << deck_number(half)
+               << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
+               << "meas tran " << name("t20") << " when v(" << out << ")=" << deck_number(0.2 * vdd())
+               << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
+               << "meas tran " << name("t80") << " when v(" << out << ")=" << deck_number(0.8 * vdd())
+               << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
+               << "meas tran " << name("settled") << " find v(" << out << ") at=" << deck_number(end - 1) << "p\n";
         }
         text << "destroy all\n";
       }
@@ -317,13 +312,13 @@ struct DeckWriter {
            << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
            << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
       transient(stop, slew);
-      text << "meas tran " << name("on") << " find i(" << source << ") at=" << number(first_edge_ps) << "p\n"
+      text << "meas tran " << name("on") << " find i(" << source << ") at=" << deck_number(first_edge_ps) << "p\n"
            << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
            << "let " << name("drive") << " = i(" << source << ") * " << name("on") << " / abs(" << name("on") << ")\n"
            << "meas tran " << name("off") << " when " << name("drive") << "=$&" << name("limit") << " fall=last\n"
            << "let " << name("limit90") << " = 0.9 * abs(" << name("on") << ")\n"
            << "meas tran " << name("start") << " when " << name("drive") << "=$&" << name("limit90") << " fall=last\n"
-           << "meas tran " << name("end") << " find i(" << source << ") at=" << number(stop - 1) << "p\n"
+           << "meas tran " << name("end") << " find i(" << source << ") at=" << deck_number(stop - 1) << "p\n"
            << "destroy all\n";
     }
   }
@@ -341,10 +336,10 @@ struct DeckWriter {
          << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
     transient(second + window, capacitance_slew_ps);
-    text << "meas tran " << prefix << "rise integ i(" << node_name("v", pin) << ") from=" << number(first_edge_ps)
-         << "p to=" << number(second) << "p\n"
-         << "meas tran " << prefix << "fall integ i(" << node_name("v", pin) << ") from=" << number(second)
-         << "p to=" << number(second + window) << "p\n"
+    text << "meas tran " << prefix << "rise integ i(" << node_name("v", pin) << ") from=" << deck_number(first_edge_ps)
+         << "p to=" << deck_number(second) << "p\n"
+         << "meas tran " << prefix << "fall integ i(" << node_name("v", pin) << ") from=" << deck_number(second)
+         << "p to=" << deck_number(second + window) << "p\n"
          << "destroy all\n";
   }
 
@@ -363,10 +358,10 @@ struct DeckWriter {
          << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
     transient(second + window, capacitance_slew_ps);
-    text << "meas tran " << prefix << "rise integ i(" << source << ") from=" << number(first_edge_ps) << "p to="
-         << number(second) << "p\n"
-         << "meas tran " << prefix << "fall integ i(" << source << ") from=" << number(second) << "p to="
-         << number(second + window) << "p\n"
+    text << "meas tran " << prefix << "rise integ i(" << source << ") from=" << deck_number(first_edge_ps) << "p to="
+         << deck_number(second) << "p\n"
+         << "meas tran " << prefix << "fall integ i(" << source << ") from=" << deck_number(second) << "p to="
+         << deck_number(second + window) << "p\n"
          << "destroy all\n";
   }
 
@@ -440,7 +435,7 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
   std::ostringstream& deck = writer.text;
   deck << "* characterisation of " << logic.name << "\n"
        << setup.header << ".include " << std::filesystem::absolute(setup.netlist).string() << "\n"
-       << "Vvpwr vpwr 0 " << number(setup.vdd) << "\n";
+       << "Vvpwr vpwr 0 " << deck_number(setup.vdd) << "\n";
   for (const std::string& pin : logic.inputs) {
     deck << node_name("V", pin) << " " << node_name("in", pin) << " 0 pwl(0 0)\n";
   }
@@ -527,9 +522,9 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
           const double target = edge.to == Level::high ? vdd : 0;
           if (std::fabs(settled - target) > 0.1 * vdd) {
             throw CharacteriseError(output.source + ": " + logic.name + " " + edge.pin + " with " +
-                                    side_text(edge.side) + ": " + edge.output + " at " + number(settled) +
-                                    " V at the end of its window (slew " + number(grid.slew_ps[i]) + " ps, load " +
-                                    number(grid.load_ff[j]) + " fF)");
+                                    side_text(edge.side) + ": " + edge.output + " at " + deck_number(settled) +
+                                    " V at the end of its window (slew " + deck_number(grid.slew_ps[i]) + " ps, load " +
+                                    deck_number(grid.load_ff[j]) + " fF)");
           }
           delay_row.push_back(figure(name("delay")) * 1e9);
           slew_row.push_back(std::fabs(figure(name("t80")) - figure(name("t20"))) * 1e9);
@@ -553,7 +548,7 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
       if (on == 0 || end / on >= 0.1) {
         throw CharacteriseError(output.source + ": " + logic.name + " " + plan.held_runs[k].toggle->pin +
                                 " does not disable " + plan.held_runs[k].toggle->output +
-                                " by the end of its window (slew " + number(grid.slew_ps[i]) + " ps)");
+                                " by the end of its window (slew " + deck_number(grid.slew_ps[i]) + " ps)");
       }
       const double off = figure(held_name(k, i, "off"));
       tables->delay_ns.push_back({(off - input_half) * 1e9});

@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iomanip>
 #include <regex>
 #include <sstream>
 
@@ -62,6 +63,12 @@ NgspiceOutput parse_ngspice_output(const std::string& text, const std::string& s
   }
   if (output.values.empty()) throw NgspiceError(source + ": no figures printed");
   return output;
+}
+
+std::string deck_number(double value) {
+  std::ostringstream text;
+  text << std::setprecision(8) << value;
+  return text.str();
 }
 
 std::string corner_header(const Corner& corner) {

@@ -38,6 +38,9 @@ class NgspiceOutput {
 // all throws NgspiceError, so a garbled or cut log never reads as a result.
 NgspiceOutput parse_ngspice_output(const std::string& text, const std::string& source);
 
+// A number for a deck or a message, to 8 significant figures
+std::string deck_number(double value);
+
 // Model and corner lines for a deck: the kit's combined library section for
 // the corner's process, its temperature, gmin = 1e-15 and vdd as a parameter.
 // PDK_ROOT must be set.

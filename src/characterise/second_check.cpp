@@ -54,11 +54,6 @@ Tolerance tolerance(FigureKind kind) {
   return {0, 0, 1, ""};
 }
 
-std::string number(double value) {
-  std::ostringstream text;
-  text << std::setprecision(8) << value;
-  return text.str();
-}
 
 std::optional<double> single_value(const std::optional<Table>& table) {
   if (!table || table->values.size() != 1 || table->values.front().size() != 1) return std::nullopt;
@@ -67,7 +62,7 @@ std::optional<double> single_value(const std::optional<Table>& table) {
 
 std::string pwl(const std::vector<std::pair<double, double>>& points) {
   std::string text = "pwl(";
-  for (const auto& [time, volts] : points) text += (text.size() > 4 ? " " : "") + number(time) + " " + number(volts);
+  for (const auto& [time, volts] : points) text += (text.size() > 4 ? " " : "") + deck_number(time) + " " + deck_number(volts);
   return text + ")";
 }
 
@@ -98,7 +93,7 @@ std::string instance(const SpiceSubckt& subckt, const std::string& id, const std
 }
 
 std::string supplies(const std::string& id, double vdd) {
-  return "Vp" + id + " p" + id + " 0 " + number(vdd) + "\nVb" + id + " b" + id + " 0 " + number(vdd) + "\n";
+  return "Vp" + id + " p" + id + " 0 " + deck_number(vdd) + "\nVb" + id + " b" + id + " 0 " + deck_number(vdd) + "\n";
 }
 
 double window_s() { return (2000 + slew_ps / 0.6 + 50 * load_ff) * 1e-12; }
@@ -112,44 +107,44 @@ std::string second_deck(const SpiceSubckt& subckt, const std::string& header, co
        << header << ".include " << std::filesystem::absolute(netlist).string() << "\n";
 
   deck << "* SLEEP_B falls with A high, Y held at 10% of vdd\n"
-       << supplies("1", vdd) << "Va1 a1 0 " << number(vdd) << "\n"
+       << supplies("1", vdd) << "Va1 a1 0 " << deck_number(vdd) << "\n"
        << "Vs1 s1 0 " << pwl({{0, vdd}, {edge_s, vdd}, {edge_s + ramp, 0}}) << "\n"
-       << "Vy1 y1 0 " << number(0.1 * vdd) << "\n"
+       << "Vy1 y1 0 " << deck_number(0.1 * vdd) << "\n"
        << instance(subckt, "1", netlist);
 
   deck << "* A rises with SLEEP_B low, Y held at 90% of vdd\n"
        << supplies("2", vdd) << "Va2 a2 0 " << pwl({{0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}}) << "\n"
-       << "Vs2 s2 0 0\nVy2 y2 0 " << number(0.9 * vdd) << "\n"
+       << "Vs2 s2 0 0\nVy2 y2 0 " << deck_number(0.9 * vdd) << "\n"
        << instance(subckt, "2", netlist);
 
   // Y starts off at the rail the enable leaves, from an initial condition
   deck << "* SLEEP_B rises and falls with A high, Y starting at vdd\n"
-       << supplies("3", vdd) << "Va3 a3 0 " << number(vdd) << "\n"
+       << supplies("3", vdd) << "Va3 a3 0 " << deck_number(vdd) << "\n"
        << "Vs3 s3 0 "
        << pwl({{0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}, {second_edge, vdd}, {second_edge + ramp, 0}}) << "\n"
-       << "C3 y3 0 " << number(load_ff) << "f\n.ic v(y3)=" << number(vdd) << "\n"
+       << "C3 y3 0 " << deck_number(load_ff) << "f\n.ic v(y3)=" << deck_number(vdd) << "\n"
        << instance(subckt, "3", netlist);
 
   deck << "* A falls and rises with SLEEP_B low, Y starting at 0\n"
        << supplies("4", vdd)
        << "Va4 a4 0 " << pwl({{0, vdd}, {edge_s, vdd}, {edge_s + ramp, 0}, {second_edge, 0}, {second_edge + ramp, vdd}})
-       << "\nVs4 s4 0 0\nC4 y4 0 " << number(load_ff) << "f\n.ic v(y4)=0\n"
+       << "\nVs4 s4 0 0\nC4 y4 0 " << deck_number(load_ff) << "f\n.ic v(y4)=0\n"
        << instance(subckt, "4", netlist);
 
   deck << "* Y off and biased across the rail, with 1 V AC\n";
   for (int k = 0; k <= bias_steps; ++k) {
     const std::string id = "c" + std::to_string(k);
-    deck << supplies(id, vdd) << "Va" << id << " a" << id << " 0 " << number(vdd) << "\nVs" << id << " s" << id
-         << " 0 0\nVy" << id << " y" << id << " 0 dc " << number(vdd * k / bias_steps) << " ac 1\n"
+    deck << supplies(id, vdd) << "Va" << id << " a" << id << " 0 " << deck_number(vdd) << "\nVs" << id << " s" << id
+         << " 0 0\nVy" << id << " y" << id << " 0 dc " << deck_number(vdd * k / bias_steps) << " ac 1\n"
          << instance(subckt, id, netlist);
   }
 
   deck << ".control\nset wr_singlescale\nset wr_vecnames\n"
-       << "tran 0.5p " << number(second_edge + window + 20e-12) << " 0 1p\n"
+       << "tran 0.5p " << deck_number(second_edge + window + 20e-12) << " 0 1p\n"
        << "wrdata wave.txt v(s1) i(vy1) v(a2) i(vy2) i(vp3) i(vb3) i(vp4) i(vb4)\n"
-       << "ac lin 1 " << number(ac_hz) << " " << number(ac_hz) << "\n";
+       << "ac lin 1 " << deck_number(ac_hz) << " " << deck_number(ac_hz) << "\n";
   for (int k = 0; k <= bias_steps; ++k) {
-    deck << "let cap" << k << " = -imag(i(vyc" << k << "))/(2*pi*" << number(ac_hz) << ")\nprint cap" << k << "\n";
+    deck << "let cap" << k << " = -imag(i(vyc" << k << "))/(2*pi*" << deck_number(ac_hz) << ")\nprint cap" << k << "\n";
   }
   deck << ".endc\n.end\n";
   return deck.str();
@@ -340,7 +335,7 @@ Waveform parse_waveform(const std::string& text, const std::string& source) {
 
 double value_at(const std::vector<double>& time, const std::vector<double>& values, double at) {
   if (time.empty() || at < time.front() || at > time.back()) {
-    throw SecondCheckError("time " + number(at) + " s lies outside the waveform");
+    throw SecondCheckError("time " + deck_number(at) + " s lies outside the waveform");
   }
   const std::size_t i = std::upper_bound(time.begin(), time.end(), at) - time.begin();
   if (i == time.size()) return values.back();
@@ -369,7 +364,7 @@ double first_crossing(const std::vector<double>& time, const std::vector<double>
     const double crossing = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b);
     if (crossing >= from) return crossing;
   }
-  throw SecondCheckError("the waveform never crosses " + number(level) + " after " + number(from) + " s");
+  throw SecondCheckError("the waveform never crosses " + deck_number(level) + " after " + deck_number(from) + " s");
 }
 
 HeldRelease held_release(const std::vector<double>& time, const std::vector<double>& current, double edge) {
@@ -386,7 +381,7 @@ HeldRelease held_release(const std::vector<double>& time, const std::vector<doub
       const double a = sense * current[i - 1], b = sense * current[i];
       if (a >= level && b < level) found = time[i - 1] + (time[i] - time[i - 1]) * (a - level) / (a - b);
     }
-    if (!found) throw SecondCheckError("the holding current never falls under " + number(level) + " A");
+    if (!found) throw SecondCheckError("the holding current never falls under " + deck_number(level) + " A");
     return *found;
   };
   return {last_fall(0.9 * on), last_fall(0.1 * on)};
