@@ -140,7 +140,7 @@ std::vector<DrawnDevice> drawn_devices(const SpiceNetlist& netlist, const std::s
     entry.line = device.line;
     entry.name = device.name;
     entry.point = {type, whole_nm(*device.width_nm, where, "W"), whole_nm(*device.length_nm, where, "L")};
-    entry.sleep = is_sleep_port(device.nodes[1]);
+    entry.sleep = is_sleep_device(device.model, device.nodes[1]);
     drawn.push_back(entry);
   };
   for (const auto& device : netlist.devices) add(device, cell);
@@ -591,9 +591,10 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
       << "0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current "
       << "per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger "
       << "swept width at the same L. It is a sleep point when the judged figure is strictly below the off current "
-      << "per um of every logic point at every corner. Logic points are the (type, W, L) of every device in the "
-      << "schematics whose gate is not SLEEP_B or SLEEP. `make devices` fails when a device with a sleep gate is "
-      << "not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are "
+      << "per um of every logic point at every corner. A sleep device is one that is off while its cell sleeps, an "
+      << "nfet gated by SLEEP_B or a pfet gated by SLEEP. Logic points are the (type, W, L) of every other device "
+      << "in the schematics, a pfet gated by SLEEP_B included, because it is off while awake. `make devices` fails "
+      << "when a sleep device is not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are "
       << "rounded to three significant figures, and the judgement uses the unrounded figures.\n\n";
 
   // per type

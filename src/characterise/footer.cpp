@@ -46,10 +46,10 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
   std::map<int, std::string> replaced;
   for (const auto& device : subckt.devices) {
     if ((device.kind != 'X' && device.kind != 'M') || device.nodes.size() != 4) continue;
-    if (!is_sleep_port(device.nodes[1])) continue;
+    if (!is_sleep_device(device.model, device.nodes[1])) continue;
     replaced[device.line] = "R" + device.name + " " + device.nodes[0] + " " + device.nodes[2] + " 1m";
   }
-  if (replaced.empty()) throw FooterError(netlist_path + ": " + cell + " has no device gated by SLEEP_B or SLEEP");
+  if (replaced.empty()) throw FooterError(netlist_path + ": " + cell + " has no sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP)");
 
   const std::vector<std::string> lines = read_lines(netlist_path);
   std::ostringstream out;

@@ -18,6 +18,14 @@ bool same_name(std::string_view a, std::string_view b) { return lowercase(a) == 
 
 bool is_sleep_port(std::string_view node) { return same_name(node, "SLEEP_B") || same_name(node, "SLEEP"); }
 
+bool is_sleep_device(std::string_view model, std::string_view gate) {
+  const std::string name = lowercase(model);
+  const std::size_t start = name.rfind("__") == std::string::npos ? 0 : name.rfind("__") + 2;
+  if (name.compare(start, 4, "nfet") == 0) return same_name(gate, "SLEEP_B");
+  if (name.compare(start, 4, "pfet") == 0) return same_name(gate, "SLEEP");
+  return false;
+}
+
 namespace {
 
 struct Token {

@@ -64,6 +64,13 @@ bool same_name(std::string_view a, std::string_view b);
 // A gate on one of these ports is a sleep device's (SLEEP_B footers, SLEEP headers)
 bool is_sleep_port(std::string_view node);
 
+// A sleep device is off while the cell sleeps: an nfet gated by SLEEP_B (a
+// footer) or a pfet gated by SLEEP (a header). A pfet gated by SLEEP_B, such
+// as the pull-up that holds an inner node of rc_xor2f_1 high asleep, is on
+// while asleep and off while awake, so it is logic and not a sleep device.
+// The model is the device's lowercase model name.
+bool is_sleep_device(std::string_view model, std::string_view gate);
+
 // SPICE number with an optional scale suffix (t g meg k m mil u n p f a, any
 // case), for example 650n, 0.65u, 6.5e-7 or 1meg. Letters after the number
 // and suffix are ignored as in SPICE (0.65um, 10v), so 1m is milli and 1f is

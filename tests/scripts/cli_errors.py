@@ -105,7 +105,7 @@ def main():
                 footer + ["--netlist", str(Path(work) / "absent.spice"), "--corner", "tt"], ["absent.spice"]),
             "footer-point on a cell with no sleep device": (
                 [args.tool, "footer-point", "ungated", "--limits", limits, "--out", out, "--corner", "tt",
-                 "--netlist", str(ROOT / "tests" / "cases" / "footer" / "ungated.spice")], ["no device gated by SLEEP_B"]),
+                 "--netlist", str(ROOT / "tests" / "cases" / "footer" / "ungated.spice")], ["has no sleep device"]),
         })
         passed = failed = 0
         for name, (command, words) in cases.items():

@@ -333,7 +333,7 @@ TEST(DeviceBins, DeckHasOneOpAndEveryDevice) {
 
 TEST(DeviceBins, ReadsDrawnDevicesAndSleepGates) {
   const auto drawn = drawn_devices(read_spice(source("tests/cases/bins/sleep_ports.spice")), "sleep_ports");
-  ASSERT_EQ(drawn.size(), 5u);
+  ASSERT_EQ(drawn.size(), 7u);
   EXPECT_EQ(drawn[0].name, "XM1");
   EXPECT_EQ(drawn[0].cell, "inner");
   EXPECT_FALSE(drawn[0].sleep);
@@ -346,6 +346,11 @@ TEST(DeviceBins, ReadsDrawnDevicesAndSleepGates) {
   EXPECT_TRUE(drawn[3].sleep);
   EXPECT_EQ(drawn[4].name, "XMS");
   EXPECT_FALSE(drawn[4].sleep);
+  // on while asleep: a pfet gated by SLEEP_B and an nfet gated by SLEEP
+  EXPECT_EQ(drawn[5].name, "XMU");
+  EXPECT_FALSE(drawn[5].sleep);
+  EXPECT_EQ(drawn[6].name, "XMD");
+  EXPECT_FALSE(drawn[6].sleep);
 }
 
 TEST(DeviceBins, UnsweptOrUnreadableSchematicsFail) {

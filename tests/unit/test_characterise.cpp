@@ -101,6 +101,14 @@ TEST(FooterShort, ReplacesEverySleepDeviceAndKeepsTheRest) {
   EXPECT_NE(text.find(".ends"), std::string::npos) << text;
 }
 
+TEST(FooterShort, KeepsAPullUpThatIsOnWhileAsleep) {
+  // shorting the pull-up too would tie the inner node to VPWR in the reference
+  const std::string text = short_sleep_devices(case_path("footer/pullup.spice"), "pullup", "pullup_shorted");
+  EXPECT_NE(text.find("RXF vgndv VGND 1m\n"), std::string::npos) << text;
+  EXPECT_NE(text.find("XU m SLEEP_B VPWR VPB"), std::string::npos) << text;
+  EXPECT_EQ(text.find("RXU"), std::string::npos) << text;
+}
+
 TEST(FooterShort, NamedEndsTakesTheNewName) {
   const std::string text =
       short_sleep_devices(case_path("footer/gated_named_ends.spice"), "gated", "gated_shorted");

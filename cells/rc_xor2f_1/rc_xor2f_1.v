@@ -1,0 +1,28 @@
+// rc_xor2f_1: X = A ^ B while SLEEP_B is high. Asleep, a pull-up holds the
+// inner NOR output high, so the output stage's pull-up is off and its
+// pull-down waits on the footer: X floats in every input state.
+
+`timescale 1ns / 1ps
+`default_nettype none
+
+`celldefine
+module rc_xor2f_1 (
+    output wire X,
+    input  wire A,
+    input  wire B,
+    input  wire SLEEP_B
+`ifdef USE_POWER_PINS
+    ,
+    inout  wire VPWR,
+    inout  wire VGND,
+    inout  wire VPB,
+    inout  wire VNB
+`endif
+);
+
+  assign X = !SLEEP_B ? 1'bz : A ^ B;
+
+endmodule
+`endcelldefine
+
+`default_nettype wire
