@@ -1,9 +1,10 @@
 # rung-clamp: build the tool, draw the cells, extract them, and sign off.
 
-CELLS    := rc_invf_1
-FOOTED   := rc_invf_1
+CELLS    := rc_invf_1 rc_xor2f_1
+FOOTED   := rc_invf_1 rc_xor2f_1
 # nearest kit cell of each gated cell
 KIT_rc_invf_1 := sky130_fd_sc_hd__inv_1
+KIT_rc_xor2f_1 := sky130_fd_sc_hd__xor2_1
 KIT_CELLS := $(foreach cell,$(FOOTED),$(KIT_$(cell)))
 # corners with Liberty; the limits file holds their process, vdd and temperature
 LIB_CORNERS := tt ss ff
