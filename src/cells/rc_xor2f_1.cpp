@@ -30,15 +30,23 @@ constexpr Coord pdiff_y1 = 1985;
 constexpr Coord endcap = 130;
 constexpr Coord lvtn_over_gate = 180;
 constexpr Coord gate_length = 180;
+// pfets are L 0.25 um, centred on their column except C2's, which widens to
+// the left only to keep clear of the B contact on C3
+constexpr Coord p_gate_length = 250;
+constexpr Coord p_overhang = (p_gate_length - gate_length) / 2;
+// A full column widens to the pfet's length at the top of the channel contacts,
+// so the widened poly reaches 0.13 um below the p strip (poly.8) and leaves no
+// notch above a contact pad.
+constexpr Coord widen_y = 1250;
 
-// gate left edges
+// left edges of the nfet gates (C4 has a pfet only)
 constexpr Coord c0 = 895;
-constexpr Coord c1 = 1375;
-constexpr Coord c2 = 1855;
-constexpr Coord c3 = 2335;
-constexpr Coord c4 = 3075;
-constexpr Coord c5 = 3555;
-constexpr Coord footer0 = 4150;
+constexpr Coord c1 = 1425;
+constexpr Coord c2 = 1990;
+constexpr Coord c3 = 2470;
+constexpr Coord c4 = 3210;
+constexpr Coord c5 = 3740;
+constexpr Coord footer0 = 4335;
 constexpr Coord footer_pitch = 460;
 constexpr int footers = 5;
 
@@ -114,26 +122,33 @@ Cell make_rc_xor2f_1(const Kit& kit) {
   cell.add(Layer::Diff, n_strip.diffusion());
 
   // p strip: C0 to C5
-  const std::vector<Coord> p_gates = {c0, c1, c2, c3, c4, c5};
-  std::vector<Coord> p_widths = {c0 - pdiff_x0};
+  const std::vector<Coord> p_gates = {c0 - p_overhang, c1 - p_overhang, c2 - 2 * p_overhang,
+                                      c3 - p_overhang, c4 - p_overhang, c5 - p_overhang};
+  std::vector<Coord> p_widths = {p_gates[0] - pdiff_x0};
   for (std::size_t gate = 1; gate < p_gates.size(); ++gate) {
-    p_widths.push_back(p_gates[gate] - p_gates[gate - 1] - gate_length);
+    p_widths.push_back(p_gates[gate] - p_gates[gate - 1] - p_gate_length);
   }
   p_widths.push_back(strip_end);
-  MosStack p_strip(pdiff_x0, pdiff_y0, pdiff_y1, p_widths, std::vector<Coord>(p_gates.size(), gate_length));
+  MosStack p_strip(pdiff_x0, pdiff_y0, pdiff_y1, p_widths, std::vector<Coord>(p_gates.size(), p_gate_length));
   cell.add(Layer::Diff, p_strip.diffusion());
 
-  // full columns from below the n strip to above the p strip; A runs on up
-  // to its bar, C4 starts at its contact
+  // full columns from below the n strip to above the p strip, widening for
+  // the pfet above the channel contacts; A runs on up to its bar, and C4
+  // starts at its contact
   const Coord n_poly_y0 = ndiff_y0 - endcap;
   const Coord p_poly_y1 = pdiff_y1 + endcap;
-  cell.add(Layer::Poly, {c0, n_poly_y0, c0 + gate_length, p_poly_y1}, "nor");
-  cell.add(Layer::Poly, {c1, n_poly_y0, c1 + gate_length, p_poly_y1}, "B");
-  cell.add(Layer::Poly, {c2, n_poly_y0, c2 + gate_length, a_bar_y1}, "A");
-  cell.add(Layer::Poly, {c3, n_poly_y0, c3 + gate_length, p_poly_y1}, "B");
-  cell.add(Layer::Poly, {c4, poly_cut_y - li1_over_cut, c4 + gate_length, p_poly_y1}, "SLEEP_B");
-  cell.add(Layer::Poly, {c5, n_poly_y0, c5 + gate_length, a_bar_y1}, "A");
-  cell.add(Layer::Poly, {c2, a_bar_y0, c5 + gate_length, a_bar_y1}, "A");
+  auto column = [&](int gate, Coord x, Coord top, const std::string& net) {
+    cell.add(Layer::Poly, {x, n_poly_y0, x + gate_length, widen_y}, net);
+    cell.add(Layer::Poly, {p_strip.gate_left(gate), widen_y, p_strip.gate_right(gate), top}, net);
+  };
+  column(0, c0, p_poly_y1, "nor");
+  column(1, c1, p_poly_y1, "B");
+  column(2, c2, a_bar_y1, "A");
+  column(3, c3, p_poly_y1, "B");
+  column(5, c5, a_bar_y1, "A");
+  cell.add(Layer::Poly, {p_strip.gate_left(4), poly_cut_y - li1_over_cut, p_strip.gate_right(4), p_poly_y1},
+           "SLEEP_B");
+  cell.add(Layer::Poly, {p_strip.gate_left(2), a_bar_y0, p_strip.gate_right(5), a_bar_y1}, "A");
 
   // footer fingers up to the SLEEP_B bar
   for (int finger = 0; finger < footers; ++finger) {
@@ -225,13 +240,13 @@ Cell make_rc_xor2f_1(const Kit& kit) {
                 {s_track - 85, row.track_y(3) - 85, s_track + 85, row.track_y(3) + 85}});
 
   // VPWR: p contacts at C1|C2, C4|C5 up to the rail
-  for (Coord x : {c1 + gate_length + cut_to_gate, c4 + gate_length + cut_to_gate}) {
+  for (Coord x : {p_strip.gate_right(1) + cut_to_gate, p_strip.gate_right(4) + cut_to_gate}) {
     diff_contacts(cell, x, {p_cut_y});
     cell.add(Layer::Li1, {x, p_cut_y - li1_over_cut, x + cut_size, row.height}, "VPWR");
   }
 
   // q: p contacts at C0|C1 and the right end on a met1 strap above the strip
-  const Coord q_xs[] = {c0 + gate_length + cut_to_gate, c5 + gate_length + cut_to_gate};
+  const Coord q_xs[] = {p_strip.gate_right(0) + cut_to_gate, p_strip.gate_right(5) + cut_to_gate};
   for (Coord x : q_xs) {
     diff_contacts(cell, x, {p_cut_y});
     cell.add(Layer::Li1, {x, p_cut_y - li1_over_cut, x + cut_size, q_mcon_y + cut_size});
