@@ -1,6 +1,6 @@
 * rc_xor2f_1 XOR2 with a local footer: a NOR2 and an AOI21, every logic nfet on the virtual ground
 * smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um
-* Asleep, XMPS holds nor at VPWR, so the AOI21 pull-up is off and X floats in every input state.
+* Asleep, the footer is off and XMPC holds X at VPWR in every input state.
 
 .subckt rc_xor2f_1 A B SLEEP_B VGND VNB VPB VPWR X
 
@@ -18,8 +18,8 @@ XMN3 X nor vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
 XMN4 X B s VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
 XMN5 s A vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
 
-* sleep pull-up: on while asleep, so nor does not float low and hold the AOI21 pull-up on
-XMPS nor SLEEP_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
+* output clamp, on while asleep
+XMPC X SLEEP_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
 
 * footer, five fingers at a sleep point
 XMF1 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18

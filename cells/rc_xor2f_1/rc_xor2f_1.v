@@ -1,6 +1,5 @@
-// rc_xor2f_1: X = A ^ B while SLEEP_B is high. Asleep, a pull-up holds the
-// inner NOR output high, so the output stage's pull-up is off and its
-// pull-down waits on the footer: X floats in every input state.
+// rc_xor2f_1: X = A ^ B while SLEEP_B is high. Asleep, the footer is off
+// and a clamp holds X high in every input state.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -20,7 +19,7 @@ module rc_xor2f_1 (
 `endif
 );
 
-  assign X = !SLEEP_B ? 1'bz : A ^ B;
+  assign X = !SLEEP_B || (A ^ B);
 
 endmodule
 `endcelldefine
