@@ -28,6 +28,46 @@ vpb_inv_1_a0 vpb_inv_1_a0 0 {vdd}
 vpwr_inv_1_a1 vpwr_inv_1_a1 0 {vdd}
 vpb_inv_1_a1 vpb_inv_1_a1 0 {vdd}
 
+* rc_xor2f_1 (A B SLEEP_B VGND VNB VPB VPWR X)
+xrc_xor2f_1_sleep_a0b0 0  0  0  0 0 vpb_rc_xor2f_1_sleep_a0b0 vpwr_rc_xor2f_1_sleep_a0b0 x_rc_xor2f_1_sleep_a0b0 rc_xor2f_1
+xrc_xor2f_1_sleep_a0b1 0  hi 0  0 0 vpb_rc_xor2f_1_sleep_a0b1 vpwr_rc_xor2f_1_sleep_a0b1 x_rc_xor2f_1_sleep_a0b1 rc_xor2f_1
+xrc_xor2f_1_sleep_a1b0 hi 0  0  0 0 vpb_rc_xor2f_1_sleep_a1b0 vpwr_rc_xor2f_1_sleep_a1b0 x_rc_xor2f_1_sleep_a1b0 rc_xor2f_1
+xrc_xor2f_1_sleep_a1b1 hi hi 0  0 0 vpb_rc_xor2f_1_sleep_a1b1 vpwr_rc_xor2f_1_sleep_a1b1 x_rc_xor2f_1_sleep_a1b1 rc_xor2f_1
+xrc_xor2f_1_awake_a0b0 0  0  hi 0 0 vpb_rc_xor2f_1_awake_a0b0 vpwr_rc_xor2f_1_awake_a0b0 x_rc_xor2f_1_awake_a0b0 rc_xor2f_1
+xrc_xor2f_1_awake_a0b1 0  hi hi 0 0 vpb_rc_xor2f_1_awake_a0b1 vpwr_rc_xor2f_1_awake_a0b1 x_rc_xor2f_1_awake_a0b1 rc_xor2f_1
+xrc_xor2f_1_awake_a1b0 hi 0  hi 0 0 vpb_rc_xor2f_1_awake_a1b0 vpwr_rc_xor2f_1_awake_a1b0 x_rc_xor2f_1_awake_a1b0 rc_xor2f_1
+xrc_xor2f_1_awake_a1b1 hi hi hi 0 0 vpb_rc_xor2f_1_awake_a1b1 vpwr_rc_xor2f_1_awake_a1b1 x_rc_xor2f_1_awake_a1b1 rc_xor2f_1
+vpwr_rc_xor2f_1_sleep_a0b0 vpwr_rc_xor2f_1_sleep_a0b0 0 {vdd}
+vpb_rc_xor2f_1_sleep_a0b0 vpb_rc_xor2f_1_sleep_a0b0 0 {vdd}
+vpwr_rc_xor2f_1_sleep_a0b1 vpwr_rc_xor2f_1_sleep_a0b1 0 {vdd}
+vpb_rc_xor2f_1_sleep_a0b1 vpb_rc_xor2f_1_sleep_a0b1 0 {vdd}
+vpwr_rc_xor2f_1_sleep_a1b0 vpwr_rc_xor2f_1_sleep_a1b0 0 {vdd}
+vpb_rc_xor2f_1_sleep_a1b0 vpb_rc_xor2f_1_sleep_a1b0 0 {vdd}
+vpwr_rc_xor2f_1_sleep_a1b1 vpwr_rc_xor2f_1_sleep_a1b1 0 {vdd}
+vpb_rc_xor2f_1_sleep_a1b1 vpb_rc_xor2f_1_sleep_a1b1 0 {vdd}
+vpwr_rc_xor2f_1_awake_a0b0 vpwr_rc_xor2f_1_awake_a0b0 0 {vdd}
+vpb_rc_xor2f_1_awake_a0b0 vpb_rc_xor2f_1_awake_a0b0 0 {vdd}
+vpwr_rc_xor2f_1_awake_a0b1 vpwr_rc_xor2f_1_awake_a0b1 0 {vdd}
+vpb_rc_xor2f_1_awake_a0b1 vpb_rc_xor2f_1_awake_a0b1 0 {vdd}
+vpwr_rc_xor2f_1_awake_a1b0 vpwr_rc_xor2f_1_awake_a1b0 0 {vdd}
+vpb_rc_xor2f_1_awake_a1b0 vpb_rc_xor2f_1_awake_a1b0 0 {vdd}
+vpwr_rc_xor2f_1_awake_a1b1 vpwr_rc_xor2f_1_awake_a1b1 0 {vdd}
+vpb_rc_xor2f_1_awake_a1b1 vpb_rc_xor2f_1_awake_a1b1 0 {vdd}
+
+* sky130_fd_sc_hd__xor2_1 (A B VGND VNB VPB VPWR X)
+xxor2_1_a0b0 0  0  0 0 vpb_xor2_1_a0b0 vpwr_xor2_1_a0b0 x_xor2_1_a0b0 sky130_fd_sc_hd__xor2_1
+xxor2_1_a0b1 0  hi 0 0 vpb_xor2_1_a0b1 vpwr_xor2_1_a0b1 x_xor2_1_a0b1 sky130_fd_sc_hd__xor2_1
+xxor2_1_a1b0 hi 0  0 0 vpb_xor2_1_a1b0 vpwr_xor2_1_a1b0 x_xor2_1_a1b0 sky130_fd_sc_hd__xor2_1
+xxor2_1_a1b1 hi hi 0 0 vpb_xor2_1_a1b1 vpwr_xor2_1_a1b1 x_xor2_1_a1b1 sky130_fd_sc_hd__xor2_1
+vpwr_xor2_1_a0b0 vpwr_xor2_1_a0b0 0 {vdd}
+vpb_xor2_1_a0b0 vpb_xor2_1_a0b0 0 {vdd}
+vpwr_xor2_1_a0b1 vpwr_xor2_1_a0b1 0 {vdd}
+vpb_xor2_1_a0b1 vpb_xor2_1_a0b1 0 {vdd}
+vpwr_xor2_1_a1b0 vpwr_xor2_1_a1b0 0 {vdd}
+vpb_xor2_1_a1b0 vpb_xor2_1_a1b0 0 {vdd}
+vpwr_xor2_1_a1b1 vpwr_xor2_1_a1b1 0 {vdd}
+vpb_xor2_1_a1b1 vpb_xor2_1_a1b1 0 {vdd}
+
 .control
 op
 set numdgt=15
@@ -67,6 +107,54 @@ print rc_invf_1_awake_a0_pw rc_invf_1_awake_a1_pw rc_invf_1_awake_worst_pw rc_in
 print inv_1_a0_pw inv_1_a1_pw inv_1_worst_pw
 print v(y_rc_invf_1_sleep_a0) v(xrc_invf_1_sleep_a0.vgndv)
 print v(y_rc_invf_1_sleep_a1) v(xrc_invf_1_sleep_a1.vgndv)
+print sleep_kit_ratio awake_kit_ratio active_sleep_ratio
+
+* rc_xor2f_1 against xor2_1
+let rc_xor2f_1_sleep_a0b0_pw = -pw*(i(vpwr_rc_xor2f_1_sleep_a0b0) + i(vpb_rc_xor2f_1_sleep_a0b0))
+let rc_xor2f_1_sleep_a0b1_pw = -pw*(i(vpwr_rc_xor2f_1_sleep_a0b1) + i(vpb_rc_xor2f_1_sleep_a0b1))
+let rc_xor2f_1_sleep_a1b0_pw = -pw*(i(vpwr_rc_xor2f_1_sleep_a1b0) + i(vpb_rc_xor2f_1_sleep_a1b0))
+let rc_xor2f_1_sleep_a1b1_pw = -pw*(i(vpwr_rc_xor2f_1_sleep_a1b1) + i(vpb_rc_xor2f_1_sleep_a1b1))
+let rc_xor2f_1_awake_a0b0_pw = -pw*(i(vpwr_rc_xor2f_1_awake_a0b0) + i(vpb_rc_xor2f_1_awake_a0b0))
+let rc_xor2f_1_awake_a0b1_pw = -pw*(i(vpwr_rc_xor2f_1_awake_a0b1) + i(vpb_rc_xor2f_1_awake_a0b1))
+let rc_xor2f_1_awake_a1b0_pw = -pw*(i(vpwr_rc_xor2f_1_awake_a1b0) + i(vpb_rc_xor2f_1_awake_a1b0))
+let rc_xor2f_1_awake_a1b1_pw = -pw*(i(vpwr_rc_xor2f_1_awake_a1b1) + i(vpb_rc_xor2f_1_awake_a1b1))
+let xor2_1_a0b0_pw = -pw*(i(vpwr_xor2_1_a0b0) + i(vpb_xor2_1_a0b0))
+let xor2_1_a0b1_pw = -pw*(i(vpwr_xor2_1_a0b1) + i(vpb_xor2_1_a0b1))
+let xor2_1_a1b0_pw = -pw*(i(vpwr_xor2_1_a1b0) + i(vpb_xor2_1_a1b0))
+let xor2_1_a1b1_pw = -pw*(i(vpwr_xor2_1_a1b1) + i(vpb_xor2_1_a1b1))
+
+let sleep = vector(4)
+let sleep[0] = rc_xor2f_1_sleep_a0b0_pw
+let sleep[1] = rc_xor2f_1_sleep_a0b1_pw
+let sleep[2] = rc_xor2f_1_sleep_a1b0_pw
+let sleep[3] = rc_xor2f_1_sleep_a1b1_pw
+let awake = vector(4)
+let awake[0] = rc_xor2f_1_awake_a0b0_pw
+let awake[1] = rc_xor2f_1_awake_a0b1_pw
+let awake[2] = rc_xor2f_1_awake_a1b0_pw
+let awake[3] = rc_xor2f_1_awake_a1b1_pw
+let kit = vector(4)
+let kit[0] = xor2_1_a0b0_pw
+let kit[1] = xor2_1_a0b1_pw
+let kit[2] = xor2_1_a1b0_pw
+let kit[3] = xor2_1_a1b1_pw
+
+let rc_xor2f_1_sleep_worst_pw = vecmax(sleep)
+let rc_xor2f_1_sleep_mean_pw = mean(sleep)
+let rc_xor2f_1_awake_worst_pw = vecmax(awake)
+let rc_xor2f_1_awake_mean_pw = mean(awake)
+let xor2_1_worst_pw = vecmax(kit)
+let sleep_kit_ratio = rc_xor2f_1_sleep_worst_pw/xor2_1_worst_pw
+let awake_kit_ratio = rc_xor2f_1_awake_worst_pw/xor2_1_worst_pw
+let active_sleep_ratio = rc_xor2f_1_awake_mean_pw/rc_xor2f_1_sleep_mean_pw
+
+print rc_xor2f_1_sleep_a0b0_pw rc_xor2f_1_sleep_a0b1_pw rc_xor2f_1_sleep_a1b0_pw rc_xor2f_1_sleep_a1b1_pw rc_xor2f_1_sleep_worst_pw rc_xor2f_1_sleep_mean_pw
+print rc_xor2f_1_awake_a0b0_pw rc_xor2f_1_awake_a0b1_pw rc_xor2f_1_awake_a1b0_pw rc_xor2f_1_awake_a1b1_pw rc_xor2f_1_awake_worst_pw rc_xor2f_1_awake_mean_pw
+print xor2_1_a0b0_pw xor2_1_a0b1_pw xor2_1_a1b0_pw xor2_1_a1b1_pw xor2_1_worst_pw
+print v(x_rc_xor2f_1_sleep_a0b0) v(xrc_xor2f_1_sleep_a0b0.vgndv) v(xrc_xor2f_1_sleep_a0b0.nor)
+print v(x_rc_xor2f_1_sleep_a0b1) v(xrc_xor2f_1_sleep_a0b1.vgndv) v(xrc_xor2f_1_sleep_a0b1.nor)
+print v(x_rc_xor2f_1_sleep_a1b0) v(xrc_xor2f_1_sleep_a1b0.vgndv) v(xrc_xor2f_1_sleep_a1b0.nor)
+print v(x_rc_xor2f_1_sleep_a1b1) v(xrc_xor2f_1_sleep_a1b1.vgndv) v(xrc_xor2f_1_sleep_a1b1.nor)
 print sleep_kit_ratio awake_kit_ratio active_sleep_ratio
 .endc
 .end

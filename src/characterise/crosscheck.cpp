@@ -155,6 +155,43 @@ void agree(const NgspiceOutput& output, const std::string& name, double expected
   }
 }
 
+// A ratio line that the bench prints once for each cell. With one cell it is
+// held like any other summary line. With several, as many lines as cells must
+// be printed and one of them must agree with this cell's states.
+void agree_with_one(const NgspiceOutput& output, const std::string& name, double expected, const std::string& given,
+                    std::size_t cells) {
+  auto found = output.values.find(name);
+  if (found == output.values.end()) throw NgspiceError(output.source + ": no figure " + name);
+  const std::vector<double>& printed = found->second;
+  if (printed.size() != cells) {
+    throw CrosscheckError(output.source + ": " + name + " has " + std::to_string(printed.size()) + " values for " +
+                          std::to_string(cells) + " cells");
+  }
+  if (cells == 1) {
+    agree(output, name, expected, given);
+    return;
+  }
+  std::string values;
+  for (double value : printed) {
+    if (std::isfinite(value) && std::isfinite(expected) &&
+        std::fabs(value - expected) <= 1e-9 * std::max(std::fabs(value), std::fabs(expected))) {
+      return;
+    }
+    values += (values.empty() ? "" : ", ") + figure(value, 10);
+  }
+  throw CrosscheckError(output.source + ": " + name + " = " + values + ", but " + given + " " + figure(expected, 10));
+}
+
+// Cells whose sleep states the bench printed, from their worst lines
+std::vector<std::string> printed_cells(const NgspiceOutput& output) {
+  const std::string suffix = "_sleep_worst_pw";
+  std::vector<std::string> cells;
+  for (const auto& [name, values] : output.values) {
+    if (ends_with(name, suffix) && name.size() > suffix.size()) cells.push_back(name.substr(0, name.size() - suffix.size()));
+  }
+  return cells;
+}
+
 bool between(const SpiceDevice& device, const std::string& one, const std::string& other) {
   return (same_name(device.nodes[0], one) && same_name(device.nodes[2], other)) ||
          (same_name(device.nodes[0], other) && same_name(device.nodes[2], one));
@@ -254,6 +291,12 @@ BenchState bench_state_from_text(const std::string& text, const std::string& sou
   check_bench_summary(output, result.cell, "sleep");
   check_bench_summary(output, result.cell, "awake");
   check_kit_summary(output, result.cell, result.kit);
+
+  // the other cells of the deck
+  for (const std::string& other : printed_cells(output)) {
+    check_bench_summary(output, other, "sleep");
+    check_bench_summary(output, other, "awake");
+  }
   return result;
 }
 
@@ -288,9 +331,10 @@ void check_kit_summary(const NgspiceOutput& output, const std::string& cell, con
   agree(output, kit + "_worst_pw", worst(kit_states),
         "the " + std::to_string(kit_states.size()) + " states printed give");
   const std::string by_states = "the states printed give";
-  agree(output, "sleep_kit_ratio", worst(sleep) / worst(kit_states), by_states);
-  agree(output, "awake_kit_ratio", worst(awake) / worst(kit_states), by_states);
-  agree(output, "active_sleep_ratio", mean(awake) / mean(sleep), by_states);
+  const std::size_t cells = std::max<std::size_t>(printed_cells(output).size(), 1);
+  agree_with_one(output, "sleep_kit_ratio", worst(sleep) / worst(kit_states), by_states, cells);
+  agree_with_one(output, "awake_kit_ratio", worst(awake) / worst(kit_states), by_states, cells);
+  agree_with_one(output, "active_sleep_ratio", mean(awake) / mean(sleep), by_states, cells);
 }
 
 std::vector<const SpiceDevice*> footer_devices(const SpiceSubckt& cell) {

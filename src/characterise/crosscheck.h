@@ -43,7 +43,7 @@ std::string bench_name(const std::string& kit_cell);
 
 // Reads the bench's run.log. A missing file, a garbled log or a missing
 // figure, temperature or voltage throws, and so does any summary line that
-// check_bench_summary or check_kit_summary rejects.
+// check_bench_summary or check_kit_summary rejects, for any cell in the log.
 BenchState read_bench_state(const std::string& log_path, const std::string& cell, const std::string& kit_cell,
                             const std::string& state);
 BenchState bench_state_from_text(const std::string& text, const std::string& source, const std::string& cell,
@@ -55,7 +55,9 @@ void check_bench_summary(const NgspiceOutput& output, const std::string& cell, c
 
 // The kit cell's worst line against its printed states, and the three ratio
 // lines against the printed states of both cells. The kit cell must have
-// exactly the cell's input states. Throws when a line is missing or disagrees.
+// exactly the cell's input states. The bench prints each ratio once for every
+// cell in the log, so with several cells one of the values must agree. Throws
+// when a line is missing, printed too few or too many times, or disagrees.
 void check_kit_summary(const NgspiceOutput& output, const std::string& cell, const std::string& kit_cell);
 
 struct Junction {

@@ -206,6 +206,28 @@ TEST(CrosscheckBench, MissingOrGarbledKitLineFails) {
                                 "nokit has states none, but the sleep states of rc_invf_1 are a0, a1");
 }
 
+TEST(CrosscheckBench, TwoCellsEachPrintTheirRatios) {
+  // bench_two_cells_ss prints rc_invf_1's ratios before rc_xor2f_1's, and the order case swaps its sleep ratios
+  for (const char* name : {"bench_two_cells_ss.txt", "bench_two_cells_ratio_order.txt"}) {
+    const BenchState state = read_bench_state(case_path(name), "rc_invf_1", kit, "sleep_a1");
+    EXPECT_DOUBLE_EQ(state.leakage_pw, 6.139717900754960) << name;
+    EXPECT_NO_THROW(read_bench_state(case_path(name), "rc_invf_1", kit, "kit_a0")) << name;
+  }
+}
+
+TEST(CrosscheckBench, TwoCellsWrongOrMissingLineFails) {
+  expect_error<CrosscheckError>(
+      [] { read_bench_state(case_path("bench_two_cells_wrong_ratio.txt"), "rc_invf_1", kit, "sleep_a1"); },
+      "sleep_kit_ratio = 0.4683779239, 0.03949759572, but the states printed give 0.9367558478");
+  expect_error<CrosscheckError>(
+      [] { read_bench_state(case_path("bench_two_cells_ratio_once.txt"), "rc_invf_1", kit, "sleep_a1"); },
+      "sleep_kit_ratio has 1 values for 2 cells");
+  // the other cell's summary lines are held to its own states
+  expect_error<CrosscheckError>(
+      [] { read_bench_state(case_path("bench_two_cells_wrong_other_mean.txt"), "rc_invf_1", kit, "sleep_a1"); },
+      "rc_xor2f_1_sleep_mean_pw = 0.6840902844, but the 4 states printed give 0.6768401811");
+}
+
 TEST(CrosscheckBench, LogOfAnotherCornerFails) {
   CrosscheckOptions options;
   options.bench_log = case_path("bench_tt.txt");
