@@ -4,6 +4,7 @@ CELLS    := rc_invf_1
 FOOTED   := rc_invf_1
 # nearest kit cell of each gated cell
 KIT_rc_invf_1 := sky130_fd_sc_hd__inv_1
+KIT_rc_xor2f_1 := sky130_fd_sc_hd__xor2_1
 KIT_CELLS := $(foreach cell,$(FOOTED),$(KIT_$(cell)))
 # corners with Liberty; the limits file holds their process, vdd and temperature
 LIB_CORNERS := tt ss ff
@@ -71,14 +72,15 @@ devices: device-sweep
 device-doc: device-sweep
 	cp $(DEVICE_DOC) doc/device_bins.md
 
-# footer penalty at one point (10 fF, 50 ps), against the footer shorted
+# footer penalty of every footed cell at one point (7.1 fF, 53 ps), against its sleep devices
+# shorted and its kit cell, every data input toggled with the others held at each value
 footer-point: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
 	  --corner tt --corner ss --slew-ps 53 --load-ff 7.1 --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
-# The footer penalty over the grid at tt, with one grid point simulated again
-# by the one-point deck (53 ps, 7.1 fF)
+# The footer penalty of every footed cell over the grid at tt, with one grid point
+# simulated again by the one-point deck (53 ps, 7.1 fF)
 footer-check: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-delay $(cell) --netlist $(BUILD)/extracted/$(cell).spice --corner tt \
 	  --out $(BUILD)/footer_delay --check-point 2,3 &&) true

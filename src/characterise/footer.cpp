@@ -5,6 +5,8 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <optional>
+#include <set>
 #include <sstream>
 
 #include "sneak/spice.h"
@@ -86,6 +88,69 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
   return out.str();
 }
 
+std::string PointEdge::measure() const {
+  std::string name;
+  if (!side.empty()) {
+    name = lowercase(pin) + "_";
+    for (const auto& [held, high] : side) name += lowercase(held) + (high ? "1_" : "0_");
+  }
+  return name + (input_rises ? "rise" : "fall");
+}
+
+std::string PointEdge::label() const {
+  if (side.empty()) return input_rises ? "rise" : "fall";
+  std::string text = pin + (input_rises ? " rise" : " fall");
+  for (const auto& [held, high] : side) text += ", " + held + (high ? " high" : " low");
+  return text;
+}
+
+namespace {
+
+// "input" for one data input, else the pin and its held inputs, as "A, B low"
+std::string pair_label(const PointEdge& edge) {
+  if (edge.side.empty()) return "input";
+  std::string text = edge.pin;
+  for (const auto& [held, high] : edge.side) text += ", " + held + (high ? " high" : " low");
+  return text;
+}
+
+// Edges come as a rise and then the fall of the same input with the same held inputs
+void check_pairs(const std::vector<PointEdge>& edges) {
+  if (edges.empty() || edges.size() % 2 != 0) throw FooterError("the one-point edges are not rise and fall pairs");
+  for (std::size_t i = 0; i < edges.size(); i += 2) {
+    const PointEdge& rise = edges[i];
+    const PointEdge& fall = edges[i + 1];
+    if (!rise.input_rises || fall.input_rises || rise.pin != fall.pin || rise.side != fall.side ||
+        rise.output_rises == fall.output_rises) {
+      throw FooterError("edge " + rise.label() + " is not followed by its own fall");
+    }
+  }
+}
+
+double near_rail(double level, double vdd) { return std::min(std::fabs(level), std::fabs(vdd - level)); }
+
+}  // namespace
+
+std::vector<PointEdge> point_edges(const CellLogic& logic) {
+  if (logic.outputs.size() != 1) throw FooterError(logic.name + ": the one-point bench takes a cell with one output");
+  std::vector<PointEdge> edges;
+  for (const Toggle& toggle : find_toggles(logic)) {
+    if (toggle.type() != ArcType::combinational || toggle.pin == logic.switch_pin) continue;
+    State side = toggle.side;
+    if (!logic.switch_pin.empty()) {
+      auto sleep = side.find(logic.switch_pin);
+      if (sleep == side.end() || !sleep->second) continue;
+      side.erase(sleep);
+    }
+    edges.push_back({toggle.pin, side, toggle.pin_rises, toggle.to == Level::high});
+  }
+  if (edges.empty()) throw FooterError(logic.name + ": no awake edge moves the output");
+  check_pairs(edges);
+  return edges;
+}
+
+std::vector<PointEdge> inverting_edges(const std::string& pin) { return {{pin, {}, true, false}, {pin, {}, false, true}}; }
+
 double FooterPenalty::largest_pct() const {
   if (edges.empty()) throw FooterError("no edges measured");
   double worst = 0;
@@ -103,13 +168,63 @@ double FooterPenalty::mean_pct() const {
   return sum / static_cast<double>(edges.size());
 }
 
+SlowestEdge slowest_edge(const FooterPenalty& penalty, const std::vector<PointEdge>& edges, const std::string& version,
+                         bool output_rises) {
+  if (penalty.edges.size() != edges.size() || (version == "kit" && penalty.kit.size() != edges.size())) {
+    throw FooterError("the " + version + " delays do not match the edges");
+  }
+  std::optional<SlowestEdge> slowest;
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    if (edges[i].output_rises != output_rises) continue;
+    const std::string label = edges[i].label();
+    double delay = 0;
+    if (version == "footed") {
+      delay = penalty.edges[i].footed;
+    } else if (version == "shorted") {
+      delay = penalty.edges[i].shorted;
+    } else if (version == "kit") {
+      delay = penalty.kit[i].second;
+    } else {
+      throw FooterError("no version " + version);
+    }
+    auto slew = penalty.slew_ps.find(version + " " + label);
+    if (slew == penalty.slew_ps.end()) throw FooterError("no " + version + " slew for " + label);
+    if (!slowest || delay > slowest->delay_s) slowest = SlowestEdge{label, delay, slew->second};
+  }
+  if (!slowest) throw FooterError(std::string("no edge moves the output ") + (output_rises ? "up" : "down"));
+  return *slowest;
+}
+
+std::vector<std::pair<std::string, double>> cycle_energies_fj(const FooterPenalty& penalty,
+                                                              const std::vector<PointEdge>& edges,
+                                                              const std::string& version) {
+  check_pairs(edges);
+  auto energy = [&](const PointEdge& edge) {
+    auto found = penalty.energy_fj.find(version + " " + edge.label());
+    if (found == penalty.energy_fj.end()) throw FooterError("no " + version + " energy for " + edge.label());
+    return found->second;
+  };
+  std::vector<std::pair<std::string, double>> cycles;
+  for (std::size_t i = 0; i < edges.size(); i += 2) {
+    cycles.emplace_back(pair_label(edges[i]), energy(edges[i]) + energy(edges[i + 1]));
+  }
+  return cycles;
+}
+
+double mean_cycle_energy_fj(const std::vector<std::pair<std::string, double>>& cycles) {
+  if (cycles.empty()) throw FooterError("no input cycle");
+  double sum = 0;
+  for (const auto& [label, energy] : cycles) sum += energy;
+  return sum / static_cast<double>(cycles.size());
+}
+
 std::string footer_point_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,
-                              const FooterPoint& point) {
+                              const FooterPoint& point, const std::vector<PointEdge>& given) {
   const SpiceNetlist netlist = read_netlist(netlist_path);
   const SpiceSubckt& subckt = find_cell(netlist, cell);
   const std::string reference = cell + "_shorted";
 
-  // port connections, the same for both instances but the output
+  // port connections, the same for every instance but the output and supply
   std::vector<std::string> inputs;
   std::string output;
   std::vector<std::string> nodes;
@@ -127,11 +242,27 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
       nodes.push_back("OUT");
     } else {
       inputs.push_back(port);
-      nodes.push_back("in");
+      nodes.push_back("in_" + name);
     }
   }
   if (output.empty()) throw FooterError(cell + ": no output Y or X");
-  if (inputs.size() != 1) throw FooterError(cell + ": the one-point bench takes a cell with one data input");
+  if (inputs.empty()) throw FooterError(cell + ": no data input");
+  if (given.empty() && inputs.size() != 1) {
+    throw FooterError(cell + ": the one-point bench needs the logic of a cell with several data inputs");
+  }
+  const std::vector<PointEdge> edges = given.empty() ? inverting_edges(inputs.front()) : given;
+  check_pairs(edges);
+
+  // every edge holds exactly the cell's data inputs
+  std::set<std::string> ports;
+  for (const std::string& input : inputs) ports.insert(lowercase(input));
+  for (const PointEdge& edge : edges) {
+    std::set<std::string> named{lowercase(edge.pin)};
+    for (const auto& [held, high] : edge.side) named.insert(lowercase(held));
+    if (named != ports || named.size() != edge.side.size() + 1) {
+      throw FooterError(cell + ": edge " + edge.label() + " does not hold exactly the data inputs of the cell");
+    }
+  }
 
   // each instance has its own supply, so its energy can be told apart
   auto connect = [](const std::string& node, const std::string& version) {
@@ -147,10 +278,17 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   std::vector<std::string> versions{"footed", "shorted"};
   std::string kit;
   if (!point.kit_cell.empty()) {
+    // the kit cell's ports by name
+    const SpiceNetlist kit_netlist = read_netlist(point.kit_netlist);
+    const SpiceSubckt& kit_subckt = find_cell(kit_netlist, point.kit_cell);
     kit = ".include " + std::filesystem::absolute(point.kit_netlist).string() + "\nXkit";
-    for (std::size_t i = 0; i < subckt.ports.size(); ++i) {
-      if (is_sleep_port(subckt.ports[i])) continue;
-      kit += " " + connect(nodes[i], "kit");
+    for (const std::string& port : kit_subckt.ports) {
+      auto found = std::find_if(subckt.ports.begin(), subckt.ports.end(),
+                                [&](const std::string& other) { return same_name(other, port); });
+      if (found == subckt.ports.end() || is_sleep_port(port)) {
+        throw FooterError(point.kit_cell + ": port " + port + " is no port of " + cell);
+      }
+      kit += " " + connect(nodes[static_cast<std::size_t>(found - subckt.ports.begin())], "kit");
     }
     kit += " " + point.kit_cell + "\nVkit vdd_kit 0 {vdd}\nCkit out_kit 0 " + std::to_string(point.load_ff) + "f\n";
     versions.push_back("kit");
@@ -158,36 +296,76 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
 
   // 20% to 80% in slew_ps is a full ramp of slew_ps / 0.6. Each edge gets a
   // window that grows with the load, and the output must have reached a rail
-  // by the end of it, or the next delay would start from mid-swing.
+  // by the end of it, or the next delay would start from mid-swing. A pair of
+  // edges after the first starts one window after its held inputs move.
   const double ramp = point.slew_ps / 0.6;
   const double window = settle_window_ps(point);
-  const double second_edge = 1000 + window;
-  const double stop = second_edge + window;
+  auto edge_time = [&](std::size_t index) { return 1000 + (3 * (index / 2) + index % 2) * window; };
+  const double stop = edge_time(edges.size() - 1) + window;
+
+  // one piecewise-linear source per data input
+  std::map<std::string, std::ostringstream> sources;
+  std::map<std::string, bool> levels;
+  auto level_text = [](bool high) { return high ? std::string("{vdd}") : std::string("0"); };
+  auto move = [&](const std::string& input, double time, bool high) {
+    const std::string name = lowercase(input);
+    if (levels[name] == high) return;
+    sources[name] << " " << time << "p " << level_text(levels[name]) << " " << time + ramp << "p " << level_text(high);
+    levels[name] = high;
+  };
+  for (const std::string& input : inputs) {
+    const std::string name = lowercase(input);
+    bool high = false;
+    for (const auto& [held, value] : edges.front().side) {
+      if (same_name(held, input)) high = value;
+    }
+    sources[name] << "0 " << level_text(high);
+    levels[name] = high;
+  }
+  for (std::size_t i = 0; i < edges.size(); i += 2) {
+    if (i > 0) {
+      const double setup = edge_time(i) - window;
+      move(edges[i].pin, setup, false);
+      for (const auto& [held, high] : edges[i].side) move(held, setup, high);
+    }
+    move(edges[i].pin, edge_time(i), true);
+    move(edges[i].pin, edge_time(i + 1), false);
+  }
+
   std::ostringstream deck;
   deck << "* footer penalty of " << cell << " at " << corner.name << ", " << point.load_ff << " fF, "
        << point.slew_ps << " ps\n"
        << corner_header(corner) << ".include " << std::filesystem::absolute(netlist_path).string() << "\n"
-       << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n"
-       << "Vin in 0 pwl(0 0 1n 0 " << 1000 + ramp << "p {vdd} " << second_edge << "p {vdd} " << second_edge + ramp
-       << "p 0)\n"
-       << instance("footed", cell) << instance("shorted", reference)
+       << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n";
+  for (const std::string& input : inputs) {
+    const std::string name = lowercase(input);
+    deck << "Vin_" << name << " in_" << name << " 0 pwl(" << sources[name].str() << ")\n";
+  }
+  deck << instance("footed", cell) << instance("shorted", reference)
        << "Cfooted out_footed 0 " << point.load_ff << "f\n"
        << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
        << kit << ".control\ntran 0.2p " << stop << "p\n";
   const double half = corner.vdd / 2;
+  const double low = 0.2 * corner.vdd;
+  const double high = 0.8 * corner.vdd;
   for (const std::string& version : versions) {
-    deck << "meas tran " << version << "_rise trig v(in) val=" << half << " rise=1 targ v(out_" << version
-         << ") val=" << half << " cross=1\n"
-         << "meas tran " << version << "_fall trig v(in) val=" << half << " fall=1 targ v(out_" << version
-         << ") val=" << half << " cross=2\n"
-         << "meas tran " << version << "_rise_settled find v(out_" << version << ") at=" << second_edge - 1 << "p\n"
-         << "meas tran " << version << "_fall_settled find v(out_" << version << ") at=" << stop - 1 << "p\n"
-         << "meas tran " << version << "_rise_charge integ i(v" << version << ") from=1000p to=" << second_edge
-         << "p\n"
-         << "meas tran " << version << "_rise_idle find i(v" << version << ") at=" << second_edge - 1 << "p\n"
-         << "meas tran " << version << "_fall_charge integ i(v" << version << ") from=" << second_edge
-         << "p to=" << stop << "p\n"
-         << "meas tran " << version << "_fall_idle find i(v" << version << ") at=" << stop - 1 << "p\n";
+    const std::string out = "v(out_" + version + ")";
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+      const PointEdge& edge = edges[i];
+      const std::string name = version + "_" + edge.measure();
+      const double start = edge_time(i);
+      const double end = start + window;
+      const std::string from = " td=" + deck_number(start) + "p";
+      deck << "meas tran " << name << " trig v(in_" << lowercase(edge.pin) << ") val=" << half << from
+           << (edge.input_rises ? " rise=1" : " fall=1") << " targ " << out << " val=" << half << from << " cross=1\n"
+           << "meas tran " << name << "_slew trig " << out << " val=" << (edge.output_rises ? low : high) << from
+           << (edge.output_rises ? " rise=1" : " fall=1") << " targ " << out << " val="
+           << (edge.output_rises ? high : low) << from << (edge.output_rises ? " rise=1" : " fall=1") << "\n"
+           << "meas tran " << name << "_settled find " << out << " at=" << end - 1 << "p\n"
+           << "meas tran " << name << "_charge integ i(v" << version << ") from=" << start << "p to=" << end << "p\n"
+           << "meas tran " << name << "_idle find i(v" << version << ") at=" << end - 1 << "p\n";
+      if (i > 0 && edge.input_rises) deck << "meas tran " << name << "_start find " << out << " at=" << start - 1 << "p\n";
+    }
   }
   deck << ".endc\n.end\n";
   return deck.str();
@@ -195,30 +373,47 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
 
 double settle_window_ps(const FooterPoint& point) { return 2000 + point.slew_ps / 0.6 + 50 * point.load_ff; }
 
-FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, double load_ff, double window_ps) {
+FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, double load_ff, double window_ps,
+                                  const std::vector<PointEdge>& given) {
+  const std::vector<PointEdge> edges = given.empty() ? inverting_edges("") : given;
+  check_pairs(edges);
+  const bool with_kit = output.has("kit_" + edges.front().measure());
+  std::vector<std::string> versions{"footed", "shorted"};
+  if (with_kit) versions.push_back("kit");
+
   FooterPenalty penalty;
-  for (const std::string edge : {"rise", "fall"}) {
-    for (const std::string version : {"footed", "shorted", "kit"}) {
-      const std::string settled = version + "_" + edge + "_settled";
-      if (version == "kit" && !output.has(settled)) continue;
-      const double level = output.single(settled);
-      if (std::min(std::fabs(level), std::fabs(vdd - level)) > 0.1 * vdd) {
+  for (std::size_t i = 0; i < edges.size(); ++i) {
+    const PointEdge& edge = edges[i];
+    const std::string measure = edge.measure();
+    for (const std::string& version : versions) {
+      // the output sits at a rail before a pair's rise and at the end of each window
+      if (i > 0 && edge.input_rises) {
+        const double level = output.single(version + "_" + measure + "_start");
+        if (near_rail(level, vdd) > 0.1 * vdd) {
+          throw FooterError(output.source + ": " + version + " output at " + std::to_string(level) + " V before " +
+                            edge.label() + ", not within 10% of a rail");
+        }
+      }
+      const double level = output.single(version + "_" + measure + "_settled");
+      if (near_rail(level, vdd) > 0.1 * vdd) {
         throw FooterError(output.source + ": " + version + " output at " + std::to_string(level) + " V at the end of the " +
-                          edge + " window, not within 10% of a rail");
+                          edge.label() + " window, not within 10% of a rail");
       }
     }
-    penalty.edges.push_back({edge, output.single("footed_" + edge), output.single("shorted_" + edge)});
-    if (output.has("kit_" + edge)) penalty.kit.emplace_back(edge, output.single("kit_" + edge));
+    penalty.edges.push_back({edge.label(), output.single("footed_" + measure), output.single("shorted_" + measure)});
+    if (with_kit) penalty.kit.emplace_back(edge.label(), output.single("kit_" + measure));
   }
-  // supply energy of each edge, less leakage, and less the load's C V^2 where the input falls
-  for (const std::string edge : {"rise", "fall"}) {
-    for (const std::string version : {"footed", "shorted", "kit"}) {
-      if (version == "kit" && !output.has("kit_" + edge + "_charge")) continue;
-      const double charge = output.single(version + "_" + edge + "_charge");
-      const double idle = output.single(version + "_" + edge + "_idle");
+
+  // supply energy of each edge, less leakage, and less the load's C V^2 where the output rises
+  for (const PointEdge& edge : edges) {
+    for (const std::string& version : versions) {
+      const std::string name = version + "_" + edge.measure();
+      const double charge = output.single(name + "_charge");
+      const double idle = output.single(name + "_idle");
       double energy = -vdd * (charge - idle * window_ps * 1e-12);
-      if (edge == "fall") energy -= load_ff * 1e-15 * vdd * vdd;
-      penalty.energy_fj[version + " " + edge] = energy * 1e15;
+      if (edge.output_rises) energy -= load_ff * 1e-15 * vdd * vdd;
+      penalty.energy_fj[version + " " + edge.label()] = energy * 1e15;
+      penalty.slew_ps[version + " " + edge.label()] = output.single(name + "_slew") * 1e12;
     }
   }
   penalty.largest_pct();
@@ -239,9 +434,10 @@ std::vector<std::string> footer_findings(const FooterPenalty& penalty, double ma
 }
 
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
-                               const FooterPoint& point, const std::filesystem::path& folder) {
-  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point)), corner.vdd,
-                             point.load_ff, settle_window_ps(point));
+                               const FooterPoint& point, const std::filesystem::path& folder,
+                               const std::vector<PointEdge>& edges) {
+  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point, edges)),
+                             corner.vdd, point.load_ff, settle_window_ps(point), edges);
 }
 
 const PenaltyPoint& GridPenalty::slowest() const {
@@ -282,12 +478,60 @@ GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vec
         if (i >= edge.energy_pj.size() || j >= edge.energy_pj[i].size()) {
           throw FooterError("the footed cell's energy table is smaller than its delay table");
         }
-        penalty.points.push_back({edge.toggle, i, j, edge.delay_ns[i][j], reference, edge.energy_pj[i][j]});
+        if (i >= edge.slew_ns.size() || j >= edge.slew_ns[i].size()) {
+          throw FooterError("the footed cell's slew table is smaller than its delay table");
+        }
+        penalty.points.push_back(
+            {edge.toggle, i, j, edge.delay_ns[i][j], reference, edge.energy_pj[i][j], edge.slew_ns[i][j]});
       }
     }
   }
   penalty.slowest();
   return penalty;
+}
+
+const PenaltyPoint& grid_point(const GridPenalty& penalty, const PointEdge& edge, const std::string& switch_pin,
+                               std::size_t slew_index, std::size_t load_index) {
+  const PenaltyPoint* found = nullptr;
+  for (const PenaltyPoint& candidate : penalty.points) {
+    State side = candidate.toggle.side;
+    side.erase(switch_pin);
+    if (candidate.slew_index != slew_index || candidate.load_index != load_index || candidate.toggle.pin != edge.pin ||
+        candidate.toggle.pin_rises != edge.input_rises || side != edge.side) {
+      continue;
+    }
+    if (found != nullptr) throw FooterError("the grid has two points for the input " + edge.label());
+    found = &candidate;
+  }
+  if (found == nullptr) throw FooterError("the grid has no point for the input " + edge.label());
+  return *found;
+}
+
+namespace {
+
+std::string edge_text(const Toggle& toggle) {
+  std::string text = toggle.pin + (toggle.pin_rises ? " rising" : " falling");
+  for (const auto& [pin, value] : toggle.side) text += std::string(", ") + pin + (value ? " high" : " low");
+  return text;
+}
+
+}  // namespace
+
+void report_grid_penalty(std::ostream& out, const std::string& cell, const std::string& corner, const Grid& grid,
+                         const GridPenalty& penalty) {
+  const PenaltyPoint& slowest = penalty.slowest();
+  if (slowest.slew_index >= grid.slew_ps.size() || slowest.load_index >= grid.load_ff.size()) {
+    throw FooterError(cell + ": the slowest point lies outside the grid");
+  }
+  out << cell << " " << corner << ": " << penalty.points.size() << " points with a reference delay of at least "
+      << footer_reference_min_ps << " ps, " << penalty.left_out << " left out\n"
+      << cell << " " << corner << ": slowest is " << edge_text(slowest.toggle) << " at "
+      << grid.slew_ps[slowest.slew_index] << " ps, " << grid.load_ff[slowest.load_index] << " fF, "
+      << slowest.footed_ns * 1000 << " ps footed against " << slowest.shorted_ns * 1000 << " ps shorted\n"
+      << cell << "_penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
+      << cell << "_penalty_mean_pct = " << penalty.mean_pct() << "\n"
+      << "penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
+      << "penalty_mean_pct = " << penalty.mean_pct() << "\n";
 }
 
 GridPenalty run_footer_delay(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {

@@ -35,6 +35,9 @@ constexpr double footer_check_tolerance = 0.02;
 // and the footed cell's energy, within 10% or 0.2 fJ
 constexpr double energy_check_tolerance = 0.10;
 constexpr double energy_check_floor_fj = 0.2;
+// and its output slew, within 10% or 3 ps
+constexpr double slew_check_tolerance = 0.10;
+constexpr double slew_check_floor_ps = 3;
 
 const char* usage =
     "usage: rungclamp cells\n"
@@ -213,7 +216,7 @@ double positive(const RunOptions& options, const std::string& name, double fallb
   return value;
 }
 
-int footer_point(const std::vector<std::string>& args, std::ostream& out) {
+int footer_point(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
   const RunOptions options =
       parse_run(args, {"netlist", "limits", "out", "slew-ps", "load-ff", "kit", "kit-netlist"}, {"corner"});
   if (options.plain.size() != 1) throw UsageError("footer-point takes one cell");
@@ -235,11 +238,17 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
   const SpecRow mean_row = read_spec_row(limits, "footer_penalty_mean");
   if (!largest_row.max || !mean_row.max) throw std::runtime_error(limits + ": the footer penalty rows have no max");
 
+  // a registered cell's edges come from its logic, and any other cell is taken as one inverting input
+  std::vector<PointEdge> edges;
+  const CellEntry* entry = find_cell(cells, cell);
+  if (entry != nullptr && entry->logic != nullptr) edges = point_edges(entry->logic());
+  const std::vector<PointEdge> reported = edges.empty() ? inverting_edges("") : edges;
+
   int missed = 0;
   out << std::fixed;
   for (const std::string& name : found->second) {
     const Corner& corner = find_corner(corners, name);
-    const FooterPenalty penalty = run_footer_point(netlist, cell, corner, point, folder / cell / corner.name);
+    const FooterPenalty penalty = run_footer_point(netlist, cell, corner, point, folder / cell / corner.name, edges);
     for (const EdgeDelay& edge : penalty.edges) {
       out << cell << " " << corner.name << " input " << edge.edge << ": " << std::setprecision(1)
           << edge.footed * 1e12 << " ps footed, " << edge.shorted * 1e12 << " ps shorted, "
@@ -253,6 +262,29 @@ int footer_point(const std::vector<std::string>& args, std::ostream& out) {
       const std::string version = key.substr(0, key.find(' '));
       out << (version == "kit" ? point.kit_cell : cell) << " " << corner.name << " input " << key.substr(key.find(' ') + 1)
           << " energy: " << std::setprecision(2) << energy << " fJ" << (version == "kit" ? "" : " " + version) << "\n";
+    }
+
+    // slews, energy per input cycle and the slowest edge each way, by version
+    std::vector<std::string> versions{"footed", "shorted"};
+    if (!penalty.kit.empty()) versions.push_back("kit");
+    for (const std::string& version : versions) {
+      const std::string owner = (version == "kit" ? point.kit_cell : cell) + " " + corner.name;
+      const std::string suffix = version == "kit" ? "" : " " + version;
+      for (const PointEdge& edge : reported) {
+        out << owner << " input " << edge.label() << " slew: " << std::setprecision(1)
+            << penalty.slew_ps.at(version + " " + edge.label()) << " ps" << suffix << "\n";
+      }
+      const auto cycles = cycle_energies_fj(penalty, reported, version);
+      for (const auto& [label, energy] : cycles) {
+        out << owner << " " << label << " cycle energy: " << std::setprecision(2) << energy << " fJ" << suffix << "\n";
+      }
+      out << owner << " mean cycle energy: " << mean_cycle_energy_fj(cycles) << " fJ" << suffix << "\n";
+      for (const bool rises : {true, false}) {
+        const SlowestEdge slowest = slowest_edge(penalty, reported, version, rises);
+        out << owner << " slowest output " << (rises ? "rise" : "fall") << " (input " << slowest.edge
+            << "): " << std::setprecision(1) << slowest.delay_s * 1e12 << " ps, slew " << slowest.slew_ps << " ps"
+            << suffix << "\n";
+      }
     }
     out << cell << " " << corner.name << ": largest " << std::setprecision(2) << penalty.largest_pct() << "%, mean "
         << penalty.mean_pct() << "% (" << point.load_ff << " fF, " << point.slew_ps << " ps 20-80% input)\n";
@@ -362,12 +394,6 @@ std::string environment(const char* name) {
   return value;
 }
 
-std::string edge_text(const Toggle& toggle) {
-  std::string text = toggle.pin + (toggle.pin_rises ? " rising" : " falling");
-  for (const auto& [pin, value] : toggle.side) text += std::string(", ") + pin + (value ? " high" : " low");
-  return text;
-}
-
 // The footer penalty over the characterisation grid. Under signoff (no
 // --netlist) the netlist, header, vdd and folder come from its SIGNOFF_
 // variables, and every figure is printed for the bench.
@@ -420,34 +446,24 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
     const CellLogic logic = entry->logic();
     const GridPenalty penalty = run_footer_delay(logic, setup, folder / logic.name);
-    const PenaltyPoint& slowest = penalty.slowest();
-    out << std::setprecision(4) << logic.name << " " << corner_name << ": " << penalty.points.size()
-        << " points with a reference delay of at least " << footer_reference_min_ps << " ps, " << penalty.left_out
-        << " left out\n"
-        << logic.name << " " << corner_name << ": slowest is " << edge_text(slowest.toggle) << " at "
-        << setup.grid.slew_ps[slowest.slew_index] << " ps, " << setup.grid.load_ff[slowest.load_index] << " fF, "
-        << slowest.footed_ns * 1000 << " ps footed against " << slowest.shorted_ns * 1000 << " ps shorted\n"
-        << logic.name << "_penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
-        << logic.name << "_penalty_mean_pct = " << penalty.mean_pct() << "\n"
-        << "penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
-        << "penalty_mean_pct = " << penalty.mean_pct() << "\n";
+    out << std::setprecision(4);
+    report_grid_penalty(out, logic.name, corner_name, setup.grid, penalty);
     if (!check_point) continue;
 
     // a second simulation of one grid point: the one-point deck, both cells in one transient
     FooterPoint point;
     point.slew_ps = setup.grid.slew_ps[slew_index];
     point.load_ff = setup.grid.load_ff[load_index];
+    const std::vector<PointEdge> edges = point_edges(logic);
     const FooterPenalty second =
-        run_footer_point(setup.netlist, logic.name, *corner, point, folder / logic.name / "check_point");
-    for (const EdgeDelay& edge : second.edges) {
-      const PenaltyPoint* grid = nullptr;
-      for (const PenaltyPoint& candidate : penalty.points) {
-        if (candidate.slew_index == slew_index && candidate.load_index == load_index &&
-            candidate.toggle.pin_rises == (edge.edge == "rise")) {
-          grid = &candidate;
-        }
-      }
-      if (grid == nullptr) throw std::runtime_error(logic.name + ": the grid has no point for the input " + edge.edge);
+        run_footer_point(setup.netlist, logic.name, *corner, point, folder / logic.name / "check_point", edges);
+    for (std::size_t i = 0; i < edges.size(); ++i) {
+      const EdgeDelay& edge = second.edges.at(i);
+      const PenaltyPoint* grid = &grid_point(penalty, edges[i], logic.switch_pin, slew_index, load_index);
+      const double grid_slew = grid->footed_slew_ns * 1000;
+      const double deck_slew = second.slew_ps.at("footed " + edge.edge);
+      const bool slew_agrees =
+          std::fabs(grid_slew - deck_slew) <= std::max(slew_check_tolerance * std::fabs(deck_slew), slew_check_floor_ps);
       const double footed_ratio = grid->footed_ns * 1e-9 / edge.footed;
       const double shorted_ratio = grid->shorted_ns * 1e-9 / edge.shorted;
       const bool agree = std::fabs(footed_ratio - 1) <= footer_check_tolerance &&
@@ -461,8 +477,12 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
           << " ps, one-point deck " << edge.footed * 1e12 << " / " << edge.shorted * 1e12 << " ps, penalty "
           << grid->pct() << "% against " << edge.penalty_pct() << "%" << (agree ? "" : ", more than 2% apart")
           << "; energy " << grid_energy << " fJ against " << deck_energy << " fJ"
-          << (energy_agrees ? "" : ", more than 10% apart") << "\n";
+          << (energy_agrees ? "" : ", more than 10% apart") << "\n"
+          << logic.name << " " << corner_name << " input " << edge.edge << " at " << point.slew_ps << " ps, "
+          << point.load_ff << " fF: footed output slew, grid " << grid_slew << " ps against " << deck_slew << " ps"
+          << (slew_agrees ? "" : ", more than 10% and 3 ps apart") << "\n";
       if (!energy_agrees) ++missed;
+      if (!slew_agrees) ++missed;
       if (!agree) ++missed;
     }
   }
@@ -573,7 +593,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "dump") return dump(parse(args), cells, out);
     if (command == "characterise") return characterise(args, cells, out, err);
     if (command == "footer-delay") return footer_delay(args, cells, out);
-    if (command == "footer-point") return footer_point(args, out);
+    if (command == "footer-point") return footer_point(args, cells, out);
     if (command == "crosscheck") return crosscheck(args, out);
     if (command == "second-check") return second_check(args, cells, out);
     if (command == "devices") return devices(args, out, err);

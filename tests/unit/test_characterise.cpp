@@ -124,17 +124,17 @@ TEST(FooterShort, CellWithoutSleepDeviceOrMissingFails) {
 }
 
 TEST(FooterPenalty, SlowestIsTheLargestInEitherOrder) {
-  FooterPenalty first_worse{{{"rise", 1.2, 1.0}, {"fall", 1.05, 1.0}}, {}, {}};
-  FooterPenalty second_worse{{{"rise", 1.05, 1.0}, {"fall", 1.2, 1.0}}, {}, {}};
+  FooterPenalty first_worse{{{"rise", 1.2, 1.0}, {"fall", 1.05, 1.0}}, {}, {}, {}};
+  FooterPenalty second_worse{{{"rise", 1.05, 1.0}, {"fall", 1.2, 1.0}}, {}, {}, {}};
   EXPECT_NEAR(first_worse.largest_pct(), 20, 1e-9);
   EXPECT_NEAR(second_worse.largest_pct(), 20, 1e-9);
   EXPECT_NEAR(first_worse.mean_pct(), 12.5, 1e-9);
 }
 
 TEST(FooterPenalty, NegativePenaltyIsKeptAndBadDelaysFail) {
-  FooterPenalty faster{{{"rise", 0.9, 1.0}, {"fall", 0.95, 1.0}}, {}, {}};
+  FooterPenalty faster{{{"rise", 0.9, 1.0}, {"fall", 0.95, 1.0}}, {}, {}, {}};
   EXPECT_NEAR(faster.largest_pct(), -5, 1e-9);
-  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}, {}, {}}.largest_pct()), FooterError);
+  EXPECT_THROW((FooterPenalty{{{"rise", 0, 1.0}}, {}, {}, {}}.largest_pct()), FooterError);
   EXPECT_THROW(FooterPenalty{}.mean_pct(), FooterError);
 }
 
@@ -164,7 +164,7 @@ TEST(FooterPenalty, OutputMustSettleBeforeTheNextEdge) {
 }
 
 TEST(FooterPenalty, FindingsJustPastEachLimit) {
-  const FooterPenalty at_limits{{{"rise", 1.2, 1.0}, {"fall", 1.0, 1.0}}, {}, {}};
+  const FooterPenalty at_limits{{{"rise", 1.2, 1.0}, {"fall", 1.0, 1.0}}, {}, {}, {}};
   EXPECT_TRUE(footer_findings(at_limits, 20, 10).empty());
   const auto largest = footer_findings(at_limits, 19.99, 10);
   ASSERT_EQ(largest.size(), 1u);
@@ -194,7 +194,3 @@ TEST(SpecRow, ReadsBoundsAndCorners) {
   EXPECT_THROW(read_spec_row(case_path("corners/missing.toml"), "penalty"), CornerError);
 }
 
-TEST(FooterPointDeck, OneDataInputOnly) {
-  Corner corner{"tt", "tt", 1.8, 25, {}};
-  EXPECT_THROW(footer_point_deck(case_path("footer/two_inputs.spice"), "two_inputs", corner, {}), FooterError);
-}

@@ -60,7 +60,10 @@ ToggleTables edge_tables(bool pin_rises, std::vector<std::vector<double>> delay_
   tables.toggle.output = "Y";
   tables.toggle.pin_rises = pin_rises;
   tables.delay_ns = std::move(delay_ns);
-  for (const auto& row : tables.delay_ns) tables.energy_pj.emplace_back(row.size(), 0.005);
+  for (const auto& row : tables.delay_ns) {
+    tables.energy_pj.emplace_back(row.size(), 0.005);
+    tables.slew_ns.emplace_back(row.size(), 0.04);
+  }
   return tables;
 }
 
@@ -186,6 +189,68 @@ TEST(CompareGrid, MismatchedEdgesOrShapesFail) {
   ToggleTables short_energy = rise;
   short_energy.energy_pj[0].pop_back();
   EXPECT_THROW(compare_grid({short_energy}, {rise}), FooterError);
+
+  // and one whose slew table is short of it
+  ToggleTables short_slew = rise;
+  short_slew.slew_ns[0].pop_back();
+  EXPECT_THROW(compare_grid({short_slew}, {rise}), FooterError);
+}
+
+// Edges of A with B held low and high, as the grid of rc_xor2f_1 holds them
+ToggleTables held_tables(bool b_high, double delay_ns) {
+  ToggleTables tables = edge_tables(true, {{delay_ns}});
+  tables.toggle.side = {{"B", b_high}, {"SLEEP_B", true}};
+  return tables;
+}
+
+TEST(GridPoint, MatchesPinHeldInputsAndSenseInEitherOrder) {
+  const ToggleTables low = held_tables(false, 0.030);
+  const ToggleTables high = held_tables(true, 0.040);
+  const PointEdge b_high{"A", {{"B", true}}, true, false};
+  const PointEdge b_low{"A", {{"B", false}}, true, true};
+  for (const bool low_first : {true, false}) {
+    SCOPED_TRACE(low_first ? "B low first" : "B high first");
+    const std::vector<ToggleTables> footed = low_first ? std::vector<ToggleTables>{low, high}
+                                                       : std::vector<ToggleTables>{high, low};
+    const GridPenalty penalty = compare_grid(footed, footed);
+    EXPECT_DOUBLE_EQ(grid_point(penalty, b_high, "SLEEP_B", 0, 0).footed_ns, 0.040);
+    EXPECT_DOUBLE_EQ(grid_point(penalty, b_low, "SLEEP_B", 0, 0).footed_ns, 0.030);
+    EXPECT_DOUBLE_EQ(grid_point(penalty, b_low, "SLEEP_B", 0, 0).footed_slew_ns, 0.04);
+  }
+}
+
+TEST(GridPoint, NoneOrTwoFail) {
+  const ToggleTables low = held_tables(false, 0.030);
+  const GridPenalty one = compare_grid({low}, {low});
+  EXPECT_THROW(grid_point(one, {"A", {{"B", true}}, true, false}, "SLEEP_B", 0, 0), FooterError);
+  EXPECT_THROW(grid_point(one, {"A", {{"B", false}}, false, false}, "SLEEP_B", 0, 0), FooterError);
+  EXPECT_THROW(grid_point(one, {"B", {{"A", false}}, true, false}, "SLEEP_B", 0, 0), FooterError);
+  EXPECT_THROW(grid_point(one, {"A", {{"B", false}}, true, true}, "SLEEP_B", 0, 1), FooterError);
+
+  GridPenalty twice = one;
+  twice.points.push_back(twice.points.front());
+  EXPECT_THROW(grid_point(twice, {"A", {{"B", false}}, true, true}, "SLEEP_B", 0, 0), FooterError);
+}
+
+// Under signoff every figure printed under a row's name is judged, so two
+// cells in one run give two values of each, in the order of the cells.
+TEST(GridReport, TwoCellsPrintOneFigureEach) {
+  const Grid grid{{10, 20}, {1, 2}};
+  const GridPenalty invf = compare_grid({edge_tables(true, {{0.030, 0.033}})}, {edge_tables(true, {{0.025, 0.030}})});
+  const GridPenalty xor2 = compare_grid({edge_tables(true, {{0.033, 0.031}})}, {edge_tables(true, {{0.030, 0.031}})});
+  std::ostringstream out;
+  report_grid_penalty(out, "rc_invf_1", "tt", grid, invf);
+  report_grid_penalty(out, "rc_xor2f_1", "tt", grid, xor2);
+
+  const NgspiceOutput figures = parse_ngspice_output(out.str(), "report");
+  EXPECT_EQ(figures.values.at("penalty_slowest_pct"), (std::vector<double>{20, 10}));
+  EXPECT_EQ(figures.values.at("penalty_mean_pct"), (std::vector<double>{15, 5}));
+  EXPECT_DOUBLE_EQ(figures.single("rc_invf_1_penalty_slowest_pct"), 20);
+  EXPECT_DOUBLE_EQ(figures.single("rc_xor2f_1_penalty_mean_pct"), 5);
+  EXPECT_NE(out.str().find("rc_xor2f_1 tt: slowest is A rising at 10 ps, 1 fF"), std::string::npos) << out.str();
+
+  const Grid small{{}, {}};
+  EXPECT_THROW(report_grid_penalty(out, "rc_invf_1", "tt", small, invf), FooterError);
 }
 
 TEST(CompareGrid, NoPointInTheDomainFails) {
