@@ -71,9 +71,9 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 ## Footer penalty
 
-Bench footer_delay (`build/cmake/rungclamp footer-delay`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point where the reference delay is at least 20 ps. The reference is derived by one rule: every device whose gate is SLEEP_B or SLEEP is replaced by a 1 mOhm resistor from drain to source.
+Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the pfet of rc_xor2f_1 that holds its NOR output high asleep.
 
-`make footer-point` times the same two netlists and the nearest kit cell in one deck, at tt and ss, with 7.1 fF on the output and a straight input edge of 53 ps from 20% to 80%, and gives each one's delay and internal energy. Each input edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the run fails when an output has not come within 10% of a rail before the next edge, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires its delays at that point within 2% of the one-point deck's, and the footed energy within 10% or 0.2 fJ.
+`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the held inputs of every pair after the first take their values one such window before it. The run fails when an output has not come within 10% of a rail before a pair or at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires, for every edge, its delays at that point within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps.
 
 ## Second check of the three-state figures
 
@@ -95,7 +95,7 @@ signoff/rung_clamp.limits.toml holds the corners and every specification row of 
 
 ## Leakage bench
 
-Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load and floats. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows:
+Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load and floats. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows once for each cell, so signoff judges each cell's value:
 
 | figure | meaning |
 |---|---|
@@ -103,13 +103,13 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 | leakage.awake_kit_ratio | worst awake state over the kit cell's worst state |
 | leakage.active_sleep_ratio | mean awake over mean sleep, every input state |
 
-Each cell has its own block of instances and lines in the deck, and a new cell adds one. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
+Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, and rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1. rc_xor2f_1 also prints its NOR output in each sleep state, which its sleep pull-up must hold at VPWR. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
 `make crosscheck` holds the bench against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
 
 With A = 0 at ss, the nfet of sky130_fd_sc_hd__inv_1 is off with Y at vdd. The second deck holds that nfet bare with vdd across and the n junction of its drain on Y at vdd, built as above. Its pfet is on, and the pfet's drain on Y sits at vdd like the n-well, so the pfet is left out. With A = 1 awake at tt, the second deck holds the bare pfets of rc_invf_1 with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, with both edges passing, so a bench figure off by a factor of 2 fails.
 
-Before any deck runs, `rungclamp crosscheck` recomputes every summary line of the bench log from the states printed beside it: the worst and mean of the cell's sleep states and of its awake states, the worst state of the kit cell, and the three ratios. The kit cell must show exactly the input states of the cell. A line that is missing or differs by more than one part in 1e9 fails.
+Before any deck runs, `rungclamp crosscheck` recomputes every summary line of the bench log from the states printed beside it: the worst and mean of the sleep states and of the awake states of every cell in the log, the worst state of the kit cell, and the three ratios. The kit cell must show exactly the input states of the cell. Each ratio must be printed once for each cell in the log, and one of those values must agree with the states of rc_invf_1 and inv_1. A line that is missing or differs by more than one part in 1e9 fails.
 
 ## Row template
 
