@@ -17,7 +17,7 @@ DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
-	footer-point footer-check crosscheck second-check signoff clean
+	footer-point footer-check parity-chain crosscheck second-check signoff clean
 
 all: characterise
 
@@ -83,6 +83,13 @@ footer-check: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-delay $(cell) --netlist $(BUILD)/extracted/$(cell).spice --corner tt \
 	  --out $(BUILD)/footer_delay --check-point 2,3 &&) true
 
+# The critical path of a parity tree, eight rc_xor2f_1 with B at 0, against the
+# same chain with every footer shorted at tt and ss, and the footed chain timed
+# again by OpenSTA from the tt Liberty
+parity-chain: characterise
+	$(TOOL) parity-chain --netlist $(BUILD)/extracted/rc_xor2f_1.spice --corner tt --corner ss \
+	  --liberty $(BUILD)/lib/rung_clamp__tt.lib --liberty-corner tt --out $(BUILD)/parity_chain --jobs $(JOBS)
+
 # Bench leakage against a second simulation of bare devices: rc_invf_1 with A = 1 asleep
 # and its kit cell with A = 0 at ss, and rc_invf_1 with A = 1 awake at tt. signoff sim
 # also exits 1 when a row misses, which make signoff judges, so its status is only
@@ -115,7 +122,7 @@ signoff: characterise
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test devices footer-point footer-check crosscheck second-check signoff
+check: test devices footer-point footer-check parity-chain crosscheck second-check signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -14,12 +14,14 @@
 #include <set>
 
 #include "characterise/bins.h"
+#include "characterise/chain_sta.h"
 #include "characterise/characterise.h"
 #include "characterise/corners.h"
 #include "characterise/crosscheck.h"
 #include "characterise/footer.h"
 #include "characterise/jobs.h"
 #include "characterise/liberty.h"
+#include "characterise/parity_chain.h"
 #include "characterise/second_check.h"
 #include "characterise/verilog.h"
 #include "sneak/widths.h"
@@ -46,6 +48,8 @@ const char* usage =
     "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N] [--cells DIR]\n"
     "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME [--limits FILE]] [--check-point I,J]\n"
     "       rungclamp second-check CELL --netlist FILE --corner NAME --out DIR [--limits FILE]\n"
+    "       rungclamp parity-chain --netlist FILE --corner NAME... --out DIR [--limits FILE] [--slew-ps 53]\n"
+    "                              [--liberty FILE --liberty-corner NAME] [--jobs N]\n"
     "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
@@ -485,6 +489,94 @@ int second_check(const std::vector<std::string>& args, const std::vector<CellEnt
   return 1;
 }
 
+// The critical path of a parity tree, footed against every footer shorted, at
+// each corner, and with --liberty the footed chain again in OpenSTA
+int parity_chain(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
+  namespace fs = std::filesystem;
+  const RunOptions options =
+      parse_run(args, {"netlist", "out", "limits", "slew-ps", "liberty", "liberty-corner", "jobs"}, {"corner"});
+  if (!options.plain.empty()) throw UsageError("parity-chain takes no plain arguments");
+  const std::string netlist = options.required("netlist");
+  const fs::path folder = options.required("out");
+  ChainSetup setup;
+  setup.slew_ps = positive(options, "slew-ps", setup.slew_ps);
+  const auto named = options.lists.find("corner");
+  if (named == options.lists.end()) throw UsageError("missing --corner");
+  const std::string liberty = options.optional("liberty", "");
+  const std::string liberty_corner = options.optional("liberty-corner", "");
+  if (liberty.empty() != liberty_corner.empty()) throw UsageError("--liberty and --liberty-corner go together");
+  if (!liberty.empty() &&
+      std::find(named->second.begin(), named->second.end(), liberty_corner) == named->second.end()) {
+    throw UsageError("--liberty-corner must be one of the --corner names");
+  }
+
+  const CellEntry* entry = resolve({"rc_xor2f_1"}, cells).front();
+  if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
+  check_chain_logic(entry->logic());
+  if (!fs::is_regular_file(netlist)) throw std::runtime_error(netlist + ": no netlist");
+  if (!liberty.empty() && !fs::is_regular_file(liberty)) throw std::runtime_error(liberty + ": no Liberty file");
+
+  const std::string limits = options.optional("limits", "signoff/rung_clamp.limits.toml");
+  const std::vector<Corner> corners = read_corners(limits);
+  const SpecRow slowest_row = read_spec_row(limits, "footer_penalty_slowest");
+  const SpecRow mean_row = read_spec_row(limits, "footer_penalty_mean");
+  if (!slowest_row.max || !mean_row.max) throw std::runtime_error(limits + ": the footer penalty rows have no max");
+
+  // one ngspice run per corner, side by side
+  std::vector<Corner> chosen;
+  for (const std::string& name : named->second) chosen.push_back(find_corner(corners, name));
+  std::vector<ChainPenalty> chains(chosen.size());
+  const auto failed = run_jobs(chosen.size(), options.jobs(), [&](std::size_t index) {
+    chains[index] = run_parity_chain(netlist, entry->name, chosen[index], setup, folder / entry->name / chosen[index].name);
+  });
+  if (!failed.empty()) {
+    std::string message;
+    for (const std::string& error : failed) message += (message.empty() ? "" : "\n") + error;
+    throw std::runtime_error(message);
+  }
+
+  int missed = 0;
+  out << std::fixed;
+  for (std::size_t index = 0; index < chosen.size(); ++index) {
+    const Corner& corner = chosen[index];
+    const ChainPenalty& penalty = chains[index];
+    const std::string prefix = entry->name + " " + corner.name + " ";
+    out << prefix << "chain of " << setup.stages << ", input edge " << std::setprecision(1) << setup.slew_ps
+        << " ps 20-80%, footed against every footer shorted\n";
+    for (const ChainEdge& edge : penalty.edges) {
+      out << prefix << "input " << edge.edge << ": " << std::setprecision(1) << edge.footed_total() * 1e12
+          << " ps footed, " << edge.shorted_total() * 1e12 << " ps shorted, penalty " << std::setprecision(2)
+          << edge.penalty_pct() << "%\n";
+      for (const std::string version : {"footed", "shorted"}) {
+        out << prefix << "input " << edge.edge << " stages " << version << ":" << std::setprecision(1);
+        for (double stage : version == "footed" ? edge.footed : edge.shorted) out << " " << stage * 1e12;
+        out << " ps\n";
+      }
+      out << prefix << "input " << edge.edge << " stage penalties:" << std::setprecision(2);
+      for (std::size_t k = 0; k < edge.footed.size(); ++k) out << " " << edge.stage_penalty_pct(k);
+      out << " %\n";
+    }
+    const ChainEdge& slowest = penalty.slowest();
+    out << prefix << "slowest transition is the input " << slowest.edge << ", " << std::setprecision(2)
+        << slowest.penalty_pct() << "%; mean " << penalty.mean_pct() << "%\n";
+
+    // the rows bound each gate, and the paper sizes its footers to the same two figures
+    const double slowest_max = slowest_row.applies_at(corner.name) ? *slowest_row.max : HUGE_VAL;
+    const double mean_max = mean_row.applies_at(corner.name) ? *mean_row.max : HUGE_VAL;
+    for (const std::string& finding : chain_findings(penalty, slowest_max, mean_max)) {
+      out << prefix << finding << "\n";
+      ++missed;
+    }
+    if (corner.name != liberty_corner) continue;
+
+    const std::vector<StaEdge> timed = run_chain_sta(liberty, entry->name, setup, folder / entry->name / corner.name / "sta");
+    const std::size_t misses = compare_chain(prefix, penalty, timed, out);
+    if (misses != 0) out << prefix << "the chain and OpenSTA disagree on " << misses << " figures\n";
+    missed += static_cast<int>(misses);
+  }
+  return missed == 0 ? 0 : 1;
+}
+
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
   const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "jobs"});
   if (!options.plain.empty()) throw UsageError("devices takes no cell names");
@@ -576,6 +668,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "footer-point") return footer_point(args, out);
     if (command == "crosscheck") return crosscheck(args, out);
     if (command == "second-check") return second_check(args, cells, out);
+    if (command == "parity-chain") return parity_chain(args, cells, out);
     if (command == "devices") return devices(args, out, err);
     if (command == "widths") return widths(args, out, err);
     throw UsageError("unknown command '" + command + "'");

@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck` and `footer-point` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point` and `parity-chain` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -106,6 +106,26 @@ def main():
             "footer-point on a cell with no sleep device": (
                 [args.tool, "footer-point", "ungated", "--limits", limits, "--out", out, "--corner", "tt",
                  "--netlist", str(ROOT / "tests" / "cases" / "footer" / "ungated.spice")], ["has no sleep device"]),
+        })
+        schematic = str(ROOT / "cells" / "rc_xor2f_1" / "rc_xor2f_1.spice")
+        chain = [args.tool, "parity-chain", "--limits", limits, "--out", out]
+        cases.update({
+            "parity-chain without a corner": (chain + ["--netlist", schematic], ["missing --corner"]),
+            "parity-chain with a missing netlist": (
+                chain + ["--netlist", str(Path(work) / "absent.spice"), "--corner", "tt"], ["absent.spice", "no netlist"]),
+            "parity-chain at a corner the limits file lacks": (
+                chain + ["--netlist", schematic, "--corner", "hot"], ["no corner hot"]),
+            "parity-chain with a Liberty file and no corner for it": (
+                chain + ["--netlist", schematic, "--corner", "tt", "--liberty", str(Path(work) / "absent.lib")],
+                ["--liberty and --liberty-corner go together"]),
+            "parity-chain with a Liberty corner it does not run": (
+                chain + ["--netlist", schematic, "--corner", "tt", "--liberty", str(Path(work) / "absent.lib"),
+                         "--liberty-corner", "ss"], ["--liberty-corner must be one of the --corner names"]),
+            "parity-chain with a missing Liberty file": (
+                chain + ["--netlist", schematic, "--corner", "tt", "--liberty", str(Path(work) / "absent.lib"),
+                         "--liberty-corner", "tt"], ["absent.lib", "no Liberty file"]),
+            "parity-chain with a cell name": (
+                chain + ["rc_xor2f_1", "--netlist", schematic, "--corner", "tt"], ["takes no plain arguments"]),
         })
         passed = failed = 0
         for name, (command, words) in cases.items():
