@@ -49,7 +49,7 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the footer penalty over the grid with one point simulated again (`make footer-check`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the footer penalty over the grid with one point simulated again (`make footer-check`), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
 
 ## Device bins
 
@@ -129,7 +129,7 @@ hd cells carry hvtp from y = 1.25 um to their top edge, so that the flipped row 
 | src/cells | one generator per cell |
 | src/writers | GDS, Magic .mag and LEF writers |
 | src/sneak | flat SPICE reader and the schematic width check |
-| src/characterise | ngspice runs, the corner reader, the bin sweep, the characteriser and its Liberty and Verilog writers, the footer penalty and the leakage cross-check |
+| src/characterise | ngspice runs, the corner reader, the bin sweep, the characteriser and its Liberty and Verilog writers, the footer penalty, the parity chain and the leakage cross-check |
 
 ```
 build/cmake/rungclamp layout rc_invf_1 --out build

@@ -46,3 +46,51 @@ build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a speci
 Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its footer shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every device whose gate is SLEEP_B or SLEEP becomes a 1 mOhm resistor from its drain to its source. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean.
 
 `make footer-check` runs the same grid at tt and simulates entry (3, 4), 53 ps and 7.1 fF, again with the one-point deck of `make footer-point`, which puts both cells in one transient. The delays must agree within 2% and the footed energy within 10% or 0.2 fJ.
+
+## Parity chain
+
+"A Leakage Reduction Methodology for Distributed MTCMOS" (Section II, Figs. 3 to 5) tests local sleep devices on the critical path of a 32-bit parity checker. The second input of every XOR on that path is 0, so the path is a buffer chain, and each gate's sleep device is sized so that its slowest transition is less than 20% slower and the mean about 10%. `rungclamp parity-chain` (`make parity-chain`) builds the same path from rc_xor2f_1: eight gates in a chain, each with B at 0 and SLEEP_B high, and the last one loaded by the A input of a ninth gate, as the next level of the tree would load it. The same chain of the copy with every sleep device shorted (the rule of the footer penalty) sits in the same deck on the same input source.
+
+The input is an ideal ramp of 53 ps from 20% to 80% (the grid's third slew). It rises at 1 ns and falls one window later, and each edge gets a window of 2 ns plus the ramp plus 250 ps a stage. Every node of both chains, the ninth gate's output included, must lie within 10% of its new rail at the end of the window, or the run fails. A stage's delay runs from its input's 50% crossing to its output's, and the chain delay is the sum over the eight stages. The penalty of an edge is the footed chain delay over the shorted one, less one. The command prints both chains for both edges with their stage delays, the slowest transition (the edge with the larger penalty) and the mean of the two edges, and it fails when either is over the footer penalty rows of the limits file (20% and 10% at tt and ss). The largest time step is 5 ps. At 10 ps the chain delays moved by less than 0.1%.
+
+With `--liberty` the footed chain is also timed by OpenSTA from our Liberty at one corner, and `make parity-chain` does this with build/lib/rung_clamp__tt.lib at tt. The nine gates are written as structural Verilog, B and SLEEP_B are held by case analysis, the 53 ps edge is the input transition, and there is no wire load. OpenSTA reads a copy of the library with two changes to the chain cell, and the tables themselves are kept as they are.
+
+| change | reason |
+|---|---|
+| X's capacitance set to 0 | It is X's capacitance with the driver off. OpenSTA adds a driver's own pin capacitance to the net it drives, which for an awake driver counts X twice, because its tables already include it. |
+| only the timing group from A whose `when` holds with B low and SLEEP_B high is kept | OpenSTA honours a `when` under case analysis when it searches for paths, but it still takes the slew of every arc into X as X's slew, the arc from A with B high and the enable from SLEEP_B included. |
+
+Both matter. On the schematic's tt library (X at 1.8 fF rising and 53.8 fF falling, and the SLEEP_B enable at 606 ps of X transition), OpenSTA gives 2.15 ns for the rising chain and 5.64 ns for the falling one when it reads the library as it stands (a one-off run of the same script at commit 53dfae6). The chain delay of each edge must agree with OpenSTA's within 10%, and so must the 20% to 80% transition at the eighth gate's output. A missing or cut report, a stage that OpenSTA times on the other edge, or an error or warning from OpenSTA fails the check.
+
+The tolerance covers what a table model leaves out. OpenSTA loads each stage with the A capacitance of Liberty (4.39 fF, the charge over a 100 ps edge). In the chain, the next gate's nor node falls while its A rises, so its A input takes more charge on a rising edge and less on a falling one. One gate loaded by 4.38 fF (a one-off run of the tt deck cut down to that gate) rises in 182.5 ps and falls in 197.0 ps, within 0.7% of OpenSTA's first stage, so the rest of the difference is the load. A factor of 2 fails by far. The two edges' chain delays differ by only 13% at tt, so a swapped edge could pass on delay alone, but their transitions differ by a factor of 3, so it fails on the transition.
+
+### Results on the schematic
+
+The layout of rc_xor2f_1 is not drawn yet, so these figures come from its schematic, copied to build/extracted/rc_xor2f_1.spice. The run was `build/cmake/rungclamp parity-chain --netlist build/extracted/rc_xor2f_1.spice --corner tt --corner ss --liberty build/lib/rung_clamp__tt.lib --liberty-corner tt --out build/parity_chain --jobs 2` at commit 53dfae6, pinned to two cores, and the tt library came from `rungclamp characterise rc_xor2f_1 --corner tt --corner ss --out build` on the same copy. That run wrote the tt library and then stopped at the Verilog model, because the SLEEP_B enable of X has a negative cell_rise at 122 ps and 7.1 fF.
+
+| corner | input edge | footed | shorted | penalty |
+|---|---|---|---|---|
+| tt | rise | 1746.2 ps | 1738.4 ps | 0.45% |
+| tt | fall | 1543.7 ps | 1490.0 ps | 3.61% |
+| ss | rise | 2466.6 ps | 2435.2 ps | 1.29% |
+| ss | fall | 2217.5 ps | 2122.2 ps | 4.49% |
+
+The slowest transition is the falling edge at both corners, 3.61% at tt and 4.49% at ss, and the mean is 2.03% at tt and 2.89% at ss, far inside the paper's 20% and 10%. The first stage sees the ideal ramp and every later one sees the edge of the stage before, so from the second stage on each edge has one delay, equal within 0.2 ps down the chain.
+
+| corner | input edge | stage 1, footed and shorted | stages 2 to 8, footed and shorted |
+|---|---|---|---|
+| tt | rise | 193.6 ps, 196.0 ps | 221.8 ps, 220.3 ps |
+| tt | fall | 188.6 ps, 184.3 ps | 193.6 ps, 186.5 ps |
+| ss | rise | 254.6 ps, 254.7 ps | 316.0 ps, 311.5 ps |
+| ss | fall | 259.0 ps, 250.9 ps | 279.8 ps, 267.4 ps |
+
+On a rising edge the footer carries only the fall of nor, whose load is three gates inside the cell, and X rises through the pull-up. The footed first stage even rises 1.2% sooner at tt. Its nor falls 3.3 ps later, but the virtual ground, lifted by up to 80 mV meanwhile, raises the source of the nfet that holds X low, which then fights the pull-up less (a one-off run of the same deck with these measurements added). On a falling edge X itself falls through the footer with the next gate on it, and that costs 3.8% a stage at tt and 4.7% at ss.
+
+OpenSTA at tt, from the same run:
+
+| input edge | chain | OpenSTA | difference | last transition, chain and OpenSTA |
+|---|---|---|---|---|
+| rise | 1746.2 ps | 1643.2 ps | +6.3% | 167.5 ps, 162.5 ps (+3.1%) |
+| fall | 1543.7 ps | 1562.3 ps | -1.2% | 52.8 ps, 52.2 ps (+1.2%) |
+
+The run took 27 s on the two cores, the two corners side by side, each one ngspice process.

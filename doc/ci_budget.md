@@ -20,3 +20,5 @@ CI must finish within 60 minutes on 2 cores. The whole of `.ci/run` on a clean c
 | total | 49 min | 309 s |
 
 The packages were already on the machine in this run, so 0 s covers only the check that each package of scripts/debian-packages is present. A fresh machine also downloads and installs them, which this run did not measure. Each ngspice run loads the kit's models in about 6 s, which sets most of the middle steps. The characteriser runs about 170 transients and 4 operating points per cell and corner, 23 s of one core at tt. All three corners are characterised with the full 7 x 7 grid, so no corner or point was cut. At that rate the plan's twelve cells would take about 7 minutes on 2 cores, inside the 11 minutes the plan gives, though cells with more inputs have more arcs and take longer. Bench footer_delay runs two ngspice processes of 49 transients for each corner, 15 s at tt and 13 s at ss in `signoff sim` pinned the same way, and `make check` skips characterisation when its inputs have not changed since `make`.
+
+`make parity-chain` came after that run. It needs the extracted netlist and the tt Liberty of rc_xor2f_1, which the build does not make until the cell's layout is drawn, so it has no time from `.ci/run` yet. Its command alone, on the schematic of rc_xor2f_1 at commit 53dfae6 pinned to two cores (taskset -c 4,5), took 27 s, with one ngspice process for tt and one for ss side by side and one OpenSTA run. Its unit tests add about 10 s to one ctest slot, for the case where ngspice stops on a missing model.
