@@ -27,8 +27,10 @@ constexpr double tiny_load_ff = 1e-3;
 
 double ramp_ps(double slew_ps) { return slew_ps / 0.6; }
 
-// Time each input edge gets: the ramp, 2 ns, and 50 ps per fF for the output to settle
-double window_ps(double slew_ps, double load_ff) { return 2000 + ramp_ps(slew_ps) + 50 * load_ff; }
+// Time each input edge gets: the ramp, 2 ns, and 150 ps per fF for the output to
+// settle. rc_xor2f_1's series pull-up takes 7.9 ns from A's edge to 80% of X at
+// 100 fF at tt, and still stands at 89% of vdd after 12 ns at ss.
+double window_ps(double slew_ps, double load_ff) { return 2000 + ramp_ps(slew_ps) + 150 * load_ff; }
 
 std::string node_name(const std::string& prefix, const std::string& pin) { return prefix + "_" + lowercase(pin); }
 

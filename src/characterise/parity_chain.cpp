@@ -65,7 +65,7 @@ void check_chain_logic(const CellLogic& logic) {
 }
 
 double chain_window_ps(const ChainSetup& setup) {
-  return 2000 + ramp_ps(setup) + 250 * static_cast<double>(setup.stages);
+  return 2000 + ramp_ps(setup) + 600 * static_cast<double>(setup.stages);
 }
 
 std::string parity_chain_deck(const std::string& netlist_path, const std::string& cell, const Corner& corner,
@@ -101,6 +101,13 @@ std::string parity_chain_deck(const std::string& netlist_path, const std::string
     for (std::size_t k = 1; k <= setup.stages + 1; ++k) {
       deck << instance(*subckt, netlist_path, version, k, version == std::string("footed") ? cell : reference);
     }
+  }
+
+  // Every output starts low with the input. Without these, the operating point
+  // of the chain with low gmin needs true gmin stepping, and its warning fails
+  // the run.
+  for (const std::string version : versions) {
+    for (std::size_t k = 1; k <= setup.stages + 1; ++k) deck << ".nodeset v(" << node(version, k) << ")=0\n";
   }
 
   // A largest step of 5 ps instead of the characteriser's fiftieth of the ramp

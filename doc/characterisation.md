@@ -25,7 +25,7 @@ The slews are the kit's own index, because a cell in a row is driven by hd cells
 
 ## Measurements
 
-Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. Each edge gets a window of 2 ns plus the ramp plus 50 ps per fF of load, and the output must lie within 10% of its rail at the end of it, or the run fails. The largest time step is a fiftieth of the ramp, and never under 1 ps.
+Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. Each edge gets a window of 2 ns plus the ramp plus 150 ps per fF of load, and the output must lie within 10% of its rail at the end of it, or the run fails. The largest time step is a fiftieth of the ramp, and never under 1 ps.
 
 A load run toggles one input twice at every grid point. An edge that enables a floating output goes first, and the run starts with the pin at its level after that edge, so the output is driven to the rail it will end at. The pin then moves to the level before the edge, which floats the output, a 1 ohm switch pulls the output to the other rail from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The cell's inner nodes, the virtual ground in particular, are then where a real sleep of that length leaves them. An enable from an operating point with the output held at the other rail instead puts the virtual ground of rc_invf_1 near VPWR, and the wake-up came out 8.5 ps slower than signoff's simulation at ff (650 ps, 1.2 fF).
 
@@ -53,7 +53,7 @@ Bench footer_delay characterises each footed cell's awake data arcs and the same
 
 "A Leakage Reduction Methodology for Distributed MTCMOS" (Section II, Figs. 3 to 5) tests local sleep devices on the critical path of a 32-bit parity checker. The second input of every XOR on that path is 0, so the path is a buffer chain, and each gate's sleep device is sized so that its slowest transition is less than 20% slower and the mean about 10%. `rungclamp parity-chain` (`make parity-chain`) builds the same path from rc_xor2f_1: eight gates in a chain, each with B at 0 and SLEEP_B high, and the last one loaded by the A input of a ninth gate, as the next level of the tree would load it. The same chain of the copy with every sleep device shorted (the rule of the footer penalty) sits in the same deck on the same input source.
 
-The input is an ideal ramp of 53 ps from 20% to 80% (the grid's third slew). It rises at 1 ns and falls one window later, and each edge gets a window of 2 ns plus the ramp plus 250 ps a stage. Every node of both chains, the ninth gate's output included, must lie within 10% of its new rail at the end of the window, or the run fails. A stage's delay runs from its input's 50% crossing to its output's, and the chain delay is the sum over the eight stages. The penalty of an edge is the footed chain delay over the shorted one, less one. The command prints both chains for both edges with their stage delays, the slowest transition (the edge with the larger penalty) and the mean of the two edges, and it fails when either is over the footer penalty rows of the limits file (20% and 10% at tt and ss). The largest time step is 5 ps. At 10 ps the chain delays moved by less than 0.1%.
+The input is an ideal ramp of 53 ps from 20% to 80% (the grid's third slew). It rises at 1 ns and falls one window later, and each edge gets a window of 2 ns plus the ramp plus 600 ps a stage. Every node of both chains, the ninth gate's output included, must lie within 10% of its new rail at the end of the window, or the run fails. A stage's delay runs from its input's 50% crossing to its output's, and the chain delay is the sum over the eight stages. The penalty of an edge is the footed chain delay over the shorted one, less one. The command prints both chains for both edges with their stage delays, the slowest transition (the edge with the larger penalty) and the mean of the two edges, and it fails when either is over the footer penalty rows of the limits file (20% and 10% at tt and ss). The largest time step is 5 ps. At 10 ps the chain delays moved by less than 0.1%.
 
 With `--liberty` the footed chain is also timed by OpenSTA from our Liberty at one corner, and `make parity-chain` does this with build/lib/rung_clamp__tt.lib at tt. The nine gates are written as structural Verilog, B and SLEEP_B are held by case analysis, the 53 ps edge is the input transition, and there is no wire load. OpenSTA reads a copy of the library with two changes to the chain cell, and the tables themselves are kept as they are.
 
