@@ -1,5 +1,5 @@
 * rc_xor2f_1 XOR2 with a local footer: a NOR2 and an AOI21, every logic nfet on the virtual ground
-* smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um
+* smallest widths: nfet_01v8 0.42 um at L 0.15 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um
 * Asleep, the footer is off and XMPC holds X at VPWR in every input state.
 
 .subckt rc_xor2f_1 A B SLEEP_B VGND VNB VPB VPWR X
@@ -21,11 +21,15 @@ XMN5 s A vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
 * output clamp, on while asleep
 XMPC X SLEEP_B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
 
-* footer, five fingers at a sleep point
-XMF1 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMF2 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMF3 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMF4 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
-XMF5 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
+* footer, nine fingers at a sleep point
+XMF1 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF2 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF3 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF4 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF5 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF6 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF7 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF8 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMF9 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .ends

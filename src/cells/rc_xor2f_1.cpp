@@ -22,7 +22,7 @@ namespace rungclamp {
 
 namespace {
 
-constexpr Coord cell_sites = 15;
+constexpr Coord cell_sites = 19;
 
 constexpr Coord ndiff_y0 = 370;
 constexpr Coord ndiff_y1 = 790;
@@ -40,16 +40,21 @@ constexpr Coord p_overhang = (p_gate_length - gate_length) / 2;
 // notch above a contact pad.
 constexpr Coord widen_y = 1250;
 
-// left edges of the nfet gates, the clamp's pfet and the footer fingers
-constexpr Coord c0 = 3195;
-constexpr Coord c1 = 3725;
-constexpr Coord c2 = 4290;
-constexpr Coord c3 = 4770;
-constexpr Coord c5 = 6040;
-constexpr Coord clamp = 2600;
-constexpr Coord footer_right = 2330;
-constexpr Coord footer_pitch = 460;
-constexpr int footers = 5;
+// left edges of the nfet gates, the clamp's pfet and the footer fingers. C5's
+// pfet stands on an island to the right of its nfet, so the nor diffusion
+// between C3 and C5 stays narrow.
+constexpr Coord shift = 1840;
+constexpr Coord c0 = 3195 + shift;
+constexpr Coord c1 = 3725 + shift;
+constexpr Coord c2 = 4290 + shift;
+constexpr Coord c3 = 4770 + shift;
+constexpr Coord c5 = c3 + 460;
+constexpr Coord c5_pfet = 5860 + shift;
+constexpr Coord clamp = 2600 + shift;
+constexpr Coord footer_length = 150;
+constexpr Coord footer_right = c0 - 685 - footer_length;
+constexpr Coord footer_pitch = 280 + footer_length;
+constexpr int footers = 9;
 
 // contacts at the strip ends keep 0.06 um of diffusion beyond them (licon.5c)
 constexpr Coord end_enclosure = 60;
@@ -77,12 +82,15 @@ constexpr Coord met1_end = 60;
 // footer fingers from the left
 Coord footer_left(int finger) { return footer_right - footer_pitch * (footers - 1 - finger); }
 
-// strip from left-edge gate positions, with the given regions at the ends
-MosStack strip(Coord x0, Coord y0, Coord y1, const std::vector<Coord>& gates, Coord length, Coord end) {
+// strip from the left edges and lengths of its gates, with the given region at its right end
+MosStack strip(Coord x0, Coord y0, Coord y1, const std::vector<Coord>& gates, const std::vector<Coord>& lengths,
+               Coord end) {
   std::vector<Coord> widths = {gates.front() - x0};
-  for (std::size_t gate = 1; gate < gates.size(); ++gate) widths.push_back(gates[gate] - gates[gate - 1] - length);
+  for (std::size_t gate = 1; gate < gates.size(); ++gate) {
+    widths.push_back(gates[gate] - gates[gate - 1] - lengths[gate - 1]);
+  }
   widths.push_back(end);
-  return MosStack(x0, y0, y1, widths, std::vector<Coord>(gates.size(), length));
+  return MosStack(x0, y0, y1, widths, lengths);
 }
 
 // poly pad with a licon at (cut_x, poly_cut_y); the pad runs from x0 to x1
@@ -120,17 +128,25 @@ Cell make_rc_xor2f_1(const Kit& kit) {
 
   // n strip: the footer fingers, then C0 C1 C2 C3 C5
   std::vector<Coord> n_gates;
-  for (int finger = 0; finger < footers; ++finger) n_gates.push_back(footer_left(finger));
-  for (Coord x : {c0, c1, c2, c3, c5}) n_gates.push_back(x);
-  const MosStack n_strip = strip(footer_left(0) - strip_end, ndiff_y0, ndiff_y1, n_gates, gate_length, strip_end);
+  std::vector<Coord> n_lengths;
+  for (int finger = 0; finger < footers; ++finger) {
+    n_gates.push_back(footer_left(finger));
+    n_lengths.push_back(footer_length);
+  }
+  for (Coord x : {c0, c1, c2, c3, c5}) {
+    n_gates.push_back(x);
+    n_lengths.push_back(gate_length);
+  }
+  const MosStack n_strip = strip(footer_left(0) - strip_end, ndiff_y0, ndiff_y1, n_gates, n_lengths, strip_end);
   cell.add(Layer::Diff, n_strip.diffusion());
 
-  // p strip: the clamp to C3, and C5 on an island beyond the break
+  // p strip: the clamp to C3, and C5's pfet on an island beyond a break
   const std::vector<Coord> p_gates = {clamp, c0 - p_overhang, c1 - p_overhang, c2 - 2 * p_overhang,
                                       c3 - p_overhang};
-  const MosStack p_strip = strip(clamp - strip_end, pdiff_y0, pdiff_y1, p_gates, p_gate_length, 320);
+  const MosStack p_strip =
+      strip(clamp - strip_end, pdiff_y0, pdiff_y1, p_gates, std::vector<Coord>(p_gates.size(), p_gate_length), strip_end);
   const MosStack p_island =
-      strip(c5 - p_overhang - strip_end, pdiff_y0, pdiff_y1, {c5 - p_overhang}, p_gate_length, strip_end);
+      strip(c5_pfet - strip_end, pdiff_y0, pdiff_y1, {c5_pfet}, {p_gate_length}, strip_end);
   cell.add(Layer::Diff, p_strip.diffusion());
   cell.add(Layer::Diff, p_island.diffusion());
 
@@ -146,12 +162,15 @@ Cell make_rc_xor2f_1(const Kit& kit) {
   column(p_strip, 2, c1, p_poly_y1, "B");
   column(p_strip, 3, c2, a_bar_y1, "A");
   column(p_strip, 4, c3, p_poly_y1, "B");
-  column(p_island, 0, c5, a_bar_y1, "A");
+  // C5 runs from its nfet across the channel to its pfet on the island
+  cell.add(Layer::Poly, {c5, n_poly_y0, c5 + gate_length, widen_y}, "A");
+  cell.add(Layer::Poly, {c5, poly_cut_y - li1_over_cut, p_island.gate_right(0), widen_y}, "A");
+  cell.add(Layer::Poly, {p_island.gate_left(0), widen_y, p_island.gate_right(0), a_bar_y1}, "A");
   cell.add(Layer::Poly, {p_strip.gate_left(3), a_bar_y0, p_island.gate_right(0), a_bar_y1}, "A");
 
   // footer fingers and the clamp's gate on the SLEEP_B bar
   for (int finger = 0; finger < footers; ++finger) {
-    cell.add(Layer::Poly, {footer_left(finger), n_poly_y0, footer_left(finger) + gate_length, sleep_bar_y1},
+    cell.add(Layer::Poly, {footer_left(finger), n_poly_y0, footer_left(finger) + footer_length, sleep_bar_y1},
              "SLEEP_B");
   }
   cell.add(Layer::Poly, {footer_left(0), sleep_bar_y0, p_strip.gate_right(0), sleep_bar_y1}, "SLEEP_B");
@@ -167,7 +186,8 @@ Cell make_rc_xor2f_1(const Kit& kit) {
   const Coord nor_cut_x = c0 + 50;
   const Coord b1_cut_x = c1 + 50;
   const Coord b2_cut_x = c3 + gate_length - 50 - cut_size;
-  const Coord a_cut_x = c5 + 5;
+  const Coord a_track = row.track_x(16);
+  const Coord a_cut_x = a_track - cut_size / 2;
   poly_pad(cell, bar_cut_x - 50, bar_cut_x + cut_size + 50, bar_cut_x, "SLEEP_B");
   poly_pad(cell, c0, nor_cut_x + cut_size + 50, nor_cut_x, "nor");
   poly_pad(cell, c1, b1_cut_x + cut_size + 50, b1_cut_x, "B");
@@ -186,16 +206,18 @@ Cell make_rc_xor2f_1(const Kit& kit) {
   }
 
   // vgndv: the footer drains, C0's source, C2|C3 and C5's source on a met1 strap
-  const Coord vgndv_xs[] = {n_strip.sd_left(1) + cut_to_gate, n_strip.sd_left(3) + cut_to_gate,
-                            n_strip.sd_left(5) + cut_to_gate, c2 + gate_length + cut_to_gate,
-                            c5 + gate_length + cut_to_gate};
-  for (Coord x : vgndv_xs) vgndv_contact(cell, x, x == vgndv_xs[2]);
-  cell.add(Layer::Met1, {vgndv_xs[0] - met1_end, v_mcon_y - 30, vgndv_xs[4] + cut_size + met1_end,
+  std::vector<Coord> vgndv_xs;
+  for (int region = 1; region <= footers; region += 2) vgndv_xs.push_back(n_strip.sd_left(region) + cut_to_gate);
+  const Coord c0_source = vgndv_xs.back();
+  vgndv_xs.push_back(c2 + gate_length + cut_to_gate);
+  vgndv_xs.push_back(c5 + gate_length + cut_to_gate);
+  for (Coord x : vgndv_xs) vgndv_contact(cell, x, x == c0_source || x == vgndv_xs.back());
+  cell.add(Layer::Met1, {vgndv_xs.front() - met1_end, v_mcon_y - 30, vgndv_xs.back() + cut_size + met1_end,
                          v_mcon_y + cut_size + 30});
 
   // X: p contact between the clamp and C0, down to the n strip and over C0
   // to its n contact
-  const Coord x_track = row.track_x(6);
+  const Coord x_track = row.track_x(10);
   const Coord x_p_cut = x_track - cut_size / 2;
   const Coord x_n_cut = c0 + gate_length + cut_to_gate;
   diff_contacts(cell, x_p_cut, {p_cut_y});
@@ -206,16 +228,22 @@ Cell make_rc_xor2f_1(const Kit& kit) {
                 {x_track - 85, row.track_y(3) - 85, x_track + 85, row.track_y(3) + 85}});
 
   // nor: n contact and p contact joined by one column, the C0 gate on met1
-  const Coord nor_x = c3 + gate_length + 125;
-  diff_contacts(cell, nor_x, {n_cut_y, p_cut_y});
-  cell.add(Layer::Li1, {nor_x, n_cut_y - li1_over_cut, nor_x + cut_size, p_cut_y + cut_size + li1_over_cut}, "nor");
-  cell.add(Layer::Mcon, cut_at(nor_x, channel_mcon_y));
+  const Coord nor_x = c3 + gate_length + cut_to_gate;
+  const Coord nor_p_x = p_strip.gate_right(4) + cut_to_gate;
+  diff_contacts(cell, nor_x, {n_cut_y});
+  diff_contacts(cell, nor_p_x, {p_cut_y});
+  // Across the channel the column keeps 0.17 um clear of C3's B contact.
+  const Coord nor_channel_x = b2_cut_x + cut_size + 170;
+  cell.add(Layer::Li1, {nor_x, n_cut_y - li1_over_cut, nor_x + cut_size, v_cut_y + cut_size}, "nor");
+  cell.add(Layer::Li1, {nor_channel_x, n_cut_y - li1_over_cut, nor_channel_x + cut_size, p_cut_y + cut_size}, "nor");
+  cell.add(Layer::Li1, {nor_p_x, p_cut_y - li1_over_cut, nor_p_x + cut_size, p_cut_y + cut_size + li1_over_cut}, "nor");
+  cell.add(Layer::Mcon, cut_at(nor_channel_x, channel_mcon_y));
   channel_mcon(cell, nor_cut_x, poly_cut_y - li1_over_cut, "nor");
-  cell.add(Layer::Met1, {nor_cut_x - met1_end, channel_mcon_y - 30, nor_x + cut_size + met1_end,
+  cell.add(Layer::Met1, {nor_cut_x - met1_end, channel_mcon_y - 30, nor_channel_x + cut_size + met1_end,
                          channel_mcon_y + cut_size + 30});
 
   // B: both contacts on one li1 bar across C2
-  const Coord b_track = row.track_x(8);
+  const Coord b_track = row.track_x(12);
   cell.add(Layer::Li1, {b1_cut_x - li1_over_cut, poly_cut_y, b2_cut_x + cut_size, poly_cut_y + cut_size}, "B");
   cell.add(Layer::Li1, {b2_cut_x, poly_cut_y - li1_over_cut, b2_cut_x + cut_size, poly_cut_y + cut_size + li1_over_cut},
            "B");
@@ -223,9 +251,9 @@ Cell make_rc_xor2f_1(const Kit& kit) {
   cell.add_pin({"B", Direction::Input, Use::Signal, Layer::Li1,
                 {b_track - 85, row.track_y(3) - 85, b_track + 85, row.track_y(3) + 85}});
 
-  // A: contact on C5, widened right to its pin track
-  const Coord a_track = row.track_x(13);
-  cell.add(Layer::Li1, {a_cut_x - li1_over_cut, poly_cut_y, a_track + 85, poly_cut_y + cut_size}, "A");
+  // A: contact on C5's run across the channel, under its pin track
+  cell.add(Layer::Li1, {a_cut_x - li1_over_cut, poly_cut_y, a_cut_x + cut_size + li1_over_cut, poly_cut_y + cut_size},
+           "A");
   cell.add(Layer::Li1, {a_track - 85, poly_cut_y, a_track + 85, row.track_y(3) + 85}, "A");
   cell.add_pin({"A", Direction::Input, Use::Signal, Layer::Li1,
                 {a_track - 85, row.track_y(3) - 85, a_track + 85, row.track_y(3) + 85}});
