@@ -2,7 +2,7 @@
 
 # Device bins
 
-These tables come from `rungclamp devices --limits signoff/rung_clamp.limits.toml --cells cells` on the kit's combined models ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners tt, ss, ff, sf, fs and sf_cold of the limits file. The schematics read were cells/rc_invf_1/rc_invf_1.spice.
+These tables come from `rungclamp devices --limits signoff/rung_clamp.limits.toml --cells cells` on the kit's combined models ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners tt, ss, ff, sf, fs and sf_cold of the limits file. The schematics read were cells/rc_invf_1/rc_invf_1.spice, cells/rc_xor2f_1/rc_xor2f_1.spice.
 
 They were made with ngspice-45 and the kit sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811), and another ngspice or kit changes them.
 
@@ -16,7 +16,7 @@ Junction leakage is taken from three off devices with vdd across the drain junct
 
 Not every junction figure can be told from the channel current. The kit puts rsh times nrd in series with each drain, and ngspice finds the drain current as the difference of two currents near vdd divided by that resistance. So the current of a junction device comes out in whole rounding units of vdd / (rsh * nrd), which are 2^-61 to 2^-58 A (0.4 to 3.5 aA) in this sweep and far coarser than the 15 digits printed. We take the step of the three devices as the coarsest power of two of which their currents are all whole multiples, which can overstate the step but never understates it. A figure is given when it is more than 100 steps and more than 1e-12 of the current of the first device, so rounding moves it by 1 % at most. Otherwise it is marked < with the larger of the two bounds. When neither point of a type gives a figure, the smaller bound is given, because the junction leaks less than both. At -40 C every area and edge figure is a bound, and so is the pfet area figure at every corner but ss.
 
-Sleep points are sought for nfet_01v8 and pfet_01v8_hvt at every swept width and at L = 0.15, 0.18, 0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger swept width at the same L. It is a sleep point when the judged figure is strictly below the off current per um of every logic point at every corner. Logic points are the (type, W, L) of every device in the schematics whose gate is not SLEEP_B or SLEEP. `make devices` fails when a device with a sleep gate is not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are rounded to three significant figures, and the judgement uses the unrounded figures.
+Sleep points are sought for nfet_01v8 and pfet_01v8_hvt at every swept width and at L = 0.15, 0.18, 0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger swept width at the same L. It is a sleep point when the judged figure is strictly below the off current per um of every logic point at every corner. A sleep device is one that is off while its cell sleeps, an nfet gated by SLEEP_B or a pfet gated by SLEEP. Logic points are the (type, W, L) of every other device in the schematics, a pfet gated by SLEEP_B included, because it is off while awake. `make devices` fails when a sleep device is not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are rounded to three significant figures, and the judgement uses the unrounded figures.
 
 ## Off and on current per um
 
