@@ -2,7 +2,7 @@ Leakage of every input state asleep and awake, beside the nearest kit cell
 
 * Every state is its own instance with its own VPWR and VPB sources, and its
 * leakage is vdd x (current out of both). Outputs have no load, so a sleeping
-* output floats. Inputs are tied to hi or 0.
+* output floats unless a clamp holds it. Inputs are tied to hi or 0.
 vhi hi 0 {vdd}
 vsupply vdd 0 {vdd}
 

@@ -268,3 +268,63 @@ Building the characteriser and running it against signoff's models checks turned
      - Not fixed in this release, which characterises rc_invf_1 only. A legal pair must switch as one edge, and the cell model must take a second switch pin and a virtual power rail, before the MUX2 is characterised.
      - rc_mux2fh_1's characterisation (plan:cell:rc_mux2fh_1).
 
+
+rc_xor2f_1
+----------
+
+Drawing the XOR2 of the paper's parity checker turned up the cases below. The cell is a NOR2 feeding an AOI21, every logic nfet on one virtual ground behind nine nfet_01v8 fingers of 0.42/0.15 um, with a pfet_01v8 clamp from VPWR to X gated by SLEEP_B. The clamp changes the plan's sleep behaviour for this cell (its output is held high asleep and never floats), so the change had an independent review, which worked its cases in one-thread ngspice decks on the extracted netlists of the fifteen-site version of commit 6a1d3f8 and read the code. Its decks are not kept, and its figures name it as the clamp review. Other figures are from `signoff run`, bench footer_delay or one-off decks on the extracted netlist of the commit named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - With no sleep device on the NOR output (nor), asleep with A != B, nor floats low and keeps the AOI21 pull-up on, so X stays at VPWR while nor drifts (schematic operating points: nor 1.43 V at tt and 0.57 V at ff, X at VPWR at every corner). A Liberty with three_state "!SLEEP_B" is then false, and one that drives X high for A != B needs enable arcs with SLEEP_B low that wait on nor discharging into the floating virtual ground.
+     - high
+     - The clamp holds X at VPWR in every state asleep, and Liberty and Verilog say X = (A ^ B) | !SLEEP_B with no three_state.
+     - signoff logic at every corner, 19 items at commit 3aa2e06.
+   * - X2
+     - A pfet gated by SLEEP_B that held nor high (the first fix tried) left X pulled towards VPWR through it, an NOR nfet, the virtual ground and the output nfet. Against signoff's pull to 0 V, X read 0.427 V at tt, 0.285 V at ss and 0.552 V at ff where the model said z (`signoff run --only logic` at commit 81efe0c with that pull-up).
+     - high
+     - Replaced by the output clamp (X1).
+     - signoff logic.
+   * - X3
+     - The bin sweep took every device with SLEEP_B or SLEEP on its gate as a sleep device, so the clamp, a pfet_01v8, would need a sleep point and none exists. The footer bench's reference replaced it with 1 mOhm too, which ties X to VPWR.
+     - medium
+     - A sleep device is one that is off asleep, an nfet gated by SLEEP_B or a pfet gated by SLEEP. The clamp is a logic point at 0.5/0.25 um, an existing one, and stays in the reference.
+     - DeviceBins.ReadsDrawnDevicesAndSleepGates, FooterShort.KeepsAPullUpThatIsOnWhileAsleep, `make devices`.
+   * - X4
+     - With five footer fingers of 0.42/0.18 um, bench footer_delay gave 36.9% at tt (A rising with B high, 1.5 ns input edge, 1.2 fF: 34.6 ps footed against 25.3 ps shorted, `signoff run` at commit 4d36b42). X discharges through the footer while the input crosses slowly and lifts the virtual ground by about 11 mV, which moves the switching point. Six and seven fingers gave 30.8% and 26.4%, and the stack at L = 0.25 um 27.6% with the worst edge moving to B (bench footer_delay on edited netlists). More fingers add drain junction on the virtual ground, and the hot sleep row had 5% left.
+     - high
+     - Nine fingers of 0.42/0.15 um, a listed sleep point with 13% more current per um, and the nor diffusion narrowed from 1.09 to 0.28 um by moving C5's pfet to an island of its own. The slowest penalty is 18.5% at tt and 5.3% at ss, and sleep leakage at ss 0.933 times xor2_1 (commit 3aa2e06).
+     - Bench footer_delay and bench leakage at tt and ss.
+   * - X5
+     - X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pull-up. Into 100 fF it rises in 4.69 ns against 1.63 ns at tt (2.9 times), its 20% to 80% slew reaches 6.1 ns (7.8 ns at ss) while the slew index ends at 1.5 ns, and the characteriser's window of 2 ns plus 50 ps per fF left X short of its rail at 100 fF (clamp review, and `rungclamp characterise` at commit 6a1d3f8). Pfets of 0.5/0.18 um rose 1.5 times slower than xor2_1 at 7.1 fF but leaked 22 pW awake at tt and 413 pW at ss, 7 and 24 times xor2_1 (one-off operating point on the extracted netlist of commit 81efe0c).
+     - medium
+     - The pfets stay at 0.5/0.25 um, rc_invf_1's logic point. Windows are 150 ps per fF. max_capacitance is now the load at which an output transition reaches the largest slew index, so a timer never extrapolates a table. The weak pull-up itself is not fixed in this release. A doubled AOI21 pull-up is the next drawing of the cell.
+     - The characteriser's settle check, LoadWithinSlew, and the datasheet in doc/cells.md.
+   * - X6
+     - A SLEEP_B glitch while awake drives X high through the clamp. With A = B = 0 and 7.1 fF at tt, a 200 ps dip to 0 V takes X to 0.77 V, a 500 ps dip to 1.68 V, and a 2 ns dip to 0.6 V to 1.25 V, where without the clamp X stays at 0.017 V (clamp review).
+     - medium
+     - None in the cell short of removing the clamp. doc/cells.md says that SLEEP_B must be glitch-free, and signal-integrity checks must treat it as a data input.
+     - The datasheet note. No bench bounds it yet.
+   * - X7
+     - A slow or mid-rail SLEEP_B turns the clamp and the footer on together. Per cell, 4.6 uA flows at SLEEP_B = 0.70 V at tt (7.3 uA at ff), above 10% of that from 0.58 to 0.96 V, and a 10 ns SLEEP_B edge draws 4.7 fC from VPWR against 1.4 fC without the clamp. The wake-up delay goes negative at slow edges (-32 ps at 1.5 ns and 0.5 fF at tt) (clamp review).
+     - low
+     - SLEEP_B's max_transition is the largest slew index, 1.5 ns, and doc/cells.md gives the crowbar charge.
+     - The datasheet note.
+   * - X8
+     - Counting the clamp as a logic point keeps a low-leakage clamp out. A pfet_01v8_hvt 0.65/0.25 um clamp would cut the awake leakage from 2.74 to 1.93 times xor2_1 at tt, but as a logic point it sets the bar at 0.345 pA per um at ss and no footer finger is then a sleep point (clamp review).
+     - low
+     - None in this release. A device that is on asleep could be left out of both lists and bounded by the awake row, which is a change of the plan's bin rule.
+     - None yet.
+   * - X9
+     - X's related_ground_pin is the virtual ground, which is off asleep while the function drives X to VPWR, so a power-aware tool may read X as corrupted asleep. The plan's "Sleep behaviour and views" still says that footed outputs float (clamp review).
+     - low
+     - The README and doc/cells.md state the clamp. The plan section is not ours to edit and is listed in the closing note of this work.
+     - None.

@@ -24,22 +24,22 @@ module rc_xor2f_1 (
 
   specify
     // cell_rise and cell_fall of A to X when !B&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!B && SLEEP_B) (A => X) = (0.466, 0.369);
+    if (!B && SLEEP_B) (A => X) = (0.466, 0.345);
 
     // cell_rise and cell_fall of A to X when B&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (B && SLEEP_B) (A => X) = (0.540, 0.128);
+    if (B && SLEEP_B) (A => X) = (0.538, 0.124);
 
     // cell_rise and cell_fall of B to X when !A&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!A && SLEEP_B) (B => X) = (0.484, 0.347);
+    if (!A && SLEEP_B) (B => X) = (0.482, 0.322);
 
     // cell_rise and cell_fall of B to X when A&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (A && SLEEP_B) (B => X) = (0.499, 0.130);
+    if (A && SLEEP_B) (B => X) = (0.497, 0.127);
 
     // cell_rise and cell_fall of SLEEP_B to X when !A&!B at slew 0.122 ns, load 7.1 fF
-    if (!A && !B) (SLEEP_B => X) = (0.341, 0.095);
+    if (!A && !B) (SLEEP_B => X) = (0.374, 0.081);
 
     // cell_rise and cell_fall of SLEEP_B to X when A&B at slew 0.122 ns, load 7.1 fF
-    if (A && B) (SLEEP_B => X) = (0.393, 0.127);
+    if (A && B) (SLEEP_B => X) = (0.415, 0.109);
   endspecify
 
 endmodule

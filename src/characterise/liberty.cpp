@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -330,11 +331,19 @@ class Writer {
     if (!pin.three_state.empty()) out_ << "            three_state : \"" << pin.three_state << "\";\n";
     out_ << "            power_down_function : \"(!VPWR + VGND)\";\n";
 
-    double max_load = 0;
-    for_each_table(pin, [&](const Table& table, const std::string&, bool) {
-      max_load = std::max(max_load, table.index_2.back());
-    });
-    if (max_load > 0) out_ << "            max_capacitance : " << liberty_number(max_load, where + ": largest load") << ";\n";
+    // max_capacitance stops where an output transition leaves the slew index,
+    // so a timer never extrapolates a table. A disable arc's transition is the
+    // time its held current takes to fall, not an output slew.
+    double max_load = std::numeric_limits<double>::infinity();
+    for (const TimingArc& arc : pin.timing) {
+      if (arc.type == ArcType::three_state_disable) continue;
+      for (const auto& transition : {arc.rise_transition, arc.fall_transition}) {
+        if (transition) max_load = std::min(max_load, load_within_slew(*transition, max_slew_));
+      }
+    }
+    if (std::isfinite(max_load)) {
+      out_ << "            max_capacitance : " << liberty_number(max_load, where + ": load limit") << ";\n";
+    }
 
     for (const TimingArc& arc : pin.timing) {
       out_ << "            timing () {\n";
@@ -418,6 +427,24 @@ const PinModel& CellModel::pin(const std::string& pin_name) const {
     if (candidate.name == pin_name) return candidate;
   }
   throw LibertyError(name + ": no pin " + pin_name);
+}
+
+double load_within_slew(const Table& transition, double max_slew) {
+  transition.check("transition table");
+  double limit = transition.index_2.back();
+  for (const std::vector<double>& row : transition.values) {
+    for (std::size_t load = 0; load < row.size(); ++load) {
+      if (row[load] <= max_slew) continue;
+      double row_limit = transition.index_2.front();
+      if (load > 0) {
+        const double share = (max_slew - row[load - 1]) / (row[load] - row[load - 1]);
+        row_limit = transition.index_2[load - 1] + share * (transition.index_2[load] - transition.index_2[load - 1]);
+      }
+      limit = std::min(limit, row_limit);
+      break;
+    }
+  }
+  return limit;
 }
 
 std::string write_liberty(const LibraryModel& library) { return Writer(library).text(); }

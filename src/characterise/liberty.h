@@ -100,6 +100,12 @@ std::string write_liberty(const LibraryModel& library);
 // so neither ever reaches a library or a model.
 std::string liberty_number(double value, const std::string& what);
 
+// The largest load at which the transition of a table stays within max_slew
+// for every input slew, interpolated between the loads of the grid: the
+// table's largest load when no row reaches max_slew, and its smallest when a
+// row is past it there already.
+double load_within_slew(const Table& transition, double max_slew);
+
 // Writes the text to a temporary file beside `path` and renames it, so a
 // reader never sees part of a library.
 void write_file_atomically(const std::string& path, const std::string& text);

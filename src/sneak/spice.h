@@ -66,8 +66,8 @@ bool is_sleep_port(std::string_view node);
 
 // A sleep device is off while the cell sleeps: an nfet gated by SLEEP_B (a
 // footer) or a pfet gated by SLEEP (a header). A pfet gated by SLEEP_B, such
-// as the pull-up that holds an inner node of rc_xor2f_1 high asleep, is on
-// while asleep and off while awake, so it is logic and not a sleep device.
+// as the clamp that holds X of rc_xor2f_1 high asleep, is on while asleep and
+// off while awake, so it is logic and not a sleep device.
 // The model is the device's lowercase model name.
 bool is_sleep_device(std::string_view model, std::string_view gate);
 

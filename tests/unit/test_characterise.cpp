@@ -102,7 +102,8 @@ TEST(FooterShort, ReplacesEverySleepDeviceAndKeepsTheRest) {
 }
 
 TEST(FooterShort, KeepsAPullUpThatIsOnWhileAsleep) {
-  // shorting the pull-up too would tie the inner node to VPWR in the reference
+  // shorting the pull-up too would tie the inner node to VPWR in the reference,
+  // as it would X of rc_xor2f_1 through its clamp
   const std::string text = short_sleep_devices(case_path("footer/pullup.spice"), "pullup", "pullup_shorted");
   EXPECT_NE(text.find("RXF vgndv VGND 1m\n"), std::string::npos) << text;
   EXPECT_NE(text.find("XU m SLEEP_B VPWR VPB"), std::string::npos) << text;

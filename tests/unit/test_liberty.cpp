@@ -337,3 +337,34 @@ TEST(WriteFileAtomically, LeavesNoFileWhenWritingFails) {
   EXPECT_EQ(std::distance(fs::directory_iterator(folder.path()), fs::directory_iterator()), 1);
   EXPECT_TRUE(fs::is_directory(folder / "taken" / "inside"));
 }
+
+// max_capacitance
+
+TEST(LoadWithinSlew, InterpolatesWhereATransitionLeavesTheIndex) {
+  // row 2 reaches 1.5 ns halfway from 0.02 to 0.04 pF
+  const Table table{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{0.1, 0.5, 1.2}, {0.3, 1.0, 2.0}}};
+  EXPECT_NEAR(load_within_slew(table, 1.5), 0.03, 1e-12);
+}
+
+TEST(LoadWithinSlew, TakesTheLeastRowInEitherOrder) {
+  const Table first{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{0.3, 1.0, 2.0}, {0.3, 1.4, 1.6}}};
+  const Table second{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{0.3, 1.4, 1.6}, {0.3, 1.0, 2.0}}};
+  EXPECT_NEAR(load_within_slew(first, 1.5), 0.03, 1e-12);
+  EXPECT_NEAR(load_within_slew(second, 1.5), 0.03, 1e-12);
+}
+
+TEST(LoadWithinSlew, EndsOfTheGrid) {
+  const Table inside{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{0.1, 0.2, 1.5}, {0.2, 0.4, 1.4}}};
+  EXPECT_DOUBLE_EQ(load_within_slew(inside, 1.5), 0.04);
+  // just past the index at the largest load
+  const Table past{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{0.1, 0.2, 1.5001}, {0.2, 0.4, 1.4}}};
+  EXPECT_LT(load_within_slew(past, 1.5), 0.04);
+  EXPECT_GT(load_within_slew(past, 1.5), 0.0399);
+  const Table already{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{1.6, 2.0, 3.0}, {0.2, 0.4, 1.4}}};
+  EXPECT_DOUBLE_EQ(load_within_slew(already, 1.5), 0.01);
+}
+
+TEST(LoadWithinSlew, GarbledTableFails) {
+  const Table garbled{{0.01, 1.5}, {0.01, 0.02, 0.04}, {{0.1, 0.2}, {0.2, 0.4, 1.4}}};
+  EXPECT_THROW(load_within_slew(garbled, 1.5), LibertyError);
+}

@@ -1,4 +1,4 @@
-* a footed inverter pair whose inner node a pfet gated by SLEEP_B holds high asleep, as in rc_xor2f_1
+* a footed inverter pair whose inner node a pfet gated by SLEEP_B holds high asleep
 .subckt pullup A SLEEP_B VGND VNB VPB VPWR Y
 XP1 m A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
 XN1 m A vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18

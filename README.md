@@ -2,7 +2,7 @@
 
 rung-clamp is a SKY130 standard-cell library that puts the sleep transistor inside each gate, after the distributed MTCMOS method of "A Leakage Reduction Methodology for Distributed MTCMOS" (Sections II and III). The cells are drawn in 2.72 um rows on the unithd site and abut sky130_fd_sc_hd, so a power-gated region is a set of rung-clamp cells placed among hd cells on the same rails.
 
-Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer between the cell's own virtual ground and VGND. The footer is driven by SLEEP_B, which is high while the region is awake. Asleep, a footed gate still pulls its output high when its pull-up conducts and leaves it floating otherwise, and the Verilog model says exactly that.
+Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer between the cell's own virtual ground and VGND. The footer is driven by SLEEP_B, which is high while the region is awake. Asleep, rc_invf_1 still pulls its output high when its pfet conducts and leaves it floating otherwise. rc_xor2f_1 holds its output at VPWR in every state asleep through a pfet clamp gated by SLEEP_B, because its inner NOR output would otherwise keep X driven for some inputs and not others. The Verilog model and the Liberty function say exactly what each cell does.
 
 ## Cells
 
@@ -71,7 +71,7 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 ## Footer penalty
 
-Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the pfet of rc_xor2f_1 that holds its NOR output high asleep.
+Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
 
 `make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and the held inputs of every pair after the first take their values one such window before it. The run fails when an output has not come within 10% of a rail before a pair or at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires, for every edge, its delays at that point within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps.
 
@@ -95,7 +95,7 @@ signoff/rung_clamp.limits.toml holds the corners and every specification row of 
 
 ## Leakage bench
 
-Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load and floats. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows once for each cell, so signoff judges each cell's value:
+Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load, so it floats unless a clamp holds it. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows once for each cell, so signoff judges each cell's value:
 
 | figure | meaning |
 |---|---|
@@ -103,7 +103,7 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 | leakage.awake_kit_ratio | worst awake state over the kit cell's worst state |
 | leakage.active_sleep_ratio | mean awake over mean sleep, every input state |
 
-Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, and rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1. rc_xor2f_1 also prints its NOR output in each sleep state, which its sleep pull-up must hold at VPWR. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
+Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, and rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1. rc_xor2f_1 also prints its NOR output in each sleep state, and its X sits at VPWR there, held by the clamp. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
 `make crosscheck` holds the bench against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
 

@@ -43,7 +43,7 @@ build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a speci
 
 ## Footer penalty
 
-Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the NOR pull-up of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
+Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the output clamp of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
 
 `make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one transient at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs, and the held inputs of each pair after the first move one window before its rise. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
 
