@@ -206,7 +206,10 @@ TEST(ParityChain, DeckHasBothChainsWithTheirLoads) {
   const std::string deck = parity_chain_deck(schematic, "rc_xor2f_1", corner, ChainSetup{});
   EXPECT_EQ(count(deck, R"(\nXfooted\d+ [^\n]* rc_xor2f_1(?=\n))"), 9u);
   EXPECT_EQ(count(deck, R"(\nXshorted\d+ [^\n]* rc_xor2f_1_shorted(?=\n))"), 9u);
-  EXPECT_EQ(count(deck, R"(\nRXMF\d )"), 5u);
+  // the nine footer fingers are shorted and the output clamp is kept
+  EXPECT_EQ(count(deck, R"(\nRXMF\d )"), 9u);
+  EXPECT_EQ(deck.find("RXMPC"), std::string::npos);
+  EXPECT_NE(deck.find(".nodeset v(footed9)=0\n"), std::string::npos);
   // ports A B SLEEP_B VGND VNB VPB VPWR X
   EXPECT_NE(deck.find("\nXfooted1 in 0 awake 0 0 vdd vdd footed1 rc_xor2f_1\n"), std::string::npos) << deck;
   EXPECT_NE(deck.find("\nXfooted9 footed8 0 awake 0 0 vdd vdd footed9 rc_xor2f_1\n"), std::string::npos);

@@ -6,32 +6,19 @@ Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer
 
 ## Cells
 
-| cell | function (awake) | sleep device | nearest kit cell | area |
-|---|---|---|---|---|
-| rc_invf_1 | Y = !A | nfet_01v8 footer, five fingers of 0.42/0.18 um | sky130_fd_sc_hd__inv_1 (3.75 um2) | 11.26 um2, 9 sites |
+| cell | function (awake) | asleep | sleep device | nearest kit cell | area |
+|---|---|---|---|---|---|
+| rc_invf_1 | Y = !A | Y high for A = 0, floating for A = 1 | nfet_01v8 footer, five fingers of 0.42/0.18 um | sky130_fd_sc_hd__inv_1 (3.75 um2) | 11.26 um2, 9 sites |
+| rc_xor2f_1 | X = A ^ B | X held high by a clamp | nfet_01v8 footer, nine fingers of 0.42/0.15 um | sky130_fd_sc_hd__xor2_1 (8.76 um2) | 23.77 um2, 19 sites |
 
-Areas are the figure CELL.area_um2 of `signoff run`. rc_invf_1 is three times the kit's inverter. Its n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, whose source is the first footer drain, and its two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. Every device sits at a point of the bin sweep (doc/device_bins.md), and the footer at a sleep point.
-
-The figures below come from `.ci/run` on a clean clone of commit bbf1b74, with inv_1 extracted the same way and simulated in the same deck. Leakage is the worst input state, from bench leakage. Delay and energy are from `make footer-point` at grid entry (3, 4) of the characterisation, 7.1 fF with a 53 ps input edge (20% to 80%), and energy is the internal energy of one rise and one fall of the input together. The wake-up is the three_state_enable delay from SLEEP_B in Liberty at the same entry, and the footer penalty is from bench footer_delay over the whole grid.
-
-| figure | rc_invf_1, tt | inv_1, tt | rc_invf_1, ss | inv_1, ss |
-|---|---|---|---|---|
-| leakage asleep | 0.047 pW | | 6.14 pW | |
-| leakage awake | 7.10 pW | 2.71 pW | 43.5 pW | 6.55 pW |
-| Y falling | 70.2 ps | 51.5 ps | 110.9 ps | 70.8 ps |
-| Y rising | 120.3 ps | 93.9 ps | 143.4 ps | 124.1 ps |
-| energy per input cycle | 5.18 fJ | 6.27 fJ | 4.45 fJ | 5.38 fJ |
-| wake-up, SLEEP_B rising to Y falling | 63.4 ps | | 105.6 ps | |
-| footer penalty, slowest and mean over the grid | 16.2%, 4.6% | | 15.2%, 5.2% | |
-
-Asleep, rc_invf_1 leaks 0.017 times inv_1 awake at tt and 0.937 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell: a wider footer or logic nfet would add diffusion to those nodes. The logic nfet is 0.18 um long because at 0.15 um the footer cost 20.9% at tt with the slowest input edge (1.5 ns) and 7.1 fF, where the crowbar current through the footer lifts the virtual ground while the input crosses. The other cells of the plan are listed in signoff/pending until they are drawn.
+Areas are the figure CELL.area_um2 of `signoff run`. Every device sits at a point of the bin sweep (doc/device_bins.md), and every footer at a sleep point. doc/cells.md is the datasheet: each cell's delay, energy, leakage asleep and awake, wake-up and footer penalty beside its kit cell from the same decks, and the rules a user must keep. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 | port | meaning |
 |---|---|
 | VPWR, VGND | met1 row rails, as in hd |
 | VPB, VNB | nwell and substrate bias |
-| SLEEP_B | footer gate, high while awake (Liberty's switch_pin) |
-| A, Y | data in and out, li1 pins on the kit's li1 tracks |
+| SLEEP_B | footer gate (and rc_xor2f_1's clamp gate), high while awake (Liberty's switch_pin) |
+| A, B, X, Y | data in and out, li1 pins on the kit's li1 tracks |
 
 ## Building
 
@@ -55,7 +42,7 @@ make check
 
 The kit's models are binned by width and length, and off current jumps from one bin to the next. `make devices` sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt over W = 0.42 to 1.0 um and L = 0.15, 0.18, 0.2 and 0.25 um with their 5 nm neighbours, at all six corners, one ngspice run per corner. It writes off current per um, on current per um at 0.1 V and at vdd, and junction leakage per um2 and per um of drain edge, and fails when the committed doc/device_bins.md differs from the new table (`make device-doc` copies it in).
 
-A sleep device (gate on SLEEP_B or SLEEP) must sit at a sleep point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every logic point the schematics draw. `make devices` fails when a drawn sleep device is not at one. Note that the least leaky logic point sets the bar for every cell, so a new logic device at a low-leakage point can take a footer off the list.
+A sleep device, one that is off while its cell sleeps (an nfet gated by SLEEP_B or a pfet gated by SLEEP), must sit at a sleep point. A device that is on asleep, such as rc_xor2f_1's clamp, is a logic point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every logic point the schematics draw. `make devices` fails when a drawn sleep device is not at one. Note that the least leaky logic point sets the bar for every cell, so a new logic device at a low-leakage point can take a footer off the list.
 
 Each schematic's header states the smallest width of each device type with its length, for example
 

@@ -37,7 +37,7 @@ An input's capacitance is the charge into it over each edge of a 100 ps input sl
 
 ## Liberty and Verilog
 
-Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table.
+Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table. An output's max_capacitance is the load at which one of its transition tables, at any input slew, reaches the largest slew index (1.5 ns), interpolated between grid loads, or the largest grid load when none does, so a timer never reads a table beyond its index. A disable arc's transition is the fall of a held current and does not count. For rc_xor2f_1, whose X rises through two small pfets in series, that is 22.5 fF at tt and 17.7 fF at ss.
 
 build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a specify block from the tt tables at slew 122 ps and load 7.1 fF (entry 4, 4). Each path's comment names the table and entry of each delay, and a six-value path (01, 10, 0z, z1, 1z, z0) fills a slot that no arc of its condition makes with a delay of the same path. Delays are written to the picosecond, so a rebuild elsewhere writes the same file. `make views` copies both into lib/ and verilog/, and signoff's [[rebuilt]] holds them to the rebuilt ones.
 
@@ -59,10 +59,10 @@ With `--liberty` the footed chain is also timed by OpenSTA from our Liberty at o
 
 | change | reason |
 |---|---|
-| X's capacitance set to 0 | It is X's capacitance with the driver off. OpenSTA adds a driver's own pin capacitance to the net it drives, which for an awake driver counts X twice, because its tables already include it. |
-| only the timing group from A whose `when` holds with B low and SLEEP_B high is kept | OpenSTA honours a `when` under case analysis when it searches for paths, but it still takes the slew of every arc into X as X's slew, the arc from A with B high and the enable from SLEEP_B included. |
+| X's capacitance set to 0 | A three-state X carries its capacitance with the driver off, and OpenSTA adds a driver's own pin capacitance to the net it drives, which counts X twice, because its tables already include it. rc_xor2f_1's X is not three-state and has no capacitance, so this change leaves it as it is. |
+| only the timing group from A whose `when` holds with B low and SLEEP_B high is kept | OpenSTA honours a `when` under case analysis when it searches for paths, but it still takes the slew of every arc into X as X's slew, the arc from A with B high and the arcs from SLEEP_B included. |
 
-Both matter. On the schematic's tt library (X at 1.8 fF rising and 53.8 fF falling, and the SLEEP_B enable at 606 ps of X transition), OpenSTA gives 2.15 ns for the rising chain and 5.64 ns for the falling one when it reads the library as it stands (a one-off run of the same script at commit 53dfae6). The chain delay of each edge must agree with OpenSTA's within 10%, and so must the 20% to 80% transition at the eighth gate's output. A missing or cut report, a stage that OpenSTA times on the other edge, or an error or warning from OpenSTA fails the check.
+Both mattered for the first drawing of the cell, whose X was three-state. On that schematic's tt library (X at 1.8 fF rising and 53.8 fF falling, and the SLEEP_B enable at 606 ps of X transition), OpenSTA gave 2.15 ns for the rising chain and 5.64 ns for the falling one when it read the library as it stood (a one-off run of the same script at commit 53dfae6). The chain delay of each edge must agree with OpenSTA's within 10%, and so must the 20% to 80% transition at the eighth gate's output. A missing or cut report, a stage that OpenSTA times on the other edge, or an error or warning from OpenSTA fails the check.
 
 The tolerance covers what a table model leaves out. OpenSTA loads each stage with the A capacitance of Liberty (4.39 fF, the charge over a 100 ps edge). In the chain, the next gate's nor node falls while its A rises, so its A input takes more charge on a rising edge and less on a falling one. One gate loaded by 4.38 fF (a one-off run of the tt deck cut down to that gate) rises in 182.5 ps and falls in 197.0 ps, within 0.7% of OpenSTA's first stage, so the rest of the difference is the load. A factor of 2 fails by far. The two edges' chain delays differ by only 13% at tt, so a swapped edge could pass on delay alone, but their transitions differ by a factor of 3, so it fails on the transition.
 

@@ -1,0 +1,59 @@
+# Cells
+
+Each gated cell sits beside its nearest kit cell in every figure below. The kit cell is extracted the same way by `signoff extract` and simulated in the same deck. Delay and energy come from `make footer-point` at grid entry (3, 4) of the characterisation, 7.1 fF with a 53 ps input edge (20% to 80%), and the energy is the internal energy of one rise and one fall of the input together. Leakage is the worst input state, from bench leakage. The wake-up is the Liberty delay from SLEEP_B rising to the output falling at the same entry, and the footer penalty comes from bench footer_delay over the whole grid.
+
+## rc_invf_1
+
+Y = !A while SLEEP_B is high. Asleep, the pfet still pulls Y high for A = 0, and Y floats for A = 1.
+
+The n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, whose source is the first footer drain, and the two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. The figures come from `.ci/run` on a clean clone of commit bbf1b74.
+
+| figure | rc_invf_1, tt | inv_1, tt | rc_invf_1, ss | inv_1, ss |
+|---|---|---|---|---|
+| area | 11.26 um2, 9 sites | 3.75 um2, 3 sites | | |
+| leakage asleep | 0.047 pW | | 6.14 pW | |
+| leakage awake | 7.10 pW | 2.71 pW | 43.5 pW | 6.55 pW |
+| Y falling | 70.2 ps | 51.5 ps | 110.9 ps | 70.8 ps |
+| Y rising | 120.3 ps | 93.9 ps | 143.4 ps | 124.1 ps |
+| energy per input cycle | 5.18 fJ | 6.27 fJ | 4.45 fJ | 5.38 fJ |
+| wake-up, SLEEP_B rising to Y falling | 63.4 ps | | 105.6 ps | |
+| footer penalty, slowest and mean over the grid | 16.2%, 4.6% | | 15.2%, 5.2% | |
+
+Asleep, rc_invf_1 leaks 0.017 times inv_1 awake at tt and 0.937 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell. A wider footer or logic nfet would add diffusion to those nodes. The logic nfet is 0.18 um long because at 0.15 um the footer cost 20.9% at tt with the slowest input edge (1.5 ns) and 7.1 fF, where the crowbar current through the footer lifts the virtual ground while the input crosses.
+
+## rc_xor2f_1
+
+X = A ^ B while SLEEP_B is high. It is the XOR2 of the parity checker in "A Leakage Reduction Methodology for Distributed MTCMOS" (Section II): a NOR2 whose output (nor) drives an AOI21, X = !((A & B) | nor), with every logic nfet on one virtual ground behind the footer, so the footer gates every transition.
+
+| device | type, W/L um | job |
+|---|---|---|
+| NOR2 nfets, AOI21 nfets | nfet_01v8_lvt 0.42/0.18 | pull-down of nor and X, each source on the virtual ground |
+| NOR2 and AOI21 pfets | pfet_01v8 0.5/0.25 | pull-up, two in series on every path |
+| footer | nfet_01v8 0.42/0.15, nine fingers | virtual ground to VGND while SLEEP_B is high |
+| clamp | pfet_01v8 0.5/0.25 | VPWR to X while SLEEP_B is low |
+
+Asleep, the footer is off and the clamp holds X at VPWR in every input state.
+
+| A | B | X awake | X asleep |
+|---|---|---|---|
+| 0 | 0 | 0 | 1, held by the clamp |
+| 0 | 1 | 1 | 1, held by the clamp |
+| 1 | 0 | 1 | 1, held by the clamp |
+| 1 | 1 | 0 | 1, held by the clamp |
+
+Liberty and Verilog therefore give X = (A ^ B) | !SLEEP_B with no three_state, and SLEEP_B has ordinary arcs to X where A = B. The clamp is there because a footed NOR2 and AOI21 cannot float X cleanly. With A != B asleep, nor floats low and keeps the AOI21 pull-up on, so X would stay driven for some states and float for others, and a pull-up on nor instead left X pulled towards VPWR through the NOR nfets and the virtual ground. A downstream gate, always-on or gated, sees a full 1 from a sleeping rc_xor2f_1.
+
+The clamp also sets two rules for SLEEP_B. It must be glitch-free while the region is awake, because a dip drives X high (a 200 ps dip to 0 V takes X to 0.77 V with A = B = 0 at tt and 7.1 fF). And its edges should stay within the slew index (1.5 ns), because while SLEEP_B sits between 0.58 and 0.96 V the clamp and the footer conduct together, up to 4.6 uA a cell at tt. A 10 ns SLEEP_B edge draws 4.7 fC from VPWR in each cell. These figures come from the independent review of the clamp, recorded in the design review.
+
+The n strip carries the nine footer fingers on the left and the five logic nfets on the right. The p strip above the logic holds the clamp and four pfets, and the fifth pfet stands on an island of its own so that the nor diffusion stays 0.28 um wide, because nor and the virtual ground float high asleep and their junctions set the hot sleep leakage.
+
+FIGURES
+
+X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pull-up, so the cell is slow on its rising edges and into large loads. Into 100 fF it rises in 4.69 ns against 1.63 ns for xor2_1 at tt. Liberty's max_capacitance on X is therefore the load where an output transition reaches the largest slew index, 22.5 fF at tt and 17.7 fF at ss, against 100 fF for rc_invf_1 at tt. A doubled AOI21 pull-up is the next drawing of the cell.
+
+| port | meaning |
+|---|---|
+| A, B | data in, li1 pins on the kit's li1 tracks |
+| X | data out, held at VPWR asleep |
+| SLEEP_B | footer and clamp gate, high while awake (Liberty's switch_pin) |
+| VPWR, VGND, VPB, VNB | rails and wells, as in hd |
