@@ -296,41 +296,15 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
 
   // 20% to 80% in slew_ps is a full ramp of slew_ps / 0.6. Each edge gets a
   // window that grows with the load, and the output must have reached a rail
-  // by the end of it, or the next delay would start from mid-swing. A pair of
-  // edges after the first starts one window after its held inputs move.
+  // by the end of it. Each pair of edges runs in a transient of its own from
+  // the operating point of its held inputs, as a load run of the grid does,
+  // so nodes that float in one state (the stack node of rc_xor2f_1) do not
+  // carry charge from the pair before it.
   const double ramp = point.slew_ps / 0.6;
   const double window = settle_window_ps(point);
-  auto edge_time = [&](std::size_t index) { return 1000 + (3 * (index / 2) + index % 2) * window; };
-  const double stop = edge_time(edges.size() - 1) + window;
-
-  // one piecewise-linear source per data input
-  std::map<std::string, std::ostringstream> sources;
-  std::map<std::string, bool> levels;
-  auto level_text = [](bool high) { return high ? std::string("{vdd}") : std::string("0"); };
-  auto move = [&](const std::string& input, double time, bool high) {
-    const std::string name = lowercase(input);
-    if (levels[name] == high) return;
-    sources[name] << " " << time << "p " << level_text(levels[name]) << " " << time + ramp << "p " << level_text(high);
-    levels[name] = high;
-  };
-  for (const std::string& input : inputs) {
-    const std::string name = lowercase(input);
-    bool high = false;
-    for (const auto& [held, value] : edges.front().side) {
-      if (same_name(held, input)) high = value;
-    }
-    sources[name] << "0 " << level_text(high);
-    levels[name] = high;
-  }
-  for (std::size_t i = 0; i < edges.size(); i += 2) {
-    if (i > 0) {
-      const double setup = edge_time(i) - window;
-      move(edges[i].pin, setup, false);
-      for (const auto& [held, high] : edges[i].side) move(held, setup, high);
-    }
-    move(edges[i].pin, edge_time(i), true);
-    move(edges[i].pin, edge_time(i + 1), false);
-  }
+  auto edge_time = [&](std::size_t index) { return 1000 + (index % 2) * window; };
+  const double stop = edge_time(1) + window;
+  const std::string vdd = deck_number(corner.vdd);
 
   std::ostringstream deck;
   deck << "* footer penalty of " << cell << " at " << corner.name << ", " << point.load_ff << " fF, "
@@ -339,32 +313,52 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
        << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n";
   for (const std::string& input : inputs) {
     const std::string name = lowercase(input);
-    deck << "Vin_" << name << " in_" << name << " 0 pwl(" << sources[name].str() << ")\n";
+    deck << "Vin_" << name << " in_" << name << " 0 pwl(0 0)\n";
   }
   deck << instance("footed", cell) << instance("shorted", reference)
        << "Cfooted out_footed 0 " << point.load_ff << "f\n"
        << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
-       << kit << ".control\ntran 0.2p " << stop << "p\n";
+       << kit << ".control\n";
   const double half = corner.vdd / 2;
   const double low = 0.2 * corner.vdd;
   const double high = 0.8 * corner.vdd;
-  for (const std::string& version : versions) {
-    const std::string out = "v(out_" + version + ")";
-    for (std::size_t i = 0; i < edges.size(); ++i) {
-      const PointEdge& edge = edges[i];
-      const std::string name = version + "_" + edge.measure();
-      const double start = edge_time(i);
-      const double end = start + window;
-      const std::string from = " td=" + deck_number(start) + "p";
-      deck << "meas tran " << name << " trig v(in_" << lowercase(edge.pin) << ") val=" << half << from
-           << (edge.input_rises ? " rise=1" : " fall=1") << " targ " << out << " val=" << half << from << " cross=1\n"
-           << "meas tran " << name << "_slew trig " << out << " val=" << (edge.output_rises ? low : high) << from
-           << (edge.output_rises ? " rise=1" : " fall=1") << " targ " << out << " val="
-           << (edge.output_rises ? high : low) << from << (edge.output_rises ? " rise=1" : " fall=1") << "\n"
-           << "meas tran " << name << "_settled find " << out << " at=" << end - 1 << "p\n"
-           << "meas tran " << name << "_charge integ i(v" << version << ") from=" << start << "p to=" << end << "p\n"
-           << "meas tran " << name << "_idle find i(v" << version << ") at=" << end - 1 << "p\n";
-      if (i > 0 && edge.input_rises) deck << "meas tran " << name << "_start find " << out << " at=" << start - 1 << "p\n";
+  for (std::size_t pair = 0; pair < edges.size(); pair += 2) {
+    // the pin rises and falls, every other data input holds its level
+    for (const std::string& input : inputs) {
+      const std::string name = lowercase(input);
+      deck << "alter @vin_" << name << "[pwl] = [ 0p ";
+      if (same_name(input, edges[pair].pin)) {
+        deck << "0 " << deck_number(edge_time(0)) << "p 0 " << deck_number(edge_time(0) + ramp) << "p " << vdd << " "
+             << deck_number(edge_time(1)) << "p " << vdd << " " << deck_number(edge_time(1) + ramp) << "p 0 ]\n";
+        continue;
+      }
+      bool level = false;
+      for (const auto& [held, value] : edges[pair].side) {
+        if (same_name(held, input)) level = value;
+      }
+      deck << (level ? vdd : std::string("0")) << " ]\n";
+    }
+    deck << "tran 0.2p " << deck_number(stop) << "p\n";
+    for (const std::string& version : versions) {
+      const std::string out = "v(out_" + version + ")";
+      for (std::size_t i = pair; i < pair + 2; ++i) {
+        const PointEdge& edge = edges[i];
+        const std::string name = version + "_" + edge.measure();
+        const double start = edge_time(i);
+        const double end = start + window;
+        const std::string from = " td=" + deck_number(start) + "p";
+        deck << "meas tran " << name << " trig v(in_" << lowercase(edge.pin) << ") val=" << half << from
+             << (edge.input_rises ? " rise=1" : " fall=1") << " targ " << out << " val=" << half << from << " cross=1\n"
+             << "meas tran " << name << "_slew trig " << out << " val=" << (edge.output_rises ? low : high) << from
+             << (edge.output_rises ? " rise=1" : " fall=1") << " targ " << out << " val="
+             << (edge.output_rises ? high : low) << from << (edge.output_rises ? " rise=1" : " fall=1") << "\n"
+             << "meas tran " << name << "_settled find " << out << " at=" << end - 1 << "p\n"
+             << "meas tran " << name << "_charge integ i(v" << version << ") from=" << start << "p to=" << end << "p\n"
+             << "meas tran " << name << "_idle find i(v" << version << ") at=" << end - 1 << "p\n";
+        if (i > 0 && edge.input_rises) {
+          deck << "meas tran " << name << "_start find " << out << " at=" << start - 1 << "p\n";
+        }
+      }
     }
   }
   deck << ".endc\n.end\n";

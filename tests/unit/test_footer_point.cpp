@@ -98,7 +98,7 @@ TEST(FooterPointEdges, EdgesThatLeaveTheOutputAreLeftOut) {
   EXPECT_EQ(edges[3].label(), "B fall, A high");
 }
 
-TEST(FooterPointDeck, TwoInputsTakeTheirEdgesInOneTransient) {
+TEST(FooterPointDeck, EachPairOfEdgesRunsFromItsOwnOperatingPoint) {
   Corner corner{"tt", "tt", 1.8, 25, {}};
   FooterPoint point;
   point.slew_ps = 53;
@@ -106,24 +106,27 @@ TEST(FooterPointDeck, TwoInputsTakeTheirEdgesInOneTransient) {
   const std::string deck =
       footer_point_deck(case_path("footer/two_inputs.spice"), "two_inputs", corner, point, point_edges(nand_logic()));
 
-  // A with B high from the start, then B with A high after one window in which A rises and B falls
-  EXPECT_NE(deck.find("Vin_a in_a 0 pwl(0 0 1000p 0 1088.33p {vdd} 3443.33p {vdd} 3531.67p 0 5886.67p 0 "
-                      "5975p {vdd})\n"),
-            std::string::npos)
-      << deck;
-  EXPECT_NE(deck.find("Vin_b in_b 0 pwl(0 {vdd} 5886.67p {vdd} 5975p 0 8330p 0 8418.33p {vdd} 10773.3p {vdd} "
-                      "10861.7p 0)\n"),
-            std::string::npos)
-      << deck;
-  EXPECT_NE(deck.find("tran 0.2p 13216.7p\n"), std::string::npos);
-  EXPECT_NE(deck.find("meas tran footed_b_a1_rise trig v(in_b) val=0.9 td=8330p rise=1 targ v(out_footed) val=0.9 "
-                      "td=8330p cross=1\n"),
-            std::string::npos);
-  EXPECT_NE(deck.find("meas tran shorted_b_a1_rise_start find v(out_shorted) at=8329p\n"), std::string::npos);
+  // A rises and falls with B held high, then B with A held high, each in a transient of its own
+  const std::string a_pair = "alter @vin_a[pwl] = [ 0p 0 1000p 0 1088.3333p 1.8 3443.3333p 1.8 3531.6667p 0 ]\n"
+                             "alter @vin_b[pwl] = [ 0p 1.8 ]\ntran 0.2p 5886.6667p\n";
+  const std::string b_pair = "alter @vin_a[pwl] = [ 0p 1.8 ]\n"
+                             "alter @vin_b[pwl] = [ 0p 0 1000p 0 1088.3333p 1.8 3443.3333p 1.8 3531.6667p 0 ]\n"
+                             "tran 0.2p 5886.6667p\n";
+  ASSERT_NE(deck.find(a_pair), std::string::npos) << deck;
+  ASSERT_NE(deck.find(b_pair), std::string::npos) << deck;
+  EXPECT_LT(deck.find(a_pair), deck.find(b_pair));
+  EXPECT_NE(deck.find("Vin_a in_a 0 pwl(0 0)\n"), std::string::npos);
+
+  // the measures of B's edges follow its own transient
+  const std::size_t b_measure = deck.find("meas tran footed_b_a1_rise trig v(in_b) val=0.9 td=1000p rise=1 "
+                                          "targ v(out_footed) val=0.9 td=1000p cross=1\n");
+  ASSERT_NE(b_measure, std::string::npos) << deck;
+  EXPECT_GT(b_measure, deck.find(b_pair));
+  EXPECT_NE(deck.find("meas tran shorted_b_a1_rise_start find v(out_shorted) at=999p\n"), std::string::npos);
   // Y falls as B rises, so its slew runs from 80% down to 20%
-  EXPECT_NE(deck.find("meas tran footed_b_a1_rise_slew trig v(out_footed) val=1.44 td=8330p fall=1"),
+  EXPECT_NE(deck.find("meas tran footed_b_a1_rise_slew trig v(out_footed) val=1.44 td=1000p fall=1"),
             std::string::npos);
-  EXPECT_EQ(deck.find("a1_rise_start find v(out_footed) at=999p"), std::string::npos);
+  EXPECT_EQ(deck.find("footed_a_b1_rise_start"), std::string::npos);
 }
 
 TEST(FooterPointDeck, SeveralDataInputsNeedTheirEdges) {
