@@ -47,7 +47,22 @@ The clamp also sets two rules for SLEEP_B. It must be glitch-free while the regi
 
 The n strip carries the nine footer fingers on the left and the five logic nfets on the right. The p strip above the logic holds the clamp and four pfets, and the fifth pfet stands on an island of its own so that the nor diffusion stays 0.28 um wide, because nor and the virtual ground float high asleep and their junctions set the hot sleep leakage.
 
-FIGURES
+The figures come from `.ci/run` on a clean clone of commit 4bebb3a, with xor2_1 in the same decks. Each delay is the slowest edge of its direction over the eight single-input toggles of `make footer-point` (A with B low and high, B with A low and high), and the energy is the mean over the four input cycles.
+
+| figure | rc_xor2f_1, tt | xor2_1, tt | rc_xor2f_1, ss | xor2_1, ss |
+|---|---|---|---|---|
+| area | 23.77 um2, 19 sites | 8.76 um2, 7 sites | | |
+| leakage asleep, worst state | 0.457 pW | | 16.15 pW | |
+| leakage awake, worst state | 8.56 pW | 3.13 pW | 68.9 pW | 17.32 pW |
+| X rising, slowest edge | 507.5 ps (A falling, B high) | 217.1 ps | 633.3 ps | 318.0 ps |
+| X falling, slowest edge | 317.5 ps (A falling, B low) | 184.9 ps | 446.4 ps | 275.1 ps |
+| energy per input cycle, mean | 14.43 fJ | 21.93 fJ | 11.51 fJ | 18.06 fJ |
+| wake-up, SLEEP_B rising to X falling (A = B = 0, and A = B = 1) | 75.1 ps, 100.1 ps | | 125.9 ps, 180.0 ps | |
+| sleep entry, SLEEP_B falling to X rising through the clamp (same states) | 345.5 ps, 386.8 ps | | 425.5 ps, 460.2 ps | |
+| footer penalty over the grid, slowest and mean | 18.5%, 1.3% | | 5.3%, 1.4% | |
+| footer penalty of the eight-gate parity chain, slowest and mean | 1.3%, 0.7% | | 1.6%, 0.9% | |
+
+Asleep, rc_xor2f_1 leaks 0.146 times xor2_1 awake at tt and 0.933 times at ss. At tt the nine footer fingers of 0.42/0.15 um carry most of it. At ss it is the junctions of the nodes that sit high asleep, X, nor and the virtual ground. The slowest footer penalty over the grid is at tt, where A rises over 1.5 ns with B high into 1.2 fF, and X falls in 29.5 ps against 24.9 ps with the footer shorted, because X's discharge through the footer lifts the virtual ground while the input is still crossing. In the parity chain every stage sees the edge of the stage before and the load of the next gate, and the penalty there stays under 2%. doc/characterisation.md gives the chain's method.
 
 X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pull-up, so the cell is slow on its rising edges and into large loads. Into 100 fF it rises in 4.69 ns against 1.63 ns for xor2_1 at tt. Liberty's max_capacitance on X is therefore the load where an output transition reaches the largest slew index, 22.5 fF at tt and 17.7 fF at ss, against 100 fF for rc_invf_1 at tt. A doubled AOI21 pull-up is the next drawing of the cell.
 

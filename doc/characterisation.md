@@ -45,7 +45,7 @@ build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a speci
 
 Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the output clamp of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
 
-`make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one transient at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs, and the held inputs of each pair after the first move one window before its rise. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
+`make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one deck at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs. Each pair is a transient of its own that starts from the operating point of its held inputs, as a load run of the grid does, because a node that floats in one state (the stack node between X and the virtual ground) would otherwise carry charge from the pair before and move an edge's energy by 10%. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
 
 `make footer-check` runs the same grid at tt and simulates entry (3, 4) again with the one-point deck. For every edge, matched to the grid by pin, held inputs and sense, the delays must agree within 2%, the footed energy within 10% or 0.2 fJ and the footed output slew within 10% or 3 ps.
 
@@ -64,35 +64,33 @@ With `--liberty` the footed chain is also timed by OpenSTA from our Liberty at o
 
 Both mattered for the first drawing of the cell, whose X was three-state. On that schematic's tt library (X at 1.8 fF rising and 53.8 fF falling, and the SLEEP_B enable at 606 ps of X transition), OpenSTA gave 2.15 ns for the rising chain and 5.64 ns for the falling one when it read the library as it stood (a one-off run of the same script at commit 53dfae6). The chain delay of each edge must agree with OpenSTA's within 10%, and so must the 20% to 80% transition at the eighth gate's output. A missing or cut report, a stage that OpenSTA times on the other edge, or an error or warning from OpenSTA fails the check.
 
-The tolerance covers what a table model leaves out. OpenSTA loads each stage with the A capacitance of Liberty (4.39 fF, the charge over a 100 ps edge). In the chain, the next gate's nor node falls while its A rises, so its A input takes more charge on a rising edge and less on a falling one. One gate loaded by 4.38 fF (a one-off run of the tt deck cut down to that gate) rises in 182.5 ps and falls in 197.0 ps, within 0.7% of OpenSTA's first stage, so the rest of the difference is the load. A factor of 2 fails by far. The two edges' chain delays differ by only 13% at tt, so a swapped edge could pass on delay alone, but their transitions differ by a factor of 3, so it fails on the transition.
+The tolerance covers what a table model leaves out. OpenSTA loads each stage with the A capacitance of Liberty (3.83 fF at tt, the charge over a 100 ps edge). In the chain, the next gate's nor node falls while its A rises, so its A input takes more charge on a rising edge and less on a falling one. On the schematic of the first drawing, one gate loaded by a plain 4.38 fF (a one-off run of the tt deck cut down to that gate, commit 53dfae6) came within 0.7% of OpenSTA's first stage, so most of the difference is that load. A factor of 2 fails by far. The two edges' chain delays differ by only 16% at tt, so a swapped edge could pass on delay alone, but their transitions differ by a factor of 4.7, so it fails on the transition.
 
-### Results on the schematic
+### Results
 
-The layout of rc_xor2f_1 is not drawn yet, so these figures come from its schematic, copied to build/extracted/rc_xor2f_1.spice. The run was `build/cmake/rungclamp parity-chain --netlist build/extracted/rc_xor2f_1.spice --corner tt --corner ss --liberty build/lib/rung_clamp__tt.lib --liberty-corner tt --out build/parity_chain --jobs 2` at commit 53dfae6, pinned to two cores, and the tt library came from `rungclamp characterise rc_xor2f_1 --corner tt --corner ss --out build` on the same copy. That run wrote the tt library and then stopped at the Verilog model, because the SLEEP_B enable of X has a negative cell_rise at 122 ps and 7.1 fF.
+The figures come from `.ci/run` on a clean clone of commit 4bebb3a (`make parity-chain` at tt and ss, and OpenSTA at tt on the Liberty of the same run).
 
 | corner | input edge | footed | shorted | penalty |
 |---|---|---|---|---|
-| tt | rise | 1746.2 ps | 1738.4 ps | 0.45% |
-| tt | fall | 1543.7 ps | 1490.0 ps | 3.61% |
-| ss | rise | 2466.6 ps | 2435.2 ps | 1.29% |
-| ss | fall | 2217.5 ps | 2122.2 ps | 4.49% |
+| tt | rise | 2708.7 ps | 2708.0 ps | 0.03% |
+| tt | fall | 2332.3 ps | 2302.8 ps | 1.28% |
+| ss | rise | 3820.4 ps | 3812.3 ps | 0.21% |
+| ss | fall | 3334.8 ps | 3283.5 ps | 1.56% |
 
-The slowest transition is the falling edge at both corners, 3.61% at tt and 4.49% at ss, and the mean is 2.03% at tt and 2.89% at ss, far inside the paper's 20% and 10%. The first stage sees the ideal ramp and every later one sees the edge of the stage before, so from the second stage on each edge has one delay, equal within 0.2 ps down the chain.
+The slowest transition is the falling edge at both corners, 1.28% at tt and 1.56% at ss, and the mean is 0.65% at tt and 0.89% at ss, far inside the paper's 20% and 10%. A single rc_xor2f_1 over the characterisation grid costs more, 18.5% at its slowest at tt and 1.3% on the mean (bench footer_delay in the same run). The grid's worst point has a 1.5 ns input edge and 1.2 fF, where a small rise of the virtual ground moves the switching point of a slowly crossing input by several picoseconds of a 25 ps delay. In the chain each stage sees the edge of the stage before, 70 to 330 ps, and the next gate's load, so the chain shows less penalty than the single gate's worst, and about the same mean. From the second stage on each edge has one delay, equal within 0.1 ps down the chain.
 
 | corner | input edge | stage 1, footed and shorted | stages 2 to 8, footed and shorted |
 |---|---|---|---|
-| tt | rise | 193.6 ps, 196.0 ps | 221.8 ps, 220.3 ps |
-| tt | fall | 188.6 ps, 184.3 ps | 193.6 ps, 186.5 ps |
-| ss | rise | 254.6 ps, 254.7 ps | 316.0 ps, 311.5 ps |
-| ss | fall | 259.0 ps, 250.9 ps | 279.8 ps, 267.4 ps |
+| tt | rise | 306.1 ps, 310.0 ps | 343.2 ps, 342.6 ps |
+| tt | fall | 284.0 ps, 281.2 ps | 292.6 ps, 288.8 ps |
+| ss | rise | 392.1 ps, 396.4 ps | 489.8 ps, 488.0 ps |
+| ss | fall | 395.8 ps, 390.7 ps | 419.9 ps, 413.3 ps |
 
-On a rising edge the footer carries only the fall of nor, whose load is three gates inside the cell, and X rises through the pull-up. The footed first stage even rises 1.2% sooner at tt. Its nor falls 3.3 ps later, but the virtual ground, lifted by up to 80 mV meanwhile, raises the source of the nfet that holds X low, which then fights the pull-up less (a one-off run of the same deck with these measurements added). On a falling edge X itself falls through the footer with the next gate on it, and that costs 3.8% a stage at tt and 4.7% at ss.
+On a rising edge the footer carries only the fall of nor, whose load is inside the cell, and X rises through the pull-up, so the footed first stage even rises 1.3% sooner. On a falling edge X itself falls through the footer with the next gate on it, which costs 1.3% a stage at tt and 1.6% at ss.
 
 OpenSTA at tt, from the same run:
 
 | input edge | chain | OpenSTA | difference | last transition, chain and OpenSTA |
 |---|---|---|---|---|
-| rise | 1746.2 ps | 1643.2 ps | +6.3% | 167.5 ps, 162.5 ps (+3.1%) |
-| fall | 1543.7 ps | 1562.3 ps | -1.2% | 52.8 ps, 52.2 ps (+1.2%) |
-
-The run took 27 s on the two cores, the two corners side by side, each one ngspice process.
+| rise | 2708.7 ps | 2649.0 ps | +2.25% | 330.4 ps, 317.2 ps (+4.15%) |
+| fall | 2332.3 ps | 2346.0 ps | -0.59% | 70.8 ps, 70.4 ps (+0.64%) |
