@@ -10,8 +10,10 @@
 #include <vector>
 
 #include "characterise/crosscheck.h"
+#include "support/expect.h"
 
 using namespace rungclamp;
+using namespace rungclamp::test_support;
 
 namespace {
 
@@ -30,16 +32,6 @@ std::string case_text(const std::string& name) {
 SpiceSubckt case_cell(const std::string& name) {
   const SpiceNetlist netlist = read_spice(case_path(name));
   return netlist.subckts.at(0);
-}
-
-template <typename Error, typename Call>
-void expect_error(Call call, const std::string& text) {
-  try {
-    call();
-    ADD_FAILURE() << "no error, expected one containing: " << text;
-  } catch (const Error& error) {
-    EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-  }
 }
 
 Corner ss_corner() {
@@ -63,25 +55,6 @@ BenchState footed_asleep() {
   state.virtual_ground_v = 1.25;
   return state;
 }
-
-// corner_header needs PDK_ROOT, which only the deck text uses here
-class PdkRoot {
- public:
-  PdkRoot() {
-    if (const char* value = std::getenv("PDK_ROOT")) saved_ = value;
-    setenv("PDK_ROOT", "/pdk", 1);
-  }
-  ~PdkRoot() {
-    if (saved_) {
-      setenv("PDK_ROOT", saved_->c_str(), 1);
-    } else {
-      unsetenv("PDK_ROOT");
-    }
-  }
-
- private:
-  std::optional<std::string> saved_;
-};
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 

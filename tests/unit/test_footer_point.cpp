@@ -9,8 +9,10 @@
 #include "characterise/footer.h"
 #include "characterise/ngspice.h"
 #include "support/scratch.h"
+#include "support/expect.h"
 
 using namespace rungclamp;
+using namespace rungclamp::test_support;
 using test_support::case_path;
 
 namespace {
@@ -27,16 +29,6 @@ std::vector<PointEdge> xor_edges() { return point_edges(rc_xor2f_1_logic()); }
 
 FooterPenalty xor_point(const std::string& name) {
   return read_footer_penalty(parsed("footer/" + name), vdd, load_ff, window_ps, xor_edges());
-}
-
-template <typename Error, typename Call>
-void expect_error(Call call, const std::string& text) {
-  try {
-    call();
-    ADD_FAILURE() << "no error, expected one containing: " << text;
-  } catch (const Error& error) {
-    EXPECT_NE(std::string(error.what()).find(text), std::string::npos) << error.what();
-  }
 }
 
 // A nand2: only the edges of A with B high and of B with A high move Y

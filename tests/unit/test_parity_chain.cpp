@@ -12,6 +12,7 @@
 #include "characterise/chain_sta.h"
 #include "characterise/parity_chain.h"
 #include "support/scratch.h"
+#include "support/expect.h"
 
 using namespace rungclamp;
 using namespace rungclamp::test_support;
@@ -43,25 +44,6 @@ ChainEdge edge(const std::string& name, double footed_ps, double shorted_ps) {
 std::vector<StaEdge> read_report(const std::string& name) {
   return parse_chain_report(read_text(case_file(name)), name, 2);
 }
-
-// corner_header needs PDK_ROOT, which only the deck text uses here
-class PdkRoot {
- public:
-  PdkRoot() {
-    if (const char* value = std::getenv("PDK_ROOT")) saved_ = value;
-    setenv("PDK_ROOT", "/pdk", 1);
-  }
-  ~PdkRoot() {
-    if (saved_) {
-      setenv("PDK_ROOT", saved_->c_str(), 1);
-    } else {
-      unsetenv("PDK_ROOT");
-    }
-  }
-
- private:
-  std::optional<std::string> saved_;
-};
 
 std::size_t count(const std::string& text, const std::string& pattern) {
   const std::regex expression(pattern);
