@@ -10,15 +10,6 @@ namespace {
 
 constexpr Coord cell_sites = 9;
 
-// n strip, 0.42 um wide, starting 0.37 um up so that lvtn stays 0.19 um
-// inside the cell edge
-constexpr Coord ndiff_y0 = 370;
-constexpr Coord ndiff_y1 = 790;
-constexpr Coord pdiff_y0 = 1485;
-constexpr Coord pdiff_y1 = 1985;
-constexpr Coord endcap = 130;
-constexpr Coord lvtn_over_gate = 180;
-
 constexpr Coord footer_length = 180;
 constexpr Coord logic_n_length = 180;
 constexpr Coord logic_p_length = 250;

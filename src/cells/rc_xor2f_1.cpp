@@ -24,12 +24,6 @@ namespace {
 
 constexpr Coord cell_sites = 19;
 
-constexpr Coord ndiff_y0 = 370;
-constexpr Coord ndiff_y1 = 790;
-constexpr Coord pdiff_y0 = 1485;
-constexpr Coord pdiff_y1 = 1985;
-constexpr Coord endcap = 130;
-constexpr Coord lvtn_over_gate = 180;
 constexpr Coord gate_length = 180;
 // pfets are L 0.25 um, centred on their column except C2's, which widens to
 // the left only to keep clear of the B contact on C3

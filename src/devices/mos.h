@@ -37,6 +37,17 @@ class MosStack {
   std::vector<Coord> gate_lengths_;
 };
 
+// The diffusion strips of the gated cells. The n strip is 0.42 um high from
+// y = 0.37 um, so lvtn around its gates stays 0.19 um inside the cell edge, and
+// the p strip 0.5 um high from 0.18 um inside the nwell. Gates run 0.13 um past
+// a strip, and lvtn 0.18 um past an lvt gate.
+constexpr Coord ndiff_y0 = 370;
+constexpr Coord ndiff_y1 = 790;
+constexpr Coord pdiff_y0 = 1485;
+constexpr Coord pdiff_y1 = 1985;
+constexpr Coord endcap = 130;
+constexpr Coord lvtn_over_gate = 180;
+
 // Contact cut sizes and the enclosures we draw around them.
 constexpr Coord cut_size = 170;
 constexpr Coord li1_over_cut = 80;
