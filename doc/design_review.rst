@@ -328,3 +328,18 @@ Drawing the XOR2 of the paper's parity checker turned up the cases below. The ce
      - low
      - The README and doc/cells.md state the clamp. The plan section is not ours to edit and is listed in the closing note of this work.
      - None.
+   * - X10
+     - The one-point deck of `make footer-point` ran all eight edges of rc_xor2f_1 in one transient, so the stack node between X and the virtual ground, which floats with A = B = 0, carried charge from the pair before. `make footer-check` then found B rising with A low at 461.9 ps and 3.64 fJ in that deck against 469.2 ps and 4.01 fJ in the grid, 10% apart in energy (`make check` at commit 5e0d4da).
+     - medium
+     - Each pair of edges runs in a transient of its own from the operating point of its held inputs, as a load run of the grid does. The same edge now reads 469.1 ps and 3.91 fJ.
+     - FooterPointDeck.EachPairOfEdgesRunsFromItsOwnOperatingPoint and `make footer-check`.
+   * - X11
+     - The parity chain's operating point needed true gmin stepping at gmin = 1e-15, whose warning the ngspice reader takes as a failure, and its window of 250 ps a stage left the eighth stage of the slow rc_xor2f_1 at 1.21 V of 1.6 V at ss (`make parity-chain` at commit 4d36b42).
+     - low
+     - Every stage's output is set low for the operating point with .nodeset, and the window is 600 ps a stage.
+     - ParityChain.DeckHasBothChainsWithTheirLoads and `make parity-chain`.
+   * - X12
+     - The paper sizes each XOR's sleep device so that its slowest transition is less than 20% slower and the mean about 10%, and measures the parity checker's critical path. Over the grid a single rc_xor2f_1 costs 18.5% at its slowest and 1.3% on the mean at tt, and 5.3% and 1.4% at ss (bench footer_delay). The eight-gate chain costs 1.28% on its slowest edge and 0.65% on the mean at tt, and 1.56% and 0.89% at ss (`make parity-chain`). Both from `.ci/run` at commit 4bebb3a.
+     - low
+     - None needed. The chain shows less than the single gate's worst, because the grid's worst point has a 1.5 ns input edge and 1.2 fF, and each stage of the chain sees the 70 to 330 ps edge of the stage before and the next gate's load. The means agree within 1.3 points.
+     - `make parity-chain` at tt and ss, timed again by OpenSTA within 10%.
