@@ -13,12 +13,13 @@ CMAKE_BUILD := $(BUILD)/cmake
 TOOL     := $(CMAKE_BUILD)/rungclamp
 CONFIG   := signoff/rung_clamp.toml
 LIMITS   := signoff/rung_clamp.limits.toml
-LEAKAGE_RUNS := $(BUILD)/signoff/rung_clamp.sim.leakage
+# bench runs of the last signoff run, one folder per bench and corner
+SIGNOFF_RUNS := $(BUILD)/signoff/rung_clamp/spec
 DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
-	footer-point footer-check parity-chain crosscheck second-check signoff clean
+	footer-point footer-check parity-chain crosscheck second-check step-check signoff clean
 
 all: characterise
 
@@ -79,11 +80,13 @@ footer-point: extract
 	  --corner tt --corner ss --slew-ps 53 --load-ff 7.1 --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
-# The footer penalty of every footed cell over the grid at tt, with one grid point
-# simulated again by the one-point deck (53 ps, 7.1 fF)
-footer-check: extract
+# The footer penalty of every footed cell at entry (2, 3) of the tt grid (53 ps,
+# 7.1 fF), simulated again by the one-point deck. The footed grid is the
+# characteriser's and the shorted one bench footer_delay's in the last signoff run.
+footer-check: characterise
 	$(foreach cell,$(FOOTED),$(TOOL) footer-delay $(cell) --netlist $(BUILD)/extracted/$(cell).spice --corner tt \
-	  --out $(BUILD)/footer_delay --check-point 2,3 &&) true
+	  --out $(BUILD)/footer_delay --characterised $(BUILD)/characterise \
+	  --shorted-from $(SIGNOFF_RUNS)/footer_delay/tt --check-point 2,3 &&) true
 
 # The critical path of a parity tree, eight rc_xor2f_1 with B at 0, against the
 # same chain with every footer shorted at tt and ss, and the footed chain timed
@@ -92,22 +95,17 @@ parity-chain: characterise
 	$(TOOL) parity-chain --netlist $(BUILD)/extracted/rc_xor2f_1.spice --corner tt --corner ss \
 	  --liberty $(BUILD)/lib/rung_clamp__tt.lib --liberty-corner tt --out $(BUILD)/parity_chain --jobs $(JOBS)
 
-# Bench leakage against a second simulation of bare devices: rc_invf_1 with A = 1 asleep
-# and its kit cell with A = 0 at ss, and rc_invf_1 with A = 1 awake at tt. signoff sim
-# also exits 1 when a row misses, which make signoff judges, so its status is only
-# printed here. Every sim run empties its folder and the crosscheck fails on any figure
-# the run did not print.
+# Bench leakage of the last signoff run against a second simulation of bare
+# devices: rc_invf_1 with A = 1 asleep and its kit cell with A = 0 at ss, and
+# rc_invf_1 with A = 1 awake at tt. The crosscheck fails on any figure the
+# run did not print.
 CROSSCHECK = $(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
-	  --bench-log $(LEAKAGE_RUNS)/spec/leakage/$(1)/run.log --corner $(1)
+	  --bench-log $(SIGNOFF_RUNS)/leakage/$(1)/run.log --corner $(1)
 
 crosscheck: extract
-	rm -rf $(LEAKAGE_RUNS)
-	signoff sim $(CONFIG) leakage --corner ss || echo "signoff sim exited $$?"
 	$(call CROSSCHECK,ss) --state sleep_a1 --out $(BUILD)/crosscheck/ss
 	$(call CROSSCHECK,ss) --state kit_a0 --out $(BUILD)/crosscheck/ss_kit
-	rm -rf $(LEAKAGE_RUNS)
-	signoff sim $(CONFIG) leakage --corner tt || echo "signoff sim exited $$?"
 	$(call CROSSCHECK,tt) --state awake_a1 --out $(BUILD)/crosscheck/tt
 
 # The disable arcs, enable and disable energies and off capacitance of rc_invf_1
@@ -124,7 +122,14 @@ signoff: characterise
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-check: test devices footer-point footer-check parity-chain crosscheck second-check signoff
+# footer-check and crosscheck read the bench runs that signoff leaves
+check: test devices footer-point parity-chain second-check signoff footer-check crosscheck
+
+# Every table of every cell at tt and ss against a second characterisation
+# with the fine steps of the first release. It costs as much as the
+# characterisation did before, so CI does not run it.
+step-check: characterise
+	$(TOOL) step-check $(CELLS) --corner tt --corner ss --out $(BUILD)/step_check --jobs $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

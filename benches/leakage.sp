@@ -69,6 +69,7 @@ vpwr_xor2_1_a1b1 vpwr_xor2_1_a1b1 0 {vdd}
 vpb_xor2_1_a1b1 vpb_xor2_1_a1b1 0 {vdd}
 
 .control
+set num_threads=1
 op
 set numdgt=15
 let pw = 1e12*v(vdd)

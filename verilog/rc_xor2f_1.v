@@ -30,13 +30,13 @@ module rc_xor2f_1 (
     if (B && SLEEP_B) (A => X) = (0.538, 0.124);
 
     // cell_rise and cell_fall of B to X when !A&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!A && SLEEP_B) (B => X) = (0.482, 0.322);
+    if (!A && SLEEP_B) (B => X) = (0.482, 0.321);
 
     // cell_rise and cell_fall of B to X when A&SLEEP_B at slew 0.122 ns, load 7.1 fF
     if (A && SLEEP_B) (B => X) = (0.497, 0.127);
 
     // cell_rise and cell_fall of SLEEP_B to X when !A&!B at slew 0.122 ns, load 7.1 fF
-    if (!A && !B) (SLEEP_B => X) = (0.374, 0.081);
+    if (!A && !B) (SLEEP_B => X) = (0.374, 0.082);
 
     // cell_rise and cell_fall of SLEEP_B to X when A&B at slew 0.122 ns, load 7.1 fF
     if (A && B) (SLEEP_B => X) = (0.415, 0.109);

@@ -4,7 +4,7 @@
 
 #include "devices/mos.h"
 
-// rc_xor2f_1: a NOR2 and an AOI21 with one footer, fifteen sites
+// rc_xor2f_1: a NOR2 and an AOI21 with one footer, nineteen sites
 //
 // The footer fingers take the left of the n strip. To their right, left to
 // right, the logic columns (n strip below, p strip above):

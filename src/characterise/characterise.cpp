@@ -8,14 +8,12 @@
 #include <set>
 #include <sstream>
 
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 
 namespace {
 
-// input edges start here
-constexpr double first_edge_ps = 1000;
 // before an enable: the disable, the pull to the other rail, and the edge
 constexpr double disable_ps = 500;
 constexpr double pull_start_ps = 1000;
@@ -27,10 +25,8 @@ constexpr double tiny_load_ff = 1e-3;
 
 double ramp_ps(double slew_ps) { return slew_ps / 0.6; }
 
-// Time each input edge gets: the ramp, 2 ns, and 150 ps per fF for the output to
-// settle. rc_xor2f_1's series pull-up takes 7.9 ns from A's edge to 80% of X at
-// 100 fF at tt, and still stands at 89% of vdd after 12 ns at ss.
-double window_ps(double slew_ps, double load_ff) { return 2000 + ramp_ps(slew_ps) + 150 * load_ff; }
+// the leakage at a window's end is the mean current over its last 100 ps
+constexpr double idle_ps = 100;
 
 std::string node_name(const std::string& prefix, const std::string& pin) { return prefix + "_" + lowercase(pin); }
 
@@ -220,8 +216,14 @@ struct DeckWriter {
     }
   }
 
-  void transient(double stop_ps, double slew_ps) {
-    text << "tran " << deck_number(std::max(1.0, ramp_ps(slew_ps) / 50)) << "p " << deck_number(stop_ps) << "p\n";
+  EdgeTiming timing(double slew_ps, double load_ff) const { return edge_timing(slew_ps, load_ff, setup.steps); }
+
+  void transient(double stop_ps, const EdgeTiming& timing) {
+    if (setup.steps == StepRule::fine) {
+      text << "tran " << deck_number(timing.step_ps) << "p " << deck_number(stop_ps) << "p\n";
+    } else {
+      text << "tran 1p " << deck_number(stop_ps) << "p 0 " << deck_number(timing.step_ps) << "p\n";
+    }
   }
 
   void load_run(std::size_t index, const LoadRun& run) {
@@ -231,8 +233,9 @@ struct DeckWriter {
         const double slew = setup.grid.slew_ps[i];
         const double load_ff = setup.grid.load_ff[j];
         const double ramp = ramp_ps(slew);
-        const double window = window_ps(slew, load_ff);
-        const double first_edge = run.enable_first ? enable_edge_ps : first_edge_ps;
+        const EdgeTiming edge = timing(slew, load_ff);
+        const double window = edge.window_ps;
+        const double first_edge = run.enable_first ? enable_edge_ps : edge.first_edge_ps;
         const double second = first_edge + window;
         const double stop = second + window;
         const double start_level = run.rise_first ? 0 : vdd();
@@ -260,7 +263,7 @@ struct DeckWriter {
           edges.insert(edges.begin(), {0, start_level});
         }
         text << "alter @" << node_name("v", run.pin) << "[pwl] = " << pwl(edges) << "\n";
-        transient(stop, slew);
+        transient(stop, edge);
 
         const double half = vdd() / 2;
         for (std::size_t e = 0; e < run.edges.size(); ++e) {
@@ -275,7 +278,8 @@ struct DeckWriter {
 
           text << "meas tran " << name("q") << " integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
                << "p\n"
-               << "meas tran " << name("idle") << " find i(vvpwr) at=" << deck_number(end - 1) << "p\n";
+               << "meas tran " << name("idle") << " avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps)
+               << "p to=" << deck_number(end - 1) << "p\n";
           if (edge.to == Level::floating) continue;
           const std::string in_edge = edge.pin_rises ? "rise=1" : "fall=1";
           const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
@@ -301,7 +305,9 @@ struct DeckWriter {
     for (std::size_t i = 0; i < setup.grid.slew_ps.size(); ++i) {
       const double slew = setup.grid.slew_ps[i];
       const double ramp = ramp_ps(slew);
-      const double stop = first_edge_ps + window_ps(slew, 0);
+      const EdgeTiming edge = timing(slew, 0);
+      const double first_edge_ps = edge.first_edge_ps;
+      const double stop = first_edge_ps + edge.window_ps;
       auto name = [&](const std::string& what) { return held_name(index, i, what); };
 
       text << "* " << toggle.pin << " disabling " << toggle.output << " with " << side_text(toggle.side) << ", slew "
@@ -313,7 +319,7 @@ struct DeckWriter {
            << "\n"
            << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
            << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
-      transient(stop, slew);
+      transient(stop, edge);
       text << "meas tran " << name("on") << " find i(" << source << ") at=" << deck_number(first_edge_ps) << "p\n"
            << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
            << "let " << name("drive") << " = i(" << source << ") * " << name("on") << " / abs(" << name("on") << ")\n"
@@ -328,7 +334,9 @@ struct DeckWriter {
   // Charge into an input over each edge of a slow ramp
   void capacitance_run(std::size_t index, const std::string& pin, const State& side) {
     const double ramp = ramp_ps(capacitance_slew_ps);
-    const double window = window_ps(capacitance_slew_ps, 0);
+    const EdgeTiming edge = timing(capacitance_slew_ps, 0);
+    const double first_edge_ps = edge.first_edge_ps;
+    const double window = edge.window_ps;
     const double second = first_edge_ps + window;
     const std::string prefix = "c" + std::to_string(index) + "_";
     text << "* capacitance of " << pin << " with " << side_text(side) << "\n";
@@ -337,7 +345,7 @@ struct DeckWriter {
     text << "alter @" << node_name("v", pin) << "[pwl] = "
          << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
-    transient(second + window, capacitance_slew_ps);
+    transient(second + window, edge);
     text << "meas tran " << prefix << "rise integ i(" << node_name("v", pin) << ") from=" << deck_number(first_edge_ps)
          << "p to=" << deck_number(second) << "p\n"
          << "meas tran " << prefix << "fall integ i(" << node_name("v", pin) << ") from=" << deck_number(second)
@@ -348,7 +356,9 @@ struct DeckWriter {
   // Charge into a floating output driven from outside
   void output_run(std::size_t index, const std::string& pin, const State& state) {
     const double ramp = ramp_ps(capacitance_slew_ps);
-    const double window = window_ps(capacitance_slew_ps, 0);
+    const EdgeTiming edge = timing(capacitance_slew_ps, 0);
+    const double first_edge_ps = edge.first_edge_ps;
+    const double window = edge.window_ps;
     const double second = first_edge_ps + window;
     const std::string prefix = "o" + std::to_string(index) + "_";
     const std::string source = node_name("v_hold", pin);
@@ -359,7 +369,7 @@ struct DeckWriter {
          << "alter @" << source << "[pwl] = "
          << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
-    transient(second + window, capacitance_slew_ps);
+    transient(second + window, edge);
     text << "meas tran " << prefix << "rise integ i(" << source << ") from=" << deck_number(first_edge_ps) << "p to="
          << deck_number(second) << "p\n"
          << "meas tran " << prefix << "fall integ i(" << source << ") from=" << deck_number(second) << "p to="
@@ -393,6 +403,21 @@ void check_grid(const Grid& grid) {
 }
 
 }  // namespace
+
+EdgeTiming edge_timing(double slew_ps, double load_ff, StepRule rule) {
+  // Each edge gets the ramp, 2 ns and 150 ps per fF for the output to settle.
+  // rc_xor2f_1's series pull-up takes 7.9 ns from A's edge to 80% of X at
+  // 100 fF at tt, and still stands at 89% of vdd after 12 ns at ss.
+  const double ramp = ramp_ps(slew_ps);
+  const double window = 2000 + ramp + 150 * load_ff;
+  if (rule == StepRule::fine) return {1000, window, std::max(1.0, ramp / 50)};
+
+  // A third of the fastest output edge a drive-1 cell makes at this load, and
+  // a 300th of a slow input's ramp, which sets the output edge instead.
+  const double fastest_edge_ps = 5 + 4 * load_ff;
+  const double step = std::max(fastest_edge_ps / 3, ramp / 300);
+  return {200, window, std::min(50.0, step)};
+}
 
 Grid drive1_grid() {
   return {{10, 23, 53, 122, 282, 650, 1500}, {0.5, 1.2, 2.9, 7.1, 17, 41, 100}};
@@ -436,7 +461,7 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
   DeckWriter writer{logic, setup, {}};
   std::ostringstream& deck = writer.text;
   deck << "* characterisation of " << logic.name << "\n"
-       << setup.header << ".include " << std::filesystem::absolute(setup.netlist).string() << "\n"
+       << setup.header << ".include " << cell_netlist_name << "\n"
        << "Vvpwr vpwr 0 " << deck_number(setup.vdd) << "\n";
   for (const std::string& pin : logic.inputs) {
     deck << node_name("V", pin) << " " << node_name("in", pin) << " 0 pwl(0 0)\n";
@@ -451,7 +476,7 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
          << node_name("V_ctl", output.pin) << " " << node_name("ctl", output.pin) << " 0 pwl(0 0)\n";
   }
   deck << ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18\n"
-       << instance_line(logic, subckt, setup.netlist) << ".control\n";
+       << instance_line(logic, subckt, setup.netlist) << control_block();
 
   for (std::size_t k = 0; k < plan.leakage_states.size(); ++k) writer.leakage_run(k, plan.leakage_states[k]);
   for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) {
@@ -512,7 +537,7 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
         std::vector<double> delay_row, slew_row, energy_row;
         for (std::size_t j = 0; j < grid.load_ff.size(); ++j) {
           auto name = [&](const std::string& what) { return load_name(k, i, j, e, what); };
-          const double window = window_ps(grid.slew_ps[i], grid.load_ff[j]) * 1e-12;
+          const double window = edge_timing(grid.slew_ps[i], grid.load_ff[j], setup.steps).window_ps * 1e-12;
           const double load = grid.load_ff[j] * 1e-15;
           // supply energy less leakage, and less the load's C V^2 where the supply charges it
           double energy = -vdd * (figure(name("q")) - figure(name("idle")) * window);
@@ -544,6 +569,7 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
     auto tables = std::find_if(measured.begin(), measured.end(),
                                [&](const ToggleTables& t) { return same_edge(t.toggle, *plan.held_runs[k].toggle); });
     for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
+      const double first_edge_ps = edge_timing(grid.slew_ps[i], 0, setup.steps).first_edge_ps;
       const double input_half = (first_edge_ps + ramp_ps(grid.slew_ps[i]) / 2) * 1e-12;
       const double on = figure(held_name(k, i, "on"));
       const double end = figure(held_name(k, i, "end"));
@@ -694,10 +720,30 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
   return cell;
 }
 
+NgspiceOutput run_cell_deck(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {
+  const std::string deck = characterise_deck(logic, setup);
+  std::filesystem::create_directories(folder);
+  std::filesystem::copy_file(setup.netlist, folder / cell_netlist_name,
+                             std::filesystem::copy_options::overwrite_existing);
+  return run_ngspice(folder, deck);
+}
+
+NgspiceOutput read_cell_deck(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {
+  NgspiceOutput output = read_finished_run(folder, characterise_deck(logic, setup));
+  const std::string copy = (folder / cell_netlist_name).string();
+  try {
+    if (subckt_text(copy, logic.name) != subckt_text(setup.netlist, logic.name)) {
+      throw CharacteriseError(copy + ": " + logic.name + " differs from " + setup.netlist);
+    }
+  } catch (const SpiceError& error) {
+    throw CharacteriseError(error.what());
+  }
+  return output;
+}
+
 CellModel characterise_cell(const CellLogic& logic, double area_um2, const SimSetup& setup,
                             const std::filesystem::path& folder) {
-  const std::string deck = characterise_deck(logic, setup);
-  return read_cell_model(logic, area_um2, setup, run_ngspice(folder, deck));
+  return read_cell_model(logic, area_um2, setup, run_cell_deck(logic, setup, folder));
 }
 
 }  // namespace rungclamp

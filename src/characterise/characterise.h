@@ -26,6 +26,21 @@ struct Grid {
 // The 7 x 7 grid of a drive-1 cell (see the characterisation notes)
 Grid drive1_grid();
 
+// How each transient is timed. following: the window and the largest step
+// follow the point's input edge and the output edge expected at its load.
+// fine: the settings of the first release, a fixed window slope and a step
+// of a fiftieth of the ramp, kept as the reference of the step check.
+enum class StepRule { following, fine };
+
+// When the first input edge comes, the window of each input edge, and the
+// largest step of the transient, in ps
+struct EdgeTiming {
+  double first_edge_ps = 0;
+  double window_ps = 0;
+  double step_ps = 0;
+};
+EdgeTiming edge_timing(double slew_ps, double load_ff, StepRule rule);
+
 // What one ngspice run needs besides the cell
 struct SimSetup {
   std::string header;   // model, temperature and option lines
@@ -34,6 +49,7 @@ struct SimSetup {
   Grid grid;
   // only the awake arcs between data pins and outputs, for the footer penalty
   bool data_arcs_only = false;
+  StepRule steps = StepRule::following;
 };
 
 // The tables of one input edge with one side state, before the slowest side
@@ -63,6 +79,19 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup);
 // output that had not settled within 10% of a rail by the end of its window.
 std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSetup& setup, const NgspiceOutput& output);
 CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetup& setup, const NgspiceOutput& output);
+
+// The deck includes the netlist as this file in its own folder, so a run
+// names no file outside the folder it ran in.
+inline constexpr const char* cell_netlist_name = "netlist.spice";
+
+// Runs characterise_deck in folder with a copy of setup.netlist beside it.
+NgspiceOutput run_cell_deck(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder);
+
+// Reads back what run_cell_deck left in folder, so a bench can use the
+// characteriser's grid instead of simulating it again. The deck must be the
+// one that logic and setup give now, and the copy's subcircuit of the cell
+// must equal the one in setup.netlist, else CharacteriseError or NgspiceError.
+NgspiceOutput read_cell_deck(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder);
 
 CellModel characterise_cell(const CellLogic& logic, double area_um2, const SimSetup& setup,
                             const std::filesystem::path& folder);

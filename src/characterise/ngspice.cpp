@@ -83,34 +83,82 @@ std::string corner_header(const Corner& corner) {
   return text.str();
 }
 
+std::string control_block() { return ".control\nset num_threads=1\n"; }
+
+void check_one_thread(const std::string& deck_text, const std::string& source) {
+  static const std::regex analysis(R"(^(op|tran|ac|dc|noise|pz|sens|tf|disto|pss|run)(\s.*)?$)");
+  static const std::regex one_thread(R"(^set\s+num_threads\s*=\s*1$)");
+  std::istringstream lines(deck_text);
+  bool inside = false;
+  for (std::string line; std::getline(lines, line);) {
+    std::string text;
+    for (char c : line) text += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    text.erase(0, text.find_first_not_of(" \t"));
+    text.erase(text.find_last_not_of(" \t\r") + 1);
+    if (!inside) {
+      inside = text == ".control";
+      continue;
+    }
+    if (std::regex_match(text, one_thread)) return;
+    if (text == ".endc" || std::regex_match(text, analysis)) {
+      throw NgspiceError(source + ": the control block reaches \"" + text + "\" before set num_threads=1");
+    }
+  }
+  throw NgspiceError(source + (inside ? ": the control block never sets num_threads=1" : ": no control block"));
+}
+
+namespace {
+
+// written beside the log once a run has exited 0 and its log has been read
+const char* const finished_name = "ngspice.done";
+
+std::string file_text(const std::filesystem::path& path) {
+  std::ifstream input(path);
+  std::stringstream text;
+  text << input.rdbuf();
+  if (!input) throw NgspiceError(path.string() + ": cannot read");
+  return text.str();
+}
+
+}  // namespace
+
 NgspiceOutput run_ngspice(const std::filesystem::path& folder, const std::string& deck_text) {
   namespace fs = std::filesystem;
+  check_one_thread(deck_text, (folder / "deck.sp").string());
   fs::create_directories(folder);
+  fs::remove(folder / finished_name);
 
   // ngspice reads .spiceinit from the folder it starts in
   {
     std::ofstream init(folder / ".spiceinit");
-    init << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+    init << "set ngbehavior=hsa\nset ng_nomodcheck\n";
     std::ofstream deck(folder / "deck.sp");
     deck << deck_text;
     if (!init || !deck) throw NgspiceError(folder.string() + ": cannot write the deck");
   }
 
   const fs::path log = folder / "ngspice.log";
-  const std::string command = "cd " + quoted(folder) + " && OMP_NUM_THREADS=1 ngspice -b deck.sp > ngspice.log 2>&1";
+  const std::string command = "cd " + quoted(folder) + " && ngspice -b deck.sp > ngspice.log 2>&1";
   const int status = std::system(command.c_str());
   if (status == -1 || !WIFEXITED(status)) throw NgspiceError(log.string() + ": ngspice did not run");
   if (WEXITSTATUS(status) == 127) throw NgspiceError("ngspice is not on the PATH");
 
-  std::ifstream input(log);
-  std::stringstream text;
-  text << input.rdbuf();
-  if (!input) throw NgspiceError(log.string() + ": no log");
-  NgspiceOutput output = parse_ngspice_output(text.str(), log.string());
+  if (!fs::is_regular_file(log)) throw NgspiceError(log.string() + ": no log");
+  NgspiceOutput output = parse_ngspice_output(file_text(log), log.string());
   if (WEXITSTATUS(status) != 0) {
     throw NgspiceError(log.string() + ": ngspice exited with " + std::to_string(WEXITSTATUS(status)));
   }
+  std::ofstream(folder / finished_name) << "exit 0\n";
   return output;
+}
+
+NgspiceOutput read_finished_run(const std::filesystem::path& folder, const std::string& deck_text) {
+  namespace fs = std::filesystem;
+  const fs::path deck = folder / "deck.sp";
+  if (!fs::is_regular_file(deck)) throw NgspiceError(folder.string() + ": no run");
+  if (file_text(deck) != deck_text) throw NgspiceError(deck.string() + ": not the deck of these settings and netlist");
+  if (!fs::is_regular_file(folder / finished_name)) throw NgspiceError(folder.string() + ": the run did not finish");
+  return parse_ngspice_output(file_text(folder / "ngspice.log"), (folder / "ngspice.log").string());
 }
 
 }  // namespace rungclamp

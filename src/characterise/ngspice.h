@@ -46,9 +46,23 @@ std::string deck_number(double value);
 // PDK_ROOT must be set.
 std::string corner_header(const Corner& corner);
 
-// Runs "ngspice -b" on a deck in its own folder with one thread, keeping the
-// log there as ngspice.log. A missing ngspice, a non-zero exit, an error line
-// or an empty log throws NgspiceError.
+// Opening lines of every control block we write. ngspice takes its thread
+// count from its variable num_threads (default 2), not from OMP_NUM_THREADS.
+std::string control_block();
+
+// Throws NgspiceError when a deck has no control block, or its first one runs
+// an analysis before it sets num_threads=1.
+void check_one_thread(const std::string& deck_text, const std::string& source);
+
+// Runs "ngspice -b" on a deck in its own folder, keeping the log there as
+// ngspice.log. A deck that fails check_one_thread, a missing ngspice, a
+// non-zero exit, an error line or an empty log throws NgspiceError.
 NgspiceOutput run_ngspice(const std::filesystem::path& folder, const std::string& deck_text);
+
+// Reads back a run that run_ngspice finished in folder. Its deck must equal
+// deck_text, so a run of other settings or another netlist throws
+// NgspiceError, as do a missing folder, a run that did not finish and a
+// garbled log.
+NgspiceOutput read_finished_run(const std::filesystem::path& folder, const std::string& deck_text);
 
 }  // namespace rungclamp

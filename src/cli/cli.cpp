@@ -13,18 +13,19 @@
 #include <optional>
 #include <set>
 
-#include "characterise/bins.h"
-#include "characterise/chain_sta.h"
+#include "benches/bins.h"
+#include "benches/chain_sta.h"
 #include "characterise/characterise.h"
 #include "characterise/corners.h"
-#include "characterise/crosscheck.h"
-#include "characterise/footer.h"
+#include "benches/crosscheck.h"
+#include "benches/footer.h"
 #include "characterise/jobs.h"
 #include "characterise/liberty.h"
-#include "characterise/parity_chain.h"
-#include "characterise/second_check.h"
+#include "benches/parity_chain.h"
+#include "benches/second_check.h"
+#include "benches/step_check.h"
 #include "characterise/verilog.h"
-#include "sneak/widths.h"
+#include "benches/widths.h"
 #include "writers/gds.h"
 #include "writers/views.h"
 
@@ -49,8 +50,12 @@ const char* usage =
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
     "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
     "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N] [--cells DIR]\n"
-    "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME [--limits FILE]] [--check-point I,J]\n"
+    "                          [--steps following|fine]\n"
+    "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME] [--limits FILE]\n"
+    "                          [--characterised DIR] [--shorted-from DIR] [--check-point I,J]\n"
     "       rungclamp second-check CELL --netlist FILE --corner NAME --out DIR [--limits FILE]\n"
+    "       rungclamp step-check CELL... --corner NAME... --out DIR [--characterised DIR] [--extracted DIR]\n"
+    "                            [--limits FILE] [--jobs N]\n"
     "       rungclamp parity-chain --netlist FILE --corner NAME... --out DIR [--limits FILE] [--slew-ps 53]\n"
     "                              [--liberty FILE --liberty-corner NAME] [--jobs N]\n"
     "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
@@ -304,6 +309,12 @@ int footer_point(const std::vector<std::string>& args, const std::vector<CellEnt
   return missed == 0 ? 0 : 1;
 }
 
+StepRule step_rule(const std::string& name) {
+  if (name == "following") return StepRule::following;
+  if (name == "fine") return StepRule::fine;
+  throw UsageError("--steps takes following or fine");
+}
+
 std::string read_text(const std::string& path) {
   std::ifstream input(path);
   std::stringstream text;
@@ -319,8 +330,9 @@ std::string read_text(const std::string& path) {
 int characterise(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
                  std::ostream& err) {
   namespace fs = std::filesystem;
-  const RunOptions options = parse_run(args, {"out", "limits", "jobs", "kit", "cells"}, {"corner"});
+  const RunOptions options = parse_run(args, {"out", "limits", "jobs", "kit", "cells", "steps"}, {"corner"});
   if (options.plain.empty()) throw UsageError("characterise needs at least one cell");
+  const StepRule steps = step_rule(options.optional("steps", "following"));
   const fs::path sources(options.optional("cells", "cells"));
   const auto named = options.lists.find("corner");
   if (named == options.lists.end()) throw UsageError("missing --corner");
@@ -358,6 +370,7 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
     if (!fs::is_regular_file(setup.netlist)) throw CharacteriseError(setup.netlist + ": no extracted netlist");
     setup.vdd = corner.vdd;
     setup.grid = drive1_grid();
+    setup.steps = steps;
     models[index] =
         characterise_cell(logic[cell], areas[cell], setup, dir / "characterise" / corner.name / logic[cell].name);
   });
@@ -398,12 +411,14 @@ std::string environment(const char* name) {
   return value;
 }
 
-// The footer penalty over the characterisation grid. Under signoff (no
-// --netlist) the netlist, header, vdd and folder come from its SIGNOFF_
-// variables, and every figure is printed for the bench.
+// The footer penalty over the characterisation grid, with the footed grid
+// read from the characteriser's runs. Under signoff (no --netlist) the corner,
+// netlist and folder come from its SIGNOFF_ variables, and every figure is
+// printed for the bench.
 int footer_delay(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
   namespace fs = std::filesystem;
-  const RunOptions options = parse_run(args, {"out", "netlist", "corner", "limits", "check-point"});
+  const RunOptions options =
+      parse_run(args, {"out", "netlist", "corner", "limits", "check-point", "characterised", "shorted-from"});
   if (options.plain.empty()) throw UsageError("footer-delay needs at least one cell");
   const bool direct = options.values.count("netlist") != 0;
   if (direct != (options.values.count("corner") != 0)) throw UsageError("--netlist and --corner go together");
@@ -424,32 +439,36 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
   if (check_point && (slew_index >= setup.grid.slew_ps.size() || load_index >= setup.grid.load_ff.size())) {
     throw UsageError("--check-point lies outside the grid");
   }
-  std::optional<Corner> corner;
-  std::string corner_name;
+  if (!direct && check_point) throw UsageError("--check-point needs --netlist and --corner");
+  const std::string corner_name = direct ? options.required("corner") : environment("SIGNOFF_CORNER");
+  const Corner corner =
+      find_corner(read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml")), corner_name);
   fs::path folder;
   if (direct) {
-    corner = find_corner(read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml")),
-                         options.required("corner"));
-    corner_name = corner->name;
-    setup.header = corner_header(*corner);
     setup.netlist = options.required("netlist");
-    setup.vdd = corner->vdd;
-    folder = fs::path(options.required("out")) / corner_name;
+    folder = fs::path(options.required("out")) / corner.name;
   } else {
-    if (check_point) throw UsageError("--check-point needs --netlist and --corner");
-    corner_name = environment("SIGNOFF_CORNER");
-    setup.header = read_text(environment("SIGNOFF_HEADER"));
+    // the characteriser's header stands for signoff's, so the corner must be the same one
+    if (environment("SIGNOFF_PROCESS") != corner.process || std::stod(environment("SIGNOFF_VDD")) != corner.vdd ||
+        std::stod(environment("SIGNOFF_TEMP")) != corner.temp) {
+      throw std::runtime_error("signoff's corner " + corner.name + " is not the limits file's");
+    }
     setup.netlist = environment("SIGNOFF_NETLIST");
-    setup.vdd = std::stod(environment("SIGNOFF_VDD"));
     folder = options.optional("out", environment("SIGNOFF_DIR"));
   }
+  setup.header = corner_header(corner);
+  setup.vdd = corner.vdd;
   if (!fs::is_regular_file(setup.netlist)) throw std::runtime_error(setup.netlist + ": no netlist");
+  const fs::path characterised = fs::path(options.optional("characterised", "build/characterise")) / corner.name;
+  const std::string shorted_from = options.optional("shorted-from", "");
 
   int missed = 0;
   for (const CellEntry* entry : resolve(options.plain, cells)) {
     if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
     const CellLogic logic = entry->logic();
-    const GridPenalty penalty = run_footer_delay(logic, setup, folder / logic.name);
+    const GridPenalty penalty =
+        footer_grid_penalty(logic, setup, characterised / logic.name, folder / logic.name,
+                            shorted_from.empty() ? fs::path() : fs::path(shorted_from) / logic.name / "shorted");
     out << std::setprecision(4);
     report_grid_penalty(out, logic.name, corner_name, setup.grid, penalty);
     if (!check_point) continue;
@@ -460,7 +479,7 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     point.load_ff = setup.grid.load_ff[load_index];
     const std::vector<PointEdge> edges = point_edges(logic);
     const FooterPenalty second =
-        run_footer_point(setup.netlist, logic.name, *corner, point, folder / logic.name / "check_point", edges);
+        run_footer_point(setup.netlist, logic.name, corner, point, folder / logic.name / "check_point", edges);
     for (std::size_t i = 0; i < edges.size(); ++i) {
       const EdgeDelay& edge = second.edges.at(i);
       const PenaltyPoint* grid = &grid_point(penalty, edges[i], logic.switch_pin, slew_index, load_index);
@@ -491,6 +510,56 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     }
   }
   return missed == 0 ? 0 : 1;
+}
+
+// Every table of each cell at each corner as the characteriser ran it, against
+// a second simulation with the fine steps of the first release
+int step_check(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
+               std::ostream& err) {
+  namespace fs = std::filesystem;
+  const RunOptions options = parse_run(args, {"out", "limits", "jobs", "characterised", "extracted"}, {"corner"});
+  if (options.plain.empty()) throw UsageError("step-check needs at least one cell");
+  const auto named = options.lists.find("corner");
+  if (named == options.lists.end()) throw UsageError("missing --corner");
+  const fs::path folder(options.required("out"));
+  const fs::path characterised(options.optional("characterised", "build/characterise"));
+  const fs::path extracted(options.optional("extracted", "build/extracted"));
+  const std::vector<Corner> all = read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml"));
+  std::vector<Corner> corners;
+  for (const std::string& name : named->second) corners.push_back(find_corner(all, name));
+  const std::vector<const CellEntry*> entries = resolve(options.plain, cells);
+  for (const CellEntry* entry : entries) {
+    if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
+  }
+
+  const std::size_t count = corners.size() * entries.size();
+  std::vector<std::vector<EntryMove>> moves(count);
+  const auto failed = run_jobs(count, options.jobs(), [&](std::size_t index) {
+    const Corner& corner = corners[index / entries.size()];
+    const CellLogic logic = entries[index % entries.size()]->logic();
+    SimSetup setup;
+    setup.header = corner_header(corner);
+    setup.netlist = (extracted / (logic.name + ".spice")).string();
+    setup.vdd = corner.vdd;
+    setup.grid = drive1_grid();
+    const CellModel following =
+        read_cell_model(logic, 0, setup, read_cell_deck(logic, setup, characterised / corner.name / logic.name));
+    setup.steps = StepRule::fine;
+    const CellModel fine = characterise_cell(logic, 0, setup, folder / corner.name / logic.name);
+    moves[index] = compare_models(fine, following);
+  });
+  for (const std::string& error : failed) err << error << "\n";
+  if (!failed.empty()) return 1;
+
+  std::size_t misses = 0, entries_compared = 0;
+  for (std::size_t index = 0; index < count; ++index) {
+    const std::string prefix =
+        entries[index % entries.size()]->name + " " + corners[index / entries.size()].name + ": ";
+    misses += report_moves(prefix, moves[index], out);
+    entries_compared += moves[index].size();
+  }
+  out << "step check: " << misses << " of " << entries_compared << " entries moved past the tolerance\n";
+  return 0;
 }
 
 // The disable arcs, enable and disable energies and off capacitance of the
@@ -688,6 +757,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "footer-point") return footer_point(args, cells, out);
     if (command == "crosscheck") return crosscheck(args, out);
     if (command == "second-check") return second_check(args, cells, out);
+    if (command == "step-check") return step_check(args, cells, out, err);
     if (command == "parity-chain") return parity_chain(args, cells, out);
     if (command == "devices") return devices(args, out, err);
     if (command == "widths") return widths(args, out, err);

@@ -9,7 +9,8 @@
 #include <tuple>
 #include <vector>
 
-#include "characterise/bins.h"
+#include "characterise/ngspice.h"
+#include "benches/bins.h"
 
 using namespace rungclamp;
 
@@ -329,6 +330,7 @@ TEST(DeviceBins, DeckHasOneOpAndEveryDevice) {
   EXPECT_NE(deck.find("ad=1e-06 pd=100.42\n"), std::string::npos) << deck;
   EXPECT_EQ(deck.find("\nop\n"), deck.rfind("\nop\n"));
   EXPECT_NE(deck.find("i(vje_pfet_01v8_0)"), std::string::npos) << deck;
+  EXPECT_NO_THROW(check_one_thread(deck, "sweep"));
 }
 
 TEST(DeviceBins, ReadsDrawnDevicesAndSleepGates) {

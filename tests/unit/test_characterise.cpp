@@ -5,7 +5,7 @@
 #include <string>
 
 #include "characterise/corners.h"
-#include "characterise/footer.h"
+#include "benches/footer.h"
 #include "characterise/ngspice.h"
 #include "support/scratch.h"
 

@@ -11,7 +11,7 @@
 #include "cells/rc_invf_1.h"
 #include "cells/registry.h"
 #include "characterise/characterise.h"
-#include "characterise/footer.h"
+#include "benches/footer.h"
 #include "characterise/ngspice.h"
 #include "cli/cli.h"
 #include "support/scratch.h"

@@ -9,7 +9,8 @@
 #include <string>
 #include <vector>
 
-#include "characterise/crosscheck.h"
+#include "characterise/ngspice.h"
+#include "benches/crosscheck.h"
 #include "support/expect.h"
 
 using namespace rungclamp;
@@ -335,6 +336,7 @@ TEST(CrosscheckDeck, SleepDeckBiasesEachElement) {
   EXPECT_EQ(deck.elements[1].figure, "footer_1_a");
   EXPECT_EQ(deck.elements[4].figure, "junction_2_a");
   EXPECT_EQ(deck.elements[4].label, "X3 drain junction on Y, 0.22 um2, 1.48 um, at 1.5 V");
+  EXPECT_NO_THROW(check_one_thread(text, "crosscheck"));
 }
 
 TEST(CrosscheckDeck, AwakeDeckHasThePullupsOnly) {

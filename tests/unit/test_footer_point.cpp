@@ -6,7 +6,7 @@
 
 #include "cells/rc_invf_1.h"
 #include "cells/rc_xor2f_1.h"
-#include "characterise/footer.h"
+#include "benches/footer.h"
 #include "characterise/ngspice.h"
 #include "support/scratch.h"
 #include "support/expect.h"
@@ -119,6 +119,7 @@ TEST(FooterPointDeck, EachPairOfEdgesRunsFromItsOwnOperatingPoint) {
   EXPECT_NE(deck.find("meas tran footed_b_a1_rise_slew trig v(out_footed) val=1.44 td=1000p fall=1"),
             std::string::npos);
   EXPECT_EQ(deck.find("footed_a_b1_rise_start"), std::string::npos);
+  EXPECT_NO_THROW(check_one_thread(deck, "footer point"));
 }
 
 TEST(FooterPointDeck, SeveralDataInputsNeedTheirEdges) {

@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 using namespace rungclamp;
 

@@ -7,10 +7,11 @@
 #include <sstream>
 #include <string>
 
+#include "characterise/ngspice.h"
 #include "cells/rc_invf_1.h"
 #include "cells/rc_xor2f_1.h"
-#include "characterise/chain_sta.h"
-#include "characterise/parity_chain.h"
+#include "benches/chain_sta.h"
+#include "benches/parity_chain.h"
 #include "support/scratch.h"
 #include "support/expect.h"
 
@@ -200,6 +201,7 @@ TEST(ParityChain, DeckHasBothChainsWithTheirLoads) {
   EXPECT_NE(deck.find("Vin in 0 pwl(0 0 1000p 0 1088.3333p {vdd}"), std::string::npos);
   EXPECT_EQ(count(deck, R"(\nmeas tran \w+ when v\(\w+\)=0\.9 )"), 2u + 2 * 2 * 8);
   EXPECT_EQ(count(deck, R"(\nmeas tran \w+_settled_\d+ find )"), 2u * 2 * 9);
+  EXPECT_NO_THROW(check_one_thread(deck, "parity chain"));
 }
 
 TEST(ParityChain, DeckRefusesOtherPortsAndMissingCells) {

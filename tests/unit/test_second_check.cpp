@@ -6,7 +6,7 @@
 #include <string>
 
 #include "cells/rc_invf_1.h"
-#include "characterise/second_check.h"
+#include "benches/second_check.h"
 #include "support/scratch.h"
 
 using namespace rungclamp;
@@ -179,4 +179,11 @@ TEST(SecondCheck, OtherCellOrMissingNetlistFails) {
   CellLogic buffer = rc_invf_1_logic();
   buffer.outputs.front().function = Expression::parse("A");
   EXPECT_THROW(run_second_check(buffer, corner, missing, "unused", out), SecondCheckError);
+}
+
+TEST(SecondCheck, DeckSetsOneThread) {
+  const SpiceNetlist netlist = read_spice(test_support::case_path("characterise/invf.spice"));
+  const std::string deck = second_check_deck(*netlist.find_subckt("rc_invf_1"), "* models\n", "invf.spice", 1.8);
+  EXPECT_NE(deck.find("ac lin 1 1000000 1000000\n"), std::string::npos) << deck;
+  EXPECT_NO_THROW(check_one_thread(deck, "second check"));
 }

@@ -3,7 +3,7 @@
 #include <cmath>
 #include <string>
 
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 using namespace rungclamp;
 

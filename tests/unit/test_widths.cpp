@@ -4,8 +4,9 @@
 #include <string>
 #include <vector>
 
+#include "characterise/ngspice.h"
 #include "characterise/corners.h"
-#include "sneak/widths.h"
+#include "benches/widths.h"
 
 using namespace rungclamp;
 
@@ -150,6 +151,7 @@ TEST(WidthPoints, DeckHasOneDeviceAndOneFigurePerPoint) {
   EXPECT_NE(deck.find("print i(v2)\n"), std::string::npos) << deck;
   EXPECT_EQ(deck.find("x3 "), std::string::npos) << deck;
   EXPECT_EQ(deck.find("\nop\n"), deck.rfind("\nop\n"));
+  EXPECT_NO_THROW(check_one_thread(deck, "widths"));
 }
 
 TEST(WidthPoints, MissingFigureFails) {

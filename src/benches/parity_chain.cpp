@@ -1,10 +1,10 @@
-#include "characterise/parity_chain.h"
+#include "benches/parity_chain.h"
 
 #include <cmath>
 #include <sstream>
 
-#include "characterise/footer.h"
-#include "sneak/spice.h"
+#include "benches/footer.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 
@@ -112,7 +112,7 @@ std::string parity_chain_deck(const std::string& netlist_path, const std::string
 
   // A largest step of 5 ps instead of the characteriser's fiftieth of the ramp
   // halves the run. At 10 ps the chain delays moved by under 0.1%.
-  deck << ".control\ntran " << deck_number(std::max(1.0, ramp / 50)) << "p " << deck_number(stop) << "p 0 "
+  deck << control_block() << "tran " << deck_number(std::max(1.0, ramp / 50)) << "p " << deck_number(stop) << "p 0 "
        << deck_number(largest_step_ps) << "p\n";
   for (const std::string edge : edges) {
     const double begin = edge == "rise" ? first_edge_ps : second_edge;

@@ -11,7 +11,7 @@
 
 #include "characterise/corners.h"
 #include "characterise/ngspice.h"
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 

@@ -1,4 +1,4 @@
-#include "characterise/chain_sta.h"
+#include "benches/chain_sta.h"
 
 #include <sys/wait.h>
 

@@ -1,4 +1,4 @@
-#include "characterise/second_check.h"
+#include "benches/second_check.h"
 
 #include <algorithm>
 #include <cmath>
@@ -8,7 +8,7 @@
 #include <sstream>
 
 #include "characterise/characterise.h"
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 
@@ -98,57 +98,6 @@ std::string supplies(const std::string& id, double vdd) {
 
 double window_s() { return (2000 + slew_ps / 0.6 + 50 * load_ff) * 1e-12; }
 
-std::string second_deck(const SpiceSubckt& subckt, const std::string& header, const std::string& netlist, double vdd) {
-  const double ramp = slew_ps / 0.6 * 1e-12;
-  const double window = window_s();
-  const double second_edge = edge_s + window;
-  std::ostringstream deck;
-  deck << "* second check of " << subckt.name << "\n"
-       << header << ".include " << std::filesystem::absolute(netlist).string() << "\n";
-
-  deck << "* SLEEP_B falls with A high, Y held at 10% of vdd\n"
-       << supplies("1", vdd) << "Va1 a1 0 " << deck_number(vdd) << "\n"
-       << "Vs1 s1 0 " << pwl({{0, vdd}, {edge_s, vdd}, {edge_s + ramp, 0}}) << "\n"
-       << "Vy1 y1 0 " << deck_number(0.1 * vdd) << "\n"
-       << instance(subckt, "1", netlist);
-
-  deck << "* A rises with SLEEP_B low, Y held at 90% of vdd\n"
-       << supplies("2", vdd) << "Va2 a2 0 " << pwl({{0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}}) << "\n"
-       << "Vs2 s2 0 0\nVy2 y2 0 " << deck_number(0.9 * vdd) << "\n"
-       << instance(subckt, "2", netlist);
-
-  // Y starts off at the rail the enable leaves, from an initial condition
-  deck << "* SLEEP_B rises and falls with A high, Y starting at vdd\n"
-       << supplies("3", vdd) << "Va3 a3 0 " << deck_number(vdd) << "\n"
-       << "Vs3 s3 0 "
-       << pwl({{0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}, {second_edge, vdd}, {second_edge + ramp, 0}}) << "\n"
-       << "C3 y3 0 " << deck_number(load_ff) << "f\n.ic v(y3)=" << deck_number(vdd) << "\n"
-       << instance(subckt, "3", netlist);
-
-  deck << "* A falls and rises with SLEEP_B low, Y starting at 0\n"
-       << supplies("4", vdd)
-       << "Va4 a4 0 " << pwl({{0, vdd}, {edge_s, vdd}, {edge_s + ramp, 0}, {second_edge, 0}, {second_edge + ramp, vdd}})
-       << "\nVs4 s4 0 0\nC4 y4 0 " << deck_number(load_ff) << "f\n.ic v(y4)=0\n"
-       << instance(subckt, "4", netlist);
-
-  deck << "* Y off and biased across the rail, with 1 V AC\n";
-  for (int k = 0; k <= bias_steps; ++k) {
-    const std::string id = "c" + std::to_string(k);
-    deck << supplies(id, vdd) << "Va" << id << " a" << id << " 0 " << deck_number(vdd) << "\nVs" << id << " s" << id
-         << " 0 0\nVy" << id << " y" << id << " 0 dc " << deck_number(vdd * k / bias_steps) << " ac 1\n"
-         << instance(subckt, id, netlist);
-  }
-
-  deck << ".control\nset wr_singlescale\nset wr_vecnames\n"
-       << "tran 0.5p " << deck_number(second_edge + window + 20e-12) << " 0 1p\n"
-       << "wrdata wave.txt v(s1) i(vy1) v(a2) i(vy2) i(vp3) i(vb3) i(vp4) i(vb4)\n"
-       << "ac lin 1 " << deck_number(ac_hz) << " " << deck_number(ac_hz) << "\n";
-  for (int k = 0; k <= bias_steps; ++k) {
-    deck << "let cap" << k << " = -imag(i(vyc" << k << "))/(2*pi*" << deck_number(ac_hz) << ")\nprint cap" << k << "\n";
-  }
-  deck << ".endc\n.end\n";
-  return deck.str();
-}
 
 // The second deck's figures, and the VPB part of each energy in `well`
 std::map<std::string, double> read_second(const Waveform& wave, const NgspiceOutput& ac, double vdd,
@@ -200,6 +149,58 @@ std::string read_file(const std::filesystem::path& path) {
 }
 
 }  // namespace
+
+std::string second_check_deck(const SpiceSubckt& subckt, const std::string& header, const std::string& netlist, double vdd) {
+  const double ramp = slew_ps / 0.6 * 1e-12;
+  const double window = window_s();
+  const double second_edge = edge_s + window;
+  std::ostringstream deck;
+  deck << "* second check of " << subckt.name << "\n"
+       << header << ".include " << std::filesystem::absolute(netlist).string() << "\n";
+
+  deck << "* SLEEP_B falls with A high, Y held at 10% of vdd\n"
+       << supplies("1", vdd) << "Va1 a1 0 " << deck_number(vdd) << "\n"
+       << "Vs1 s1 0 " << pwl({{0, vdd}, {edge_s, vdd}, {edge_s + ramp, 0}}) << "\n"
+       << "Vy1 y1 0 " << deck_number(0.1 * vdd) << "\n"
+       << instance(subckt, "1", netlist);
+
+  deck << "* A rises with SLEEP_B low, Y held at 90% of vdd\n"
+       << supplies("2", vdd) << "Va2 a2 0 " << pwl({{0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}}) << "\n"
+       << "Vs2 s2 0 0\nVy2 y2 0 " << deck_number(0.9 * vdd) << "\n"
+       << instance(subckt, "2", netlist);
+
+  // Y starts off at the rail the enable leaves, from an initial condition
+  deck << "* SLEEP_B rises and falls with A high, Y starting at vdd\n"
+       << supplies("3", vdd) << "Va3 a3 0 " << deck_number(vdd) << "\n"
+       << "Vs3 s3 0 "
+       << pwl({{0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}, {second_edge, vdd}, {second_edge + ramp, 0}}) << "\n"
+       << "C3 y3 0 " << deck_number(load_ff) << "f\n.ic v(y3)=" << deck_number(vdd) << "\n"
+       << instance(subckt, "3", netlist);
+
+  deck << "* A falls and rises with SLEEP_B low, Y starting at 0\n"
+       << supplies("4", vdd)
+       << "Va4 a4 0 " << pwl({{0, vdd}, {edge_s, vdd}, {edge_s + ramp, 0}, {second_edge, 0}, {second_edge + ramp, vdd}})
+       << "\nVs4 s4 0 0\nC4 y4 0 " << deck_number(load_ff) << "f\n.ic v(y4)=0\n"
+       << instance(subckt, "4", netlist);
+
+  deck << "* Y off and biased across the rail, with 1 V AC\n";
+  for (int k = 0; k <= bias_steps; ++k) {
+    const std::string id = "c" + std::to_string(k);
+    deck << supplies(id, vdd) << "Va" << id << " a" << id << " 0 " << deck_number(vdd) << "\nVs" << id << " s" << id
+         << " 0 0\nVy" << id << " y" << id << " 0 dc " << deck_number(vdd * k / bias_steps) << " ac 1\n"
+         << instance(subckt, id, netlist);
+  }
+
+  deck << control_block() << "set wr_singlescale\nset wr_vecnames\n"
+       << "tran 0.5p " << deck_number(second_edge + window + 20e-12) << " 0 1p\n"
+       << "wrdata wave.txt v(s1) i(vy1) v(a2) i(vy2) i(vp3) i(vb3) i(vp4) i(vb4)\n"
+       << "ac lin 1 " << deck_number(ac_hz) << " " << deck_number(ac_hz) << "\n";
+  for (int k = 0; k <= bias_steps; ++k) {
+    deck << "let cap" << k << " = -imag(i(vyc" << k << "))/(2*pi*" << deck_number(ac_hz) << ")\nprint cap" << k << "\n";
+  }
+  deck << ".endc\n.end\n";
+  return deck.str();
+}
 
 bool figures_agree(const FigurePair& pair) {
   if (!pair.characterised || !pair.second) return false;
@@ -406,7 +407,7 @@ bool run_second_check(const CellLogic& logic, const Corner& corner, const std::s
 
   const fs::path second = folder / "second";
   fs::remove(second / "wave.txt");
-  const NgspiceOutput ac = run_ngspice(second, second_deck(*subckt, setup.header, netlist, corner.vdd));
+  const NgspiceOutput ac = run_ngspice(second, second_check_deck(*subckt, setup.header, netlist, corner.vdd));
   const Waveform wave = parse_waveform(read_file(second / "wave.txt"), (second / "wave.txt").string());
 
   const std::string prefix = logic.name + " " + corner.name + " ";

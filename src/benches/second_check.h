@@ -12,6 +12,7 @@
 #include "characterise/liberty.h"
 #include "characterise/logic.h"
 #include "characterise/ngspice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 
@@ -74,6 +75,11 @@ struct HeldRelease {
   double off = 0;
 };
 HeldRelease held_release(const std::vector<double>& time, const std::vector<double>& current, double edge);
+
+// The second deck of a footed inverter: the disable arcs against a held Y, the
+// enable and disable energies, and Y's capacitance with the driver off
+std::string second_check_deck(const SpiceSubckt& subckt, const std::string& header, const std::string& netlist,
+                              double vdd);
 
 // Characterises the footed inverter at 53 ps and 7.1 fF, runs the second deck
 // in its own folder and prints each figure of both. Returns true when all

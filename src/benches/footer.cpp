@@ -1,4 +1,4 @@
-#include "characterise/footer.h"
+#include "benches/footer.h"
 
 #include <algorithm>
 #include <cctype>
@@ -9,7 +9,7 @@
 #include <set>
 #include <sstream>
 
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 
@@ -318,7 +318,7 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   deck << instance("footed", cell) << instance("shorted", reference)
        << "Cfooted out_footed 0 " << point.load_ff << "f\n"
        << "Cshorted out_shorted 0 " << point.load_ff << "f\n"
-       << kit << ".control\n";
+       << kit << control_block();
   const double half = corner.vdd / 2;
   const double low = 0.2 * corner.vdd;
   const double high = 0.8 * corner.vdd;
@@ -528,32 +528,35 @@ void report_grid_penalty(std::ostream& out, const std::string& cell, const std::
       << "penalty_mean_pct = " << penalty.mean_pct() << "\n";
 }
 
-GridPenalty run_footer_delay(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {
+GridPenalty footer_grid_penalty(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& characterised,
+                                const std::filesystem::path& folder, const std::filesystem::path& shorted_run) {
   namespace fs = std::filesystem;
   fs::create_directories(folder);
 
-  // the extracted netlist with the shorted copy after it
-  const std::string shorted_name = logic.name + "_shorted";
-  const fs::path netlist = folder / "netlist.spice";
-  {
-    std::ifstream original(setup.netlist);
-    if (!original) throw FooterError(setup.netlist + ": cannot read");
-    std::ofstream copy(netlist);
-    copy << original.rdbuf() << "\n" << short_sleep_devices(setup.netlist, logic.name, shorted_name);
-    if (!copy) throw FooterError(netlist.string() + ": cannot write");
+  // the footed grid as the characteriser ran it, awake data arcs only
+  SimSetup full = setup;
+  full.data_arcs_only = false;
+  std::vector<ToggleTables> footed;
+  for (ToggleTables& tables : read_toggle_tables(logic, full, read_cell_deck(logic, full, characterised))) {
+    if (tables.toggle.type() == ArcType::combinational && tables.toggle.pin != logic.switch_pin) {
+      footed.push_back(std::move(tables));
+    }
   }
 
-  SimSetup awake = setup;
-  awake.netlist = netlist.string();
-  awake.data_arcs_only = true;
+  // the shorted copy, simulated here or read back from an earlier run
   CellLogic reference = logic;
-  reference.name = shorted_name;
-
-  const std::vector<ToggleTables> footed =
-      read_toggle_tables(logic, awake, run_ngspice(folder / "footed", characterise_deck(logic, awake)));
-  const std::vector<ToggleTables> shorted =
-      read_toggle_tables(reference, awake, run_ngspice(folder / "shorted", characterise_deck(reference, awake)));
-  return compare_grid(footed, shorted);
+  reference.name = logic.name + "_shorted";
+  SimSetup awake = setup;
+  awake.netlist = (folder / "shorted.spice").string();
+  awake.data_arcs_only = true;
+  {
+    std::ofstream netlist(awake.netlist);
+    netlist << short_sleep_devices(setup.netlist, logic.name, reference.name);
+    if (!netlist) throw FooterError(awake.netlist + ": cannot write");
+  }
+  const NgspiceOutput output = shorted_run.empty() ? run_cell_deck(reference, awake, folder / "shorted")
+                                                   : read_cell_deck(reference, awake, shorted_run);
+  return compare_grid(footed, read_toggle_tables(reference, awake, output));
 }
 
 }  // namespace rungclamp

@@ -1,4 +1,4 @@
-#include "sneak/widths.h"
+#include "benches/widths.h"
 
 #include <algorithm>
 #include <cctype>
@@ -267,7 +267,7 @@ std::string width_deck(const std::vector<WidthPoint>& points, const Corner& corn
     deck << "v" << i << " d" << i << " 0 " << (pfet ? "{-vdd}" : "{vdd}") << "\n";
   }
 
-  deck << ".control\nop\n";
+  deck << control_block() << "op\n";
   for (std::size_t i = 0; i < points.size(); ++i) deck << "print i(v" << i << ")\n";
   deck << ".endc\n.end\n";
   return deck.str();

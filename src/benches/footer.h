@@ -174,9 +174,12 @@ const PenaltyPoint& grid_point(const GridPenalty& penalty, const PointEdge& edge
 void report_grid_penalty(std::ostream& out, const std::string& cell, const std::string& corner, const Grid& grid,
                          const GridPenalty& penalty);
 
-// Characterises the awake data arcs of `logic.name` and of its copy with the
-// sleep devices shorted (short_sleep_devices), each in its own ngspice run
-// under folder, over setup's grid.
-GridPenalty run_footer_delay(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder);
+// The footer penalty over setup's grid. The footed cell's awake data arcs are
+// read from the characteriser's run in `characterised` (read_cell_deck), so
+// its grid is simulated once. The copy with the sleep devices shorted
+// (short_sleep_devices) runs in folder/shorted, or, where shorted_run is
+// given, is read back from the folder an earlier call ran it in.
+GridPenalty footer_grid_penalty(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& characterised,
+                                const std::filesystem::path& folder, const std::filesystem::path& shorted_run = {});
 
 }  // namespace rungclamp

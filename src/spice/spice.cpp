@@ -1,9 +1,10 @@
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <sstream>
 #include <istream>
 
 namespace rungclamp {
@@ -349,6 +350,25 @@ SpiceNetlist read_spice(const std::string& path) {
 SpiceNetlist parse_spice(std::istream& input, const std::string& file) {
   Reader reader(file);
   return reader.read(input);
+}
+
+std::string subckt_text(const std::string& path, const std::string& name) {
+  std::ifstream input(path);
+  if (!input) throw SpiceError(path, 0, "cannot open file");
+  std::string text;
+  bool inside = false;
+  for (std::string line; std::getline(input, line);) {
+    line.erase(line.find_last_not_of(" \t\r") + 1);
+    std::istringstream words(line);
+    std::string card, subckt;
+    words >> card >> subckt;
+    const std::string first = lowercase(card);
+    if (!inside && first == ".subckt" && same_name(subckt, name)) inside = true;
+    if (!inside) continue;
+    text += line + "\n";
+    if (first == ".ends") return text;
+  }
+  throw SpiceError(path, 0, inside ? "subcircuit " + name + " has no .ends" : "no subcircuit " + name);
 }
 
 }  // namespace rungclamp

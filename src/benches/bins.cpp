@@ -1,4 +1,4 @@
-#include "characterise/bins.h"
+#include "benches/bins.h"
 
 #include <algorithm>
 #include <cctype>
@@ -263,7 +263,7 @@ std::string sweep_deck(const std::vector<BinPoint>& points, const Corner& corner
     }
   }
 
-  deck << ".control\nset numdgt=" << printed_digits << "\nop\n";
+  deck << control_block() << "set numdgt=" << printed_digits << "\nop\n";
   for (std::size_t i = 0; i < sources.size(); i += 10) {
     deck << "print";
     for (std::size_t j = i; j < std::min(sources.size(), i + 10); ++j) deck << " i(" << sources[j] << ")";

@@ -8,7 +8,7 @@
 
 #include "characterise/corners.h"
 #include "characterise/ngspice.h"
-#include "sneak/spice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 

@@ -1,4 +1,4 @@
-#include "characterise/crosscheck.h"
+#include "benches/crosscheck.h"
 
 #include <algorithm>
 #include <cctype>
@@ -90,7 +90,7 @@ std::string model_name(const std::string& model) {
 }
 
 std::string control(const std::vector<SecondElement>& elements, const std::vector<std::string>& sources) {
-  std::string text = ".control\nop\nset numdgt=15\n";
+  std::string text = control_block() + "op\nset numdgt=15\n";
   for (std::size_t i = 0; i < elements.size(); ++i) {
     text += "let " + elements[i].figure + " = " + sources[i] + "\n";
   }

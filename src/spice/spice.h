@@ -89,4 +89,8 @@ double spice_length_nm(double value);
 SpiceNetlist read_spice(const std::string& path);
 SpiceNetlist parse_spice(std::istream& input, const std::string& file);
 
+// The lines of one subcircuit as written, from its .subckt line to its .ends,
+// with trailing blanks cut. Throws SpiceError when the file has none.
+std::string subckt_text(const std::string& path, const std::string& name);
+
 }  // namespace rungclamp

@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-#include "characterise/parity_chain.h"
+#include "benches/parity_chain.h"
 
 namespace rungclamp {
 

@@ -1,0 +1,267 @@
+#include <gtest/gtest.h>
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "benches/step_check.h"
+#include "cells/rc_invf_1.h"
+#include "characterise/characterise.h"
+#include "characterise/ngspice.h"
+#include "spice/spice.h"
+#include "support/expect.h"
+#include "support/scratch.h"
+
+using namespace rungclamp;
+using namespace rungclamp::test_support;
+namespace fs = std::filesystem;
+
+namespace {
+
+SimSetup invf_setup() {
+  SimSetup setup;
+  setup.netlist = case_path("characterise/invf.spice");
+  setup.vdd = 1.8;
+  setup.grid = {{50}, {1.2, 7.1}};
+  return setup;
+}
+
+// A folder as run_cell_deck leaves it, with the log of tests/cases
+void lay_run(const fs::path& folder, const std::string& deck, const std::string& netlist, bool finished) {
+  fs::create_directories(folder);
+  write_text(folder / "deck.sp", deck);
+  write_text(folder / "ngspice.log", read_text(case_path("characterise/invf_tt.out")));
+  write_text(folder / cell_netlist_name, read_text(netlist));
+  if (finished) write_text(folder / "ngspice.done", "exit 0\n");
+}
+
+Table table_of(std::vector<std::vector<double>> values) {
+  Table table;
+  for (std::size_t i = 0; i < values.size(); ++i) table.index_1.push_back(0.01 * static_cast<double>(i + 1));
+  for (std::size_t j = 0; j < values.front().size(); ++j) table.index_2.push_back(0.001 * static_cast<double>(j + 1));
+  table.values = std::move(values);
+  return table;
+}
+
+CellModel one_arc_model(double delay_ns, double slew_ns, double energy_pj, double capacitance_pf) {
+  CellModel model;
+  model.name = "cell";
+  PinModel input;
+  input.name = "A";
+  input.rise_capacitance = capacitance_pf;
+  input.fall_capacitance = capacitance_pf;
+  PinModel output;
+  output.name = "Y";
+  output.output = true;
+  TimingArc arc;
+  arc.related_pin = "A";
+  arc.cell_fall = table_of({{delay_ns}});
+  arc.fall_transition = table_of({{slew_ns}});
+  output.timing.push_back(arc);
+  InternalPower power;
+  power.related_pin = "A";
+  power.fall_power = table_of({{energy_pj}});
+  output.power.push_back(power);
+  model.pins = {input, output};
+  return model;
+}
+
+std::size_t misses(const std::vector<EntryMove>& moves) {
+  std::size_t count = 0;
+  for (const EntryMove& move : moves) count += move.miss() ? 1 : 0;
+  return count;
+}
+
+}  // namespace
+
+// One thread in every deck
+
+TEST(OneThread, SetBeforeTheFirstAnalysisPasses) {
+  EXPECT_NO_THROW(check_one_thread("* title\n" + control_block() + "op\n.endc\n", "deck"));
+  EXPECT_NO_THROW(check_one_thread("* title\n.CONTROL\n  set num_threads = 1\ntran 1p 1n\n.endc\n", "deck"));
+}
+
+TEST(OneThread, MissingLateOrOtherCountFails) {
+  expect_error<NgspiceError>([] { check_one_thread("* title\nV1 a 0 1\n.end\n", "deck"); }, "deck: no control block");
+  expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nop\nset num_threads=1\n.endc\n", "deck"); },
+                             "reaches \"op\" before");
+  expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nset num_threads=2\ntran 1p 1n\n.endc\n", "deck"); },
+                             "reaches \"tran 1p 1n\" before");
+  expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nprint v(a)\n.endc\n", "deck"); },
+                             "reaches \".endc\" before");
+  expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nprint v(a)\n", "deck"); },
+                             "never sets num_threads=1");
+}
+
+TEST(OneThread, RunRefusesADeckWithout) {
+  ScratchFolder folder;
+  expect_error<NgspiceError>([&] { run_ngspice(folder.path(), "* t\n.control\nop\n.endc\n.end\n"); },
+                             "before set num_threads=1");
+  EXPECT_FALSE(fs::exists(folder / "ngspice.log"));
+}
+
+TEST(OneThread, CharacteriseDeckSetsIt) {
+  PdkRoot pdk;
+  for (const StepRule rule : {StepRule::following, StepRule::fine}) {
+    SimSetup setup = invf_setup();
+    setup.steps = rule;
+    EXPECT_NO_THROW(check_one_thread(characterise_deck(rc_invf_1_logic(), setup), "characterise"));
+  }
+}
+
+TEST(OneThread, EveryBenchDeckSetsIt) {
+  std::size_t decks = 0;
+  for (const auto& file : fs::directory_iterator(fs::path(RUNGCLAMP_SOURCE_DIR) / "benches")) {
+    if (file.path().extension() != ".sp") continue;
+    EXPECT_NO_THROW(check_one_thread(read_text(file.path()), file.path().string()));
+    ++decks;
+  }
+  EXPECT_GT(decks, 0u);
+}
+
+// Transient settings
+
+TEST(EdgeTiming, FineIsTheFirstRelease) {
+  const EdgeTiming fast = edge_timing(10, 0.5, StepRule::fine);
+  EXPECT_DOUBLE_EQ(fast.first_edge_ps, 1000);
+  EXPECT_DOUBLE_EQ(fast.window_ps, 2000 + 10 / 0.6 + 75);
+  EXPECT_DOUBLE_EQ(fast.step_ps, 1);
+  EXPECT_DOUBLE_EQ(edge_timing(1500, 100, StepRule::fine).step_ps, 50);
+}
+
+TEST(EdgeTiming, StepFollowsTheLoadOrTheRampWhicheverIsSlower) {
+  // load: (5 + 4 x 17) / 3 = 24.3 ps; ramp: 2500 / 300 = 8.3 ps
+  EXPECT_NEAR(edge_timing(1500, 17, StepRule::following).step_ps, 73.0 / 3, 1e-9);
+  // ramp: 2500 / 300 = 8.3 ps; load: 7 / 3 = 2.3 ps
+  EXPECT_NEAR(edge_timing(1500, 0.5, StepRule::following).step_ps, 2500.0 / 300, 1e-9);
+  // the window is the first release's, the lead shorter
+  const EdgeTiming point = edge_timing(53, 7.1, StepRule::following);
+  EXPECT_DOUBLE_EQ(point.window_ps, edge_timing(53, 7.1, StepRule::fine).window_ps);
+  EXPECT_DOUBLE_EQ(point.first_edge_ps, 200);
+}
+
+TEST(EdgeTiming, StepStaysUnderFiftyPicoseconds) {
+  // the smallest step, with no load and a fast input
+  EXPECT_NEAR(edge_timing(10, 0, StepRule::following).step_ps, 5.0 / 3, 1e-9);
+  // (5 + 4 x 35) / 3 = 48.3 ps, just under the cap; 41 fF is over it
+  EXPECT_NEAR(edge_timing(10, 35, StepRule::following).step_ps, 145.0 / 3, 1e-9);
+  EXPECT_DOUBLE_EQ(edge_timing(10, 41, StepRule::following).step_ps, 50);
+}
+
+TEST(EdgeTiming, DeckWritesTheLargestStep) {
+  PdkRoot pdk;
+  const std::string deck = characterise_deck(rc_invf_1_logic(), invf_setup());
+  // slew 50 ps, load 7.1 fF: (5 + 28.4) / 3 = 11.13 ps, and 200 + 2 x (2000 + 83.3 + 1065) ps in all
+  EXPECT_NE(deck.find("tran 1p 6496.6667p 0 11.133333p\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find(".include netlist.spice\n"), std::string::npos);
+}
+
+// Reading back a finished run
+
+TEST(ReadFinishedRun, TheSameDeckReads) {
+  ScratchFolder folder;
+  lay_run(folder.path(), "deck text\n", case_path("characterise/invf.spice"), true);
+  EXPECT_NO_THROW(read_finished_run(folder.path(), "deck text\n"));
+}
+
+TEST(ReadFinishedRun, OtherDeckUnfinishedOrMissingFails) {
+  ScratchFolder folder;
+  lay_run(folder / "other", "deck text\n", case_path("characterise/invf.spice"), true);
+  expect_error<NgspiceError>([&] { read_finished_run(folder / "other", "deck text 2\n"); }, "not the deck");
+  lay_run(folder / "cut", "deck text\n", case_path("characterise/invf.spice"), false);
+  expect_error<NgspiceError>([&] { read_finished_run(folder / "cut", "deck text\n"); }, "did not finish");
+  expect_error<NgspiceError>([&] { read_finished_run(folder / "none", "deck text\n"); }, "no run");
+}
+
+TEST(ReadFinishedRun, GarbledLogFails) {
+  ScratchFolder folder;
+  lay_run(folder.path(), "deck text\n", case_path("characterise/invf.spice"), true);
+  write_text(folder / "ngspice.log", read_text(case_path("characterise/invf_garbled.out")));
+  EXPECT_THROW(read_finished_run(folder.path(), "deck text\n"), NgspiceError);
+}
+
+TEST(ReadCellDeck, ReadsTheCharacterisersRunOfTheSameNetlist) {
+  PdkRoot pdk;
+  ScratchFolder folder;
+  const SimSetup setup = invf_setup();
+  lay_run(folder.path(), characterise_deck(rc_invf_1_logic(), setup), setup.netlist, true);
+  const NgspiceOutput output = read_cell_deck(rc_invf_1_logic(), setup, folder.path());
+  EXPECT_NO_THROW(read_cell_model(rc_invf_1_logic(), 1, setup, output));
+}
+
+TEST(ReadCellDeck, OtherStepsOrOtherDevicesFail) {
+  PdkRoot pdk;
+  ScratchFolder folder;
+  SimSetup setup = invf_setup();
+  lay_run(folder.path(), characterise_deck(rc_invf_1_logic(), setup), setup.netlist, true);
+
+  SimSetup fine = setup;
+  fine.steps = StepRule::fine;
+  expect_error<NgspiceError>([&] { read_cell_deck(rc_invf_1_logic(), fine, folder.path()); }, "not the deck");
+
+  // the same ports with a wider footer give the same deck but not the same cell
+  const std::string text = read_text(setup.netlist);
+  const std::string wider = text.substr(0, text.find("w=2.1")) + "w=2.52" + text.substr(text.find("w=2.1") + 5);
+  write_text(folder / "wider.spice", wider);
+  setup.netlist = (folder / "wider.spice").string();
+  expect_error<CharacteriseError>([&] { read_cell_deck(rc_invf_1_logic(), setup, folder.path()); }, "differs from");
+}
+
+TEST(SubcktText, FromItsLineToItsEnds) {
+  const std::string text = subckt_text(case_path("characterise/invf.spice"), "RC_INVF_1");
+  EXPECT_EQ(text.rfind(".subckt rc_invf_1 A SLEEP_B", 0), 0u) << text;
+  EXPECT_EQ(text.substr(text.size() - 6), ".ends\n");
+  EXPECT_THROW(subckt_text(case_path("characterise/invf.spice"), "nocell"), SpiceError);
+  EXPECT_THROW(subckt_text(case_path("characterise/none.spice"), "rc_invf_1"), SpiceError);
+}
+
+// Step check
+
+TEST(StepCheck, DelayMovesByLessThanOnePercentOrHalfAPicosecond) {
+  // 200 ps: 1% is 2 ps, so 1.9 ps passes and 2.1 ps does not
+  EXPECT_FALSE((EntryMove{"d", FigureKind::delay, 0.2, 0.2019}).miss());
+  EXPECT_TRUE((EntryMove{"d", FigureKind::delay, 0.2, 0.2021}).miss());
+  EXPECT_TRUE((EntryMove{"d", FigureKind::delay, 0.2021, 0.2}).miss());
+  // 20 ps: 0.5 ps is more than 1%, so 0.49 ps passes and 0.51 ps does not
+  EXPECT_FALSE((EntryMove{"t", FigureKind::transition, 0.02, 0.02049}).miss());
+  EXPECT_TRUE((EntryMove{"t", FigureKind::transition, 0.02, 0.02051}).miss());
+  EXPECT_TRUE((EntryMove{"t", FigureKind::transition, 0.02051, 0.02}).miss());
+}
+
+TEST(StepCheck, EnergyAndCapacitanceMoveByLessThanOnePercent) {
+  // no absolute floor: 0.99% of 1 fJ passes, 1.01% does not, either way round
+  EXPECT_FALSE((EntryMove{"e", FigureKind::energy, 0.001, 0.0010099}).miss());
+  EXPECT_TRUE((EntryMove{"e", FigureKind::energy, 0.001, 0.0010101}).miss());
+  EXPECT_TRUE((EntryMove{"e", FigureKind::energy, -0.001, -0.0009899}).miss());
+  EXPECT_FALSE((EntryMove{"c", FigureKind::capacitance, 0.002, 0.0019801}).miss());
+  EXPECT_TRUE((EntryMove{"c", FigureKind::capacitance, 0.002, 0.0019799}).miss());
+}
+
+TEST(StepCheck, ComparesEveryTableAndInputCapacitance) {
+  const auto moves = compare_models(one_arc_model(0.2, 0.05, 0.001, 0.002), one_arc_model(0.21, 0.05, 0.001, 0.0021));
+  ASSERT_EQ(moves.size(), 5u);
+  EXPECT_EQ(misses(moves), 3u);
+  EXPECT_EQ(moves[2].where, "cell Y cell_fall from A [0][0]");
+  std::ostringstream out;
+  EXPECT_EQ(report_moves("cell tt: ", moves, out), 3u);
+  EXPECT_NE(out.str().find("cell tt: miss: cell Y cell_fall from A [0][0]: 200 ps fine, 210 ps following (5%)"),
+            std::string::npos)
+      << out.str();
+  EXPECT_NE(out.str().find("cell tt: 3 of 5 entries moved"), std::string::npos) << out.str();
+}
+
+TEST(StepCheck, ModelsOfOtherShapeFail) {
+  const CellModel model = one_arc_model(0.2, 0.05, 0.001, 0.002);
+  CellModel other = model;
+  other.pins[1].timing[0].cell_fall = table_of({{0.2, 0.3}});
+  expect_error<StepCheckError>([&] { compare_models(model, other); }, "tables of different shapes");
+  other = model;
+  other.pins[1].timing[0].cell_rise = table_of({{0.2}});
+  expect_error<StepCheckError>([&] { compare_models(model, other); }, "a table only one model has");
+  other = model;
+  other.pins[1].timing[0].when = "B";
+  expect_error<StepCheckError>([&] { compare_models(model, other); }, "arc 0 differs");
+  other = model;
+  other.pins.pop_back();
+  expect_error<StepCheckError>([&] { compare_models(model, other); }, "pins differ");
+}
