@@ -122,8 +122,12 @@ signoff: characterise
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-# footer-check and crosscheck read the bench runs that signoff leaves
-check: test devices footer-point parity-chain second-check signoff footer-check crosscheck
+# Each step prints its wall and CPU time. footer-check and crosscheck read the
+# bench runs that signoff leaves, so they come after it.
+CHECKS := test devices footer-point parity-chain second-check signoff footer-check crosscheck
+
+check: characterise
+	@for target in $(CHECKS); do scripts/lap $$target $(MAKE) --no-print-directory $$target || exit 1; done
 
 # Every table of every cell at tt and ss against a second characterisation
 # with the fine steps of the first release. It costs as much as the

@@ -36,7 +36,7 @@ module rc_xor2f_1 (
     if (A && SLEEP_B) (B => X) = (0.497, 0.127);
 
     // cell_rise and cell_fall of SLEEP_B to X when !A&!B at slew 0.122 ns, load 7.1 fF
-    if (!A && !B) (SLEEP_B => X) = (0.374, 0.082);
+    if (!A && !B) (SLEEP_B => X) = (0.374, 0.081);
 
     // cell_rise and cell_fall of SLEEP_B to X when A&B at slew 0.122 ns, load 7.1 fF
     if (A && B) (SLEEP_B => X) = (0.415, 0.109);

@@ -522,6 +522,10 @@ void report_grid_penalty(std::ostream& out, const std::string& cell, const std::
       << cell << " " << corner << ": slowest is " << edge_text(slowest.toggle) << " at "
       << grid.slew_ps[slowest.slew_index] << " ps, " << grid.load_ff[slowest.load_index] << " fF, "
       << slowest.footed_ns * 1000 << " ps footed against " << slowest.shorted_ns * 1000 << " ps shorted\n"
+      << (penalty.shorted_cpu_s ? cell + " " + corner + ": shorted grid in " +
+                                      std::to_string(static_cast<int>(std::lround(*penalty.shorted_cpu_s))) +
+                                      " s of ngspice CPU\n"
+                                : std::string())
       << cell << "_penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
       << cell << "_penalty_mean_pct = " << penalty.mean_pct() << "\n"
       << "penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
@@ -556,7 +560,9 @@ GridPenalty footer_grid_penalty(const CellLogic& logic, const SimSetup& setup, c
   }
   const NgspiceOutput output = shorted_run.empty() ? run_cell_deck(reference, awake, folder / "shorted")
                                                    : read_cell_deck(reference, awake, shorted_run);
-  return compare_grid(footed, read_toggle_tables(reference, awake, output));
+  GridPenalty penalty = compare_grid(footed, read_toggle_tables(reference, awake, output));
+  if (shorted_run.empty()) penalty.shorted_cpu_s = output.cpu_s;
+  return penalty;
 }
 
 }  // namespace rungclamp

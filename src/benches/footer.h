@@ -2,6 +2,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <ostream>
 #include <stdexcept>
 #include <string>
@@ -148,6 +149,8 @@ struct PenaltyPoint {
 struct GridPenalty {
   std::vector<PenaltyPoint> points;
   std::size_t left_out = 0;  // points under the reference delay
+  // ngspice CPU seconds of the shorted grid, where this run simulated it
+  std::optional<double> shorted_cpu_s;
 
   // Throws FooterError when no point is in the domain
   const PenaltyPoint& slowest() const;

@@ -25,8 +25,9 @@ constexpr double tiny_load_ff = 1e-3;
 
 double ramp_ps(double slew_ps) { return slew_ps / 0.6; }
 
-// the leakage at a window's end is the mean current over its last 100 ps
-constexpr double idle_ps = 100;
+// The leakage at a window's end is the mean current over its last 100 ps,
+// or three largest steps, because ngspice's mean needs points inside.
+double idle_ps(const EdgeTiming& timing) { return std::max(100.0, 3 * timing.step_ps); }
 
 std::string node_name(const std::string& prefix, const std::string& pin) { return prefix + "_" + lowercase(pin); }
 
@@ -233,9 +234,9 @@ struct DeckWriter {
         const double slew = setup.grid.slew_ps[i];
         const double load_ff = setup.grid.load_ff[j];
         const double ramp = ramp_ps(slew);
-        const EdgeTiming edge = timing(slew, load_ff);
-        const double window = edge.window_ps;
-        const double first_edge = run.enable_first ? enable_edge_ps : edge.first_edge_ps;
+        const EdgeTiming point = timing(slew, load_ff);
+        const double window = point.window_ps;
+        const double first_edge = run.enable_first ? enable_edge_ps : point.first_edge_ps;
         const double second = first_edge + window;
         const double stop = second + window;
         const double start_level = run.rise_first ? 0 : vdd();
@@ -263,7 +264,7 @@ struct DeckWriter {
           edges.insert(edges.begin(), {0, start_level});
         }
         text << "alter @" << node_name("v", run.pin) << "[pwl] = " << pwl(edges) << "\n";
-        transient(stop, edge);
+        transient(stop, point);
 
         const double half = vdd() / 2;
         for (std::size_t e = 0; e < run.edges.size(); ++e) {
@@ -278,7 +279,7 @@ struct DeckWriter {
 
           text << "meas tran " << name("q") << " integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
                << "p\n"
-               << "meas tran " << name("idle") << " avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps)
+               << "meas tran " << name("idle") << " avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps(point))
                << "p to=" << deck_number(end - 1) << "p\n";
           if (edge.to == Level::floating) continue;
           const std::string in_edge = edge.pin_rises ? "rise=1" : "fall=1";
@@ -412,11 +413,13 @@ EdgeTiming edge_timing(double slew_ps, double load_ff, StepRule rule) {
   const double window = 2000 + ramp + 150 * load_ff;
   if (rule == StepRule::fine) return {1000, window, std::max(1.0, ramp / 50)};
 
-  // A third of the fastest output edge a drive-1 cell makes at this load, and
-  // a 300th of a slow input's ramp, which sets the output edge instead.
+  // Two thirds of the fastest output edge a drive-1 cell makes at this load,
+  // or a 150th of a slow input's ramp, which sets the output edge instead.
+  // ngspice's error control, tightened in the deck, takes smaller steps
+  // where the cell's nodes move.
   const double fastest_edge_ps = 5 + 4 * load_ff;
-  const double step = std::max(fastest_edge_ps / 3, ramp / 300);
-  return {200, window, std::min(50.0, step)};
+  const double step = std::max(fastest_edge_ps / 1.5, ramp / 150);
+  return {200, window, std::min(100.0, step)};
 }
 
 Grid drive1_grid() {
@@ -460,8 +463,11 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
 
   DeckWriter writer{logic, setup, {}};
   std::ostringstream& deck = writer.text;
-  deck << "* characterisation of " << logic.name << "\n"
-       << setup.header << ".include " << cell_netlist_name << "\n"
+  deck << "* characterisation of " << logic.name << "\n" << setup.header;
+  // The default charge tolerance of 1e-14 C is five times a full swing on
+  // 1 fF, so the error control would pass any step on a cell's own nodes.
+  if (setup.steps == StepRule::following) deck << ".option chgtol=1e-18 trtol=1\n";
+  deck << ".include " << cell_netlist_name << "\n"
        << "Vvpwr vpwr 0 " << deck_number(setup.vdd) << "\n";
   for (const std::string& pin : logic.inputs) {
     deck << node_name("V", pin) << " " << node_name("in", pin) << " 0 pwl(0 0)\n";

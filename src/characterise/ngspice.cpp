@@ -65,6 +65,17 @@ NgspiceOutput parse_ngspice_output(const std::string& text, const std::string& s
   return output;
 }
 
+double child_cpu_seconds(const std::string& text, const std::string& source) {
+  static const std::regex line(R"(^\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*$)");
+  std::istringstream lines(text);
+  std::string shell, children;
+  std::getline(lines, shell);
+  std::getline(lines, children);
+  std::smatch match;
+  if (!std::regex_match(children, match, line)) throw NgspiceError(source + ": no child CPU time in: " + children);
+  return 60 * std::stod(match[1]) + std::stod(match[2]) + 60 * std::stod(match[3]) + std::stod(match[4]);
+}
+
 std::string deck_number(double value) {
   std::ostringstream text;
   text << std::setprecision(8) << value;
@@ -138,7 +149,9 @@ NgspiceOutput run_ngspice(const std::filesystem::path& folder, const std::string
   }
 
   const fs::path log = folder / "ngspice.log";
-  const std::string command = "cd " + quoted(folder) + " && ngspice -b deck.sp > ngspice.log 2>&1";
+  // the shell's times builtin gives the CPU time of ngspice, its child
+  const std::string command = "cd " + quoted(folder) +
+                              " && { ngspice -b deck.sp > ngspice.log 2>&1; status=$?; times > ngspice.times; exit $status; }";
   const int status = std::system(command.c_str());
   if (status == -1 || !WIFEXITED(status)) throw NgspiceError(log.string() + ": ngspice did not run");
   if (WEXITSTATUS(status) == 127) throw NgspiceError("ngspice is not on the PATH");
@@ -148,6 +161,7 @@ NgspiceOutput run_ngspice(const std::filesystem::path& folder, const std::string
   if (WEXITSTATUS(status) != 0) {
     throw NgspiceError(log.string() + ": ngspice exited with " + std::to_string(WEXITSTATUS(status)));
   }
+  output.cpu_s = child_cpu_seconds(file_text(folder / "ngspice.times"), (folder / "ngspice.times").string());
   std::ofstream(folder / finished_name) << "exit 0\n";
   return output;
 }

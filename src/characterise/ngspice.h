@@ -27,6 +27,8 @@ class NgspiceOutput {
  public:
   std::string source;
   std::map<std::string, std::vector<double>> values;
+  // user and system time of the run, where run_ngspice ran it
+  double cpu_s = 0;
 
   bool has(const std::string& name) const { return values.count(name) != 0; }
   // Exactly one value under name, else NgspiceError.
@@ -37,6 +39,11 @@ class NgspiceOutput {
 // "name = value" line whose value is not a number, or text with no figure at
 // all throws NgspiceError, so a garbled or cut log never reads as a result.
 NgspiceOutput parse_ngspice_output(const std::string& text, const std::string& source);
+
+// User plus system seconds of the children, from the two lines that the
+// shell's times builtin prints. Throws NgspiceError when the second line is
+// not of that form.
+double child_cpu_seconds(const std::string& text, const std::string& source);
 
 // A number for a deck or a message, to 8 significant figures
 std::string deck_number(double value);

@@ -361,6 +361,7 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
 
   const std::size_t count = corners.size() * entries.size();
   std::vector<CellModel> models(count);
+  std::vector<double> cpu_s(count, 0);
   const auto failed = run_jobs(count, options.jobs(), [&](std::size_t index) {
     const Corner& corner = corners[index / entries.size()];
     const std::size_t cell = index % entries.size();
@@ -371,13 +372,20 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
     setup.vdd = corner.vdd;
     setup.grid = drive1_grid();
     setup.steps = steps;
-    models[index] =
-        characterise_cell(logic[cell], areas[cell], setup, dir / "characterise" / corner.name / logic[cell].name);
+    const NgspiceOutput output = run_cell_deck(logic[cell], setup, dir / "characterise" / corner.name / logic[cell].name);
+    models[index] = read_cell_model(logic[cell], areas[cell], setup, output);
+    cpu_s[index] = output.cpu_s;
   });
   for (const std::string& error : failed) err << error << "\n";
   if (!failed.empty()) {
     err << "rungclamp: " << failed.size() << " of " << count << " characterisations failed, so no library is written\n";
     return 1;
+  }
+
+  for (std::size_t index = 0; index < count; ++index) {
+    out << logic[index % entries.size()].name << " " << corners[index / entries.size()].name << ": "
+        << std::fixed << std::setprecision(1) << cpu_s[index] << " s of ngspice CPU\n"
+        << std::defaultfloat;
   }
 
   fs::create_directories(dir / "lib");

@@ -130,30 +130,38 @@ TEST(EdgeTiming, FineIsTheFirstRelease) {
 }
 
 TEST(EdgeTiming, StepFollowsTheLoadOrTheRampWhicheverIsSlower) {
-  // load: (5 + 4 x 17) / 3 = 24.3 ps; ramp: 2500 / 300 = 8.3 ps
-  EXPECT_NEAR(edge_timing(1500, 17, StepRule::following).step_ps, 73.0 / 3, 1e-9);
-  // ramp: 2500 / 300 = 8.3 ps; load: 7 / 3 = 2.3 ps
-  EXPECT_NEAR(edge_timing(1500, 0.5, StepRule::following).step_ps, 2500.0 / 300, 1e-9);
+  // load: (5 + 4 x 17) / 1.5 = 48.7 ps; ramp: 2500 / 150 = 16.7 ps
+  EXPECT_NEAR(edge_timing(1500, 17, StepRule::following).step_ps, 73.0 / 1.5, 1e-9);
+  // ramp: 2500 / 150 = 16.7 ps; load: 7 / 1.5 = 4.7 ps
+  EXPECT_NEAR(edge_timing(1500, 0.5, StepRule::following).step_ps, 2500.0 / 150, 1e-9);
   // the window is the first release's, the lead shorter
   const EdgeTiming point = edge_timing(53, 7.1, StepRule::following);
   EXPECT_DOUBLE_EQ(point.window_ps, edge_timing(53, 7.1, StepRule::fine).window_ps);
   EXPECT_DOUBLE_EQ(point.first_edge_ps, 200);
 }
 
-TEST(EdgeTiming, StepStaysUnderFiftyPicoseconds) {
+TEST(EdgeTiming, StepStaysUnderAHundredPicoseconds) {
   // the smallest step, with no load and a fast input
-  EXPECT_NEAR(edge_timing(10, 0, StepRule::following).step_ps, 5.0 / 3, 1e-9);
-  // (5 + 4 x 35) / 3 = 48.3 ps, just under the cap; 41 fF is over it
-  EXPECT_NEAR(edge_timing(10, 35, StepRule::following).step_ps, 145.0 / 3, 1e-9);
-  EXPECT_DOUBLE_EQ(edge_timing(10, 41, StepRule::following).step_ps, 50);
+  EXPECT_NEAR(edge_timing(10, 0, StepRule::following).step_ps, 5.0 / 1.5, 1e-9);
+  // (5 + 4 x 36) / 1.5 = 99.3 ps, just under the cap; 41 fF is over it
+  EXPECT_NEAR(edge_timing(10, 36, StepRule::following).step_ps, 149.0 / 1.5, 1e-9);
+  EXPECT_DOUBLE_EQ(edge_timing(10, 41, StepRule::following).step_ps, 100);
 }
 
-TEST(EdgeTiming, DeckWritesTheLargestStep) {
+TEST(EdgeTiming, DeckWritesTheLargestStepAndTheTighterErrorControl) {
   PdkRoot pdk;
   const std::string deck = characterise_deck(rc_invf_1_logic(), invf_setup());
-  // slew 50 ps, load 7.1 fF: (5 + 28.4) / 3 = 11.13 ps, and 200 + 2 x (2000 + 83.3 + 1065) ps in all
-  EXPECT_NE(deck.find("tran 1p 6496.6667p 0 11.133333p\n"), std::string::npos) << deck;
-  EXPECT_NE(deck.find(".include netlist.spice\n"), std::string::npos);
+  // slew 50 ps, load 7.1 fF: (5 + 28.4) / 1.5 = 22.27 ps, and 200 + 2 x (2000 + 83.3 + 1065) ps in all
+  EXPECT_NE(deck.find("tran 1p 6496.6667p 0 22.266667p\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find(".option chgtol=1e-18 trtol=1\n.include netlist.spice\n"), std::string::npos) << deck;
+  // the leakage at a window's end is a mean, not one sample
+  EXPECT_NE(deck.find("_idle avg i(vvpwr) from="), std::string::npos);
+
+  SimSetup fine = invf_setup();
+  fine.steps = StepRule::fine;
+  const std::string first = characterise_deck(rc_invf_1_logic(), fine);
+  EXPECT_NE(first.find("tran 1.6666667p 7296.6667p\n"), std::string::npos) << first;
+  EXPECT_EQ(first.find("chgtol"), std::string::npos);
 }
 
 // Reading back a finished run
@@ -264,4 +272,16 @@ TEST(StepCheck, ModelsOfOtherShapeFail) {
   other = model;
   other.pins.pop_back();
   expect_error<StepCheckError>([&] { compare_models(model, other); }, "pins differ");
+}
+
+// CPU time of a run
+
+TEST(ChildCpuSeconds, ReadsTheChildrensLine) {
+  EXPECT_NEAR(child_cpu_seconds("0m0.010s 0m0.002s\n1m23.500000s 0m1.250000s\n", "times"), 84.75, 1e-9);
+}
+
+TEST(ChildCpuSeconds, MissingOrGarbledLineFails) {
+  expect_error<NgspiceError>([] { child_cpu_seconds("0m0.010s 0m0.002s\n", "times"); }, "times: no child CPU time");
+  expect_error<NgspiceError>([] { child_cpu_seconds("0m0.010s 0m0.002s\n1m23.5s\n", "times"); }, "no child CPU time");
+  expect_error<NgspiceError>([] { child_cpu_seconds("", "times"); }, "no child CPU time");
 }

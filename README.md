@@ -36,7 +36,9 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the footer penalty over the grid with one point simulated again (`make footer-check`), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`) and the leakage cross-check (`make crosscheck`), prints the open items of signoff/pending, and then runs `signoff run signoff/rung_clamp.toml`. .ci/run does the same on a clean clone.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: one grid point of the footer penalty simulated again (`make footer-check`) and the leakage cross-check (`make crosscheck`). .ci/run does the same on a clean clone.
+
+Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it. signoff's own runs get the same line from [spice] in signoff/rung_clamp.toml.
 
 ## Device bins
 
@@ -54,13 +56,15 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 ## Characterisation
 
-`rungclamp characterise` reads each extracted netlist and writes a whole Liberty library per corner, with one ngspice process per cell and corner running every grid point, and the cells and corners side by side. doc/characterisation.md gives the 7 x 7 grid, the measurements, the sleep attributes (three_state, switch_cell_type fine_grain, the virtual ground as an internal_ground pg_pin) and how the Verilog delays are chosen. Each Verilog model's comments name the table entry of each delay.
+`rungclamp characterise` reads each extracted netlist and writes a whole Liberty library per corner, with one ngspice process per cell and corner running every grid point, and the cells and corners side by side. Each run is kept in build/characterise/CORNER/CELL with a copy of its netlist, and the benches that need a footed cell's grid read it from there instead of simulating it again. doc/characterisation.md gives the 7 x 7 grid, the measurements, how each transient's step follows its grid point, the sleep attributes (three_state, switch_cell_type fine_grain, the virtual ground as an internal_ground pg_pin) and how the Verilog delays are chosen. Each Verilog model's comments name the table entry of each delay.
+
+`make step-check` characterises every cell again at tt and ss with the fine fixed steps of the first release and lists every table entry that moved by 1% or more (delays and transitions also by 0.5 ps or more). It costs as much as the old characterisation, so CI does not run it, and its last result is in doc/characterisation.md.
 
 ## Footer penalty
 
-Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1`, run by signoff) characterises each footed cell's awake arcs and the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
+Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
 
-`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` runs the grid at tt and requires, for every edge, its delays at that point within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps.
+`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, simulates entry (2, 3) again in the one-point deck, and requires, for every edge, its delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps.
 
 ## Second check of the three-state figures
 
@@ -92,7 +96,7 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 
 Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, and rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1. rc_xor2f_1 also prints its NOR output in each sleep state, and its X sits at VPWR there, held by the clamp. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
-`make crosscheck` holds the bench against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
+`make crosscheck` holds the bench's runs from the last `signoff run` (build/signoff/rung_clamp/spec/leakage/CORNER/run.log), where each row is judged at its own corners, against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
 
 With A = 0 at ss, the nfet of sky130_fd_sc_hd__inv_1 is off with Y at vdd. The second deck holds that nfet bare with vdd across and the n junction of its drain on Y at vdd, built as above. Its pfet is on, and the pfet's drain on Y sits at vdd like the n-well, so the pfet is left out. With A = 1 awake at tt, the second deck holds the bare pfets of rc_invf_1 with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, with both edges passing, so a bench figure off by a factor of 2 fails.
 
@@ -115,8 +119,9 @@ hd cells carry hvtp from y = 1.25 um to their top edge, so that the flipped row 
 | src/devices | MOS stacks, contacts, rails and well bands |
 | src/cells | one generator per cell |
 | src/writers | GDS, Magic .mag and LEF writers |
-| src/sneak | flat SPICE reader and the schematic width check |
-| src/characterise | ngspice runs, the corner reader, the bin sweep, the characteriser and its Liberty and Verilog writers, the footer penalty, the parity chain and the leakage cross-check |
+| src/spice | flat SPICE reader |
+| src/characterise | the characteriser: corners, decks, ngspice runs, Liberty and Verilog writers |
+| src/benches | the benches and studies: bin sweep, schematic widths, footer penalty and footer point, parity chain and its OpenSTA run, leakage cross-check, second check, step check |
 
 ```
 build/cmake/rungclamp layout rc_invf_1 --out build

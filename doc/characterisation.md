@@ -1,6 +1,6 @@
 # Characterisation
 
-`rungclamp characterise` turns each extracted netlist (build/extracted/CELL.spice, from `signoff extract`) into Liberty at tt, ss and ff and a Verilog model with delays. Every cell and corner is one ngspice process with one thread and gmin = 1e-15, and every grid point of that cell is a `tran` inside one control block, so the models load once. The processes run side by side, as many as `--jobs` (the Makefile's JOBS), each in build/characterise/CORNER/CELL. No library is written unless every cell has characterised at every corner asked for, and a run first removes the libraries it will write (and with tt the Verilog), so nothing stale or partial is left in build/lib or build/verilog.
+`rungclamp characterise` turns each extracted netlist (build/extracted/CELL.spice, from `signoff extract`) into Liberty at tt, ss and ff and a Verilog model with delays. Every cell and corner is one ngspice process with gmin = 1e-15, and every grid point of that cell is a `tran` inside one control block, so the models load once. The control block starts with `set num_threads=1`, because ngspice otherwise runs two threads whatever OMP_NUM_THREADS says. The processes run side by side, as many as `--jobs` (the Makefile's JOBS), each in build/characterise/CORNER/CELL with a copy of its netlist, which the deck includes by a name in that folder. The benches that need a footed cell's grid read that run back, and they accept it only when its deck is the one they would write and its copy of the cell's subcircuit equals their own netlist's. No library is written unless every cell has characterised at every corner asked for, and a run first removes the libraries it will write (and with tt the Verilog), so nothing stale or partial is left in build/lib or build/verilog.
 
 The arcs come from the cell's logic, which its generator states as Liberty expressions (src/cells). For rc_invf_1 that is function "!A" and three_state "!SLEEP_B & A". Every input edge that changes the output, with the other inputs held at each legal state, is a toggle, and toggles are grouped into timing groups by pin, type (combinational, three_state_enable, three_state_disable) and sense. A group's `when` is what its side states share. rc_invf_1 has five groups:
 
@@ -25,13 +25,19 @@ The slews are the kit's own index, because a cell in a row is driven by hd cells
 
 ## Measurements
 
-Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. Each edge gets a window of 2 ns plus the ramp plus 150 ps per fF of load, and the output must lie within 10% of its rail at the end of it, or the run fails. The largest time step is a fiftieth of the ramp, and never under 1 ps.
+Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. The first edge comes at 200 ps, after the operating point, and each edge gets a window of 2 ns plus the ramp plus 150 ps per fF of load, so the window follows both the input edge and the slowest output edge we draw (rc_xor2f_1's series pull-up). The output must lie within 10% of its rail at the end of the window, or the run fails.
 
-A load run toggles one input twice at every grid point. An edge that enables a floating output goes first, and the run starts with the pin at its level after that edge, so the output is driven to the rail it will end at. The pin then moves to the level before the edge, which floats the output, a 1 ohm switch pulls the output to the other rail from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The cell's inner nodes, the virtual ground in particular, are then where a real sleep of that length leaves them. An enable from an operating point with the output held at the other rail instead puts the virtual ground of rc_invf_1 near VPWR, and the wake-up came out 8.5 ps slower than signoff's simulation at ff (650 ps, 1.2 fF).
+The largest time step of each transient follows its grid point. It is two thirds of (5 + 4 C) ps, where C is the load in fF, or a 150th of the ramp, whichever is larger, and never over 100 ps:
 
-A disable has no output swing to time. The output is held 10% of vdd off the rail it is driven to (0.18 V for a low Y at tt) through the switch, and the disable delay runs from the input's 50% to the last time the current into that source, taken in the sense it had before the edge, falls under 10% of that value. The transition is the time from the current's last fall under 90% to that point, and the run fails if the current is not under 10% at the end of its window. Asleep, rc_invf_1's logic nfet draws charge from Y into the floating virtual ground as A rises, which reverses the current for a while. That charge is not drive, so the current's size alone would time it (it made the disable of A read 266 ps at 282 ps, where it is -11 ps). With Y held 0.18 V under VPWR, the pfet's current falls under 10% of its value before A reaches 50% when A rises slowly, so the disable delay of A asleep is negative from 282 ps up. Signoff does not simulate disable arcs, so `make second-check` measures them again in a deck of its own.
+| load, fF | 0.5 | 1.2 | 2.9 | 7.1 | 17 | 41 | 100 |
+|---|---|---|---|---|---|---|---|
+| largest step at 10 ps to 282 ps, ps | 4.7 | 6.5 | 11.1 | 22.3 | 48.7 | 100 | 100 |
+| largest step at 650 ps, ps | 7.2 | 7.2 | 11.1 | 22.3 | 48.7 | 100 | 100 |
+| largest step at 1500 ps, ps | 16.7 | 16.7 | 16.7 | 22.3 | 48.7 | 100 | 100 |
 
-Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative.
+(5 + 4 C) ps lies a little under the fastest 20% to 80% edge that any of our drive-1 outputs makes at that load (6.7 ps at 0.5 fF and 472 ps at 100 fF in the ff library). With a slow input the output follows the input instead, and its edge takes about 2% of the ramp (58 ps for a 1500 ps slew into 0.5 fF on rc_xor2f_1). The largest step only bounds the quiet parts of a window. Where the cell's nodes move, ngspice's own error control takes smaller steps, and the deck tightens it with `.option chgtol=1e-18 trtol=1`. The default charge tolerance of 1e-14 C is five times a full swing on 1 fF, so that control otherwise passes any step on a cell's own nodes, and only a small fixed step kept the first release's timing right. The first release used a fiftieth of the ramp everywhere, 1 ps at the fast slews whatever the load, and 50 ps at the slowest slew, which is too coarse there (see the step check below).
+
+Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. The leakage current is the mean over the window's last 100 ps, or over its last three largest steps where those are longer, because ngspice's mean needs points inside its span. A single sample, as the first release took, catches the trapezoidal rule's ringing in the supply current. In rc_xor2f_1's tt deck of commit ee3f6b1 it read up to 67 nA at the end of windows whose mean was under 1 nA, which moved an energy by up to 0.37 fJ. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative.
 
 An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
 
@@ -43,11 +49,11 @@ build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a speci
 
 ## Footer penalty
 
-Bench footer_delay characterises each footed cell's awake data arcs and the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the output clamp of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
+Bench footer_delay compares each footed cell's awake data arcs with the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The footed grid is the characteriser's own run, read back, so it is simulated once per corner, and only the shorted copy is simulated by the bench, with the characteriser's deck and model lines. The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the output clamp of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
 
 `make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one deck at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs. Each pair is a transient of its own that starts from the operating point of its held inputs, as a load run of the grid does, because a node that floats in one state (the stack node between X and the virtual ground) would otherwise carry charge from the pair before and move an edge's energy by 10%. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
 
-`make footer-check` runs the same grid at tt and simulates entry (3, 4) again with the one-point deck. For every edge, matched to the grid by pin, held inputs and sense, the delays must agree within 2%, the footed energy within 10% or 0.2 fJ and the footed output slew within 10% or 3 ps.
+`make footer-check` reads both grids at tt, the footed one from the characteriser and the shorted one from the bench's run in the last `signoff run`, and simulates entry (3, 4) again with the one-point deck. For every edge, matched to the grid by pin, held inputs and sense, the delays must agree within 2%, the footed energy within 10% or 0.2 fJ and the footed output slew within 10% or 3 ps.
 
 ## Parity chain
 
