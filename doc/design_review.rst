@@ -343,3 +343,48 @@ Drawing the XOR2 of the paper's parity checker turned up the cases below. The ce
      - low
      - None needed. The chain shows less than the single gate's worst, because the grid's worst point has a 1.5 ns input edge and 1.2 fF, and each stage of the chain sees the 70 to 330 ps edge of the stage before and the next gate's load. The means agree within 1.3 points.
      - `make parity-chain` at tt and ss, timed again by OpenSTA within 10%.
+
+CI time
+-------
+
+Making each cell cheaper to characterise, so that the whole library fits the CI budget, turned up the cases below. The step figures come from one-off decks of rc_xor2f_1 at tt on the extracted netlist of commit ee3f6b1, each run with the characteriser's deck and only its transient and option lines changed, beside a reference run with the first release's window and a largest step of the first release's or a 50th of (5 + 4 C) ps, whichever is smaller, and at least 0.2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ngspice takes its thread count from its variable num_threads, default 2, and ignores OMP_NUM_THREADS. Our decks relied on a .spiceinit in the run folder, so a deck run by hand, and every simulation of signoff's, ran two threads, and two jobs on two cores ran four.
+     - medium
+     - Every control block we write starts with `set num_threads=1`, the ngspice runner refuses a deck without it, and signoff/rung_clamp.toml gives signoff's runs the same line under [spice].
+     - OneThread tests, and the deck tests of every deck kind.
+   * - B2
+     - The footed grid of each cell was simulated two or three times in one CI run: by the characteriser, by bench footer_delay at tt and ss, and again at tt by `make footer-check`.
+     - medium
+     - The characteriser keeps each run with a copy of its netlist. Bench footer_delay reads the footed grid back and simulates only the shorted copy, and `make footer-check` reads both grids. A run is read only when its deck is the one the reader would write and its copy of the cell's subcircuit equals the reader's netlist.
+     - ReadFinishedRun and ReadCellDeck tests, and `make check`.
+   * - B3
+     - A fixed step of a fiftieth of the ramp spent 1 ps steps on windows of up to 17 ns at the fast slews, and took 50 ps at the slowest slew, too coarse there. At 1500 ps and 1.2 fF, X of rc_xor2f_1 fell in 80.2 ps from 20% to 80% against 66.1 ps in the reference run.
+     - medium
+     - The largest step follows the point's load and ramp (doc/characterisation.md), and ngspice's error control does the rest.
+     - EdgeTiming tests, and `make step-check` against the first release's steps.
+   * - B4
+     - SPICE's default charge tolerance of 1e-14 C is five times a full swing on 1 fF, so ngspice's error control never refused a step on a cell's own nodes. With the longer steps of B3 alone, the SLEEP_B arcs of rc_xor2f_1 moved by up to 12 ps, 2% of the delay, against the reference run, which the first release's 1 ps steps still matched.
+     - medium
+     - The following steps run with `.option chgtol=1e-18 trtol=1`. Every delay of the deck then agrees with the reference run within 1% or 0.5 ps.
+     - EdgeTiming.DeckWritesTheLargestStepAndTheTighterErrorControl, and `make step-check`.
+   * - B5
+     - The leakage subtracted from each edge's energy was one sample of the supply current at the window's end, which catches the trapezoidal rule's ringing. In the first release's tt deck of rc_xor2f_1 it read up to 67 nA where the mean over the last 200 ps was under 1 nA, and moved an energy by up to 0.37 fJ.
+     - low
+     - The leakage is the mean over the window's last 100 ps, or three largest steps where those are longer.
+     - EdgeTiming.DeckWritesTheLargestStepAndTheTighterErrorControl.
+   * - B6
+     - `make crosscheck` ran `signoff sim leakage --corner ss`, which judges the tt-only row sleep_leakage at ss and exits 1, and printed "signoff sim exited 1" on every green run, so a reader could not tell it from a failure.
+     - low
+     - The cross-check reads the bench logs of the last `signoff run`, which judges each row at its own corners, and no separate simulation of the bench is made.
+     - `make check`, whose log prints no failure on a green run.

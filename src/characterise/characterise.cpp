@@ -413,13 +413,14 @@ EdgeTiming edge_timing(double slew_ps, double load_ff, StepRule rule) {
   const double window = 2000 + ramp + 150 * load_ff;
   if (rule == StepRule::fine) return {1000, window, std::max(1.0, ramp / 50)};
 
-  // Two thirds of the fastest output edge a drive-1 cell makes at this load,
-  // or a 150th of a slow input's ramp, which sets the output edge instead.
-  // ngspice's error control, tightened in the deck, takes smaller steps
-  // where the cell's nodes move.
+  // A third of the fastest output edge a drive-1 cell makes at this load, but
+  // at least 10 ps and at most two thirds of it, since half a picosecond is
+  // allowed on short edges and 1% on long ones. A slow input sets the output
+  // edge instead, hence the 150th of its ramp. ngspice's error control,
+  // tightened in the deck, takes smaller steps where the cell's nodes move.
   const double fastest_edge_ps = 5 + 4 * load_ff;
-  const double step = std::max(fastest_edge_ps / 1.5, ramp / 150);
-  return {200, window, std::min(100.0, step)};
+  const double step = std::min(fastest_edge_ps / 1.5, std::max(fastest_edge_ps / 3, 10.0));
+  return {200, window, std::min(100.0, std::max(step, ramp / 150))};
 }
 
 Grid drive1_grid() {

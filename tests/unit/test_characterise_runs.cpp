@@ -129,30 +129,34 @@ TEST(EdgeTiming, FineIsTheFirstRelease) {
   EXPECT_DOUBLE_EQ(edge_timing(1500, 100, StepRule::fine).step_ps, 50);
 }
 
-TEST(EdgeTiming, StepFollowsTheLoadOrTheRampWhicheverIsSlower) {
-  // load: (5 + 4 x 17) / 1.5 = 48.7 ps; ramp: 2500 / 150 = 16.7 ps
-  EXPECT_NEAR(edge_timing(1500, 17, StepRule::following).step_ps, 73.0 / 1.5, 1e-9);
-  // ramp: 2500 / 150 = 16.7 ps; load: 7 / 1.5 = 4.7 ps
+TEST(EdgeTiming, StepIsAThirdOfTheFastestEdgeAndAtLeastTenPicoseconds) {
+  // 17 fF: (5 + 68) / 3 = 24.3 ps; 7.1 fF: 33.4 / 3 = 11.1 ps, just over 10 ps
+  EXPECT_NEAR(edge_timing(10, 17, StepRule::following).step_ps, 73.0 / 3, 1e-9);
+  EXPECT_NEAR(edge_timing(10, 7.1, StepRule::following).step_ps, 33.4 / 3, 1e-9);
+  // 5.5 fF: 27 / 3 = 9 ps is under 10 ps, and two thirds of 27 ps is over it
+  EXPECT_DOUBLE_EQ(edge_timing(10, 5.5, StepRule::following).step_ps, 10);
+  // 0.5 fF: two thirds of 7 ps, under 10 ps
+  EXPECT_NEAR(edge_timing(10, 0.5, StepRule::following).step_ps, 7.0 / 1.5, 1e-9);
+}
+
+TEST(EdgeTiming, SlowRampTakesOverAndTheStepStaysUnderAHundredPicoseconds) {
+  // 1500 ps: 2500 / 150 = 16.7 ps over 4.7 ps at 0.5 fF, and under 24.3 ps at 17 fF
   EXPECT_NEAR(edge_timing(1500, 0.5, StepRule::following).step_ps, 2500.0 / 150, 1e-9);
+  EXPECT_NEAR(edge_timing(1500, 17, StepRule::following).step_ps, 73.0 / 3, 1e-9);
+  // 73 fF: (5 + 292) / 3 = 99 ps, just under the cap; 100 fF's 135 ps is capped
+  EXPECT_NEAR(edge_timing(10, 73, StepRule::following).step_ps, 297.0 / 3, 1e-9);
+  EXPECT_DOUBLE_EQ(edge_timing(10, 100, StepRule::following).step_ps, 100);
   // the window is the first release's, the lead shorter
   const EdgeTiming point = edge_timing(53, 7.1, StepRule::following);
   EXPECT_DOUBLE_EQ(point.window_ps, edge_timing(53, 7.1, StepRule::fine).window_ps);
   EXPECT_DOUBLE_EQ(point.first_edge_ps, 200);
 }
 
-TEST(EdgeTiming, StepStaysUnderAHundredPicoseconds) {
-  // the smallest step, with no load and a fast input
-  EXPECT_NEAR(edge_timing(10, 0, StepRule::following).step_ps, 5.0 / 1.5, 1e-9);
-  // (5 + 4 x 36) / 1.5 = 99.3 ps, just under the cap; 41 fF is over it
-  EXPECT_NEAR(edge_timing(10, 36, StepRule::following).step_ps, 149.0 / 1.5, 1e-9);
-  EXPECT_DOUBLE_EQ(edge_timing(10, 41, StepRule::following).step_ps, 100);
-}
-
 TEST(EdgeTiming, DeckWritesTheLargestStepAndTheTighterErrorControl) {
   PdkRoot pdk;
   const std::string deck = characterise_deck(rc_invf_1_logic(), invf_setup());
-  // slew 50 ps, load 7.1 fF: (5 + 28.4) / 1.5 = 22.27 ps, and 200 + 2 x (2000 + 83.3 + 1065) ps in all
-  EXPECT_NE(deck.find("tran 1p 6496.6667p 0 22.266667p\n"), std::string::npos) << deck;
+  // slew 50 ps, load 7.1 fF: (5 + 28.4) / 3 = 11.13 ps, and 200 + 2 x (2000 + 83.3 + 1065) ps in all
+  EXPECT_NE(deck.find("tran 1p 6496.6667p 0 11.133333p\n"), std::string::npos) << deck;
   EXPECT_NE(deck.find(".option chgtol=1e-18 trtol=1\n.include netlist.spice\n"), std::string::npos) << deck;
   // the leakage at a window's end is a mean, not one sample
   EXPECT_NE(deck.find("_idle avg i(vvpwr) from="), std::string::npos);

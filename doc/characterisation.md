@@ -27,15 +27,15 @@ The slews are the kit's own index, because a cell in a row is driven by hd cells
 
 Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. The first edge comes at 200 ps, after the operating point, and each edge gets a window of 2 ns plus the ramp plus 150 ps per fF of load, so the window follows both the input edge and the slowest output edge we draw (rc_xor2f_1's series pull-up). The output must lie within 10% of its rail at the end of the window, or the run fails.
 
-The largest time step of each transient follows its grid point. It is two thirds of (5 + 4 C) ps, where C is the load in fF, or a 150th of the ramp, whichever is larger, and never over 100 ps:
+The largest time step of each transient follows its grid point. Let the fastest edge be (5 + 4 C) ps, where C is the load in fF. The step is a third of it, but at least 10 ps and at most two thirds of it, or a 150th of the ramp where that is longer, and never over 100 ps:
 
 | load, fF | 0.5 | 1.2 | 2.9 | 7.1 | 17 | 41 | 100 |
 |---|---|---|---|---|---|---|---|
-| largest step at 10 ps to 282 ps, ps | 4.7 | 6.5 | 11.1 | 22.3 | 48.7 | 100 | 100 |
-| largest step at 650 ps, ps | 7.2 | 7.2 | 11.1 | 22.3 | 48.7 | 100 | 100 |
-| largest step at 1500 ps, ps | 16.7 | 16.7 | 16.7 | 22.3 | 48.7 | 100 | 100 |
+| largest step at 10 ps to 282 ps, ps | 4.7 | 6.5 | 10 | 11.1 | 24.3 | 56.3 | 100 |
+| largest step at 650 ps, ps | 7.2 | 7.2 | 10 | 11.1 | 24.3 | 56.3 | 100 |
+| largest step at 1500 ps, ps | 16.7 | 16.7 | 16.7 | 16.7 | 24.3 | 56.3 | 100 |
 
-(5 + 4 C) ps lies a little under the fastest 20% to 80% edge that any of our drive-1 outputs makes at that load (6.7 ps at 0.5 fF and 472 ps at 100 fF in the ff library). With a slow input the output follows the input instead, and its edge takes about 2% of the ramp (58 ps for a 1500 ps slew into 0.5 fF on rc_xor2f_1). The largest step only bounds the quiet parts of a window. Where the cell's nodes move, ngspice's own error control takes smaller steps, and the deck tightens it with `.option chgtol=1e-18 trtol=1`. The default charge tolerance of 1e-14 C is five times a full swing on 1 fF, so that control otherwise passes any step on a cell's own nodes, and only a small fixed step kept the first release's timing right. The first release used a fiftieth of the ramp everywhere, 1 ps at the fast slews whatever the load, and 50 ps at the slowest slew, which is too coarse there (see the step check below).
+(5 + 4 C) ps lies a little under the fastest 20% to 80% edge that any of our drive-1 outputs makes at that load (6.7 ps at 0.5 fF and 472 ps at 100 fF in the ff library). On a short edge half a picosecond is allowed and two thirds of it is step enough, while on a long edge 1% is allowed, and rc_invf_1's enable edge at 17 fF and 41 fF needed a third (a step of two thirds moved it by 2% against the reference run of the step check). With a slow input the output follows the input instead, and its edge takes about 2% of the ramp (58 ps for a 1500 ps slew into 0.5 fF on rc_xor2f_1). The largest step only bounds the quiet parts of a window. Where the cell's nodes move, ngspice's own error control takes smaller steps, and the deck tightens it with `.option chgtol=1e-18 trtol=1`. The default charge tolerance of 1e-14 C is five times a full swing on 1 fF, so that control otherwise passes any step on a cell's own nodes, and only a small fixed step kept the first release's timing right. The first release used a fiftieth of the ramp everywhere, 1 ps at the fast slews whatever the load, and 50 ps at the slowest slew, which is too coarse there (see the step check below).
 
 Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. The leakage current is the mean over the window's last 100 ps, or over its last three largest steps where those are longer, because ngspice's mean needs points inside its span. A single sample, as the first release took, catches the trapezoidal rule's ringing in the supply current. In rc_xor2f_1's tt deck of commit ee3f6b1 it read up to 67 nA at the end of windows whose mean was under 1 nA, which moved an energy by up to 0.37 fJ. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative.
 
