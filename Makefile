@@ -19,7 +19,7 @@ DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
-	footer-point footer-check parity-chain crosscheck second-check step-check signoff clean
+	footer-point footer-check parity-chain crosscheck second-check step-check step-doc signoff clean
 
 all: characterise
 
@@ -133,7 +133,12 @@ check: characterise
 # with the fine steps of the first release. It costs as much as the
 # characterisation did before, so CI does not run it.
 step-check: characterise
-	$(TOOL) step-check $(CELLS) --corner tt --corner ss --out $(BUILD)/step_check --jobs $(JOBS)
+	$(TOOL) step-check $(CELLS) --corner tt --corner ss --out $(BUILD)/step_check --jobs $(JOBS) \
+	  > $(BUILD)/step_check.txt; status=$$?; cat $(BUILD)/step_check.txt; exit $$status
+
+# the last step check's misses, kept beside doc/characterisation.md
+step-doc:
+	cp $(BUILD)/step_check.txt doc/step_check.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -559,6 +559,7 @@ int step_check(const std::vector<std::string>& args, const std::vector<CellEntry
   for (const std::string& error : failed) err << error << "\n";
   if (!failed.empty()) return 1;
 
+  out << "rungclamp step-check: each table entry the characteriser ran, against the first release's fixed steps\n";
   std::size_t misses = 0, entries_compared = 0;
   for (std::size_t index = 0; index < count; ++index) {
     const std::string prefix =
