@@ -27,7 +27,7 @@ double ramp_ps(double slew_ps) { return slew_ps / 0.6; }
 
 // The leakage at a window's end is the mean current over its last 100 ps,
 // or three largest steps, because ngspice's mean needs points inside.
-double idle_ps(const EdgeTiming& timing) { return std::max(100.0, 3 * timing.step_ps); }
+double idle_ps(const EdgeTiming& point) { return std::max(100.0, 3 * point.step_ps); }
 
 std::string node_name(const std::string& prefix, const std::string& pin) { return prefix + "_" + lowercase(pin); }
 
@@ -219,11 +219,12 @@ struct DeckWriter {
 
   EdgeTiming timing(double slew_ps, double load_ff) const { return edge_timing(slew_ps, load_ff, setup.steps); }
 
-  void transient(double stop_ps, const EdgeTiming& timing) {
+  // The first release gave ngspice no largest step, which then defaults to the print step
+  void transient(double stop_ps, const EdgeTiming& point) {
     if (setup.steps == StepRule::fine) {
-      text << "tran " << deck_number(timing.step_ps) << "p " << deck_number(stop_ps) << "p\n";
+      text << "tran " << deck_number(point.step_ps) << "p " << deck_number(stop_ps) << "p\n";
     } else {
-      text << "tran 1p " << deck_number(stop_ps) << "p 0 " << deck_number(timing.step_ps) << "p\n";
+      text << "tran 1p " << deck_number(stop_ps) << "p 0 " << deck_number(point.step_ps) << "p\n";
     }
   }
 
@@ -306,9 +307,9 @@ struct DeckWriter {
     for (std::size_t i = 0; i < setup.grid.slew_ps.size(); ++i) {
       const double slew = setup.grid.slew_ps[i];
       const double ramp = ramp_ps(slew);
-      const EdgeTiming edge = timing(slew, 0);
-      const double first_edge_ps = edge.first_edge_ps;
-      const double stop = first_edge_ps + edge.window_ps;
+      const EdgeTiming point = timing(slew, 0);
+      const double first_edge_ps = point.first_edge_ps;
+      const double stop = first_edge_ps + point.window_ps;
       auto name = [&](const std::string& what) { return held_name(index, i, what); };
 
       text << "* " << toggle.pin << " disabling " << toggle.output << " with " << side_text(toggle.side) << ", slew "
@@ -320,7 +321,7 @@ struct DeckWriter {
            << "\n"
            << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
            << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
-      transient(stop, edge);
+      transient(stop, point);
       text << "meas tran " << name("on") << " find i(" << source << ") at=" << deck_number(first_edge_ps) << "p\n"
            << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
            << "let " << name("drive") << " = i(" << source << ") * " << name("on") << " / abs(" << name("on") << ")\n"
@@ -335,9 +336,9 @@ struct DeckWriter {
   // Charge into an input over each edge of a slow ramp
   void capacitance_run(std::size_t index, const std::string& pin, const State& side) {
     const double ramp = ramp_ps(capacitance_slew_ps);
-    const EdgeTiming edge = timing(capacitance_slew_ps, 0);
-    const double first_edge_ps = edge.first_edge_ps;
-    const double window = edge.window_ps;
+    const EdgeTiming point = timing(capacitance_slew_ps, 0);
+    const double first_edge_ps = point.first_edge_ps;
+    const double window = point.window_ps;
     const double second = first_edge_ps + window;
     const std::string prefix = "c" + std::to_string(index) + "_";
     text << "* capacitance of " << pin << " with " << side_text(side) << "\n";
@@ -346,7 +347,7 @@ struct DeckWriter {
     text << "alter @" << node_name("v", pin) << "[pwl] = "
          << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
-    transient(second + window, edge);
+    transient(second + window, point);
     text << "meas tran " << prefix << "rise integ i(" << node_name("v", pin) << ") from=" << deck_number(first_edge_ps)
          << "p to=" << deck_number(second) << "p\n"
          << "meas tran " << prefix << "fall integ i(" << node_name("v", pin) << ") from=" << deck_number(second)
@@ -357,9 +358,9 @@ struct DeckWriter {
   // Charge into a floating output driven from outside
   void output_run(std::size_t index, const std::string& pin, const State& state) {
     const double ramp = ramp_ps(capacitance_slew_ps);
-    const EdgeTiming edge = timing(capacitance_slew_ps, 0);
-    const double first_edge_ps = edge.first_edge_ps;
-    const double window = edge.window_ps;
+    const EdgeTiming point = timing(capacitance_slew_ps, 0);
+    const double first_edge_ps = point.first_edge_ps;
+    const double window = point.window_ps;
     const double second = first_edge_ps + window;
     const std::string prefix = "o" + std::to_string(index) + "_";
     const std::string source = node_name("v_hold", pin);
@@ -370,7 +371,7 @@ struct DeckWriter {
          << "alter @" << source << "[pwl] = "
          << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
-    transient(second + window, edge);
+    transient(second + window, point);
     text << "meas tran " << prefix << "rise integ i(" << source << ") from=" << deck_number(first_edge_ps) << "p to="
          << deck_number(second) << "p\n"
          << "meas tran " << prefix << "fall integ i(" << source << ") from=" << deck_number(second) << "p to="

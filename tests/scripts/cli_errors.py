@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point` and `parity-chain` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point`, `footer-delay`, `characterise`, `step-check` and `parity-chain` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -126,6 +126,23 @@ def main():
                          "--liberty-corner", "tt"], ["absent.lib", "no Liberty file"]),
             "parity-chain with a cell name": (
                 chain + ["rc_xor2f_1", "--netlist", schematic, "--corner", "tt"], ["takes no plain arguments"]),
+        })
+        invf = str(ROOT / "tests" / "cases" / "characterise" / "invf.spice")
+        none = str(Path(work) / "none")
+        cases.update({
+            "characterise with steps of no rule": (
+                [args.tool, "characterise", "rc_invf_1", "--corner", "tt", "--out", out, "--limits", limits,
+                 "--steps", "coarse"], ["--steps takes following or fine"]),
+            "footer-delay with no characteriser run": (
+                [args.tool, "footer-delay", "rc_invf_1", "--netlist", invf, "--corner", "tt", "--limits", limits,
+                 "--out", out, "--characterised", none], ["none/tt/rc_invf_1", "no run"]),
+            "step-check with no characteriser run": (
+                [args.tool, "step-check", "rc_invf_1", "--corner", "tt", "--limits", limits, "--out", out,
+                 "--characterised", none, "--extracted", str(ROOT / "tests" / "cases" / "step_check")],
+                ["none/tt/rc_invf_1", "no run"]),
+            "step-check with a missing netlist": (
+                [args.tool, "step-check", "rc_invf_1", "--corner", "tt", "--limits", limits, "--out", out,
+                 "--characterised", none, "--extracted", none], ["none/rc_invf_1.spice"]),
         })
         passed = failed = 0
         for name, (command, words) in cases.items():

@@ -14,6 +14,7 @@
 #include "benches/footer.h"
 #include "characterise/ngspice.h"
 #include "cli/cli.h"
+#include "support/invf_setup.h"
 #include "support/scratch.h"
 
 using namespace rungclamp;
@@ -23,15 +24,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const std::string limits = std::string(RUNGCLAMP_SOURCE_DIR) + "/signoff/rung_clamp.limits.toml";
-
-// The setup that tests/cases/characterise/invf_tt.out was run with
-SimSetup invf_setup() {
-  SimSetup setup;
-  setup.netlist = case_path("characterise/invf.spice");
-  setup.vdd = 1.8;
-  setup.grid = {{50}, {1.2, 7.1}};
-  return setup;
-}
 
 NgspiceOutput parsed(const std::string& name) {
   return parse_ngspice_output(read_text(case_path("characterise/" + name)), name);

@@ -10,6 +10,7 @@
 #include "characterise/ngspice.h"
 #include "spice/spice.h"
 #include "support/expect.h"
+#include "support/invf_setup.h"
 #include "support/scratch.h"
 
 using namespace rungclamp;
@@ -17,14 +18,6 @@ using namespace rungclamp::test_support;
 namespace fs = std::filesystem;
 
 namespace {
-
-SimSetup invf_setup() {
-  SimSetup setup;
-  setup.netlist = case_path("characterise/invf.spice");
-  setup.vdd = 1.8;
-  setup.grid = {{50}, {1.2, 7.1}};
-  return setup;
-}
 
 // A folder as run_cell_deck leaves it, with the log of tests/cases
 void lay_run(const fs::path& folder, const std::string& deck, const std::string& netlist, bool finished) {

@@ -100,10 +100,10 @@ TEST(FooterPointDeck, EachPairOfEdgesRunsFromItsOwnOperatingPoint) {
 
   // A rises and falls with B held high, then B with A held high, each in a transient of its own
   const std::string a_pair = "alter @vin_a[pwl] = [ 0p 0 1000p 0 1088.3333p 1.8 3443.3333p 1.8 3531.6667p 0 ]\n"
-                             "alter @vin_b[pwl] = [ 0p 1.8 ]\ntran 0.2p 5886.6667p\n";
+                             "alter @vin_b[pwl] = [ 0p 1.8 ]\ntran 1p 5886.6667p\n";
   const std::string b_pair = "alter @vin_a[pwl] = [ 0p 1.8 ]\n"
                              "alter @vin_b[pwl] = [ 0p 0 1000p 0 1088.3333p 1.8 3443.3333p 1.8 3531.6667p 0 ]\n"
-                             "tran 0.2p 5886.6667p\n";
+                             "tran 1p 5886.6667p\n";
   ASSERT_NE(deck.find(a_pair), std::string::npos) << deck;
   ASSERT_NE(deck.find(b_pair), std::string::npos) << deck;
   EXPECT_LT(deck.find(a_pair), deck.find(b_pair));

@@ -36,7 +36,7 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: one grid point of the footer penalty simulated again (`make footer-check`) and the leakage cross-check (`make crosscheck`). .ci/run does the same on a clean clone.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: one grid point of the footer penalty simulated again (`make footer-check`) and the leakage cross-check (`make crosscheck`). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
 
 Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it. signoff's own runs get the same line from [spice] in signoff/rung_clamp.toml.
 
@@ -58,7 +58,7 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 `rungclamp characterise` reads each extracted netlist and writes a whole Liberty library per corner, with one ngspice process per cell and corner running every grid point, and the cells and corners side by side. Each run is kept in build/characterise/CORNER/CELL with a copy of its netlist, and the benches that need a footed cell's grid read it from there instead of simulating it again. doc/characterisation.md gives the 7 x 7 grid, the measurements, how each transient's step follows its grid point, the sleep attributes (three_state, switch_cell_type fine_grain, the virtual ground as an internal_ground pg_pin) and how the Verilog delays are chosen. Each Verilog model's comments name the table entry of each delay.
 
-`make step-check` characterises every cell again at tt and ss with the fine fixed steps of the first release and lists every table entry that moved by 1% or more (delays and transitions also by 0.5 ps or more). It costs as much as the old characterisation, so CI does not run it, and its last result is in doc/characterisation.md.
+`make step-check` characterises every cell again at tt and ss with the fine fixed steps of the first release and lists every table entry that moved by 1% or more (delays and transitions also by 0.5 ps or more). It costs as much as the old characterisation, so CI does not run it. `make step-doc` copies its last list of misses to doc/step_check.txt, and doc/characterisation.md sums it up.
 
 ## Footer penalty
 

@@ -41,6 +41,30 @@ Internal energy is the energy drawn from VPWR and VPB (one source, as the taps t
 
 An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
 
+## Step check
+
+`make step-check` characterises each cell again at tt and ss with the first release's settings (the first edge at 1 ns, a fixed step of a fiftieth of the ramp and ngspice's default error control), reads the characteriser's own runs back, and compares every entry of every delay, transition and energy table and every input capacitance of the two models. A delay or transition may move by less than 1% or less than 0.5 ps, and an energy or capacitance by less than 1%. Every other entry is a miss, and `make step-doc` keeps the last run's list of misses in doc/step_check.txt.
+
+On commit d5aa6a5, whose settings are the ones above, the run moved 392 of 4980 entries past the tolerance:
+
+| cell | corner | entries | delays | transitions | energies | capacitances |
+|---|---|---|---|---|---|---|
+| rc_invf_1 | tt | 720 | 7 | 26 | 7 | 0 |
+| rc_invf_1 | ss | 720 | 4 | 22 | 5 | 0 |
+| rc_xor2f_1 | tt | 1770 | 16 | 62 | 111 | 0 |
+| rc_xor2f_1 | ss | 1770 | 0 | 46 | 86 | 0 |
+
+Every delay that moved is at the two slowest slews (650 ps and 1500 ps), where the first release stepped 22 ps and 50 ps. The largest is 4.1 ps on rc_xor2f_1's A to X rise at 1500 ps and 0.5 fF (140.1 ps against 136.0 ps). Of the 156 transitions that moved, 145 are at those slews too, up to 13.9 ps (X falling from A at 1500 ps and 1.2 fF at tt, 80.3 ps against 66.4 ps). The other eleven are at the fast slews and move by 0.5 ps to 1.6 ps. Energies move by at most 1.6 fJ (the A to X rise of rc_xor2f_1 at 650 ps and 100 fF at ss, -35.7 fJ against -37.3 fJ). Their misses fall on internal energies that are small beside the edge's supply energy, such as a rising X into 100 fF, whose load takes 324 fJ of the 310 fJ to 350 fJ drawn at tt.
+
+To tell which side is right, the tt decks of both cells were run once more with the first release's window and a step of at most a 50th of (5 + 4 C) ps, the first release's step where that is smaller, and never under 0.2 ps (the reference run, 1023 s of CPU for rc_xor2f_1). Against it, counting each edge and side state at each grid point before the slowest side state is taken:
+
+| cell | edges | first release, delays, transitions, energies off | these settings, delays, transitions, energies off |
+|---|---|---|---|
+| rc_invf_1 | 294 | 7, 31, 7 | 0, 3, 1 |
+| rc_xor2f_1 | 588 | 16, 70, 42 | 0, 0, 34 |
+
+So the delays and transitions that moved in the step check moved towards the reference, and these settings are the closer of the two. The energies off the reference by 1% or more are small ones, none over 0.04 fJ away with these settings. The reference run's decks are not kept in the repository.
+
 ## Liberty and Verilog
 
 Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table. An output's max_capacitance is the load at which one of its transition tables, at any input slew, reaches the largest slew index (1.5 ns), interpolated between grid loads, or the largest grid load when none does, so a timer never reads a table beyond its index. A disable arc's transition is the fall of a held current and does not count. For rc_xor2f_1, whose X rises through two small pfets in series, that is 22.5 fF at tt and 17.7 fF at ss.
