@@ -77,16 +77,18 @@ device-doc: device-sweep
 # shorted and its kit cell, every data input toggled with the others held at each value
 footer-point: extract
 	$(foreach cell,$(FOOTED),$(TOOL) footer-point $(cell) --netlist $(BUILD)/extracted/$(cell).spice \
-	  --corner tt --corner ss --slew-ps 53 --load-ff 7.1 --out $(BUILD)/footer_point $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) \
-	  --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
+	  --corner tt --corner ss --slew-ps 53 --load-ff 7.1 --out $(BUILD)/footer_point --jobs $(JOBS) \
+	  $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
 # The footer penalty of every footed cell at entry (2, 3) of the tt grid (53 ps,
-# 7.1 fF), simulated again by the one-point deck. The footed grid is the
-# characteriser's and the shorted one bench footer_delay's in the last signoff run.
+# 7.1 fF) against the one-point deck that footer-point ran at tt. The footed grid
+# is the characteriser's and the shorted one bench footer_delay's in the last
+# signoff run, so nothing is simulated again.
 footer-check: characterise
 	$(foreach cell,$(FOOTED),$(TOOL) footer-delay $(cell) --netlist $(BUILD)/extracted/$(cell).spice --corner tt \
 	  --out $(BUILD)/footer_delay --characterised $(BUILD)/characterise \
-	  --shorted-from $(SIGNOFF_RUNS)/footer_delay/tt --check-point 2,3 &&) true
+	  --shorted-from $(SIGNOFF_RUNS)/footer_delay/tt --check-point 2,3 --point-from $(BUILD)/footer_point \
+	  $(if $(KIT_$(cell)),--kit $(KIT_$(cell)) --kit-netlist $(BUILD)/extracted/$(KIT_$(cell)).spice) &&) true
 
 # The critical path of a parity tree, eight rc_xor2f_1 with B at 0, against the
 # same chain with every footer shorted at tt and ss, and the footed chain timed
@@ -111,8 +113,8 @@ crosscheck: extract
 # The disable arcs, enable and disable energies and off capacitance of rc_invf_1
 # at 53 ps and 7.1 fF, against a second deck of our own
 second-check: extract
-	$(foreach corner,tt ss,$(TOOL) second-check rc_invf_1 --netlist $(BUILD)/extracted/rc_invf_1.spice \
-	  --corner $(corner) --out $(BUILD)/second_check &&) true
+	$(TOOL) second-check rc_invf_1 --netlist $(BUILD)/extracted/rc_invf_1.spice --corner tt --corner ss \
+	  --out $(BUILD)/second_check --jobs $(JOBS)
 
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)

@@ -48,12 +48,13 @@ const char* usage =
     "       rungclamp layout --all --out DIR [--kit sky130]\n"
     "       rungclamp dump CELL [--kit sky130]\n"
     "       rungclamp footer-point CELL --netlist FILE --corner NAME... --out DIR\n"
-    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE]\n"
+    "                 [--limits FILE] [--slew-ps 50] [--load-ff 10] [--kit CELL --kit-netlist FILE] [--jobs N]\n"
     "       rungclamp characterise CELL... --corner NAME... --out DIR [--limits FILE] [--jobs N] [--cells DIR]\n"
     "                          [--steps following|fine]\n"
     "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME] [--limits FILE]\n"
-    "                          [--characterised DIR] [--shorted-from DIR] [--check-point I,J]\n"
-    "       rungclamp second-check CELL --netlist FILE --corner NAME --out DIR [--limits FILE]\n"
+    "                          [--characterised DIR] [--shorted-from DIR]\n"
+    "                          [--check-point I,J [--kit CELL --kit-netlist FILE] [--point-from DIR]]\n"
+    "       rungclamp second-check CELL --netlist FILE --corner NAME... --out DIR [--limits FILE] [--jobs N]\n"
     "       rungclamp step-check CELL... --corner NAME... --out DIR [--characterised DIR] [--extracted DIR]\n"
     "                            [--limits FILE] [--jobs N]\n"
     "       rungclamp parity-chain --netlist FILE --corner NAME... --out DIR [--limits FILE] [--slew-ps 53]\n"
@@ -227,7 +228,7 @@ double positive(const RunOptions& options, const std::string& name, double fallb
 
 int footer_point(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
   const RunOptions options =
-      parse_run(args, {"netlist", "limits", "out", "slew-ps", "load-ff", "kit", "kit-netlist"}, {"corner"});
+      parse_run(args, {"netlist", "limits", "out", "slew-ps", "load-ff", "kit", "kit-netlist", "jobs"}, {"corner"});
   if (options.plain.size() != 1) throw UsageError("footer-point takes one cell");
   const std::string cell = options.plain.front();
   const std::string netlist = options.required("netlist");
@@ -253,11 +254,24 @@ int footer_point(const std::vector<std::string>& args, const std::vector<CellEnt
   if (entry != nullptr && entry->logic != nullptr) edges = point_edges(entry->logic());
   const std::vector<PointEdge> reported = edges.empty() ? inverting_edges("") : edges;
 
+  // one ngspice run per corner, side by side
+  std::vector<Corner> chosen;
+  for (const std::string& name : found->second) chosen.push_back(find_corner(corners, name));
+  std::vector<FooterPenalty> penalties(chosen.size());
+  const auto failed = run_jobs(chosen.size(), options.jobs(), [&](std::size_t index) {
+    penalties[index] = run_footer_point(netlist, cell, chosen[index], point, folder / cell / chosen[index].name, edges);
+  });
+  if (!failed.empty()) {
+    std::string message;
+    for (const std::string& error : failed) message += (message.empty() ? "" : "\n") + error;
+    throw std::runtime_error(message);
+  }
+
   int missed = 0;
   out << std::fixed;
-  for (const std::string& name : found->second) {
-    const Corner& corner = find_corner(corners, name);
-    const FooterPenalty penalty = run_footer_point(netlist, cell, corner, point, folder / cell / corner.name, edges);
+  for (std::size_t index = 0; index < chosen.size(); ++index) {
+    const Corner& corner = chosen[index];
+    const FooterPenalty& penalty = penalties[index];
     for (const EdgeDelay& edge : penalty.edges) {
       out << cell << " " << corner.name << " input " << edge.edge << ": " << std::setprecision(1)
           << edge.footed * 1e12 << " ps footed, " << edge.shorted * 1e12 << " ps shorted, "
@@ -426,7 +440,8 @@ std::string environment(const char* name) {
 int footer_delay(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
   namespace fs = std::filesystem;
   const RunOptions options =
-      parse_run(args, {"out", "netlist", "corner", "limits", "check-point", "characterised", "shorted-from"});
+      parse_run(args, {"out", "netlist", "corner", "limits", "check-point", "characterised", "shorted-from", "kit",
+                       "kit-netlist", "point-from"});
   if (options.plain.empty()) throw UsageError("footer-delay needs at least one cell");
   const bool direct = options.values.count("netlist") != 0;
   if (direct != (options.values.count("corner") != 0)) throw UsageError("--netlist and --corner go together");
@@ -448,6 +463,10 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     throw UsageError("--check-point lies outside the grid");
   }
   if (!direct && check_point) throw UsageError("--check-point needs --netlist and --corner");
+  if (options.values.count("kit") != options.values.count("kit-netlist")) throw UsageError("--kit needs --kit-netlist");
+  if (!check_point && (options.values.count("kit") || options.values.count("point-from"))) {
+    throw UsageError("--kit and --point-from go with --check-point");
+  }
   const std::string corner_name = direct ? options.required("corner") : environment("SIGNOFF_CORNER");
   const Corner corner =
       find_corner(read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml")), corner_name);
@@ -481,13 +500,22 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     report_grid_penalty(out, logic.name, corner_name, setup.grid, penalty);
     if (!check_point) continue;
 
-    // a second simulation of one grid point: the one-point deck, both cells in one transient
+    // A second simulation of one grid point: the one-point deck, both cells in
+    // one transient, or the run of it that footer-point left with the kit cell
     FooterPoint point;
     point.slew_ps = setup.grid.slew_ps[slew_index];
     point.load_ff = setup.grid.load_ff[load_index];
+    point.kit_cell = options.optional("kit", "");
+    point.kit_netlist = options.optional("kit-netlist", "");
     const std::vector<PointEdge> edges = point_edges(logic);
+    const std::string point_from = options.optional("point-from", "");
     const FooterPenalty second =
-        run_footer_point(setup.netlist, logic.name, corner, point, folder / logic.name / "check_point", edges);
+        point_from.empty()
+            ? run_footer_point(setup.netlist, logic.name, corner, point, folder / logic.name / "check_point", edges)
+            : read_footer_penalty(
+                  read_finished_run(fs::path(point_from) / logic.name / corner.name,
+                                    footer_point_deck(setup.netlist, logic.name, corner, point, edges)),
+                  corner.vdd, point.load_ff, settle_window_ps(point), edges);
     for (std::size_t i = 0; i < edges.size(); ++i) {
       const EdgeDelay& edge = second.edges.at(i);
       const PenaltyPoint* grid = &grid_point(penalty, edges[i], logic.switch_pin, slew_index, load_index);
@@ -574,17 +602,38 @@ int step_check(const std::vector<std::string>& args, const std::vector<CellEntry
 // The disable arcs, enable and disable energies and off capacitance of the
 // footed inverter at one grid point, against a second deck of our own
 int second_check(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
-  const RunOptions options = parse_run(args, {"netlist", "corner", "out", "limits"});
+  const RunOptions options = parse_run(args, {"netlist", "out", "limits", "jobs"}, {"corner"});
   if (options.plain.size() != 1) throw UsageError("second-check takes one cell");
   const CellEntry* entry = resolve(options.plain, cells).front();
   if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
   const std::string netlist = options.required("netlist");
-  const Corner corner = find_corner(read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml")),
-                                    options.required("corner"));
-  const std::filesystem::path folder = std::filesystem::path(options.required("out")) / entry->name / corner.name;
-  if (run_second_check(entry->logic(), corner, netlist, folder, out)) return 0;
-  out << entry->name << " " << corner.name << ": the characteriser and the second deck disagree\n";
-  return 1;
+  const auto named = options.lists.find("corner");
+  if (named == options.lists.end()) throw UsageError("missing --corner");
+  const std::vector<Corner> all = read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml"));
+  std::vector<Corner> corners;
+  for (const std::string& name : named->second) corners.push_back(find_corner(all, name));
+  const std::filesystem::path folder = std::filesystem::path(options.required("out")) / entry->name;
+
+  // each corner in a run of its own, side by side, its report kept apart
+  std::vector<std::ostringstream> reports(corners.size());
+  std::vector<char> agreed(corners.size(), 0);
+  const auto failed = run_jobs(corners.size(), options.jobs(), [&](std::size_t index) {
+    agreed[index] = run_second_check(entry->logic(), corners[index], netlist, folder / corners[index].name,
+                                     reports[index]);
+  });
+  if (!failed.empty()) {
+    std::string message;
+    for (const std::string& error : failed) message += (message.empty() ? "" : "\n") + error;
+    throw std::runtime_error(message);
+  }
+  int status = 0;
+  for (std::size_t index = 0; index < corners.size(); ++index) {
+    out << reports[index].str();
+    if (agreed[index]) continue;
+    out << entry->name << " " << corners[index].name << ": the characteriser and the second deck disagree\n";
+    status = 1;
+  }
+  return status;
 }
 
 // The critical path of a parity tree, footed against every footer shorted, at

@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point`, `footer-delay`, `characterise`, `step-check` and `parity-chain` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point`, `footer-delay`, `second-check`, `characterise`, `step-check` and `parity-chain` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -136,6 +136,15 @@ def main():
             "footer-delay with no characteriser run": (
                 [args.tool, "footer-delay", "rc_invf_1", "--netlist", invf, "--corner", "tt", "--limits", limits,
                  "--out", out, "--characterised", none], ["none/tt/rc_invf_1", "no run"]),
+            "footer-delay with a kit cell and no kit netlist": (
+                [args.tool, "footer-delay", "rc_invf_1", "--netlist", invf, "--corner", "tt", "--limits", limits,
+                 "--out", out, "--check-point", "2,3", "--kit", "sky130_fd_sc_hd__inv_1"], ["--kit needs --kit-netlist"]),
+            "footer-delay reading a one-point run without a check point": (
+                [args.tool, "footer-delay", "rc_invf_1", "--netlist", invf, "--corner", "tt", "--limits", limits,
+                 "--out", out, "--point-from", none], ["go with --check-point"]),
+            "second-check without a corner": (
+                [args.tool, "second-check", "rc_invf_1", "--netlist", invf, "--limits", limits, "--out", out],
+                ["missing --corner"]),
             "step-check with no characteriser run": (
                 [args.tool, "step-check", "rc_invf_1", "--corner", "tt", "--limits", limits, "--out", out,
                  "--characterised", none, "--extracted", str(ROOT / "tests" / "cases" / "step_check")],
