@@ -366,7 +366,7 @@ Making each cell cheaper to characterise, so that the whole library fits the CI 
    * - B2
      - The footed grid of each cell was simulated two or three times in one CI run: by the characteriser, by bench footer_delay at tt and ss, and again at tt by `make footer-check`.
      - medium
-     - The characteriser keeps each run with a copy of its netlist. Bench footer_delay reads the footed grid back and simulates only the shorted copy, and `make footer-check` reads both grids. A run is read only when its deck is the one the reader would write and its copy of the cell's subcircuit equals the reader's netlist.
+     - The characteriser keeps each run with a copy of its netlist. Bench footer_delay reads the footed grid back and simulates only the shorted copy, and `make footer-check` reads both grids and the one-point deck that `make footer-point` ran at tt. A run is read only when its deck is the one the reader would write and its copy of the cell's subcircuit equals the reader's netlist.
      - ReadFinishedRun and ReadCellDeck tests, and `make check`.
    * - B3
      - A fixed step of a fiftieth of the ramp spent 1 ps steps on windows of up to 17 ns at the fast slews, and took 50 ps at the slowest slew, too coarse there. At 1500 ps and 1.2 fF, X of rc_xor2f_1 fell in 80.2 ps from 20% to 80% against 66.1 ps in the reference run.

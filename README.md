@@ -36,7 +36,7 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: one grid point of the footer penalty simulated again (`make footer-check`) and the leakage cross-check (`make crosscheck`). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`, tt and ss side by side), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: the grid's footer penalty at one point against the one-point deck (`make footer-check`) and the leakage cross-check (`make crosscheck`). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
 
 Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it. signoff's own runs get the same line from [spice] in signoff/rung_clamp.toml.
 
@@ -64,7 +64,7 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
 
-`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, simulates entry (2, 3) again in the one-point deck, and requires, for every edge, its delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps.
+`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, and the one-point deck that `make footer-point` ran at tt, which simulates the grid's point at 53 ps and 7.1 fF again. It requires, for every edge, the grid's delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps. Nothing is simulated again, and a run that is missing or not of the same deck fails.
 
 ## Second check of the three-state figures
 

@@ -45,7 +45,7 @@ An input's capacitance is the charge into it over each edge of a 100 ps input sl
 
 `make step-check` characterises each cell again at tt and ss with the first release's settings (the first edge at 1 ns, a fixed step of a fiftieth of the ramp and ngspice's default error control), reads the characteriser's own runs back, and compares every entry of every delay, transition and energy table and every input capacitance of the two models. A delay or transition may move by less than 1% or less than 0.5 ps, and an energy or capacitance by less than 1%. Every other entry is a miss, and `make step-doc` keeps the last run's list of misses in doc/step_check.txt.
 
-On commit d5aa6a5, whose settings are the ones above, the run moved 392 of 4980 entries past the tolerance:
+`make step-check` on commit 0eccb59, whose settings are the ones above, moved 392 of 4980 entries past the tolerance:
 
 | cell | corner | entries | delays | transitions | energies | capacitances |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Bench footer_delay compares each footed cell's awake data arcs with the same ext
 
 `make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one deck at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs. Each pair is a transient of its own that starts from the operating point of its held inputs, as a load run of the grid does, because a node that floats in one state (the stack node between X and the virtual ground) would otherwise carry charge from the pair before and move an edge's energy by 10%. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
 
-`make footer-check` reads both grids at tt, the footed one from the characteriser and the shorted one from the bench's run in the last `signoff run`, and simulates entry (3, 4) again with the one-point deck. For every edge, matched to the grid by pin, held inputs and sense, the delays must agree within 2%, the footed energy within 10% or 0.2 fJ and the footed output slew within 10% or 3 ps.
+`make footer-check` reads both grids at tt, the footed one from the characteriser and the shorted one from the bench's run in the last `signoff run`, and compares entry (3, 4) with the one-point deck that `make footer-point` ran at tt. For every edge, matched to the grid by pin, held inputs and sense, the delays must agree within 2%, the footed energy within 10% or 0.2 fJ and the footed output slew within 10% or 3 ps.
 
 ## Parity chain
 
