@@ -359,7 +359,7 @@ Making each cell cheaper to characterise, so that the whole library fits the CI 
      - Fix
      - Covered by
    * - B1
-     - ngspice takes its thread count from its variable num_threads, default 2, and ignores OMP_NUM_THREADS. Our decks relied on a .spiceinit in the run folder, so a deck run by hand, and every simulation of signoff's, ran two threads, and two jobs on two cores ran four.
+     - ngspice takes its thread count from its variable num_threads, default 2, and ignores OMP_NUM_THREADS. Our decks relied on a .spiceinit in the run folder, so the same deck run by hand took two threads (a one-off transient of rc_xor2f_1 used 115 s of CPU in 63 s), and signoff's own simulations had no line of ours at all.
      - medium
      - Every control block we write starts with `set num_threads=1`, the ngspice runner refuses a deck without it, and signoff/rung_clamp.toml gives signoff's runs the same line under [spice].
      - OneThread tests, and the deck tests of every deck kind.
