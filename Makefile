@@ -100,10 +100,11 @@ parity-chain: characterise
 # Bench leakage of the last signoff run against a second simulation of bare
 # devices: rc_invf_1 with A = 1 asleep and its kit cell with A = 0 at ss, and
 # rc_invf_1 with A = 1 awake at tt. The crosscheck fails on any figure the
-# run did not print.
+# run did not print, and on a run whose netlists are not the extracted ones.
 CROSSCHECK = $(TOOL) crosscheck --netlist $(BUILD)/extracted/rc_invf_1.spice \
 	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_invf_1).spice --limits $(LIMITS) \
-	  --bench-log $(SIGNOFF_RUNS)/leakage/$(1)/run.log --corner $(1)
+	  --bench-log $(SIGNOFF_RUNS)/leakage/$(1)/run.log --bench-netlist $(SIGNOFF_RUNS)/leakage/$(1)/cells.spice \
+	  --corner $(1)
 
 crosscheck: extract
 	$(call CROSSCHECK,ss) --state sleep_a1 --out $(BUILD)/crosscheck/ss

@@ -359,9 +359,9 @@ Making each cell cheaper to characterise, so that the whole library fits the CI 
      - Fix
      - Covered by
    * - B1
-     - ngspice takes its thread count from its variable num_threads, default 2, and ignores OMP_NUM_THREADS. Our decks relied on a .spiceinit in the run folder, so the same deck run by hand took two threads (a one-off transient of rc_xor2f_1 used 115 s of CPU in 63 s), and signoff's own simulations had no line of ours at all.
+     - ngspice takes its thread count from its variable num_threads, default 2, and ignores OMP_NUM_THREADS. Our decks relied on a .spiceinit in the run folder, so the same deck run by hand took two threads (a one-off transient of rc_xor2f_1 used 115 s of CPU in 63 s). signoff's own runs set the count in their .spiceinit.
      - medium
-     - Every control block we write starts with `set num_threads=1`, the ngspice runner refuses a deck without it, and signoff/rung_clamp.toml gives signoff's runs the same line under [spice].
+     - Every control block we write starts with `set num_threads=1`, and the ngspice runner refuses a deck without it, with another count anywhere, or with a sourced file or analysis before it.
      - OneThread tests, and the deck tests of every deck kind.
    * - B2
      - The footed grid of each cell was simulated two or three times in one CI run: by the characteriser, by bench footer_delay at tt and ss, and again at tt by `make footer-check`.
@@ -388,3 +388,13 @@ Making each cell cheaper to characterise, so that the whole library fits the CI 
      - low
      - The cross-check reads the bench logs of the last `signoff run`, which judges each row at its own corners, and no separate simulation of the bench is made.
      - `make check`, whose log prints no failure on a green run.
+   * - B7
+     - Bench footer_delay reads the characteriser's footed grid, so it simulates the shorted copy with the characteriser's model lines rather than with $SIGNOFF_HEADER, which a command bench is meant to include. It checks signoff's process, vdd and temperature against the limits file's corner, but another option, include or parameter that signoff put in its header would pass unseen. Today the two headers differ in form only, the kit's tt section against its expanded files and a seed (independent review).
+     - low
+     - None in this release, because the footed grid must come from the characteriser. The README and doc/characterisation.md state the limit.
+     - None yet.
+   * - B8
+     - Three reads could take a run of another netlist. The one-point deck embeds only the shorted copy, whose sleep devices are resistors, so a change of a footer's width alone left its text unchanged and `make footer-check` would read footer-point's old run. `make crosscheck` read the last signoff run's leakage log without looking at the netlists it ran. A characteriser run killed between copying its netlist and starting ngspice could leave the last run's done mark beside the new netlist (independent review).
+     - medium
+     - The one-point run keeps copies of the cell's and the kit cell's netlists, and a reader compares their subcircuits with its own. The cross-check compares the cells of the bench's netlist with the extracted ones. A run forgets its done mark before it copies anything.
+     - FooterPointRead.RunOfAnotherFooterOrNoCopyFails and CrosscheckBench.RunOfOtherNetlistsOrNoneFails.

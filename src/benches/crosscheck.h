@@ -131,6 +131,8 @@ Comparison compare_leakage(double bench_pw, double second_pw);
 
 struct CrosscheckOptions {
   std::string bench_log;
+  // the netlists the bench ran, whose cell and kit cell must equal netlist's and kit_netlist's
+  std::string bench_netlist;
   std::string netlist;
   std::string kit_netlist;
   std::string limits;

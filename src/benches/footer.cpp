@@ -281,7 +281,7 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
     // the kit cell's ports by name
     const SpiceNetlist kit_netlist = read_netlist(point.kit_netlist);
     const SpiceSubckt& kit_subckt = find_cell(kit_netlist, point.kit_cell);
-    kit = ".include " + std::filesystem::absolute(point.kit_netlist).string() + "\nXkit";
+    kit = std::string(".include ") + point_kit_name + "\nXkit";
     for (const std::string& port : kit_subckt.ports) {
       auto found = std::find_if(subckt.ports.begin(), subckt.ports.end(),
                                 [&](const std::string& other) { return same_name(other, port); });
@@ -309,7 +309,7 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   std::ostringstream deck;
   deck << "* footer penalty of " << cell << " at " << corner.name << ", " << point.load_ff << " fF, "
        << point.slew_ps << " ps\n"
-       << corner_header(corner) << ".include " << std::filesystem::absolute(netlist_path).string() << "\n"
+       << corner_header(corner) << ".include " << point_cell_name << "\n"
        << short_sleep_devices(netlist_path, cell, reference) << "Vdd vdd 0 {vdd}\n";
   for (const std::string& input : inputs) {
     const std::string name = lowercase(input);
@@ -356,7 +356,8 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
              << (edge.output_rises ? high : low) << from << (edge.output_rises ? " rise=1" : " fall=1") << "\n"
              << "meas tran " << name << "_settled find " << out << " at=" << end - 1 << "p\n"
              << "meas tran " << name << "_charge integ i(v" << version << ") from=" << start << "p to=" << end << "p\n"
-             << "meas tran " << name << "_idle find i(v" << version << ") at=" << end - 1 << "p\n";
+             << "meas tran " << name << "_idle avg i(v" << version << ") from=" << end - 101 << "p to=" << end - 1
+             << "p\n";
         if (i > 0 && edge.input_rises) {
           deck << "meas tran " << name << "_start find " << out << " at=" << start - 1 << "p\n";
         }
@@ -432,8 +433,32 @@ std::vector<std::string> footer_findings(const FooterPenalty& penalty, double ma
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                                const FooterPoint& point, const std::filesystem::path& folder,
                                const std::vector<PointEdge>& edges) {
-  return read_footer_penalty(run_ngspice(folder, footer_point_deck(netlist_path, cell, corner, point, edges)),
-                             corner.vdd, point.load_ff, settle_window_ps(point), edges);
+  namespace fs = std::filesystem;
+  const std::string deck = footer_point_deck(netlist_path, cell, corner, point, edges);
+  fs::create_directories(folder);
+  forget_run(folder);
+  fs::copy_file(netlist_path, folder / point_cell_name, fs::copy_options::overwrite_existing);
+  if (!point.kit_cell.empty()) fs::copy_file(point.kit_netlist, folder / point_kit_name, fs::copy_options::overwrite_existing);
+  return read_footer_penalty(run_ngspice(folder, deck), corner.vdd, point.load_ff, settle_window_ps(point), edges);
+}
+
+FooterPenalty read_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
+                                const FooterPoint& point, const std::filesystem::path& folder,
+                                const std::vector<PointEdge>& edges) {
+  const NgspiceOutput output = read_finished_run(folder, footer_point_deck(netlist_path, cell, corner, point, edges));
+  std::vector<std::pair<std::string, std::pair<std::string, std::string>>> copies{
+      {cell, {(folder / point_cell_name).string(), netlist_path}}};
+  if (!point.kit_cell.empty()) copies.push_back({point.kit_cell, {(folder / point_kit_name).string(), point.kit_netlist}});
+  for (const auto& [name, files] : copies) {
+    try {
+      if (subckt_text(files.first, name) != subckt_text(files.second, name)) {
+        throw FooterError(files.first + ": " + name + " differs from " + files.second);
+      }
+    } catch (const SpiceError& error) {
+      throw FooterError(error.what());
+    }
+  }
+  return read_footer_penalty(output, corner.vdd, point.load_ff, settle_window_ps(point), edges);
 }
 
 const PenaltyPoint& GridPenalty::slowest() const {

@@ -127,6 +127,18 @@ FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, doubl
 // Findings when the largest or the mean penalty is over its limit (in %).
 std::vector<std::string> footer_findings(const FooterPenalty& penalty, double max_largest_pct, double max_mean_pct);
 
+// The one-point deck includes copies of the cell's and the kit cell's netlists
+// in its own folder under these names.
+inline constexpr const char* point_cell_name = "cell.spice";
+inline constexpr const char* point_kit_name = "kit.spice";
+
+// Reads back a run that run_footer_point finished in folder. Its deck must be
+// the one these arguments give, and its copies of the cell and the kit cell
+// must equal the netlists given, else FooterError or NgspiceError.
+FooterPenalty read_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
+                                const FooterPoint& point, const std::filesystem::path& folder,
+                                const std::vector<PointEdge>& edges = {});
+
 FooterPenalty run_footer_point(const std::string& netlist_path, const std::string& cell, const Corner& corner,
                                const FooterPoint& point, const std::filesystem::path& folder,
                                const std::vector<PointEdge>& edges = {});

@@ -35,7 +35,7 @@ std::string arc_text(const std::string& pin, const std::string& table, const std
 
 bool EntryMove::miss() const {
   const double move = std::fabs(following - reference);
-  const bool relative = move < relative_move * std::fabs(reference);
+  const bool relative = move == 0 || move < relative_move * std::fabs(reference);
   if (kind == FigureKind::delay || kind == FigureKind::transition) return !relative && !(move < delay_move_ns);
   return !relative;
 }

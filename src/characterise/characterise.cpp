@@ -731,6 +731,7 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
 NgspiceOutput run_cell_deck(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {
   const std::string deck = characterise_deck(logic, setup);
   std::filesystem::create_directories(folder);
+  forget_run(folder);
   std::filesystem::copy_file(setup.netlist, folder / cell_netlist_name,
                              std::filesystem::copy_options::overwrite_existing);
   return run_ngspice(folder, deck);

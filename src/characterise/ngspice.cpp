@@ -97,25 +97,32 @@ std::string corner_header(const Corner& corner) {
 std::string control_block() { return ".control\nset num_threads=1\n"; }
 
 void check_one_thread(const std::string& deck_text, const std::string& source) {
-  static const std::regex analysis(R"(^(op|tran|ac|dc|noise|pz|sens|tf|disto|pss|run)(\s.*)?$)");
+  static const std::regex analysis(R"(^(op|tran|ac|dc|noise|pz|sens|tf|disto|pss|optran|run|source)(\s.*)?$)");
   static const std::regex one_thread(R"(^set\s+num_threads\s*=\s*1$)");
+  static const std::regex thread_count(R"(^(set|unset)\s+num_threads\b.*$)");
   std::istringstream lines(deck_text);
   bool inside = false;
+  bool set = false;
   for (std::string line; std::getline(lines, line);) {
     std::string text;
     for (char c : line) text += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     text.erase(0, text.find_first_not_of(" \t"));
     text.erase(text.find_last_not_of(" \t\r") + 1);
-    if (!inside) {
-      inside = text == ".control";
+    if (std::regex_match(text, one_thread)) {
+      if (!inside) throw NgspiceError(source + ": set num_threads=1 outside a control block");
+      set = true;
       continue;
     }
-    if (std::regex_match(text, one_thread)) return;
-    if (text == ".endc" || std::regex_match(text, analysis)) {
+    if (std::regex_match(text, thread_count)) throw NgspiceError(source + ": \"" + text + "\" where one thread is wanted");
+    if (text == ".control") {
+      inside = true;
+      continue;
+    }
+    if (inside && !set && (text == ".endc" || std::regex_match(text, analysis))) {
       throw NgspiceError(source + ": the control block reaches \"" + text + "\" before set num_threads=1");
     }
   }
-  throw NgspiceError(source + (inside ? ": the control block never sets num_threads=1" : ": no control block"));
+  if (!set) throw NgspiceError(source + (inside ? ": the control block never sets num_threads=1" : ": no control block"));
 }
 
 namespace {
@@ -133,11 +140,13 @@ std::string file_text(const std::filesystem::path& path) {
 
 }  // namespace
 
+void forget_run(const std::filesystem::path& folder) { std::filesystem::remove(folder / finished_name); }
+
 NgspiceOutput run_ngspice(const std::filesystem::path& folder, const std::string& deck_text) {
   namespace fs = std::filesystem;
   check_one_thread(deck_text, (folder / "deck.sp").string());
   fs::create_directories(folder);
-  fs::remove(folder / finished_name);
+  forget_run(folder);
 
   // ngspice reads .spiceinit from the folder it starts in
   {

@@ -57,9 +57,14 @@ std::string corner_header(const Corner& corner);
 // count from its variable num_threads (default 2), not from OMP_NUM_THREADS.
 std::string control_block();
 
-// Throws NgspiceError when a deck has no control block, or its first one runs
-// an analysis before it sets num_threads=1.
+// Throws NgspiceError when a deck has no control block, when its first one
+// runs an analysis or sources a file before it sets num_threads=1, or when
+// any line sets num_threads to another value or unsets it.
 void check_one_thread(const std::string& deck_text, const std::string& source);
+
+// Removes the mark of a finished run from folder, so a run that is about to
+// change the folder's files never reads back as finished.
+void forget_run(const std::filesystem::path& folder);
 
 // Runs "ngspice -b" on a deck in its own folder, keeping the log there as
 // ngspice.log. A deck that fails check_one_thread, a missing ngspice, a

@@ -59,7 +59,7 @@ const char* usage =
     "                            [--limits FILE] [--jobs N]\n"
     "       rungclamp parity-chain --netlist FILE --corner NAME... --out DIR [--limits FILE] [--slew-ps 53]\n"
     "                              [--liberty FILE --liberty-corner NAME] [--jobs N]\n"
-    "       rungclamp crosscheck --bench-log LOG --netlist SPICE --kit-netlist SPICE --limits TOML\n"
+    "       rungclamp crosscheck --bench-log LOG --bench-netlist SPICE --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
     "       rungclamp devices --limits FILE --cells DIR --out DIR --doc FILE [--jobs N]\n"
@@ -204,10 +204,12 @@ RunOptions parse_run(const std::vector<std::string>& args, const std::vector<std
 }
 
 int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
-  const RunOptions options = parse_run(args, {"bench-log", "netlist", "kit-netlist", "limits", "corner", "state", "out"});
+  const RunOptions options =
+      parse_run(args, {"bench-log", "bench-netlist", "netlist", "kit-netlist", "limits", "corner", "state", "out"});
   if (!options.plain.empty()) throw UsageError("crosscheck takes no plain arguments");
   CrosscheckOptions settings;
   settings.bench_log = options.required("bench-log");
+  settings.bench_netlist = options.required("bench-netlist");
   settings.netlist = options.required("netlist");
   settings.kit_netlist = options.required("kit-netlist");
   settings.limits = options.required("limits");
@@ -512,10 +514,8 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
     const FooterPenalty second =
         point_from.empty()
             ? run_footer_point(setup.netlist, logic.name, corner, point, folder / logic.name / "check_point", edges)
-            : read_footer_penalty(
-                  read_finished_run(fs::path(point_from) / logic.name / corner.name,
-                                    footer_point_deck(setup.netlist, logic.name, corner, point, edges)),
-                  corner.vdd, point.load_ff, settle_window_ps(point), edges);
+            : read_footer_point(setup.netlist, logic.name, corner, point, fs::path(point_from) / logic.name / corner.name,
+                                edges);
     for (std::size_t i = 0; i < edges.size(); ++i) {
       const EdgeDelay& edge = second.edges.at(i);
       const PenaltyPoint* grid = &grid_point(penalty, edges[i], logic.switch_pin, slew_index, load_index);

@@ -75,6 +75,7 @@ def main():
                 ["no corner nocorner"]),
         }
         checked = [args.tool, "crosscheck", "--netlist", str(CASES / "footed.spice"),
+                   "--bench-netlist", str(CASES / "bench_cells.spice"),
                    "--limits", str(ROOT / "signoff" / "rung_clamp.limits.toml"), "--out", out]
         crosscheck = checked + ["--kit-netlist", str(CASES / "kit_inv_1.spice"), "--state", "sleep_a1"]
         cases.update({

@@ -79,11 +79,29 @@ TEST(OneThread, MissingLateOrOtherCountFails) {
   expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nop\nset num_threads=1\n.endc\n", "deck"); },
                              "reaches \"op\" before");
   expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nset num_threads=2\ntran 1p 1n\n.endc\n", "deck"); },
-                             "reaches \"tran 1p 1n\" before");
+                             "\"set num_threads=2\" where one thread is wanted");
   expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nprint v(a)\n.endc\n", "deck"); },
                              "reaches \".endc\" before");
   expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nprint v(a)\n", "deck"); },
                              "never sets num_threads=1");
+}
+
+TEST(OneThread, LaterCountsAndSourcedFilesFail) {
+  // a second count after the first, in the same block or a later one
+  expect_error<NgspiceError>(
+      [] { check_one_thread("* t\n.control\nset num_threads=1\nset num_threads=2\ntran 1p 1n\n.endc\n", "deck"); },
+      "\"set num_threads=2\" where one thread is wanted");
+  expect_error<NgspiceError>(
+      [] { check_one_thread("* t\n.control\nset num_threads=1\n.endc\n.control\nunset num_threads\nop\n.endc\n", "d"); },
+      "\"unset num_threads\" where one thread is wanted");
+  // a sourced file or an optran could run before the count is set
+  expect_error<NgspiceError>([] { check_one_thread("* t\n.control\nsource other.sp\nset num_threads=1\n.endc\n", "d"); },
+                             "reaches \"source other.sp\" before");
+  expect_error<NgspiceError>([] { check_one_thread("* t\n.control\noptran 0 0 0 1p 1n 0\nset num_threads=1\n.endc\n", "d"); },
+                             "before set num_threads=1");
+  // the count outside a control block is a line ngspice does not run
+  expect_error<NgspiceError>([] { check_one_thread("* t\nset num_threads=1\n.control\nop\n.endc\n", "d"); },
+                             "outside a control block");
 }
 
 TEST(OneThread, RunRefusesADeckWithout) {
@@ -240,6 +258,12 @@ TEST(StepCheck, EnergyAndCapacitanceMoveByLessThanOnePercent) {
   EXPECT_TRUE((EntryMove{"e", FigureKind::energy, -0.001, -0.0009899}).miss());
   EXPECT_FALSE((EntryMove{"c", FigureKind::capacitance, 0.002, 0.0019801}).miss());
   EXPECT_TRUE((EntryMove{"c", FigureKind::capacitance, 0.002, 0.0019799}).miss());
+}
+
+TEST(StepCheck, NoMoveIsNoMissAtZero) {
+  EXPECT_FALSE((EntryMove{"e", FigureKind::energy, 0, 0}).miss());
+  EXPECT_TRUE((EntryMove{"e", FigureKind::energy, 0, 1e-9}).miss());
+  EXPECT_FALSE((EntryMove{"d", FigureKind::delay, 0, 0}).miss());
 }
 
 TEST(StepCheck, ComparesEveryTableAndInputCapacitance) {

@@ -205,6 +205,7 @@ TEST(CrosscheckBench, TwoCellsWrongOrMissingLineFails) {
 TEST(CrosscheckBench, LogOfAnotherCornerFails) {
   CrosscheckOptions options;
   options.bench_log = case_path("bench_tt.txt");
+  options.bench_netlist = case_path("bench_cells.spice");
   options.netlist = source("cells/rc_invf_1/rc_invf_1.spice");
   options.kit_netlist = case_path("kit_inv_1.spice");
   options.limits = source("signoff/rung_clamp.limits.toml");
@@ -213,6 +214,23 @@ TEST(CrosscheckBench, LogOfAnotherCornerFails) {
   options.out = "unused";
   std::ostringstream out;
   expect_error<CrosscheckError>([&] { run_crosscheck(options, out); }, "analysis at 25 C, corner ss is at 100 C");
+  EXPECT_EQ(out.str(), "");
+}
+
+TEST(CrosscheckBench, RunOfOtherNetlistsOrNoneFails) {
+  CrosscheckOptions options;
+  options.bench_log = case_path("bench_ss.txt");
+  options.bench_netlist = case_path("bench_cells_wider_footer.spice");
+  options.netlist = source("cells/rc_invf_1/rc_invf_1.spice");
+  options.kit_netlist = case_path("kit_inv_1.spice");
+  options.limits = source("signoff/rung_clamp.limits.toml");
+  options.corner = "ss";
+  options.state = "sleep_a1";
+  options.out = "unused";
+  std::ostringstream out;
+  expect_error<CrosscheckError>([&] { run_crosscheck(options, out); }, "rc_invf_1 differs from");
+  options.bench_netlist = case_path("absent.spice");
+  expect_error<CrosscheckError>([&] { run_crosscheck(options, out); }, "cannot open file");
   EXPECT_EQ(out.str(), "");
 }
 

@@ -244,3 +244,52 @@ TEST(FooterPointPicks, EnergyPerInputCycleAndItsMean) {
   EXPECT_THROW(cycle_energies_fj(penalty, unpaired, "footed"), FooterError);
   EXPECT_THROW(cycle_energies_fj(penalty, edges, "footed"), FooterError);
 }
+
+// Reading back a one-point run
+
+namespace {
+
+// A folder as run_footer_point leaves it, with the log of tests/cases
+FooterPoint lay_point_run(const std::filesystem::path& folder, const Corner& corner) {
+  FooterPoint point;
+  point.slew_ps = 53;
+  point.load_ff = load_ff;
+  const std::string netlist = case_path("footer/gated.spice");
+  std::filesystem::create_directories(folder);
+  write_text(folder / "deck.sp", footer_point_deck(netlist, "gated", corner, point));
+  write_text(folder / "ngspice.log", read_text(case_path("ngspice/good.out")));
+  write_text(folder / "ngspice.done", "exit 0\n");
+  write_text(folder / point_cell_name, read_text(netlist));
+  return point;
+}
+
+}  // namespace
+
+TEST(FooterPointRead, RunOfTheSameNetlistReadsBack) {
+  PdkRoot pdk;
+  ScratchFolder folder;
+  const Corner corner{"tt", "tt", 1.8, 25, {}};
+  const FooterPoint point = lay_point_run(folder.path(), corner);
+  const FooterPenalty penalty = read_footer_point(case_path("footer/gated.spice"), "gated", corner, point, folder.path());
+  EXPECT_DOUBLE_EQ(penalty.slew_ps.at("footed fall"), 117.3);
+}
+
+// The shorted copy in the deck hides a sleep device's width, so only the copy of the netlist tells
+TEST(FooterPointRead, RunOfAnotherFooterOrNoCopyFails) {
+  PdkRoot pdk;
+  ScratchFolder folder;
+  const Corner corner{"tt", "tt", 1.8, 25, {}};
+  const FooterPoint point = lay_point_run(folder.path(), corner);
+  std::string copy = read_text(folder / point_cell_name);
+  copy.replace(copy.find("w=0.42 l=0.18"), 13, "w=0.84 l=0.18");
+  write_text(folder / point_cell_name, copy);
+  EXPECT_EQ(footer_point_deck(case_path("footer/gated.spice"), "gated", corner, point),
+            read_text(folder / "deck.sp"));
+  expect_error<FooterError>(
+      [&] { read_footer_point(case_path("footer/gated.spice"), "gated", corner, point, folder.path()); },
+      "gated differs from");
+  std::filesystem::remove(folder / point_cell_name);
+  expect_error<FooterError>(
+      [&] { read_footer_point(case_path("footer/gated.spice"), "gated", corner, point, folder.path()); },
+      "cannot open file");
+}

@@ -38,7 +38,7 @@ make check
 
 `make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`, tt and ss side by side), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: the grid's footer penalty at one point against the one-point deck (`make footer-check`) and the leakage cross-check (`make crosscheck`). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
 
-Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it. signoff's own runs get the same line from [spice] in signoff/rung_clamp.toml.
+Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it, or with any other count later in the deck. signoff's own runs already take one thread (its run folders' .spiceinit, as in build/signoff/rung_clamp/spice, sets it).
 
 ## Device bins
 
@@ -62,7 +62,7 @@ and the width test holds every device to 0.42 um and L to at least 0.15 um, the 
 
 ## Footer penalty
 
-Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
+Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines rather than signoff's header, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Any other line that signoff puts in its header, such as an option, is not seen by this bench (design review B7). Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
 
 `make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, and the one-point deck that `make footer-point` ran at tt, which simulates the grid's point at 53 ps and 7.1 fF again. It requires, for every edge, the grid's delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps. Nothing is simulated again, and a run that is missing or not of the same deck fails.
 
@@ -96,7 +96,7 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 
 Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, and rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1. rc_xor2f_1 also prints its NOR output in each sleep state, and its X sits at VPWR there, held by the clamp. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
-`make crosscheck` holds the bench's runs from the last `signoff run` (build/signoff/rung_clamp/spec/leakage/CORNER/run.log), where each row is judged at its own corners, against a second simulation of bare devices in three states. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
+`make crosscheck` holds the bench's runs from the last `signoff run` (build/signoff/rung_clamp/spec/leakage/CORNER/run.log), where each row is judged at its own corners, against a second simulation of bare devices in three states. The cells of the bench's netlist (cells.spice beside the log) must equal the extracted ones, so a run left from before the last extraction fails. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
 
 With A = 0 at ss, the nfet of sky130_fd_sc_hd__inv_1 is off with Y at vdd. The second deck holds that nfet bare with vdd across and the n junction of its drain on Y at vdd, built as above. Its pfet is on, and the pfet's drain on Y sits at vdd like the n-well, so the pfet is left out. With A = 1 awake at tt, the second deck holds the bare pfets of rc_invf_1 with the full supply across. The bench figure must lie within a factor of 1.5 of the second one either way, with both edges passing, so a bench figure off by a factor of 2 fails.
 

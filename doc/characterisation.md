@@ -73,7 +73,7 @@ build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a speci
 
 ## Footer penalty
 
-Bench footer_delay compares each footed cell's awake data arcs with the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The footed grid is the characteriser's own run, read back, so it is simulated once per corner, and only the shorted copy is simulated by the bench, with the characteriser's deck and model lines. The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the output clamp of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
+Bench footer_delay compares each footed cell's awake data arcs with the same extracted netlist with its sleep devices shorted, over the same grid, at tt and ss. The footed grid is the characteriser's own run, read back, so it is simulated once per corner, and only the shorted copy is simulated by the bench, with the characteriser's deck and model lines rather than signoff's header (design review B7). The shorted copy is derived by one rule: every sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP) becomes a 1 mOhm resistor from its drain to its source, and a device that is on asleep, such as the output clamp of rc_xor2f_1, is kept. At every grid point and side state where the shorted cell's delay is at least 20 ps, the penalty is the footed delay over the shorted one, less one. The bench prints the largest (the slowest transition) and the mean for each cell.
 
 `make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one deck at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs. Each pair is a transient of its own that starts from the operating point of its held inputs, as a load run of the grid does, because a node that floats in one state (the stack node between X and the virtual ground) would otherwise carry charge from the pair before and move an edge's energy by 10%. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
 
