@@ -202,31 +202,33 @@ TEST(CrosscheckBench, TwoCellsWrongOrMissingLineFails) {
       "rc_xor2f_1_sleep_mean_pw = 0.6840902844, but the 4 states printed give 0.6768401811");
 }
 
-TEST(CrosscheckBench, LogOfAnotherCornerFails) {
+namespace {
+
+// rc_invf_1 against kit_inv_1 asleep at ss, from a bench log and the netlists it ran
+CrosscheckOptions sleep_at_ss(const std::string& log, const std::string& bench_netlist) {
   CrosscheckOptions options;
-  options.bench_log = case_path("bench_tt.txt");
-  options.bench_netlist = case_path("bench_cells.spice");
+  options.bench_log = case_path(log);
+  options.bench_netlist = case_path(bench_netlist);
   options.netlist = source("cells/rc_invf_1/rc_invf_1.spice");
   options.kit_netlist = case_path("kit_inv_1.spice");
   options.limits = source("signoff/rung_clamp.limits.toml");
   options.corner = "ss";
   options.state = "sleep_a1";
   options.out = "unused";
+  return options;
+}
+
+}  // namespace
+
+TEST(CrosscheckBench, LogOfAnotherCornerFails) {
+  const CrosscheckOptions options = sleep_at_ss("bench_tt.txt", "bench_cells.spice");
   std::ostringstream out;
   expect_error<CrosscheckError>([&] { run_crosscheck(options, out); }, "analysis at 25 C, corner ss is at 100 C");
   EXPECT_EQ(out.str(), "");
 }
 
 TEST(CrosscheckBench, RunOfOtherNetlistsOrNoneFails) {
-  CrosscheckOptions options;
-  options.bench_log = case_path("bench_ss.txt");
-  options.bench_netlist = case_path("bench_cells_wider_footer.spice");
-  options.netlist = source("cells/rc_invf_1/rc_invf_1.spice");
-  options.kit_netlist = case_path("kit_inv_1.spice");
-  options.limits = source("signoff/rung_clamp.limits.toml");
-  options.corner = "ss";
-  options.state = "sleep_a1";
-  options.out = "unused";
+  CrosscheckOptions options = sleep_at_ss("bench_ss.txt", "bench_cells_wider_footer.spice");
   std::ostringstream out;
   expect_error<CrosscheckError>([&] { run_crosscheck(options, out); }, "rc_invf_1 differs from");
   options.bench_netlist = case_path("absent.spice");
