@@ -556,14 +556,11 @@ bool run_crosscheck(const CrosscheckOptions& options, std::ostream& out) {
   }
 
   // a bench run of other netlists, say one left from before the last extraction, is not this one's
-  for (const auto& [name, path] : {std::pair{cell.name, options.netlist}, std::pair{kit.name, options.kit_netlist}}) {
-    try {
-      if (subckt_text(options.bench_netlist, name) != subckt_text(path, name)) {
-        throw CrosscheckError(options.bench_netlist + ": " + name + " differs from " + path);
-      }
-    } catch (const SpiceError& error) {
-      throw CrosscheckError(error.what());
-    }
+  try {
+    require_same_subckt(options.bench_netlist, options.netlist, cell.name);
+    require_same_subckt(options.bench_netlist, options.kit_netlist, kit.name);
+  } catch (const SpiceError& error) {
+    throw CrosscheckError(error.what());
   }
 
   SecondDeck deck;

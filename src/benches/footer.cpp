@@ -446,17 +446,11 @@ FooterPenalty read_footer_point(const std::string& netlist_path, const std::stri
                                 const FooterPoint& point, const std::filesystem::path& folder,
                                 const std::vector<PointEdge>& edges) {
   const NgspiceOutput output = read_finished_run(folder, footer_point_deck(netlist_path, cell, corner, point, edges));
-  std::vector<std::pair<std::string, std::pair<std::string, std::string>>> copies{
-      {cell, {(folder / point_cell_name).string(), netlist_path}}};
-  if (!point.kit_cell.empty()) copies.push_back({point.kit_cell, {(folder / point_kit_name).string(), point.kit_netlist}});
-  for (const auto& [name, files] : copies) {
-    try {
-      if (subckt_text(files.first, name) != subckt_text(files.second, name)) {
-        throw FooterError(files.first + ": " + name + " differs from " + files.second);
-      }
-    } catch (const SpiceError& error) {
-      throw FooterError(error.what());
-    }
+  try {
+    require_same_subckt((folder / point_cell_name).string(), netlist_path, cell);
+    if (!point.kit_cell.empty()) require_same_subckt((folder / point_kit_name).string(), point.kit_netlist, point.kit_cell);
+  } catch (const SpiceError& error) {
+    throw FooterError(error.what());
   }
   return read_footer_penalty(output, corner.vdd, point.load_ff, settle_window_ps(point), edges);
 }
@@ -548,12 +542,11 @@ void report_grid_penalty(std::ostream& out, const std::string& cell, const std::
       << footer_reference_min_ps << " ps, " << penalty.left_out << " left out\n"
       << cell << " " << corner << ": slowest is " << edge_text(slowest.toggle) << " at "
       << grid.slew_ps[slowest.slew_index] << " ps, " << grid.load_ff[slowest.load_index] << " fF, "
-      << slowest.footed_ns * 1000 << " ps footed against " << slowest.shorted_ns * 1000 << " ps shorted\n"
-      << (penalty.shorted_cpu_s ? cell + " " + corner + ": shorted grid in " +
-                                      std::to_string(static_cast<int>(std::lround(*penalty.shorted_cpu_s))) +
-                                      " s of ngspice CPU\n"
-                                : std::string())
-      << cell << "_penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
+      << slowest.footed_ns * 1000 << " ps footed against " << slowest.shorted_ns * 1000 << " ps shorted\n";
+  if (penalty.shorted_cpu_s) {
+    out << cell << " " << corner << ": shorted grid in " << std::lround(*penalty.shorted_cpu_s) << " s of ngspice CPU\n";
+  }
+  out << cell << "_penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
       << cell << "_penalty_mean_pct = " << penalty.mean_pct() << "\n"
       << "penalty_slowest_pct = " << penalty.slowest_pct() << "\n"
       << "penalty_mean_pct = " << penalty.mean_pct() << "\n";

@@ -739,11 +739,8 @@ NgspiceOutput run_cell_deck(const CellLogic& logic, const SimSetup& setup, const
 
 NgspiceOutput read_cell_deck(const CellLogic& logic, const SimSetup& setup, const std::filesystem::path& folder) {
   NgspiceOutput output = read_finished_run(folder, characterise_deck(logic, setup));
-  const std::string copy = (folder / cell_netlist_name).string();
   try {
-    if (subckt_text(copy, logic.name) != subckt_text(setup.netlist, logic.name)) {
-      throw CharacteriseError(copy + ": " + logic.name + " differs from " + setup.netlist);
-    }
+    require_same_subckt((folder / cell_netlist_name).string(), setup.netlist, logic.name);
   } catch (const SpiceError& error) {
     throw CharacteriseError(error.what());
   }

@@ -371,4 +371,8 @@ std::string subckt_text(const std::string& path, const std::string& name) {
   throw SpiceError(path, 0, inside ? "subcircuit " + name + " has no .ends" : "no subcircuit " + name);
 }
 
+void require_same_subckt(const std::string& path, const std::string& other, const std::string& name) {
+  if (subckt_text(path, name) != subckt_text(other, name)) throw SpiceError(path, 0, name + " differs from " + other);
+}
+
 }  // namespace rungclamp

@@ -93,4 +93,9 @@ SpiceNetlist parse_spice(std::istream& input, const std::string& file);
 // with trailing blanks cut. Throws SpiceError when the file has none.
 std::string subckt_text(const std::string& path, const std::string& name);
 
+// Throws SpiceError naming path when its subcircuit name is not written as in
+// other, or when either file lacks it. A run that kept a copy of its netlist
+// is read back only after this.
+void require_same_subckt(const std::string& path, const std::string& other, const std::string& name);
+
 }  // namespace rungclamp

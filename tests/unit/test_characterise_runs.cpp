@@ -238,6 +238,19 @@ TEST(SubcktText, FromItsLineToItsEnds) {
   EXPECT_THROW(subckt_text(case_path("characterise/none.spice"), "rc_invf_1"), SpiceError);
 }
 
+TEST(SubcktText, SameSubcircuitOrNot) {
+  ScratchFolder folder;
+  const std::string text = read_text(case_path("characterise/invf.spice"));
+  write_text(folder / "copy.spice", "* a copy\n" + text);
+  write_text(folder / "wider.spice", text.substr(0, text.find("w=2.1")) + "w=2.52" + text.substr(text.find("w=2.1") + 5));
+  const std::string copy = (folder / "copy.spice").string();
+  EXPECT_NO_THROW(require_same_subckt(copy, case_path("characterise/invf.spice"), "rc_invf_1"));
+  expect_error<SpiceError>([&] { require_same_subckt((folder / "wider.spice").string(), copy, "rc_invf_1"); },
+                           "wider.spice: rc_invf_1 differs from");
+  expect_error<SpiceError>([&] { require_same_subckt(copy, case_path("characterise/none.spice"), "rc_invf_1"); },
+                           "cannot open file");
+}
+
 // Step check
 
 TEST(StepCheck, DelayMovesByLessThanOnePercentOrHalfAPicosecond) {
