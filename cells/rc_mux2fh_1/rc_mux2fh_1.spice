@@ -27,14 +27,14 @@ XMP6 X m vpwrv VPB sky130_fd_pr__pfet_01v8 w=0.5 l=0.25
 XMN6 X m vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
 
 * header, six fingers at a sleep point
-XMH1 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
-XMH2 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
-XMH3 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
-XMH4 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
-XMH5 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
-XMH6 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
+XMH1 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XMH2 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XMH3 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XMH4 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XMH5 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
+XMH6 vpwrv SLEEP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.74 l=0.25
 
-* footer, eight fingers at a sleep point
+* footer, seven fingers at a sleep point
 XMF1 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMF2 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMF3 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -42,6 +42,5 @@ XMF4 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMF5 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMF6 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMF7 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XMF8 vgndv SLEEP_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 .ends
