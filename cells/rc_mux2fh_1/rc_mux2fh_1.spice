@@ -1,5 +1,5 @@
 * rc_mux2fh_1 MUX2 with a local footer and header: the A1 path and the output inverter gated, the A0 path always on
-* smallest widths: nfet_01v8 0.42 um at L 0.15 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um, pfet_01v8_hvt 0.65 um at L 0.25 um
+* smallest widths: nfet_01v8 0.42 um at L 0.15 um, nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um, pfet_01v8_hvt 0.65 um at L 0.25 um
 * Asleep, header and footer are off and X floats in every input state.
 
 .subckt rc_mux2fh_1 A0 A1 S SLEEP SLEEP_B VGND VNB VPB VPWR X

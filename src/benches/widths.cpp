@@ -155,12 +155,24 @@ class WidthCheck {
       std::transform(type.begin(), type.end(), type.begin(), [](unsigned char c) { return std::tolower(c); });
       if (!template_for(std::string(kit_prefix) + type)) {
         report(statement->line, "statement names " + type + ", which is not a template MOS model");
-      } else if (!stated.emplace(type, Stated{std::stod(match[2]) * 1000.0, std::stod(match[3]) * 1000.0}).second) {
-        report(statement->line, "statement names " + type + " twice");
+        continue;
+      }
+      const double width = std::stod(match[2]) * 1000.0;
+      const long long length = std::llround(std::stod(match[3]) * 1e6);
+      auto [entry, added] = stated.try_emplace(type, Stated{width, {}});
+      if (!added && std::fabs(entry->second.width_nm - width) > tolerance_nm) {
+        report(statement->line, "statement gives " + type + " at two widths");
+      } else if (!entry->second.lengths_pm.insert(length).second) {
+        report(statement->line, "statement names " + type + " at L " + microns(length / 1000.0) + " twice");
       }
     }
 
     // stated against drawn
+    auto lengths_text = [](const std::set<long long>& lengths) {
+      std::string text;
+      for (long long length : lengths) text += (text.empty() ? "" : ", ") + microns(length / 1000.0);
+      return text;
+    };
     for (const auto& [type, figures] : stated) {
       const auto found = smallest_.find(type);
       if (found == smallest_.end()) {
@@ -171,20 +183,13 @@ class WidthCheck {
       if (std::fabs(drawn.width_nm - figures.width_nm) > tolerance_nm) {
         report(statement->line, "statement gives " + type + " " + microns(figures.width_nm) + ", the smallest " +
                                     type + " is " + microns(drawn.width_nm));
-      } else if (drawn.lengths_pm.size() == 1 &&
-                 std::fabs(*drawn.lengths_pm.begin() / 1000.0 - figures.length_nm) > tolerance_nm) {
-        report(statement->line, "statement gives " + type + " at L " + microns(figures.length_nm) + ", the " +
+      } else if (!drawn.lengths_pm.empty() && drawn.lengths_pm != figures.lengths_pm) {
+        report(statement->line, "statement gives " + type + " at L " + lengths_text(figures.lengths_pm) + ", the " +
                                     type + " devices of " + microns(drawn.width_nm) + " have L " +
-                                    microns(*drawn.lengths_pm.begin() / 1000.0));
+                                    lengths_text(drawn.lengths_pm));
       }
     }
     for (const auto& [type, drawn] : smallest_) {
-      if (drawn.lengths_pm.size() > 1) {
-        std::string lengths;
-        for (long long length : drawn.lengths_pm) lengths += (lengths.empty() ? "" : ", ") + microns(length / 1000.0);
-        report(statement->line, type + " devices of the smallest width " + microns(drawn.width_nm) +
-                                    " have different L (" + lengths + ")");
-      }
       if (!stated.count(type)) {
         report(statement->line, "statement omits " + type + " (smallest " + microns(drawn.width_nm) + ")");
       }
@@ -198,7 +203,7 @@ class WidthCheck {
 
   struct Stated {
     double width_nm;
-    double length_nm;
+    std::set<long long> lengths_pm;
   };
 
   const SpiceNetlist& netlist_;

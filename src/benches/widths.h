@@ -17,7 +17,8 @@ namespace rungclamp {
 // minimum. The header must also hold exactly one statement of the smallest
 // width of each model used and the L of the devices at that width, in the form
 //   * smallest widths: nfet_01v8 0.42 um at L 0.18 um, pfet_01v8 0.65 um at L 0.25 um
-// Devices of one model at its smallest width must share one L.
+// A model drawn at more than one L at its smallest width is named once for each L,
+//   * smallest widths: nfet_01v8 0.42 um at L 0.15 um, nfet_01v8 0.42 um at L 0.18 um
 // Findings read "file:line: message"; an empty list passes.
 std::vector<std::string> check_template_widths(const SpiceNetlist& netlist);
 

@@ -96,7 +96,13 @@ TEST(TemplateWidths, StatementGivesTheSmallestWidth) {
 TEST(TemplateWidths, StatementGivesTheLengthAtTheSmallestWidth) {
   expect_one("stated_wrong_l.spice", ":2:",
              "statement gives nfet_01v8 at L 0.15 um, the nfet_01v8 devices of 0.42 um have L 0.18 um");
-  expect_one("smallest_mixed_l.spice", ":2:", "smallest width 0.42 um have different L (0.18 um, 0.25 um)");
+  expect_one("smallest_mixed_l.spice", ":2:",
+             "statement gives nfet_01v8 at L 0.18 um, the nfet_01v8 devices of 0.42 um have L 0.18 um, 0.25 um");
+  EXPECT_TRUE(check("smallest_two_l.spice").empty()) << joined(check("smallest_two_l.spice"));
+  expect_one("stated_extra_l.spice", ":2:",
+             "statement gives nfet_01v8 at L 0.18 um, 0.25 um, the nfet_01v8 devices of 0.42 um have L 0.18 um");
+  expect_one("stated_l_twice.spice", ":2:", "statement names nfet_01v8 at L 0.18 um twice");
+  expect_one("stated_two_widths.spice", ":2:", "statement gives nfet_01v8 at two widths");
 
   const auto no_length = check("stated_no_l.spice");
   ASSERT_FALSE(no_length.empty());
