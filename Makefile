@@ -16,6 +16,8 @@ LIMITS   := signoff/rung_clamp.limits.toml
 # bench runs of the last signoff run, one folder per bench and corner
 SIGNOFF_RUNS := $(BUILD)/signoff/rung_clamp/spec
 DEVICE_DOC := $(BUILD)/devices/device_bins.md
+# commit the sweep names, with -dirty for uncommitted changes to tracked files
+COMMIT   := $(shell git describe --always --dirty --abbrev=7 --exclude '*' 2>/dev/null)
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
@@ -63,10 +65,16 @@ views: characterise
 
 # bin sweep of every corner, held to the committed table
 device-sweep: tool
-	$(TOOL) devices --limits $(LIMITS) --cells cells --out $(BUILD)/devices --doc $(DEVICE_DOC) --jobs $(JOBS)
+	$(TOOL) devices --limits $(LIMITS) --cells cells --out $(BUILD)/devices --doc $(DEVICE_DOC) --commit "$(COMMIT)" \
+	  --jobs $(JOBS)
 
+# The line naming the commit of the run differs on every commit, so it is left out of the comparison.
 devices: device-sweep
-	@cmp -s $(DEVICE_DOC) doc/device_bins.md || \
+	@grep -q '^This run was made on commit ' doc/device_bins.md || \
+	  { echo "doc/device_bins.md names no commit for its run. Run make device-doc and commit it."; exit 1; }
+	@grep -v '^This run was made on commit ' $(DEVICE_DOC) > $(DEVICE_DOC).new
+	@grep -v '^This run was made on commit ' doc/device_bins.md > $(DEVICE_DOC).committed
+	@cmp -s $(DEVICE_DOC).new $(DEVICE_DOC).committed || \
 	  { echo "doc/device_bins.md differs from $(DEVICE_DOC). A changed ngspice or kit changes the table too" \
 	    "(its header names the ones it was made with). Run make device-doc and commit it."; exit 1; }
 

@@ -24,10 +24,6 @@ constexpr std::string_view kit_prefix = "sky130_fd_pr__";
 
 bool is_pfet(const std::string& type) { return type.rfind("pfet", 0) == 0; }
 
-bool is_sleep_type(const std::string& type) {
-  return std::find(sleep_types.begin(), sleep_types.end(), type) != sleep_types.end();
-}
-
 int whole_nm(double nm, const std::string& where, const std::string& what) {
   const double rounded = std::round(nm);
   if (std::fabs(nm - rounded) > 1e-6) {
@@ -400,11 +396,32 @@ Worst judged_off(const CornerFigures& figures, const BinPoint& point) {
   return worst;
 }
 
+DeviceRole device_role(const DrawnDevice& device) {
+  if (device.sleep) return DeviceRole::sleep;
+  const auto& low = logic_types;
+  return std::find(low.begin(), low.end(), device.point.type) != low.end() ? DeviceRole::low_vt : DeviceRole::high_vt;
+}
+
+std::size_t polarity_of(const std::string& type) { return is_pfet(type) ? 1 : 0; }
+
+namespace {
+
+std::string device_text(const DrawnDevice& device) {
+  return "cell " + device.cell + ", " + device.name + " (" + device.file + ":" + std::to_string(device.line) +
+         ") at " + point_text(device.point);
+}
+
+std::string over_bar(const std::string& corner, const Worst& judged, const Worst& bar) {
+  return corner + ": " + point_text(judged.point) + " leaks " + message_figure(judged.off) +
+         ", not below the least logic point " + point_text(bar.point) + " at " + message_figure(bar.off);
+}
+
+}  // namespace
+
 BinJudgement judge_bins(const std::vector<CornerFigures>& corners, const std::vector<DrawnDevice>& drawn) {
   if (corners.empty()) throw BinsError("no corner to judge");
   BinJudgement judgement;
 
-  std::set<BinPoint> logic;
   for (const auto& device : drawn) {
     for (const auto& figures : corners) {
       if (!figures.points.count(device.point)) {
@@ -412,48 +429,87 @@ BinJudgement judge_bins(const std::vector<CornerFigures>& corners, const std::ve
                         point_text(device.point) + " is missing from the sweep at " + figures.corner);
       }
     }
-    if (!device.sleep) logic.insert(device.point);
   }
-  judgement.logic.assign(logic.begin(), logic.end());
-  if (judgement.logic.empty()) {
-    throw BinsError("no logic point: every device in the schematics has SLEEP_B or SLEEP on its gate");
+
+  // bars of each polarity
+  for (std::size_t p = 0; p < sleep_types.size(); ++p) {
+    PolarityBar polarity{sleep_types[p], logic_types[p], {}, {}};
+    std::set<BinPoint> logic;
+    const DrawnDevice* judged = nullptr;
+    for (const auto& device : drawn) {
+      if (polarity_of(device.point.type) != p) continue;
+      if (device_role(device) == DeviceRole::low_vt) {
+        logic.insert(device.point);
+      } else if (!judged) {
+        judged = &device;
+      }
+    }
+    polarity.logic.assign(logic.begin(), logic.end());
+    if (polarity.logic.empty() && judged) {
+      throw BinsError("no " + polarity.logic_type + " logic point in the schematics to judge " +
+                      device_text(*judged) + " against, so the device sweep cannot judge it");
+    }
+    if (!polarity.logic.empty()) {
+      for (const auto& figures : corners) polarity.bars.push_back(least_logic(figures, polarity.logic));
+    }
+    judgement.polarities.push_back(polarity);
   }
-  for (const auto& figures : corners) judgement.bars.push_back(least_logic(figures, judgement.logic));
 
   // candidates
-  for (const auto& type : sleep_types) {
+  for (const auto& polarity : judgement.polarities) {
+    if (polarity.bars.empty()) continue;
     for (int width : sweep_widths_nm) {
       for (int length : main_lengths_nm) {
-        SleepPoint candidate{{type, width, length}, {}};
+        SleepPoint candidate{{polarity.sleep_type, width, length}, {}};
         bool below = true;
         for (std::size_t c = 0; c < corners.size(); ++c) {
           candidate.judged.push_back(judged_off(corners[c], candidate.point));
-          below = below && candidate.judged.back().off < judgement.bars[c].off;
+          below = below && candidate.judged.back().off < polarity.bars[c].off;
         }
         if (below) judgement.sleep_points.push_back(candidate);
       }
     }
   }
 
-  // drawn sleep devices
+  // drawn sleep devices and high-Vt devices that are not sleep devices
+  std::map<BinPoint, HighVtPoint> high_vt;
   for (const auto& device : drawn) {
-    if (!device.sleep) continue;
-    const std::string where = "cell " + device.cell + ", " + device.name + " (" + device.file + ":" +
-                              std::to_string(device.line) + ") at " + point_text(device.point);
-    if (!is_sleep_type(device.point.type)) {
+    const DeviceRole role = device_role(device);
+    if (role == DeviceRole::low_vt) continue;
+    const PolarityBar& polarity = judgement.polarities[polarity_of(device.point.type)];
+    const std::string where = device_text(device);
+    if (role == DeviceRole::sleep && device.point.type != polarity.sleep_type) {
       judgement.findings.push_back(where + ": a sleep device must be nfet_01v8 or pfet_01v8_hvt");
       continue;
     }
+
+    // a high-Vt point drawn more than once gets one row, with every cell that draws it
+    HighVtPoint* held = nullptr;
+    if (role == DeviceRole::high_vt) {
+      auto [entry, added] = high_vt.try_emplace(device.point, HighVtPoint{device.point, {}, {}, true});
+      if (std::find(entry->second.cells.begin(), entry->second.cells.end(), device.cell) == entry->second.cells.end()) {
+        entry->second.cells.push_back(device.cell);
+      }
+      if (added) held = &entry->second;
+    }
+
     for (std::size_t c = 0; c < corners.size(); ++c) {
       const Worst judged = judged_off(corners[c], device.point);
-      const Worst& bar = judgement.bars[c];
-      if (judged.off < bar.off) continue;
-      judgement.findings.push_back(where + " is not a sleep point at " + corners[c].corner + ": " +
-                                   point_text(judged.point) + " leaks " + message_figure(judged.off) +
-                                   ", not below the least logic point " + point_text(bar.point) + " at " +
-                                   message_figure(bar.off));
+      const Worst& bar = polarity.bars[c];
+      const bool below = judged.off < bar.off;
+      if (held) {
+        held->judged.push_back(judged);
+        held->below = held->below && below;
+      }
+      if (below) continue;
+      judgement.findings.push_back(role == DeviceRole::sleep
+                                       ? where + " is not a sleep point at " + over_bar(corners[c].corner, judged, bar)
+                                       : where + " is high-Vt but not a sleep device, and is not below its bar at " +
+                                             over_bar(corners[c].corner, judged, bar));
     }
   }
+
+  for (auto& [point, held] : high_vt) judgement.high_vt_points.push_back(held);
   return judgement;
 }
 
@@ -553,6 +609,7 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
   out << "These tables come from `" << source.command << "` on the kit's combined models "
       << "($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners " << corner_list
       << " of the limits file. The schematics read were " << schematics << ".\n\n";
+  out << bins_commit_line << source.commit << ".\n\n";
   out << "They were made with " << source.simulator << " and the kit " << source.kit
       << ", and another ngspice or kit changes them.\n\n";
 
@@ -587,14 +644,22 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
       << "marked < with the larger of the two bounds. When neither point of a type gives a figure, the smaller "
       << "bound is given, because the junction leaks less than both. At -40 C every area and edge figure is a "
       << "bound, and so is the pfet area figure at every corner but ss.\n\n"
-      << "Sleep points are sought for nfet_01v8 and pfet_01v8_hvt at every swept width and at L = 0.15, 0.18, "
-      << "0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current "
-      << "per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger "
-      << "swept width at the same L. It is a sleep point when the judged figure is strictly below the off current "
-      << "per um of every logic point at every corner. A sleep device is one that is off while its cell sleeps, an "
-      << "nfet gated by SLEEP_B or a pfet gated by SLEEP. Logic points are the (type, W, L) of every other device "
-      << "in the schematics, a pfet gated by SLEEP_B included, because it is off while awake. `make devices` fails "
-      << "when a sleep device is not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are "
+      << "Sleep points are sought for nfet_01v8 (footers) and pfet_01v8_hvt (headers) at every swept width and "
+      << "at L = 0.15, 0.18, 0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the "
+      << "largest off current per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller "
+      << "and next larger swept width at the same L. A footer point is a sleep point when the judged figure is "
+      << "strictly below the off current per um of every nfet_01v8_lvt logic point at every corner, and a header "
+      << "point when it is strictly below that of every pfet_01v8 logic point. A header is judged by its drain "
+      << "current although most of it comes from the body, because asleep that current enters the virtual supply "
+      << "the header guards.\n\n"
+      << "A sleep device is one that is off while its cell sleeps, an nfet gated by SLEEP_B or a pfet gated by "
+      << "SLEEP. Logic points are the (type, W, L) of the other nfet_01v8_lvt and pfet_01v8 devices in the "
+      << "schematics, a pfet gated by SLEEP_B included, because it is off while awake. Only these low-Vt points set "
+      << "the bars. Any other nfet_01v8 or pfet_01v8_hvt device, such as the always-on A0 inverter of rc_mux2fh_1, "
+      << "sets no bar and is judged like a sleep point against the bar of its polarity, because the sneak-path "
+      << "checker counts it as high-Vt. `make devices` fails when a sleep device is not at a sleep point, when "
+      << "another high-Vt device is not below its bar, and when a polarity with either kind of device has no "
+      << "low-Vt logic point. Every drawn point is in the tables with the points that judge it. Figures are "
       << "rounded to three significant figures, and the judgement uses the unrounded figures.\n\n";
 
   // per type
@@ -628,35 +693,81 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
   }
   out << "\n";
 
-  out << "## Logic points\n\nOff current in pA per um of every logic point the schematics draw. The least at each "
-      << "corner is the bar for sleep points.\n\n";
-  header({"point"}, {""});
-  for (const auto& point : judgement.logic) {
-    out << "| " << point_text(point);
-    for (const auto& corner : figures) out << " | " << picoamps(corner.points.at(point).off);
+  auto figure_row = [&](const std::string& first, const std::vector<Worst>& values) {
+    out << "| " << first;
+    for (const auto& value : values) out << " | " << picoamps(value.off);
     out << " |\n";
-  }
-  out << "| least";
-  for (const auto& bar : judgement.bars) out << " | " << picoamps(bar.off);
-  out << " |\n\n";
+  };
+  auto bar_row = [&](const PolarityBar& polarity) { figure_row("bar for " + polarity.sleep_type, polarity.bars); };
 
-  out << "## Sleep points\n\nJudged off current in pA per um of every sleep point, under the bar at each corner.\n\n";
+  out << "## Logic points\n\nOff current in pA per um of every logic point the schematics draw. The least "
+      << "nfet_01v8_lvt point at each corner is the bar for nfet_01v8 and the least pfet_01v8 point the bar for "
+      << "pfet_01v8_hvt.\n\n";
   header({"point"}, {""});
-  out << "| bar";
-  for (const auto& bar : judgement.bars) out << " | " << picoamps(bar.off);
-  out << " |\n";
-  for (const auto& sleep : judgement.sleep_points) {
-    out << "| " << point_text(sleep.point);
-    for (const auto& judged : sleep.judged) out << " | " << picoamps(judged.off);
-    out << " |\n";
+  for (const auto& polarity : judgement.polarities) {
+    for (const auto& point : polarity.logic) {
+      out << "| " << point_text(point);
+      for (const auto& corner : figures) out << " | " << picoamps(corner.points.at(point).off);
+      out << " |\n";
+    }
+    if (!polarity.bars.empty()) bar_row(polarity);
+  }
+  out << "\n";
+  for (const auto& polarity : judgement.polarities) {
+    if (polarity.bars.empty()) {
+      out << "The schematics draw no " << polarity.logic_type << ", so no " << polarity.sleep_type
+          << " point is judged.\n\n";
+    }
+  }
+
+  out << "## Sleep points\n\nJudged off current in pA per um of every sleep point, under the bar of its polarity "
+      << "at each corner.\n\n";
+  header({"point"}, {""});
+  for (const auto& polarity : judgement.polarities) {
+    if (polarity.bars.empty()) continue;
+    bar_row(polarity);
+    for (const auto& sleep : judgement.sleep_points) {
+      if (sleep.point.type == polarity.sleep_type) figure_row(point_text(sleep.point), sleep.judged);
+    }
   }
   if (judgement.sleep_points.empty()) out << "\nNo swept point is a sleep point.\n";
+  out << "\n";
+
+  out << "## High-Vt devices that are not sleep devices\n\nJudged off current in pA per um of each drawn point "
+      << "of an nfet_01v8 or pfet_01v8_hvt device that is not a sleep device, and the bar of its polarity it must "
+      << "lie under at each corner. These points set no bar.\n\n";
+  if (judgement.high_vt_points.empty()) {
+    out << "The schematics draw no such device.\n";
+    return;
+  }
+  header({"point", "cells"}, {""});
+  for (const auto& polarity : judgement.polarities) {
+    bool first = true;
+    for (const auto& held : judgement.high_vt_points) {
+      if (held.point.type != polarity.sleep_type) continue;
+      if (first) {
+        out << "| bar for " << polarity.sleep_type << " |";
+        for (const auto& bar : polarity.bars) out << " | " << picoamps(bar.off);
+        out << " |\n";
+        first = false;
+      }
+      std::string cells;
+      for (const auto& cell : held.cells) cells += (cells.empty() ? "" : ", ") + cell;
+      out << "| " << point_text(held.point) << " | " << cells;
+      for (const auto& judged : held.judged) out << " | " << picoamps(judged.off);
+      out << " |\n";
+    }
+  }
+  bool over = false;
+  for (const auto& held : judgement.high_vt_points) over = over || !held.below;
+  if (over) out << "\nA point in this table is not below its bar at some corner, and `make devices` fails.\n";
 }
 
 // Command
 
 int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& err) {
   namespace fs = std::filesystem;
+  if (options.commit.empty()) throw BinsError("no commit to name the run in " + options.doc);
   const std::vector<Corner> corners = read_corners(options.limits);
   std::vector<std::string> files;
   const std::vector<DrawnDevice> drawn = read_drawn_devices(options.cells, files);
@@ -683,6 +794,7 @@ int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& 
 
   const BinJudgement judgement = judge_bins(figures, drawn);
 
+  source.commit = options.commit;
   source.command = "rungclamp devices --limits " + options.limits + " --cells " + options.cells;
   for (const auto& file : files) source.schematics.push_back(fs::path(file).lexically_normal().generic_string());
   const fs::path doc(options.doc);
@@ -700,6 +812,11 @@ int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& 
     }
     out << "\n";
   }
+  out << "other high-Vt points:";
+  for (const auto& held : judgement.high_vt_points) {
+    out << " " << point_text(held.point) << (held.below ? "" : " (over its bar)");
+  }
+  out << "\n";
   for (const auto& finding : judgement.findings) err << finding << "\n";
   return judgement.findings.empty() ? 0 : 1;
 }

@@ -1,7 +1,8 @@
 #pragma once
 
 // Sweep of the kit's MOS bins: off and on current per um at every corner, and
-// the (W, L) points where a sleep device leaks less than every logic device
+// the (W, L) points where a sleep device leaks less than the low-Vt logic
+// devices of its polarity
 
 #include <iosfwd>
 #include <map>
@@ -22,7 +23,10 @@ class BinsError : public std::runtime_error {
 
 // Short type names, without the kit prefix
 inline const std::vector<std::string> bin_types = {"nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_hvt"};
+// High-Vt types, footers of nfet_01v8 and headers of pfet_01v8_hvt
 inline const std::vector<std::string> sleep_types = {"nfet_01v8", "pfet_01v8_hvt"};
+// Low-Vt types, which set the bar of the sleep type at the same index
+inline const std::vector<std::string> logic_types = {"nfet_01v8_lvt", "pfet_01v8"};
 inline const std::vector<int> sweep_widths_nm = {420, 500, 550, 650, 740, 840, 1000};
 inline const std::vector<int> main_lengths_nm = {150, 180, 200, 250};
 inline constexpr int length_step_nm = 5;
@@ -51,6 +55,16 @@ struct DrawnDevice {
   BinPoint point;
   bool sleep = false;
 };
+
+// What a drawn device is to the sweep. A sleep device must sit at a sleep
+// point, a low-Vt device that is not a sleep device sets the bar of its
+// polarity, and a high-Vt device that is not a sleep device (such as the
+// always-on A0 inverter of rc_mux2fh_1) sets no bar and is held below it.
+enum class DeviceRole { sleep, low_vt, high_vt };
+DeviceRole device_role(const DrawnDevice& device);
+
+// 0 for an nfet type, 1 for a pfet type: the index into sleep_types and logic_types
+std::size_t polarity_of(const std::string& type);
 
 // MOS devices of one netlist. Throws BinsError for a model outside bin_types
 // or a device without w or l, or whose W or L is not a whole nm.
@@ -146,8 +160,8 @@ struct Worst {
   BinPoint point;
 };
 
-// The least off current per um among the logic points. Throws BinsError when
-// there is no logic point or one was not swept.
+// The least off current per um among the logic points given. Throws BinsError
+// when there is none or one was not swept.
 Worst least_logic(const CornerFigures& figures, const std::vector<BinPoint>& logic);
 
 // The largest off current per um among judged_points(point)
@@ -158,21 +172,40 @@ struct SleepPoint {
   std::vector<Worst> judged;  // one per corner
 };
 
-struct BinJudgement {
-  std::vector<BinPoint> logic;          // drawn points of devices that are not sleep devices
-  std::vector<Worst> bars;              // least logic point, one per corner
-  std::vector<SleepPoint> sleep_points; // sleep types at sweep widths and main lengths
-  std::vector<std::string> findings;    // drawn sleep devices that are not at a sleep point
+// One polarity: its sleep type is judged against the least drawn point of its logic type
+struct PolarityBar {
+  std::string sleep_type;
+  std::string logic_type;
+  std::vector<BinPoint> logic;  // drawn low-Vt points of logic_type
+  std::vector<Worst> bars;      // least logic point, one per corner, none without a logic point
 };
 
-// Judges every candidate against the bar at every corner (strictly below) and
-// every drawn sleep device. Throws BinsError when there is no logic point or a
+// Drawn point of high-Vt devices that are not sleep devices
+struct HighVtPoint {
+  BinPoint point;
+  std::vector<std::string> cells;
+  std::vector<Worst> judged;  // one per corner
+  bool below = true;          // under the bar at every corner
+};
+
+struct BinJudgement {
+  std::vector<PolarityBar> polarities;     // nfet, then pfet
+  std::vector<SleepPoint> sleep_points;    // sleep types at sweep widths and main lengths
+  std::vector<HighVtPoint> high_vt_points;
+  std::vector<std::string> findings;       // drawn sleep devices off a sleep point, high-Vt devices over their bar
+};
+
+// Judges every candidate and every drawn sleep device against the bar of its
+// polarity at every corner (strictly below), and holds every drawn high-Vt
+// device that is not a sleep device below the same bar. Throws BinsError when a
+// polarity with such a device or a sleep device has no low-Vt logic point, or a
 // drawn point is missing from a corner.
 BinJudgement judge_bins(const std::vector<CornerFigures>& corners, const std::vector<DrawnDevice>& drawn);
 
 // What the document says made it
 struct BinsSource {
   std::string command;
+  std::string commit;  // "e218539", or "e218539-dirty" for a tree with uncommitted changes
   std::vector<std::string> schematics;
   std::string simulator;  // "ngspice-45"
   std::string kit;        // "sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811)"
@@ -191,6 +224,10 @@ std::string ngspice_version();
 // no open_pdks version.
 std::string kit_text(const std::string& pdk, const std::string& kit_folder);
 
+// The document's line that names the commit of its run. make devices leaves it
+// out when it compares a new table with the committed one.
+inline constexpr std::string_view bins_commit_line = "This run was made on commit ";
+
 void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const std::vector<CornerFigures>& figures,
                     const BinJudgement& judgement, const BinsSource& source);
 
@@ -199,12 +236,14 @@ struct DevicesOptions {
   std::string cells;
   std::string out;
   std::string doc;
+  std::string commit;
   int jobs = 1;
 };
 
 // The whole sweep: one ngspice process per corner in out/CORNER, the
 // document, and the verdict. Returns 0 when every drawn sleep device is at a
-// sleep point; throws for a failed run.
+// sleep point and every other high-Vt device is below its bar; throws for a
+// failed run.
 int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& err);
 
 }  // namespace rungclamp

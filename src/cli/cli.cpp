@@ -62,7 +62,7 @@ const char* usage =
     "       rungclamp crosscheck --bench-log LOG --bench-netlist SPICE --netlist SPICE --kit-netlist SPICE --limits TOML\n"
     "                            --corner NAME --state sleep_a1|awake_a1|kit_a0 --out DIR\n"
 
-    "       rungclamp devices --limits FILE --cells DIR --out DIR --doc FILE [--jobs N]\n"
+    "       rungclamp devices --limits FILE --cells DIR --out DIR --doc FILE --commit HASH [--jobs N]\n"
     "       rungclamp widths --limits FILE --out DIR [--corner tt] [--jobs N] (--cells DIR | FILE...)\n";
 
 struct Options {
@@ -725,16 +725,17 @@ int parity_chain(const std::vector<std::string>& args, const std::vector<CellEnt
 }
 
 int devices(const std::vector<std::string>& args, std::ostream& out, std::ostream& err) {
-  const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "jobs"});
+  const RunOptions options = parse_run(args, {"limits", "cells", "out", "doc", "commit", "jobs"});
   if (!options.plain.empty()) throw UsageError("devices takes no cell names");
   DevicesOptions settings;
   settings.limits = options.required("limits");
   settings.cells = options.required("cells");
   settings.out = options.required("out");
   settings.doc = options.required("doc");
+  settings.commit = options.required("commit");
   settings.jobs = options.jobs();
   const int status = run_devices(settings, out, err);
-  if (status != 0) err << "rungclamp: a sleep device is not at a sleep point\n";
+  if (status != 0) err << "rungclamp: a sleep device is not at a sleep point, or a high-Vt device is over its bar\n";
   return status;
 }
 

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <tuple>
@@ -58,6 +59,28 @@ CornerFigures corner_figures(const std::string& corner, double off, double bar) 
   for (const auto& point : sweep_points(library())) figures.points[point].off = off;
   figures.points[logic_lvt].off = bar;
   figures.points[logic_pfet].off = 2 * bar;
+  return figures;
+}
+
+// The MUX2 case: every swept point at 1 fA per um, the lvt nfet at 1 pA and the pfet at 3 pA
+const BinPoint mux_lvt{"nfet_01v8_lvt", 420, 180};
+const BinPoint mux_pfet{"pfet_01v8", 500, 250};
+const BinPoint mux_header{"pfet_01v8_hvt", 840, 250};
+const BinPoint mux_footer{"nfet_01v8", 420, 180};
+const BinPoint a0_nfet{"nfet_01v8", 840, 200};
+const BinPoint a0_pfet{"pfet_01v8_hvt", 650, 250};
+
+std::vector<DrawnDevice> mux_devices() {
+  std::vector<std::string> files;
+  return read_drawn_devices(source("tests/cases/bins/mux_library"), files);
+}
+
+CornerFigures mux_figures(const std::string& corner) {
+  CornerFigures figures;
+  figures.corner = corner;
+  for (const auto& point : sweep_points(mux_devices())) figures.points[point].off = 1e-15;
+  figures.points[mux_lvt].off = 1e-12;
+  figures.points[mux_pfet].off = 3e-12;
   return figures;
 }
 
@@ -155,10 +178,18 @@ TEST(DeviceBins, LeastLogicPointIsTheBar) {
     const Worst bar = least_logic(figures, {logic_lvt, logic_pfet});
     EXPECT_EQ(bar.point, low);
     EXPECT_DOUBLE_EQ(bar.off, 4e-13);
+  }
 
-    // a footer between the two logic points fails against the lower one
+  // a footer between two lvt points fails against the lower one
+  const BinPoint other_lvt{"nfet_01v8_lvt", 650, 180};
+  auto drawn = library();
+  drawn.push_back(device("XMN2", other_lvt, false));
+  for (const auto& [low, high] : {std::pair{logic_lvt, other_lvt}, std::pair{other_lvt, logic_lvt}}) {
+    CornerFigures figures = corner_figures("tt", 1e-15, 1e-12);
+    figures.points[low].off = 4e-13;
+    figures.points[high].off = 9e-13;
     set_judged(figures, footer, 5e-13);
-    const auto findings = judge_bins({figures}, library()).findings;
+    const auto findings = judge_bins({figures}, drawn).findings;
     ASSERT_EQ(findings.size(), 1u) << joined(findings);
     EXPECT_NE(findings[0].find("least logic point " + point_text(low) + " at 0.4 pA/um"), std::string::npos)
         << findings[0];
@@ -204,6 +235,219 @@ TEST(DeviceBins, SleepDeviceOfALogicTypeFails) {
 TEST(DeviceBins, NoLogicPointFails) {
   EXPECT_THROW(judge_bins({corner_figures("tt", 1e-15, 1e-12)}, {device("XMF0", footer, true)}), BinsError);
   EXPECT_THROW(least_logic(corner_figures("tt", 1e-15, 1e-12), {}), BinsError);
+}
+
+TEST(DeviceBins, DevicesTakeTheirRoleFromGateAndType) {
+  std::map<std::string, DeviceRole> roles;
+  for (const auto& drawn : mux_devices()) roles[drawn.name] = device_role(drawn);
+  EXPECT_EQ(roles.at("XMF1"), DeviceRole::sleep);
+  EXPECT_EQ(roles.at("XMH1"), DeviceRole::sleep);
+  EXPECT_EQ(roles.at("XMN1"), DeviceRole::low_vt);
+  EXPECT_EQ(roles.at("XMP1"), DeviceRole::low_vt);
+  // the clamp, a pfet_01v8 gated by SLEEP_B
+  EXPECT_EQ(roles.at("XMC"), DeviceRole::low_vt);
+  // the always-on A0 inverter
+  EXPECT_EQ(roles.at("XMN3"), DeviceRole::high_vt);
+  EXPECT_EQ(roles.at("XMP3"), DeviceRole::high_vt);
+
+  // high-Vt nfets on another net and on SLEEP
+  roles.clear();
+  for (const auto& drawn : drawn_devices(read_spice(source("tests/cases/bins/sleep_ports.spice")), "sleep_ports")) {
+    roles[drawn.name] = device_role(drawn);
+  }
+  EXPECT_EQ(roles.at("XMS"), DeviceRole::high_vt);
+  EXPECT_EQ(roles.at("XMD"), DeviceRole::high_vt);
+  EXPECT_EQ(roles.at("XMU"), DeviceRole::low_vt);
+}
+
+TEST(DeviceBins, EachPolarityHasItsOwnBar) {
+  const BinJudgement judgement = judge_bins({mux_figures("tt")}, mux_devices());
+  EXPECT_TRUE(judgement.findings.empty()) << joined(judgement.findings);
+  ASSERT_EQ(judgement.polarities.size(), 2u);
+  EXPECT_EQ(judgement.polarities[0].logic, std::vector<BinPoint>{mux_lvt});
+  EXPECT_EQ(judgement.polarities[0].bars.at(0).point, mux_lvt);
+  EXPECT_EQ(judgement.polarities[1].logic, std::vector<BinPoint>{mux_pfet});
+  EXPECT_EQ(judgement.polarities[1].bars.at(0).point, mux_pfet);
+
+  ASSERT_EQ(judgement.high_vt_points.size(), 2u);
+  EXPECT_EQ(judgement.high_vt_points[0].point, a0_nfet);
+  EXPECT_EQ(judgement.high_vt_points[1].point, a0_pfet);
+  for (const auto& held : judgement.high_vt_points) {
+    EXPECT_EQ(held.cells, std::vector<std::string>{"mux_header"});
+    EXPECT_TRUE(held.below);
+  }
+}
+
+TEST(DeviceBins, HeaderMustBeStrictlyBelowThePfetBar) {
+  // the pfet bar is 3 pA/um and the lvt bar 1 pA/um, which a header need not meet
+  const std::pair<double, bool> cases[] = {{2.999e-12, true}, {3.0e-12, false}, {3.001e-12, false}};
+  for (const auto& [judged, passes] : cases) {
+    SCOPED_TRACE(judged);
+    CornerFigures figures = mux_figures("tt");
+    figures.points[mux_header].off = judged;
+    const BinJudgement judgement = judge_bins({figures}, mux_devices());
+
+    bool listed = false;
+    for (const auto& sleep : judgement.sleep_points) listed = listed || sleep.point == mux_header;
+    EXPECT_EQ(listed, passes);
+    if (passes) {
+      EXPECT_TRUE(judgement.findings.empty()) << joined(judgement.findings);
+      continue;
+    }
+    // both fingers
+    ASSERT_EQ(judgement.findings.size(), 2u) << joined(judgement.findings);
+    for (const std::string& part : std::vector<std::string>{
+             "cell mux_header, XMH1", "pfet_01v8_hvt 0.84/0.25 is not a sleep point at tt",
+             "least logic point pfet_01v8 0.50/0.25 at 3 pA/um"}) {
+      EXPECT_NE(judgement.findings[0].find(part), std::string::npos) << part << " in " << judgement.findings[0];
+    }
+    EXPECT_NE(judgement.findings[1].find("XMH2"), std::string::npos) << judgement.findings[1];
+  }
+}
+
+TEST(DeviceBins, FooterIsJudgedAgainstTheLvtPointsOnly) {
+  // a pfet logic point below the footer leaves it a sleep point
+  CornerFigures figures = mux_figures("tt");
+  figures.points[mux_pfet].off = 3e-13;
+  set_judged(figures, mux_footer, 5e-13);
+  BinJudgement judgement = judge_bins({figures}, mux_devices());
+  EXPECT_TRUE(judgement.findings.empty()) << joined(judgement.findings);
+
+  // just over the lvt bar, with the pfet bar well above it
+  figures = mux_figures("tt");
+  set_judged(figures, mux_footer, 1.001e-12);
+  judgement = judge_bins({figures}, mux_devices());
+  ASSERT_EQ(judgement.findings.size(), 2u) << joined(judgement.findings);
+  for (const auto& finding : judgement.findings) {
+    EXPECT_NE(finding.find("nfet_01v8 0.42/0.18 is not a sleep point at tt"), std::string::npos) << finding;
+    EXPECT_NE(finding.find("least logic point nfet_01v8_lvt 0.42/0.18 at 1 pA/um"), std::string::npos) << finding;
+  }
+}
+
+TEST(DeviceBins, HighVtDeviceSetsNoBar) {
+  // the A0 inverter leaks far less than the footer and the header, as drawn at the MUX2's points it does
+  CornerFigures figures = mux_figures("tt");
+  set_judged(figures, mux_footer, 5e-13);
+  set_judged(figures, mux_header, 2e-12);
+  figures.points[a0_nfet].off = 1e-16;
+  figures.points[a0_pfet].off = 1e-16;
+  const BinJudgement judgement = judge_bins({figures}, mux_devices());
+  EXPECT_TRUE(judgement.findings.empty()) << joined(judgement.findings);
+  EXPECT_EQ(judgement.polarities[0].bars.at(0).point, mux_lvt);
+  EXPECT_EQ(judgement.polarities[1].bars.at(0).point, mux_pfet);
+
+  std::vector<BinPoint> listed;
+  for (const auto& sleep : judgement.sleep_points) listed.push_back(sleep.point);
+  EXPECT_EQ(std::count(listed.begin(), listed.end(), mux_footer), 1);
+  EXPECT_EQ(std::count(listed.begin(), listed.end(), mux_header), 1);
+}
+
+TEST(DeviceBins, HighVtDeviceOverItsBarFails) {
+  // each device at its bar, just under and just over, the nfet against the lvt bar and the pfet against the pfet bar
+  for (const auto& [point, name, bar] :
+       {std::tuple{a0_nfet, std::string("XMN3"), 1e-12}, std::tuple{a0_pfet, std::string("XMP3"), 3e-12}}) {
+    for (const auto& [scale, passes] : {std::pair{0.999, true}, std::pair{1.0, false}, std::pair{1.001, false}}) {
+      SCOPED_TRACE(name + " at " + std::to_string(scale));
+      CornerFigures figures = mux_figures("tt");
+      figures.points[point].off = scale * bar;
+      const BinJudgement judgement = judge_bins({figures}, mux_devices());
+
+      for (const auto& held : judgement.high_vt_points) EXPECT_EQ(held.below, passes || !(held.point == point));
+      if (passes) {
+        EXPECT_TRUE(judgement.findings.empty()) << joined(judgement.findings);
+        continue;
+      }
+      ASSERT_EQ(judgement.findings.size(), 1u) << joined(judgement.findings);
+      const std::string& finding = judgement.findings[0];
+      for (const std::string& part : std::vector<std::string>{
+               "cell mux_header, " + name, point_text(point) + " is high-Vt but not a sleep device",
+               "not below its bar at tt", "least logic point " + point_text(point.type == "nfet_01v8" ? mux_lvt
+                                                                                                       : mux_pfet)}) {
+        EXPECT_NE(finding.find(part), std::string::npos) << part << " in " << finding;
+      }
+    }
+  }
+
+  // over the bar at the second corner only
+  std::vector<CornerFigures> corners = {mux_figures("tt"), mux_figures("ss")};
+  corners[1].points[a0_nfet].off = 2e-12;
+  const BinJudgement judgement = judge_bins(corners, mux_devices());
+  ASSERT_EQ(judgement.findings.size(), 1u) << joined(judgement.findings);
+  EXPECT_NE(judgement.findings[0].find("not below its bar at ss: nfet_01v8 0.84/0.20 leaks 2 pA/um"),
+            std::string::npos)
+      << judgement.findings[0];
+}
+
+TEST(DeviceBins, WorstNeighbourJudgesHeadersAndHighVtDevices) {
+  // L - 5 nm and L + 5 nm, then the narrower and wider width, each the worse in turn: one over the bar, one under
+  struct Case {
+    BinPoint point;
+    BinPoint first;
+    BinPoint second;
+    double bar;
+  };
+  const Case cases[] = {
+      {a0_nfet, {"nfet_01v8", 840, 195}, {"nfet_01v8", 840, 205}, 1e-12},
+      {a0_nfet, {"nfet_01v8", 740, 200}, {"nfet_01v8", 1000, 200}, 1e-12},
+      {a0_pfet, {"pfet_01v8_hvt", 650, 245}, {"pfet_01v8_hvt", 650, 255}, 3e-12},
+      {a0_pfet, {"pfet_01v8_hvt", 550, 250}, {"pfet_01v8_hvt", 740, 250}, 3e-12},
+      {mux_header, {"pfet_01v8_hvt", 840, 245}, {"pfet_01v8_hvt", 840, 255}, 3e-12},
+      {mux_header, {"pfet_01v8_hvt", 740, 250}, {"pfet_01v8_hvt", 1000, 250}, 3e-12},
+  };
+  for (const auto& test : cases) {
+    for (const auto& [worse, better] : {std::pair{test.first, test.second}, std::pair{test.second, test.first}}) {
+      SCOPED_TRACE(point_text(test.point) + ", worse " + point_text(worse));
+      CornerFigures figures = mux_figures("tt");
+      figures.points[worse].off = 1.5 * test.bar;
+      figures.points[better].off = 0.5 * test.bar;
+      const Worst judged = judged_off(figures, test.point);
+      EXPECT_EQ(judged.point, worse) << point_text(judged.point);
+
+      const BinJudgement judgement = judge_bins({figures}, mux_devices());
+      ASSERT_FALSE(judgement.findings.empty());
+      for (const auto& finding : judgement.findings) {
+        EXPECT_NE(finding.find(point_text(worse) + " leaks "), std::string::npos) << finding;
+      }
+      for (const auto& held : judgement.high_vt_points) {
+        if (held.point == test.point) {
+          EXPECT_EQ(held.judged.at(0).point, worse);
+        }
+      }
+    }
+  }
+}
+
+TEST(DeviceBins, PolarityWithoutALowVtPointFails) {
+  // a header and a high-Vt pfet, and no pfet_01v8
+  std::vector<std::string> files;
+  const auto drawn = read_drawn_devices(source("tests/cases/bins/no_pfet_logic"), files);
+  CornerFigures figures;
+  figures.corner = "tt";
+  for (const auto& point : sweep_points(drawn)) figures.points[point].off = 1e-15;
+  try {
+    judge_bins({figures}, drawn);
+    ADD_FAILURE() << "no error";
+  } catch (const BinsError& error) {
+    EXPECT_NE(std::string(error.what()).find("no pfet_01v8 logic point in the schematics to judge cell header_only"),
+              std::string::npos)
+        << error.what();
+  }
+
+  // a high-Vt nfet and no lvt nfet
+  const auto no_lvt = std::vector<DrawnDevice>{device("XMN", a0_nfet, false), device("XMP", logic_pfet, false)};
+  try {
+    judge_bins({corner_figures("tt", 1e-15, 1e-12)}, no_lvt);
+    ADD_FAILURE() << "no error";
+  } catch (const BinsError& error) {
+    EXPECT_NE(std::string(error.what()).find("no nfet_01v8_lvt logic point"), std::string::npos) << error.what();
+  }
+
+  // no pfet at all: no bar for headers is needed, and none is judged
+  const BinJudgement judgement =
+      judge_bins({corner_figures("tt", 1e-15, 1e-12)}, {device("XMF0", footer, true), device("XMN", logic_lvt, false)});
+  EXPECT_TRUE(judgement.findings.empty()) << joined(judgement.findings);
+  EXPECT_TRUE(judgement.polarities[1].bars.empty());
+  for (const auto& sleep : judgement.sleep_points) EXPECT_EQ(sleep.point.type, "nfet_01v8");
 }
 
 TEST(DeviceBins, MissingFigureFails) {
@@ -393,6 +637,7 @@ TEST(DeviceBins, DocumentIsRepeatable) {
   figures.junctions["nfet_01v8"] = {{1.48e-15, true}, {3.2e-30, false}};
   const BinJudgement judgement = judge_bins({figures}, library());
   const BinsSource made{"rungclamp devices --limits limits.toml --cells library",
+                        "e218539",
                         {"library/inv_footer/inv_footer.spice"},
                         "ngspice-45",
                         "sky130A of open_pdks 1.0.493"};
@@ -410,6 +655,28 @@ TEST(DeviceBins, DocumentIsRepeatable) {
             std::string::npos);
   EXPECT_NE(text.find("| 0.42 | 0.18 | 0.00123 |"), std::string::npos);
   EXPECT_NE(text.find("| nfet_01v8 | 0.00148 | < 3.20e-18 |"), std::string::npos);
-  EXPECT_NE(text.find("| least | 1.00 |"), std::string::npos);
+  EXPECT_NE(text.find("\n" + std::string(bins_commit_line) + "e218539.\n"), std::string::npos);
+  EXPECT_NE(text.find("| bar for nfet_01v8 | 1.00 |"), std::string::npos);
+  EXPECT_NE(text.find("| bar for pfet_01v8_hvt | 2.00 |"), std::string::npos);
   EXPECT_NE(text.find("| nfet_01v8 0.42/0.18 | 0.00123 |"), std::string::npos);
+  EXPECT_NE(text.find("The schematics draw no such device."), std::string::npos);
+}
+
+TEST(DeviceBins, DocumentListsHighVtDevicesUnderTheirBars) {
+  Corner tt;
+  tt.name = "tt";
+  std::vector<std::string> files;
+  const auto drawn = read_drawn_devices(source("tests/cases/bins/mux_library"), files);
+  const BinJudgement judgement = judge_bins({mux_figures("tt")}, drawn);
+  const BinsSource made{"rungclamp devices", "e218539", files, "ngspice-45", "sky130A"};
+  std::ostringstream doc;
+  write_bins_doc(doc, {tt}, {mux_figures("tt")}, judgement, made);
+  const std::string text = doc.str();
+  EXPECT_NE(text.find("| bar for nfet_01v8 | | 1.00 |\n| nfet_01v8 0.84/0.20 | mux_header | 0.00100 |\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("| bar for pfet_01v8_hvt | | 3.00 |\n| pfet_01v8_hvt 0.65/0.25 | mux_header | 0.00100 |\n"),
+            std::string::npos)
+      << text;
+  EXPECT_EQ(text.find("not below its bar at some corner"), std::string::npos);
 }
