@@ -609,9 +609,9 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
   out << "These tables come from `" << source.command << "` on the kit's combined models "
       << "($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners " << corner_list
       << " of the limits file. The schematics read were " << schematics << ".\n\n";
-  out << bins_commit_line << source.commit << ".\n\n";
   out << "They were made with " << source.simulator << " and the kit " << source.kit
       << ", and another ngspice or kit changes them.\n\n";
+  out << bins_commit_line << source.commit << ".\n\n";
 
   out << "## How the figures are taken\n\n"
       << "Each corner is one ngspice run with every device of the sweep in one circuit and one operating point, "
@@ -657,10 +657,12 @@ void write_bins_doc(std::ostream& out, const std::vector<Corner>& corners, const
       << "schematics, a pfet gated by SLEEP_B included, because it is off while awake. Only these low-Vt points set "
       << "the bars. Any other nfet_01v8 or pfet_01v8_hvt device, such as the always-on A0 inverter of rc_mux2fh_1, "
       << "sets no bar and is judged like a sleep point against the bar of its polarity, because the sneak-path "
-      << "checker counts it as high-Vt. `make devices` fails when a sleep device is not at a sleep point, when "
-      << "another high-Vt device is not below its bar, and when a polarity with either kind of device has no "
-      << "low-Vt logic point. Every drawn point is in the tables with the points that judge it. Figures are "
-      << "rounded to three significant figures, and the judgement uses the unrounded figures.\n\n";
+      << "checker counts it as high-Vt. The sweep makes that count sound for footer paths at every corner and for "
+      << "header paths at tt, ss and fs, and the checker's result for header paths is claimed at those three "
+      << "corners only (Design review, section MUX2 header). `make devices` fails when a sleep device is not at a "
+      << "sleep point, when another high-Vt device is not below its bar, and when a polarity with either kind of "
+      << "device has no low-Vt logic point. Every drawn point is in the tables with the points that judge it. "
+      << "Figures are rounded to three significant figures, and the judgement uses the unrounded figures.\n\n";
 
   // per type
   out << "## Off and on current per um\n\n";
@@ -813,8 +815,9 @@ int run_devices(const DevicesOptions& options, std::ostream& out, std::ostream& 
     out << "\n";
   }
   out << "other high-Vt points:";
-  for (const auto& held : judgement.high_vt_points) {
-    out << " " << point_text(held.point) << (held.below ? "" : " (over its bar)");
+  for (std::size_t i = 0; i < judgement.high_vt_points.size(); ++i) {
+    const HighVtPoint& held = judgement.high_vt_points[i];
+    out << (i == 0 ? " " : ", ") << point_text(held.point) << (held.below ? "" : " (over its bar)");
   }
   out << "\n";
   for (const auto& finding : judgement.findings) err << finding << "\n";
