@@ -2,9 +2,11 @@
 
 # Device bins
 
-These tables come from `rungclamp devices --limits signoff/rung_clamp.limits.toml --cells cells` on the kit's combined models ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners tt, ss, ff, sf, fs and sf_cold of the limits file. The schematics read were cells/rc_invf_1/rc_invf_1.spice, cells/rc_xor2f_1/rc_xor2f_1.spice.
+These tables come from `rungclamp devices --limits signoff/rung_clamp.limits.toml --cells cells` on the kit's combined models ($PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice) at the corners tt, ss, ff, sf, fs and sf_cold of the limits file. The schematics read were cells/rc_invf_1/rc_invf_1.spice, cells/rc_mux2fh_1/rc_mux2fh_1.spice, cells/rc_xor2f_1/rc_xor2f_1.spice.
 
 They were made with ngspice-45 and the kit sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811), and another ngspice or kit changes them.
+
+This run was made on commit 4297cf3.
 
 ## How the figures are taken
 
@@ -16,7 +18,9 @@ Junction leakage is taken from three off devices with vdd across the drain junct
 
 Not every junction figure can be told from the channel current. The kit puts rsh times nrd in series with each drain, and ngspice finds the drain current as the difference of two currents near vdd divided by that resistance. So the current of a junction device comes out in whole rounding units of vdd / (rsh * nrd), which are 2^-61 to 2^-58 A (0.4 to 3.5 aA) in this sweep and far coarser than the 15 digits printed. We take the step of the three devices as the coarsest power of two of which their currents are all whole multiples, which can overstate the step but never understates it. A figure is given when it is more than 100 steps and more than 1e-12 of the current of the first device, so rounding moves it by 1 % at most. Otherwise it is marked < with the larger of the two bounds. When neither point of a type gives a figure, the smaller bound is given, because the junction leaks less than both. At -40 C every area and edge figure is a bound, and so is the pfet area figure at every corner but ss.
 
-Sleep points are sought for nfet_01v8 and pfet_01v8_hvt at every swept width and at L = 0.15, 0.18, 0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger swept width at the same L. It is a sleep point when the judged figure is strictly below the off current per um of every logic point at every corner. A sleep device is one that is off while its cell sleeps, an nfet gated by SLEEP_B or a pfet gated by SLEEP. Logic points are the (type, W, L) of every other device in the schematics, a pfet gated by SLEEP_B included, because it is off while awake. `make devices` fails when a sleep device is not at a sleep point. Every drawn point is in the tables with the points that judge it. Figures are rounded to three significant figures, and the judgement uses the unrounded figures.
+Sleep points are sought for nfet_01v8 (footers) and pfet_01v8_hvt (headers) at every swept width and at L = 0.15, 0.18, 0.20 and 0.25 um. The 5 nm lengths are swept to judge them. A point is judged by the largest off current per um of itself, of L 5 nm either side (never under 0.15 um) and of the next smaller and next larger swept width at the same L. A footer point is a sleep point when the judged figure is strictly below the off current per um of every nfet_01v8_lvt logic point at every corner, and a header point when it is strictly below that of every pfet_01v8 logic point. A header is judged by its drain current although most of it comes from the body, because asleep that current enters the virtual supply the header guards.
+
+A sleep device is one that is off while its cell sleeps, an nfet gated by SLEEP_B or a pfet gated by SLEEP. Logic points are the (type, W, L) of the other nfet_01v8_lvt and pfet_01v8 devices in the schematics, a pfet gated by SLEEP_B included, because it is off while awake. Only these low-Vt points set the bars. Any other nfet_01v8 or pfet_01v8_hvt device, such as the always-on A0 inverter of rc_mux2fh_1, sets no bar and is judged like a sleep point against the bar of its polarity, because the sneak-path checker counts it as high-Vt. The sweep makes that count sound for footer paths at every corner and for header paths at tt, ss and fs, and the checker's result for header paths is claimed at those three corners only (Design review, section MUX2 header). `make devices` fails when a sleep device is not at a sleep point, when another high-Vt device is not below its bar, and when a polarity with either kind of device has no low-Vt logic point. Every drawn point is in the tables with the points that judge it. Figures are rounded to three significant figures, and the judgement uses the unrounded figures.
 
 ## Off and on current per um
 
@@ -361,21 +365,22 @@ Area leakage is in pA per um2 of drain and edge leakage in pA per um of drain ed
 
 ## Logic points
 
-Off current in pA per um of every logic point the schematics draw. The least at each corner is the bar for sleep points.
+Off current in pA per um of every logic point the schematics draw. The least nfet_01v8_lvt point at each corner is the bar for nfet_01v8 and the least pfet_01v8 point the bar for pfet_01v8_hvt.
 
 | point | tt | ss | ff | sf | fs | sf_cold |
 |---|---|---|---|---|---|---|
 | nfet_01v8_lvt 0.42/0.18 | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
+| bar for nfet_01v8 | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
 | pfet_01v8 0.50/0.25 | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
-| least | 0.963 | 7.59 | 0.0754 | 3.69 | 0.0751 | 0.118 |
+| bar for pfet_01v8_hvt | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
 
 ## Sleep points
 
-Judged off current in pA per um of every sleep point, under the bar at each corner.
+Judged off current in pA per um of every sleep point, under the bar of its polarity at each corner.
 
 | point | tt | ss | ff | sf | fs | sf_cold |
 |---|---|---|---|---|---|---|
-| bar | 0.963 | 7.59 | 0.0754 | 3.69 | 0.0751 | 0.118 |
+| bar for nfet_01v8 | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
 | nfet_01v8 0.42/0.15 | 0.121 | 1.38 | 0.00769 | 1.59 | 0.0122 | 0.0103 |
 | nfet_01v8 0.42/0.18 | 0.118 | 1.46 | 0.00989 | 1.26 | 0.0139 | 0.00946 |
 | nfet_01v8 0.42/0.20 | 0.238 | 3.55 | 0.0141 | 2.10 | 0.0296 | 0.0157 |
@@ -394,3 +399,31 @@ Judged off current in pA per um of every sleep point, under the bar at each corn
 | nfet_01v8 1.00/0.18 | 0.0274 | 1.58 | 0.00238 | 0.169 | 0.00595 | 0.00250 |
 | nfet_01v8 1.00/0.20 | 0.0364 | 1.85 | 0.00244 | 0.197 | 0.00813 | 0.00264 |
 | nfet_01v8 1.00/0.25 | 0.0520 | 2.46 | 0.00254 | 0.224 | 0.0133 | 0.00288 |
+| bar for pfet_01v8_hvt | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
+| pfet_01v8_hvt 0.65/0.15 | 2.58 | 1.31 | 6.25 | 2.57 | 3.37 | 2.57 |
+| pfet_01v8_hvt 0.65/0.18 | 2.57 | 0.996 | 5.93 | 2.57 | 2.63 | 2.57 |
+| pfet_01v8_hvt 0.65/0.20 | 2.57 | 1.01 | 5.24 | 2.57 | 2.59 | 2.57 |
+| pfet_01v8_hvt 0.65/0.25 | 2.57 | 1.07 | 4.07 | 2.57 | 2.58 | 2.57 |
+| pfet_01v8_hvt 0.74/0.15 | 2.21 | 1.14 | 5.85 | 2.20 | 2.72 | 2.20 |
+| pfet_01v8_hvt 0.74/0.18 | 1.80 | 0.620 | 4.68 | 1.80 | 1.83 | 1.80 |
+| pfet_01v8_hvt 0.74/0.20 | 1.41 | 0.486 | 3.31 | 1.41 | 1.42 | 1.41 |
+| pfet_01v8_hvt 0.74/0.25 | 0.888 | 0.345 | 1.52 | 0.888 | 0.890 | 0.888 |
+| pfet_01v8_hvt 0.84/0.15 | 1.96 | 1.00 | 5.58 | 1.96 | 2.31 | 1.96 |
+| pfet_01v8_hvt 0.84/0.18 | 1.29 | 0.433 | 3.62 | 1.29 | 1.31 | 1.28 |
+| pfet_01v8_hvt 0.84/0.20 | 0.846 | 0.287 | 2.18 | 0.846 | 0.854 | 0.846 |
+| pfet_01v8_hvt 0.84/0.25 | 0.388 | 0.157 | 0.675 | 0.388 | 0.389 | 0.388 |
+| pfet_01v8_hvt 1.00/0.15 | 1.75 | 0.865 | 5.35 | 1.75 | 1.98 | 1.75 |
+| pfet_01v8_hvt 1.00/0.18 | 0.847 | 0.307 | 2.52 | 0.846 | 0.867 | 0.846 |
+| pfet_01v8_hvt 1.00/0.20 | 0.474 | 0.178 | 1.29 | 0.473 | 0.480 | 0.473 |
+| pfet_01v8_hvt 1.00/0.25 | 0.160 | 0.0766 | 0.264 | 0.160 | 0.161 | 0.160 |
+
+## High-Vt devices that are not sleep devices
+
+Judged off current in pA per um of each drawn point of an nfet_01v8 or pfet_01v8_hvt device that is not a sleep device, and the bar of its polarity it must lie under at each corner. These points set no bar.
+
+| point | cells | tt | ss | ff | sf | fs | sf_cold |
+|---|---|---|---|---|---|---|---|
+| bar for nfet_01v8 | | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
+| nfet_01v8 0.42/0.18 | rc_mux2fh_1 | 0.118 | 1.46 | 0.00989 | 1.26 | 0.0139 | 0.00946 |
+| bar for pfet_01v8_hvt | | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
+| pfet_01v8_hvt 0.65/0.25 | rc_mux2fh_1 | 2.57 | 1.07 | 4.07 | 2.57 | 2.58 | 2.57 |
