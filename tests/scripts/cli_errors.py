@@ -63,13 +63,19 @@ def main():
                 [args.test_tool, "layout", "test_inv", "bad_spacing", "--out", out], ["bad_spacing"]),
             "devices without a cells folder": (
                 [args.tool, "devices", "--limits", limits, "--cells", str(Path(work) / "none"), "--out", out,
-                 "--doc", str(Path(out) / "device_bins.md")], ["none", "no such folder"]),
+                 "--doc", str(Path(out) / "device_bins.md"), "--commit", "e218539"], ["none", "no such folder"]),
             "devices without a limits file": (
                 [args.tool, "devices", "--limits", str(Path(work) / "none.toml"), "--cells", cells, "--out", out,
-                 "--doc", str(Path(out) / "device_bins.md")], ["none.toml"]),
+                 "--doc", str(Path(out) / "device_bins.md"), "--commit", "e218539"], ["none.toml"]),
             "devices with PDK nokit": (
                 ["env", "PDK=nokit", args.tool, "devices", "--limits", limits, "--cells", cells, "--out", out,
-                 "--doc", str(Path(out) / "device_bins.md")], ["PDK is nokit", "sky130A"]),
+                 "--doc", str(Path(out) / "device_bins.md"), "--commit", "e218539"], ["PDK is nokit", "sky130A"]),
+            "devices without a commit": (
+                [args.tool, "devices", "--limits", limits, "--cells", cells, "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md")], ["missing --commit"]),
+            "devices with an empty commit": (
+                [args.tool, "devices", "--limits", limits, "--cells", cells, "--out", out,
+                 "--doc", str(Path(out) / "device_bins.md"), "--commit", ""], ["no commit to name the run"]),
             "widths at a corner the limits file lacks": (
                 [args.tool, "widths", "--limits", limits, "--corner", "nocorner", "--out", out, "--cells", cells],
                 ["no corner nocorner"]),

@@ -44,7 +44,9 @@ Every ngspice deck we write sets `num_threads=1` at the top of its control block
 
 The kit's models are binned by width and length, and off current jumps from one bin to the next. `make devices` sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt over W = 0.42 to 1.0 um and L = 0.15, 0.18, 0.2 and 0.25 um with their 5 nm neighbours, at all six corners, one ngspice run per corner. It writes off current per um, on current per um at 0.1 V and at vdd, and junction leakage per um2 and per um of drain edge, and fails when the committed doc/device_bins.md differs from the new table (`make device-doc` copies it in).
 
-A sleep device, one that is off while its cell sleeps (an nfet gated by SLEEP_B or a pfet gated by SLEEP), must sit at a sleep point. A device that is on asleep, such as rc_xor2f_1's clamp, is a logic point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every logic point the schematics draw. `make devices` fails when a drawn sleep device is not at one. Note that the least leaky logic point sets the bar for every cell, so a new logic device at a low-leakage point can take a footer off the list.
+A sleep device, one that is off while its cell sleeps (an nfet gated by SLEEP_B or a pfet gated by SLEEP), must sit at a sleep point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every low-Vt logic point of its polarity that the schematics draw. Footers (nfet_01v8) are judged against the nfet_01v8_lvt points and headers (pfet_01v8_hvt) against the pfet_01v8 points. A low-Vt device that is on asleep, such as rc_xor2f_1's clamp, is a logic point. Only low-Vt points set the bars. Any other nfet_01v8 or pfet_01v8_hvt, such as the always-on A0 inverter of rc_mux2fh_1, sets none and is held below the bar of its polarity in the same way. `make devices` fails when a drawn sleep device is not at a sleep point, when another high-Vt device is over its bar, and when a polarity with a sleep device or another high-Vt device has no low-Vt logic point. Note that the least leaky logic point of a polarity sets the bar for every cell, so a new low-Vt device at a low-leakage point can take sleep points of that polarity off the list.
+
+The table names the commit of the run that made it, and `make devices` leaves that line out when it compares a new run with the committed table.
 
 Each schematic's header states the smallest width of each device type with its length, for example
 
@@ -52,7 +54,7 @@ Each schematic's header states the smallest width of each device type with its l
 * smallest widths: nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.5 um at L 0.25 um
 ```
 
-and the width test holds every device to 0.42 um and L to at least 0.15 um, the start of every model bin. It also runs one ngspice operating point for each (type, W, L) that a schematic uses, because ngspice stops on a size that has no model.
+A type drawn at more than one L at its smallest width is named once for each L (rc_mux2fh_1 states nfet_01v8 0.42 um at L 0.15 um for its footer and at L 0.18 um for its A0 inverter). The width test holds every device to 0.42 um and L to at least 0.15 um, the start of every model bin. It also runs one ngspice operating point for each (type, W, L) that a schematic uses, because ngspice stops on a size that has no model.
 
 ## Characterisation
 
