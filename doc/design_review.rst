@@ -191,7 +191,7 @@ rc_invf_1 as first drawn signed off but did not leak less than the kit cell it r
      - The least leaky logic point sets the bar for every sleep point. A pfet_01v8 of 0.65/0.25 um leaks 0.743 pA per um at sf, below the 1.26 pA per um of nfet_01v8 at 0.50/0.18 um, the width neighbour of the 0.42/0.18 um footer, so with that pfet no footer of 0.42 um is a sleep point. Any later logic device at a low-leakage point moves the bar for every cell, and no pfet_01v8_hvt point is a sleep point at all while the ff bar stands at 0.103 pA per um.
      - medium
      - rc_invf_1's pfet fingers are 0.5/0.25 um (3.69 pA per um at sf), which sets the sf bar at 3.69 and leaves 0.42/0.18 um a sleep point. No header is possible yet. At ff the bar is 0.0754 pA per um (0.103 before C1), set by the lvt nfet, and every pfet_01v8_hvt point has itself or a neighbour above it (1.00/0.25 um leaks 0.0568 pA per um, but 1.00/0.245 um leaks 0.116). rc_mux2fh_1 cannot be drawn under the locked rule as it stands, which needs a decision of the plan, for example judging a header against the pfet logic points only.
-     - `make devices`, which judges every drawn sleep device against the logic points of every schematic. The header question stays open (plan:cell:rc_mux2fh_1).
+     - `make devices`, which now judges footers against the nfet_01v8_lvt points and headers against the pfet_01v8 points of every schematic (rows H1 and H2). That closes the header question: in the run of 4297cf3 the pfet_01v8_hvt points of 0.65 um and wider are sleep points, and the 18 footer points are the ones the first rule gave. Still open: within a polarity the least leaky low-Vt logic point sets the bar for every cell, so a later low-Vt device at a low-leakage point can take sleep points of that polarity off the list, and rc_mux2fh_1 is not finished (plan:cell:rc_mux2fh_1).
    * - D7
      - Magic's full rules ask for 0.415 um of diffusion between an lvt gate and a standard gate on the same strip (lvtn.3b), which the kit's KLayout deck does not check. The first redraw shared a 0.37 um vgndv region between the last footer finger and the lvt nfet.
      - medium
@@ -398,3 +398,38 @@ Making each cell cheaper to characterise, so that the whole library fits the CI 
      - medium
      - The one-point run keeps copies of the cell's and the kit cell's netlists, and a reader compares their subcircuits with its own. The cross-check compares the cells of the bench's netlist with the extracted ones. A run forgets its done mark before it copies anything.
      - FooterPointRead.RunOfAnotherFooterOrNoCopyFails and CrosscheckBench.RunOfOtherNetlistsOrNoneFails.
+
+MUX2 header
+-----------
+
+Drawing rc_mux2fh_1, the paper's first sneak path, needs a header beside the footer and an always-on high-Vt inverter on A0, and the first device rule allowed neither. The new rule had an independent review, which read the requirements, the plan and the change and worked a MUX2 drawn from the plan's text in one-thread ngspice decks at the six corners. Its decks are not kept, and its figures name it as the header review. Sweep figures are from `make device-doc` on commit 4297cf3, the run that the Device bins table names, and are off current per um as judged with the neighbours.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The first rule judged every sleep point against the logic points of both polarities, so the lvt nfet set the ff bar at 0.0754 pA per um. A bare pfet_01v8_hvt draws far more at its drain (4.29 pA per um at 0.42/0.18 um at tt and 9.02 at ff), nearly all of it from the body, so no header could pass and rc_mux2fh_1 could not be drawn. Judging channel current instead would have passed every pfet_01v8_hvt point, although in the Rule 1 state the header's body current is almost the whole sneak current (94 of 99 fA at tt with seven 0.42/0.18 um fingers in the header review).
+     - high
+     - Drain current stays the figure, and only the comparison changes. Footers are judged against the nfet_01v8_lvt points and headers against the pfet_01v8 points, with the neighbours 5 nm away in L and at the next width, at every corner. The pfet_01v8_hvt points of 0.65 um and wider are sleep points and the narrower ones are not. The MUX2's header is six fingers of 0.84/0.25 um.
+     - `make devices`. The header point judges at 0.388, 0.157, 0.675, 0.388, 0.389 and 0.388 pA per um at tt, ss, ff, sf, fs and sf_cold, against the pfet_01v8 bar of 3.94, 26.6, 6.33, 3.69, 7.43 and 3.68. DeviceBins.HeaderMustBeStrictlyBelowThePfetBar (just under, at and just over the bar), FooterIsJudgedAgainstTheLvtPointsOnly, WorstNeighbourJudgesHeadersAndHighVtDevices (each neighbour the worse in turn) and PolarityWithoutALowVtPointFails.
+   * - H2
+     - Every device that was not a sleep device counted as a logic point. The MUX2's A0 inverter is high-Vt and always on, and its nfet_01v8 of 0.42/0.18 um leaks 0.0110 pA per um at tt. It would have set the tt bar under the judged figure of every nfet_01v8 point (the least is 0.0274 at 1.00/0.18 um) and removed every footer the library draws.
+     - high
+     - Only nfet_01v8_lvt and pfet_01v8 points set the bars. Any other nfet_01v8 or pfet_01v8_hvt, always on like the A0 inverter, sets none and is held below the low-Vt bar of its polarity, judged with its neighbours like a sleep point, because the sneak-path checker counts it as high-Vt. A polarity with a sleep device or such a device but no low-Vt logic point fails the sweep.
+     - `make devices`. The A0 nfet (0.42/0.18 um) judges at 0.118, 1.46, 0.00989, 1.26, 0.0139 and 0.00946 pA per um against the nfet_01v8_lvt bar of 0.963, 7.59, 0.0754, 12.8, 0.0751 and 0.118. The A0 pfet (pfet_01v8_hvt 0.65/0.25 um) judges at 2.57, 1.07, 4.07, 2.57, 2.58 and 2.57 against the pfet_01v8 bar above, closest at sf and sf_cold. DeviceBins.HighVtDeviceSetsNoBar, HighVtDeviceOverItsBarFails (just under, at and just over each bar, and over it at the second corner only), EachPolarityHasItsOwnBar and DevicesTakeTheirRoleFromGateAndType.
+   * - H3
+     - The MUX2's leakage rows cannot tell a good header from none. With every pfet at 1.0/0.25 um (little body current), the copy without a header was 0.072 times mux2_1 at tt and 0.908 times at ss in the header review, inside the MUX2 leakage row and both sleep rows, so fault mux2_no_header_leakage would not be caught.
+     - medium
+     - Locked row mux2_header_cut. The sleep supply current in the Rule 1 states (A1 = 0, A0 = 1, both values of S) must be at most 0.25 times that of the same extracted netlist with its header shorted, at tt and ss. The header review gave 0.18 at tt with seven 0.42/0.18 um hvt fingers and under 0.02 with three of 1.0/0.25 um. A netlist with no header to short fails the bench.
+     - Bench mux2_leak and fault mux2_no_header_leakage. Neither is written yet (rung_clamp:spec:mux2_header_cut, plan:fault:mux2_no_header_leakage).
+   * - H4
+     - The sneak-path checker classifies devices by type, as the paper does. At ff and sf_cold the best header cuts the Rule 1 path only 5.9 and 7.8 times (tens of fA) in the header review, and a pfet_01v8 header of the same bin cuts it about as well, so counting a header as high-Vt is not sound there, although every header point passes the sweep at both corners.
+     - low
+     - The checker's result for header paths is claimed at tt, ss and fs only, and its report says so. Its result for footer paths is claimed at every corner.
+     - The sneak-path checker's report line. Not written yet (plan:tool:sneak_checker).
