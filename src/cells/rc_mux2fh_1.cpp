@@ -36,11 +36,14 @@ constexpr int footers = 7;
 constexpr Coord header_pitch = 585;
 constexpr int headers = 6;
 
-// The header strip stands 0.74 um tall and higher than the logic p strip, so
-// the SLEEP_B contact fits under it. The A0 pfet is 0.65 um.
-constexpr Coord header_y0 = 1600;
-constexpr Coord header_y1 = 2340;
-constexpr Coord a0_pfet_top = 2135;
+// The logic pfets are 0.65 um wide, where their gate-induced drain leakage is
+// a fifth of that at 0.5 um. The header strip stands 0.84 um tall and higher
+// than the logic p strip, so the SLEEP_B contact fits under it, and the A0
+// pfet is 0.84 um too.
+constexpr Coord logic_p_top = 2135;
+constexpr Coord header_y0 = 1545;
+constexpr Coord header_y1 = 2385;
+constexpr Coord a0_pfet_top = 2325;
 
 // gate column centres
 constexpr Coord select = 690;
@@ -70,20 +73,21 @@ constexpr Coord n_cut_y = 410;
 constexpr Coord n_mcon_y = 580;
 constexpr Coord p_cut_y = 1770;
 constexpr Coord p_mcon_y = 1940;
-constexpr Coord header_cut_y0 = 1790;
-constexpr Coord header_cut_y1 = 2130;
-constexpr Coord header_mcon_y = 1960;
+constexpr Coord header_cut_y0 = 1770;
+constexpr Coord header_cut_y1 = 2110;
+constexpr Coord header_mcon_y = 1940;
 constexpr Coord pad_cut_y = 1000;
+constexpr Coord sleep_b_cut_y = 980;
 
 // poly
 constexpr Coord n_poly_y0 = ndiff_y0 - endcap;
-constexpr Coord p_poly_y1 = pdiff_y1 + endcap;
+constexpr Coord p_poly_y1 = logic_p_top + endcap;
 constexpr Coord pad_y0 = 950;
 constexpr Coord pad_y1 = 1220;
 constexpr Coord footer_bar_y0 = 865;
 constexpr Coord footer_bar_y1 = 1015;
-constexpr Coord header_bar_y0 = 2415;
-constexpr Coord header_bar_y1 = 2565;
+constexpr Coord header_bar_y0 = 2460;
+constexpr Coord header_bar_y1 = 2610;
 
 // li1 over a channel pad, and the lane for n1 above the p strip
 constexpr Coord pad_li1_y0 = 920;
@@ -171,12 +175,12 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
 
   // diffusion
   cell.add(Layer::Diff, box(left_start, ndiff_y0, left_end, ndiff_y1));
-  cell.add(Layer::Diff, box(left_start, pdiff_y0, left_end, pdiff_y1));
+  cell.add(Layer::Diff, box(left_start, pdiff_y0, left_end, logic_p_top));
   cell.add(Layer::Diff, box(footer_start, ndiff_y0, a1_end, ndiff_y1));
   cell.add(Layer::Diff, box(header_start, header_y0, header_step, header_y1));
-  cell.add(Layer::Diff, box(header_centre(headers - 1) + p_gate / 2 + 75, pdiff_y0, a1_end, pdiff_y1));
+  cell.add(Layer::Diff, box(header_centre(headers - 1) + p_gate / 2 + 75, pdiff_y0, a1_end, logic_p_top));
   cell.add(Layer::Diff, box(gates_start, ndiff_y0, gates_end, ndiff_y1));
-  cell.add(Layer::Diff, box(gates_start, pdiff_y0, gates_end, pdiff_y1));
+  cell.add(Layer::Diff, box(gates_start, pdiff_y0, gates_end, logic_p_top));
   cell.add(Layer::Diff, box(a0_start, ndiff_y0, a0_end, ndiff_y1));
   cell.add(Layer::Diff, box(a0_start, pdiff_y0, a0_end, a0_pfet_top));
 
@@ -280,9 +284,10 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
   // track to the right
   const Coord sleep_b_x = footer_left(1) + footer_length + cut_to_gate + cut_size / 2;
   const Coord sleep_b_pin = row.track_x(8);
-  cell.add(Layer::Poly, box(sleep_b_x - 165, footer_bar_y0, sleep_b_x + 165, pad_y1), "SLEEP_B");
-  poly_contact(cell, sleep_b_x - cut_size / 2, pad_cut_y);
-  cell.add(Layer::Li1, box(sleep_b_x - cut_size / 2, pad_li1_y0, sleep_b_x + cut_size / 2, pin_y + 85), "SLEEP_B");
+  cell.add(Layer::Poly, box(sleep_b_x - 165, footer_bar_y0, sleep_b_x + 165, sleep_b_cut_y + cut_size + 50), "SLEEP_B");
+  poly_contact(cell, sleep_b_x - cut_size / 2, sleep_b_cut_y);
+  cell.add(Layer::Li1, box(sleep_b_x - cut_size / 2, sleep_b_cut_y - li1_over_cut, sleep_b_x + cut_size / 2, pin_y + 85),
+           "SLEEP_B");
   cell.add(Layer::Li1, box(sleep_b_x - cut_size / 2, pin_y - 85, sleep_b_pin + 85, pin_y + 85), "SLEEP_B");
   pin(cell, "SLEEP_B", Direction::Input, sleep_b_pin, pin_y);
   const Coord sleep_x = header_centre(0);
