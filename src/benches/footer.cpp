@@ -30,14 +30,6 @@ SpiceNetlist read_netlist(const std::string& path) {
   }
 }
 
-std::vector<std::string> read_lines(const std::string& path) {
-  std::ifstream input(path);
-  if (!input) throw FooterError(path + ": cannot read");
-  std::vector<std::string> lines;
-  for (std::string line; std::getline(input, line);) lines.push_back(line);
-  return lines;
-}
-
 }  // namespace
 
 std::string short_sleep_devices(const std::string& netlist_path, const std::string& cell, const std::string& renamed) {
@@ -52,40 +44,11 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
     replaced[device.line] = "R" + device.name + " " + device.nodes[0] + " " + device.nodes[2] + " 1m";
   }
   if (replaced.empty()) throw FooterError(netlist_path + ": " + cell + " has no sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP)");
-
-  const std::vector<std::string> lines = read_lines(netlist_path);
-  std::ostringstream out;
-  bool inside = false;
-  bool skipping = false;
-  for (std::size_t i = 0; i < lines.size(); ++i) {
-    const int number = static_cast<int>(i) + 1;
-    const std::string& line = lines[i];
-    if (number == subckt.line) {
-      inside = true;
-      std::istringstream words(line);
-      std::string card, name, rest;
-      words >> card >> name;
-      std::getline(words, rest);
-      out << card << " " << renamed << rest << "\n";
-      continue;
-    }
-    if (!inside) continue;
-
-    const bool continuation = !line.empty() && line[0] == '+';
-    if (continuation && skipping) continue;
-    skipping = false;
-    if (auto found = replaced.find(number); found != replaced.end()) {
-      out << found->second << "\n";
-      skipping = true;
-      continue;
-    }
-    if (lowercase(line).rfind(".ends", 0) == 0) {
-      out << ".ends " << renamed << "\n";
-      break;
-    }
-    out << line << "\n";
+  try {
+    return rewrite_subckt(netlist_path, subckt, renamed, replaced);
+  } catch (const SpiceError& error) {
+    throw FooterError(error.what());
   }
-  return out.str();
 }
 
 std::string PointEdge::measure() const {

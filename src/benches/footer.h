@@ -21,10 +21,10 @@ class FooterError : public std::runtime_error {
 };
 
 // The reference for a footer penalty: the subcircuit `cell` of a flat netlist
-// renamed to `renamed`, with every device whose gate is SLEEP_B or SLEEP
-// replaced by a 1 mOhm resistor from its drain to its source. Other lines are
-// kept as they are. Throws FooterError when the cell is missing or has no
-// sleep device.
+// renamed to `renamed`, with every sleep device (is_sleep_device: the footers
+// and the headers) replaced by a 1 mOhm resistor from its drain to its source.
+// Other lines are kept as they are. Throws FooterError when the cell is
+// missing or has no sleep device.
 std::string short_sleep_devices(const std::string& netlist_path, const std::string& cell, const std::string& renamed);
 
 // One edge of the one-point deck: a data input rising or falling with the

@@ -371,6 +371,42 @@ std::string subckt_text(const std::string& path, const std::string& name) {
   throw SpiceError(path, 0, inside ? "subcircuit " + name + " has no .ends" : "no subcircuit " + name);
 }
 
+std::string rewrite_subckt(const std::string& path, const SpiceSubckt& subckt, const std::string& renamed,
+                           const std::map<int, std::string>& replaced, const std::string& added) {
+  std::ifstream input(path);
+  if (!input) throw SpiceError(path, 0, "cannot read");
+  std::ostringstream out;
+  bool skipping = false;
+  int number = 0;
+  for (std::string line; std::getline(input, line);) {
+    ++number;
+    if (number < subckt.line) continue;
+    if (number == subckt.line) {
+      std::istringstream words(line);
+      std::string card, name, rest;
+      words >> card >> name;
+      std::getline(words, rest);
+      out << card << " " << renamed << rest << "\n" << added;
+      continue;
+    }
+
+    const bool continuation = !line.empty() && line[0] == '+';
+    if (continuation && skipping) continue;
+    skipping = false;
+    if (auto found = replaced.find(number); found != replaced.end()) {
+      out << found->second << "\n";
+      skipping = true;
+      continue;
+    }
+    if (lowercase(line).rfind(".ends", 0) == 0) {
+      out << ".ends " << renamed << "\n";
+      return out.str();
+    }
+    out << line << "\n";
+  }
+  throw SpiceError(path, subckt.line, "subcircuit " + subckt.name + " has no .ends");
+}
+
 void require_same_subckt(const std::string& path, const std::string& other, const std::string& name) {
   if (subckt_text(path, name) != subckt_text(other, name)) throw SpiceError(path, 0, name + " differs from " + other);
 }

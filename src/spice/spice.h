@@ -93,6 +93,14 @@ SpiceNetlist parse_spice(std::istream& input, const std::string& file);
 // with trailing blanks cut. Throws SpiceError when the file has none.
 std::string subckt_text(const std::string& path, const std::string& name);
 
+// The subcircuit of `subckt` as written in path, renamed to `renamed`. The
+// device whose first line has a number in `replaced` is written as the line
+// given there, without its continuation lines, and `added` follows the .subckt
+// line. Throws SpiceError when the file cannot be read or the subcircuit has
+// no .ends.
+std::string rewrite_subckt(const std::string& path, const SpiceSubckt& subckt, const std::string& renamed,
+                           const std::map<int, std::string>& replaced, const std::string& added = "");
+
 // Throws SpiceError naming path when its subcircuit name is not written as in
 // other, or when either file lacks it. A run that kept a copy of its netlist
 // is read back only after this.

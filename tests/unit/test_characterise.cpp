@@ -117,6 +117,31 @@ TEST(FooterShort, NamedEndsTakesTheNewName) {
   EXPECT_EQ(text.find(".ends gated\n"), std::string::npos) << text;
 }
 
+TEST(FooterShort, MuxLosesBothFooterAndHeader) {
+  const std::string netlist = std::string(RUNGCLAMP_SOURCE_DIR) + "/cells/rc_mux2fh_1/rc_mux2fh_1.spice";
+  const std::string text = short_sleep_devices(netlist, "rc_mux2fh_1", "rc_mux2fh_1_shorted");
+  for (int finger = 1; finger <= 6; ++finger) {
+    EXPECT_NE(text.find("\nRXMH" + std::to_string(finger) + " vpwrv VPWR 1m\n"), std::string::npos) << text;
+  }
+  for (int finger = 1; finger <= 8; ++finger) {
+    EXPECT_NE(text.find("\nRXMF" + std::to_string(finger) + " vgndv VGND 1m\n"), std::string::npos) << text;
+  }
+  // no device is gated by either sleep pin, which only the .subckt line names
+  const std::size_t body = text.find('\n');
+  EXPECT_EQ(text.find(" SLEEP ", body), std::string::npos) << text;
+  EXPECT_EQ(text.find(" SLEEP_B ", body), std::string::npos) << text;
+  // the always-on A0 inverter is high-Vt but gated by A0
+  EXPECT_NE(text.find("\nXMP3 n0 A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt"), std::string::npos) << text;
+  EXPECT_NE(text.find("\nXMN3 n0 A0 VGND VNB sky130_fd_pr__nfet_01v8 "), std::string::npos) << text;
+}
+
+TEST(FooterShort, HeaderWrittenSupplyFirst) {
+  const std::string text = short_sleep_devices(case_path("mux2_leak/reversed.spice"), "rc_mux2fh_1", "copy");
+  EXPECT_NE(text.find("\nRXH1 VPWR vpwrv 1m\nRXH2 vpwrv VPWR 1m\n"), std::string::npos) << text;
+  EXPECT_EQ(text.find("+ l=0.25"), std::string::npos) << text;
+  EXPECT_NE(text.find("\nRXF1 vgndv VGND 1m\n"), std::string::npos) << text;
+}
+
 TEST(FooterShort, CellWithoutSleepDeviceOrMissingFails) {
   EXPECT_THROW(short_sleep_devices(case_path("footer/ungated.spice"), "ungated", "x"), FooterError);
   EXPECT_THROW(short_sleep_devices(case_path("footer/gated.spice"), "nokit_cell", "x"), FooterError);
