@@ -2,7 +2,8 @@ Leakage of every input state asleep and awake, beside the nearest kit cell
 
 * Every state is its own instance with its own VPWR and VPB sources, and its
 * leakage is vdd x (current out of both). Outputs have no load, so a sleeping
-* output floats unless a clamp holds it. Inputs are tied to hi or 0.
+* output floats unless a clamp holds it. Inputs are tied to hi or 0, and a cell
+* with both SLEEP and SLEEP_B gets only the legal pairs.
 vhi hi 0 {vdd}
 vsupply vdd 0 {vdd}
 
@@ -67,6 +68,82 @@ vpwr_xor2_1_a1b0 vpwr_xor2_1_a1b0 0 {vdd}
 vpb_xor2_1_a1b0 vpb_xor2_1_a1b0 0 {vdd}
 vpwr_xor2_1_a1b1 vpwr_xor2_1_a1b1 0 {vdd}
 vpb_xor2_1_a1b1 vpb_xor2_1_a1b1 0 {vdd}
+
+* rc_mux2fh_1 (A0 A1 S SLEEP SLEEP_B VGND VNB VPB VPWR X), asleep with SLEEP high and SLEEP_B low
+xrc_mux2fh_1_sleep_a00a10s0 0  0  0  hi 0  0 0 vpb_rc_mux2fh_1_sleep_a00a10s0 vpwr_rc_mux2fh_1_sleep_a00a10s0 x_rc_mux2fh_1_sleep_a00a10s0 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a00a10s1 0  0  hi hi 0  0 0 vpb_rc_mux2fh_1_sleep_a00a10s1 vpwr_rc_mux2fh_1_sleep_a00a10s1 x_rc_mux2fh_1_sleep_a00a10s1 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a00a11s0 0  hi 0  hi 0  0 0 vpb_rc_mux2fh_1_sleep_a00a11s0 vpwr_rc_mux2fh_1_sleep_a00a11s0 x_rc_mux2fh_1_sleep_a00a11s0 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a00a11s1 0  hi hi hi 0  0 0 vpb_rc_mux2fh_1_sleep_a00a11s1 vpwr_rc_mux2fh_1_sleep_a00a11s1 x_rc_mux2fh_1_sleep_a00a11s1 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a01a10s0 hi 0  0  hi 0  0 0 vpb_rc_mux2fh_1_sleep_a01a10s0 vpwr_rc_mux2fh_1_sleep_a01a10s0 x_rc_mux2fh_1_sleep_a01a10s0 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a01a10s1 hi 0  hi hi 0  0 0 vpb_rc_mux2fh_1_sleep_a01a10s1 vpwr_rc_mux2fh_1_sleep_a01a10s1 x_rc_mux2fh_1_sleep_a01a10s1 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a01a11s0 hi hi 0  hi 0  0 0 vpb_rc_mux2fh_1_sleep_a01a11s0 vpwr_rc_mux2fh_1_sleep_a01a11s0 x_rc_mux2fh_1_sleep_a01a11s0 rc_mux2fh_1
+xrc_mux2fh_1_sleep_a01a11s1 hi hi hi hi 0  0 0 vpb_rc_mux2fh_1_sleep_a01a11s1 vpwr_rc_mux2fh_1_sleep_a01a11s1 x_rc_mux2fh_1_sleep_a01a11s1 rc_mux2fh_1
+xrc_mux2fh_1_awake_a00a10s0 0  0  0  0  hi 0 0 vpb_rc_mux2fh_1_awake_a00a10s0 vpwr_rc_mux2fh_1_awake_a00a10s0 x_rc_mux2fh_1_awake_a00a10s0 rc_mux2fh_1
+xrc_mux2fh_1_awake_a00a10s1 0  0  hi 0  hi 0 0 vpb_rc_mux2fh_1_awake_a00a10s1 vpwr_rc_mux2fh_1_awake_a00a10s1 x_rc_mux2fh_1_awake_a00a10s1 rc_mux2fh_1
+xrc_mux2fh_1_awake_a00a11s0 0  hi 0  0  hi 0 0 vpb_rc_mux2fh_1_awake_a00a11s0 vpwr_rc_mux2fh_1_awake_a00a11s0 x_rc_mux2fh_1_awake_a00a11s0 rc_mux2fh_1
+xrc_mux2fh_1_awake_a00a11s1 0  hi hi 0  hi 0 0 vpb_rc_mux2fh_1_awake_a00a11s1 vpwr_rc_mux2fh_1_awake_a00a11s1 x_rc_mux2fh_1_awake_a00a11s1 rc_mux2fh_1
+xrc_mux2fh_1_awake_a01a10s0 hi 0  0  0  hi 0 0 vpb_rc_mux2fh_1_awake_a01a10s0 vpwr_rc_mux2fh_1_awake_a01a10s0 x_rc_mux2fh_1_awake_a01a10s0 rc_mux2fh_1
+xrc_mux2fh_1_awake_a01a10s1 hi 0  hi 0  hi 0 0 vpb_rc_mux2fh_1_awake_a01a10s1 vpwr_rc_mux2fh_1_awake_a01a10s1 x_rc_mux2fh_1_awake_a01a10s1 rc_mux2fh_1
+xrc_mux2fh_1_awake_a01a11s0 hi hi 0  0  hi 0 0 vpb_rc_mux2fh_1_awake_a01a11s0 vpwr_rc_mux2fh_1_awake_a01a11s0 x_rc_mux2fh_1_awake_a01a11s0 rc_mux2fh_1
+xrc_mux2fh_1_awake_a01a11s1 hi hi hi 0  hi 0 0 vpb_rc_mux2fh_1_awake_a01a11s1 vpwr_rc_mux2fh_1_awake_a01a11s1 x_rc_mux2fh_1_awake_a01a11s1 rc_mux2fh_1
+vpwr_rc_mux2fh_1_sleep_a00a10s0 vpwr_rc_mux2fh_1_sleep_a00a10s0 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a00a10s0 vpb_rc_mux2fh_1_sleep_a00a10s0 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a00a10s1 vpwr_rc_mux2fh_1_sleep_a00a10s1 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a00a10s1 vpb_rc_mux2fh_1_sleep_a00a10s1 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a00a11s0 vpwr_rc_mux2fh_1_sleep_a00a11s0 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a00a11s0 vpb_rc_mux2fh_1_sleep_a00a11s0 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a00a11s1 vpwr_rc_mux2fh_1_sleep_a00a11s1 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a00a11s1 vpb_rc_mux2fh_1_sleep_a00a11s1 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a01a10s0 vpwr_rc_mux2fh_1_sleep_a01a10s0 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a01a10s0 vpb_rc_mux2fh_1_sleep_a01a10s0 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a01a10s1 vpwr_rc_mux2fh_1_sleep_a01a10s1 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a01a10s1 vpb_rc_mux2fh_1_sleep_a01a10s1 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a01a11s0 vpwr_rc_mux2fh_1_sleep_a01a11s0 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a01a11s0 vpb_rc_mux2fh_1_sleep_a01a11s0 0 {vdd}
+vpwr_rc_mux2fh_1_sleep_a01a11s1 vpwr_rc_mux2fh_1_sleep_a01a11s1 0 {vdd}
+vpb_rc_mux2fh_1_sleep_a01a11s1 vpb_rc_mux2fh_1_sleep_a01a11s1 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a00a10s0 vpwr_rc_mux2fh_1_awake_a00a10s0 0 {vdd}
+vpb_rc_mux2fh_1_awake_a00a10s0 vpb_rc_mux2fh_1_awake_a00a10s0 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a00a10s1 vpwr_rc_mux2fh_1_awake_a00a10s1 0 {vdd}
+vpb_rc_mux2fh_1_awake_a00a10s1 vpb_rc_mux2fh_1_awake_a00a10s1 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a00a11s0 vpwr_rc_mux2fh_1_awake_a00a11s0 0 {vdd}
+vpb_rc_mux2fh_1_awake_a00a11s0 vpb_rc_mux2fh_1_awake_a00a11s0 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a00a11s1 vpwr_rc_mux2fh_1_awake_a00a11s1 0 {vdd}
+vpb_rc_mux2fh_1_awake_a00a11s1 vpb_rc_mux2fh_1_awake_a00a11s1 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a01a10s0 vpwr_rc_mux2fh_1_awake_a01a10s0 0 {vdd}
+vpb_rc_mux2fh_1_awake_a01a10s0 vpb_rc_mux2fh_1_awake_a01a10s0 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a01a10s1 vpwr_rc_mux2fh_1_awake_a01a10s1 0 {vdd}
+vpb_rc_mux2fh_1_awake_a01a10s1 vpb_rc_mux2fh_1_awake_a01a10s1 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a01a11s0 vpwr_rc_mux2fh_1_awake_a01a11s0 0 {vdd}
+vpb_rc_mux2fh_1_awake_a01a11s0 vpb_rc_mux2fh_1_awake_a01a11s0 0 {vdd}
+vpwr_rc_mux2fh_1_awake_a01a11s1 vpwr_rc_mux2fh_1_awake_a01a11s1 0 {vdd}
+vpb_rc_mux2fh_1_awake_a01a11s1 vpb_rc_mux2fh_1_awake_a01a11s1 0 {vdd}
+
+* sky130_fd_sc_hd__mux2_1 (A0 A1 S VGND VNB VPB VPWR X)
+xmux2_1_a00a10s0 0  0  0  0 0 vpb_mux2_1_a00a10s0 vpwr_mux2_1_a00a10s0 x_mux2_1_a00a10s0 sky130_fd_sc_hd__mux2_1
+xmux2_1_a00a10s1 0  0  hi 0 0 vpb_mux2_1_a00a10s1 vpwr_mux2_1_a00a10s1 x_mux2_1_a00a10s1 sky130_fd_sc_hd__mux2_1
+xmux2_1_a00a11s0 0  hi 0  0 0 vpb_mux2_1_a00a11s0 vpwr_mux2_1_a00a11s0 x_mux2_1_a00a11s0 sky130_fd_sc_hd__mux2_1
+xmux2_1_a00a11s1 0  hi hi 0 0 vpb_mux2_1_a00a11s1 vpwr_mux2_1_a00a11s1 x_mux2_1_a00a11s1 sky130_fd_sc_hd__mux2_1
+xmux2_1_a01a10s0 hi 0  0  0 0 vpb_mux2_1_a01a10s0 vpwr_mux2_1_a01a10s0 x_mux2_1_a01a10s0 sky130_fd_sc_hd__mux2_1
+xmux2_1_a01a10s1 hi 0  hi 0 0 vpb_mux2_1_a01a10s1 vpwr_mux2_1_a01a10s1 x_mux2_1_a01a10s1 sky130_fd_sc_hd__mux2_1
+xmux2_1_a01a11s0 hi hi 0  0 0 vpb_mux2_1_a01a11s0 vpwr_mux2_1_a01a11s0 x_mux2_1_a01a11s0 sky130_fd_sc_hd__mux2_1
+xmux2_1_a01a11s1 hi hi hi 0 0 vpb_mux2_1_a01a11s1 vpwr_mux2_1_a01a11s1 x_mux2_1_a01a11s1 sky130_fd_sc_hd__mux2_1
+vpwr_mux2_1_a00a10s0 vpwr_mux2_1_a00a10s0 0 {vdd}
+vpb_mux2_1_a00a10s0 vpb_mux2_1_a00a10s0 0 {vdd}
+vpwr_mux2_1_a00a10s1 vpwr_mux2_1_a00a10s1 0 {vdd}
+vpb_mux2_1_a00a10s1 vpb_mux2_1_a00a10s1 0 {vdd}
+vpwr_mux2_1_a00a11s0 vpwr_mux2_1_a00a11s0 0 {vdd}
+vpb_mux2_1_a00a11s0 vpb_mux2_1_a00a11s0 0 {vdd}
+vpwr_mux2_1_a00a11s1 vpwr_mux2_1_a00a11s1 0 {vdd}
+vpb_mux2_1_a00a11s1 vpb_mux2_1_a00a11s1 0 {vdd}
+vpwr_mux2_1_a01a10s0 vpwr_mux2_1_a01a10s0 0 {vdd}
+vpb_mux2_1_a01a10s0 vpb_mux2_1_a01a10s0 0 {vdd}
+vpwr_mux2_1_a01a10s1 vpwr_mux2_1_a01a10s1 0 {vdd}
+vpb_mux2_1_a01a10s1 vpb_mux2_1_a01a10s1 0 {vdd}
+vpwr_mux2_1_a01a11s0 vpwr_mux2_1_a01a11s0 0 {vdd}
+vpb_mux2_1_a01a11s0 vpb_mux2_1_a01a11s0 0 {vdd}
+vpwr_mux2_1_a01a11s1 vpwr_mux2_1_a01a11s1 0 {vdd}
+vpb_mux2_1_a01a11s1 vpb_mux2_1_a01a11s1 0 {vdd}
 
 .control
 set num_threads=1
@@ -156,6 +233,81 @@ print v(x_rc_xor2f_1_sleep_a0b0) v(xrc_xor2f_1_sleep_a0b0.vgndv) v(xrc_xor2f_1_s
 print v(x_rc_xor2f_1_sleep_a0b1) v(xrc_xor2f_1_sleep_a0b1.vgndv) v(xrc_xor2f_1_sleep_a0b1.nor)
 print v(x_rc_xor2f_1_sleep_a1b0) v(xrc_xor2f_1_sleep_a1b0.vgndv) v(xrc_xor2f_1_sleep_a1b0.nor)
 print v(x_rc_xor2f_1_sleep_a1b1) v(xrc_xor2f_1_sleep_a1b1.vgndv) v(xrc_xor2f_1_sleep_a1b1.nor)
+print sleep_kit_ratio awake_kit_ratio active_sleep_ratio
+* rc_mux2fh_1 against mux2_1
+let rc_mux2fh_1_sleep_a00a10s0_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a00a10s0) + i(vpb_rc_mux2fh_1_sleep_a00a10s0))
+let rc_mux2fh_1_sleep_a00a10s1_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a00a10s1) + i(vpb_rc_mux2fh_1_sleep_a00a10s1))
+let rc_mux2fh_1_sleep_a00a11s0_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a00a11s0) + i(vpb_rc_mux2fh_1_sleep_a00a11s0))
+let rc_mux2fh_1_sleep_a00a11s1_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a00a11s1) + i(vpb_rc_mux2fh_1_sleep_a00a11s1))
+let rc_mux2fh_1_sleep_a01a10s0_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a01a10s0) + i(vpb_rc_mux2fh_1_sleep_a01a10s0))
+let rc_mux2fh_1_sleep_a01a10s1_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a01a10s1) + i(vpb_rc_mux2fh_1_sleep_a01a10s1))
+let rc_mux2fh_1_sleep_a01a11s0_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a01a11s0) + i(vpb_rc_mux2fh_1_sleep_a01a11s0))
+let rc_mux2fh_1_sleep_a01a11s1_pw = -pw*(i(vpwr_rc_mux2fh_1_sleep_a01a11s1) + i(vpb_rc_mux2fh_1_sleep_a01a11s1))
+let rc_mux2fh_1_awake_a00a10s0_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a00a10s0) + i(vpb_rc_mux2fh_1_awake_a00a10s0))
+let rc_mux2fh_1_awake_a00a10s1_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a00a10s1) + i(vpb_rc_mux2fh_1_awake_a00a10s1))
+let rc_mux2fh_1_awake_a00a11s0_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a00a11s0) + i(vpb_rc_mux2fh_1_awake_a00a11s0))
+let rc_mux2fh_1_awake_a00a11s1_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a00a11s1) + i(vpb_rc_mux2fh_1_awake_a00a11s1))
+let rc_mux2fh_1_awake_a01a10s0_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a01a10s0) + i(vpb_rc_mux2fh_1_awake_a01a10s0))
+let rc_mux2fh_1_awake_a01a10s1_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a01a10s1) + i(vpb_rc_mux2fh_1_awake_a01a10s1))
+let rc_mux2fh_1_awake_a01a11s0_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a01a11s0) + i(vpb_rc_mux2fh_1_awake_a01a11s0))
+let rc_mux2fh_1_awake_a01a11s1_pw = -pw*(i(vpwr_rc_mux2fh_1_awake_a01a11s1) + i(vpb_rc_mux2fh_1_awake_a01a11s1))
+let mux2_1_a00a10s0_pw = -pw*(i(vpwr_mux2_1_a00a10s0) + i(vpb_mux2_1_a00a10s0))
+let mux2_1_a00a10s1_pw = -pw*(i(vpwr_mux2_1_a00a10s1) + i(vpb_mux2_1_a00a10s1))
+let mux2_1_a00a11s0_pw = -pw*(i(vpwr_mux2_1_a00a11s0) + i(vpb_mux2_1_a00a11s0))
+let mux2_1_a00a11s1_pw = -pw*(i(vpwr_mux2_1_a00a11s1) + i(vpb_mux2_1_a00a11s1))
+let mux2_1_a01a10s0_pw = -pw*(i(vpwr_mux2_1_a01a10s0) + i(vpb_mux2_1_a01a10s0))
+let mux2_1_a01a10s1_pw = -pw*(i(vpwr_mux2_1_a01a10s1) + i(vpb_mux2_1_a01a10s1))
+let mux2_1_a01a11s0_pw = -pw*(i(vpwr_mux2_1_a01a11s0) + i(vpb_mux2_1_a01a11s0))
+let mux2_1_a01a11s1_pw = -pw*(i(vpwr_mux2_1_a01a11s1) + i(vpb_mux2_1_a01a11s1))
+
+let sleep = vector(8)
+let sleep[0] = rc_mux2fh_1_sleep_a00a10s0_pw
+let sleep[1] = rc_mux2fh_1_sleep_a00a10s1_pw
+let sleep[2] = rc_mux2fh_1_sleep_a00a11s0_pw
+let sleep[3] = rc_mux2fh_1_sleep_a00a11s1_pw
+let sleep[4] = rc_mux2fh_1_sleep_a01a10s0_pw
+let sleep[5] = rc_mux2fh_1_sleep_a01a10s1_pw
+let sleep[6] = rc_mux2fh_1_sleep_a01a11s0_pw
+let sleep[7] = rc_mux2fh_1_sleep_a01a11s1_pw
+let awake = vector(8)
+let awake[0] = rc_mux2fh_1_awake_a00a10s0_pw
+let awake[1] = rc_mux2fh_1_awake_a00a10s1_pw
+let awake[2] = rc_mux2fh_1_awake_a00a11s0_pw
+let awake[3] = rc_mux2fh_1_awake_a00a11s1_pw
+let awake[4] = rc_mux2fh_1_awake_a01a10s0_pw
+let awake[5] = rc_mux2fh_1_awake_a01a10s1_pw
+let awake[6] = rc_mux2fh_1_awake_a01a11s0_pw
+let awake[7] = rc_mux2fh_1_awake_a01a11s1_pw
+let kit = vector(8)
+let kit[0] = mux2_1_a00a10s0_pw
+let kit[1] = mux2_1_a00a10s1_pw
+let kit[2] = mux2_1_a00a11s0_pw
+let kit[3] = mux2_1_a00a11s1_pw
+let kit[4] = mux2_1_a01a10s0_pw
+let kit[5] = mux2_1_a01a10s1_pw
+let kit[6] = mux2_1_a01a11s0_pw
+let kit[7] = mux2_1_a01a11s1_pw
+
+let rc_mux2fh_1_sleep_worst_pw = vecmax(sleep)
+let rc_mux2fh_1_sleep_mean_pw = mean(sleep)
+let rc_mux2fh_1_awake_worst_pw = vecmax(awake)
+let rc_mux2fh_1_awake_mean_pw = mean(awake)
+let mux2_1_worst_pw = vecmax(kit)
+let sleep_kit_ratio = rc_mux2fh_1_sleep_worst_pw/mux2_1_worst_pw
+let awake_kit_ratio = rc_mux2fh_1_awake_worst_pw/mux2_1_worst_pw
+let active_sleep_ratio = rc_mux2fh_1_awake_mean_pw/rc_mux2fh_1_sleep_mean_pw
+
+print rc_mux2fh_1_sleep_a00a10s0_pw rc_mux2fh_1_sleep_a00a10s1_pw rc_mux2fh_1_sleep_a00a11s0_pw rc_mux2fh_1_sleep_a00a11s1_pw rc_mux2fh_1_sleep_a01a10s0_pw rc_mux2fh_1_sleep_a01a10s1_pw rc_mux2fh_1_sleep_a01a11s0_pw rc_mux2fh_1_sleep_a01a11s1_pw rc_mux2fh_1_sleep_worst_pw rc_mux2fh_1_sleep_mean_pw
+print rc_mux2fh_1_awake_a00a10s0_pw rc_mux2fh_1_awake_a00a10s1_pw rc_mux2fh_1_awake_a00a11s0_pw rc_mux2fh_1_awake_a00a11s1_pw rc_mux2fh_1_awake_a01a10s0_pw rc_mux2fh_1_awake_a01a10s1_pw rc_mux2fh_1_awake_a01a11s0_pw rc_mux2fh_1_awake_a01a11s1_pw rc_mux2fh_1_awake_worst_pw rc_mux2fh_1_awake_mean_pw
+print mux2_1_a00a10s0_pw mux2_1_a00a10s1_pw mux2_1_a00a11s0_pw mux2_1_a00a11s1_pw mux2_1_a01a10s0_pw mux2_1_a01a10s1_pw mux2_1_a01a11s0_pw mux2_1_a01a11s1_pw mux2_1_worst_pw
+print v(x_rc_mux2fh_1_sleep_a00a10s0) v(xrc_mux2fh_1_sleep_a00a10s0.vgndv) v(xrc_mux2fh_1_sleep_a00a10s0.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a00a10s1) v(xrc_mux2fh_1_sleep_a00a10s1.vgndv) v(xrc_mux2fh_1_sleep_a00a10s1.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a00a11s0) v(xrc_mux2fh_1_sleep_a00a11s0.vgndv) v(xrc_mux2fh_1_sleep_a00a11s0.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a00a11s1) v(xrc_mux2fh_1_sleep_a00a11s1.vgndv) v(xrc_mux2fh_1_sleep_a00a11s1.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a01a10s0) v(xrc_mux2fh_1_sleep_a01a10s0.vgndv) v(xrc_mux2fh_1_sleep_a01a10s0.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a01a10s1) v(xrc_mux2fh_1_sleep_a01a10s1.vgndv) v(xrc_mux2fh_1_sleep_a01a10s1.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a01a11s0) v(xrc_mux2fh_1_sleep_a01a11s0.vgndv) v(xrc_mux2fh_1_sleep_a01a11s0.vpwrv)
+print v(x_rc_mux2fh_1_sleep_a01a11s1) v(xrc_mux2fh_1_sleep_a01a11s1.vgndv) v(xrc_mux2fh_1_sleep_a01a11s1.vpwrv)
 print sleep_kit_ratio awake_kit_ratio active_sleep_ratio
 .endc
 .end

@@ -108,6 +108,44 @@ TEST(LeakageBench, EveryCellWithASleepDeviceHasEveryState) {
   EXPECT_GT(gated, 0);
 }
 
+// A cell with both SLEEP and SLEEP_B takes only legal pairs: SLEEP high and
+// SLEEP_B low asleep, the other way round awake
+TEST(LeakageBench, BothSleepPinsAreAlwaysALegalPair) {
+  namespace fs = std::filesystem;
+  const std::string deck = text_of(source("benches/leakage.sp"));
+  int checked = 0;
+  for (const auto& folder : fs::directory_iterator(source("cells"))) {
+    for (const auto& file : fs::directory_iterator(folder.path())) {
+      if (file.path().extension() != ".spice") continue;
+      for (const auto& cell : read_spice(file.path().string()).subckts) {
+        std::size_t sleep = cell.ports.size(), sleep_b = cell.ports.size();
+        for (std::size_t i = 0; i < cell.ports.size(); ++i) {
+          if (lower(cell.ports[i]) == "sleep") sleep = i;
+          if (lower(cell.ports[i]) == "sleep_b") sleep_b = i;
+        }
+        if (sleep == cell.ports.size() || sleep_b == cell.ports.size()) continue;
+
+        const std::string name = lower(cell.name);
+        std::istringstream lines(deck);
+        for (std::string line; std::getline(lines, line);) {
+          std::istringstream words(line);
+          std::string instance;
+          words >> instance;
+          const bool asleep = instance.rfind("x" + name + "_sleep_", 0) == 0;
+          if (!asleep && instance.rfind("x" + name + "_awake_", 0) != 0) continue;
+          std::vector<std::string> nodes;
+          for (std::string word; words >> word;) nodes.push_back(word);
+          ASSERT_EQ(nodes.size(), cell.ports.size() + 1) << line;
+          EXPECT_EQ(nodes[sleep], asleep ? "hi" : "0") << line;
+          EXPECT_EQ(nodes[sleep_b], asleep ? "0" : "hi") << line;
+          ++checked;
+        }
+      }
+    }
+  }
+  EXPECT_GT(checked, 0);
+}
+
 TEST(LeakageBench, ACellMissingAStateIsFound) {
   const SpiceNetlist netlist = read_spice(source("tests/cases/footer/two_inputs.spice"));
   const SpiceSubckt& cell = netlist.subckts.front();
