@@ -5,7 +5,9 @@ FOOTED   := rc_invf_1 rc_xor2f_1
 # nearest kit cell of each gated cell
 KIT_rc_invf_1 := sky130_fd_sc_hd__inv_1
 KIT_rc_xor2f_1 := sky130_fd_sc_hd__xor2_1
-KIT_CELLS := $(foreach cell,$(FOOTED),$(KIT_$(cell)))
+KIT_rc_mux2fh_1 := sky130_fd_sc_hd__mux2_1
+# bench mux2_leak reads mux2_1 before rc_mux2fh_1 is drawn
+KIT_CELLS := $(sort $(foreach cell,$(FOOTED),$(KIT_$(cell))) $(KIT_rc_mux2fh_1))
 # corners with Liberty; the limits file holds their process, vdd and temperature
 LIB_CORNERS := tt ss ff
 BUILD    := build
@@ -19,7 +21,7 @@ DEVICE_DOC := $(BUILD)/devices/device_bins.md
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
-	footer-point footer-check parity-chain crosscheck second-check step-check step-doc signoff clean
+	footer-point footer-check parity-chain crosscheck mux2-crosscheck second-check step-check step-doc signoff clean
 
 all: characterise
 
@@ -111,6 +113,17 @@ crosscheck: extract
 	$(call CROSSCHECK,ss) --state kit_a0 --out $(BUILD)/crosscheck/ss_kit
 	$(call CROSSCHECK,tt) --state awake_a1 --out $(BUILD)/crosscheck/tt
 
+# Bench mux2_leak of the last signoff run in the Rule 1 state A0 1, A1 0, S 0
+# at tt, against a second simulation of every device across the supply cut at
+# the bench's node voltages: the cell with its header, the header's channel
+# and body currents, the cell with its header shorted, and mux2_1 in its worst
+# state. It fails on a run of other netlists and on printed figures that
+# disagree with the run.
+mux2-crosscheck: extract
+	$(TOOL) mux2-crosscheck --run $(SIGNOFF_RUNS)/mux2_leak/tt --netlist $(BUILD)/extracted/rc_mux2fh_1.spice \
+	  --kit-netlist $(BUILD)/extracted/$(KIT_rc_mux2fh_1).spice --limits $(LIMITS) --corner tt --state a01a10s0 \
+	  --out $(BUILD)/mux2_crosscheck/tt
+
 # The disable arcs, enable and disable energies and off capacitance of rc_invf_1
 # at 53 ps and 7.1 fF, against a second deck of our own
 second-check: extract
@@ -125,9 +138,9 @@ signoff: characterise
 	@sed -e '/^$$/d' -e 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-# Each step prints its wall and CPU time. footer-check and crosscheck read the
-# bench runs that signoff leaves, so they come after it.
-CHECKS := test devices footer-point parity-chain second-check signoff footer-check crosscheck
+# Each step prints its wall and CPU time. footer-check and the crosschecks read
+# the bench runs that signoff leaves, so they come after it.
+CHECKS := test devices footer-point parity-chain second-check signoff footer-check crosscheck mux2-crosscheck
 
 check: characterise
 	@for target in $(CHECKS); do scripts/lap $$target $(MAKE) --no-print-directory $$target || exit 1; done

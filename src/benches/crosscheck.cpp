@@ -12,6 +12,22 @@
 
 namespace rungclamp {
 
+double analysis_temperature(const std::string& text, const std::string& source) {
+  static const std::regex line(R"(Doing analysis at TEMP\s*=\s*(\S+))");
+  std::vector<double> found;
+  for (auto match = std::sregex_iterator(text.begin(), text.end(), line); match != std::sregex_iterator(); ++match) {
+    const std::string value = (*match)[1];
+    char* end = nullptr;
+    const double temp = std::strtod(value.c_str(), &end);
+    if (end == value.c_str() || *end != '\0') throw CrosscheckError(source + ": temperature is not a number: " + value);
+    found.push_back(temp);
+  }
+  if (found.size() != 1) {
+    throw CrosscheckError(source + ": " + std::to_string(found.size()) + " analysis temperatures, expected one");
+  }
+  return found.front();
+}
+
 namespace {
 
 bool starts_with(const std::string& text, const std::string& prefix) {
@@ -98,21 +114,6 @@ std::string control(const std::vector<SecondElement>& elements, const std::vecto
   return text + ".endc\n.end\n";
 }
 
-double bench_temperature(const std::string& text, const std::string& source) {
-  static const std::regex line(R"(Doing analysis at TEMP\s*=\s*(\S+))");
-  std::vector<double> found;
-  for (auto match = std::sregex_iterator(text.begin(), text.end(), line); match != std::sregex_iterator(); ++match) {
-    const std::string value = (*match)[1];
-    char* end = nullptr;
-    const double temp = std::strtod(value.c_str(), &end);
-    if (end == value.c_str() || *end != '\0') throw CrosscheckError(source + ": temperature is not a number: " + value);
-    found.push_back(temp);
-  }
-  if (found.size() != 1) {
-    throw CrosscheckError(source + ": " + std::to_string(found.size()) + " analysis temperatures, expected one");
-  }
-  return found.front();
-}
 
 // States printed as <prefix><state>_pw, other than worst and mean, by state
 std::map<std::string, double> printed_states(const NgspiceOutput& output, const std::string& prefix) {
@@ -281,7 +282,7 @@ BenchState bench_state_from_text(const std::string& text, const std::string& sou
   }
 
   const NgspiceOutput output = parse_ngspice_output(text, source);
-  result.temp = bench_temperature(text, source);
+  result.temp = analysis_temperature(text, source);
   result.vdd = output.single("v(vdd)");
   result.leakage_pw = output.single(instance + "_pw");
   if (result.mode == BenchMode::sleep) {

@@ -49,6 +49,10 @@ BenchState read_bench_state(const std::string& log_path, const std::string& cell
 BenchState bench_state_from_text(const std::string& text, const std::string& source, const std::string& cell,
                                  const std::string& kit_cell, const std::string& state);
 
+// The one temperature an ngspice log says its analysis ran at. None, two or
+// a garbled one throw.
+double analysis_temperature(const std::string& text, const std::string& source);
+
 // The worst and mean lines of a cell's sleep or awake states against the
 // states printed beside them. Throws when a line is missing or disagrees.
 void check_bench_summary(const NgspiceOutput& output, const std::string& cell, const std::string& mode);

@@ -19,6 +19,8 @@
 #include "characterise/corners.h"
 #include "benches/crosscheck.h"
 #include "benches/footer.h"
+#include "benches/mux2_crosscheck.h"
+#include "benches/mux2_leak.h"
 #include "characterise/jobs.h"
 #include "characterise/liberty.h"
 #include "benches/parity_chain.h"
@@ -54,6 +56,9 @@ const char* usage =
     "       rungclamp footer-delay CELL... [--out DIR] [--netlist FILE --corner NAME] [--limits FILE]\n"
     "                          [--characterised DIR] [--shorted-from DIR]\n"
     "                          [--check-point I,J [--kit CELL --kit-netlist FILE] [--point-from DIR]]\n"
+    "       rungclamp mux2-leak [--netlist FILE --corner NAME --out DIR] [--kit-netlist FILE] [--limits FILE]\n"
+    "       rungclamp mux2-crosscheck --run DIR --netlist SPICE --kit-netlist SPICE --limits TOML --corner NAME\n"
+    "                                 --state a01a10s0|a01a10s1 --out DIR [--bench-log LOG]\n"
     "       rungclamp second-check CELL --netlist FILE --corner NAME... --out DIR [--limits FILE] [--jobs N]\n"
     "       rungclamp step-check CELL... --corner NAME... --out DIR [--characterised DIR] [--extracted DIR]\n"
     "                            [--limits FILE] [--jobs N]\n"
@@ -217,6 +222,22 @@ int crosscheck(const std::vector<std::string>& args, std::ostream& out) {
   settings.state = options.required("state");
   settings.out = options.required("out");
   return run_crosscheck(settings, out) ? 0 : 1;
+}
+
+int mux2_crosscheck(const std::vector<std::string>& args, std::ostream& out) {
+  const RunOptions options = parse_run(
+      args, {"run", "bench-log", "netlist", "kit-netlist", "limits", "corner", "state", "out"});
+  if (!options.plain.empty()) throw UsageError("mux2-crosscheck takes no plain arguments");
+  Mux2CrosscheckOptions settings;
+  settings.run = options.required("run");
+  settings.bench_log = options.optional("bench-log", "");
+  settings.netlist = options.required("netlist");
+  settings.kit_netlist = options.required("kit-netlist");
+  settings.limits = options.required("limits");
+  settings.corner = options.required("corner");
+  settings.state = options.required("state");
+  settings.out = options.required("out");
+  return run_mux2_crosscheck(settings, out) ? 0 : 1;
 }
 
 double positive(const RunOptions& options, const std::string& name, double fallback) {
@@ -791,6 +812,52 @@ int widths(const std::vector<std::string>& args, std::ostream& out, std::ostream
 
 }  // namespace
 
+// Bench mux2_leak. Under signoff (no --netlist) the corner, netlist, header
+// and folder come from its SIGNOFF_ variables and the rows are left to
+// signoff. Given --netlist, the rows are judged here.
+int mux2_leak(const std::vector<std::string>& args, std::ostream& out) {
+  namespace fs = std::filesystem;
+  const RunOptions options = parse_run(args, {"netlist", "corner", "out", "kit-netlist", "limits"});
+  if (!options.plain.empty()) throw UsageError("mux2-leak takes no plain arguments");
+  const bool direct = options.values.count("netlist") != 0;
+  if (direct != (options.values.count("corner") != 0) || direct != (options.values.count("out") != 0)) {
+    throw UsageError("--netlist, --corner and --out go together");
+  }
+  const std::string limits = options.optional("limits", "signoff/rung_clamp.limits.toml");
+  const std::string corner_name = direct ? options.required("corner") : environment("SIGNOFF_CORNER");
+  const Corner corner = find_corner(read_corners(limits), corner_name);
+
+  Mux2Run run;
+  run.kit_netlist = options.optional("kit-netlist", std::string("build/extracted/") + mux2_kit + ".spice");
+  run.corner = corner.name;
+  run.vdd = corner.vdd;
+  if (direct) {
+    run.netlist = options.required("netlist");
+    run.header = corner_header(corner);
+    run.folder = fs::path(options.required("out")) / corner.name / mux2_cell;
+  } else {
+    if (environment("SIGNOFF_PROCESS") != corner.process || std::stod(environment("SIGNOFF_VDD")) != corner.vdd ||
+        std::stod(environment("SIGNOFF_TEMP")) != corner.temp) {
+      throw std::runtime_error("signoff's corner " + corner.name + " is not the limits file's");
+    }
+    run.netlist = environment("SIGNOFF_NETLIST");
+    run.header = ".include " + environment("SIGNOFF_HEADER") + "\n";
+    run.folder = fs::path(environment("SIGNOFF_DIR")) / mux2_cell;
+  }
+  const SpecRow kit_row = read_spec_row(limits, "mux2_sleep_leakage");
+  const SpecRow cut_row = read_spec_row(limits, "mux2_header_cut");
+
+  double cpu_s = 0;
+  const Mux2Leakage leakage = run_mux2_leak(run, &cpu_s);
+  out << "mux2_leak " << corner.name << ": " << mux2_cell << " from " << run.netlist << ", " << mux2_kit << " from "
+      << run.kit_netlist << ", run in " << run.folder.string() << ", " << std::lround(cpu_s)
+      << " s of ngspice CPU\n";
+  report_mux2_leakage(out, corner.name, leakage);
+  const std::vector<std::string> findings = mux2_findings(leakage, kit_row, cut_row, corner.name);
+  for (const std::string& finding : findings) out << mux2_cell << " " << corner.name << ": " << finding << "\n";
+  return direct && !findings.empty() ? 1 : 0;
+}
+
 int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out,
             std::ostream& err) {
   if (args.empty()) {
@@ -814,6 +881,8 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "footer-delay") return footer_delay(args, cells, out);
     if (command == "footer-point") return footer_point(args, cells, out);
     if (command == "crosscheck") return crosscheck(args, out);
+    if (command == "mux2-leak") return mux2_leak(args, out);
+    if (command == "mux2-crosscheck") return mux2_crosscheck(args, out);
     if (command == "second-check") return second_check(args, cells, out);
     if (command == "step-check") return step_check(args, cells, out, err);
     if (command == "parity-chain") return parity_chain(args, cells, out);
