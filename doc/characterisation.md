@@ -77,7 +77,53 @@ Bench footer_delay compares each footed cell's awake data arcs with the same ext
 
 `make footer-point` puts the footed cell, its shorted copy and the nearest kit cell in one deck at entry (3, 4), 53 ps and 7.1 fF. The edges are the awake toggles of the cell's logic with the sleep pin high, a rise and then a fall of one data input for each value of the other inputs that lets the output move. rc_xor2f_1 therefore runs eight edges in four pairs. Each pair is a transient of its own that starts from the operating point of its held inputs, as a load run of the grid does, because a node that floats in one state (the stack node between X and the virtual ground) would otherwise carry charge from the pair before and move an edge's energy by 10%. Each edge is timed from its own start, the output slew from 20% to 80% in the sense the logic gives, and the energy as in the characteriser, less C V^2 of the load where the output rises. A cell that the tool does not register is taken as one inverting data input.
 
+rc_mux2fh_1 has a footer and a header, and both become resistors in its reference, so the penalty prices the two together. Its A0 inverter is high-Vt but gated by A0, not by SLEEP, so it stays as it is.
+
 `make footer-check` reads both grids at tt, the footed one from the characteriser and the shorted one from the bench's run in the last `signoff run`, and compares entry (3, 4) with the one-point deck that `make footer-point` ran at tt. For every edge, matched to the grid by pin, held inputs and sense, the delays must agree within 2%, the footed energy within 10% or 0.2 fJ and the footed output slew within 10% or 3 ps.
+
+## MUX2 sleep current
+
+rc_mux2fh_1 carries the paper's first sneak path ("A Leakage Reduction Methodology for Distributed MTCMOS", Section IV and Rule 1). With A1 = 0 and A0 = 1, the A1 inverter pulls n1 up and the always-on A0 inverter pulls n0 down, and one of the low-Vt transmission gates onto m is off between them. The header is what keeps that gate from seeing the full supply asleep. Bench mux2_leak (`rungclamp mux2-leak`, a command bench of signoff) measures how well it does, at tt and ss.
+
+We call the sleep supply current the current that the cell draws from VPWR and VPB together, its rail and its n-well tie. SLEEP is high and SLEEP_B low, VGND and VNB are at 0 V, and A0, A1 and S are each held at a rail by a source. The source on A0 stands for the always-on driver that the datasheet asks for. The same current returns through VGND and VNB, less what the inputs carry, which is nothing in these models. Bench leakage sums the same two pins and multiplies by vdd. Every instance has its own VPWR and VPB sources, and all of them sit in one operating point.
+
+| instance | netlist | states |
+|---|---|---|
+| xsleep_STATE | rc_mux2fh_1 as signoff gives it | all eight |
+| xkit_STATE | sky130_fd_sc_hd__mux2_1 from build/extracted (`signoff extract`) | all eight |
+| xshorted_STATE | rc_mux2fh_1 with its header shorted | Rule 1 (A0 1, A1 0, S 0 and S 1) |
+| xprobed_STATE | rc_mux2fh_1 with its header probed | Rule 1 |
+
+States are named as in bench leakage, so a01a10s1 is A0 = 1, A1 = 0, S = 1. The bench prints every state of both cells, and these figures for signoff:
+
+| figure | meaning | row |
+|---|---|---|
+| leakage_kit_ratio | worst state of rc_mux2fh_1 over the worst state of mux2_1 | mux2_sleep_leakage, at most 2 |
+| header_cut_ratio | the larger of the two Rule 1 states' currents, each over the same state of the shorted copy | mux2_header_cut, at most 0.25 |
+| sleep_worst_pa, kit_worst_pa | the two worst currents in pA | none |
+
+A header is every pfet gated by SLEEP, and each must lie from VPWR to one virtual supply with its body on VPB. In the shorted copy the header fingers are taken out and one 0 V source ties the virtual supply to VPWR. We do not short them with 1 mOhm resistors, as footer_delay does, because a resistor that small carries a femtoamp as a femtovolt, which is below the rounding of a node at 1.8 V. It moved the shorted Rule 1 current of the schematic at tt from 3.16 pA to 4.28 pA. A netlist with no header, or with a pfet gated by SLEEP anywhere else, fails the bench. The shorted copy with S = 1 draws about 10 uA at tt, because the footer is off, the select node follows the floating virtual ground to mid-rail and turns on a transmission gate. That state needs more than 500 Newton iterations to settle, so the deck sets itl1 = 2000.
+
+The probed copy feeds the headers' VPWR terminals through the 0 V source vheader_channel and their bodies through vheader_body, so the bench prints the header's channel current and body current beside the cell's supply current in each Rule 1 state, and what the rest of the cell draws. The probed copy must draw the cell's current within 1%. A missing or garbled netlist, a failed ngspice run (a warning that gmin or source stepping failed counts), a figure missing, printed twice or not a number, and a sleep, kit or shorted current that is not above 0 all fail the bench. Given `--netlist` and `--corner`, the command also judges both rows and exits 1 on a miss. Under signoff it leaves them to signoff.
+
+`make mux2-crosscheck` checks the bench's run at tt in the state A0 1, A1 0, S 0 against a second simulation. From the node voltages that the bench printed, it finds the supply side of each instance: VPWR and VPB, and every node that an on device (more than vdd / 2 of overdrive) or a short joins to them. Every device with a terminal on each side is placed alone, each terminal on its own source at the bench's voltage, and the currents into its supply-side terminals are added up. Each device whose channel crosses the cut must be off by a margin (under vdd / 4 of overdrive), so the sum does not hang on the last digits of a voltage. The cell with its header, the header's channel and body currents, the shorted copy and mux2_1 in its worst state must each agree with the bench within 5%. The check also holds the run's copies to the extracted netlists, the printed figures to the run's states, the temperature to the corner's and the shorted copy's virtual supply to VPWR. The first version of the bench, with resistors for the short, failed this check by a third at tt.
+
+### Results on the schematic
+
+rc_mux2fh_1 is not drawn yet, so these figures come from its schematic. They are from `signoff sim --schematic` of bench mux2_leak at tt and ss, on a configuration that adds rc_mux2fh_1 to the project's as a cell, with mux2_1 extracted by `signoff extract`, at commit bb95c34. `rungclamp mux2-crosscheck`, as `make mux2-crosscheck` calls it but with signoff's copy of the schematic as the netlist, passed on both runs in the state A0 1, A1 0, S 0.
+
+| figure | tt | ss |
+|---|---|---|
+| rc_mux2fh_1 worst asleep | 4.80 pA (A0 1, A1 0, S 1) | 2.45 pA (A0 1, A1 1, S 1) |
+| mux2_1 worst | 6.87 pA (A0 1, A1 1, S 1) | 9.44 pA (A0 0, A1 1, S 1) |
+| leakage_kit_ratio | 0.698 | 0.259 |
+| A0 1, A1 0, S 0: with the header, shorted | 0.814 pA, 3.16 pA | 0.591 pA, 17.0 pA |
+| A0 1, A1 0, S 1: with the header, shorted | 4.80 pA, 10.5 uA | 2.09 pA, 30.7 uA |
+| header_cut_ratio | 0.258 (S 0), over the row | 0.035 (S 0) |
+| header channel and body, S 0 | 0.0003 pA, 0.110 pA | 0.118 pA, 0.123 pA |
+| virtual supply, S 0 | 0.329 V | 0.154 V |
+
+With the header in place, little of the sleep current passes it. At tt in the state A0 1, A1 0, S 0 the header gives 0.110 pA, almost all from its body, and the rest of the cell draws 0.70 pA, most of it the body current of the A0 inverter's pfet (0.59 pA), which no header can cut. So the header-cut row at tt is bound by the always-on inverter, and the schematic misses it by 3%. The kit cell in these runs is extracted, with its diffusion, while the schematic has none, so the comparison with mux2_1 is only a guide until the cell is drawn. Bench leakage, run the same way, has both cells as schematics and gives rc_mux2fh_1 asleep 0.69 times mux2_1 at tt, over the 0.5 of row sleep_leakage, and 0.51 times at ss.
 
 ## Parity chain
 
