@@ -196,6 +196,27 @@ State without(const State& state, const std::string& pin) {
   return side;
 }
 
+// The state after an edge of pin, with its partner (if any) moving the other way
+State flipped(const State& state, const std::string& pin, const std::string& partner) {
+  State after = state;
+  after[pin] = !after.at(pin);
+  if (!partner.empty()) after[partner] = !after.at(partner);
+  return after;
+}
+
+// The full state before a toggle: its side, the pin and the partner
+State before_toggle(const Toggle& toggle) {
+  State state = toggle.side;
+  state[toggle.pin] = !toggle.pin_rises;
+  if (!toggle.partner.empty()) state[toggle.partner] = toggle.pin_rises;
+  return state;
+}
+
+// The rail an enable drives the output to, or a disable releases it from
+Level driven_rail(const Toggle& toggle) {
+  return toggle.type() == ArcType::three_state_disable ? toggle.from : toggle.to;
+}
+
 // Literals in input order, "!" for low, joined by "&"
 std::string conjunction_text(const std::vector<std::string>& inputs, const State& literals) {
   std::string text;
@@ -233,7 +254,7 @@ class Grouper {
 
     // Sleep pin missing: one part per sleep level
     const std::string& sleep = logic_.switch_pin;
-    if (!sleep.empty() && sleep != key.pin && !common.count(sleep)) {
+    if (!sleep.empty() && sleep != key.pin && sleep != logic_.partner(key.pin) && !common.count(sleep)) {
       std::vector<bool> levels;
       for (const auto& side : sides) {
         const bool level = side.at(sleep);
@@ -283,18 +304,17 @@ class Grouper {
     return group;
   }
 
-  // Side states in which the pin may go both ways
+  // Side states in which the pin, with its partner, may go both ways
   const std::vector<State>& legal_sides(const std::string& pin) {
     auto found = legal_sides_.find(pin);
     if (found != legal_sides_.end()) return found->second;
 
+    const std::string partner = logic_.partner(pin);
     std::set<State> legal(states_.begin(), states_.end());
     std::vector<State> sides;
     for (const auto& state : states_) {
       if (state.at(pin)) continue;
-      State high = state;
-      high[pin] = true;
-      if (legal.count(high)) sides.push_back(without(state, pin));
+      if (legal.count(flipped(state, pin, partner))) sides.push_back(without(without(state, pin), partner));
     }
     return legal_sides_[pin] = sides;
   }
@@ -353,6 +373,50 @@ std::vector<State> CellLogic::states() const {
   return result;
 }
 
+std::string CellLogic::partner(const std::string& pin) const {
+  if (legal.empty()) return "";
+  index_of(inputs, pin, name + ": input");
+  const std::vector<State> all = states();
+  std::vector<std::string> tied;
+  for (const auto& other : inputs) {
+    if (other == pin) continue;
+    if (std::all_of(all.begin(), all.end(), [&](const State& state) { return state.at(pin) != state.at(other); })) {
+      tied.push_back(other);
+    }
+  }
+  if (tied.size() > 1) {
+    throw LogicError(name + ": legal \"" + legal.text() + "\" ties " + pin + " to both " + tied[0] + " and " +
+                     tied[1]);
+  }
+  return tied.empty() ? "" : tied.front();
+}
+
+bool CellLogic::leads(const std::string& pin) const {
+  const std::string other = partner(pin);
+  if (other.empty()) return true;
+  if (pin == switch_pin || other == switch_pin) return pin == switch_pin;
+  return index_of(inputs, pin, name + ": input") < index_of(inputs, other, name + ": input");
+}
+
+void check_sleep_rails(const CellLogic& logic) {
+  auto pair = [&](const std::string& pin, const std::string& net, const std::string& device,
+                  const std::string& rail) {
+    if (pin.empty() != net.empty()) {
+      throw LogicError(logic.name + ": a " + device + " needs both its sleep pin and its " + rail + ", and " +
+                       (pin.empty() ? "the sleep pin" : rail) + " is missing");
+    }
+    if (!pin.empty()) index_of(logic.inputs, pin, logic.name + ": " + device + " pin");
+  };
+  pair(logic.switch_pin, logic.virtual_ground, "footer", "virtual ground");
+  pair(logic.header_pin, logic.virtual_power, "header", "virtual power");
+  if (!logic.switch_pin.empty() && logic.switch_pin == logic.header_pin) {
+    throw LogicError(logic.name + ": " + logic.switch_pin + " cannot drive both the footer and the header");
+  }
+  if (!logic.virtual_ground.empty() && logic.virtual_ground == logic.virtual_power) {
+    throw LogicError(logic.name + ": " + logic.virtual_ground + " cannot be both virtual rails");
+  }
+}
+
 ArcType Toggle::type() const {
   if (from == Level::floating) return ArcType::three_state_enable;
   if (to == Level::floating) return ArcType::three_state_disable;
@@ -365,10 +429,11 @@ std::vector<Toggle> find_toggles(const CellLogic& logic) {
 
   std::vector<Toggle> toggles;
   for (const auto& pin : logic.inputs) {
+    if (!logic.leads(pin)) continue;
+    const std::string partner = logic.partner(pin);
     for (const auto& low : states) {
       if (low.at(pin)) continue;
-      State high = low;
-      high[pin] = true;
+      const State high = flipped(low, pin, partner);
       if (!legal.count(high)) continue;
 
       for (const auto& output : logic.outputs) {
@@ -379,7 +444,8 @@ std::vector<Toggle> find_toggles(const CellLogic& logic) {
         Toggle toggle;
         toggle.pin = pin;
         toggle.output = output.pin;
-        toggle.side = without(low, pin);
+        toggle.side = without(without(low, pin), partner);
+        toggle.partner = partner;
         toggle.pin_rises = true;
         toggle.from = before;
         toggle.to = after;
@@ -399,26 +465,44 @@ std::vector<ArcGroup> group_arcs(const CellLogic& logic, const std::vector<Toggl
   std::vector<std::string> outputs;
   for (const auto& output : logic.outputs) outputs.push_back(output.pin);
   if (!logic.switch_pin.empty()) index_of(logic.inputs, logic.switch_pin, logic.name + ": switch pin");
+  if (!logic.header_pin.empty()) index_of(logic.inputs, logic.header_pin, logic.name + ": header pin");
+  const std::vector<State> states = logic.states();
+  const std::set<State> legal(states.begin(), states.end());
 
-  // Pin, output, type, then positive before negative
-  using Key = std::tuple<std::size_t, std::size_t, ArcType, bool>;
+  // Pin, output, type, positive before negative, then the driven rail
+  using Key = std::tuple<std::size_t, std::size_t, ArcType, bool, Level>;
   std::map<Key, std::vector<Toggle>> keyed;
   for (const auto& toggle : toggles) {
+    const std::string what = logic.name + ": a toggle of " + toggle.pin;
     const std::size_t pin = index_of(logic.inputs, toggle.pin, logic.name + ": toggle of");
     const std::size_t output = index_of(outputs, toggle.output, logic.name + ": toggle to output");
-    if (toggle.from == toggle.to) throw LogicError(logic.name + ": a toggle of " + toggle.pin + " leaves " + toggle.output + " as it is");
+    if (toggle.from == toggle.to) throw LogicError(what + " leaves " + toggle.output + " as it is");
+
+    const std::string partner = logic.partner(toggle.pin);
+    if (toggle.partner != partner) {
+      throw LogicError(partner.empty() ? what + " moves " + toggle.partner + ", which legal does not tie to it"
+                                       : what + " alone, but legal \"" + logic.legal.text() + "\" ties it to " + partner);
+    }
+    if (!logic.leads(toggle.pin)) throw LogicError(what + ": the edges of its pair are timed from " + partner);
     for (const auto& input : logic.inputs) {
-      if (input != toggle.pin && !toggle.side.count(input)) {
-        throw LogicError(logic.name + ": a toggle of " + toggle.pin + " has no side value for " + input);
+      if (input != toggle.pin && input != partner && !toggle.side.count(input)) {
+        throw LogicError(what + " has no side value for " + input);
       }
     }
-    if (toggle.side.size() + 1 != logic.inputs.size()) {
-      throw LogicError(logic.name + ": a toggle of " + toggle.pin + " has side values for pins that are not side inputs");
+    if (toggle.side.size() + (partner.empty() ? 1 : 2) != logic.inputs.size() || toggle.side.count(toggle.pin) ||
+        toggle.side.count(partner)) {
+      throw LogicError(what + " has side values for pins that are not side inputs");
     }
-    keyed[Key(pin, output, toggle.type(), !positive(toggle))].push_back(toggle);
+    const State before = before_toggle(toggle);
+    if (!legal.count(before) || !legal.count(flipped(before, toggle.pin, partner))) {
+      throw LogicError(what + " with " + conjunction_text(logic.inputs, toggle.side) + " leaves or reaches a state that legal \"" +
+                       logic.legal.text() + "\" refuses");
+    }
+
+    const Level rail = toggle.type() == ArcType::combinational ? Level::low : driven_rail(toggle);
+    keyed[Key(pin, output, toggle.type(), !positive(toggle), rail)].push_back(toggle);
   }
 
-  const std::vector<State> states = logic.states();
   Grouper grouper(logic, states);
   std::vector<ArcGroup> groups;
   for (const auto& [key, members] : keyed) {

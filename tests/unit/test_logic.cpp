@@ -234,10 +234,116 @@ TEST(Toggles, TypeFollowsTheFloatingEnd) {
 }
 
 TEST(Toggles, MuxSleepPinsNeverToggleAlone) {
+  std::size_t pair_edges = 0;
   for (const auto& toggle : find_toggles(mux2fh())) {
     EXPECT_NE(toggle.pin, "SLEEP");
-    EXPECT_NE(toggle.pin, "SLEEP_B");
+    if (toggle.pin != "SLEEP_B") {
+      EXPECT_EQ(toggle.partner, "");
+      continue;
+    }
+    // SLEEP moves the other way in the same edge, so it is no side input
+    EXPECT_EQ(toggle.partner, "SLEEP");
+    EXPECT_FALSE(toggle.side.count("SLEEP"));
+    EXPECT_EQ(toggle.side.size(), 3u);
+    EXPECT_EQ(toggle.type(), toggle.pin_rises ? ArcType::three_state_enable : ArcType::three_state_disable);
+    ++pair_edges;
   }
+  // a wake-up and a sleep edge in each of the eight data states
+  EXPECT_EQ(pair_edges, 16u);
+}
+
+TEST(Toggles, PairEdgeInDocumentedOrder) {
+  CellLogic logic = cell("pair", {"A", "SLEEP", "SLEEP_B"}, "Y", "!A", "SLEEP", "SLEEP_B", "SLEEP ^ SLEEP_B");
+  std::vector<std::string> texts;
+  for (const auto& toggle : find_toggles(logic)) {
+    if (toggle.pin == "SLEEP_B") texts.push_back(toggle_text(toggle) + " with " + toggle.partner);
+  }
+  EXPECT_EQ(texts, (std::vector<std::string>{
+                       "SLEEP_B rise A=0 floating>high with SLEEP",
+                       "SLEEP_B fall A=0 high>floating with SLEEP",
+                       "SLEEP_B rise A=1 floating>low with SLEEP",
+                       "SLEEP_B fall A=1 low>floating with SLEEP",
+                   }));
+}
+
+// Pairs that legal ties as complements
+
+TEST(CellLogic, PartnerIsTheComplementThatLegalTies) {
+  const CellLogic logic = mux2fh();
+  EXPECT_EQ(logic.partner("SLEEP"), "SLEEP_B");
+  EXPECT_EQ(logic.partner("SLEEP_B"), "SLEEP");
+  EXPECT_EQ(logic.partner("A0"), "");
+  EXPECT_EQ(invf().partner("SLEEP_B"), "");
+  EXPECT_THROW(logic.partner("nokit"), LogicError);
+
+  // equal pins are no pair, and neither are pins that legal only keeps apart sometimes
+  EXPECT_EQ(cell("same", {"A", "B"}, "Y", "A", "", "", "!(A ^ B)").partner("A"), "");
+  EXPECT_EQ(cell("some", {"A", "B", "C"}, "Y", "A", "", "", "(A ^ B) | C").partner("A"), "");
+}
+
+TEST(CellLogic, ThePairIsTimedFromTheSwitchPin) {
+  const CellLogic logic = mux2fh();
+  EXPECT_TRUE(logic.leads("SLEEP_B"));
+  EXPECT_FALSE(logic.leads("SLEEP"));
+  EXPECT_TRUE(logic.leads("A0"));
+
+  // with no switch pin in the pair, the pin first in port order, in either order
+  const CellLogic forward = cell("pair", {"A", "EN", "EN_B"}, "Y", "A", "", "", "EN ^ EN_B");
+  EXPECT_TRUE(forward.leads("EN"));
+  EXPECT_FALSE(forward.leads("EN_B"));
+  const CellLogic backward = cell("pair", {"A", "EN_B", "EN"}, "Y", "A", "", "", "EN ^ EN_B");
+  EXPECT_TRUE(backward.leads("EN_B"));
+  EXPECT_FALSE(backward.leads("EN"));
+}
+
+TEST(CellLogic, PinTiedToTwoComplementsFails) {
+  const CellLogic logic = cell("triple", {"A", "B", "C"}, "Y", "A", "", "", "(A ^ B) & (A ^ C)");
+  EXPECT_THROW(logic.partner("A"), LogicError);
+  EXPECT_THROW(find_toggles(logic), LogicError);
+}
+
+TEST(CellLogic, SleepPinAndRailComeTogether) {
+  CellLogic logic = mux2fh();
+  logic.virtual_ground = "vgndv";
+  logic.virtual_power = "vpwrv";
+  logic.header_pin = "SLEEP";
+  EXPECT_NO_THROW(check_sleep_rails(logic));
+
+  auto expect_refused = [](const CellLogic& broken, const std::string& part) {
+    try {
+      check_sleep_rails(broken);
+      ADD_FAILURE() << "no error, expected one with: " << part;
+    } catch (const LogicError& error) {
+      EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+    }
+  };
+  CellLogic no_power = logic;
+  no_power.virtual_power.clear();
+  expect_refused(no_power, "a header needs both its sleep pin and its virtual power, and virtual power is missing");
+  CellLogic no_header = logic;
+  no_header.header_pin.clear();
+  expect_refused(no_header, "a header needs both its sleep pin and its virtual power, and the sleep pin is missing");
+  CellLogic no_ground = logic;
+  no_ground.virtual_ground.clear();
+  expect_refused(no_ground, "a footer needs both its sleep pin and its virtual ground, and virtual ground is missing");
+  CellLogic no_switch = logic;
+  no_switch.switch_pin.clear();
+  expect_refused(no_switch, "a footer needs both its sleep pin and its virtual ground, and the sleep pin is missing");
+  CellLogic stray = logic;
+  stray.header_pin = "SLEEP_N";
+  expect_refused(stray, "header pin SLEEP_N is not a pin of the cell");
+  CellLogic one_pin = logic;
+  one_pin.header_pin = "SLEEP_B";
+  expect_refused(one_pin, "SLEEP_B cannot drive both the footer and the header");
+  CellLogic one_rail = logic;
+  one_rail.virtual_power = "vgndv";
+  expect_refused(one_rail, "vgndv cannot be both virtual rails");
+
+  // a header alone is a cell of its own kind
+  CellLogic headed = logic;
+  headed.switch_pin.clear();
+  headed.virtual_ground.clear();
+  EXPECT_NO_THROW(check_sleep_rails(headed));
 }
 
 // Arc groups
@@ -276,15 +382,95 @@ TEST(ArcGroups, XorSplitsBySenseAndByState) {
 
 TEST(ArcGroups, MuxDataArcHoldsBothOtherDataStates) {
   const std::vector<ArcGroup> groups = groups_of(mux2fh());
-  EXPECT_EQ(lines(groups), (std::vector<std::string>{
-                               "A0 X combinational positive [!S&!SLEEP&SLEEP_B] 4",
-                               "A1 X combinational positive [S&!SLEEP&SLEEP_B] 4",
-                               "S X combinational positive [!A0&A1&!SLEEP&SLEEP_B] 2",
-                               "S X combinational negative [A0&!A1&!SLEEP&SLEEP_B] 2",
-                           }));
+  const std::vector<std::string> all = lines(groups);
+  ASSERT_GE(all.size(), 4u);
+  EXPECT_EQ(std::vector<std::string>(all.begin(), all.begin() + 4), (std::vector<std::string>{
+                                                                        "A0 X combinational positive [!S&!SLEEP&SLEEP_B] 4",
+                                                                        "A1 X combinational positive [S&!SLEEP&SLEEP_B] 4",
+                                                                        "S X combinational positive [!A0&A1&!SLEEP&SLEEP_B] 2",
+                                                                        "S X combinational negative [A0&!A1&!SLEEP&SLEEP_B] 2",
+                                                                    }));
   std::vector<bool> a1;
   for (const auto& toggle : groups.front().toggles) a1.push_back(toggle.side.at("A1"));
   EXPECT_EQ(a1, (std::vector<bool>{false, false, true, true}));
+}
+
+TEST(ArcGroups, MuxPairHasAnEnableAndADisablePerDataState) {
+  // The enables that drive X low (the first four) share no literal, nor do
+  // those that drive it high, so each state is a group of its own.
+  const std::vector<std::string> all = lines(groups_of(mux2fh()));
+  ASSERT_EQ(all.size(), 20u);
+  EXPECT_EQ(std::vector<std::string>(all.begin() + 4, all.end()), (std::vector<std::string>{
+                                                                      "SLEEP_B X three_state_enable positive [!A0&!A1&!S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [!A0&A1&!S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [!A0&!A1&S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [A0&!A1&S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [A0&!A1&!S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [A0&A1&!S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [!A0&A1&S] 1",
+                                                                      "SLEEP_B X three_state_enable positive [A0&A1&S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [!A0&!A1&!S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [!A0&A1&!S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [!A0&!A1&S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [A0&!A1&S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [A0&!A1&!S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [A0&A1&!S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [!A0&A1&S] 1",
+                                                                      "SLEEP_B X three_state_disable negative [A0&A1&S] 1",
+                                                                  }));
+}
+
+TEST(ArcGroups, EnablesToOneRailKeepTheirCommonLiteral) {
+  // Y = A asleep floats; the enables to high share A, those to low share !A
+  EXPECT_EQ(lines(groups_of(cell("pair", {"A", "B", "SLEEP", "SLEEP_B"}, "Y", "A", "SLEEP", "SLEEP_B",
+                                 "SLEEP ^ SLEEP_B"))),
+            (std::vector<std::string>{
+                "A Y combinational positive [!SLEEP&SLEEP_B] 4",
+                "SLEEP_B Y three_state_enable positive [!A] 2",
+                "SLEEP_B Y three_state_enable positive [A] 2",
+                "SLEEP_B Y three_state_disable negative [!A] 2",
+                "SLEEP_B Y three_state_disable negative [A] 2",
+            }));
+}
+
+TEST(ArcGroups, LoneToggleOfAPairIsRefused) {
+  const CellLogic logic = mux2fh();
+  const std::vector<Toggle> toggles = find_toggles(logic);
+  auto expect_refused = [&](const std::vector<Toggle>& broken, const std::string& part) {
+    try {
+      group_arcs(logic, broken);
+      ADD_FAILURE() << "no error, expected one with: " << part;
+    } catch (const LogicError& error) {
+      EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+    }
+  };
+  std::size_t wake = 0;
+  while (toggles[wake].pin != "SLEEP_B") ++wake;
+  EXPECT_NO_THROW(group_arcs(logic, toggles));
+
+  // SLEEP_B alone, SLEEP held low: from SLEEP = SLEEP_B = 0
+  std::vector<Toggle> alone = toggles;
+  alone[wake].partner.clear();
+  alone[wake].side["SLEEP"] = false;
+  expect_refused(alone, "a toggle of SLEEP_B alone, but legal \"SLEEP ^ SLEEP_B\" ties it to SLEEP");
+
+  // the same edge named after SLEEP
+  std::vector<Toggle> follower = toggles;
+  follower[wake].pin = "SLEEP";
+  follower[wake].partner = "SLEEP_B";
+  follower[wake].pin_rises = !follower[wake].pin_rises;
+  expect_refused(follower, "the edges of its pair are timed from SLEEP_B");
+
+  // a data pin that takes another with it
+  std::vector<Toggle> dragging = toggles;
+  dragging.front().partner = "S";
+  dragging.front().side.erase("S");
+  expect_refused(dragging, "a toggle of A0 moves S, which legal does not tie to it");
+
+  // a data edge with both sleep pins high
+  std::vector<Toggle> illegal = toggles;
+  illegal.front().side["SLEEP"] = true;
+  expect_refused(illegal, "leaves or reaches a state that legal \"SLEEP ^ SLEEP_B\" refuses");
 }
 
 TEST(ArcGroups, SleepPinAppearsEvenWhereItDoesNotMatter) {
