@@ -42,6 +42,10 @@ bool is_ground(const std::string& port) {
 }
 
 
+std::string partner_text(const std::string& partner) {
+  return partner.empty() ? "" : " (" + partner + " the other way)";
+}
+
 std::string side_text(const State& side) {
   std::string text;
   for (const auto& [pin, value] : side) text += (text.empty() ? "" : " ") + pin + "=" + (value ? "1" : "0");
@@ -53,6 +57,7 @@ std::string side_text(const State& side) {
 // rail it leaves from.
 struct LoadRun {
   std::string pin;
+  std::string partner;  // moves the other way with pin, else empty
   State side;
   bool rise_first = true;
   std::vector<const Toggle*> edges;  // in time order, one per edge that moves an output
@@ -73,10 +78,17 @@ struct HeldRun {
   const Toggle* toggle = nullptr;
 };
 
+// An input's edges with the others held, and its partner moving the other way
+struct InputRun {
+  std::string pin;
+  std::string partner;
+  State side;
+};
+
 struct Plan {
   std::vector<LoadRun> load_runs;
   std::vector<HeldRun> held_runs;
-  std::vector<std::pair<std::string, State>> capacitance_runs;  // input pin, side state
+  std::vector<InputRun> capacitance_runs;
   std::vector<std::pair<std::string, State>> output_runs;       // output pin, a state it floats in
   std::vector<State> leakage_states;
 };
@@ -90,12 +102,13 @@ bool same_edge(const Toggle& a, const Toggle& b) {
 Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool data_arcs_only) {
   Plan plan;
   for (const Toggle& toggle : toggles) {
-    if (data_arcs_only && (toggle.type() != ArcType::combinational || toggle.pin == logic.switch_pin)) continue;
+    const bool sleep_pin = toggle.pin == logic.switch_pin || toggle.pin == logic.header_pin || !toggle.partner.empty();
+    if (data_arcs_only && (toggle.type() != ArcType::combinational || sleep_pin)) continue;
     auto run = std::find_if(plan.load_runs.begin(), plan.load_runs.end(), [&](const LoadRun& r) {
       return r.pin == toggle.pin && same_state(r.side, toggle.side);
     });
     if (run == plan.load_runs.end()) {
-      plan.load_runs.push_back({toggle.pin, toggle.side, true, {}, false});
+      plan.load_runs.push_back({toggle.pin, toggle.partner, toggle.side, true, {}, false});
       run = plan.load_runs.end() - 1;
     }
     run->edges.push_back(&toggle);
@@ -114,20 +127,27 @@ Plan make_plan(const CellLogic& logic, const std::vector<Toggle>& toggles, bool 
 
   if (data_arcs_only) return plan;
   const std::vector<State> states = logic.states();
+  // A pin of a pair is measured on its own source while the pair switches
   for (const std::string& pin : logic.inputs) {
+    const std::string partner = logic.partner(pin);
     std::set<State> sides;
     for (const State& state : states) {
       State side = state;
       side.erase(pin);
+      side.erase(partner);
       State low = side, high = side;
       low[pin] = false;
       high[pin] = true;
+      if (!partner.empty()) {
+        low[partner] = true;
+        high[partner] = false;
+      }
       if (std::find(states.begin(), states.end(), low) == states.end()) continue;
       if (std::find(states.begin(), states.end(), high) == states.end()) continue;
       sides.insert(side);
     }
     if (sides.empty()) throw CharacteriseError(logic.name + ": input " + pin + " cannot toggle in any legal state");
-    for (const State& side : sides) plan.capacitance_runs.emplace_back(pin, side);
+    for (const State& side : sides) plan.capacitance_runs.push_back({pin, partner, side});
   }
   for (const OutputLogic& output : logic.outputs) {
     if (output.three_state.empty()) continue;
@@ -219,6 +239,15 @@ struct DeckWriter {
 
   EdgeTiming timing(double slew_ps, double load_ff) const { return edge_timing(slew_ps, load_ff, setup.steps); }
 
+  // The pin's waveform, and its partner's the other way up with the same ramps
+  void drive(const std::string& pin, const std::string& partner, const std::vector<std::pair<double, double>>& points) {
+    text << "alter @" << node_name("v", pin) << "[pwl] = " << pwl(points) << "\n";
+    if (partner.empty()) return;
+    std::vector<std::pair<double, double>> mirrored;
+    for (const auto& [time_ps, volts] : points) mirrored.emplace_back(time_ps, vdd() - volts);
+    text << "alter @" << node_name("v", partner) << "[pwl] = " << pwl(mirrored) << "\n";
+  }
+
   // The first release gave ngspice no largest step, which then defaults to the print step
   void transient(double stop_ps, const EdgeTiming& point) {
     if (setup.steps == StepRule::fine) {
@@ -242,8 +271,8 @@ struct DeckWriter {
         const double stop = second + window;
         const double start_level = run.rise_first ? 0 : vdd();
 
-        text << "* " << run.pin << " with " << side_text(run.side) << ", slew " << slew << " ps, load " << load_ff
-             << " fF\n";
+        text << "* " << run.pin << partner_text(run.partner) << " with " << side_text(run.side) << ", slew " << slew
+             << " ps, load " << load_ff << " fF\n";
         open_switches(load_ff);
         std::vector<std::pair<double, double>> edges{{first_edge, start_level},
                                                      {first_edge + ramp, vdd() - start_level},
@@ -264,7 +293,7 @@ struct DeckWriter {
         } else {
           edges.insert(edges.begin(), {0, start_level});
         }
-        text << "alter @" << node_name("v", run.pin) << "[pwl] = " << pwl(edges) << "\n";
+        drive(run.pin, run.partner, edges);
         transient(stop, point);
 
         const double half = vdd() / 2;
@@ -312,14 +341,13 @@ struct DeckWriter {
       const double stop = first_edge_ps + point.window_ps;
       auto name = [&](const std::string& what) { return held_name(index, i, what); };
 
-      text << "* " << toggle.pin << " disabling " << toggle.output << " with " << side_text(toggle.side) << ", slew "
-           << slew << " ps, output held at " << hold << " V\n";
+      text << "* " << toggle.pin << partner_text(toggle.partner) << " disabling " << toggle.output << " with "
+           << side_text(toggle.side) << ", slew " << slew << " ps, output held at " << hold << " V\n";
       hold_inputs(toggle.side);
       open_switches(tiny_load_ff);
-      text << "alter @" << node_name("v", toggle.pin) << "[pwl] = "
-           << pwl({{0, start_level}, {first_edge_ps, start_level}, {first_edge_ps + ramp, vdd() - start_level}})
-           << "\n"
-           << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
+      drive(toggle.pin, toggle.partner,
+            {{0, start_level}, {first_edge_ps, start_level}, {first_edge_ps + ramp, vdd() - start_level}});
+      text << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
            << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
       transient(stop, point);
       text << "meas tran " << name("on") << " find i(" << source << ") at=" << deck_number(first_edge_ps) << "p\n"
@@ -334,19 +362,19 @@ struct DeckWriter {
   }
 
   // Charge into an input over each edge of a slow ramp
-  void capacitance_run(std::size_t index, const std::string& pin, const State& side) {
+  void capacitance_run(std::size_t index, const InputRun& run) {
+    const std::string& pin = run.pin;
     const double ramp = ramp_ps(capacitance_slew_ps);
     const EdgeTiming point = timing(capacitance_slew_ps, 0);
     const double first_edge_ps = point.first_edge_ps;
     const double window = point.window_ps;
     const double second = first_edge_ps + window;
     const std::string prefix = "c" + std::to_string(index) + "_";
-    text << "* capacitance of " << pin << " with " << side_text(side) << "\n";
-    hold_inputs(side);
+    text << "* capacitance of " << pin << partner_text(run.partner) << " with " << side_text(run.side) << "\n";
+    hold_inputs(run.side);
     open_switches(tiny_load_ff);
-    text << "alter @" << node_name("v", pin) << "[pwl] = "
-         << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
-         << "\n";
+    drive(pin, run.partner,
+          {{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}});
     transient(second + window, point);
     text << "meas tran " << prefix << "rise integ i(" << node_name("v", pin) << ") from=" << deck_number(first_edge_ps)
          << "p to=" << deck_number(second) << "p\n"
@@ -388,6 +416,11 @@ struct DeckWriter {
 };
 
 std::vector<Toggle> checked_toggles(const CellLogic& logic) {
+  try {
+    check_sleep_rails(logic);
+  } catch (const LogicError& error) {
+    throw CharacteriseError(error.what());
+  }
   std::vector<Toggle> toggles = find_toggles(logic);
   if (toggles.empty()) throw CharacteriseError(logic.name + ": no input edge moves an output");
   return toggles;
@@ -487,9 +520,7 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
        << instance_line(logic, subckt, setup.netlist) << control_block();
 
   for (std::size_t k = 0; k < plan.leakage_states.size(); ++k) writer.leakage_run(k, plan.leakage_states[k]);
-  for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) {
-    writer.capacitance_run(k, plan.capacitance_runs[k].first, plan.capacitance_runs[k].second);
-  }
+  for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) writer.capacitance_run(k, plan.capacitance_runs[k]);
   for (std::size_t k = 0; k < plan.output_runs.size(); ++k) {
     writer.output_run(k, plan.output_runs[k].first, plan.output_runs[k].second);
   }
@@ -607,6 +638,8 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
   cell.area_um2 = area_um2;
   cell.switch_pin = logic.switch_pin;
   cell.virtual_ground = logic.virtual_ground;
+  cell.header_pin = logic.header_pin;
+  cell.virtual_power = logic.virtual_power;
 
   // leakage: power drawn from VPWR, in nW
   for (std::size_t k = 0; k < plan.leakage_states.size(); ++k) {
@@ -618,10 +651,10 @@ CellModel read_cell_model(const CellLogic& logic, double area_um2, const SimSetu
   for (const std::string& pin : logic.inputs) {
     PinModel model;
     model.name = pin;
-    model.switch_pin = pin == logic.switch_pin;
+    model.switch_pin = pin == logic.switch_pin || pin == logic.header_pin;
     bool any = false;
     for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) {
-      if (plan.capacitance_runs[k].first != pin) continue;
+      if (plan.capacitance_runs[k].pin != pin) continue;
       const std::string prefix = "c" + std::to_string(k) + "_";
       const double rise = std::fabs(figure(prefix + "rise")) / vdd * 1e12;
       const double fall = std::fabs(figure(prefix + "fall")) / vdd * 1e12;
