@@ -119,8 +119,20 @@ class Writer {
     if (cell.switch_pin.empty() != cell.virtual_ground.empty()) {
       throw LibertyError(name + ": a switch pin needs a virtual ground and the other way round");
     }
-    if (!cell.virtual_ground.empty() && !is_identifier(cell.virtual_ground)) {
-      throw LibertyError(name + ": virtual ground is not a plain name: '" + cell.virtual_ground + "'");
+    if (cell.header_pin.empty() != cell.virtual_power.empty()) {
+      throw LibertyError(name + ": a header pin needs a virtual power and the other way round");
+    }
+    for (const std::string* rail : {&cell.virtual_ground, &cell.virtual_power}) {
+      if (!rail->empty() && !is_identifier(*rail)) {
+        throw LibertyError(name + ": virtual " + (rail == &cell.virtual_ground ? "ground" : "power") +
+                           " is not a plain name: '" + *rail + "'");
+      }
+    }
+    if (!cell.virtual_ground.empty() && upper(cell.virtual_ground) == upper(cell.virtual_power)) {
+      throw LibertyError(name + ": " + cell.virtual_ground + " is both virtual ground and virtual power");
+    }
+    if (!cell.switch_pin.empty() && cell.switch_pin == cell.header_pin) {
+      throw LibertyError(name + ": " + cell.switch_pin + " drives both the footer and the header");
     }
     for (const LeakageState& state : cell.leakage) {
       check_string(state.when, name + ": leakage when");
@@ -136,16 +148,19 @@ class Writer {
       if (!pin.output) inputs.insert(pin.name);
     }
     const std::set<std::string> supplies{"VPWR", "VGND", "VPB", "VNB"};
-    if (supplies.count(upper(cell.virtual_ground))) {
-      throw LibertyError(name + ": virtual ground " + cell.virtual_ground + " is a supply pin");
+    for (const std::string* rail : {&cell.virtual_ground, &cell.virtual_power}) {
+      if (supplies.count(upper(*rail))) throw LibertyError(name + ": virtual rail " + *rail + " is a supply pin");
     }
     for (const std::string& pin_name : names) {
-      if (supplies.count(pin_name) || pin_name == upper(cell.virtual_ground)) {
+      if (supplies.count(pin_name) || pin_name == upper(cell.virtual_ground) || pin_name == upper(cell.virtual_power)) {
         throw LibertyError(name + ": pin " + pin_name + " has the name of a supply pin");
       }
     }
     if (!cell.switch_pin.empty() && !inputs.count(cell.switch_pin)) {
       throw LibertyError(name + ": switch pin " + cell.switch_pin + " is not an input");
+    }
+    if (!cell.header_pin.empty() && !inputs.count(cell.header_pin)) {
+      throw LibertyError(name + ": header pin " + cell.header_pin + " is not an input");
     }
 
     for (const PinModel& pin : cell.pins) check_pin(cell, pin, inputs);
@@ -157,8 +172,9 @@ class Writer {
       liberty_number(value, where + ": capacitance");
       if (value < 0) throw LibertyError(where + ": negative capacitance");
     }
-    if (pin.switch_pin != (pin.name == cell.switch_pin)) {
-      throw LibertyError(where + ": switch_pin disagrees with the cell's switch pin '" + cell.switch_pin + "'");
+    if (pin.switch_pin != (pin.name == cell.switch_pin || pin.name == cell.header_pin)) {
+      throw LibertyError(where + ": switch_pin disagrees with the cell's switch pin '" + cell.switch_pin +
+                         "' and header pin '" + cell.header_pin + "'");
     }
 
     if (!pin.output) {
@@ -267,7 +283,9 @@ class Writer {
 
   void write_cell(const CellModel& cell) {
     const bool footed = !cell.switch_pin.empty();
+    const bool headed = !cell.header_pin.empty();
     const std::string virtual_ground = upper(cell.virtual_ground);
+    const std::string virtual_power = upper(cell.virtual_power);
 
     out_ << "\n    cell (\"" << cell.name << "\") {\n";
     out_ << "        area : " << liberty_number(cell.area_um2, cell.name + ": area") << ";\n";
@@ -277,7 +295,7 @@ class Writer {
       out_ << "        cell_leakage_power : "
            << liberty_number(sum / static_cast<double>(cell.leakage.size()), cell.name + ": cell_leakage_power") << ";\n";
     }
-    if (footed) out_ << "        switch_cell_type : fine_grain;\n";
+    if (footed || headed) out_ << "        switch_cell_type : fine_grain;\n";
 
     pg_pin("VPWR", {{"pg_type", "primary_power"}, {"voltage_name", "VPWR"}, {"related_bias_pin", "VPB"}});
     pg_pin("VGND", {{"pg_type", "primary_ground"}, {"voltage_name", "VGND"}, {"related_bias_pin", "VNB"}});
@@ -290,6 +308,13 @@ class Writer {
                               {"switch_function", "!" + cell.switch_pin},
                               {"pg_function", "VGND"}});
     }
+    if (headed) {
+      pg_pin(virtual_power, {{"pg_type", "internal_power"},
+                             {"voltage_name", "VPWR"},
+                             {"direction", "internal"},
+                             {"switch_function", cell.header_pin},
+                             {"pg_function", "VPWR"}});
+    }
 
     for (const LeakageState& state : cell.leakage) {
       out_ << "        leakage_power () {\n";
@@ -298,7 +323,9 @@ class Writer {
       out_ << "        }\n";
     }
 
-    for (const PinModel& pin : cell.pins) write_pin(cell, pin, footed ? virtual_ground : "VGND");
+    for (const PinModel& pin : cell.pins) {
+      write_pin(cell, pin, headed ? virtual_power : "VPWR", footed ? virtual_ground : "VGND");
+    }
     out_ << "    }\n";
   }
 
@@ -308,7 +335,8 @@ class Writer {
     out_ << "        }\n";
   }
 
-  void write_pin(const CellModel& cell, const PinModel& pin, const std::string& output_ground) {
+  void write_pin(const CellModel& cell, const PinModel& pin, const std::string& output_power,
+                 const std::string& output_ground) {
     const std::string where = cell.name + "/" + pin.name;
     out_ << "        pin (\"" << pin.name << "\") {\n";
     out_ << "            direction : \"" << (pin.output ? "output" : "input") << "\";\n";
@@ -317,7 +345,7 @@ class Writer {
       out_ << "            rise_capacitance : " << liberty_number(pin.rise_capacitance, where + ": rise_capacitance") << ";\n";
       out_ << "            fall_capacitance : " << liberty_number(pin.fall_capacitance, where + ": fall_capacitance") << ";\n";
     }
-    out_ << "            related_power_pin : \"VPWR\";\n";
+    out_ << "            related_power_pin : \"" << (pin.output ? output_power : "VPWR") << "\";\n";
     out_ << "            related_ground_pin : \"" << (pin.output ? output_ground : "VGND") << "\";\n";
 
     if (!pin.output) {

@@ -60,7 +60,7 @@ struct PinModel {
   double fall_capacitance = 0;
   std::string function;     // outputs
   std::string three_state;  // outputs that float, else empty
-  bool switch_pin = false;
+  bool switch_pin = false;  // drives a footer or a header
   std::vector<TimingArc> timing;       // outputs
   std::vector<InternalPower> power;    // outputs
 };
@@ -73,9 +73,12 @@ struct LeakageState {
 struct CellModel {
   std::string name;
   double area_um2 = 0;
-  // empty for a cell with no sleep device
+  // the footer's sleep pin and virtual ground, empty for a cell with none
   std::string switch_pin;
   std::string virtual_ground;
+  // the header's, likewise
+  std::string header_pin;
+  std::string virtual_power;
   std::vector<PinModel> pins;  // inputs in port order, then outputs
   std::vector<LeakageState> leakage;
 

@@ -9,6 +9,7 @@
 
 #include "characterise/liberty.h"
 #include "support/invf_model.h"
+#include "support/mux2fh_model.h"
 #include "support/scratch.h"
 
 using namespace rungclamp;
@@ -49,6 +50,13 @@ TimingArc& arc_of(LibraryModel& library, const std::string& from, ArcType type) 
   throw std::runtime_error("no such arc in the test model");
 }
 
+// A change to a good model and the error it must raise
+struct Refusal {
+  const char* name;
+  std::function<void(LibraryModel&)> change;
+  const char* message;
+};
+
 void expect_liberty_error(const LibraryModel& library, const std::string& part) {
   try {
     write_liberty(library);
@@ -71,6 +79,19 @@ TEST(LibertyWriter, OpenStaReadsTheLibraryWithoutComplaint) {
   EXPECT_NE(run.output.find("VGNDV ground"), std::string::npos) << run.output;
   EXPECT_NE(run.output.find("Y tristate enable=!(!SLEEP_B*A) function=!A"), std::string::npos) << run.output;
   EXPECT_NE(run.output.find("when SLEEP_B"), std::string::npos) << run.output;
+  EXPECT_EQ(count_of(run.output, "tristate enable\n"), 2u) << run.output;
+  EXPECT_EQ(count_of(run.output, "tristate disable\n"), 2u) << run.output;
+}
+
+TEST(LibertyWriter, OpenStaReadsTheHeadedCellWithoutComplaint) {
+  ScratchFolder folder;
+  write_file_atomically((folder / "rc.lib").string(), write_liberty(mux2fh_library()));
+
+  const ToolRun run = read_with_sta(folder, "rc.lib", {"rung_clamp__tt/rc_mux2fh_1"});
+  expect_clean(run, "sta");
+  EXPECT_NE(run.output.find("VGNDV ground"), std::string::npos) << run.output;
+  EXPECT_NE(run.output.find("VPWRV power"), std::string::npos) << run.output;
+  EXPECT_NE(run.output.find("X tristate enable=SLEEP_B function=(S*A1)+(!S*A0)"), std::string::npos) << run.output;
   EXPECT_EQ(count_of(run.output, "tristate enable\n"), 2u) << run.output;
   EXPECT_EQ(count_of(run.output, "tristate disable\n"), 2u) << run.output;
 }
@@ -149,6 +170,77 @@ TEST(LibertyWriter, FootedCellHasItsSwitchAndVirtualGround) {
   EXPECT_NE(text.find("power_down_function : \"(!VPWR + VGND)\";"), std::string::npos);
 }
 
+TEST(LibertyWriter, HeadedCellHasBothSwitchesAndVirtualRails) {
+  const std::string text = write_liberty(mux2fh_library());
+  EXPECT_EQ(count_of(text, "switch_cell_type : fine_grain;"), 1u);
+  EXPECT_NE(text.find("pg_pin (\"VGNDV\") {\n            pg_type : \"internal_ground\";\n"
+                      "            voltage_name : \"VGND\";\n            direction : \"internal\";\n"
+                      "            switch_function : \"!SLEEP_B\";\n            pg_function : \"VGND\";"),
+            std::string::npos);
+  EXPECT_NE(text.find("pg_pin (\"VPWRV\") {\n            pg_type : \"internal_power\";\n"
+                      "            voltage_name : \"VPWR\";\n            direction : \"internal\";\n"
+                      "            switch_function : \"SLEEP\";\n            pg_function : \"VPWR\";"),
+            std::string::npos);
+  EXPECT_EQ(count_of(text, "switch_pin : true;"), 2u);
+  EXPECT_NE(text.find("pin (\"SLEEP\") {\n            direction : \"input\";\n            capacitance : 0.0041;\n"
+                      "            rise_capacitance : 0.0042;\n            fall_capacitance : 0.004;\n"
+                      "            related_power_pin : \"VPWR\";\n            related_ground_pin : \"VGND\";\n"
+                      "            switch_pin : true;"),
+            std::string::npos);
+  EXPECT_NE(text.find("pin (\"X\") {\n            direction : \"output\";\n            capacitance : 0.0052;\n"
+                      "            rise_capacitance : 0.0053;\n            fall_capacitance : 0.0051;\n"
+                      "            related_power_pin : \"VPWRV\";\n            related_ground_pin : \"VGNDV\";\n"
+                      "            function : \"(S & A1) | (!S & A0)\";\n            three_state : \"!SLEEP_B\";"),
+            std::string::npos);
+  // every input keeps the row rails
+  EXPECT_EQ(count_of(text, "related_power_pin : \"VPWR\";"), 5u);
+  EXPECT_EQ(count_of(text, "related_ground_pin : \"VGND\";"), 5u);
+}
+
+TEST(LibertyWriter, HeaderWithoutFooterHasOnlyItsOwnRail) {
+  LibraryModel library = mux2fh_library();
+  CellModel& cell = library.cells[0];
+  cell.switch_pin.clear();
+  cell.virtual_ground.clear();
+  cell.pins[4].switch_pin = false;
+  const std::string text = write_liberty(library);
+  EXPECT_EQ(count_of(text, "switch_cell_type : fine_grain;"), 1u);
+  EXPECT_EQ(text.find("VGNDV"), std::string::npos);
+  EXPECT_EQ(count_of(text, "switch_pin : true;"), 1u);
+  EXPECT_NE(text.find("related_power_pin : \"VPWRV\";\n            related_ground_pin : \"VGND\";"), std::string::npos);
+}
+
+TEST(LibertyWriter, RefusesAHeaderWithoutItsRail) {
+  const std::vector<Refusal> refusals{
+      {"header pin without virtual power", [](LibraryModel& l) { l.cells[0].virtual_power.clear(); },
+       "a header pin needs a virtual power and the other way round"},
+      {"virtual power without header pin",
+       [](LibraryModel& l) {
+         l.cells[0].header_pin.clear();
+         l.cells[0].pins[3].switch_pin = false;
+       },
+       "a header pin needs a virtual power and the other way round"},
+      {"header pin not an input", [](LibraryModel& l) { l.cells[0].header_pin = "X"; }, "header pin X is not an input"},
+      {"header flag missing", [](LibraryModel& l) { l.cells[0].pins[3].switch_pin = false; }, "switch_pin disagrees"},
+      {"one pin for both", [](LibraryModel& l) { l.cells[0].header_pin = "SLEEP_B"; }, "drives both the footer and"},
+      {"one net for both", [](LibraryModel& l) { l.cells[0].virtual_power = "VGNDV"; },
+       "is both virtual ground and virtual power"},
+      {"virtual power named as supply", [](LibraryModel& l) { l.cells[0].virtual_power = "vpwr"; },
+       "virtual rail vpwr is a supply pin"},
+      {"pin named as virtual power", [](LibraryModel& l) { l.cells[0].pins[0].name = "VPWRV"; },
+       "pin VPWRV has the name of a supply pin"},
+      {"bad virtual power name", [](LibraryModel& l) { l.cells[0].virtual_power = "vpwr v"; },
+       "virtual power is not a plain name"},
+  };
+  ASSERT_NO_THROW(write_liberty(mux2fh_library()));
+  for (const Refusal& refusal : refusals) {
+    SCOPED_TRACE(refusal.name);
+    LibraryModel library = mux2fh_library();
+    refusal.change(library);
+    expect_liberty_error(library, refusal.message);
+  }
+}
+
 TEST(LibertyWriter, CellWithoutSleepDeviceHasNoSwitch) {
   LibraryModel library = invf_library();
   CellModel& cell = library.cells[0];
@@ -196,12 +288,6 @@ TEST(LibertyWriter, NumbersKeepTenFigures) {
 }
 
 // Refusals: each change of the good model below must throw
-
-struct Refusal {
-  const char* name;
-  std::function<void(LibraryModel&)> change;
-  const char* message;
-};
 
 TEST(LibertyWriter, RefusesBrokenModels) {
   const double nan = std::nan("");
