@@ -20,6 +20,8 @@ CellLogic rc_mux2fh_1_logic() {
   logic.outputs = {{"X", Expression::parse("(S & A1) | (!S & A0)"), Expression::parse("!SLEEP_B")}};
   logic.switch_pin = "SLEEP_B";
   logic.virtual_ground = "vgndv";
+  logic.header_pin = "SLEEP";
+  logic.virtual_power = "vpwrv";
   logic.legal = Expression::parse("SLEEP ^ SLEEP_B");
   return logic;
 }

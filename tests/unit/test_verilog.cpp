@@ -8,6 +8,7 @@
 
 #include "characterise/verilog.h"
 #include "support/invf_model.h"
+#include "support/mux2fh_model.h"
 #include "support/scratch.h"
 
 using namespace rungclamp;
@@ -116,6 +117,55 @@ TEST(TimedVerilog, IcarusDelaysEachTransitionByItsTable) {
       {"t01", {entry(arcs[0].cell_rise), "1"}},  {"t10", {entry(arcs[0].cell_fall), "0"}},
       {"t0z", {entry(arcs[4].cell_rise), "z"}},  {"tz1", {entry(arcs[1].cell_rise), "1"}},
       {"t1z", {entry(arcs[2].cell_fall), "z"}},  {"tz0", {entry(arcs[3].cell_fall), "0"}},
+  };
+  ASSERT_EQ(seen.size(), expected.size()) << run.output;
+  for (const auto& [name, delay_level] : expected) {
+    SCOPED_TRACE(name);
+    EXPECT_NEAR(seen[name].first, delay_level.first, 0.0011);
+    EXPECT_EQ(seen[name].second, delay_level.second);
+  }
+}
+
+// The pair's paths come from SLEEP_B alone, and SLEEP moving in the same
+// time step, before or after it, leaves the delay to them
+TEST(TimedVerilog, PairSwitchesAfterItsTableDelay) {
+  const std::string source = "cells/rc_mux2fh_1/rc_mux2fh_1.v";
+  const CellModel cell = mux2fh_model();
+  const std::string text =
+      timed_verilog(cell, read_text(std::string(RUNGCLAMP_SOURCE_DIR) + "/" + source), source, liberty_source);
+  EXPECT_NE(text.find("    // SLEEP_B to X when A0&!A1&!S\n"
+                      "    //   tz1 is cell_rise of three_state_enable at slew 0.122 ns, load 6.2 fF\n"
+                      "    //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 5 fF\n"),
+            std::string::npos)
+      << text;
+  EXPECT_NE(text.find("    if (A0 && !A1 && !S) (SLEEP_B => X) = ("), std::string::npos) << text;
+  EXPECT_NE(text.find("    if (!A0 && A1 && !S) (SLEEP_B => X) = ("), std::string::npos) << text;
+  EXPECT_EQ(text.find("(SLEEP => X)"), std::string::npos) << text;
+
+  ScratchFolder folder;
+  write_text(folder / "rc_mux2fh_1.v", text);
+  const ToolRun build = run_tool("iverilog -g2012 -gspecify -Wall -o bench.vvp rc_mux2fh_1.v '" +
+                                     case_path("verilog/mux2fh_delays.v") + "'",
+                                 folder.path());
+  ASSERT_EQ(build.status, 0) << build.output;
+  EXPECT_EQ(build.output, "");
+  const ToolRun run = run_tool("vvp -n bench.vvp", folder.path());
+  ASSERT_EQ(run.status, 0) << run.output;
+
+  std::map<std::string, std::pair<double, std::string>> seen;
+  std::istringstream lines(run.output);
+  for (std::string line; std::getline(lines, line);) {
+    std::istringstream words(line);
+    std::string name, level;
+    double delay = 0;
+    if (line.size() > 3 && line[0] == 't' && words >> name >> delay >> level) seen[name] = {delay, level};
+  }
+  auto entry = [](const std::optional<Table>& table) { return table->values[3][table->index_2.size() == 1 ? 0 : 3]; };
+  const std::vector<TimingArc>& arcs = cell.pin("X").timing;
+  const std::map<std::string, std::pair<double, std::string>> expected{
+      {"tz1", {entry(arcs[1].cell_rise), "1"}},      {"t1z", {entry(arcs[2].cell_fall), "z"}},
+      {"tz1_late", {entry(arcs[1].cell_rise), "1"}}, {"t1z_late", {entry(arcs[2].cell_fall), "z"}},
+      {"tz0", {entry(arcs[3].cell_fall), "0"}},      {"t0z", {entry(arcs[4].cell_rise), "z"}},
   };
   ASSERT_EQ(seen.size(), expected.size()) << run.output;
   for (const auto& [name, delay_level] : expected) {
