@@ -112,10 +112,13 @@ crosscheck: extract
 	$(call CROSSCHECK,tt) --state awake_a1 --out $(BUILD)/crosscheck/tt
 
 # The disable arcs, enable and disable energies and off capacitance of rc_invf_1
-# at 53 ps and 7.1 fF, against a second deck of our own
+# at 53 ps and 7.1 fF, against a second deck of our own, and at tt the same
+# figures of rc_mux2fh_1's sleep pair once the cell is built
 second-check: extract
 	$(TOOL) second-check rc_invf_1 --netlist $(BUILD)/extracted/rc_invf_1.spice --corner tt --corner ss \
 	  --out $(BUILD)/second_check --jobs $(JOBS)
+	$(if $(filter rc_mux2fh_1,$(CELLS)),$(TOOL) second-check rc_mux2fh_1 \
+	  --netlist $(BUILD)/extracted/rc_mux2fh_1.spice --corner tt --out $(BUILD)/second_check --jobs $(JOBS))
 
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)

@@ -222,13 +222,19 @@ const std::vector<std::pair<std::string, FigureKind>>& second_check_figures() {
 
 std::vector<FigurePair> pair_figures(const std::map<std::string, double>& characterised,
                                      const std::map<std::string, double>& second) {
+  return pair_figures(second_check_figures(), characterised, second);
+}
+
+std::vector<FigurePair> pair_figures(const std::vector<std::pair<std::string, FigureKind>>& listed,
+                                     const std::map<std::string, double>& characterised,
+                                     const std::map<std::string, double>& second) {
   auto find = [](const std::map<std::string, double>& figures, const std::string& name) -> std::optional<double> {
     auto found = figures.find(name);
     if (found == figures.end()) return std::nullopt;
     return found->second;
   };
   std::vector<FigurePair> pairs;
-  for (const auto& [name, kind] : second_check_figures()) {
+  for (const auto& [name, kind] : listed) {
     pairs.push_back({name, kind, find(characterised, name), find(second, name)});
   }
   return pairs;
@@ -391,6 +397,7 @@ HeldRelease held_release(const std::vector<double>& time, const std::vector<doub
 bool run_second_check(const CellLogic& logic, const Corner& corner, const std::string& netlist,
                       const std::filesystem::path& folder, std::ostream& out) {
   namespace fs = std::filesystem;
+  if (is_mux2_with_pair(logic)) return run_mux2_second_check(logic, corner, netlist, folder, out);
   check_logic(logic);
   if (!fs::is_regular_file(netlist)) throw SecondCheckError(netlist + ": no netlist");
   const SpiceNetlist spice = read_spice(netlist);

@@ -23,8 +23,8 @@ class SecondCheckError : public std::runtime_error {
 
 enum class FigureKind { delay, transition, energy, capacitance };
 
-// One figure of the footed inverter, from the characteriser and from the
-// second deck, in s, J or F
+// One figure of a cell, from the characteriser and from the second deck, in
+// s, J or F
 struct FigurePair {
   std::string name;
   FigureKind kind = FigureKind::delay;
@@ -37,11 +37,15 @@ struct FigurePair {
 // capacitance within 10%. A missing or non-finite value never agrees.
 bool figures_agree(const FigurePair& pair);
 
-// The names and kinds of every compared figure, in print order
+// The names and kinds of every compared figure of the footed inverter, in print order
 const std::vector<std::pair<std::string, FigureKind>>& second_check_figures();
 
-// Each listed figure with what the two maps hold of it
+// Each listed figure with what the two maps hold of it; the first form lists
+// the footed inverter's
 std::vector<FigurePair> pair_figures(const std::map<std::string, double>& characterised,
+                                     const std::map<std::string, double>& second);
+std::vector<FigurePair> pair_figures(const std::vector<std::pair<std::string, FigureKind>>& listed,
+                                     const std::map<std::string, double>& characterised,
                                      const std::map<std::string, double>& second);
 
 // Prints one line per figure and returns how many disagree or are missing
@@ -81,12 +85,29 @@ HeldRelease held_release(const std::vector<double>& time, const std::vector<doub
 std::string second_check_deck(const SpiceSubckt& subckt, const std::string& header, const std::string& netlist,
                               double vdd);
 
-// Characterises the footed inverter at 53 ps and 7.1 fF, runs the second deck
-// in its own folder and prints each figure of both. Returns true when all
-// agree, and false with the figure shown missing when the characteriser
-// lacks one. Throws on a cell of other pins or logic, a missing netlist, a
-// failed run or a figure the second deck lacks.
+// Characterises the footed inverter or the MUX2 at 53 ps and 7.1 fF, runs
+// the cell's second deck in its own folder and prints each figure of both.
+// Returns true when all agree, and false with the figure shown missing when
+// the characteriser lacks one. Throws on a cell of other pins or logic, a
+// missing netlist, a failed run or a figure the second deck lacks.
 bool run_second_check(const CellLogic& logic, const Corner& corner, const std::string& netlist,
                       const std::filesystem::path& folder, std::ostream& out);
+
+// The MUX2 with footer and header (rc_mux2fh_1): X = S ? A1 : A0 while
+// SLEEP_B is high, floating in every state asleep, SLEEP and SLEEP_B a legal
+// pair. Its figures are the pair's wake-up and sleep edges in two data
+// states, one for each rail, their energies, and X's capacitance with the
+// driver off, the largest state of each edge.
+bool is_mux2_with_pair(const CellLogic& logic);
+const std::vector<std::pair<std::string, FigureKind>>& second_check_mux2_figures();
+std::map<std::string, double> characterised_mux2_figures(const CellModel& model);
+// Every edge and every capacitance swing is a separate instance in one
+// transient. The wake-ups start from an initial condition on X, and X's
+// charge is taken over ramps of an ideal source.
+std::string second_check_mux2_deck(const SpiceSubckt& subckt, const std::string& header, const std::string& netlist,
+                                   double vdd);
+std::map<std::string, double> read_second_mux2(const Waveform& wave, double vdd);
+bool run_mux2_second_check(const CellLogic& logic, const Corner& corner, const std::string& netlist,
+                           const std::filesystem::path& folder, std::ostream& out);
 
 }  // namespace rungclamp

@@ -600,7 +600,8 @@ int step_check(const std::vector<std::string>& args, const std::vector<CellEntry
 }
 
 // The disable arcs, enable and disable energies and off capacitance of the
-// footed inverter at one grid point, against a second deck of our own
+// footed inverter, or the sleep pair's edges of the MUX2, at one grid point,
+// against a second deck of our own
 int second_check(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
   const RunOptions options = parse_run(args, {"netlist", "out", "limits", "jobs"}, {"corner"});
   if (options.plain.size() != 1) throw UsageError("second-check takes one cell");

@@ -6,6 +6,7 @@
 #include <string>
 
 #include "cells/rc_invf_1.h"
+#include "cells/rc_mux2fh_1.h"
 #include "benches/second_check.h"
 #include "support/scratch.h"
 
@@ -186,4 +187,191 @@ TEST(SecondCheck, DeckSetsOneThread) {
   const std::string deck = second_check_deck(*netlist.find_subckt("rc_invf_1"), "* models\n", "invf.spice", 1.8);
   EXPECT_NE(deck.find("ac lin 1 1000000 1000000\n"), std::string::npos) << deck;
   EXPECT_NO_THROW(check_one_thread(deck, "second check"));
+}
+
+// rc_mux2fh_1
+
+namespace {
+
+// Columns the MUX2's second deck writes, as straight lines between the
+// points given, on a 1 ps grid to 5.2 ns
+Waveform mux2_wave(const std::map<std::string, std::vector<std::pair<double, double>>>& lines) {
+  std::vector<std::string> names{"time", "v(sb1)", "i(vy1)", "v(sb2)", "i(vy2)", "v(sb3)", "v(x3)", "i(vp3)",
+                                 "i(vb3)", "v(sb4)", "v(x4)", "i(vp4)", "i(vb4)"};
+  for (int state = 0; state < 8; ++state) names.push_back("i(vyc" + std::to_string(state) + ")");
+  Waveform wave;
+  wave.names = names;
+  wave.columns.resize(names.size());
+  for (int step = 0; step <= 5200; ++step) {
+    const double time = step * 1e-12;
+    wave.columns[0].push_back(time);
+    for (std::size_t i = 1; i < names.size(); ++i) {
+      auto found = lines.find(names[i]);
+      double value = 0;
+      if (found != lines.end()) {
+        const auto& points = found->second;
+        value = points.back().second;
+        for (std::size_t k = 1; k < points.size(); ++k) {
+          if (time <= points[k].first) {
+            const auto& [t0, v0] = points[k - 1];
+            const auto& [t1, v1] = points[k];
+            value = time <= t0 ? v0 : v0 + (v1 - v0) * (time - t0) / (t1 - t0);
+            break;
+          }
+        }
+      }
+      wave.columns[i].push_back(value);
+    }
+  }
+  return wave;
+}
+
+}  // namespace
+
+// Hand-made columns of the MUX2's second deck, with figures worked out below
+Waveform good_mux2_wave() {
+  const double e = 200e-12, ramp = 53e-12 / 0.6, p = 1e-12;
+  // the pair's edge at 200 ps with a ramp of 53 / 0.6 ps, its middle at 244.17 ps
+  const std::vector<std::pair<double, double>> falls{{0, 1.8}, {e, 1.8}, {e + ramp, 0}};
+  const std::vector<std::pair<double, double>> rises{{0, 0}, {e, 0}, {e + ramp, 1.8}};
+  // capacitance ramps: up from 200 ps for 166.67 ps, down from 2366.67 ps
+  const double up = 100e-12 / 0.6, down = e + up + 2000e-12;
+  auto swing = [&](double rise_ff, double fall_ff) {
+    const double rise = -rise_ff * 1e-15 * 1.8 / up, fall = fall_ff * 1e-15 * 1.8 / up;
+    return std::vector<std::pair<double, double>>{
+        {0, 0}, {e, 0}, {e + p, rise}, {e + up, rise}, {e + up + p, 0},
+        {down, 0}, {down + p, fall}, {down + up, fall}, {down + up + p, 0}};
+  };
+  return mux2_wave({
+      {"v(sb1)", falls}, {"i(vy1)", {{0, -10e-6}, {e + 50 * p, -10e-6}, {e + 150 * p, 0}}},
+      {"v(sb2)", falls}, {"i(vy2)", {{0, 20e-6}, {e + 100 * p, 20e-6}, {e + 300 * p, 0}}},
+      {"v(sb3)", rises}, {"v(x3)", {{0, 1.8}, {e + 100 * p, 1.8}, {e + 200 * p, 0}}},
+      {"i(vp3)", {{0, 0}, {e, 0}, {e + p, -1e-6}, {e + 100 * p, -1e-6}, {e + 101 * p, 0}}},
+      {"v(sb4)", rises}, {"v(x4)", {{0, 0}, {e + 200 * p, 0}, {e + 500 * p, 1.8}}},
+      {"i(vb4)", {{0, 0}, {e, 0}, {e + p, -2e-6}, {e + 100 * p, -2e-6}, {e + 101 * p, 0}}},
+      // rise largest in state 6, fall largest in state 1
+      {"i(vyc1)", swing(4, 7)}, {"i(vyc6)", swing(5, 3)},
+  });
+}
+
+TEST(SecondCheckMux2, FiguresByHand) {
+  const double e = 200e-12, ramp = 53e-12 / 0.6, p = 1e-12;
+  const Waveform wave = good_mux2_wave();
+  const auto figures = read_second_mux2(wave, 1.8);
+  const double middle = e + ramp / 2;
+  auto at = [&](const char* name) { return figures.at(name); };
+
+  // 10% and 90% of the held current: 140 ps and 60 ps after the edge, 280 ps and 140 ps
+  EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, delay"), e + 140 * p - middle, 0.01 * p);
+  EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, transition"), 80 * p, 0.01 * p);
+  EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, delay"), e + 280 * p - middle, 0.01 * p);
+  EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, transition"), 160 * p, 0.01 * p);
+  // X falls from 300 ps to 400 ps and rises from 400 ps to 700 ps
+  EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, delay"), e + 150 * p - middle, 0.01 * p);
+  EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, transition"), 60 * p, 0.01 * p);
+  EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, delay"), e + 350 * p - middle, 0.01 * p);
+  EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, transition"), 180 * p, 0.01 * p);
+  // 1 uA from VPWR and 2 uA from VPB for 100 ps at 1.8 V, less C V^2 of 7.1 fF where X rises
+  EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, energy"), 0.18e-15, 0.002e-15);
+  EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, energy"), 0.36e-15 - 7.1e-15 * 1.8 * 1.8, 0.002e-15);
+  EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, energy"), 0, 1e-21);
+  EXPECT_NEAR(at("X rise capacitance with the driver off, largest state"), 5e-15, 0.02e-15);
+  EXPECT_NEAR(at("X fall capacitance with the driver off, largest state"), 7e-15, 0.02e-15);
+}
+
+TEST(SecondCheckMux2, MissingColumnOrUnmovedOutputFails) {
+  EXPECT_NO_THROW(read_second_mux2(good_mux2_wave(), 1.8));
+
+  Waveform cut = good_mux2_wave();
+  cut.names.pop_back();
+  cut.columns.pop_back();
+  EXPECT_THROW(read_second_mux2(cut, 1.8), SecondCheckError);
+
+  // X never leaves the rail it starts at
+  Waveform stuck = good_mux2_wave();
+  for (std::size_t i = 0; i < stuck.names.size(); ++i) {
+    if (stuck.names[i] == "v(x4)") std::fill(stuck.columns[i].begin(), stuck.columns[i].end(), 0);
+  }
+  EXPECT_THROW(read_second_mux2(stuck, 1.8), SecondCheckError);
+
+  // nothing held
+  EXPECT_THROW(read_second_mux2(mux2_wave({}), 1.8), SecondCheckError);
+}
+
+TEST(SecondCheckMux2, TakesThePairsEdgesFromTheirLibertySide) {
+  auto one = [](double value) { return Table{{0.053}, {0.0071}, {{value}}}; };
+  PinModel x;
+  x.name = "X";
+  x.rise_capacitance = 0.0049;
+  x.fall_capacitance = 0.006;
+  TimingArc wake_low{"SLEEP_B", ArcType::three_state_enable, true, "!A0&A1&!S", {}, {}, {}, {}};
+  wake_low.cell_fall = one(0.06);
+  wake_low.fall_transition = one(0.059);
+  TimingArc sleep_low{"SLEEP_B", ArcType::three_state_disable, false, "!A0&A1&!S", {}, {}, {}, {}};
+  sleep_low.cell_rise = one(0.053);
+  sleep_low.rise_transition = one(0.044);
+  TimingArc wake_high{"SLEEP_B", ArcType::three_state_enable, true, "!A0&A1&S", {}, {}, {}, {}};
+  wake_high.cell_rise = one(0.227);
+  wake_high.rise_transition = one(0.24);
+  TimingArc sleep_high{"SLEEP_B", ArcType::three_state_disable, false, "!A0&A1&S", {}, {}, {}, {}};
+  sleep_high.cell_fall = one(0.126);
+  sleep_high.fall_transition = one(0.061);
+  // another state's arcs are no part of it
+  TimingArc other{"SLEEP_B", ArcType::three_state_enable, true, "A0&!A1&S", {}, {}, {}, {}};
+  other.cell_fall = one(0.194);
+  other.fall_transition = one(0.45);
+  x.timing = {other, wake_low, sleep_low, wake_high, sleep_high};
+  x.power = {{"SLEEP_B", "!A0&A1&!S", one(-0.0215), one(0.0239)}, {"SLEEP_B", "!A0&A1&S", one(0.0254), one(-0.0194)}};
+  CellModel model;
+  model.pins = {x};
+
+  const auto figures = characterised_mux2_figures(model);
+  EXPECT_EQ(figures.size(), second_check_mux2_figures().size());
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, delay"), 0.06e-9);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, transition"), 0.059e-9);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, delay"), 0.053e-9);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, delay"), 0.227e-9);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, transition"), 0.061e-9);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, energy"), 0.0239e-12);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, energy"), -0.0215e-12);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, energy"), 0.0254e-12);
+  EXPECT_DOUBLE_EQ(figures.at("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, energy"), -0.0194e-12);
+  EXPECT_DOUBLE_EQ(figures.at("X rise capacitance with the driver off, largest state"), 4.9e-15);
+  EXPECT_DOUBLE_EQ(figures.at("X fall capacitance with the driver off, largest state"), 6e-15);
+
+  // an arc without its table shows as missing
+  model.pins[0].timing.pop_back();
+  EXPECT_EQ(characterised_mux2_figures(model).count("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, delay"), 0u);
+}
+
+TEST(SecondCheckMux2, KnowsOnlyTheMuxWithItsPair) {
+  EXPECT_TRUE(is_mux2_with_pair(rc_mux2fh_1_logic()));
+  EXPECT_FALSE(is_mux2_with_pair(rc_invf_1_logic()));
+  CellLogic lone = rc_mux2fh_1_logic();
+  lone.legal = Expression();
+  EXPECT_FALSE(is_mux2_with_pair(lone));
+  CellLogic driven = rc_mux2fh_1_logic();
+  driven.outputs.front().three_state = Expression::parse("!SLEEP_B & S");
+  EXPECT_FALSE(is_mux2_with_pair(driven));
+
+  const Corner corner{"tt", "tt", 1.8, 25, {}};
+  std::ostringstream out;
+  EXPECT_THROW(run_mux2_second_check(rc_invf_1_logic(), corner, "unused", "unused", out), SecondCheckError);
+  EXPECT_THROW(run_mux2_second_check(rc_mux2fh_1_logic(), corner, test_support::case_path("second_check/missing.spice"),
+                                     "unused", out),
+               SecondCheckError);
+}
+
+TEST(SecondCheckMux2, DeckDrivesThePairTogetherOnOneThread) {
+  const SpiceNetlist netlist = read_spice(test_support::case_path("characterise/mux2fh.spice"));
+  const std::string deck =
+      second_check_mux2_deck(*netlist.find_subckt("rc_mux2fh_1"), "* models\n", "mux2fh.spice", 1.8);
+  EXPECT_NO_THROW(check_one_thread(deck, "second check"));
+  EXPECT_NE(deck.find("Vsb3 sb3 0 pwl(0 0 2e-10 0 2.8833333e-10 1.8 2.6433333e-09 1.8 2.7316667e-09 0)\n"
+                      "Vsl3 sl3 0 pwl(0 1.8 2e-10 1.8 2.8833333e-10 0 2.6433333e-09 0 2.7316667e-09 1.8)\n"),
+            std::string::npos)
+      << deck;
+  EXPECT_NE(deck.find(".ic v(x3)=1.8\n"), std::string::npos);
+  EXPECT_NE(deck.find(".ic v(x4)=0\n"), std::string::npos);
+  EXPECT_NE(deck.find("Xc7 a0c7 a1c7 sc7 slc7 sbc7 0 0 bc7 pc7 xc7 rc_mux2fh_1\n"), std::string::npos) << deck;
 }
