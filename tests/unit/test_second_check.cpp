@@ -375,3 +375,52 @@ TEST(SecondCheckMux2, DeckDrivesThePairTogetherOnOneThread) {
   EXPECT_NE(deck.find(".ic v(x4)=0\n"), std::string::npos);
   EXPECT_NE(deck.find("Xc7 a0c7 a1c7 sc7 slc7 sbc7 0 0 bc7 pc7 xc7 rc_mux2fh_1\n"), std::string::npos) << deck;
 }
+
+// The second deck's figures at tt from `rungclamp second-check rc_mux2fh_1` on
+// the schematic, against the same figures with one planted fault each
+TEST(SecondCheckMux2, CatchesAFactorOfTwoOrASwappedEdge) {
+  const std::map<std::string, double> second{
+      {"SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, delay", 52.99e-12},
+      {"SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, transition", 43.77e-12},
+      {"SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, delay", 125.81e-12},
+      {"SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, transition", 61.18e-12},
+      {"SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, delay", 61.31e-12},
+      {"SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, transition", 57.93e-12},
+      {"SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, delay", 230.80e-12},
+      {"SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, transition", 239.84e-12},
+      {"SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, energy", 25.622e-15},
+      {"SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, energy", -21.499e-15},
+      {"SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, energy", 26.563e-15},
+      {"SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, energy", -19.422e-15},
+      {"X rise capacitance with the driver off, largest state", 4.86e-15},
+      {"X fall capacitance with the driver off, largest state", 6.02e-15},
+  };
+  auto misses = [&](const std::map<std::string, double>& characterised) {
+    std::ostringstream out;
+    return compare_figures("", pair_figures(second_check_mux2_figures(), characterised, second), out);
+  };
+  EXPECT_EQ(misses(second), 0u);
+
+  auto swapped = [&](const std::string& a, const std::string& b) {
+    std::map<std::string, double> changed = second;
+    std::swap(changed.at(a), changed.at(b));
+    return changed;
+  };
+  const std::string wake = "SLEEP_B rise with A0=0 A1=1 S=";
+  const std::string sleep = "SLEEP_B fall with A0=0 A1=1 S=";
+  EXPECT_EQ(misses(swapped(wake + "0, X Z to 0, delay", wake + "1, X Z to 1, delay")), 2u);
+  EXPECT_EQ(misses(swapped(sleep + "0, X 0 to Z, delay", sleep + "1, X 1 to Z, delay")), 2u);
+  EXPECT_EQ(misses(swapped(wake + "0, X Z to 0, transition", sleep + "0, X 0 to Z, transition")), 2u);
+  EXPECT_EQ(misses(swapped(wake + "0, X Z to 0, energy", sleep + "0, X 0 to Z, energy")), 2u);
+  EXPECT_EQ(misses(swapped("X rise capacitance with the driver off, largest state",
+                           "X fall capacitance with the driver off, largest state")),
+            2u);
+  for (const auto& [name, kind] : second_check_mux2_figures()) {
+    SCOPED_TRACE(name);
+    for (double factor : {0.5, 2.0}) {
+      std::map<std::string, double> scaled = second;
+      scaled.at(name) *= factor;
+      EXPECT_EQ(misses(scaled), 1u);
+    }
+  }
+}
