@@ -240,8 +240,8 @@ Building the characteriser and running it against signoff's models checks turned
    * - C4
      - Signoff does not simulate disable arcs, the energies of enable and disable edges or the capacitance of a three-state output, so a factor of 2 or a swapped edge in those would pass.
      - medium
-     - `rungclamp second-check` measures them again at one grid point in decks of its own. It takes the characteriser's definitions, so it can catch a slip in the deck or in reading it but not a wrong definition (C8).
-     - `make second-check` at tt and ss.
+     - `rungclamp second-check` measures them again at one grid point in decks of its own, for rc_invf_1 and for the sleep pair of rc_mux2fh_1. It takes the characteriser's definitions, so it can catch a slip in the deck or in reading it but not a wrong definition (C8).
+     - `make second-check`, rc_invf_1 at tt and ss and rc_mux2fh_1 at tt once it is in the Makefile's cells, and SecondCheckMux2.CatchesAFactorOfTwoOrASwappedEdge.
    * - C5
      - With Y held 0.18 V under VPWR, the pfet's current falls under 10% before A reaches 50% when A rises slowly, so the disable delay of A asleep is negative from a 282 ps input slew up (-11 ps at 282 ps and -124 ps at 1.5 ns at tt).
      - low
@@ -265,8 +265,13 @@ Building the characteriser and running it against signoff's models checks turned
    * - C9
      - The characteriser toggles one input at a time. rc_mux2fh_1 declares SLEEP and SLEEP_B complementary (legal "SLEEP ^ SLEEP_B"), so neither can toggle alone, the run stops with "input SLEEP cannot toggle in any legal state", and no wake-up or sleep arc could be found. Liberty also has room for one switch pin and one virtual rail, and the MUX2 has a footer and a header.
      - medium
-     - Not fixed in this release, which characterises rc_invf_1 only. A legal pair must switch as one edge, and the cell model must take a second switch pin and a virtual power rail, before the MUX2 is characterised.
-     - rc_mux2fh_1's characterisation (plan:cell:rc_mux2fh_1).
+     - Two inputs that `legal` holds at complements switch as one edge, named after the footer's switch pin, and the other pin moves the other way in the same deck with the same ramp. The cell model takes a header pin and a virtual power beside the switch pin and virtual ground, and Liberty writes VPWRV as an internal_power pin with switch_function "SLEEP" and switch_pin on both sleep pins. On the schematic, signoff's liberty and logic checks pass at tt, ss and ff (`signoff run --only logic,liberty,arcs` of a scratch configuration of kind models, on the Liberty of commit 379d81d). Its arcs check fails as C10 says, and at three points between grid entries of data arcs (S at tt and ff, A0 at ff, 5.7% to 12.9% off), which only kind models checks.
+     - Toggles.MuxSleepPinsNeverToggleAlone, ArcGroups.LoneToggleOfAPairIsRefused, PairDeck.SleepAndSleepBAreComplementsAtEveryInstant, LibertyWriter.HeadedCellHasBothSwitchesAndVirtualRails, TimedVerilog.PairSwitchesAfterItsTableDelay, and rc_mux2fh_1's sign-off once it is drawn (plan:cell:rc_mux2fh_1).
+   * - C10
+     - Asleep, X of rc_mux2fh_1 is tied through its output inverter to a floating virtual rail, so it does not stay at the rail an enable run pulls it to. With A0 = 1, A1 = 0 and S = 1 at tt it falls from 1.8 V to 1.07 V in the 490 ps between the release and the wake-up, then rises to 1.78 V and falls. Both the characteriser and signoff take the 80% crossing after the release, so the transition measures the drift: 627.1 ps in our table at 53 ps and 0.5 fF against 281.6 ps in signoff's run, which lets go 110 ps before the edge. Signoff's arcs check fails that transition at its grid point, between points and at a bend, at tt, ss and ff (the run of C9).
+     - medium
+     - Not fixed. The figure depends on when the pull is let go, not on the cell, and the characteriser keeps its own release time rather than copy signoff's. The delays of that state pass, because signoff takes any delay between its two starting states (53.2 ps from an operating point asleep, 141.7 ps after a driven cell was put to sleep and pulled).
+     - Open until rc_mux2fh_1 passes signoff arcs at tt, ss and ff (plan:cell:rc_mux2fh_1).
 
 
 rc_xor2f_1

@@ -78,6 +78,17 @@ Signoff's arcs check simulates the awake and enable arcs again, but not the disa
 
 It takes each figure by the characteriser's definition (doc/characterisation.md), so it catches a slip in the characteriser's deck or in reading its output, not a definition that is wrong. A delay must agree within 5% or 2 ps, a transition within 10% or 3 ps, an energy within 15% or 0.1 fJ and the capacitance within 10%, so a factor of 2 or a swapped edge fails. A missing figure, a failed run or an unreadable waveform fails too. Note that the capacitance depends on time scale. At 1 MHz the virtual ground follows Y through the logic nfet further up than in the characteriser's ramp, so the deck reads 6% (tt) to 9% (ss) more, and at 100 MHz within 1%. Most of a SLEEP_B edge's energy flows in VPB, which the characteriser ties to VPWR as the taps do, and the check prints that part for each edge.
 
+rc_mux2fh_1 gets the same check at tt once it is in the Makefile's cells. Its sleep pair (SLEEP and SLEEP_B, one edge with mirrored ramps) wakes and sleeps in two data states that differ in S alone, A0 = 0 and A1 = 1, so X goes to 0 in one and to 1 in the other:
+
+| figure | second deck |
+|---|---|
+| disable delay and transition, X from 0 and from 1 to Z | X held at 10% or 90% of vdd, read as for rc_invf_1 |
+| enable delay and transition, X from Z to 0 and to 1 | X starting at the other rail from an initial condition, 7.1 fF, first crossings after the edge |
+| enable and disable energy of both states | as for rc_invf_1, over the wake-up and the sleep edge one window apart |
+| X rise and fall capacitance with the driver off, the largest state of each | X driven by an ideal source up and down with 100 ps edges in each of the eight states asleep, charge over each swing |
+
+In these two states X stays where its initial condition puts it until the edge. Where A0 = 1 it does not, and the wake-up depends on how the cell went to sleep (doc/characterisation.md). X's capacitance is taken as a swing rather than by AC, because the virtual rail behind the output device keeps its charge, so the rising and falling charges differ (4.86 fF and 6.02 fF at tt) and neither equals the small-signal figure. On the schematic at tt the wake-up delays are 60 ps to 0 and 227 ps to 1, so a swapped edge fails by far, and so do the two capacitances swapped. The two wake-up energies lie within 4% of each other, so a swap of those alone would pass.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, the logic of the Verilog model, our own benches against the specification rows, and the Liberty models, which it reads with OpenSTA and Yosys and simulates again at sample points. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.

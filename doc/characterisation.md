@@ -14,6 +14,23 @@ The arcs come from the cell's logic, which its generator states as Liberty expre
 
 Where a `when` allows more than one side state, each table entry takes the side state with the largest delay at that grid point, and the slew and energy of that entry come from the same state.
 
+### Legal pairs
+
+Two inputs that the cell's `legal` holds at complements in every state switch as one edge. rc_mux2fh_1 has SLEEP on its header and SLEEP_B on its footer, with legal "SLEEP ^ SLEEP_B", so every deck that moves SLEEP_B moves SLEEP the other way with the same ramp. A pair's edges are named after the footer's switch pin (or, in a pair without one, the pin first in port order), so the arcs are related to SLEEP_B, their `when` leaves SLEEP out, and no arc is related to SLEEP. A toggle of one pin of a pair alone, or one that starts or ends in a state that `legal` refuses, is an error.
+
+An enable or disable group is split by the rail the output is driven to, so that its power group holds one wake-up and one sleep edge. X of rc_mux2fh_1 floats in every state asleep, and the enables that drive it to one rail share no literal, so the MUX2 has an enable and a disable group for each of its eight data states beside its four awake groups:
+
+| related pin | type | sense | when | tables |
+|---|---|---|---|---|
+| A0 | combinational | positive | !S&!SLEEP&SLEEP_B | both edges, the slowest of A1 = 0 and 1 |
+| A1 | combinational | positive | S&!SLEEP&SLEEP_B | both edges, the slowest of A0 = 0 and 1 |
+| S | combinational | positive | !A0&A1&!SLEEP&SLEEP_B | both edges |
+| S | combinational | negative | A0&!A1&!SLEEP&SLEEP_B | both edges |
+| SLEEP_B | three_state_enable | positive | each data state, such as !A0&A1&!S | cell_fall (X from Z to 0) where X = 0 awake, else cell_rise |
+| SLEEP_B | three_state_disable | negative | each data state | cell_rise (0 to Z) where X = 0 awake, else cell_fall (1 to Z) |
+
+Signoff's liberty and arcs checks take the pair in this form. With the cell's `legal` in its configuration it moves SLEEP with SLEEP_B, and it asks for no arc from SLEEP (a scratch configuration of kind models on the schematic, `signoff run --only logic,liberty,arcs` at tt, ss and ff on the Liberty of commit 379d81d).
+
 ## Grid
 
 | index | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
@@ -39,7 +56,13 @@ The largest time step of each transient follows its grid point. Let the fastest 
 
 Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. The leakage current is the mean over the window's last 100 ps, or over its last three largest steps where those are longer, because ngspice's mean needs points inside its span. A single sample, as the first release took, catches the trapezoidal rule's ringing in the supply current. In rc_xor2f_1's tt deck of commit ee3f6b1 it read up to 67 nA at the end of windows whose mean was under 1 nA, which moved an energy by up to 0.37 fJ. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative.
 
-An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. Y's capacitance is taken the same way with the driver off (SLEEP_B = 0, A = 1) and the ramp driven into Y through the switch. Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
+An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. A pin of a pair is measured on its own source while its partner moves the other way. A three-state output's capacitance is taken the same way with the driver off (Y of rc_invf_1 with SLEEP_B = 0 and A = 1, X of rc_mux2fh_1 in each of its eight states asleep), the ramp driven into the output through the switch, and each edge takes its largest state. X of the MUX2 reaches a floating virtual rail through whichever output device is on, and that rail keeps its charge, so its two edges differ (4.86 fF rising, from A0 = 1, A1 = 0, S = 0, and 6.02 fF falling, from A0 = 0, A1 = 1, S = 0, at tt, from the characterisation of the schematic with the tool of commit 379d81d). Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
+
+### Wake-up of rc_mux2fh_1
+
+An enable run drives the output to the rail it will reach, puts the cell to sleep at 0.5 ns, pulls the output to the other rail through a 1 ohm switch from 1.0 to 2.5 ns and lets it go, and the edge comes at 3 ns (design review C2). Delay and transition are taken from the first crossings after the release. A floating X of the MUX2 does not stay where it is let go. It is tied through the output device that is on to a virtual rail that has drifted while the cell slept. With A0 = 1 and S = 1 the always-on inverter holds n0 low, and the select inverter's output, which floats up with vgndv, opens the A0 gate onto m. With A0 = 1, A1 = 0 and S = 1 at tt, X falls from 1.8 V to 1.07 V in the 490 ps before the edge, rises to 1.78 V as vpwrv recharges and only then falls. Its 80% crossing comes before the wake-up, so the table's transition there (627 ps at 53 ps and 0.5 fF) measures the drift, and so does signoff's (281.6 ps), whose own run lets go 110 ps before the edge. Signoff's arcs check fails this transition at its grid point, between points and at a bend, at tt, ss and ff, and passes every other arc of the pair (design review C10). The delays of that state pass, because signoff takes any delay between a wake-up from an operating point asleep (53.2 ps) and one after a driven cell was put to sleep and pulled (141.7 ps).
+
+The MUX2 took 173.7 s of ngspice CPU at tt, 182.3 s at ss and 205.6 s at ff with the tool of commit 379d81d on the schematic, each corner a run of its own on a machine shared with other work, against 42.4 s for rc_xor2f_1 at tt in doc/ci_budget.md. It has fourteen load runs, eight of them enable runs of 3 ns more than a data run, eight held runs, 40 capacitance runs, eight of X with the driver off and sixteen leakage states.
 
 ## Step check
 
@@ -67,7 +90,7 @@ So the delays and transitions that moved in the step check moved towards the ref
 
 ## Liberty and Verilog
 
-Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table. An output's max_capacitance is the load at which one of its transition tables, at any input slew, reaches the largest slew index (1.5 ns), interpolated between grid loads, or the largest grid load when none does, so a timer never reads a table beyond its index. A disable arc's transition is the fall of a held current and does not count. For rc_xor2f_1, whose X rises through two small pfets in series, that is 22.5 fF at tt and 17.7 fF at ss.
+Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. A cell with a header also has its virtual supply as pg_pin VPWRV of pg_type internal_power with switch_function "SLEEP", switch_pin on SLEEP, and VPWRV as its outputs' related power pin. Inputs keep VPWR and VGND. The characteriser and the Liberty writer refuse a header pin without a virtual power, a virtual power without a header pin, and the same for the footer. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table. An output's max_capacitance is the load at which one of its transition tables, at any input slew, reaches the largest slew index (1.5 ns), interpolated between grid loads, or the largest grid load when none does, so a timer never reads a table beyond its index. A disable arc's transition is the fall of a held current and does not count. For rc_xor2f_1, whose X rises through two small pfets in series, that is 22.5 fF at tt and 17.7 fF at ss.
 
 build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a specify block from the tt tables at slew 122 ps and load 7.1 fF (entry 4, 4). Each path's comment names the table and entry of each delay, and a six-value path (01, 10, 0z, z1, 1z, z0) fills a slot that no arc of its condition makes with a delay of the same path. Delays are written to the picosecond, so a rebuild elsewhere writes the same file. `make views` copies both into lib/ and verilog/, and signoff's [[rebuilt]] holds them to the rebuilt ones.
 
