@@ -72,3 +72,31 @@ X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pu
 | X | data out, held at VPWR asleep |
 | SLEEP_B | footer and clamp gate, high while awake (Liberty's switch_pin) |
 | VPWR, VGND, VPB, VNB | rails and wells, as in hd |
+
+## rc_mux2fh_1
+
+X = S ? A1 : A0 while SLEEP is low and SLEEP_B high. It is the multiplexer of the first sneak path in "A Leakage Reduction Methodology for Distributed MTCMOS" (Section IV and Rule 1). A1 is the fast path through an inverter on the virtual rails, A0 the slow path through an always-on high-Vt inverter, and low-Vt transmission gates join the two onto m, which drives an output inverter on the same virtual rails. The select inverter sits on them too, so S needs no always-on driver.
+
+| device | type, W/L um | job |
+|---|---|---|
+| A1, select and output inverter nfets, transmission gate nfets | nfet_01v8_lvt 0.42/0.18 | pull-down onto the virtual ground, and the nfet half of each transmission gate |
+| A1, select and output inverter pfets, transmission gate pfets | pfet_01v8 0.5/0.25 | pull-up from the virtual supply, and the pfet half of each transmission gate |
+| A0 inverter | nfet_01v8 0.42/0.18, pfet_01v8_hvt 0.65/0.25 | always on, between VPWR and VGND |
+| footer | nfet_01v8 0.42/0.15, seven fingers | virtual ground to VGND while SLEEP_B is high |
+| header | pfet_01v8_hvt 0.74/0.25, six fingers | VPWR to the virtual supply while SLEEP is low |
+
+Rule 1 is why the header is there. The A1 inverter shares m with the high-Vt A0 inverter through the transmission gates, so with A1 = 0 and A0 = 1 asleep there is a path from VPWR through the A1 inverter's pfet, both transmission gates and the A0 inverter's nfet to VGND in which the only device turned off is a low-Vt transmission gate. The header puts a high-Vt device into that path. Most of the header's drain current in that state is body current from VPB, which enters the virtual supply whatever the channel does, so the header's size is set by the header cut row as well as by the delay penalty.
+
+Asleep, header and footer are off and X floats for every input. Liberty gives X the function (S & A1) | (!S & A0) with three_state !SLEEP_B, and the Verilog model drives z whenever SLEEP is high or SLEEP_B low. SLEEP and SLEEP_B are declared complementary (legal "SLEEP ^ SLEEP_B"), and they must switch together. A0 must be driven from always-on logic or through an isolation cell, because the A0 inverter stays powered while the cell sleeps and a floating net on its input draws current through it.
+
+The cell has four islands. The select and output inverters share a virtual ground and supply contact on the left. The seven footers and six headers follow, with the A1 inverter on their shared right ends. The transmission gates come next, with their p strip mirrored so that both gate columns are whole, and n1 and n0 cross over it on li1 and met1. The A0 inverter stands alone on the right. The header strip is 0.74 um high and sits above the logic p strip, which leaves room for the SLEEP_B contact under it.
+
+| port | meaning |
+|---|---|
+| A0 | slow data in, from always-on or isolated nets only |
+| A1 | fast data in |
+| S | select, high picks A1 |
+| X | data out, floating asleep |
+| SLEEP | header gate, high while asleep |
+| SLEEP_B | footer gate, high while awake (Liberty's switch_pin, with SLEEP) |
+| VPWR, VGND, VPB, VNB | rails and wells, as in hd |
