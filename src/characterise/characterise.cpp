@@ -17,7 +17,7 @@ namespace {
 // before an enable: the disable, the pull to the other rail, and the edge
 constexpr double disable_ps = 500;
 constexpr double pull_start_ps = 1000;
-constexpr double pull_end_ps = 2500;
+constexpr double pull_end_ps = 2990;
 constexpr double enable_edge_ps = 3000;
 // slew and load of the capacitance runs
 constexpr double capacitance_slew_ps = 100;

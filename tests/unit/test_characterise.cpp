@@ -118,7 +118,7 @@ TEST(FooterShort, NamedEndsTakesTheNewName) {
 }
 
 TEST(FooterShort, MuxLosesBothFooterAndHeader) {
-  const std::string netlist = std::string(RUNGCLAMP_SOURCE_DIR) + "/cells/rc_mux2fh_1/rc_mux2fh_1.spice";
+  const std::string netlist = std::string(RUNGCLAMP_SOURCE_DIR) + "/tests/cases/characterise/mux2fh.spice";
   const std::string text = short_sleep_devices(netlist, "rc_mux2fh_1", "rc_mux2fh_1_shorted");
   for (int finger = 1; finger <= 6; ++finger) {
     EXPECT_NE(text.find("\nRXMH" + std::to_string(finger) + " vpwrv VPWR 1m\n"), std::string::npos) << text;

@@ -24,7 +24,7 @@ namespace {
 namespace fs = std::filesystem;
 
 const std::string limits = std::string(RUNGCLAMP_SOURCE_DIR) + "/signoff/rung_clamp.limits.toml";
-const std::string mux2_schematic = std::string(RUNGCLAMP_SOURCE_DIR) + "/cells/rc_mux2fh_1/rc_mux2fh_1.spice";
+const std::string mux2_schematic = std::string(RUNGCLAMP_SOURCE_DIR) + "/tests/cases/characterise/mux2fh.spice";
 
 SpiceSubckt subckt(const std::string& path, const std::string& name) {
   const SpiceNetlist netlist = read_spice(path);
