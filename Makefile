@@ -1,7 +1,7 @@
 # rung-clamp: build the tool, draw the cells, extract them, and sign off.
 
 CELLS    := rc_invf_1 rc_xor2f_1 rc_mux2fh_1
-FOOTED   := rc_invf_1 rc_xor2f_1
+FOOTED   := rc_invf_1 rc_xor2f_1 rc_mux2fh_1
 # nearest kit cell of each gated cell
 KIT_rc_invf_1 := sky130_fd_sc_hd__inv_1
 KIT_rc_xor2f_1 := sky130_fd_sc_hd__xor2_1
