@@ -1,12 +1,12 @@
-* rc_mux2fh_1 MUX2 with a local footer and header: the A1 path and the output inverter gated, the A0 path always on
+* rc_mux2fh_1 MUX2 with a local footer and header: the A1 path and the output inverter gated, the A0 and select inverters always on
 * smallest widths: nfet_01v8 0.42 um at L 0.15 um, nfet_01v8 0.42 um at L 0.18 um, nfet_01v8_lvt 0.42 um at L 0.18 um, pfet_01v8 0.65 um at L 0.25 um, pfet_01v8_hvt 0.84 um at L 0.25 um
 * Asleep, header and footer are off and X floats in every input state.
 
 .subckt rc_mux2fh_1 A0 A1 S SLEEP SLEEP_B VGND VNB VPB VPWR X
 
-* select inverter, sb = !S
-XMP1 sb S vpwrv VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.25
-XMN1 sb S vgndv VNB sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.18
+* select inverter, sb = !S, high-Vt and always on
+XMP1 sb S VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.25
+XMN1 sb S VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.18
 
 * A1 inverter, the fast path
 XMP2 n1 A1 vpwrv VPB sky130_fd_pr__pfet_01v8 w=0.65 l=0.25

@@ -26,7 +26,7 @@ namespace rungclamp {
 
 namespace {
 
-constexpr Coord cell_sites = 22;
+constexpr Coord cell_sites = 23;
 
 constexpr Coord n_gate = 180;
 constexpr Coord p_gate = 250;
@@ -43,29 +43,31 @@ constexpr int headers = 6;
 constexpr Coord logic_p_top = 2135;
 constexpr Coord header_y0 = 1545;
 constexpr Coord header_y1 = 2385;
-constexpr Coord a0_pfet_top = 2325;
+constexpr Coord high_vt_top = 2325;
 
 // gate column centres
-constexpr Coord select = 690;
-constexpr Coord output = 1295;
-constexpr Coord first_header = 2530;
-constexpr Coord first_footer = 2975;  // left edge
-constexpr Coord a1 = 6210;
-constexpr Coord gate_s = 7375;
-constexpr Coord gate_sb = 8055;
-constexpr Coord a0 = 9430;
+constexpr Coord select = 660;
+constexpr Coord output = 1825;
+constexpr Coord first_header = 2990;
+constexpr Coord first_footer = 3435;  // left edge
+constexpr Coord a1 = 6670;
+constexpr Coord gate_s = 7835;
+constexpr Coord gate_sb = 8515;
+constexpr Coord a0 = 9890;
 
 // island ends
-constexpr Coord left_start = 205;
-constexpr Coord left_end = 1780;
-constexpr Coord footer_start = 2690;
-constexpr Coord header_start = 2120;
-constexpr Coord header_step = 5865;
-constexpr Coord a1_end = 6695;
-constexpr Coord gates_start = 6965;
-constexpr Coord gates_end = 8465;
-constexpr Coord a0_start = 8945;
-constexpr Coord a0_end = 9840;
+constexpr Coord select_start = 175;
+constexpr Coord select_end = 1070;
+constexpr Coord output_start = 1340;
+constexpr Coord output_end = 2310;
+constexpr Coord footer_start = 3150;
+constexpr Coord header_start = 2580;
+constexpr Coord header_step = 6325;
+constexpr Coord a1_end = 7155;
+constexpr Coord gates_start = 7425;
+constexpr Coord gates_end = 8925;
+constexpr Coord a0_start = 9405;
+constexpr Coord a0_end = 10300;
 
 // contact rows. Poly contacts keep 0.19 um from diffusion, and no mcon sits on
 // a licon, so each strap mcon stands beside its cut.
@@ -105,9 +107,9 @@ constexpr Coord m_lane = 940;
 constexpr Coord s_lane = 1295;
 constexpr Coord sb_lane = 1630;
 constexpr Coord sb_low = 1170;
-constexpr Coord m_step = 6130;
-constexpr Coord output_arm_x = 1040;
-constexpr Coord sb_step = 7690;
+constexpr Coord m_step = 6590;
+constexpr Coord output_arm_x = 1570;
+constexpr Coord sb_step = 8150;
 constexpr Coord line = 140;
 constexpr Coord n0_y0 = 1910;
 constexpr Coord n0_y1 = 2140;
@@ -174,23 +176,25 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
   row_wells(cell, kit, 1015, 1355);
 
   // diffusion
-  cell.add(Layer::Diff, box(left_start, ndiff_y0, left_end, ndiff_y1));
-  cell.add(Layer::Diff, box(left_start, pdiff_y0, left_end, logic_p_top));
+  cell.add(Layer::Diff, box(select_start, ndiff_y0, select_end, ndiff_y1));
+  cell.add(Layer::Diff, box(select_start, pdiff_y0, select_end, high_vt_top));
+  cell.add(Layer::Diff, box(output_start, ndiff_y0, output_end, ndiff_y1));
+  cell.add(Layer::Diff, box(output_start, pdiff_y0, output_end, logic_p_top));
   cell.add(Layer::Diff, box(footer_start, ndiff_y0, a1_end, ndiff_y1));
   cell.add(Layer::Diff, box(header_start, header_y0, header_step, header_y1));
   cell.add(Layer::Diff, box(header_centre(headers - 1) + p_gate / 2 + 75, pdiff_y0, a1_end, logic_p_top));
   cell.add(Layer::Diff, box(gates_start, ndiff_y0, gates_end, ndiff_y1));
   cell.add(Layer::Diff, box(gates_start, pdiff_y0, gates_end, logic_p_top));
   cell.add(Layer::Diff, box(a0_start, ndiff_y0, a0_end, ndiff_y1));
-  cell.add(Layer::Diff, box(a0_start, pdiff_y0, a0_end, a0_pfet_top));
+  cell.add(Layer::Diff, box(a0_start, pdiff_y0, a0_end, high_vt_top));
 
   // logic gate columns
-  column(cell, select, p_poly_y1, "S");
+  column(cell, select, high_vt_top + endcap, "S");
   column(cell, output, p_poly_y1, "m");
   column(cell, a1, p_poly_y1, "A1");
   column(cell, gate_s, p_poly_y1, "S");
   column(cell, gate_sb, p_poly_y1, "sb");
-  column(cell, a0, a0_pfet_top + endcap, "A0");
+  column(cell, a0, high_vt_top + endcap, "A0");
 
   // footers on a bar in the channel
   for (int finger = 0; finger < footers; ++finger) {
@@ -212,7 +216,7 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
 
   // threshold implants
   const Coord enclosure = kit.implants().gate_enclosure;
-  cell.add(Layer::Lvtn, box(select - n_gate / 2 - enclosure, ndiff_y0 - enclosure, output + n_gate / 2 + enclosure,
+  cell.add(Layer::Lvtn, box(output - n_gate / 2 - enclosure, ndiff_y0 - enclosure, output + n_gate / 2 + enclosure,
                             ndiff_y1 + enclosure));
   cell.add(Layer::Lvtn, box(a1 - n_gate / 2 - enclosure, ndiff_y0 - enclosure, a1 + n_gate / 2 + enclosure,
                             ndiff_y1 + enclosure));
@@ -221,29 +225,36 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
   cell.add(Layer::Hvtp, box(0, top - kit.rule(Layer::Hvtp)->width, cell.width(), top));
   cell.add(Layer::Hvtp, box(header_centre(0) - p_gate / 2 - enclosure, row.nwell_y0,
                             header_centre(headers - 1) + p_gate / 2 + enclosure, top));
+  // the select pfet's hvtp runs to the left edge and merges with the neighbour's band
+  cell.add(Layer::Hvtp, box(0, row.nwell_y0, select + p_gate / 2 + enclosure, top));
   cell.add(Layer::Hvtp, box(a0 - p_gate / 2 - enclosure, row.nwell_y0, a0 + p_gate / 2 + enclosure, top));
 
-  // select and output inverters
-  const Coord sb_x = 265;
-  const Coord left_rail_x = 870;
-  const Coord x_x = 1550;
+  // select inverter, always on like the A0 inverter, so the transmission
+  // gates keep their state asleep and no always-on net reaches X
+  const Coord sb_x = 235;
+  const Coord select_rail_x = 840;
   contact(cell, sb_x, n_cut_y, n_cut_y - li1_over_cut, p_cut_y + cut_size + li1_over_cut, "sb");
   diff_contacts(cell, sb_x, {p_cut_y});
-  contact(cell, x_x, n_cut_y, n_cut_y - li1_over_cut, p_cut_y + cut_size + li1_over_cut, "X");
-  diff_contacts(cell, x_x, {p_cut_y});
-  cell.add(Layer::Li1, box(1525, row.track_y(1) - 85, x_x + cut_size, row.track_y(1) + 85), "X");
-  pin(cell, "X", Direction::Output, 1610, row.track_y(1));
+  contact(cell, select_rail_x, n_cut_y, 0, n_cut_y + cut_size + li1_over_cut, "VGND");
+  contact(cell, select_rail_x, p_cut_y, p_cut_y - li1_over_cut, top, "VPWR");
+  channel_pad(cell, select, pad_li1_y0, pad_cut_y + 2 * cut_size, "S");
+  cell.add(Layer::Li1, box(row.track_x(1) - 85, pin_y - 85, row.track_x(1) + 85, pin_y + 85), "S");
+  pin(cell, "S", Direction::Input, row.track_x(1), pin_y);
+
+  // output inverter on the virtual rails
+  const Coord left_rail_x = 1400;
+  const Coord x_x = 2080;
   contact(cell, left_rail_x, n_cut_y, n_cut_y - li1_over_cut, n_mcon_y + cut_size, "vgndv");
   mcon(cell, left_rail_x, n_mcon_y);
   contact(cell, left_rail_x, p_cut_y, p_cut_y - li1_over_cut, p_mcon_y + cut_size, "vpwrv");
   mcon(cell, left_rail_x, p_mcon_y);
-  channel_pad(cell, select, pad_li1_y0, 1450, "S");
-  pin(cell, "S", Direction::Input, select, pin_y);
+  contact(cell, x_x, n_cut_y, n_cut_y - li1_over_cut, p_cut_y + cut_size + li1_over_cut, "X");
+  diff_contacts(cell, x_x, {p_cut_y});
+  cell.add(Layer::Li1, box(row.track_x(4) - 85, row.track_y(1) - 85, x_x + cut_size, row.track_y(1) + 85), "X");
+  pin(cell, "X", Direction::Output, row.track_x(4), row.track_y(1));
   channel_pad(cell, output, pad_li1_y0, pad_li1_y1, "m");
   // m's lane mcon sits on an arm to the left, clear of the contact
   cell.add(Layer::Li1, box(output_arm_x, m_lane + 10, output + cut_size / 2, m_lane + 180), "m");
-  cell.add(Layer::Npc, box(select - cut_size / 2 - npc_over_cut, pad_cut_y - npc_over_cut,
-                           output + cut_size / 2 + npc_over_cut, pad_cut_y + cut_size + npc_over_cut));
 
   // footer contacts: VGND at the even regions, vgndv at the odd ones
   std::vector<Coord> vgndv_xs = {left_rail_x};
@@ -283,7 +294,7 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
   // SLEEP_B stands over a VGND contact, whose li1 stays low, and its pin is one
   // track to the right
   const Coord sleep_b_x = footer_left(1) + footer_length + cut_to_gate + cut_size / 2;
-  const Coord sleep_b_pin = row.track_x(8);
+  const Coord sleep_b_pin = row.track_x(9);
   cell.add(Layer::Poly, box(sleep_b_x - 165, footer_bar_y0, sleep_b_x + 165, sleep_b_cut_y + cut_size + 50), "SLEEP_B");
   poly_contact(cell, sleep_b_x - cut_size / 2, sleep_b_cut_y);
   cell.add(Layer::Li1, box(sleep_b_x - cut_size / 2, sleep_b_cut_y - li1_over_cut, sleep_b_x + cut_size / 2, pin_y + 85),
@@ -298,16 +309,16 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
 
   // A1 inverter: its sources are the footers' and headers' last regions, and
   // n1 on its right runs up to the lane above the p strip
-  const Coord n1_x = 6465;
+  const Coord n1_x = 6925;
   channel_pad(cell, a1, pad_li1_y0, pin_y + 85, "A1");
   pin(cell, "A1", Direction::Input, a1, pin_y);
   diff_contacts(cell, n1_x, {n_cut_y, p_cut_y});
   cell.add(Layer::Li1, box(n1_x, n_cut_y - li1_over_cut, n1_x + cut_size, lane_y1), "n1");
 
   // transmission gates
-  const Coord gates_left_x = 7025;
-  const Coord m_x = 7630;
-  const Coord gates_right_x = 8235;
+  const Coord gates_left_x = 7485;
+  const Coord m_x = 8090;
+  const Coord gates_right_x = 8695;
   contact(cell, gates_left_x, n_cut_y, n_cut_y - li1_over_cut, n_cut_y + cut_size + li1_over_cut, "n1");
   cell.add(Layer::Li1, box(n1_x, n_cut_y, gates_left_x + cut_size, n_cut_y + cut_size), "n1");
   contact(cell, gates_left_x, p_cut_y, p_cut_y - li1_over_cut, p_mcon_y + cut_size, "n0");
@@ -321,8 +332,8 @@ Cell make_rc_mux2fh_1(const Kit& kit) {
   channel_pad(cell, gate_sb, pad_li1_y0, sb_low + 200, "sb");
 
   // A0 inverter
-  const Coord n0_x = 9005;
-  const Coord a0_rail_x = 9610;
+  const Coord n0_x = 9465;
+  const Coord a0_rail_x = 10070;
   contact(cell, n0_x, n_cut_y, n_cut_y - li1_over_cut, p_mcon_y + cut_size, "n0");
   diff_contacts(cell, n0_x, {p_cut_y});
   cell.add(Layer::Li1, box(gates_right_x, n_cut_y, n0_x + cut_size, n_cut_y + cut_size), "n0");
