@@ -27,72 +27,72 @@ module rc_mux2fh_1 (
 
   specify
     // cell_rise and cell_fall of A0 to X when !S&!SLEEP&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!S && !SLEEP && SLEEP_B) (A0 => X) = (0.335, 0.331);
+    if (!S && !SLEEP && SLEEP_B) (A0 => X) = (0.332, 0.332);
 
     // cell_rise and cell_fall of A1 to X when S&!SLEEP&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (S && !SLEEP && SLEEP_B) (A1 => X) = (0.308, 0.362);
+    if (S && !SLEEP && SLEEP_B) (A1 => X) = (0.308, 0.360);
 
     // cell_rise and cell_fall of S to X when !A0&A1&!SLEEP&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!A0 && A1 && !SLEEP && SLEEP_B) (S => X) = (0.292, 0.331);
+    if (!A0 && A1 && !SLEEP && SLEEP_B) (S => X) = (0.293, 0.328);
 
     // cell_rise and cell_fall of S to X when A0&!A1&!SLEEP&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (A0 && !A1 && !SLEEP && SLEEP_B) (S => X) = (0.451, 0.282);
+    if (A0 && !A1 && !SLEEP && SLEEP_B) (S => X) = (0.427, 0.295);
 
     // SLEEP_B to X when !A0&!A1&!S
     //   t0z is cell_rise of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   tz0 is cell_fall of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t01 and tz1 repeat t0z
     //   t10 and t1z repeat tz0
-    if (!A0 && !A1 && !S) (SLEEP_B => X) = (0.104, 0.075, 0.104, 0.104, 0.075, 0.075);
+    if (!A0 && !A1 && !S) (SLEEP_B => X) = (0.104, 0.074, 0.104, 0.104, 0.074, 0.074);
 
     // SLEEP_B to X when !A0&A1&!S
     //   t0z is cell_rise of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   tz0 is cell_fall of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t01 and tz1 repeat t0z
     //   t10 and t1z repeat tz0
-    if (!A0 && A1 && !S) (SLEEP_B => X) = (0.105, 0.080, 0.105, 0.105, 0.080, 0.080);
+    if (!A0 && A1 && !S) (SLEEP_B => X) = (0.106, 0.080, 0.106, 0.106, 0.080, 0.080);
 
     // SLEEP_B to X when !A0&!A1&S
     //   t0z is cell_rise of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   tz0 is cell_fall of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t01 and tz1 repeat t0z
     //   t10 and t1z repeat tz0
-    if (!A0 && !A1 && S) (SLEEP_B => X) = (0.103, 0.067, 0.103, 0.103, 0.067, 0.067);
+    if (!A0 && !A1 && S) (SLEEP_B => X) = (0.102, 0.063, 0.102, 0.102, 0.063, 0.063);
 
     // SLEEP_B to X when A0&!A1&S
     //   t0z is cell_rise of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   tz0 is cell_fall of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t01 and tz1 repeat t0z
     //   t10 and t1z repeat tz0
-    if (A0 && !A1 && S) (SLEEP_B => X) = (0.103, 0.286, 0.103, 0.103, 0.286, 0.286);
+    if (A0 && !A1 && S) (SLEEP_B => X) = (0.102, 0.063, 0.102, 0.102, 0.063, 0.063);
 
     // SLEEP_B to X when A0&!A1&!S
     //   tz1 is cell_rise of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   t01 and t0z repeat tz1
     //   t10 and tz0 repeat t1z
-    if (A0 && !A1 && !S) (SLEEP_B => X) = (0.266, 0.470, 0.266, 0.266, 0.470, 0.470);
+    if (A0 && !A1 && !S) (SLEEP_B => X) = (0.255, 0.333, 0.255, 0.255, 0.333, 0.333);
 
     // SLEEP_B to X when A0&A1&!S
     //   tz1 is cell_rise of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   t01 and t0z repeat tz1
     //   t10 and tz0 repeat t1z
-    if (A0 && A1 && !S) (SLEEP_B => X) = (0.259, 0.371, 0.259, 0.259, 0.371, 0.371);
+    if (A0 && A1 && !S) (SLEEP_B => X) = (0.247, 0.216, 0.247, 0.247, 0.216, 0.216);
 
     // SLEEP_B to X when !A0&A1&S
     //   tz1 is cell_rise of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   t01 and t0z repeat tz1
     //   t10 and tz0 repeat t1z
-    if (!A0 && A1 && S) (SLEEP_B => X) = (0.251, 0.204, 0.251, 0.251, 0.204, 0.204);
+    if (!A0 && A1 && S) (SLEEP_B => X) = (0.251, 0.203, 0.251, 0.251, 0.203, 0.203);
 
     // SLEEP_B to X when A0&A1&S
     //   tz1 is cell_rise of three_state_enable at slew 0.122 ns, load 7.1 fF
     //   t1z is cell_fall of three_state_disable at slew 0.122 ns, load 0.5 fF
     //   t01 and t0z repeat tz1
     //   t10 and tz0 repeat t1z
-    if (A0 && A1 && S) (SLEEP_B => X) = (0.251, 0.204, 0.251, 0.251, 0.204, 0.204);
+    if (A0 && A1 && S) (SLEEP_B => X) = (0.251, 0.203, 0.251, 0.251, 0.203, 0.203);
   endspecify
 
 endmodule

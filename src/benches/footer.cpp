@@ -98,11 +98,18 @@ std::vector<PointEdge> point_edges(const CellLogic& logic) {
   if (logic.outputs.size() != 1) throw FooterError(logic.name + ": the one-point bench takes a cell with one output");
   std::vector<PointEdge> edges;
   for (const Toggle& toggle : find_toggles(logic)) {
-    if (toggle.type() != ArcType::combinational || toggle.pin == logic.switch_pin) continue;
+    if (toggle.type() != ArcType::combinational || toggle.pin == logic.switch_pin || toggle.pin == logic.header_pin) {
+      continue;
+    }
     State side = toggle.side;
     if (!logic.switch_pin.empty()) {
       auto sleep = side.find(logic.switch_pin);
       if (sleep == side.end() || !sleep->second) continue;
+      side.erase(sleep);
+    }
+    if (!logic.header_pin.empty()) {
+      auto sleep = side.find(logic.header_pin);
+      if (sleep == side.end() || sleep->second) continue;
       side.erase(sleep);
     }
     edges.push_back({toggle.pin, side, toggle.pin_rises, toggle.to == Level::high});

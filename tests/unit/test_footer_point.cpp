@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cells/rc_invf_1.h"
+#include "cells/rc_mux2fh_1.h"
 #include "cells/rc_xor2f_1.h"
 #include "benches/footer.h"
 #include "characterise/ngspice.h"
@@ -81,6 +82,22 @@ TEST(FooterPointEdges, InverterKeepsItsOneInputNames) {
   EXPECT_EQ(edges[1].label(), "fall");
   EXPECT_FALSE(edges[0].output_rises);
   EXPECT_TRUE(edges[1].output_rises);
+}
+
+TEST(FooterPointEdges, MuxHoldsBothSleepPinsAwakeAndTogglesDataOnly) {
+  const std::vector<PointEdge> edges = point_edges(rc_mux2fh_1_logic());
+  // A0 with S low, A1 with S high, each with the other data input either way,
+  // and S where A0 and A1 differ
+  ASSERT_EQ(edges.size(), 12u);
+  for (const PointEdge& edge : edges) {
+    EXPECT_NE(edge.pin, "SLEEP");
+    EXPECT_NE(edge.pin, "SLEEP_B");
+    EXPECT_EQ(edge.side.count("SLEEP"), 0u) << edge.label();
+    EXPECT_EQ(edge.side.count("SLEEP_B"), 0u) << edge.label();
+    EXPECT_EQ(edge.side.size(), 2u) << edge.label();
+  }
+  EXPECT_EQ(edges[0].label(), "A0 rise, A1 low, S low");
+  EXPECT_TRUE(edges[0].output_rises);
 }
 
 TEST(FooterPointEdges, EdgesThatLeaveTheOutputAreLeftOut) {
