@@ -6,7 +6,7 @@ These tables come from `rungclamp devices --limits signoff/rung_clamp.limits.tom
 
 They were made with ngspice-45 and the kit sky130A of open_pdks 1.0.493 (sky130_fd_pr afc63d29f811), and another ngspice or kit changes them.
 
-This run was made on commit 4297cf3.
+This run was made on commit 7f6afe4.
 
 ## How the figures are taken
 
@@ -372,7 +372,8 @@ Off current in pA per um of every logic point the schematics draw. The least nfe
 | nfet_01v8_lvt 0.42/0.18 | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
 | bar for nfet_01v8 | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
 | pfet_01v8 0.50/0.25 | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
-| bar for pfet_01v8_hvt | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
+| pfet_01v8 0.65/0.25 | 0.791 | 12.9 | 1.26 | 0.743 | 1.39 | 0.739 |
+| bar for pfet_01v8_hvt | 0.791 | 12.9 | 1.26 | 0.743 | 1.39 | 0.739 |
 
 ## Sleep points
 
@@ -399,22 +400,8 @@ Judged off current in pA per um of every sleep point, under the bar of its polar
 | nfet_01v8 1.00/0.18 | 0.0274 | 1.58 | 0.00238 | 0.169 | 0.00595 | 0.00250 |
 | nfet_01v8 1.00/0.20 | 0.0364 | 1.85 | 0.00244 | 0.197 | 0.00813 | 0.00264 |
 | nfet_01v8 1.00/0.25 | 0.0520 | 2.46 | 0.00254 | 0.224 | 0.0133 | 0.00288 |
-| bar for pfet_01v8_hvt | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
-| pfet_01v8_hvt 0.65/0.15 | 2.58 | 1.31 | 6.25 | 2.57 | 3.37 | 2.57 |
-| pfet_01v8_hvt 0.65/0.18 | 2.57 | 0.996 | 5.93 | 2.57 | 2.63 | 2.57 |
-| pfet_01v8_hvt 0.65/0.20 | 2.57 | 1.01 | 5.24 | 2.57 | 2.59 | 2.57 |
-| pfet_01v8_hvt 0.65/0.25 | 2.57 | 1.07 | 4.07 | 2.57 | 2.58 | 2.57 |
-| pfet_01v8_hvt 0.74/0.15 | 2.21 | 1.14 | 5.85 | 2.20 | 2.72 | 2.20 |
-| pfet_01v8_hvt 0.74/0.18 | 1.80 | 0.620 | 4.68 | 1.80 | 1.83 | 1.80 |
-| pfet_01v8_hvt 0.74/0.20 | 1.41 | 0.486 | 3.31 | 1.41 | 1.42 | 1.41 |
-| pfet_01v8_hvt 0.74/0.25 | 0.888 | 0.345 | 1.52 | 0.888 | 0.890 | 0.888 |
-| pfet_01v8_hvt 0.84/0.15 | 1.96 | 1.00 | 5.58 | 1.96 | 2.31 | 1.96 |
-| pfet_01v8_hvt 0.84/0.18 | 1.29 | 0.433 | 3.62 | 1.29 | 1.31 | 1.28 |
-| pfet_01v8_hvt 0.84/0.20 | 0.846 | 0.287 | 2.18 | 0.846 | 0.854 | 0.846 |
+| bar for pfet_01v8_hvt | 0.791 | 12.9 | 1.26 | 0.743 | 1.39 | 0.739 |
 | pfet_01v8_hvt 0.84/0.25 | 0.388 | 0.157 | 0.675 | 0.388 | 0.389 | 0.388 |
-| pfet_01v8_hvt 1.00/0.15 | 1.75 | 0.865 | 5.35 | 1.75 | 1.98 | 1.75 |
-| pfet_01v8_hvt 1.00/0.18 | 0.847 | 0.307 | 2.52 | 0.846 | 0.867 | 0.846 |
-| pfet_01v8_hvt 1.00/0.20 | 0.474 | 0.178 | 1.29 | 0.473 | 0.480 | 0.473 |
 | pfet_01v8_hvt 1.00/0.25 | 0.160 | 0.0766 | 0.264 | 0.160 | 0.161 | 0.160 |
 
 ## High-Vt devices that are not sleep devices
@@ -425,5 +412,5 @@ Judged off current in pA per um of each drawn point of an nfet_01v8 or pfet_01v8
 |---|---|---|---|---|---|---|---|
 | bar for nfet_01v8 | | 0.963 | 7.59 | 0.0754 | 12.8 | 0.0751 | 0.118 |
 | nfet_01v8 0.42/0.18 | rc_mux2fh_1 | 0.118 | 1.46 | 0.00989 | 1.26 | 0.0139 | 0.00946 |
-| bar for pfet_01v8_hvt | | 3.94 | 26.6 | 6.33 | 3.69 | 7.43 | 3.68 |
-| pfet_01v8_hvt 0.65/0.25 | rc_mux2fh_1 | 2.57 | 1.07 | 4.07 | 2.57 | 2.58 | 2.57 |
+| bar for pfet_01v8_hvt | | 0.791 | 12.9 | 1.26 | 0.743 | 1.39 | 0.739 |
+| pfet_01v8_hvt 0.84/0.25 | rc_mux2fh_1 | 0.388 | 0.157 | 0.675 | 0.388 | 0.389 | 0.388 |
