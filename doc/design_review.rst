@@ -41,7 +41,7 @@ Before design work started, the rung-clamp architecture was examined for the way
      - signoff plants each fault in a copy of the project and its build folder. A copied CMake tree stops on its cache or rebuilds the original sources, so the patched generator never runs and the fault is silently absent.
      - medium
      - Each fault build configures a fresh tree inside the copy (cmake -S . -B build/fault) with relative paths only. The missing MUX2 header gets two entries, one for each check it must fail.
-     - ``signoff run --only faults``, with a KLayout XOR showing that the copy's MUX2 differs from the clean one and that the original build folder is unchanged. The four faults wait for their cells (plan:fault:mux2_no_header_sneak, plan:fault:mux2_no_header_leakage, plan:fault:iso_enable_inverted, plan:fault:mux2_select_swapped).
+     - ``signoff run --only faults`` on commit 0179936 catches mux2_select_swapped in 127 s: the copy's lvs fails with ports S and A0 exchanged. The 478 files of the original build folder outside build/signoff had the same SHA-256 before and after that run. The patch applied to a fresh clone of the same commit and built in its own tree gives a GDS whose shapes equal the clean one under KLayout's strmxor, and strmcmp finds only the S and A0 labels on 67/5 exchanged. The other three faults wait for their parts (plan:fault:mux2_no_header_sneak, plan:fault:mux2_no_header_leakage, plan:fault:iso_enable_inverted).
    * - R7
      - With Liberty at every corner, about 3,400 transients a corner on 7 x 7 grids take 2.7 to 3.7 min a corner on 2 cores, and the signoff line had no itemised basis, so CI could run past 60 minutes. 300 mismatch samples on two shifters cost about 600 model loads, or 32 minutes on 2 cores.
      - medium
@@ -266,12 +266,12 @@ Building the characteriser and running it against signoff's models checks turned
      - The characteriser toggles one input at a time. rc_mux2fh_1 declares SLEEP and SLEEP_B complementary (legal "SLEEP ^ SLEEP_B"), so neither can toggle alone, the run stops with "input SLEEP cannot toggle in any legal state", and no wake-up or sleep arc could be found. Liberty also has room for one switch pin and one virtual rail, and the MUX2 has a footer and a header.
      - medium
      - Two inputs that `legal` holds at complements switch as one edge, named after the footer's switch pin, and the other pin moves the other way in the same deck with the same ramp. The cell model takes a header pin and a virtual power beside the switch pin and virtual ground, and Liberty writes VPWRV as an internal_power pin with switch_function "SLEEP" and switch_pin on both sleep pins. On the schematic, signoff's liberty and logic checks pass at tt, ss and ff (`signoff run --only logic,liberty,arcs` of a scratch configuration of kind models, on the Liberty of commit 379d81d). Its arcs check fails as C10 says, and at three points between grid entries of data arcs (S at tt and ff, A0 at ff, 5.7% to 12.9% off), which only kind models checks.
-     - Toggles.MuxSleepPinsNeverToggleAlone, ArcGroups.LoneToggleOfAPairIsRefused, PairDeck.SleepAndSleepBAreComplementsAtEveryInstant, LibertyWriter.HeadedCellHasBothSwitchesAndVirtualRails, TimedVerilog.PairSwitchesAfterItsTableDelay, and rc_mux2fh_1's sign-off once it is drawn (plan:cell:rc_mux2fh_1).
+     - Toggles.MuxSleepPinsNeverToggleAlone, ArcGroups.LoneToggleOfAPairIsRefused, PairDeck.SleepAndSleepBAreComplementsAtEveryInstant, LibertyWriter.HeadedCellHasBothSwitchesAndVirtualRails, TimedVerilog.PairSwitchesAfterItsTableDelay, and `signoff run` on the drawn cell, where liberty passes 60 of 60 items, logic 28 of 28 and arcs 267 of 268 (C10).
    * - C10
-     - Asleep, X of rc_mux2fh_1 is tied through its output inverter to a floating virtual rail, so it does not stay at the rail an enable run pulls it to. With A0 = 1, A1 = 0 and S = 1 at tt it falls from 1.8 V to 1.07 V in the 490 ps between the release and the wake-up, then rises to 1.78 V and falls. Both the characteriser and signoff take the 80% crossing after the release, so the transition measures the drift: 627.1 ps in our table at 53 ps and 0.5 fF against 281.6 ps in signoff's run, which lets go 110 ps before the edge. Signoff's arcs check fails that transition at its grid point, between points and at a bend, at tt, ss and ff (the run of C9).
+     - Asleep, X of rc_mux2fh_1 is tied through its output inverter to a floating virtual rail, so it does not stay at the rail an enable run pulls it to. The first enable runs let X go 490 ps before the wake-up. With A0 = 1, A1 = 0 and S = 1 at tt, X fell from 1.8 V to 1.07 V in that time, so the table's transition (627.1 ps at 53 ps and 0.5 fF) measured the drift, against 281.6 ps in signoff's run, and signoff's arcs check failed it at tt, ss and ff (the run of C9).
      - medium
-     - Not fixed. The figure depends on when the pull is let go, not on the cell, and the characteriser keeps its own release time rather than copy signoff's. The delays of that state pass, because signoff takes any delay between its two starting states (53.2 ps from an operating point asleep, 141.7 ps after a driven cell was put to sleep and pulled).
-     - Open until rc_mux2fh_1 passes signoff arcs at tt, ss and ff (plan:cell:rc_mux2fh_1).
+     - An enable run now holds the output at the other rail until the edge starts. Signoff's arcs check then passes every enable arc but one, the wake-up transition of the same state at tt, where the table gives 53.16 ps and signoff's run 56.21 ps (5.4%, over 5%). In that state X shares charge with the virtual ground asleep, so the figure depends on the sleep before the edge, and the characteriser and signoff set it differently. Starting the run asleep from its operating point instead failed ten items, rc_invf_1's among them, so the run stays as it is.
+     - `signoff run`, arcs, on the views of commit ff4498a (rung_clamp:arcs:rc_mux2fh_1/tt/slew/SLEEP_B-X@A0&!A1&S/fall stays open).
 
 
 rc_xor2f_1
@@ -421,20 +421,57 @@ Drawing rc_mux2fh_1, the paper's first sneak path, needs a header beside the foo
    * - H1
      - The first rule judged every sleep point against the logic points of both polarities, so the lvt nfet set the ff bar at 0.0754 pA per um. A bare pfet_01v8_hvt draws far more at its drain (4.29 pA per um at 0.42/0.18 um at tt and 9.02 at ff), nearly all of it from the body, so no header could pass and rc_mux2fh_1 could not be drawn. Judging channel current instead would have passed every pfet_01v8_hvt point, although in the Rule 1 state the header's body current is almost the whole sneak current (94 of 99 fA at tt with seven 0.42/0.18 um fingers in the header review).
      - high
-     - Drain current stays the figure, and only the comparison changes. Footers are judged against the nfet_01v8_lvt points and headers against the pfet_01v8 points, with the neighbours 5 nm away in L and at the next width, at every corner. The pfet_01v8_hvt points of 0.65 um and wider are sleep points and the narrower ones are not. The MUX2's header is six fingers of 0.84/0.25 um.
-     - `make devices`. The header point judges at 0.388, 0.157, 0.675, 0.388, 0.389 and 0.388 pA per um at tt, ss, ff, sf, fs and sf_cold, against the pfet_01v8 bar of 3.94, 26.6, 6.33, 3.69, 7.43 and 3.68. DeviceBins.HeaderMustBeStrictlyBelowThePfetBar (just under, at and just over the bar), FooterIsJudgedAgainstTheLvtPointsOnly, WorstNeighbourJudgesHeadersAndHighVtDevices (each neighbour the worse in turn) and PolarityWithoutALowVtPointFails.
+     - Drain current stays the figure, and only the comparison changes. Footers are judged against the nfet_01v8_lvt points and headers against the pfet_01v8 points, with the neighbours 5 nm away in L and at the next width, at every corner. Against rc_invf_1's and rc_xor2f_1's 0.5/0.25 um pfets the pfet_01v8_hvt points of 0.65 um and wider are sleep points. The MUX2 draws its own pfets at 0.65/0.25 um (M1), which lowers the bar so that only 0.84/0.25 and 1.00/0.25 um remain, and its header is six fingers of 0.84/0.25 um.
+     - `make devices`. The header point judges at 0.388, 0.157, 0.675, 0.388, 0.389 and 0.388 pA per um at tt, ss, ff, sf, fs and sf_cold, against the pfet_01v8 bar of 0.791, 12.9, 1.26, 0.743, 1.39 and 0.739, which the MUX2's 0.65/0.25 um pfets set (`make device-doc` on commit 7f6afe4). DeviceBins.HeaderMustBeStrictlyBelowThePfetBar (just under, at and just over the bar), FooterIsJudgedAgainstTheLvtPointsOnly, WorstNeighbourJudgesHeadersAndHighVtDevices (each neighbour the worse in turn) and PolarityWithoutALowVtPointFails.
    * - H2
      - Every device that was not a sleep device counted as a logic point. The MUX2's A0 inverter is high-Vt and always on, and its nfet_01v8 of 0.42/0.18 um leaks 0.0110 pA per um at tt. It would have set the tt bar under the judged figure of every nfet_01v8 point (the least is 0.0274 at 1.00/0.18 um) and removed every footer the library draws.
      - high
      - Only nfet_01v8_lvt and pfet_01v8 points set the bars. Any other nfet_01v8 or pfet_01v8_hvt, always on like the A0 inverter, sets none and is held below the low-Vt bar of its polarity, judged with its neighbours like a sleep point, because the sneak-path checker counts it as high-Vt. A polarity with a sleep device or such a device but no low-Vt logic point fails the sweep.
-     - `make devices`. The A0 nfet (0.42/0.18 um) judges at 0.118, 1.46, 0.00989, 1.26, 0.0139 and 0.00946 pA per um against the nfet_01v8_lvt bar of 0.963, 7.59, 0.0754, 12.8, 0.0751 and 0.118. The A0 pfet (pfet_01v8_hvt 0.65/0.25 um) judges at 2.57, 1.07, 4.07, 2.57, 2.58 and 2.57 against the pfet_01v8 bar above, closest at sf and sf_cold. DeviceBins.HighVtDeviceSetsNoBar, HighVtDeviceOverItsBarFails (just under, at and just over each bar, and over it at the second corner only), EachPolarityHasItsOwnBar and DevicesTakeTheirRoleFromGateAndType.
+     - `make devices`. The A0 nfet (0.42/0.18 um) judges at 0.118, 1.46, 0.00989, 1.26, 0.0139 and 0.00946 pA per um against the nfet_01v8_lvt bar of 0.963, 7.59, 0.0754, 12.8, 0.0751 and 0.118. The A0 and select pfets (pfet_01v8_hvt 0.84/0.25 um) judge at 0.388, 0.157, 0.675, 0.388, 0.389 and 0.388 against the pfet_01v8 bar of row H1. At 0.65/0.25 um they judged at 2.57 pA per um at tt, over that bar. DeviceBins.HighVtDeviceSetsNoBar, HighVtDeviceOverItsBarFails (just under, at and just over each bar, and over it at the second corner only), EachPolarityHasItsOwnBar and DevicesTakeTheirRoleFromGateAndType.
    * - H3
      - The MUX2's leakage rows cannot tell a good header from none. With every pfet at 1.0/0.25 um (little body current), the copy without a header was 0.072 times mux2_1 at tt and 0.908 times at ss in the header review, inside the MUX2 leakage row and both sleep rows, so fault mux2_no_header_leakage would not be caught.
      - medium
      - Locked row mux2_header_cut. The sleep supply current in the Rule 1 states (A1 = 0, A0 = 1, both values of S) must be at most 0.25 times that of the same extracted netlist with its header shorted, at tt and ss. The header review gave 0.18 at tt with seven 0.42/0.18 um hvt fingers and under 0.02 with three of 1.0/0.25 um. A netlist with no header to short fails the bench.
-     - Bench mux2_leak and fault mux2_no_header_leakage. Neither is written yet (rung_clamp:spec:mux2_header_cut, plan:fault:mux2_no_header_leakage).
+     - Bench mux2_leak, which reads 0.687 at tt and 0.637 at ss on the drawn cell (M4, rung_clamp:spec:mux2_header_cut), and fault mux2_no_header_leakage, not planted yet (plan:fault:mux2_no_header_leakage).
    * - H4
      - The sneak-path checker classifies devices by type, as the paper does. At ff and sf_cold the best header cuts the Rule 1 path only 5.9 and 7.8 times (tens of fA) in the header review, and a pfet_01v8 header of the same bin cuts it about as well, so counting a header as high-Vt is not sound there, although every header point passes the sweep at both corners.
      - low
      - The checker's result for header paths is claimed at tt, ss and fs only, and its report says so. Its result for footer paths is claimed at every corner.
      - The sneak-path checker's report line. Not written yet (plan:tool:sneak_checker).
+
+
+rc_mux2fh_1
+-----------
+
+Drawing and signing off the MUX2 turned up the cases below. Figures are from `signoff run` and its benches on the extracted netlist of the commit named in the row, or from one-off one-thread decks on that netlist, whose scripts are not kept and which the row calls the leakage probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With pfet_01v8 fingers of 0.5/0.25 um, as in rc_invf_1 and rc_xor2f_1, the off transmission gate pfet asleep has S high on its gate and both ends low whenever A0 = 1, and its gate-induced drain leakage (1.8 pA from each end at tt) went from VPB through the A0 inverter's nfet to VGND. The cell read 8.4 pW asleep at tt against 12.4 pW for mux2_1, 0.68 times (row sleep_leakage, at most 0.5).
+     - high
+     - Every pfet_01v8 of the MUX2 is 0.65/0.25 um, whose off current is a fifth of that at 0.5/0.25 um (0.791 against 3.94 pA per um at tt). This lowers the pfet bar for headers (H1), so the header, the A0 pfet and the select pfet are pfet_01v8_hvt 0.84/0.25 um.
+     - Bench leakage, row sleep_leakage: 0.146 times mux2_1 at tt (`signoff run --only spec` on commit ff4498a).
+   * - M2
+     - With the select inverter on the virtual rails, as the plan's text allowed, sb floated asleep. With S = 0 its pfet tied sb to the drifting virtual supply, so the A1 gate's pfet opened and the always-on A0 inverter drove X through m, n1, the A1 inverter's nfet and the virtual ground. Signoff's logic check found X at 0.315 V against a pull to 0 V at sf (0.359 V at fs, 0.285 V at sf_cold), where Liberty and Verilog say it floats.
+     - high
+     - The select inverter is high-Vt and always on between VPWR and VGND (nfet_01v8 0.42/0.18 um, pfet_01v8_hvt 0.84/0.25 um), like the A0 inverter. Both gates then keep their state asleep, and X reaches only the virtual rails and nodes behind an off gate. S must therefore come from always-on or isolated nets, as A0 must, and the datasheet says so. The change adds a usage rule to the plan and had an independent review (rows G).
+     - `signoff run`, logic, 28 of 28 items at every corner on commit ff4498a.
+   * - M3
+     - Asleep at ss 100 C the MUX2 reads 24.6 pW in its worst state against 15.1 pW for mux2_1 awake, 1.66 times (row sleep_leakage_hot, at most 1.0). It floats up to five nodes (X, m, n1 and the two virtual rails) beside the two that the always-on inverters drive (n0 and sb), and every junction of 0.1 to 0.3 um2 on them leaks 1.0 to 1.7 pA there in the leakage probe, whatever the sleep devices do. mux2_1 has 12 transistors, and the MUX2 has 12 logic transistors and 13 sleep devices.
+     - medium
+     - Not fixed. Smaller end regions would save at most a fifth, and fewer or narrower sleep devices trade against the footer penalty. The row stays open.
+     - Bench leakage, row sleep_leakage_hot (rung_clamp:spec:sleep_leakage_hot).
+   * - M4
+     - The header cut reads 0.687 at tt and 0.637 at ss (at most 0.25). With the header shorted, the Rule 1 states draw only 1.09 and 1.24 pA at tt, because the off transmission gate is a 0.65 um pfet with a defined gate. About 0.7 pA of it, with or without the header, is gate-induced drain leakage from the body of that gate's pfet (0.52 pA) and of the always-on pfets (0.13 pA each), which enters the path beyond the header. At ss the junctions of M3 add 11 pA. The earlier drawing passed at tt (0.188) only because its floating sb half opened a gate in the shorted copy.
+     - medium
+     - Not fixed. The row compares the cut path with one whose own floor the header cannot touch, and a leakier gate would pass it by making the cell worse. The row stays open for the next review of the specification.
+     - Bench mux2_leak, row mux2_header_cut (rung_clamp:spec:mux2_header_cut), with its second simulation, `make mux2-crosscheck`.
+
