@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -16,14 +17,21 @@ constexpr double slew_ps = 53;
 constexpr double load_ff = 7.1;
 constexpr double edge_s = 200e-12;
 constexpr double idle_s = 50e-12;
+// A wake-up follows the characteriser's enable run: awake with X driven, asleep
+// at 0.5 ns, X pulled to the other rail from 1 ns until the edge at 3 ns.
+// X of the MUX2 shares charge with a virtual rail asleep, so its wake-up
+// depends on that history and not only on where X starts.
+constexpr double sleep_s = 500e-12;
+constexpr double pull_start_s = 1000e-12;
+constexpr double pull_end_s = 2990e-12;
+constexpr double wake_edge_s = 3000e-12;
 // the capacitance ramps of X, as slow as the characteriser's (100 ps from 20% to 80%)
 constexpr double capacitance_ramp_s = 100e-12 / 0.6;
 constexpr double capacitance_window_s = 2000e-12;
 
 // The two data states of the pair's edges. They differ in S alone, so X wakes
 // to 0 in one and to 1 in the other, and a swapped edge moves a delay by a
-// factor of about 4. In both, X stays where the initial condition puts it
-// until the edge, as it does not where A0 = 1 (see the characterisation notes).
+// factor of about 4.
 struct PairState {
   const char* when;  // the arcs' Liberty condition
   bool s;
@@ -197,18 +205,29 @@ std::string second_check_mux2_deck(const SpiceSubckt& subckt, const std::string&
          << instance(subckt, name, netlist);
   }
 
-  // X starts off at the rail the wake-up leaves, from an initial condition
-  const std::vector<std::pair<double, double>> wakes{
-      {0, 0}, {edge_s, 0}, {edge_s + ramp, vdd}, {second_edge, vdd}, {second_edge + ramp, 0}};
+  // awake, asleep, X pulled to the rail the wake-up leaves and let go at the edge
+  const double wake_sleep_edge = wake_edge_s + window;
+  const std::vector<std::pair<double, double>> wakes{{0, vdd},
+                                                     {sleep_s, vdd},
+                                                     {sleep_s + 10e-12, 0},
+                                                     {wake_edge_s, 0},
+                                                     {wake_edge_s + ramp, vdd},
+                                                     {wake_sleep_edge, vdd},
+                                                     {wake_sleep_edge + ramp, 0}};
   for (const PairState* state : {&low_state, &high_state}) {
     const std::string name = std::to_string(id++);
-    deck << "* the pair wakes and sleeps with " << state->when << ", X starting at "
-         << (state->x_high ? "0" : "vdd") << "\n"
+    deck << "* the pair sleeps, wakes and sleeps with " << state->when << ", X pulled to "
+         << (state->x_high ? "0" : "vdd") << " before the wake-up\n"
          << supplies(name, vdd) << data_sources(name, false, true, state->s, vdd) << pair_sources(name, wakes, vdd)
-         << "C" << name << " x" << name << " 0 " << deck_number(load_ff) << "f\n.ic v(x" << name
-         << ")=" << deck_number(state->x_high ? 0 : vdd) << "\n"
+         << "C" << name << " x" << name << " 0 " << deck_number(load_ff) << "f\n"
+         << "Vpull" << name << " pull" << name << " 0 " << deck_number(state->x_high ? 0 : vdd) << "\n"
+         << "Spull" << name << " x" << name << " pull" << name << " on" << name << " 0 pull_switch\n"
+         << "Von" << name << " on" << name << " 0 "
+         << pwl({{0, 0}, {pull_start_s, 0}, {pull_start_s + 10e-12, 1}, {pull_end_s, 1}, {pull_end_s + 10e-12, 0}})
+         << "\n"
          << instance(subckt, name, netlist);
   }
+  deck << ".model pull_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18\n";
 
   // X asleep in each state, driven up and down by an ideal source
   const double down = edge_s + capacitance_ramp_s + capacitance_window_s;
@@ -224,12 +243,12 @@ std::string second_check_mux2_deck(const SpiceSubckt& subckt, const std::string&
   }
 
   deck << control_block() << "set wr_singlescale\nset wr_vecnames\n"
-       << "tran 0.5p " << deck_number(second_edge + window + 20e-12) << " 0 1p\n"
+       << "tran 0.5p " << deck_number(std::max(second_edge, wake_sleep_edge) + window + 20e-12) << " 0 1p\n"
        << "wrdata wave.txt v(sb1) i(vy1) v(sb2) i(vy2) v(sb3) v(x3) i(vp3) i(vb3) v(sb4) v(x4) i(vp4) i(vb4)";
   for (int state = 0; state < 8; ++state) deck << " i(vyc" << state << ")";
   // where each woken X stands before its sleep edge
-  deck << "\nmeas tran x3_settled find v(x3) at=" << deck_number(second_edge) << "\n"
-       << "meas tran x4_settled find v(x4) at=" << deck_number(second_edge) << "\n.endc\n.end\n";
+  deck << "\nmeas tran x3_settled find v(x3) at=" << deck_number(wake_sleep_edge) << "\n"
+       << "meas tran x4_settled find v(x4) at=" << deck_number(wake_sleep_edge) << "\n.endc\n.end\n";
   return deck.str();
 }
 
@@ -247,10 +266,10 @@ std::map<std::string, double> read_second_mux2(const Waveform& wave, double vdd)
 
   auto wake = [&](const std::string& id, bool rises, const char* delay, const char* transition) {
     const std::vector<double>& x = wave.column("v(x" + id + ")");
-    figures[delay] = first_crossing(time, x, vdd / 2, edge_s) - first_crossing(time, wave.column("v(sb" + id + ")"),
-                                                                                 vdd / 2, edge_s);
-    const double t20 = first_crossing(time, x, 0.2 * vdd, edge_s);
-    const double t80 = first_crossing(time, x, 0.8 * vdd, edge_s);
+    figures[delay] = first_crossing(time, x, vdd / 2, wake_edge_s) -
+                     first_crossing(time, wave.column("v(sb" + id + ")"), vdd / 2, wake_edge_s);
+    const double t20 = first_crossing(time, x, 0.2 * vdd, wake_edge_s);
+    const double t80 = first_crossing(time, x, 0.8 * vdd, wake_edge_s);
     figures[transition] = rises ? t80 - t20 : t20 - t80;
   };
   wake("3", false, wake_low_delay, wake_low_transition);
@@ -268,10 +287,10 @@ std::map<std::string, double> read_second_mux2(const Waveform& wave, double vdd)
     }
     return sum;
   };
-  figures[wake_low_energy] = energy("3", edge_s);
-  figures[sleep_low_energy] = energy("3", edge_s + window);
-  figures[wake_high_energy] = energy("4", edge_s) - load_ff * 1e-15 * vdd * vdd;
-  figures[sleep_high_energy] = energy("4", edge_s + window);
+  figures[wake_low_energy] = energy("3", wake_edge_s);
+  figures[sleep_low_energy] = energy("3", wake_edge_s + window);
+  figures[wake_high_energy] = energy("4", wake_edge_s) - load_ff * 1e-15 * vdd * vdd;
+  figures[sleep_high_energy] = energy("4", wake_edge_s + window);
 
   // charge over each swing, the largest state of each edge
   const double down = edge_s + capacitance_ramp_s + capacitance_window_s;

@@ -202,7 +202,7 @@ Waveform mux2_wave(const std::map<std::string, std::vector<std::pair<double, dou
   Waveform wave;
   wave.names = names;
   wave.columns.resize(names.size());
-  for (int step = 0; step <= 5200; ++step) {
+  for (int step = 0; step <= 8200; ++step) {
     const double time = step * 1e-12;
     wave.columns[0].push_back(time);
     for (std::size_t i = 1; i < names.size(); ++i) {
@@ -230,10 +230,11 @@ Waveform mux2_wave(const std::map<std::string, std::vector<std::pair<double, dou
 
 // Hand-made columns of the MUX2's second deck, with figures worked out below
 Waveform good_mux2_wave() {
-  const double e = 200e-12, ramp = 53e-12 / 0.6, p = 1e-12;
-  // the pair's edge at 200 ps with a ramp of 53 / 0.6 ps, its middle at 244.17 ps
+  const double e = 200e-12, w = 3000e-12, ramp = 53e-12 / 0.6, p = 1e-12;
+  // the pair falls at 200 ps with a ramp of 53 / 0.6 ps, its middle at 244.17
+  // ps, and wakes at 3 ns after the pull
   const std::vector<std::pair<double, double>> falls{{0, 1.8}, {e, 1.8}, {e + ramp, 0}};
-  const std::vector<std::pair<double, double>> rises{{0, 0}, {e, 0}, {e + ramp, 1.8}};
+  const std::vector<std::pair<double, double>> rises{{0, 1.8}, {500e-12, 1.8}, {510e-12, 0}, {w, 0}, {w + ramp, 1.8}};
   // capacitance ramps: up from 200 ps for 166.67 ps, down from 2366.67 ps
   const double up = 100e-12 / 0.6, down = e + up + 2000e-12;
   auto swing = [&](double rise_ff, double fall_ff) {
@@ -245,10 +246,10 @@ Waveform good_mux2_wave() {
   return mux2_wave({
       {"v(sb1)", falls}, {"i(vy1)", {{0, -10e-6}, {e + 50 * p, -10e-6}, {e + 150 * p, 0}}},
       {"v(sb2)", falls}, {"i(vy2)", {{0, 20e-6}, {e + 100 * p, 20e-6}, {e + 300 * p, 0}}},
-      {"v(sb3)", rises}, {"v(x3)", {{0, 1.8}, {e + 100 * p, 1.8}, {e + 200 * p, 0}}},
-      {"i(vp3)", {{0, 0}, {e, 0}, {e + p, -1e-6}, {e + 100 * p, -1e-6}, {e + 101 * p, 0}}},
-      {"v(sb4)", rises}, {"v(x4)", {{0, 0}, {e + 200 * p, 0}, {e + 500 * p, 1.8}}},
-      {"i(vb4)", {{0, 0}, {e, 0}, {e + p, -2e-6}, {e + 100 * p, -2e-6}, {e + 101 * p, 0}}},
+      {"v(sb3)", rises}, {"v(x3)", {{0, 1.8}, {w + 100 * p, 1.8}, {w + 200 * p, 0}}},
+      {"i(vp3)", {{0, 0}, {w, 0}, {w + p, -1e-6}, {w + 100 * p, -1e-6}, {w + 101 * p, 0}}},
+      {"v(sb4)", rises}, {"v(x4)", {{0, 0}, {w + 200 * p, 0}, {w + 500 * p, 1.8}}},
+      {"i(vb4)", {{0, 0}, {w, 0}, {w + p, -2e-6}, {w + 100 * p, -2e-6}, {w + 101 * p, 0}}},
       // rise largest in state 6, fall largest in state 1
       {"i(vyc1)", swing(4, 7)}, {"i(vyc6)", swing(5, 3)},
   });
@@ -266,7 +267,7 @@ TEST(SecondCheckMux2, FiguresByHand) {
   EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=0, X 0 to Z, transition"), 80 * p, 0.01 * p);
   EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, delay"), e + 280 * p - middle, 0.01 * p);
   EXPECT_NEAR(at("SLEEP_B fall with A0=0 A1=1 S=1, X 1 to Z, transition"), 160 * p, 0.01 * p);
-  // X falls from 300 ps to 400 ps and rises from 400 ps to 700 ps
+  // X falls from 100 ps to 200 ps after the wake-up edge, and rises from 200 ps to 500 ps
   EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, delay"), e + 150 * p - middle, 0.01 * p);
   EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=0, X Z to 0, transition"), 60 * p, 0.01 * p);
   EXPECT_NEAR(at("SLEEP_B rise with A0=0 A1=1 S=1, X Z to 1, delay"), e + 350 * p - middle, 0.01 * p);
@@ -367,12 +368,20 @@ TEST(SecondCheckMux2, DeckDrivesThePairTogetherOnOneThread) {
   const std::string deck =
       second_check_mux2_deck(*netlist.find_subckt("rc_mux2fh_1"), "* models\n", "mux2fh.spice", 1.8);
   EXPECT_NO_THROW(check_one_thread(deck, "second check"));
-  EXPECT_NE(deck.find("Vsb3 sb3 0 pwl(0 0 2e-10 0 2.8833333e-10 1.8 2.6433333e-09 1.8 2.7316667e-09 0)\n"
-                      "Vsl3 sl3 0 pwl(0 1.8 2e-10 1.8 2.8833333e-10 0 2.6433333e-09 0 2.7316667e-09 1.8)\n"),
+  // awake, asleep at 0.5 ns, awake at 3 ns and asleep one window later
+  EXPECT_NE(deck.find("Vsb3 sb3 0 pwl(0 1.8 5e-10 1.8 5.1e-10 0 3e-09 0 3.0883333e-09 1.8 5.4433333e-09 1.8 "
+                      "5.5316667e-09 0)\n"
+                      "Vsl3 sl3 0 pwl(0 0 5e-10 0 5.1e-10 1.8 3e-09 1.8 3.0883333e-09 0 5.4433333e-09 0 "
+                      "5.5316667e-09 1.8)\n"),
             std::string::npos)
       << deck;
-  EXPECT_NE(deck.find(".ic v(x3)=1.8\n"), std::string::npos);
-  EXPECT_NE(deck.find(".ic v(x4)=0\n"), std::string::npos);
+  // X pulled to the rail the wake-up leaves from 1 ns and let go at the edge
+  EXPECT_NE(deck.find("Vpull3 pull3 0 1.8\nSpull3 x3 pull3 on3 0 pull_switch\n"
+                      "Von3 on3 0 pwl(0 0 1e-09 0 1.01e-09 1 2.99e-09 1 3e-09 0)\n"),
+            std::string::npos)
+      << deck;
+  EXPECT_NE(deck.find("Vpull4 pull4 0 0\n"), std::string::npos);
+  EXPECT_EQ(deck.find(".ic "), std::string::npos);
   EXPECT_NE(deck.find("Xc7 a0c7 a1c7 sc7 slc7 sbc7 0 0 bc7 pc7 xc7 rc_mux2fh_1\n"), std::string::npos) << deck;
 }
 

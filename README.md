@@ -2,7 +2,7 @@
 
 rung-clamp is a SKY130 standard-cell library that puts the sleep transistor inside each gate, after the distributed MTCMOS method of "A Leakage Reduction Methodology for Distributed MTCMOS" (Sections II and III). The cells are drawn in 2.72 um rows on the unithd site and abut sky130_fd_sc_hd, so a power-gated region is a set of rung-clamp cells placed among hd cells on the same rails.
 
-Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer between the cell's own virtual ground and VGND. The footer is driven by SLEEP_B, which is high while the region is awake. Asleep, rc_invf_1 still pulls its output high when its pfet conducts and leaves it floating otherwise. rc_xor2f_1 holds its output at VPWR in every state asleep through a pfet clamp gated by SLEEP_B, because its inner NOR output would otherwise keep X driven for some inputs and not others. The Verilog model and the Liberty function say exactly what each cell does.
+Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer between the cell's own virtual ground and VGND. The footer is driven by SLEEP_B, which is high while the region is awake. Asleep, rc_invf_1 still pulls its output high when its pfet conducts and leaves it floating otherwise. rc_xor2f_1 holds its output at VPWR in every state asleep through a pfet clamp gated by SLEEP_B, because its inner NOR output would otherwise keep X driven for some inputs and not others. rc_mux2fh_1 has a pfet_01v8_hvt header beside its footer, driven by SLEEP (high while asleep), and its output floats in every state asleep. The Verilog model and the Liberty function say exactly what each cell does.
 
 ## Cells
 
@@ -10,6 +10,7 @@ Gated logic uses nfet_01v8_lvt and pfet_01v8 for speed, with an nfet_01v8 footer
 |---|---|---|---|---|---|
 | rc_invf_1 | Y = !A | Y high for A = 0, floating for A = 1 | nfet_01v8 footer, five fingers of 0.42/0.18 um | sky130_fd_sc_hd__inv_1 (3.75 um2) | 11.26 um2, 9 sites |
 | rc_xor2f_1 | X = A ^ B | X held high by a clamp | nfet_01v8 footer, nine fingers of 0.42/0.15 um | sky130_fd_sc_hd__xor2_1 (8.76 um2) | 23.77 um2, 19 sites |
+| rc_mux2fh_1 | X = S ? A1 : A0 | X floating | nfet_01v8 footer, seven fingers of 0.42/0.15 um, and pfet_01v8_hvt header, six fingers of 0.84/0.25 um | sky130_fd_sc_hd__mux2_1 (11.26 um2) | 28.78 um2, 23 sites |
 
 Areas are the figure CELL.area_um2 of `signoff run`. Every device sits at a point of the bin sweep (doc/device_bins.md), and every footer at a sleep point. doc/cells.md is the datasheet: each cell's delay, energy, leakage asleep and awake, wake-up and footer penalty beside its kit cell from the same decks, and the rules a user must keep. The other cells of the plan are listed in signoff/pending until they are drawn.
 
@@ -18,7 +19,10 @@ Areas are the figure CELL.area_um2 of `signoff run`. Every device sits at a poin
 | VPWR, VGND | met1 row rails, as in hd |
 | VPB, VNB | nwell and substrate bias |
 | SLEEP_B | footer gate (and rc_xor2f_1's clamp gate), high while awake (Liberty's switch_pin) |
-| A, B, X, Y | data in and out, li1 pins on the kit's li1 tracks |
+| SLEEP | rc_mux2fh_1's header gate, high while asleep, always the complement of SLEEP_B (a switch_pin too) |
+| A, B, A0, A1, S, X, Y | data in and out, li1 pins on the kit's li1 tracks |
+
+The A0 and S inputs of rc_mux2fh_1 drive always-on high-Vt inverters, so they must come from always-on logic or through an isolation cell, never straight from a sleeping region.
 
 ## Building
 
@@ -44,7 +48,7 @@ Every ngspice deck we write sets `num_threads=1` at the top of its control block
 
 The kit's models are binned by width and length, and off current jumps from one bin to the next. `make devices` sweeps nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_hvt over W = 0.42 to 1.0 um and L = 0.15, 0.18, 0.2 and 0.25 um with their 5 nm neighbours, at all six corners, one ngspice run per corner. It writes off current per um, on current per um at 0.1 V and at vdd, and junction leakage per um2 and per um of drain edge, and fails when the committed doc/device_bins.md differs from the new table (`make device-doc` copies it in).
 
-A sleep device, one that is off while its cell sleeps (an nfet gated by SLEEP_B or a pfet gated by SLEEP), must sit at a sleep point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every low-Vt logic point of its polarity that the schematics draw. Footers (nfet_01v8) are judged against the nfet_01v8_lvt points and headers (pfet_01v8_hvt) against the pfet_01v8 points. A low-Vt device that is on asleep, such as rc_xor2f_1's clamp, is a logic point. Only low-Vt points set the bars. Any other nfet_01v8 or pfet_01v8_hvt, such as the always-on A0 inverter of rc_mux2fh_1, sets none and is held below the bar of its polarity in the same way. `make devices` fails when a drawn sleep device is not at a sleep point, when another high-Vt device is over its bar, and when a polarity with a sleep device or another high-Vt device has no low-Vt logic point. Note that the least leaky logic point of a polarity sets the bar for every cell, so a new low-Vt device at a low-leakage point can take sleep points of that polarity off the list.
+A sleep device, one that is off while its cell sleeps (an nfet gated by SLEEP_B or a pfet gated by SLEEP), must sit at a sleep point. A point is judged by the worst off current of itself and its neighbours 5 nm away in L and at the next swept width, and at every corner that figure must lie below the off current per um of every low-Vt logic point of its polarity that the schematics draw. Footers (nfet_01v8) are judged against the nfet_01v8_lvt points and headers (pfet_01v8_hvt) against the pfet_01v8 points. A low-Vt device that is on asleep, such as rc_xor2f_1's clamp, is a logic point. Only low-Vt points set the bars. Any other nfet_01v8 or pfet_01v8_hvt, such as the always-on A0 inverter of rc_mux2fh_1, sets none and is held below the bar of its polarity in the same way. `make devices` fails when a drawn sleep device is not at a sleep point, when another high-Vt device is over its bar, and when a polarity with a sleep device or another high-Vt device has no low-Vt logic point. Note that the least leaky logic point of a polarity sets the bar for every cell, so a new low-Vt device at a low-leakage point can take sleep points of that polarity off the list. rc_mux2fh_1's pfet_01v8 fingers of 0.65/0.25 um did so: only pfet_01v8_hvt 0.84/0.25 and 1.00/0.25 um remain header points.
 
 The table names the commit of the run that made it, and `make devices` leaves that line out when it compares a new run with the committed table.
 
@@ -64,7 +68,7 @@ A type drawn at more than one L at its smallest width is named once for each L (
 
 ## Footer penalty
 
-Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines rather than signoff's header, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Any other line that signoff puts in its header, such as an option, is not seen by this bench (design review B7). Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
+Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 rc_mux2fh_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines rather than signoff's header, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Any other line that signoff puts in its header, such as an option, is not seen by this bench (design review B7). Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
 
 `make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, and the one-point deck that `make footer-point` ran at tt, which simulates the grid's point at 53 ps and 7.1 fF again. It requires, for every edge, the grid's delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps. Nothing is simulated again, and a run that is missing or not of the same deck fails.
 
@@ -80,7 +84,7 @@ Signoff's arcs check simulates the awake and enable arcs again, but not the disa
 
 It takes each figure by the characteriser's definition (doc/characterisation.md), so it catches a slip in the characteriser's deck or in reading its output, not a definition that is wrong. A delay must agree within 5% or 2 ps, a transition within 10% or 3 ps, an energy within 15% or 0.1 fJ and the capacitance within 10%, so a factor of 2 or a swapped edge fails. A missing figure, a failed run or an unreadable waveform fails too. Note that the capacitance depends on time scale. At 1 MHz the virtual ground follows Y through the logic nfet further up than in the characteriser's ramp, so the deck reads 6% (tt) to 9% (ss) more, and at 100 MHz within 1%. Most of a SLEEP_B edge's energy flows in VPB, which the characteriser ties to VPWR as the taps do, and the check prints that part for each edge.
 
-rc_mux2fh_1 gets the same check at tt once it is in the Makefile's cells. Its sleep pair (SLEEP and SLEEP_B, one edge with mirrored ramps) wakes and sleeps in two data states that differ in S alone, A0 = 0 and A1 = 1, so X goes to 0 in one and to 1 in the other:
+rc_mux2fh_1 gets the same check at tt. Its sleep pair (SLEEP and SLEEP_B, one edge with mirrored ramps) wakes and sleeps in two data states that differ in S alone, A0 = 0 and A1 = 1, so X goes to 0 in one and to 1 in the other:
 
 | figure | second deck |
 |---|---|
@@ -99,7 +103,7 @@ signoff/rung_clamp.limits.toml holds the corners and every specification row of 
 
 ## Leakage bench
 
-Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load, so it floats unless a clamp holds it. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows once for each cell, so signoff judges each cell's value:
+Bench leakage (benches/leakage.sp) puts every cell with a sleep device through every input state, asleep (SLEEP_B = 0, and SLEEP = 1 where the cell has it) and awake, beside every input state of its nearest kit cell, in one operating point. Each state is its own instance with its own VPWR and VPB sources, and its leakage is vdd times the current out of both. A sleeping output has no load, so it floats unless a clamp holds it. The bench prints every state in pW, the voltages of the output and the virtual ground (vgndv) in each sleep state, and the figures of the leakage rows once for each cell, so signoff judges each cell's value:
 
 | figure | meaning |
 |---|---|
@@ -107,7 +111,7 @@ Bench leakage (benches/leakage.sp) puts every cell with a sleep device through e
 | leakage.awake_kit_ratio | worst awake state over the kit cell's worst state |
 | leakage.active_sleep_ratio | mean awake over mean sleep, every input state |
 
-Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, and rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1. rc_xor2f_1 also prints its NOR output in each sleep state, and its X sits at VPWR there, held by the clamp. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
+Each cell has its own block of instances and lines in the deck, and a new cell adds one. rc_invf_1 stands beside sky130_fd_sc_hd__inv_1 in states a0 and a1, rc_xor2f_1 beside sky130_fd_sc_hd__xor2_1 in states a0b0 to a1b1, and rc_mux2fh_1 beside sky130_fd_sc_hd__mux2_1 in its eight data states, asleep with SLEEP high and SLEEP_B low and awake the other way round. rc_xor2f_1 also prints its NOR output in each sleep state, and its X sits at VPWR there, held by the clamp. The unit test LeakageBench fails when a cell with a sleep device lacks any of its input states, asleep or awake, in the deck. `signoff sim signoff/rung_clamp.toml leakage --corner tt` runs the bench alone.
 
 `make crosscheck` holds the bench's runs from the last `signoff run` (build/signoff/rung_clamp/spec/leakage/CORNER/run.log), where each row is judged at its own corners, against a second simulation of bare devices in three states. The cells of the bench's netlist (cells.spice beside the log) must equal the extracted ones, so a run left from before the last extraction fails. With A = 1 asleep at ss, the second deck holds each footer finger of rc_invf_1 (w and l only, with the speck of diffusion that the bin sweep gives bare devices) at the V(vgndv) that the bench found, and the area and sidewall junction of every n diffusion on Y and vgndv at its node's voltage. A diffusion is simulated as its own device's model with drain, gate and source at that voltage and the body at 0 V, less the same device with no diffusion. The subtraction also removes the junction along the gate edge, which each footer finger keeps in its bare device. The logic nfet has no bare device in the deck, so the junctions along its two gate edges are left out. A one-off measurement at ss put them at 0.11 pW beside the 6.03 pW of the deck.
 
