@@ -475,12 +475,13 @@ GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vec
   return penalty;
 }
 
-const PenaltyPoint& grid_point(const GridPenalty& penalty, const PointEdge& edge, const std::string& switch_pin,
-                               std::size_t slew_index, std::size_t load_index) {
+const PenaltyPoint& grid_point(const GridPenalty& penalty, const PointEdge& edge,
+                               const std::vector<std::string>& sleep_pins, std::size_t slew_index,
+                               std::size_t load_index) {
   const PenaltyPoint* found = nullptr;
   for (const PenaltyPoint& candidate : penalty.points) {
     State side = candidate.toggle.side;
-    side.erase(switch_pin);
+    for (const std::string& pin : sleep_pins) side.erase(pin);
     if (candidate.slew_index != slew_index || candidate.load_index != load_index || candidate.toggle.pin != edge.pin ||
         candidate.toggle.pin_rises != edge.input_rises || side != edge.side) {
       continue;

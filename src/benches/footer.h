@@ -177,10 +177,11 @@ GridPenalty compare_grid(const std::vector<ToggleTables>& footed, const std::vec
                          double min_reference_ps = footer_reference_min_ps);
 
 // The grid point of one edge of the one-point deck at one entry, matched by
-// pin, held inputs (the sleep pin aside) and sense. Throws FooterError when
+// pin, held inputs (the sleep pins aside) and sense. Throws FooterError when
 // the grid has none or more than one.
-const PenaltyPoint& grid_point(const GridPenalty& penalty, const PointEdge& edge, const std::string& switch_pin,
-                               std::size_t slew_index, std::size_t load_index);
+const PenaltyPoint& grid_point(const GridPenalty& penalty, const PointEdge& edge,
+                               const std::vector<std::string>& sleep_pins, std::size_t slew_index,
+                               std::size_t load_index);
 
 // The figures of one cell for bench footer_delay: the slowest point, then
 // the slowest and mean penalty under the cell's own name and under the names

@@ -539,7 +539,8 @@ int footer_delay(const std::vector<std::string>& args, const std::vector<CellEnt
                                 edges);
     for (std::size_t i = 0; i < edges.size(); ++i) {
       const EdgeDelay& edge = second.edges.at(i);
-      const PenaltyPoint* grid = &grid_point(penalty, edges[i], logic.switch_pin, slew_index, load_index);
+      const PenaltyPoint* grid =
+          &grid_point(penalty, edges[i], {logic.switch_pin, logic.header_pin}, slew_index, load_index);
       const double grid_slew = grid->footed_slew_ns * 1000;
       const double deck_slew = second.slew_ps.at("footed " + edge.edge);
       const bool slew_agrees =

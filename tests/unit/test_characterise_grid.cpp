@@ -205,23 +205,29 @@ TEST(GridPoint, MatchesPinHeldInputsAndSenseInEitherOrder) {
     const std::vector<ToggleTables> footed = low_first ? std::vector<ToggleTables>{low, high}
                                                        : std::vector<ToggleTables>{high, low};
     const GridPenalty penalty = compare_grid(footed, footed);
-    EXPECT_DOUBLE_EQ(grid_point(penalty, b_high, "SLEEP_B", 0, 0).footed_ns, 0.040);
-    EXPECT_DOUBLE_EQ(grid_point(penalty, b_low, "SLEEP_B", 0, 0).footed_ns, 0.030);
-    EXPECT_DOUBLE_EQ(grid_point(penalty, b_low, "SLEEP_B", 0, 0).footed_slew_ns, 0.04);
+    EXPECT_DOUBLE_EQ(grid_point(penalty, b_high, {"SLEEP_B"}, 0, 0).footed_ns, 0.040);
+    EXPECT_DOUBLE_EQ(grid_point(penalty, b_low, {"SLEEP_B"}, 0, 0).footed_ns, 0.030);
+    EXPECT_DOUBLE_EQ(grid_point(penalty, b_low, {"SLEEP_B"}, 0, 0).footed_slew_ns, 0.04);
   }
 }
 
 TEST(GridPoint, NoneOrTwoFail) {
   const ToggleTables low = held_tables(false, 0.030);
   const GridPenalty one = compare_grid({low}, {low});
-  EXPECT_THROW(grid_point(one, {"A", {{"B", true}}, true, false}, "SLEEP_B", 0, 0), FooterError);
-  EXPECT_THROW(grid_point(one, {"A", {{"B", false}}, false, false}, "SLEEP_B", 0, 0), FooterError);
-  EXPECT_THROW(grid_point(one, {"B", {{"A", false}}, true, false}, "SLEEP_B", 0, 0), FooterError);
-  EXPECT_THROW(grid_point(one, {"A", {{"B", false}}, true, true}, "SLEEP_B", 0, 1), FooterError);
+  EXPECT_THROW(grid_point(one, {"A", {{"B", true}}, true, false}, {"SLEEP_B"}, 0, 0), FooterError);
+  EXPECT_THROW(grid_point(one, {"A", {{"B", false}}, false, false}, {"SLEEP_B"}, 0, 0), FooterError);
+  EXPECT_THROW(grid_point(one, {"B", {{"A", false}}, true, false}, {"SLEEP_B"}, 0, 0), FooterError);
+  EXPECT_THROW(grid_point(one, {"A", {{"B", false}}, true, true}, {"SLEEP_B"}, 0, 1), FooterError);
+
+  // a header pin in the grid's side states is left out only when named
+  GridPenalty headed = one;
+  headed.points.front().toggle.side["SLEEP"] = false;
+  EXPECT_DOUBLE_EQ(grid_point(headed, {"A", {{"B", false}}, true, true}, {"SLEEP_B", "SLEEP"}, 0, 0).footed_ns, 0.030);
+  EXPECT_THROW(grid_point(headed, {"A", {{"B", false}}, true, true}, {"SLEEP_B"}, 0, 0), FooterError);
 
   GridPenalty twice = one;
   twice.points.push_back(twice.points.front());
-  EXPECT_THROW(grid_point(twice, {"A", {{"B", false}}, true, true}, "SLEEP_B", 0, 0), FooterError);
+  EXPECT_THROW(grid_point(twice, {"A", {{"B", false}}, true, true}, {"SLEEP_B"}, 0, 0), FooterError);
 }
 
 // Under signoff every figure printed under a row's name is judged, so two
