@@ -443,7 +443,7 @@ Drawing rc_mux2fh_1, the paper's first sneak path, needs a header beside the foo
 rc_mux2fh_1
 -----------
 
-Drawing and signing off the MUX2 turned up the cases below. Figures are from `signoff run` and its benches on the extracted netlist of the commit named in the row, or from one-off one-thread decks on that netlist, whose scripts are not kept and which the row calls the leakage probe.
+Drawing and signing off the MUX2 turned up rows M1 to M4. Figures are from `signoff run` and its benches on the extracted netlist of the commit named in the row, or from one-off one-thread decks on that netlist, whose scripts are not kept and which the row calls the leakage probe. M1 and M2 change the plan's cell (pfet widths and an always-on select inverter), so the drawn cell had an independent review, which read the plan, the paper, the issue and the cell's files and worked its cases in one-thread ngspice decks at the six corners on the extracted netlist of commit 1d5ea8e. Its decks are not kept, and rows G1 to G6 are its findings.
 
 .. list-table::
    :header-rows: 1
@@ -470,8 +470,38 @@ Drawing and signing off the MUX2 turned up the cases below. Figures are from `si
      - Not fixed. Smaller end regions would save at most a fifth, and fewer or narrower sleep devices trade against the footer penalty. The row stays open.
      - Bench leakage, row sleep_leakage_hot (rung_clamp:spec:sleep_leakage_hot).
    * - M4
-     - The header cut reads 0.687 at tt and 0.637 at ss (at most 0.25). With the header shorted, the Rule 1 states draw only 1.09 and 1.24 pA at tt, because the off transmission gate is a 0.65 um pfet with a defined gate. About 0.7 pA of it, with or without the header, is gate-induced drain leakage from the body of that gate's pfet (0.52 pA) and of the always-on pfets (0.13 pA each), which enters the path beyond the header. At ss the junctions of M3 add 11 pA. The earlier drawing passed at tt (0.188) only because its floating sb half opened a gate in the shorted copy.
+     - The header cut reads 0.687 at tt and 0.637 at ss (at most 0.25). With the header shorted, the Rule 1 states draw only 1.09 and 1.24 pA at tt, because the off transmission gate is a 0.65 um pfet with a defined gate. About 0.7 pA of it, with or without the header, is gate-induced drain leakage from the body of that gate's pfet (0.52 to 0.53 pA) and of the always-on pfets (0.13 pA each), which enters the path beyond the header. At ss the junctions of M3 add 11 pA. The earlier drawing passed at tt (0.188) only because its floating sb half opened a gate in the shorted copy.
      - medium
      - Not fixed. The row compares the cut path with one whose own floor the header cannot touch, and a leakier gate would pass it by making the cell worse. The row stays open for the next review of the specification.
      - Bench mux2_leak, row mux2_header_cut (rung_clamp:spec:mux2_header_cut), with its second simulation, `make mux2-crosscheck`.
+   * - G1
+     - Found again by the independent review below: the header cut fails at tt (0.667 and 0.687) and ss (0.612 and 0.579) in its own decks, and the current that stays without any header (0.68 pA at tt) is about twice the Rule 1 path current the header removes (about 0.36 pA), so no header size meets the row.
+     - high
+     - None in the cell, as for M4. The row goes back to a review of the specification, which may judge the current through the off transmission gate or the header's drain instead.
+     - Bench mux2_leak (rung_clamp:spec:mux2_header_cut).
+   * - G2
+     - Found again by the review: the worst state asleep at ss is 15.41 pA against 9.437 pA for mux2_1 (1.63 times). The same netlist with every ad, as, pd and ps removed draws at most 0.83 pA, so about 95% is junction leakage of the drawn diffusion, which the device sweep's bare devices never see.
+     - high
+     - None yet, as for M3. Shrinking or sharing the drains of the nodes that sit away from their well asleep is the next drawing's work.
+     - Bench leakage, row sleep_leakage_hot (rung_clamp:spec:sleep_leakage_hot).
+   * - G3
+     - The always-on select inverter makes a sleeping net on S a sneak current. An S taken from the X of another sleeping MUX2 floated to 0.577, 1.008 and 0.480 V in three states at tt, and the cell drew 152, 65 and 12 nA against 0.87 pA. S swept asleep peaks at 2.26 uA at tt and 0.77 uA at ss. The plan names only A0 of the MUX2 and rc_lsbuf_lh_1 as inputs that take always-on nets, and its block says nothing of where the bypass MUX2 takes S from.
+     - high
+     - S takes only always-on or isolated nets, as A0 does, and the datasheet, the README and the port tables say so. The plan's own text is outside the project's files, so its change is left to the next review of the plan. The routed block must drive S from a port or an isolated net, and the sneak-path checker must report a sleeping S as the interface case.
+     - A sneak-path case with a sleeping cell on S and the block's check that S and A0 of every MUX2 come from always-on or isolated nets. Neither is written yet (plan:case:G3_mux2_select_from_sleeping_net).
+   * - G4
+     - Wake-up glitch at ss with A0 = 0, A1 = 1 and S = 1. X sits at 1.564 V asleep, falls to 0.528 V after SLEEP_B rises and is back at 1.6 V 356 ps after the edge (0.498 V and 235 ps with the footer 150 ps ahead of the header), because m floats high with n1 and the footer pulls X down through the output nfet before n1 falls. At tt it dips to 0.95 V and settles in 161 ps.
+     - medium
+     - The datasheet says that X is valid only once it has settled, about 0.4 ns after the wake-up at ss, and that isolation downstream is released after that.
+     - A wake-up bench from an operating point asleep, all eight states at every corner, counting 50% crossings. Not written yet (plan:case:G4_mux2_wake_glitch).
+   * - G5
+     - X overshoots when the cell goes to sleep with 50 ps sleep edges and 2 fF on X: 2.137 V at tt and 1.905 V at ss, and -0.169 V where X was low, as SLEEP and SLEEP_B couple onto the floating virtual rails that X follows. The review did not run ff, where VPWR is 1.95 V.
+     - low
+     - The datasheet gives the figures. A bound on the load or the SLEEP slew waits for the ff figure.
+     - A sleep-entry transient at ff with the smallest load. Not run yet (plan:case:G5_mux2_sleep_overshoot).
+   * - G6
+     - The datasheet section, rows H1 and H2 and the wake-up notes of the characterisation still described the cell before M1 and M2 (0.5/0.25 um pfets, a 0.74/0.25 um header, the select inverter on the virtual rails and the pfet bar of 3.94 pA per um at tt).
+     - medium
+     - Rewritten against the drawn schematic, and the device tables made again with `make device-doc` on commit 7f6afe4.
+     - Reading the three documents against cells/rc_mux2fh_1/rc_mux2fh_1.spice on the commit that lands the cell.
 

@@ -89,11 +89,11 @@ rc_mux2fh_1 gets the same check at tt. Its sleep pair (SLEEP and SLEEP_B, one ed
 | figure | second deck |
 |---|---|
 | disable delay and transition, X from 0 and from 1 to Z | X held at 10% or 90% of vdd, read as for rc_invf_1 |
-| enable delay and transition, X from Z to 0 and to 1 | X starting at the other rail from an initial condition, 7.1 fF, first crossings after the edge |
+| enable delay and transition, X from Z to 0 and to 1 | the cell awake, asleep at 0.5 ns, X pulled to the other rail through a switch from 1 ns and let go at the edge at 3 ns, 7.1 fF, first crossings after the edge |
 | enable and disable energy of both states | as for rc_invf_1, over the wake-up and the sleep edge one window apart |
 | X rise and fall capacitance with the driver off, the largest state of each | X driven by an ideal source up and down with 100 ps edges in each of the eight states asleep, charge over each swing |
 
-In these two states X stays where its initial condition puts it until the edge. Where A0 = 1 it does not, and the wake-up depends on how the cell went to sleep (doc/characterisation.md). X's capacitance is taken as a swing rather than by AC, because the virtual rail behind the output device keeps its charge, so the rising and falling charges differ (4.86 fF and 6.02 fF at tt) and neither equals the small-signal figure. On the schematic at tt the wake-up delays are 60 ps to 0 and 227 ps to 1, so a swapped edge fails by far, and so do the two capacitances swapped. The two wake-up energies lie within 4% of each other, so a swap of those alone would pass.
+X of the MUX2 shares charge with a virtual rail asleep, so its wake-up depends on the sleep and the pull before the edge, and the second deck repeats the characteriser's sequence with sources and a switch of its own. From an initial condition on X alone, the wake-up to X low came out 7% slower. X's capacitance is taken as a swing rather than by AC, because the virtual rail behind the output device keeps its charge, so the rising and falling charges differ (8.05 fF and 5.42 fF at tt) and neither equals the small-signal figure. On the drawn cell at tt the wake-up delays are 72.2 ps to 0 and 217.2 ps to 1, so a swapped edge fails by far, and so do the two capacitances swapped. The two wake-up energies (31.2 fJ and 30.1 fJ) lie within 4% of each other, so a swap of those alone would pass.
 
 ## Sign-off
 

@@ -75,27 +75,50 @@ X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pu
 
 ## rc_mux2fh_1
 
-X = S ? A1 : A0 while SLEEP is low and SLEEP_B high. It is the multiplexer of the first sneak path in "A Leakage Reduction Methodology for Distributed MTCMOS" (Section IV and Rule 1). A1 is the fast path through an inverter on the virtual rails, A0 the slow path through an always-on high-Vt inverter, and low-Vt transmission gates join the two onto m, which drives an output inverter on the same virtual rails. The select inverter sits on them too, so S needs no always-on driver.
+X = S ? A1 : A0 while SLEEP is low and SLEEP_B high. It is the multiplexer of the first sneak path in "A Leakage Reduction Methodology for Distributed MTCMOS" (Section IV and Rule 1). A1 is the fast path through an inverter on the virtual rails, A0 the slow path through an always-on high-Vt inverter, and low-Vt transmission gates join the two onto m, which drives an output inverter on the same virtual rails. The select inverter is high-Vt and always on too, so both gates keep their state while the cell sleeps.
 
 | device | type, W/L um | job |
 |---|---|---|
-| A1, select and output inverter nfets, transmission gate nfets | nfet_01v8_lvt 0.42/0.18 | pull-down onto the virtual ground, and the nfet half of each transmission gate |
-| A1, select and output inverter pfets, transmission gate pfets | pfet_01v8 0.5/0.25 | pull-up from the virtual supply, and the pfet half of each transmission gate |
-| A0 inverter | nfet_01v8 0.42/0.18, pfet_01v8_hvt 0.65/0.25 | always on, between VPWR and VGND |
+| A1 and output inverter nfets, transmission gate nfets | nfet_01v8_lvt 0.42/0.18 | pull-down onto the virtual ground, and the nfet half of each transmission gate |
+| A1 and output inverter pfets, transmission gate pfets | pfet_01v8 0.65/0.25 | pull-up from the virtual supply, and the pfet half of each transmission gate |
+| A0 and select inverters | nfet_01v8 0.42/0.18, pfet_01v8_hvt 0.84/0.25 | always on, between VPWR and VGND |
 | footer | nfet_01v8 0.42/0.15, seven fingers | virtual ground to VGND while SLEEP_B is high |
-| header | pfet_01v8_hvt 0.74/0.25, six fingers | VPWR to the virtual supply while SLEEP is low |
+| header | pfet_01v8_hvt 0.84/0.25, six fingers | VPWR to the virtual supply while SLEEP is low |
 
-Rule 1 is why the header is there. The A1 inverter shares m with the high-Vt A0 inverter through the transmission gates, so with A1 = 0 and A0 = 1 asleep there is a path from VPWR through the A1 inverter's pfet, both transmission gates and the A0 inverter's nfet to VGND in which the only device turned off is a low-Vt transmission gate. The header puts a high-Vt device into that path. Most of the header's drain current in that state is body current from VPB, which enters the virtual supply whatever the channel does, so the header's size is set by the header cut row as well as by the delay penalty.
+Rule 1 is why the header is there. The A1 inverter shares m with the high-Vt A0 inverter through the transmission gates, so with A1 = 0 and A0 = 1 asleep there is a path from VPWR through the A1 inverter's pfet, both gates and the A0 inverter's nfet to VGND in which the only device turned off is a low-Vt gate. The header puts a high-Vt device into that path. The logic pfets are 0.65 um wide because the off gate's pfet has S or sb high on its gate and both ends low in those states, and at 0.5 um its gate-induced drain leakage alone made the cell leak 0.68 times mux2_1 asleep at tt. At 0.65 um it leaks a fifth of that, and the narrower header points no longer pass the device sweep, so the header and the always-on pfets are 0.84 um.
 
-Asleep, header and footer are off and X floats for every input. Liberty gives X the function (S & A1) | (!S & A0) with three_state !SLEEP_B, and the Verilog model drives z whenever SLEEP is high or SLEEP_B low. SLEEP and SLEEP_B are declared complementary (legal "SLEEP ^ SLEEP_B"), and they must switch together. A0 must be driven from always-on logic or through an isolation cell, because the A0 inverter stays powered while the cell sleeps and a floating net on its input draws current through it.
+Asleep, header and footer are off and X floats in every input state. Liberty gives X the function (S & A1) | (!S & A0) with three_state !SLEEP_B, and the Verilog model drives z whenever SLEEP is high or SLEEP_B low. SLEEP and SLEEP_B are declared complementary (legal "SLEEP ^ SLEEP_B") and must switch together.
 
-The cell has four islands. The select and output inverters share a virtual ground and supply contact on the left. The seven footers and six headers follow, with the A1 inverter on their shared right ends. The transmission gates come next, with their p strip mirrored so that both gate columns are whole, and n1 and n0 cross over it on li1 and met1. The A0 inverter stands alone on the right. The header strip is 0.74 um high and sits above the logic p strip, which leaves room for the SLEEP_B contact under it.
+A user must keep these rules:
+
+- A0 and S drive always-on inverters, so they must come from always-on logic or through an isolation cell. A floating S or A0 at mid-rail draws up to 2.26 uA at tt (0.77 uA at ss), and an S taken from the X of another sleeping MUX2 floated to between 0.48 and 1.01 V and drew 12 to 152 nA in the independent review of this cell.
+- X is valid only once it has settled after a wake-up. With A0 = 0, A1 = 1 and S = 1 at ss, X sits at 1.56 V asleep, dips to 0.53 V after SLEEP_B rises and is back at vdd 356 ps after the edge, because m floats high with n1 and the footer pulls X down through the output nfet before n1 falls. Isolation downstream should be released about 0.4 ns after the wake-up at ss.
+- With 50 ps sleep edges and 2 fF on X, X overshoots to 2.14 V at tt (1.91 V at ss) as it is let go, and undershoots to -0.17 V where it was low, because SLEEP and SLEEP_B couple onto the floating virtual rails that X follows. The review did not run this at ff, where VPWR is 1.95 V.
+
+The cell has four islands. The select inverter stands alone on the left, then the output inverter with its virtual rail contacts. The seven footers and six headers follow, with the A1 inverter on their shared right ends. The transmission gates come next, with their p strip mirrored so that both gate columns are whole, and n1 and n0 cross over it on li1 and met1. The A0 inverter stands alone on the right. The header strip is 0.84 um high and sits above the logic p strip, which leaves room for the SLEEP_B contact under it, and m, S and sb run on met1 between the virtual rail straps.
+
+The figures come from `.ci/run` on a clean clone of commit 1f41925 (`make footer-point`, `make second-check` and `signoff run` with its benches), with mux2_1 in the same decks. Each delay is the slowest edge of its direction over the twelve data toggles of `make footer-point`, and the energy is the mean over the six input cycles. The wake-up and sleep figures are the characteriser's at 53 ps and 7.1 fF as `make second-check` prints them, and its second deck matched each within 0.5%.
+
+| figure | rc_mux2fh_1, tt | mux2_1, tt | rc_mux2fh_1, ss | mux2_1, ss |
+|---|---|---|---|---|
+| area | 28.78 um2, 23 sites | 11.26 um2, 9 sites | | |
+| leakage asleep, worst state | 1.56 pW | | 25.0 pW | |
+| leakage awake, worst state | 3.88 pW | 12.37 pW | 60.0 pW | 15.10 pW |
+| X rising, slowest edge | 393.0 ps (S falling, A0 high, A1 low) | 247.1 ps | 572.5 ps | 399.2 ps |
+| X falling, slowest edge | 328.2 ps (A1 falling, A0 low, S high) | 352.5 ps | 506.8 ps | 599.7 ps |
+| energy per input cycle, mean | 36.11 fJ | 26.48 fJ | 29.47 fJ | 21.38 fJ |
+| wake-up to X low and to X high (A0 = 0, A1 = 1, S = 0 and S = 1) | 72.2 ps, 217.2 ps | | | |
+| sleep entry from X low and from X high (same states) | 71.0 ps, 201.1 ps | | | |
+| penalty of footer and header over the grid, slowest and mean | 13.8%, 5.5% | | 15.5%, 6.0% | |
+| header cut, Rule 1 states against the header shorted | 0.687 | | 0.637 | |
+
+Asleep, rc_mux2fh_1 leaks 0.126 times mux2_1 awake at tt, within the 0.5 of row sleep_leakage, and 1.66 times at ss, over the 1.0 of row sleep_leakage_hot. At ss the junctions of the nodes that float asleep carry almost all of it. The header cut misses its row at both corners, because with the header shorted the Rule 1 states draw only 1.09 pA at tt and about 0.7 pA of that enters beyond the header as gate-induced drain leakage of the off transmission gate and the always-on pfets. Both rows stay open (design review M3 and M4). Awake, the cell leaks 0.31 times mux2_1 at tt and 3.98 times at ss. The slowest footer penalty over the grid is at the fastest input edge (10 ps) and the largest load (100 fF), with A0 rising at tt and S rising at ss.
 
 | port | meaning |
 |---|---|
 | A0 | slow data in, from always-on or isolated nets only |
 | A1 | fast data in |
-| S | select, high picks A1 |
+| S | select, high picks A1, from always-on or isolated nets only |
 | X | data out, floating asleep |
 | SLEEP | header gate, high while asleep |
 | SLEEP_B | footer gate, high while awake (Liberty's switch_pin, with SLEEP) |

@@ -56,13 +56,13 @@ The largest time step of each transient follows its grid point. Let the fastest 
 
 Internal energy is the energy drawn from VPWR and VPB (one source, as the taps tie them) over the edge's window, less the leakage current at the window's end times the window, and less C V^2 of the load where the supply charges it from low to high. The leakage current is the mean over the window's last 100 ps, or over its last three largest steps where those are longer, because ngspice's mean needs points inside its span. A single sample, as the first release took, catches the trapezoidal rule's ringing in the supply current. In rc_xor2f_1's tt deck of commit ee3f6b1 it read up to 67 nA at the end of windows whose mean was under 1 nA, which moved an energy by up to 0.37 fJ. An input rise of rc_invf_1 gives back about 2.7 fJ through the pfet gates' coupling to VPWR, so fall_power of A is negative.
 
-An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. A pin of a pair is measured on its own source while its partner moves the other way. A three-state output's capacitance is taken the same way with the driver off (Y of rc_invf_1 with SLEEP_B = 0 and A = 1, X of rc_mux2fh_1 in each of its eight states asleep), the ramp driven into the output through the switch, and each edge takes its largest state. X of the MUX2 reaches a floating virtual rail through whichever output device is on, and that rail keeps its charge, so its two edges differ (4.86 fF rising, from A0 = 1, A1 = 0, S = 0, and 6.02 fF falling, from A0 = 0, A1 = 1, S = 0, at tt, from the characterisation of the schematic with the tool of commit 379d81d). Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
+An input's capacitance is the charge into it over each edge of a 100 ps input slew divided by vdd, the largest over the side states. A pin of a pair is measured on its own source while its partner moves the other way. A three-state output's capacitance is taken the same way with the driver off (Y of rc_invf_1 with SLEEP_B = 0 and A = 1, X of rc_mux2fh_1 in each of its eight states asleep), the ramp driven into the output through the switch, and each edge takes its largest state. X of the MUX2 reaches a floating virtual rail through whichever output device is on, and that rail keeps its charge, so its two edges differ (8.05 fF rising and 5.42 fF falling at tt, the largest states, as `make second-check` prints them on commit 1f41925). Leakage is an operating point in every legal input state, asleep and awake, with its `when`, as the power drawn from VPWR and VPB.
 
 ### Wake-up of rc_mux2fh_1
 
-An enable run drives the output to the rail it will reach, puts the cell to sleep at 0.5 ns, pulls the output to the other rail through a 1 ohm switch from 1.0 to 2.5 ns and lets it go, and the edge comes at 3 ns (design review C2). Delay and transition are taken from the first crossings after the release. A floating X of the MUX2 does not stay where it is let go. It is tied through the output device that is on to a virtual rail that has drifted while the cell slept. With A0 = 1 and S = 1 the always-on inverter holds n0 low, and the select inverter's output, which floats up with vgndv, opens the A0 gate onto m. With A0 = 1, A1 = 0 and S = 1 at tt, X falls from 1.8 V to 1.07 V in the 490 ps before the edge, rises to 1.78 V as vpwrv recharges and only then falls. Its 80% crossing comes before the wake-up, so the table's transition there (627 ps at 53 ps and 0.5 fF) measures the drift, and so does signoff's (281.6 ps), whose own run lets go 110 ps before the edge. Signoff's arcs check fails this transition at its grid point, between points and at a bend, at tt, ss and ff, and passes every other arc of the pair (design review C10). The delays of that state pass, because signoff takes any delay between a wake-up from an operating point asleep (53.2 ps) and one after a driven cell was put to sleep and pulled (141.7 ps).
+An enable run drives the output to the rail it will reach, puts the cell to sleep at 0.5 ns, pulls the output to the other rail through a 1 ohm switch from 1.0 ns and lets it go 10 ps before the edge, which comes at 3 ns (design review C2). Delay and transition are taken from the first crossings after the release. A floating X of the MUX2 is tied through the output device that is on to a virtual rail, which the pull charges through it and which keeps that charge when X is let go. So its wake-up depends on what came before the edge, and not only on where X starts. The first enable runs let X go 490 ps before the edge, and with A0 = 1, A1 = 0 and S = 1 at tt X drifted from 1.8 V to 1.07 V in that time, so the table's transition measured the drift (627 ps at 53 ps and 0.5 fF). Letting go at the edge brought every enable arc within signoff's arcs check but one, the wake-up transition of that state at tt and 7.1 fF (53.16 ps in Liberty, 56.21 ps in signoff's run, design review C10). Starting the run asleep from its operating point instead moved ten enable figures outside the check, rc_invf_1's among them. The second check wakes the MUX2 after the same sleep and pull in a deck of its own, because from an initial condition on X alone its wake-up to X low came out 7% slower.
 
-The MUX2 took 173.7 s of ngspice CPU at tt, 182.3 s at ss and 205.6 s at ff with the tool of commit 379d81d on the schematic, each corner a run of its own on a machine shared with other work, against 42.4 s for rc_xor2f_1 at tt in doc/ci_budget.md. It has fourteen load runs, eight of them enable runs of 3 ns more than a data run, eight held runs, 40 capacitance runs, eight of X with the driver off and sixteen leakage states.
+The drawn MUX2 takes 222 s to 249 s of ngspice CPU a corner (`make characterise JOBS=7` on commit 1d5ea8e, three cells and three corners side by side on an 8-core machine), against 63 s to 66 s for rc_xor2f_1 in the same run. It has fourteen load runs, eight of them enable runs of 3 ns more than a data run, eight held runs, 40 capacitance runs, eight of X with the driver off and sixteen leakage states. doc/ci_budget.md gives its share of a CI run on 2 cores.
 
 ## Step check
 
@@ -125,28 +125,28 @@ States are named as in bench leakage, so a01a10s1 is A0 = 1, A1 = 0, S = 1. The 
 | header_cut_ratio | the larger of the two Rule 1 states' currents, each over the same state of the shorted copy | mux2_header_cut, at most 0.25 |
 | sleep_worst_pa, kit_worst_pa | the two worst currents in pA | none |
 
-A header is every pfet gated by SLEEP, and each must lie from VPWR to one virtual supply with its body on VPB. In the shorted copy the header fingers are taken out and one 0 V source ties the virtual supply to VPWR. We do not short them with 1 mOhm resistors, as footer_delay does, because a resistor that small carries a femtoamp as a femtovolt, which is below the rounding of a node at 1.8 V. It moved the shorted Rule 1 current of the schematic at tt from 3.16 pA to 4.28 pA. A netlist with no header, or with a pfet gated by SLEEP anywhere else, fails the bench. The shorted copy with S = 1 draws about 10 uA at tt, because the footer is off, the select node follows the floating virtual ground to mid-rail and turns on a transmission gate. That state needs more than 500 Newton iterations to settle, so the deck sets itl1 = 2000.
+A header is every pfet gated by SLEEP, and each must lie from VPWR to one virtual supply with its body on VPB. In the shorted copy the header fingers are taken out and one 0 V source ties the virtual supply to VPWR. We do not short them with 1 mOhm resistors, as footer_delay does, because a resistor that small carries a femtoamp as a femtovolt, which is below the rounding of a node at 1.8 V. It moved the shorted Rule 1 current of the schematic at tt from 3.16 pA to 4.28 pA. A netlist with no header, or with a pfet gated by SLEEP anywhere else, fails the bench. The deck sets itl1 = 2000, because a shorted copy whose select node floated (the first drawing, with the select inverter on the virtual rails) needed more than 500 Newton iterations to settle.
 
 The probed copy feeds the headers' VPWR terminals through the 0 V source vheader_channel and their bodies through vheader_body, so the bench prints the header's channel current and body current beside the cell's supply current in each Rule 1 state, and what the rest of the cell draws. The probed copy must draw the cell's current within 1%. A missing or garbled netlist, a failed ngspice run (a warning that gmin or source stepping failed counts), a figure missing, printed twice or not a number, and a sleep, kit or shorted current that is not above 0 all fail the bench. Given `--netlist` and `--corner`, the command also judges both rows and exits 1 on a miss. Under signoff it leaves them to signoff.
 
 `make mux2-crosscheck` checks the bench's run at tt in the state A0 1, A1 0, S 0 against a second simulation. From the node voltages that the bench printed, it finds the supply side of each instance: VPWR and VPB, and every node that an on device (more than vdd / 2 of overdrive) or a short joins to them. Every device with a terminal on each side is placed alone, each terminal on its own source at the bench's voltage, and the currents into its supply-side terminals are added up. Each device whose channel crosses the cut must be off by a margin (under vdd / 4 of overdrive), so the sum does not hang on the last digits of a voltage. The cell with its header, the header's channel and body currents, the shorted copy and mux2_1 in its worst state must each agree with the bench within 5%. The check also holds the run's copies to the extracted netlists, the printed figures to the run's states, the temperature to the corner's and the shorted copy's virtual supply to VPWR. The first version of the bench, with resistors for the short, failed this check by a third at tt.
 
-### Results on the schematic
+### Results on the drawn cell
 
-rc_mux2fh_1 is not drawn yet, so these figures come from its schematic. They are from `signoff sim --schematic` of bench mux2_leak at tt and ss, on a configuration that adds rc_mux2fh_1 to the project's as a cell, with mux2_1 extracted by `signoff extract`, at commit bb95c34. `rungclamp mux2-crosscheck`, as `make mux2-crosscheck` calls it but with signoff's copy of the schematic as the netlist, passed on both runs in the state A0 1, A1 0, S 0.
+These figures are from `.ci/run` on a clean clone of commit 1f41925, on the netlists that `signoff extract` gives, and `make mux2-crosscheck` passed on the same run in the state A0 1, A1 0, S 0 at tt.
 
 | figure | tt | ss |
 |---|---|---|
-| rc_mux2fh_1 worst asleep | 4.80 pA (A0 1, A1 0, S 1) | 2.45 pA (A0 1, A1 1, S 1) |
+| rc_mux2fh_1 worst asleep | 0.869 pA (A0 1, A1 1, S 1) | 15.6 pA (A0 1, A1 0, S 1) |
 | mux2_1 worst | 6.87 pA (A0 1, A1 1, S 1) | 9.44 pA (A0 0, A1 1, S 1) |
-| leakage_kit_ratio | 0.698 | 0.259 |
-| A0 1, A1 0, S 0: with the header, shorted | 0.814 pA, 3.16 pA | 0.591 pA, 17.0 pA |
-| A0 1, A1 0, S 1: with the header, shorted | 4.80 pA, 10.5 uA | 2.09 pA, 30.7 uA |
-| header_cut_ratio | 0.258 (S 0), over the row | 0.035 (S 0) |
-| header channel and body, S 0 | 0.0003 pA, 0.110 pA | 0.118 pA, 0.123 pA |
-| virtual supply, S 0 | 0.329 V | 0.154 V |
+| leakage_kit_ratio | 0.126 | 1.66 |
+| A0 1, A1 0, S 0: with the header, shorted | 0.726 pA, 1.09 pA | 14.8 pA, 23.2 pA |
+| A0 1, A1 0, S 1: with the header, shorted | 0.852 pA, 1.24 pA | 15.6 pA, 26.6 pA |
+| header_cut_ratio | 0.687 (S 1), over the row | 0.637 (S 0), over the row |
+| header channel and body, S 0 | 0.0003 pA, 0.045 pA | 0.071 pA, 3.53 pA |
+| virtual supply, S 0 | 0.344 V | 1.48 V |
 
-With the header in place, little of the sleep current passes it. At tt in the state A0 1, A1 0, S 0 the header gives 0.110 pA, almost all from its body, and the rest of the cell draws 0.70 pA, most of it the body current of the A0 inverter's pfet (0.59 pA), which no header can cut. So the header-cut row at tt is bound by the always-on inverter, and the schematic misses it by 3%. The kit cell in these runs is extracted, with its diffusion, while the schematic has none, so the comparison with mux2_1 is only a guide until the cell is drawn. Bench leakage, run the same way, has both cells as schematics and gives rc_mux2fh_1 asleep 0.69 times mux2_1 at tt, over the 0.5 of row sleep_leakage, and 0.51 times at ss.
+The header passes little of the sleep current, and almost all of that from its body. The rest of the cell draws 0.68 pA at tt in the state A0 1, A1 0, S 0 whether the header is there or shorted. A one-off deck on the same netlist, reading each device's currents, put 0.53 pA of it in the gate-induced drain leakage of the off transmission gate's pfet, which has sb high on its gate and m low, and 0.13 pA in the always-on A0 pfet. Both flow from VPB into the path beyond the header, so the header-cut row at tt is bound by them and not by the header. At ss the junctions of the floating nodes add 11 pA on both sides of the ratio (design review M3 and M4). An earlier drawing, with the select inverter on the virtual rails, met the row at tt (0.188), because its shorted copy half opened a transmission gate through the floating select node.
 
 ## Parity chain
 
