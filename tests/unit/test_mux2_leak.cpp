@@ -217,7 +217,7 @@ TEST(Mux2Deck, APortTheBenchDoesNotKnowOrLacksFails) {
 
 TEST(Mux2Read, FiguresOfARealRun) {
   const NgspiceOutput output = parse_ngspice_output(
-      read_text(case_path("mux2_crosscheck/run/rc_mux2fh_1/ngspice.log")), "ngspice.log");
+      read_text(case_path("mux2_crosscheck/run/rc_mux2fh_1/ngspice.out")), "ngspice.log");
   const Mux2Leakage leakage = read_mux2_leakage(output, 1.8);
   EXPECT_EQ(leakage.worst_sleep().state.name(), "a01a10s1");
   EXPECT_NEAR(leakage.worst_sleep().pa, 4.80064, 1e-4);
@@ -411,7 +411,10 @@ struct StoredRun {
   Mux2CrosscheckOptions options;
 
   StoredRun() {
+    // the logs are kept as .out, because the repository keeps no .log files
     fs::copy(case_path("mux2_crosscheck/run"), folder / "run", fs::copy_options::recursive);
+    fs::rename(folder / "run" / "rc_mux2fh_1" / "ngspice.out", folder / "run" / "rc_mux2fh_1" / "ngspice.log");
+    fs::rename(folder / "run" / "command.out", folder / "run" / "command.log");
     options.run = (folder / "run").string();
     options.netlist = (folder / "run" / "rc_mux2fh_1" / "cell.spice").string();
     options.kit_netlist = case_path("mux2_leak/kit_mux2.spice");
@@ -441,7 +444,7 @@ struct StoredRun {
 
 NodeVoltages run_voltages(const std::string& version, const std::string& state) {
   const NgspiceOutput output = parse_ngspice_output(
-      read_text(case_path("mux2_crosscheck/run/rc_mux2fh_1/ngspice.log")), "ngspice.log");
+      read_text(case_path("mux2_crosscheck/run/rc_mux2fh_1/ngspice.out")), "ngspice.log");
   return instance_voltages(output, subckt(mux2_schematic, "rc_mux2fh_1"), version, mux2_state(state), 1.8);
 }
 

@@ -1,5 +1,5 @@
 * mux2_leak at tt: rc_mux2fh_1 asleep against sky130_fd_sc_hd__mux2_1 and against its header shorted
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .option gmin=1e-15
 .param vdd=1.8
