@@ -394,23 +394,33 @@ HeldRelease held_release(const std::vector<double>& time, const std::vector<doub
   return {last_fall(0.9 * on), last_fall(0.1 * on)};
 }
 
+const SpiceSubckt& OnePoint::subckt() const { return *spice.find_subckt(model.name); }
+
+OnePoint characterise_one_point(const CellLogic& logic, const Corner& corner, const std::string& netlist,
+                                const std::filesystem::path& folder) {
+  if (!std::filesystem::is_regular_file(netlist)) throw SecondCheckError(netlist + ": no netlist");
+  OnePoint point;
+  point.spice = read_spice(netlist);
+  if (point.spice.find_subckt(logic.name) == nullptr) throw SecondCheckError(netlist + ": no subcircuit " + logic.name);
+
+  // the characteriser on a one-point grid, which runs the same tables at that point
+  point.setup.header = corner_header(corner);
+  point.setup.netlist = netlist;
+  point.setup.vdd = corner.vdd;
+  point.setup.grid = {{slew_ps}, {load_ff}};
+  point.model = characterise_cell(logic, 0, point.setup, folder / "characterise");
+  return point;
+}
+
 bool run_second_check(const CellLogic& logic, const Corner& corner, const std::string& netlist,
                       const std::filesystem::path& folder, std::ostream& out) {
   namespace fs = std::filesystem;
   if (is_mux2_with_pair(logic)) return run_mux2_second_check(logic, corner, netlist, folder, out);
   check_logic(logic);
-  if (!fs::is_regular_file(netlist)) throw SecondCheckError(netlist + ": no netlist");
-  const SpiceNetlist spice = read_spice(netlist);
-  const SpiceSubckt* subckt = spice.find_subckt(logic.name);
-  if (subckt == nullptr) throw SecondCheckError(netlist + ": no subcircuit " + logic.name);
-
-  // the characteriser on a one-point grid, which runs the same tables at that point
-  SimSetup setup;
-  setup.header = corner_header(corner);
-  setup.netlist = netlist;
-  setup.vdd = corner.vdd;
-  setup.grid = {{slew_ps}, {load_ff}};
-  const CellModel model = characterise_cell(logic, 0, setup, folder / "characterise");
+  const OnePoint point = characterise_one_point(logic, corner, netlist, folder);
+  const SimSetup& setup = point.setup;
+  const CellModel& model = point.model;
+  const SpiceSubckt* subckt = &point.subckt();
 
   const fs::path second = folder / "second";
   fs::remove(second / "wave.txt");

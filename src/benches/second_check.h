@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/characterise.h"
 #include "characterise/corners.h"
 #include "characterise/liberty.h"
 #include "characterise/logic.h"
@@ -90,6 +91,18 @@ std::string second_check_deck(const SpiceSubckt& subckt, const std::string& head
 // Returns true when all agree, and false with the figure shown missing when
 // the characteriser lacks one. Throws on a cell of other pins or logic, a
 // missing netlist, a failed run or a figure the second deck lacks.
+// The cell's subcircuit in the netlist and the characteriser's tables of it at
+// one grid point (53 ps, 7.1 fF), run in folder/characterise. Throws
+// SecondCheckError for a missing netlist or subcircuit.
+struct OnePoint {
+  SpiceNetlist spice;
+  SimSetup setup;
+  CellModel model;
+  const SpiceSubckt& subckt() const;
+};
+OnePoint characterise_one_point(const CellLogic& logic, const Corner& corner, const std::string& netlist,
+                                const std::filesystem::path& folder);
+
 bool run_second_check(const CellLogic& logic, const Corner& corner, const std::string& netlist,
                       const std::filesystem::path& folder, std::ostream& out);
 

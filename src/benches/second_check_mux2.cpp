@@ -309,18 +309,10 @@ bool run_mux2_second_check(const CellLogic& logic, const Corner& corner, const s
                            const std::filesystem::path& folder, std::ostream& out) {
   namespace fs = std::filesystem;
   if (!is_mux2_with_pair(logic)) throw SecondCheckError(logic.name + ": not a MUX2 whose legal pair floats X asleep");
-  if (!fs::is_regular_file(netlist)) throw SecondCheckError(netlist + ": no netlist");
-  const SpiceNetlist spice = read_spice(netlist);
-  const SpiceSubckt* subckt = spice.find_subckt(logic.name);
-  if (subckt == nullptr) throw SecondCheckError(netlist + ": no subcircuit " + logic.name);
-
-  // the characteriser on a one-point grid, which runs the same tables at that point
-  SimSetup setup;
-  setup.header = corner_header(corner);
-  setup.netlist = netlist;
-  setup.vdd = corner.vdd;
-  setup.grid = {{slew_ps}, {load_ff}};
-  const CellModel model = characterise_cell(logic, 0, setup, folder / "characterise");
+  const OnePoint point = characterise_one_point(logic, corner, netlist, folder);
+  const SimSetup& setup = point.setup;
+  const CellModel& model = point.model;
+  const SpiceSubckt* subckt = &point.subckt();
 
   const fs::path second = folder / "second";
   fs::remove(second / "wave.txt");
