@@ -230,7 +230,7 @@ Building the characteriser and running it against signoff's models checks turned
    * - C2
      - A wake-up started from an operating point with Y held at the other rail puts vgndv of rc_invf_1 near VPWR. Signoff's own run starts from a cell that was driven, put to sleep and pulled for a while, and in a `signoff run --only arcs` before the fix its wake-up at ff (650 ps, 1.2 fF) came 8.5 ps earlier (-49.4 ps against -40.8 ps), past the 2 ps allowed.
      - medium
-     - An enable run starts with the output driven to its final rail, floats it, pulls it to the other rail through a 1 ohm switch from 1.0 to 2.5 ns and lets go, and the edge comes at 3 ns. The same point now gives -49.1 ps.
+     - An enable run starts with the output driven to its final rail, floats it, pulls it to the other rail through a 1 ohm switch from 1.0 ns and lets go, at first at 2.5 ns and since C10 at 2.99 ns, and the edge comes at 3 ns. The same point gave -49.1 ps with the release at 2.5 ns.
      - signoff arcs at tt, ss and ff (the delay and slew items of SLEEP_B to Y).
    * - C3
      - A three_state_disable arc with a delay table and no transition table draws warning 1210 from OpenSTA, which fails signoff's liberty check. The kit writes a scalar 0 there, which the same check refuses as a slew of zero or less.
