@@ -40,7 +40,7 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`, tt and ss side by side), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: the grid's footer penalty at one point against the one-point deck (`make footer-check`) and the leakage cross-check (`make crosscheck`). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`, tt and ss side by side), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`, rc_invf_1 and rc_mux2fh_1), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: the grid's footer penalty at one point against the one-point deck (`make footer-check`), the leakage cross-check (`make crosscheck`) and the second simulation of bench mux2_leak's Rule 1 state at tt (`make mux2-crosscheck`, doc/characterisation.md). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
 
 Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it, or with any other count later in the deck. signoff's own runs already take one thread (its run folders' .spiceinit, as in build/signoff/rung_clamp/spice, sets it).
 
