@@ -10,6 +10,7 @@
 #include <filesystem>
 #include <iomanip>
 #include <map>
+#include <numeric>
 #include <optional>
 #include <set>
 
@@ -399,7 +400,17 @@ int characterise(const std::vector<std::string>& args, const std::vector<CellEnt
   const std::size_t count = corners.size() * entries.size();
   std::vector<CellModel> models(count);
   std::vector<double> cpu_s(count, 0);
-  const auto failed = run_jobs(count, options.jobs(), [&](std::size_t index) {
+  // The cells with the most toggles start first, so the longest runs do not
+  // leave the last job running alone.
+  std::vector<std::size_t> order(count);
+  std::iota(order.begin(), order.end(), 0);
+  std::vector<std::size_t> toggles;
+  for (const CellLogic& cell : logic) toggles.push_back(find_toggles(cell).size());
+  std::stable_sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) {
+    return toggles[a % entries.size()] > toggles[b % entries.size()];
+  });
+  const auto failed = run_jobs(count, options.jobs(), [&](std::size_t job) {
+    const std::size_t index = order[job];
     const Corner& corner = corners[index / entries.size()];
     const std::size_t cell = index % entries.size();
     SimSetup setup;
