@@ -50,14 +50,6 @@ std::string figure(double value, int digits) {
   return text.str();
 }
 
-bool is_mos(const SpiceDevice& device) {
-  return (device.kind == 'X' || device.kind == 'M') &&
-         (device.model.find("nfet") != std::string::npos || device.model.find("pfet") != std::string::npos);
-}
-
-bool is_nfet(const SpiceDevice& device) { return is_mos(device) && device.model.find("nfet") != std::string::npos; }
-bool is_pfet(const SpiceDevice& device) { return is_mos(device) && device.model.find("pfet") != std::string::npos; }
-
 std::string where(const SpiceSubckt& cell, const SpiceDevice& device) {
   return cell.name + ": " + device.name + " (line " + std::to_string(device.line) + ")";
 }

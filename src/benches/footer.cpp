@@ -39,8 +39,7 @@ std::string short_sleep_devices(const std::string& netlist_path, const std::stri
   // first line of each sleep device, with the resistor that replaces it
   std::map<int, std::string> replaced;
   for (const auto& device : subckt.devices) {
-    if ((device.kind != 'X' && device.kind != 'M') || device.nodes.size() != 4) continue;
-    if (!is_sleep_device(device.model, device.nodes[1])) continue;
+    if (!is_sleep_device(device)) continue;
     replaced[device.line] = "R" + device.name + " " + device.nodes[0] + " " + device.nodes[2] + " 1m";
   }
   if (replaced.empty()) throw FooterError(netlist_path + ": " + cell + " has no sleep device (an nfet gated by SLEEP_B or a pfet gated by SLEEP)");

@@ -28,14 +28,7 @@ std::string figure(double value, int digits = 5) {
   return text.str();
 }
 
-bool is_mos(const SpiceDevice& device) {
-  return (device.kind == 'X' || device.kind == 'M') && device.nodes.size() == 4 &&
-         (device.model.find("nfet") != std::string::npos || device.model.find("pfet") != std::string::npos);
-}
-
-bool is_pfet(const SpiceDevice& device) { return device.model.find("pfet") != std::string::npos; }
-
-bool is_header(const SpiceDevice& device) { return is_pfet(device) && same_name(device.nodes[1], "SLEEP"); }
+bool is_header(const SpiceDevice& device) { return is_pfet(device) && is_sleep_device(device); }
 
 std::string file_text(const std::filesystem::path& path) {
   std::ifstream input(path);

@@ -25,11 +25,6 @@ std::string figure(double value, int digits = 5) {
   return text.str();
 }
 
-bool is_pfet(const SpiceDevice& device) {
-  return (device.kind == 'X' || device.kind == 'M') && device.nodes.size() == 4 &&
-         device.model.find("pfet") != std::string::npos;
-}
-
 SpiceNetlist read_netlist(const std::string& path) {
   try {
     return read_spice(path);
@@ -130,7 +125,7 @@ Mux2State mux2_state(const std::string& name) {
 Headers find_headers(const SpiceSubckt& cell) {
   Headers headers;
   for (const SpiceDevice& device : cell.devices) {
-    if (!is_pfet(device) || !same_name(device.nodes[1], "SLEEP")) continue;
+    if (!is_pfet(device) || !is_sleep_device(device)) continue;
     const bool drain_on_supply = same_name(device.nodes[0], "VPWR");
     const bool source_on_supply = same_name(device.nodes[2], "VPWR");
     if (drain_on_supply == source_on_supply || !same_name(device.nodes[3], "VPB")) {

@@ -27,6 +27,22 @@ bool is_sleep_device(std::string_view model, std::string_view gate) {
   return false;
 }
 
+bool is_nfet(const SpiceDevice& device) {
+  return (device.kind == 'X' || device.kind == 'M') && device.nodes.size() == 4 &&
+         device.model.find("nfet") != std::string::npos;
+}
+
+bool is_pfet(const SpiceDevice& device) {
+  return (device.kind == 'X' || device.kind == 'M') && device.nodes.size() == 4 &&
+         device.model.find("pfet") != std::string::npos;
+}
+
+bool is_mos(const SpiceDevice& device) { return is_nfet(device) || is_pfet(device); }
+
+bool is_sleep_device(const SpiceDevice& device) {
+  return is_mos(device) && is_sleep_device(device.model, device.nodes[1]);
+}
+
 namespace {
 
 struct Token {

@@ -71,6 +71,12 @@ bool is_sleep_port(std::string_view node);
 // The model is the device's lowercase model name.
 bool is_sleep_device(std::string_view model, std::string_view gate);
 
+// A transistor element: X or M with four nodes and an nfet or pfet model
+bool is_mos(const SpiceDevice& device);
+bool is_nfet(const SpiceDevice& device);
+bool is_pfet(const SpiceDevice& device);
+bool is_sleep_device(const SpiceDevice& device);
+
 // SPICE number with an optional scale suffix (t g meg k m mil u n p f a, any
 // case), for example 650n, 0.65u, 6.5e-7 or 1meg. Letters after the number
 // and suffix are ignored as in SPICE (0.65um, 10v), so 1m is milli and 1f is

@@ -104,3 +104,28 @@ TEST(SpiceReader, FailsOnEmptyOrMissingFile) {
   expect_error("empty.spice", ":", "empty");
   expect_error("missing.spice", ":", "cannot open");
 }
+
+TEST(SpiceDevices, TransistorsByModelAndSleepDevicesByGate) {
+  auto device = [](char kind, std::vector<std::string> nodes, const std::string& model) {
+    SpiceDevice element;
+    element.kind = kind;
+    element.nodes = std::move(nodes);
+    element.model = model;
+    return element;
+  };
+  const SpiceDevice footer = device('X', {"vgndv", "SLEEP_B", "VGND", "VNB"}, "sky130_fd_pr__nfet_01v8");
+  const SpiceDevice header = device('X', {"vpwrv", "sleep", "VPWR", "VPB"}, "sky130_fd_pr__pfet_01v8_hvt");
+  const SpiceDevice clamp = device('X', {"X", "SLEEP_B", "VPWR", "VPB"}, "sky130_fd_pr__pfet_01v8");
+  const SpiceDevice three_nodes = device('X', {"a", "b", "c"}, "sky130_fd_pr__nfet_01v8");
+  const SpiceDevice resistor = device('R', {"a", "b"}, "");
+  EXPECT_TRUE(is_nfet(footer));
+  EXPECT_FALSE(is_pfet(footer));
+  EXPECT_TRUE(is_pfet(header));
+  EXPECT_TRUE(is_sleep_device(footer));
+  EXPECT_TRUE(is_sleep_device(header));
+  // on while asleep, so logic
+  EXPECT_FALSE(is_sleep_device(clamp));
+  EXPECT_FALSE(is_mos(three_nodes));
+  EXPECT_FALSE(is_sleep_device(three_nodes));
+  EXPECT_FALSE(is_mos(resistor));
+}
