@@ -23,7 +23,8 @@ COMMIT   := $(shell git describe --always --dirty --abbrev=7 --exclude '*' 2>/de
 JOBS     ?= 2
 
 .PHONY: all setup tool layout extract characterise views check test devices device-sweep device-doc \
-	footer-point footer-check parity-chain crosscheck mux2-crosscheck second-check step-check step-doc signoff clean
+	footer-point footer-check parity-chain crosscheck mux2-crosscheck second-check held-state step-check step-doc \
+	signoff clean
 
 all: characterise
 
@@ -141,6 +142,13 @@ second-check: extract
 	$(if $(filter rc_mux2fh_1,$(CELLS)),$(TOOL) second-check rc_mux2fh_1 \
 	  --netlist $(BUILD)/extracted/rc_mux2fh_1.spice --corner tt --out $(BUILD)/second_check --jobs $(JOBS))
 
+# rc_xor2f_1's B and A falls with the other data input at 1 at tt, timed from the
+# operating point of the held inputs, against the committed tt Liberty
+held-state: extract
+	$(TOOL) held-state rc_xor2f_1 --netlist $(BUILD)/extracted/rc_xor2f_1.spice --corner tt \
+	  --liberty lib/rung_clamp__tt.lib --slew-ps 10 --load-ff 0.5 \
+	  --edge "B fall A=1 SLEEP_B=1" --edge "A fall B=1 SLEEP_B=1" --out $(BUILD)/held_state
+
 test: tool
 	ctest --test-dir $(CMAKE_BUILD) --output-on-failure -j $(JOBS)
 
@@ -151,7 +159,7 @@ signoff: characterise
 
 # Each step prints its wall and CPU time. footer-check and the crosschecks read
 # the bench runs that signoff leaves, so they come after it.
-CHECKS := test devices footer-point parity-chain second-check signoff footer-check crosscheck mux2-crosscheck
+CHECKS := test devices footer-point parity-chain second-check held-state signoff footer-check crosscheck mux2-crosscheck
 
 check: characterise
 	@for target in $(CHECKS); do scripts/lap $$target $(MAKE) --no-print-directory $$target || exit 1; done

@@ -20,6 +20,7 @@
 #include "characterise/corners.h"
 #include "benches/crosscheck.h"
 #include "benches/footer.h"
+#include "benches/held_state.h"
 #include "benches/mux2_crosscheck.h"
 #include "benches/mux2_leak.h"
 #include "characterise/jobs.h"
@@ -61,6 +62,8 @@ const char* usage =
     "       rungclamp mux2-crosscheck --run DIR --netlist SPICE --kit-netlist SPICE --limits TOML --corner NAME\n"
     "                                 --state a01a10s0|a01a10s1 --out DIR [--bench-log LOG]\n"
     "       rungclamp second-check CELL --netlist FILE --corner NAME... --out DIR [--limits FILE] [--jobs N]\n"
+    "       rungclamp held-state CELL --netlist FILE --corner NAME --liberty FILE --slew-ps X --load-ff Y\n"
+    "                            --edge TEXT... --out DIR [--limits FILE]\n"
     "       rungclamp step-check CELL... --corner NAME... --out DIR [--characterised DIR] [--extracted DIR]\n"
     "                            [--limits FILE] [--jobs N]\n"
     "       rungclamp parity-chain --netlist FILE --corner NAME... --out DIR [--limits FILE] [--slew-ps 53]\n"
@@ -670,6 +673,31 @@ int second_check(const std::vector<std::string>& args, const std::vector<CellEnt
   return status;
 }
 
+// The library's arcs of one cell at one slew and load, against the same
+// edges timed from the operating point of the inputs held before them
+int held_state(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
+  const RunOptions options =
+      parse_run(args, {"netlist", "corner", "liberty", "slew-ps", "load-ff", "out", "limits"}, {"edge"});
+  if (options.plain.size() != 1) throw UsageError("held-state takes one cell");
+  const CellEntry* entry = resolve(options.plain, cells).front();
+  if (entry->logic == nullptr) throw std::runtime_error("cell " + entry->name + " states no logic");
+  const auto edges = options.lists.find("edge");
+  if (edges == options.lists.end()) throw UsageError("missing --edge");
+
+  HeldStateRun run;
+  run.logic = entry->logic();
+  run.netlist = options.required("netlist");
+  run.liberty = options.required("liberty");
+  for (const char* name : {"slew-ps", "load-ff"}) options.required(name);
+  run.point.slew_ps = positive(options, "slew-ps", 0);
+  run.point.load_ff = positive(options, "load-ff", 0);
+  run.edges = edges->second;
+  const std::vector<Corner> corners = read_corners(options.optional("limits", "signoff/rung_clamp.limits.toml"));
+  run.corner = find_corner(corners, options.required("corner"));
+  run.folder = std::filesystem::path(options.required("out")) / entry->name / run.corner.name;
+  return run_held_state(run, out) ? 0 : 1;
+}
+
 // The critical path of a parity tree, footed against every footer shorted, at
 // each corner, and with --liberty the footed chain again in OpenSTA
 int parity_chain(const std::vector<std::string>& args, const std::vector<CellEntry>& cells, std::ostream& out) {
@@ -898,6 +926,7 @@ int run_cli(const std::vector<std::string>& args, const std::vector<CellEntry>& 
     if (command == "mux2-leak") return mux2_leak(args, out);
     if (command == "mux2-crosscheck") return mux2_crosscheck(args, out);
     if (command == "second-check") return second_check(args, cells, out);
+    if (command == "held-state") return held_state(args, cells, out);
     if (command == "step-check") return step_check(args, cells, out, err);
     if (command == "parity-chain") return parity_chain(args, cells, out);
     if (command == "devices") return devices(args, out, err);

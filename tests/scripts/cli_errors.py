@@ -1,4 +1,4 @@
-"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point`, `footer-delay`, `second-check`, `characterise`, `step-check` and `parity-chain` exit non-zero and leave nothing behind."""
+"""Bad inputs of `rungclamp layout`, `devices`, `widths`, `crosscheck`, `footer-point`, `footer-delay`, `second-check`, `held-state`, `characterise`, `step-check` and `parity-chain` exit non-zero and leave nothing behind."""
 
 import argparse
 import tempfile
@@ -159,6 +159,22 @@ def main():
             "step-check with a missing netlist": (
                 [args.tool, "step-check", "rc_invf_1", "--corner", "tt", "--limits", limits, "--out", out,
                  "--characterised", none, "--extracted", none], ["none/rc_invf_1.spice"]),
+        })
+        tt_lib = str(ROOT / "lib" / "rung_clamp__tt.lib")
+        held = [args.tool, "held-state", "rc_xor2f_1", "--netlist", str(Path(work) / "absent.spice"), "--corner", "tt",
+                "--limits", limits, "--slew-ps", "10", "--load-ff", "0.5", "--out", out]
+        cases.update({
+            "held-state without an edge": (held + ["--liberty", tt_lib], ["missing --edge"]),
+            "held-state with an edge naming no input of the cell": (
+                held + ["--liberty", tt_lib, "--edge", "B fall A=1 C=1"], ["C is not an input"]),
+            "held-state with a missing Liberty file": (
+                held + ["--liberty", str(Path(work) / "absent.lib"), "--edge", "B fall A=1 SLEEP_B=1"],
+                ["absent.lib", "cannot read"]),
+            "held-state off the Liberty grid": (
+                held[:-6] + ["--slew-ps", "11", "--load-ff", "0.5", "--out", out, "--liberty", tt_lib,
+                             "--edge", "B fall A=1 SLEEP_B=1"], ["is not on the grid"]),
+            "held-state with a missing netlist": (
+                held + ["--liberty", tt_lib, "--edge", "B fall A=1 SLEEP_B=1"], ["absent.spice", "no netlist"]),
         })
         passed = failed = 0
         for name, (command, words) in cases.items():

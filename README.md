@@ -40,7 +40,7 @@ make check
 
 `make` first installs whatever Debian packages of scripts/debian-packages are missing (as root; another user gets the apt-get line to run) and checks the tools that come with the machine, as .ci/run does with the same list. It then builds the `rungclamp` tool with CMake, draws every cell into build/gds, build/mag and build/lef, extracts the cells and their kit cells into build/extracted with `signoff extract`, and characterises them into build/lib (Liberty at tt, ss and ff) and build/verilog (models with delays from the tt tables). The C++ reads the limits file with toml++ (Debian's libtomlplusplus-dev). `make views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/, where sign-off holds each equal to the rebuilt one.
 
-`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`, tt and ss side by side), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`, rc_invf_1 and rc_mux2fh_1), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: the grid's footer penalty at one point against the one-point deck (`make footer-check`), the leakage cross-check (`make crosscheck`) and the second simulation of bench mux2_leak's Rule 1 state at tt (`make mux2-crosscheck`, doc/characterisation.md). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
+`make check` runs the unit and layout tests with ctest, the bin sweep (`make devices`), the footer penalty at one point (`make footer-point`, tt and ss side by side), the parity chain of rc_xor2f_1 with its footers against shorted ones and timed again by OpenSTA (`make parity-chain`), the second simulation of the Liberty figures that signoff does not simulate (`make second-check`, rc_invf_1 and rc_mux2fh_1), the held-state arcs of rc_xor2f_1 against the committed tt library (`make held-state`), prints the open items of signoff/pending, and runs `signoff run signoff/rung_clamp.toml`. It then reads the bench runs that signoff leaves in build/signoff/rung_clamp/spec: the grid's footer penalty at one point against the one-point deck (`make footer-check`), the leakage cross-check (`make crosscheck`) and the second simulation of bench mux2_leak's Rule 1 state at tt (`make mux2-crosscheck`, doc/characterisation.md). Each step prints its wall and CPU time (scripts/lap), and so does each step of .ci/run, which does the same on a clean clone. doc/ci_budget.md keeps the figures of one such run.
 
 Every ngspice deck we write sets `num_threads=1` at the top of its control block, because ngspice takes its thread count from that variable (default 2) and ignores OMP_NUM_THREADS, and the runner refuses a deck without it, or with any other count later in the deck. signoff's own runs already take one thread (its run folders' .spiceinit, as in build/signoff/rung_clamp/spice, sets it).
 
@@ -95,6 +95,19 @@ rc_mux2fh_1 gets the same check at tt. Its sleep pair (SLEEP and SLEEP_B, one ed
 
 X of the MUX2 shares charge with a virtual rail asleep, so its wake-up depends on the sleep and the pull before the edge, and the second deck repeats the characteriser's sequence with sources and a switch of its own. From an initial condition on X alone, the wake-up to X low came out 7% slower. X's capacitance is taken as a swing rather than by AC, because the virtual rail behind the output device keeps its charge, so the rising and falling charges differ (8.05 fF and 5.42 fF at tt) and neither equals the small-signal figure. On the drawn cell at tt the wake-up delays are 72.2 ps to 0 and 217.2 ps to 1, so a swapped edge fails by far, and so do the two capacitances swapped. The two wake-up energies (31.2 fJ and 30.1 fJ) lie within 4% of each other, so a swap of those alone would pass.
 
+## Held-state arcs
+
+The characteriser measures the return edge of each toggle one window (about 2 ns) after the edge that set the state, so a stack node that floats in that state may still be where the earlier state left it. `rungclamp held-state` times chosen edges of one cell at one slew and load again, each in a transient of its own that starts from the DC operating point of the inputs before the edge, as after a state held for any length of time. An edge is written as the moving pin, rise or fall, and every other input at 0 or 1 (`"B fall A=1 SLEEP_B=1"`). The partner of a sleep pair is not named, because it moves the other way with its pin. The tool finds the edge's timing group by its `when`, as the characteriser groups the toggles, and reads the entry of that group's delay and transition tables at the slew and load, which must lie on the table's grid. It reads the Liberty file itself and stops on a file in other units than 1 ns and 1 pF or of another corner. Delay and transition must each agree within 5% or 2 ps of the simulated value, and a missing table or measure, a failed run or an output that has not come within 10% of its rail by the end of the window fails too.
+
+`make held-state` runs rc_xor2f_1 at tt, 10 ps and 0.5 fF, on the extracted netlist against lib/rung_clamp__tt.lib:
+
+| edge | X rise delay, library | X rise delay, held state |
+|---|---|---|
+| B falls with A = 1 | 149.2 ps | 167.3 ps |
+| A falls with B = 1 | 189.7 ps | 207.3 ps |
+
+Both delays miss, so the target fails until the characteriser times these edges from a held state. The transitions agree within 0.1 ps. Held at A = B = 1, the node between the AOI21's parallel pfets and its series pfet leaks down to 0.37 V, and X cannot rise until the pfets have charged it again. In the characteriser's run the same node is still high 2 ns after the edge that set the state.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what we build: DRC with the kit's KLayout deck and Magic's full rules, abutment with kit cells, LVS, extraction, LEF, originality, the logic of the Verilog model, our own benches against the specification rows, and the Liberty models, which it reads with OpenSTA and Yosys and simulates again at sample points. Only a last line of SIGNOFF PASS is signed off. While signoff/pending holds a row the last line is SIGNOFF OPEN, which exits 0 but is not a sign-off, and no release is cut.
@@ -137,8 +150,8 @@ hd cells carry hvtp from y = 1.25 um to their top edge, so that the flipped row 
 | src/cells | one generator per cell |
 | src/writers | GDS, Magic .mag and LEF writers |
 | src/spice | flat SPICE reader |
-| src/characterise | the characteriser: corners, decks, ngspice runs, Liberty and Verilog writers |
-| src/benches | the benches and studies: bin sweep, schematic widths, footer penalty and footer point, parity chain and its OpenSTA run, leakage cross-check, second check, step check |
+| src/characterise | the characteriser: corners, decks, ngspice runs, Liberty and Verilog writers, a Liberty reader |
+| src/benches | the benches and studies: bin sweep, schematic widths, footer penalty and footer point, parity chain and its OpenSTA run, leakage cross-check, second check, held-state arcs, step check |
 
 ```
 build/cmake/rungclamp layout rc_invf_1 --out build

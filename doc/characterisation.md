@@ -44,6 +44,8 @@ The slews are the kit's own index, because a cell in a row is driven by hd cells
 
 Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. The first edge comes at 200 ps, after the operating point, and each edge gets a window of 2 ns plus the ramp plus 150 ps per fF of load, so the window follows both the input edge and the slowest output edge we draw (rc_xor2f_1's series pull-up). The output must lie within 10% of its rail at the end of the window, or the run fails.
 
+Each load run toggles its input twice, so the second edge comes one window after the edge that set its state. A node that floats in that state may not have settled by then. In rc_xor2f_1 with A = B = 1 the node between the AOI21's parallel pfets and its series pfet (q in the schematic) is still high 2 ns after the edge, while held it leaks down to 0.37 V at tt. X then rises later than the table says, and `make held-state` shows it (README).
+
 The largest time step of each transient follows its grid point. Let the fastest edge be (5 + 4 C) ps, where C is the load in fF. The step is a third of it, but at least 10 ps and at most two thirds of it, or a 150th of the ramp where that is longer, and never over 100 ps:
 
 | load, fF | 0.5 | 1.2 | 2.9 | 7.1 | 17 | 41 | 100 |
