@@ -272,6 +272,11 @@ Building the characteriser and running it against signoff's models checks turned
      - medium
      - An enable run now holds the output at the other rail until the edge starts. Signoff's arcs check then passes every enable arc but one, the wake-up transition of the same state at tt, where the table gives 53.16 ps and signoff's run 56.21 ps (5.4%, over 5%). In that state X shares charge with the virtual ground asleep, so the figure depends on the sleep before the edge, and the characteriser and signoff set it differently. Starting the run asleep from its operating point instead failed ten items, rc_invf_1's among them, so the run stays as it is.
      - `signoff run`, arcs, on the views of commit ff4498a (rung_clamp:arcs:rc_mux2fh_1/tt/slew/SLEEP_B-X@A0&!A1&S/fall stays open).
+   * - C11
+     - rc_xor2f_1's X rise after A = B = 1 was held read 12% slower than Liberty, whose return edge came 2 ns after the state was set.
+     - high
+     - Each return edge also runs from its state's operating point, and the slower run counts.
+     - `make held-state`, and ReturnEdge.RunsAgainFromTheOperatingPointOfItsState.
 
 
 rc_xor2f_1

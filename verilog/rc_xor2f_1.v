@@ -24,16 +24,16 @@ module rc_xor2f_1 (
 
   specify
     // cell_rise and cell_fall of A to X when !B&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!B && SLEEP_B) (A => X) = (0.466, 0.345);
+    if (!B && SLEEP_B) (A => X) = (0.466, 0.350);
 
     // cell_rise and cell_fall of A to X when B&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (B && SLEEP_B) (A => X) = (0.538, 0.124);
+    if (B && SLEEP_B) (A => X) = (0.556, 0.124);
 
     // cell_rise and cell_fall of B to X when !A&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (!A && SLEEP_B) (B => X) = (0.482, 0.321);
+    if (!A && SLEEP_B) (B => X) = (0.482, 0.322);
 
     // cell_rise and cell_fall of B to X when A&SLEEP_B at slew 0.122 ns, load 7.1 fF
-    if (A && SLEEP_B) (B => X) = (0.497, 0.127);
+    if (A && SLEEP_B) (B => X) = (0.516, 0.127);
 
     // cell_rise and cell_fall of SLEEP_B to X when !A&!B at slew 0.122 ns, load 7.1 fF
     if (!A && !B) (SLEEP_B => X) = (0.374, 0.081);

@@ -268,7 +268,8 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
   // by the end of it. Each pair of edges runs in a transient of its own from
   // the operating point of its held inputs, as a load run of the grid does,
   // so nodes that float in one state (the stack node of rc_xor2f_1) do not
-  // carry charge from the pair before it.
+  // carry charge from the pair before it. The fall runs once more from the
+  // operating point with the pin high, as the grid's return edges do.
   const double ramp = point.slew_ps / 0.6;
   const double window = settle_window_ps(point);
   auto edge_time = [&](std::size_t index) { return 1000 + (index % 2) * window; };
@@ -332,6 +333,28 @@ std::string footer_point_deck(const std::string& netlist_path, const std::string
         }
       }
     }
+
+    // the fall again, from the operating point with the pin high
+    const PointEdge& fall = edges[pair + 1];
+    deck << "alter @vin_" << lowercase(fall.pin) << "[pwl] = [ 0p " << vdd << " " << deck_number(edge_time(0)) << "p "
+         << vdd << " " << deck_number(edge_time(0) + ramp) << "p 0 ]\n"
+         << "tran 1p " << deck_number(edge_time(0) + window) << "p\n";
+    for (const std::string& version : versions) {
+      const std::string out = "v(out_" + version + ")";
+      const std::string name = version + "_" + fall.measure() + "_op";
+      const double start = edge_time(0);
+      const double end = start + window;
+      const std::string from = " td=" + deck_number(start) + "p";
+      const std::string out_edge = fall.output_rises ? " rise=1" : " fall=1";
+      deck << "meas tran " << name << " trig v(in_" << lowercase(fall.pin) << ") val=" << half << from
+           << " fall=1 targ " << out << " val=" << half << from << " cross=1\n"
+           << "meas tran " << name << "_slew trig " << out << " val=" << (fall.output_rises ? low : high) << from
+           << out_edge << " targ " << out << " val=" << (fall.output_rises ? high : low) << from << out_edge << "\n"
+           << "meas tran " << name << "_settled find " << out << " at=" << end - 1 << "p\n"
+           << "meas tran " << name << "_charge integ i(v" << version << ") from=" << start << "p to=" << end << "p\n"
+           << "meas tran " << name << "_idle avg i(v" << version << ") from=" << end - 101 << "p to=" << end - 1
+           << "p\n";
+    }
   }
   deck << ".endc\n.end\n";
   return deck.str();
@@ -347,12 +370,37 @@ FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, doubl
   std::vector<std::string> versions{"footed", "shorted"};
   if (with_kit) versions.push_back("kit");
 
+  // delay, slew and supply energy of one edge, less leakage, and less the
+  // load's C V^2 where the output rises
+  struct Timed {
+    double delay = 0;
+    double slew_ps = 0;
+    double energy_fj = 0;
+  };
+  auto timed = [&](const std::string& name, const PointEdge& edge, const std::string& window_text) {
+    const double level = output.single(name + "_settled");
+    if (near_rail(level, vdd) > 0.1 * vdd) {
+      throw FooterError(output.source + ": " + name.substr(0, name.find('_')) + " output at " + std::to_string(level) +
+                        " V at the end of the " + edge.label() + window_text + ", not within 10% of a rail");
+    }
+    Timed result;
+    result.delay = output.single(name);
+    result.slew_ps = output.single(name + "_slew") * 1e12;
+    double energy = -vdd * (output.single(name + "_charge") - output.single(name + "_idle") * window_ps * 1e-12);
+    if (edge.output_rises) energy -= load_ff * 1e-15 * vdd * vdd;
+    result.energy_fj = energy * 1e15;
+    return result;
+  };
+
+  // A fall is the slower of its run after the rise and its run from the
+  // operating point, and its slew and energy come with it.
   FooterPenalty penalty;
   for (std::size_t i = 0; i < edges.size(); ++i) {
     const PointEdge& edge = edges[i];
     const std::string measure = edge.measure();
+    std::map<std::string, Timed> by_version;
     for (const std::string& version : versions) {
-      // the output sits at a rail before a pair's rise and at the end of each window
+      // the output sits at a rail before a pair's rise
       if (i > 0 && edge.input_rises) {
         const double level = output.single(version + "_" + measure + "_start");
         if (near_rail(level, vdd) > 0.1 * vdd) {
@@ -360,27 +408,17 @@ FooterPenalty read_footer_penalty(const NgspiceOutput& output, double vdd, doubl
                             edge.label() + ", not within 10% of a rail");
         }
       }
-      const double level = output.single(version + "_" + measure + "_settled");
-      if (near_rail(level, vdd) > 0.1 * vdd) {
-        throw FooterError(output.source + ": " + version + " output at " + std::to_string(level) + " V at the end of the " +
-                          edge.label() + " window, not within 10% of a rail");
+      Timed chosen = timed(version + "_" + measure, edge, " window");
+      if (!edge.input_rises) {
+        const Timed from_op = timed(version + "_" + measure + "_op", edge, " window from the operating point");
+        if (from_op.delay > chosen.delay) chosen = from_op;
       }
+      by_version[version] = chosen;
+      penalty.energy_fj[version + " " + edge.label()] = chosen.energy_fj;
+      penalty.slew_ps[version + " " + edge.label()] = chosen.slew_ps;
     }
-    penalty.edges.push_back({edge.label(), output.single("footed_" + measure), output.single("shorted_" + measure)});
-    if (with_kit) penalty.kit.emplace_back(edge.label(), output.single("kit_" + measure));
-  }
-
-  // supply energy of each edge, less leakage, and less the load's C V^2 where the output rises
-  for (const PointEdge& edge : edges) {
-    for (const std::string& version : versions) {
-      const std::string name = version + "_" + edge.measure();
-      const double charge = output.single(name + "_charge");
-      const double idle = output.single(name + "_idle");
-      double energy = -vdd * (charge - idle * window_ps * 1e-12);
-      if (edge.output_rises) energy -= load_ff * 1e-15 * vdd * vdd;
-      penalty.energy_fj[version + " " + edge.label()] = energy * 1e15;
-      penalty.slew_ps[version + " " + edge.label()] = output.single(name + "_slew") * 1e12;
-    }
+    penalty.edges.push_back({edge.label(), by_version["footed"].delay, by_version["shorted"].delay});
+    if (with_kit) penalty.kit.emplace_back(edge.label(), by_version["kit"].delay);
   }
   penalty.largest_pct();
   return penalty;

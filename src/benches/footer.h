@@ -108,7 +108,8 @@ struct FooterPoint {
 };
 
 // The deck times each edge in its own window, a rise and its fall after a
-// window in which the held inputs take their values. Empty edges stand for
+// window in which the held inputs take their values, and then the fall again
+// from the operating point with the pin high. The slower fall counts. Empty edges stand for
 // the inverting_edges of the cell's one data input, and a cell with several
 // data inputs needs its edges. Throws FooterError when the edges do not name
 // exactly the cell's data inputs.

@@ -67,6 +67,17 @@ struct LoadRun {
   bool enable_first = false;
 };
 
+// The return edge of a run, when it drives its output, is timed again from
+// the operating point of the state before it, and the slower of the two gives
+// the tables.
+bool op_edge(const LoadRun& run, const Toggle& edge) {
+  return edge.pin_rises != run.rise_first && edge.to != Level::floating;
+}
+
+bool has_op_run(const LoadRun& run) {
+  return std::any_of(run.edges.begin(), run.edges.end(), [&](const Toggle* edge) { return op_edge(run, *edge); });
+}
+
 // A held run: the output is held 10% of vdd off the rail it is driven to, and
 // the disable time is when the current into the holding source, taken in the
 // sense it had before the edge, last falls under 10% of that value, and its
@@ -324,8 +335,53 @@ struct DeckWriter {
                << "meas tran " << name("settled") << " find v(" << out << ") at=" << deck_number(end - 1) << "p\n";
         }
         text << "destroy all\n";
+        if (has_op_run(run)) op_run(index, run, i, j);
       }
     }
+  }
+
+  // The return edge again, from the operating point of the state the first
+  // edge set. A node that floats in that state drifts for microseconds (the
+  // AOI21 stack node of rc_xor2f_1 with A = B = 1), so the return edge 2 ns
+  // after the first one sees only the start of it.
+  void op_run(std::size_t index, const LoadRun& run, std::size_t i, std::size_t j) {
+    const double slew = setup.grid.slew_ps[i];
+    const double load_ff = setup.grid.load_ff[j];
+    const double ramp = ramp_ps(slew);
+    const EdgeTiming point = timing(slew, load_ff);
+    const double begin = point.first_edge_ps;
+    const double end = begin + point.window_ps;
+    const double held_level = run.rise_first ? vdd() : 0;
+    const std::string in = node_name("in", run.pin);
+
+    text << "* " << run.pin << partner_text(run.partner) << " back from the operating point, slew " << slew
+         << " ps, load " << load_ff << " fF\n";
+    open_switches(load_ff);
+    hold_inputs(run.side);
+    drive(run.pin, run.partner, {{0, held_level}, {begin, held_level}, {begin + ramp, vdd() - held_level}});
+    transient(end, point);
+
+    const double half = vdd() / 2;
+    for (std::size_t e = 0; e < run.edges.size(); ++e) {
+      const Toggle& edge = *run.edges[e];
+      if (!op_edge(run, edge)) continue;
+      const std::string out = node_name("out", edge.output);
+      const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
+      auto name = [&](const std::string& what) { return load_name(index, i, j, e, "op_" + what); };
+      text << "meas tran " << name("q") << " integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
+           << "p\n"
+           << "meas tran " << name("idle") << " avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps(point))
+           << "p to=" << deck_number(end - 1) << "p\n"
+           << "meas tran " << name("delay") << " trig v(" << in << ") val=" << deck_number(half) << " td="
+           << deck_number(begin) << "p " << (edge.pin_rises ? "rise=1" : "fall=1") << " targ v(" << out
+           << ") val=" << deck_number(half) << " td=" << deck_number(begin) << "p " << out_edge << "\n"
+           << "meas tran " << name("t20") << " when v(" << out << ")=" << deck_number(0.2 * vdd())
+           << " td=" << deck_number(begin) << "p " << out_edge << "\n"
+           << "meas tran " << name("t80") << " when v(" << out << ")=" << deck_number(0.8 * vdd())
+           << " td=" << deck_number(begin) << "p " << out_edge << "\n"
+           << "meas tran " << name("settled") << " find v(" << out << ") at=" << deck_number(end - 1) << "p\n";
+    }
+    text << "destroy all\n";
   }
 
   void held_run(std::size_t index, const HeldRun& held) {
@@ -575,25 +631,44 @@ std::vector<ToggleTables> read_toggle_tables(const CellLogic& logic, const SimSe
       for (std::size_t i = 0; i < grid.slew_ps.size(); ++i) {
         std::vector<double> delay_row, slew_row, energy_row;
         for (std::size_t j = 0; j < grid.load_ff.size(); ++j) {
-          auto name = [&](const std::string& what) { return load_name(k, i, j, e, what); };
           const double window = edge_timing(grid.slew_ps[i], grid.load_ff[j], setup.steps).window_ps * 1e-12;
           const double load = grid.load_ff[j] * 1e-15;
-          // supply energy less leakage, and less the load's C V^2 where the supply charges it
-          double energy = -vdd * (figure(name("q")) - figure(name("idle")) * window);
-          if (edge.to == Level::high) energy -= load * vdd * vdd;
-          energy_row.push_back(energy * 1e12);
-          if (edge.to == Level::floating) continue;
+          struct Point {
+            double energy = 0;
+            double delay = 0;
+            double slew = 0;
+          };
+          auto read_point = [&](const std::string& prefix) {
+            auto name = [&](const std::string& what) { return load_name(k, i, j, e, prefix + what); };
+            Point point;
+            // supply energy less leakage, and less the load's C V^2 where the supply charges it
+            point.energy = -vdd * (figure(name("q")) - figure(name("idle")) * window);
+            if (edge.to == Level::high) point.energy -= load * vdd * vdd;
+            if (edge.to == Level::floating) return point;
 
-          const double settled = figure(name("settled"));
-          const double target = edge.to == Level::high ? vdd : 0;
-          if (std::fabs(settled - target) > 0.1 * vdd) {
-            throw CharacteriseError(output.source + ": " + logic.name + " " + edge.pin + " with " +
-                                    side_text(edge.side) + ": " + edge.output + " at " + deck_number(settled) +
-                                    " V at the end of its window (slew " + deck_number(grid.slew_ps[i]) + " ps, load " +
-                                    deck_number(grid.load_ff[j]) + " fF)");
+            const double settled = figure(name("settled"));
+            const double target = edge.to == Level::high ? vdd : 0;
+            if (std::fabs(settled - target) > 0.1 * vdd) {
+              throw CharacteriseError(output.source + ": " + logic.name + " " + edge.pin + " with " +
+                                      side_text(edge.side) + ": " + edge.output + " at " + deck_number(settled) +
+                                      " V at the end of its window (slew " + deck_number(grid.slew_ps[i]) +
+                                      " ps, load " + deck_number(grid.load_ff[j]) + " fF" +
+                                      (prefix.empty() ? "" : ", from the operating point") + ")");
+            }
+            point.delay = figure(name("delay"));
+            point.slew = std::fabs(figure(name("t80")) - figure(name("t20")));
+            return point;
+          };
+
+          Point point = read_point("");
+          if (op_edge(run, edge)) {
+            const Point from_op = read_point("op_");
+            if (from_op.delay > point.delay) point = from_op;
           }
-          delay_row.push_back(figure(name("delay")) * 1e9);
-          slew_row.push_back(std::fabs(figure(name("t80")) - figure(name("t20"))) * 1e9);
+          energy_row.push_back(point.energy * 1e12);
+          if (edge.to == Level::floating) continue;
+          delay_row.push_back(point.delay * 1e9);
+          slew_row.push_back(point.slew * 1e9);
         }
         tables.energy_pj.push_back(energy_row);
         if (!delay_row.empty()) {

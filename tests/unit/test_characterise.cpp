@@ -168,6 +168,13 @@ TEST(FooterPenalty, ReadsTheFourDelays) {
   const FooterPenalty penalty = read_footer_penalty(parsed("ngspice/good.out"), 1.8, 7.1, 2443.33);
   ASSERT_EQ(penalty.edges.size(), 2u);
   EXPECT_NEAR(penalty.edges[0].penalty_pct(), (7.81 / 7.11 - 1) * 100, 1e-9);
+  // the fall is the slower of its two runs: after the rise for the footed
+  // cell, from the operating point for the shorted one
+  EXPECT_DOUBLE_EQ(penalty.edges[1].footed, 1.491e-10);
+  EXPECT_DOUBLE_EQ(penalty.edges[1].shorted, 1.5e-10);
+  EXPECT_DOUBLE_EQ(penalty.slew_ps.at("footed fall"), 117.3);
+  EXPECT_DOUBLE_EQ(penalty.slew_ps.at("shorted fall"), 120);
+  EXPECT_NEAR(penalty.energy_fj.at("shorted fall"), 1.8 * 17.2 - 1.8 * 0.405e-3 * 2.44333e-3 - 7.1 * 1.8 * 1.8, 1e-6);
   EXPECT_THROW(read_footer_penalty(parsed("ngspice/missing_fall.out"), 1.8, 7.1, 2443.33), NgspiceError);
 }
 
@@ -187,6 +194,9 @@ TEST(FooterPenalty, OutputMustSettleBeforeTheNextEdge) {
   // the footed output is 0.19 V from its rail at 1.8 V (just past 10%), then 0.17 V (just inside)
   EXPECT_THROW(read_footer_penalty(parsed("ngspice/unsettled.out"), 1.8, 7.1, 2443.33), FooterError);
   EXPECT_NO_THROW(read_footer_penalty(parsed("ngspice/nearly_settled.out"), 1.8, 7.1, 2443.33));
+  // and the fall from the operating point, 0.19 V and 0.17 V under VPWR
+  EXPECT_THROW(read_footer_penalty(parsed("ngspice/op_unsettled.out"), 1.8, 7.1, 2443.33), FooterError);
+  EXPECT_NO_THROW(read_footer_penalty(parsed("ngspice/op_nearly_settled.out"), 1.8, 7.1, 2443.33));
 }
 
 TEST(FooterPenalty, FindingsJustPastEachLimit) {

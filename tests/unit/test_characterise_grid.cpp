@@ -74,16 +74,22 @@ TEST(CharacteriseRead, CompleteRunReads) {
   const CellModel model = read_cell_model(rc_invf_1_logic(), 1, invf_setup(), parsed("invf_tt.out"));
   for (const TimingArc& arc : model.pin("Y").timing) {
     if (arc.related_pin != "A" || arc.type != ArcType::combinational) continue;
-    ASSERT_TRUE(arc.cell_fall);
-    EXPECT_NEAR(arc.cell_fall->values[0][0], 0.02859, 1e-9);
-    EXPECT_NEAR(arc.cell_fall->values[0][1], 0.06473602, 1e-9);
+    ASSERT_TRUE(arc.cell_fall && arc.cell_rise && arc.rise_transition);
+    EXPECT_NEAR(arc.cell_fall->values[0][0], 0.02850643, 1e-9);
+    EXPECT_NEAR(arc.cell_fall->values[0][1], 0.06479781, 1e-9);
+    // A falling: after the rise at 1.2 fF (47.566 ps against 47.558 ps from
+    // the operating point), from the operating point at 7.1 fF
+    EXPECT_NEAR(arc.cell_rise->values[0][0], 0.04756603, 1e-9);
+    EXPECT_NEAR(arc.rise_transition->values[0][0], 2.566492 - 2.541891, 1e-9);
+    EXPECT_NEAR(arc.cell_rise->values[0][1], 0.1078924, 1e-9);
+    EXPECT_NEAR(arc.rise_transition->values[0][1], 0.4082866 - 0.3044093, 1e-9);
     return;
   }
   ADD_FAILURE() << "no combinational arc from A";
 }
 
 TEST(CharacteriseRead, GarbledCutOrMissingFigureFails) {
-  expect_unreadable("invf_garbled.out", "invf_garbled.out:222: figure l0_0_1_e0_delay is not a number: 1.#117845e-10");
+  expect_unreadable("invf_garbled.out", "invf_garbled.out:223: figure l0_0_1_e0_delay is not a number: 1.#117256e-10");
   expect_unreadable("invf_cut.out", "no figure l1_0_0_e0_settled");
   expect_unreadable("invf_missing.out", "no figure l2_0_1_e0_t80");
 }
@@ -99,6 +105,18 @@ TEST(CharacteriseRead, DisabledOutputMustBeReleasedByTheEndOfItsWindow) {
 TEST(CharacteriseRead, OutputMustSettleWithinTenPercent) {
   expect_unreadable("invf_unsettled.out", "Y at 1.619 V at the end of its window (slew 50 ps, load 1.2 fF)");
   EXPECT_NO_THROW(read_cell_model(rc_invf_1_logic(), 1, invf_setup(), parsed("invf_nearly_settled.out")));
+  expect_unreadable("invf_op_unsettled.out",
+                    "Y at 1.619 V at the end of its window (slew 50 ps, load 1.2 fF, from the operating point)");
+  EXPECT_NO_THROW(read_cell_model(rc_invf_1_logic(), 1, invf_setup(), parsed("invf_op_nearly_settled.out")));
+}
+
+TEST(CharacteriseRead, ReturnEdgeNeedsItsRunFromTheOperatingPoint) {
+  std::string text = read_text(case_path("characterise/invf_tt.out"));
+  const std::size_t line = text.find("l1_0_1_e1_op_t80");
+  ASSERT_NE(line, std::string::npos);
+  text.erase(line, text.find('\n', line) + 1 - line);
+  const NgspiceOutput output = parse_ngspice_output(text, "cut");
+  expect_error([&] { read_cell_model(rc_invf_1_logic(), 1, invf_setup(), output); }, "no figure l1_0_1_e1_op_t80");
 }
 
 // The slowest side state at each point gives the delay, and the slew and energy there
@@ -122,6 +140,17 @@ TEST(CharacteriseRead, SlowestSideStateGivesDelaySlewAndEnergy) {
   EXPECT_NEAR(arc.fall_transition->values[0][1], 0.050, 1e-9);
   EXPECT_NEAR(y.power[0].fall_power->values[0][0], 1.8 * 1e-3, 1e-12);
   EXPECT_NEAR(y.power[0].fall_power->values[0][1], 1.8 * 3e-3, 1e-12);
+
+  // A falling takes the slower of each side state's two runs, then the
+  // slowest side state: B = 0 from the operating point at 1.2 fF, B = 1
+  // after the rise at 7.1 fF
+  ASSERT_TRUE(arc.cell_rise && arc.rise_transition && y.power[0].rise_power);
+  EXPECT_NEAR(arc.cell_rise->values[0][0], 0.070, 1e-9);
+  EXPECT_NEAR(arc.rise_transition->values[0][0], 0.040, 1e-9);
+  EXPECT_NEAR(y.power[0].rise_power->values[0][0], (1.8 * 6e-15 - 1.2e-15 * 1.8 * 1.8) * 1e12, 1e-12);
+  EXPECT_NEAR(arc.cell_rise->values[0][1], 0.110, 1e-9);
+  EXPECT_NEAR(arc.rise_transition->values[0][1], 0.070, 1e-9);
+  EXPECT_NEAR(y.power[0].rise_power->values[0][1], (1.8 * 1.4e-14 - 7.1e-15 * 1.8 * 1.8) * 1e12, 1e-12);
 }
 
 // Slowest of several tables

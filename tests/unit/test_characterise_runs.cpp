@@ -179,6 +179,32 @@ TEST(EdgeTiming, DeckWritesTheLargestStepAndTheTighterErrorControl) {
   EXPECT_EQ(first.find("chgtol"), std::string::npos);
 }
 
+TEST(ReturnEdge, RunsAgainFromTheOperatingPointOfItsState) {
+  PdkRoot pdk;
+  const std::string deck = characterise_deck(rc_invf_1_logic(), invf_setup());
+  // A falls awake from its held high level, one edge in a window of its own
+  const std::size_t run = deck.find("* A back from the operating point, slew 50 ps, load 7.1 fF\n");
+  ASSERT_NE(run, std::string::npos) << deck;
+  const std::string body = deck.substr(run, deck.find("destroy all", run) - run);
+  EXPECT_NE(body.find("alter @v_sleep_b[pwl] = [ 0p 1.8 ]\n"), std::string::npos) << body;
+  EXPECT_NE(body.find("alter @v_a[pwl] = [ 0p 1.8 200p 1.8 283.33333p 0 ]\ntran 1p 3348.3333p 0 11.133333p\n"),
+            std::string::npos)
+      << body;
+  EXPECT_NE(body.find("meas tran l1_0_1_e1_op_delay trig v(in_a) val=0.9 td=200p fall=1 targ v(out_y) val=0.9 "
+                      "td=200p rise=1\n"),
+            std::string::npos)
+      << body;
+  // one such run a load, none for the first edges or the enable runs, whose
+  // return edge leaves Y floating
+  std::size_t runs = 0;
+  for (std::size_t at = deck.find("back from the operating point"); at != std::string::npos;
+       at = deck.find("back from the operating point", at + 1)) {
+    ++runs;
+  }
+  EXPECT_EQ(runs, 2u);
+  EXPECT_EQ(deck.find("_e0_op_"), std::string::npos);
+}
+
 // Reading back a finished run
 
 TEST(ReadFinishedRun, TheSameDeckReads) {

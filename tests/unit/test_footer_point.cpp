@@ -136,6 +136,15 @@ TEST(FooterPointDeck, EachPairOfEdgesRunsFromItsOwnOperatingPoint) {
   EXPECT_NE(deck.find("meas tran footed_b_a1_rise_slew trig v(out_footed) val=1.44 td=1000p fall=1"),
             std::string::npos);
   EXPECT_EQ(deck.find("footed_a_b1_rise_start"), std::string::npos);
+
+  // then B falls once more, from the operating point with B high
+  const std::string b_fall = "alter @vin_b[pwl] = [ 0p 1.8 1000p 1.8 1088.3333p 0 ]\ntran 1p 3443.3333p\n";
+  ASSERT_NE(deck.find(b_fall), std::string::npos) << deck;
+  EXPECT_GT(deck.find(b_fall), b_measure);
+  EXPECT_NE(deck.find("meas tran footed_b_a1_fall_op trig v(in_b) val=0.9 td=1000p fall=1 "
+                      "targ v(out_footed) val=0.9 td=1000p cross=1\n"),
+            std::string::npos);
+  EXPECT_EQ(deck.find("_rise_op"), std::string::npos);
   EXPECT_NO_THROW(check_one_thread(deck, "footer point"));
 }
 
@@ -158,22 +167,24 @@ TEST(FooterPointRead, XorLogGivesEveryEdge) {
   ASSERT_EQ(penalty.edges.size(), 8u);
   ASSERT_EQ(penalty.kit.size(), 8u);
   EXPECT_EQ(penalty.edges[2].edge, "A rise, B high");
-  EXPECT_DOUBLE_EQ(penalty.edges[0].footed, 2.427088e-10);
-  EXPECT_DOUBLE_EQ(penalty.slew_ps.at("kit B fall, A high"), 200.1987);
+  EXPECT_DOUBLE_EQ(penalty.edges[0].footed, 4.481136e-10);
+  // B falling with A high is slower from the operating point, and its slew comes with it
+  EXPECT_DOUBLE_EQ(penalty.kit[7].second, 2.044002e-10);
+  EXPECT_DOUBLE_EQ(penalty.slew_ps.at("kit B fall, A high"), 200.3478);
 
   // footed, A rise with B low: X rises, so the load's C V^2 comes off
-  // 1.8 V x 12.6504 fC, less 1.8 V x 10.80 nA x 2.443 ns and 7.1 fF x 1.8 V^2
-  EXPECT_NEAR(penalty.energy_fj.at("footed A rise, B low"), 22.77072 - 0.04749 - 23.004, 1e-3);
-  // footed, A fall with B low: X falls, no load term
-  // 1.8 V x 10.6725 fC, less 1.8 V x 4.09 pA x 2.443 ns
-  EXPECT_NEAR(penalty.energy_fj.at("footed A fall, B low"), 19.2105 - 0.000018, 1e-3);
+  // 1.8 V x 14.2488 fC, less 1.8 V x 25.34 nA x 2.443 ns and 7.1 fF x 1.8 V^2
+  EXPECT_NEAR(penalty.energy_fj.at("footed A rise, B low"), 25.64784 - 0.11145 - 23.004, 1e-3);
+  // footed, A fall with B low, from the operating point: X falls, no load term
+  // 1.8 V x 9.17925 fC, less 1.8 V x 4.21 pA x 2.443 ns
+  EXPECT_NEAR(penalty.energy_fj.at("footed A fall, B low"), 16.52265 - 0.000019, 1e-3);
 
   // largest and mean penalty over the eight edges
-  EXPECT_NEAR(penalty.largest_pct(), (1.135508e-10 / 1.059257e-10 - 1) * 100, 1e-9);
+  EXPECT_NEAR(penalty.largest_pct(), (1.082988e-10 / 1.044189e-10 - 1) * 100, 1e-9);
 }
 
 TEST(FooterPointRead, GarbledOrMissingXorLogFails) {
-  expect_error<NgspiceError>([] { xor_point("xor_point_garbled.out"); }, "is not a number: 2.427O88e-10");
+  expect_error<NgspiceError>([] { xor_point("xor_point_garbled.out"); }, "is not a number: 4.4811O6e-10");
   expect_error<NgspiceError>([] { xor_point("xor_point_missing.out"); }, "no figure kit_b_a1_fall_slew");
   expect_error<NgspiceError>(
       [] { read_footer_penalty(parse_ngspice_output("", "empty"), vdd, load_ff, window_ps, xor_edges()); },

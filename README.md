@@ -70,7 +70,7 @@ A type drawn at more than one L at its smallest width is named once for each L (
 
 Bench footer_delay (`build/cmake/rungclamp footer-delay rc_invf_1 rc_xor2f_1 rc_mux2fh_1 --characterised build/characterise`, run by signoff) compares each footed cell's awake arcs with the same extracted netlist with its sleep devices shorted, over the characterisation grid at tt and ss, and prints the largest penalty (the row's slowest transition) and the mean over every grid point and side state where the reference delay is at least 20 ps. The footed grid is read from the characteriser's run, which must be of the same deck and of a netlist whose subcircuit equals the one signoff extracted, and only the shorted copy is simulated. Both therefore use the characteriser's model lines rather than signoff's header, and the bench fails unless signoff's corner has the limits file's process, vdd and temperature. Any other line that signoff puts in its header, such as an option, is not seen by this bench (design review B7). Each cell prints its two figures under its own name and under the names of the rows, so signoff judges one value per cell. The reference is derived by one rule: every sleep device, an nfet gated by SLEEP_B or a pfet gated by SLEEP, is replaced by a 1 mOhm resistor from drain to source. A device that is on while the cell sleeps stays, such as the output clamp of rc_xor2f_1.
 
-`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, and the one-point deck that `make footer-point` ran at tt, which simulates the grid's point at 53 ps and 7.1 fF again. It requires, for every edge, the grid's delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps. Nothing is simulated again, and a run that is missing or not of the same deck fails.
+`make footer-point` times the same two netlists and the nearest kit cell of every footed cell in one deck, at tt and ss, with 7.1 fF on the output and straight input edges of 53 ps from 20% to 80%. Every data input rises and falls with the other inputs held at each value that lets the output move, which gives rc_invf_1 two edges and rc_xor2f_1 eight (A with B low and high, B with A low and high). The run prints the delay, output slew and internal energy of each edge, the energy of each input cycle (one rise and one fall together) and their mean, and the slowest edge each way of the output. Each edge gets 2 ns plus the ramp plus 50 ps per fF of load, and each pair of edges runs in a transient of its own from the operating point of its held inputs. The fall then runs once more from the operating point with the pin high, and the slower of its two runs counts, as in the grid. The run fails when an output has not come within 10% of a rail at the end of an edge's window, or when the penalty at this point is already over a row. `make footer-check` reads the tt grids, the footed one from the characteriser and the shorted one from bench footer_delay's run of the last `signoff run`, and the one-point deck that `make footer-point` ran at tt, which simulates the grid's point at 53 ps and 7.1 fF again. It requires, for every edge, the grid's delays there within 2% of the one-point deck's, the footed energy within 10% or 0.2 fJ, and the footed output slew within 10% or 3 ps. Nothing is simulated again, and a run that is missing or not of the same deck fails.
 
 ## Second check of the three-state figures
 
@@ -97,16 +97,16 @@ X of the MUX2 shares charge with a virtual rail asleep, so its wake-up depends o
 
 ## Held-state arcs
 
-The characteriser measures the return edge of each toggle one window (about 2 ns) after the edge that set the state, so a stack node that floats in that state may still be where the earlier state left it. `rungclamp held-state` times chosen edges of one cell at one slew and load again, each in a transient of its own that starts from the DC operating point of the inputs before the edge, as after a state held for any length of time. An edge is written as the moving pin, rise or fall, and every other input at 0 or 1 (`"B fall A=1 SLEEP_B=1"`). The partner of a sleep pair is not named, because it moves the other way with its pin. The tool finds the edge's timing group by its `when`, as the characteriser groups the toggles, and reads the entry of that group's delay and transition tables at the slew and load, which must lie on the table's grid. It reads the Liberty file itself and stops on a file in other units than 1 ns and 1 pF or of another corner. Delay and transition must each agree within 5% or 2 ps of the simulated value, and a missing table or measure, a failed run or an output that has not come within 10% of its rail by the end of the window fails too.
+A state held for a microsecond is ordinary in use, and a node that floats in it drifts for that long, so the characteriser times each return edge from the operating point of its state as well (doc/characterisation.md). `rungclamp held-state` checks this with a deck of its own. It times chosen edges of one cell at one slew and load, each in a transient that starts from the DC operating point of the inputs before the edge, with a fixed step of at most 1 ps. An edge is written as the moving pin, rise or fall, and every other input at 0 or 1 (`"B fall A=1 SLEEP_B=1"`). The partner of a sleep pair is not named, because it moves the other way with its pin. The tool finds the edge's timing group by its `when`, as the characteriser groups the toggles, and reads the entry of that group's delay and transition tables at the slew and load, which must lie on the table's grid. It reads the Liberty file itself and stops on a file in other units than 1 ns and 1 pF or of another corner. Delay and transition must each agree within 5% or 2 ps of the simulated value, and a missing table or measure, a failed run or an output that has not come within 10% of its rail by the end of the window fails too.
 
-`make held-state` runs rc_xor2f_1 at tt, 10 ps and 0.5 fF, on the extracted netlist against lib/rung_clamp__tt.lib:
+`make held-state` runs the two edges of rc_xor2f_1 where this matters, at tt, 10 ps and 0.5 fF, on the extracted netlist against lib/rung_clamp__tt.lib. With A = B = 1 held, the node between the AOI21's parallel pfets and its series pfet leaks down to 0.37 V, and X cannot rise until the pfets have charged it again.
 
 | edge | X rise delay, library | X rise delay, held state |
 |---|---|---|
-| B falls with A = 1 | 149.2 ps | 167.3 ps |
-| A falls with B = 1 | 189.7 ps | 207.3 ps |
+| B falls with A = 1 | 167.2 ps | 167.3 ps |
+| A falls with B = 1 | 207.2 ps | 207.3 ps |
 
-Both delays miss, so the target fails until the characteriser times these edges from a held state. The transitions agree within 0.1 ps. Held at A = B = 1, the node between the AOI21's parallel pfets and its series pfet leaks down to 0.37 V, and X cannot rise until the pfets have charged it again. In the characteriser's run the same node is still high 2 ns after the edge that set the state.
+The transitions agree within 0.1 ps.
 
 ## Sign-off
 

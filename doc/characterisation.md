@@ -44,7 +44,9 @@ The slews are the kit's own index, because a cell in a row is driven by hd cells
 
 Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew from 20% to 80%. The input is a straight ramp whose full swing takes the slew divided by 0.6. The first edge comes at 200 ps, after the operating point, and each edge gets a window of 2 ns plus the ramp plus 150 ps per fF of load, so the window follows both the input edge and the slowest output edge we draw (rc_xor2f_1's series pull-up). The output must lie within 10% of its rail at the end of the window, or the run fails.
 
-Each load run toggles its input twice, so the second edge comes one window after the edge that set its state. A node that floats in that state may not have settled by then. In rc_xor2f_1 with A = B = 1 the node between the AOI21's parallel pfets and its series pfet (q in the schematic) is still high 2 ns after the edge, while held it leaks down to 0.37 V at tt. X then rises later than the table says, and `make held-state` shows it (README).
+Each load run toggles its input twice, so the second edge comes one window after the edge that set its state, and a node that floats in that state may not have settled by then. So the second edge runs once more at every grid point, alone in a transient that starts from the operating point of the state before it, as after a state held for any length of time. The table takes the slower of the two runs, with the slew and energy of that run. The first edge of a run already starts from an operating point. An enable run's second edge leaves the output floating and is not run again.
+
+The held run matters for rc_xor2f_1. With A = B = 1 both AOI21 pull-ups are off, and the node between them and the series pfet (q in the schematic) leaks down towards X through that pfet, from 0.84 V just after the edge to 0.37 V at the operating point at tt. When A or B then falls, q must charge again before X rises, so X rises 12% later at 10 ps and 0.5 fF than one window after the edge. At larger loads and slower inputs the difference shrinks, and from 7.1 fF on the two runs lie within 5%. `make held-state` times both edges again from the operating point in a deck of its own and holds them to the tt library (README).
 
 The largest time step of each transient follows its grid point. Let the fastest edge be (5 + 4 C) ps, where C is the load in fF. The step is a third of it, but at least 10 ps and at most two thirds of it, or a 150th of the ramp where that is longer, and never over 100 ps:
 
