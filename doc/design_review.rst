@@ -128,7 +128,7 @@ Drawing rc_invf_1 and an independent review of the result turned up the cases be
      - The rows are taken over the characterisation grid at points where the reference delay is at least 20 ps.
      - Bench footer_delay for rows footer_penalty_slowest and footer_penalty_mean. At tt it leaves out 6 of the 98 points of rc_invf_1 (see C1 for the figures).
    * - T9
-     - rc_invf_1 is slower than inv_1 both ways. Its 0.42 um lvt nfet and the footer replace inv_1's 0.65 um nfet_01v8, and its two 0.5 um pfet_01v8 fingers at L = 0.25 um replace inv_1's 1.0 um pfet_01v8_hvt. In `make footer-point` at grid entry (3, 4) (extracted netlists, 7.1 fF, a 53 ps input edge from 20% to 80%, inv_1 in the same deck) the output falls in 70.2 ps against 51.5 ps at tt and 110.9 ps against 70.8 ps at ss, and rises in 120.3 ps against 93.9 ps at tt and 143.4 ps against 124.1 ps at ss. A wider lvt nfet needs a wider footer, whose junctions break sleep_leakage_hot (D8), and a leakier pfet would stop the footer from being a sleep point (D6).
+     - rc_invf_1 is slower than inv_1 both ways. Its 0.42 um lvt nfet and the footer replace inv_1's 0.65 um nfet_01v8, and its two 0.5 um pfet_01v8 fingers at L = 0.25 um replace inv_1's 1.0 um pfet_01v8_hvt. In `make footer-point` at grid entry (3, 4) (extracted netlists, 7.1 fF, a 53 ps input edge from 20% to 80%, inv_1 in the same deck) the output falls in 70.2 ps against 51.5 ps at tt and 110.9 ps against 70.8 ps at ss, and rises in 120.2 ps against 93.9 ps at tt and 143.4 ps against 124.1 ps at ss. A wider lvt nfet needs a wider footer, whose junctions break sleep_leakage_hot (D8), and a leakier pfet would stop the footer from being a sleep point (D6).
      - low
      - None. Liberty carries both edges over the whole grid at tt, ss and ff, and the README gives the entry above beside inv_1.
      - `make footer-point` and signoff arcs.

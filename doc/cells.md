@@ -6,7 +6,7 @@ Each gated cell sits beside its nearest kit cell in every figure below. The kit 
 
 Y = !A while SLEEP_B is high. Asleep, the pfet still pulls Y high for A = 0, and Y floats for A = 1.
 
-The n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, whose source is the first footer drain, and the two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. The figures come from `.ci/run` on a clean clone of commit bbf1b74.
+The n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, whose source is the first footer drain, and the two pfet_01v8 fingers of 0.5/0.25 um share their drain straight above Y's n drain. The figures come from `.ci/run` on a clean clone of commit 4c1fd0d.
 
 | figure | rc_invf_1, tt | inv_1, tt | rc_invf_1, ss | inv_1, ss |
 |---|---|---|---|---|
@@ -14,10 +14,10 @@ The n strip carries the five footer fingers and the 0.42/0.18 um nfet_01v8_lvt, 
 | leakage asleep | 0.047 pW | | 6.14 pW | |
 | leakage awake | 7.10 pW | 2.71 pW | 43.5 pW | 6.55 pW |
 | Y falling | 70.2 ps | 51.5 ps | 110.9 ps | 70.8 ps |
-| Y rising | 120.3 ps | 93.9 ps | 143.4 ps | 124.1 ps |
-| energy per input cycle | 5.18 fJ | 6.27 fJ | 4.45 fJ | 5.38 fJ |
-| wake-up, SLEEP_B rising to Y falling | 63.4 ps | | 105.6 ps | |
-| footer penalty, slowest and mean over the grid | 16.2%, 4.6% | | 15.2%, 5.2% | |
+| Y rising | 120.2 ps | 93.9 ps | 143.4 ps | 124.1 ps |
+| energy per input cycle | 5.18 fJ | 6.27 fJ | 4.45 fJ | 5.37 fJ |
+| wake-up, SLEEP_B rising to Y falling | 63.5 ps | | 105.9 ps | |
+| footer penalty, slowest and mean over the grid | 15.5%, 4.6% | | 15.1%, 5.2% | |
 
 Asleep, rc_invf_1 leaks 0.017 times inv_1 awake at tt and 0.937 times at ss, where the junctions of Y and the virtual ground, which float high, carry almost all of it. Hot sleep leakage is the limit that binds the cell. A wider footer or logic nfet would add diffusion to those nodes. The logic nfet is 0.18 um long because at 0.15 um the footer cost 20.9% at tt with the slowest input edge (1.5 ns) and 7.1 fF, where the crowbar current through the footer lifts the virtual ground while the input crosses.
 
@@ -47,24 +47,24 @@ The clamp also sets two rules for SLEEP_B. It must be glitch-free while the regi
 
 The n strip carries the nine footer fingers on the left and the five logic nfets on the right. The p strip above the logic holds the clamp and four pfets, and the fifth pfet stands on an island of its own so that the nor diffusion stays 0.28 um wide, because nor and the virtual ground float high asleep and their junctions set the hot sleep leakage.
 
-The figures come from `.ci/run` on a clean clone of commit 4bebb3a, with xor2_1 in the same decks. Each delay is the slowest edge of its direction over the eight single-input toggles of `make footer-point` (A with B low and high, B with A low and high), and the energy is the mean over the four input cycles.
+The figures come from `.ci/run` on a clean clone of commit 4c1fd0d, with xor2_1 in the same decks. Each delay is the slowest edge of its direction over the eight single-input toggles of `make footer-point` (A with B low and high, B with A low and high), and the energy is the mean over the four input cycles.
 
 | figure | rc_xor2f_1, tt | xor2_1, tt | rc_xor2f_1, ss | xor2_1, ss |
 |---|---|---|---|---|
 | area | 23.77 um2, 19 sites | 8.76 um2, 7 sites | | |
 | leakage asleep, worst state | 0.457 pW | | 16.15 pW | |
 | leakage awake, worst state | 8.56 pW | 3.13 pW | 68.9 pW | 17.32 pW |
-| X rising, slowest edge | 507.5 ps (A falling, B high) | 217.1 ps | 633.3 ps | 318.0 ps |
-| X falling, slowest edge | 317.5 ps (A falling, B low) | 184.9 ps | 446.4 ps | 275.1 ps |
-| energy per input cycle, mean | 14.43 fJ | 21.93 fJ | 11.51 fJ | 18.06 fJ |
-| wake-up, SLEEP_B rising to X falling (A = B = 0, and A = B = 1) | 75.1 ps, 100.1 ps | | 125.9 ps, 180.0 ps | |
-| sleep entry, SLEEP_B falling to X rising through the clamp (same states) | 345.5 ps, 386.8 ps | | 425.5 ps, 460.2 ps | |
-| footer penalty over the grid, slowest and mean | 18.5%, 1.3% | | 5.3%, 1.4% | |
+| X rising, slowest edge | 524.8 ps (A falling, B high) | 222.3 ps | 653.6 ps | 319.6 ps |
+| X falling, slowest edge | 321.4 ps (A falling, B low) | 187.2 ps | 451.5 ps | 278.9 ps |
+| energy per input cycle, mean | 14.75 fJ | 22.34 fJ | 11.70 fJ | 18.43 fJ |
+| wake-up, SLEEP_B rising to X falling (A = B = 0, and A = B = 1) | 75.1 ps, 100.1 ps | | 125.8 ps, 180.0 ps | |
+| sleep entry, SLEEP_B falling to X rising through the clamp (same states) | 345.4 ps, 386.7 ps | | 425.3 ps, 460.0 ps | |
+| footer penalty over the grid, slowest and mean | 18.8%, 1.3% | | 5.3%, 1.4% | |
 | footer penalty of the eight-gate parity chain, slowest and mean | 1.3%, 0.7% | | 1.6%, 0.9% | |
 
-Asleep, rc_xor2f_1 leaks 0.146 times xor2_1 awake at tt and 0.933 times at ss. At tt the nine footer fingers of 0.42/0.15 um carry most of it. At ss it is the junctions of the nodes that sit high asleep, X, nor and the virtual ground. The slowest footer penalty over the grid is at tt, where A rises over 1.5 ns with B high into 1.2 fF, and X falls in 29.5 ps against 24.9 ps with the footer shorted, because X's discharge through the footer lifts the virtual ground while the input is still crossing. In the parity chain every stage sees the edge of the stage before and the load of the next gate, and the penalty there stays under 2%. doc/characterisation.md gives the chain's method.
+Asleep, rc_xor2f_1 leaks 0.146 times xor2_1 awake at tt and 0.933 times at ss. At tt the nine footer fingers of 0.42/0.15 um carry most of it. At ss it is the junctions of the nodes that sit high asleep, X, nor and the virtual ground. The slowest footer penalty over the grid is at tt, where A rises over 1.5 ns with B high into 1.2 fF, and X falls in 30.4 ps against 25.6 ps with the footer shorted, because X's discharge through the footer lifts the virtual ground while the input is still crossing. In the parity chain every stage sees the edge of the stage before and the load of the next gate, and the penalty there stays under 2%. doc/characterisation.md gives the chain's method.
 
-X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pull-up, so the cell is slow on its rising edges and into large loads. Into 100 fF it rises in 4.69 ns against 1.63 ns for xor2_1 at tt. Liberty's max_capacitance on X is therefore the load where an output transition reaches the largest slew index, 22.5 fF at tt and 17.7 fF at ss, against 100 fF for rc_invf_1 at tt. A doubled AOI21 pull-up is the next drawing of the cell.
+X rises through two pfets of 0.5/0.25 um in series, about a third of xor2_1's pull-up, so the cell is slow on its rising edges and into large loads. Into 100 fF it rises in 4.70 ns against 1.63 ns for xor2_1 at tt. Liberty's max_capacitance on X is therefore the load where an output transition reaches the largest slew index, 22.6 fF at tt and 17.7 fF at ss, against 100 fF for rc_invf_1 at tt. A doubled AOI21 pull-up is the next drawing of the cell.
 
 | port | meaning |
 |---|---|
@@ -97,16 +97,16 @@ A user must keep these rules:
 
 The cell has four islands. The select inverter stands alone on the left, then the output inverter with its virtual rail contacts. The seven footers and six headers follow, with the A1 inverter on their shared right ends. The transmission gates come next, with their p strip mirrored so that both gate columns are whole, and n1 and n0 cross over it on li1 and met1. The A0 inverter stands alone on the right. The header strip is 0.84 um high and sits above the logic p strip, which leaves room for the SLEEP_B contact under it, and m, S and sb run on met1 between the virtual rail straps.
 
-The figures come from `.ci/run` on a clean clone of commit 1f41925 (`make footer-point`, `make second-check` and `signoff run` with its benches), with mux2_1 in the same decks. Each delay is the slowest edge of its direction over the twelve data toggles of `make footer-point`, and the energy is the mean over the six input cycles. The wake-up and sleep figures are the characteriser's at 53 ps and 7.1 fF as `make second-check` prints them, and its second deck matched each within 0.5%.
+The figures come from `.ci/run` on a clean clone of commit 4c1fd0d (`make footer-point`, `make second-check` and `signoff run` with its benches), with mux2_1 in the same decks. Each delay is the slowest edge of its direction over the twelve data toggles of `make footer-point`, and the energy is the mean over the six input cycles. The wake-up and sleep figures are the characteriser's at 53 ps and 7.1 fF as `make second-check` prints them, and its second deck matched each within 0.5%.
 
 | figure | rc_mux2fh_1, tt | mux2_1, tt | rc_mux2fh_1, ss | mux2_1, ss |
 |---|---|---|---|---|
 | area | 28.78 um2, 23 sites | 11.26 um2, 9 sites | | |
 | leakage asleep, worst state | 1.56 pW | | 25.0 pW | |
 | leakage awake, worst state | 3.88 pW | 12.37 pW | 60.0 pW | 15.10 pW |
-| X rising, slowest edge | 393.0 ps (S falling, A0 high, A1 low) | 247.1 ps | 572.5 ps | 399.2 ps |
-| X falling, slowest edge | 328.2 ps (A1 falling, A0 low, S high) | 352.5 ps | 506.8 ps | 599.7 ps |
-| energy per input cycle, mean | 36.11 fJ | 26.48 fJ | 29.47 fJ | 21.38 fJ |
+| X rising, slowest edge | 393.0 ps (S falling, A0 high, A1 low) | 248.9 ps | 572.5 ps | 402.3 ps |
+| X falling, slowest edge | 328.2 ps (A1 falling, A0 low, S high) | 355.5 ps | 506.8 ps | 604.9 ps |
+| energy per input cycle, mean | 36.11 fJ | 26.54 fJ | 29.47 fJ | 21.43 fJ |
 | wake-up to X low and to X high (A0 = 0, A1 = 1, S = 0 and S = 1) | 72.2 ps, 217.2 ps | | | |
 | sleep entry from X low and from X high (same states) | 71.0 ps, 201.1 ps | | | |
 | penalty of footer and header over the grid, slowest and mean | 13.8%, 5.5% | | 15.5%, 6.0% | |

@@ -171,7 +171,7 @@ The tolerance covers what a table model leaves out. OpenSTA loads each stage wit
 
 ### Results
 
-The figures come from `.ci/run` on a clean clone of commit 4bebb3a (`make parity-chain` at tt and ss, and OpenSTA at tt on the Liberty of the same run).
+The figures come from `.ci/run` on a clean clone of commit 4c1fd0d (`make parity-chain` at tt and ss, and OpenSTA at tt on the Liberty of the same run).
 
 | corner | input edge | footed | shorted | penalty |
 |---|---|---|---|---|
@@ -180,7 +180,7 @@ The figures come from `.ci/run` on a clean clone of commit 4bebb3a (`make parity
 | ss | rise | 3820.4 ps | 3812.3 ps | 0.21% |
 | ss | fall | 3334.8 ps | 3283.5 ps | 1.56% |
 
-The slowest transition is the falling edge at both corners, 1.28% at tt and 1.56% at ss, and the mean is 0.65% at tt and 0.89% at ss, far inside the paper's 20% and 10%. A single rc_xor2f_1 over the characterisation grid costs more, 18.5% at its slowest at tt and 1.3% on the mean (bench footer_delay in the same run). The grid's worst point has a 1.5 ns input edge and 1.2 fF, where a small rise of the virtual ground moves the switching point of a slowly crossing input by several picoseconds of a 25 ps delay. In the chain each stage sees the edge of the stage before, 70 to 330 ps, and the next gate's load, so the chain shows less penalty than the single gate's worst, and about the same mean. From the second stage on each edge has one delay, equal within 0.1 ps down the chain.
+The slowest transition is the falling edge at both corners, 1.28% at tt and 1.56% at ss, and the mean is 0.65% at tt and 0.89% at ss, far inside the paper's 20% and 10%. A single rc_xor2f_1 over the characterisation grid costs more, 18.8% at its slowest at tt and 1.3% on the mean (bench footer_delay in the same run). The grid's worst point has a 1.5 ns input edge and 1.2 fF, where a small rise of the virtual ground moves the switching point of a slowly crossing input by several picoseconds of a 25 ps delay. In the chain each stage sees the edge of the stage before, 70 to 330 ps, and the next gate's load, so the chain shows less penalty than the single gate's worst, and about the same mean. From the second stage on each edge has one delay, equal within 0.1 ps down the chain.
 
 | corner | input edge | stage 1, footed and shorted | stages 2 to 8, footed and shorted |
 |---|---|---|---|
@@ -195,5 +195,5 @@ OpenSTA at tt, from the same run:
 
 | input edge | chain | OpenSTA | difference | last transition, chain and OpenSTA |
 |---|---|---|---|---|
-| rise | 2708.7 ps | 2649.0 ps | +2.25% | 330.4 ps, 317.2 ps (+4.15%) |
-| fall | 2332.3 ps | 2346.0 ps | -0.59% | 70.8 ps, 70.4 ps (+0.64%) |
+| rise | 2708.7 ps | 2649.3 ps | +2.24% | 330.4 ps, 317.4 ps (+4.11%) |
+| fall | 2332.3 ps | 2379.5 ps | -1.98% | 70.8 ps, 70.7 ps (+0.20%) |
