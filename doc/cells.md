@@ -43,7 +43,7 @@ Asleep, the footer is off and the clamp holds X at VPWR in every input state.
 
 Liberty and Verilog therefore give X = (A ^ B) | !SLEEP_B with no three_state, and SLEEP_B has ordinary arcs to X where A = B. The clamp is there because a footed NOR2 and AOI21 cannot float X cleanly. With A != B asleep, nor floats low and keeps the AOI21 pull-up on, so X would stay driven for some states and float for others, and a pull-up on nor instead left X pulled towards VPWR through the NOR nfets and the virtual ground. A downstream gate, always-on or gated, sees a full 1 from a sleeping rc_xor2f_1.
 
-The clamp also sets two rules for SLEEP_B. It must be glitch-free while the region is awake, because a dip drives X high (a 200 ps dip to 0 V takes X to 0.77 V with A = B = 0 at tt and 7.1 fF). And its edges should stay within the slew index (1.5 ns), because while SLEEP_B sits between 0.58 and 0.96 V the clamp and the footer conduct together, up to 4.6 uA a cell at tt. A 10 ns SLEEP_B edge draws 4.7 fC from VPWR in each cell. These figures come from the independent review of the clamp, recorded in the design review.
+The clamp also sets two rules for SLEEP_B. It must be glitch-free while the region is awake, because a dip drives X high (a 200 ps dip to 0 V takes X to 0.77 V with A = B = 0 at tt and 7.1 fF). And its edges should stay within the slew index (1.5 ns), because while SLEEP_B sits between 0.58 and 0.96 V the clamp and the footer conduct together. A 10 ns SLEEP_B edge draws 4.7 fC from VPWR in each cell. These figures come from the independent review of the clamp, recorded in the design review.
 
 The n strip carries the nine footer fingers on the left and the five logic nfets on the right. The p strip above the logic holds the clamp and four pfets, and the fifth pfet stands on an island of its own so that the nor diffusion stays 0.28 um wide, because nor and the virtual ground float high asleep and their junctions set the hot sleep leakage.
 
@@ -91,7 +91,7 @@ Asleep, header and footer are off and X floats in every input state. Liberty giv
 
 A user must keep these rules:
 
-- A0 and S drive always-on inverters, so they must come from always-on logic or through an isolation cell. A floating S or A0 at mid-rail draws up to 2.26 uA at tt (0.77 uA at ss), and an S taken from the X of another sleeping MUX2 floated to between 0.48 and 1.01 V and drew 12 to 152 nA in the independent review of this cell.
+- A0 and S drive always-on inverters, so they must come from always-on logic or through an isolation cell. With the cell asleep, S floating at mid-rail draws up to 2.26 uA at tt, and an awake cell draws several times more, as it would with an S from a region that sleeps while the MUX2 does not. An S taken from the X of another sleeping MUX2 floated to between 0.48 and 1.01 V and drew 12 to 152 nA. Both figures come from the independent review of this cell.
 - X is valid only once it has settled after a wake-up. With A0 = 0, A1 = 1 and S = 1 at ss, X sits at 1.56 V asleep, dips to 0.53 V after SLEEP_B rises and is back at vdd 356 ps after the edge, because m floats high with n1 and the footer pulls X down through the output nfet before n1 falls. Isolation downstream should be released about 0.4 ns after the wake-up at ss.
 - With 50 ps sleep edges and 2 fF on X, X overshoots to 2.14 V at tt (1.91 V at ss) as it is let go, and undershoots to -0.17 V where it was low, because SLEEP and SLEEP_B couple onto the floating virtual rails that X follows. The review did not run this at ff, where VPWR is 1.95 V.
 

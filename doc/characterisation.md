@@ -96,6 +96,10 @@ So the delays and transitions that moved in the step check moved towards the ref
 
 Each library (build/lib/rung_clamp__CORNER.lib) has the kit's units and thresholds, one operating condition from the corner in signoff/rung_clamp.limits.toml, and pg_pin groups VPWR, VGND, VPB and VNB. A footed cell is a fine-grain switch cell: switch_cell_type fine_grain, switch_pin on SLEEP_B, and its virtual ground as pg_pin VGNDV of pg_type internal_ground with switch_function "!SLEEP_B". Its outputs name VGNDV as their related ground pin. A cell with a header also has its virtual supply as pg_pin VPWRV of pg_type internal_power with switch_function "SLEEP", switch_pin on SLEEP, and VPWRV as its outputs' related power pin. Inputs keep VPWR and VGND. The characteriser and the Liberty writer refuse a header pin without a virtual power, a virtual power without a header pin, and the same for the footer. OpenSTA 3.1 and Yosys read the libraries with no warning, a disable arc included, once it has a transition table beside its delay table. An output's max_capacitance is the load at which one of its transition tables, at any input slew, reaches the largest slew index (1.5 ns), interpolated between grid loads, or the largest grid load when none does, so a timer never reads a table beyond its index. A disable arc's transition is the fall of a held current and does not count. For rc_xor2f_1, whose X rises through two small pfets in series, that is 22.6 fF at tt and 17.7 fF at ss (the libraries of commit 4c1fd0d).
 
+The three libraries are the corners tt (1.80 V, 25 C), ss (1.60 V, 100 C) and ff (1.95 V, -40 C), so no slow corner is characterised below 100 C. At a slow corner the cells' rising outputs are slower cold than at 100 C, so the ss library does not bound their delay at cold slow corners such as sf_cold (sf, 1.80 V, -40 C) or ss at -40 C.
+
+Y of rc_invf_1 and X of rc_mux2fh_1 are three-state, and their Liberty capacitance is taken with the driver off. OpenSTA adds that capacitance to the load of every net they drive, although the delay tables already hold the drain it stands for, and in max analysis it also gives X the slew of the three_state_disable arcs. A timer therefore reads paths through these outputs slower than they run, in min analysis as well as max, so a hold check through them is optimistic.
+
 build/verilog/CELL.v is the hand-written model of cells/CELL/CELL.v with a specify block from the tt tables at slew 122 ps and load 7.1 fF (entry 4, 4). Each path's comment names the table and entry of each delay, and a six-value path (01, 10, 0z, z1, 1z, z0) fills a slot that no arc of its condition makes with a delay of the same path. Delays are written to the picosecond, so a rebuild elsewhere writes the same file. `make views` copies both into lib/ and verilog/, and signoff's [[rebuilt]] holds them to the rebuilt ones.
 
 ## Footer penalty
