@@ -269,7 +269,6 @@ struct DeckWriter {
   }
 
   void load_run(std::size_t index, const LoadRun& run) {
-    const std::string in = node_name("in", run.pin);
     for (std::size_t i = 0; i < setup.grid.slew_ps.size(); ++i) {
       for (std::size_t j = 0; j < setup.grid.load_ff.size(); ++j) {
         const double slew = setup.grid.slew_ps[i];
@@ -307,7 +306,6 @@ struct DeckWriter {
         drive(run.pin, run.partner, edges);
         transient(stop, point);
 
-        const double half = vdd() / 2;
         for (std::size_t e = 0; e < run.edges.size(); ++e) {
           const Toggle& edge = *run.edges[e];
           const bool first = edge.pin_rises == run.rise_first;
@@ -315,24 +313,7 @@ struct DeckWriter {
           const double end = begin + window;
           // a released output may drift before the edge
           const double look_from = first && run.enable_first ? pull_end_ps + 10 : begin;
-          const std::string out = node_name("out", edge.output);
-          auto name = [&](const std::string& what) { return load_name(index, i, j, e, what); };
-
-          text << "meas tran " << name("q") << " integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
-               << "p\n"
-               << "meas tran " << name("idle") << " avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps(point))
-               << "p to=" << deck_number(end - 1) << "p\n";
-          if (edge.to == Level::floating) continue;
-          const std::string in_edge = edge.pin_rises ? "rise=1" : "fall=1";
-          const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
-          text << "meas tran " << name("delay") << " trig v(" << in << ") val=" << deck_number(half) << " td="
-               << deck_number(begin) << "p " << in_edge << " targ v(" << out << ") val=" << deck_number(half)
-               << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
-               << "meas tran " << name("t20") << " when v(" << out << ")=" << deck_number(0.2 * vdd())
-               << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
-               << "meas tran " << name("t80") << " when v(" << out << ")=" << deck_number(0.8 * vdd())
-               << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
-               << "meas tran " << name("settled") << " find v(" << out << ") at=" << deck_number(end - 1) << "p\n";
+          edge_measures(load_name(index, i, j, e, ""), run.pin, edge, begin, end, look_from, point);
         }
         text << "destroy all\n";
         if (has_op_run(run)) op_run(index, run, i, j);
@@ -352,7 +333,6 @@ struct DeckWriter {
     const double begin = point.first_edge_ps;
     const double end = begin + point.window_ps;
     const double held_level = run.rise_first ? vdd() : 0;
-    const std::string in = node_name("in", run.pin);
 
     text << "* " << run.pin << partner_text(run.partner) << " back from the operating point, slew " << slew
          << " ps, load " << load_ff << " fF\n";
@@ -361,27 +341,37 @@ struct DeckWriter {
     drive(run.pin, run.partner, {{0, held_level}, {begin, held_level}, {begin + ramp, vdd() - held_level}});
     transient(end, point);
 
-    const double half = vdd() / 2;
     for (std::size_t e = 0; e < run.edges.size(); ++e) {
-      const Toggle& edge = *run.edges[e];
-      if (!op_edge(run, edge)) continue;
-      const std::string out = node_name("out", edge.output);
-      const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
-      auto name = [&](const std::string& what) { return load_name(index, i, j, e, "op_" + what); };
-      text << "meas tran " << name("q") << " integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
-           << "p\n"
-           << "meas tran " << name("idle") << " avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps(point))
-           << "p to=" << deck_number(end - 1) << "p\n"
-           << "meas tran " << name("delay") << " trig v(" << in << ") val=" << deck_number(half) << " td="
-           << deck_number(begin) << "p " << (edge.pin_rises ? "rise=1" : "fall=1") << " targ v(" << out
-           << ") val=" << deck_number(half) << " td=" << deck_number(begin) << "p " << out_edge << "\n"
-           << "meas tran " << name("t20") << " when v(" << out << ")=" << deck_number(0.2 * vdd())
-           << " td=" << deck_number(begin) << "p " << out_edge << "\n"
-           << "meas tran " << name("t80") << " when v(" << out << ")=" << deck_number(0.8 * vdd())
-           << " td=" << deck_number(begin) << "p " << out_edge << "\n"
-           << "meas tran " << name("settled") << " find v(" << out << ") at=" << deck_number(end - 1) << "p\n";
+      if (op_edge(run, *run.edges[e])) {
+        edge_measures(load_name(index, i, j, e, "op_"), run.pin, *run.edges[e], begin, end, begin, point);
+      }
     }
     text << "destroy all\n";
+  }
+
+  // Supply charge and leakage over one edge's window, and for a driven
+  // output its delay, 20% and 80% crossings and final level. Each name is
+  // prefix followed by what it measures.
+  void edge_measures(const std::string& prefix, const std::string& pin, const Toggle& edge, double begin, double end,
+                     double look_from, const EdgeTiming& point) {
+    text << "meas tran " << prefix << "q integ i(vvpwr) from=" << deck_number(begin) << "p to=" << deck_number(end)
+         << "p\n"
+         << "meas tran " << prefix << "idle avg i(vvpwr) from=" << deck_number(end - 1 - idle_ps(point))
+         << "p to=" << deck_number(end - 1) << "p\n";
+    if (edge.to == Level::floating) return;
+    const std::string in = node_name("in", pin);
+    const std::string out = node_name("out", edge.output);
+    const std::string in_edge = edge.pin_rises ? "rise=1" : "fall=1";
+    const std::string out_edge = edge.to == Level::high ? "rise=1" : "fall=1";
+    const double half = vdd() / 2;
+    text << "meas tran " << prefix << "delay trig v(" << in << ") val=" << deck_number(half) << " td="
+         << deck_number(begin) << "p " << in_edge << " targ v(" << out << ") val=" << deck_number(half)
+         << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
+         << "meas tran " << prefix << "t20 when v(" << out << ")=" << deck_number(0.2 * vdd())
+         << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
+         << "meas tran " << prefix << "t80 when v(" << out << ")=" << deck_number(0.8 * vdd())
+         << " td=" << deck_number(look_from) << "p " << out_edge << "\n"
+         << "meas tran " << prefix << "settled find v(" << out << ") at=" << deck_number(end - 1) << "p\n";
   }
 
   void held_run(std::size_t index, const HeldRun& held) {
