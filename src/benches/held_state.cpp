@@ -4,7 +4,6 @@
 #include <cmath>
 #include <cstdlib>
 #include <iomanip>
-#include <set>
 #include <sstream>
 
 #include "characterise/characterise.h"
@@ -23,52 +22,11 @@ double step_ps(const HeldPoint& point) { return std::min(1.0, ramp_ps(point) / 5
 
 std::string node(const std::string& prefix, const std::string& pin) { return prefix + "_" + lowercase(pin); }
 
-std::string pwl(const std::vector<std::pair<double, double>>& points) {
-  std::string text = "[";
-  for (const auto& [time_ps, volts] : points) text += " " + deck_number(time_ps) + "p " + deck_number(volts);
-  return text + " ]";
-}
-
 bool is_input(const CellLogic& logic, const std::string& pin) {
   return std::find(logic.inputs.begin(), logic.inputs.end(), pin) != logic.inputs.end();
 }
 
 std::string measure_name(std::size_t arc, const std::string& what) { return "a" + std::to_string(arc) + "_" + what; }
-
-std::string instance_line(const CellLogic& logic, const SpiceSubckt& subckt) {
-  std::string line = "Xdut";
-  std::set<std::string> ports;
-  for (const std::string& port : subckt.ports) {
-    const std::string name = lowercase(port);
-    ports.insert(name);
-    if (name == "vpwr" || name == "vpb") {
-      line += " vpwr";
-      continue;
-    }
-    if (name == "vgnd" || name == "vnb") {
-      line += " 0";
-      continue;
-    }
-    auto input = std::find_if(logic.inputs.begin(), logic.inputs.end(),
-                              [&](const std::string& pin) { return same_name(pin, port); });
-    auto output = std::find_if(logic.outputs.begin(), logic.outputs.end(),
-                               [&](const OutputLogic& pin) { return same_name(pin.pin, port); });
-    if (input != logic.inputs.end()) {
-      line += " " + node("in", *input);
-    } else if (output != logic.outputs.end()) {
-      line += " " + node("out", output->pin);
-    } else {
-      throw HeldStateError(subckt.name + ": port " + port + " is neither a supply nor a pin of " + logic.name);
-    }
-  }
-  for (const std::string& pin : logic.inputs) {
-    if (!ports.count(lowercase(pin))) throw HeldStateError(subckt.name + ": no port " + pin);
-  }
-  for (const OutputLogic& output : logic.outputs) {
-    if (!ports.count(lowercase(output.pin))) throw HeldStateError(subckt.name + ": no port " + output.pin);
-  }
-  return line + " " + subckt.name + "\n";
-}
 
 std::string ps_text(double seconds) {
   std::ostringstream text;
@@ -169,20 +127,24 @@ std::string held_state_deck(const CellLogic& logic, const SpiceSubckt& subckt, c
   for (const OutputLogic& output : logic.outputs) {
     deck << node("C", output.pin) << " " << node("out", output.pin) << " 0 " << deck_number(point.load_ff) << "f\n";
   }
-  deck << instance_line(logic, subckt) << control_block();
+  try {
+    deck << dut_instance(logic, subckt, subckt.name) << control_block();
+  } catch (const CharacteriseError& error) {
+    throw HeldStateError(error.what());
+  }
 
   for (std::size_t k = 0; k < arcs.size(); ++k) {
     const Toggle& toggle = arcs[k].toggle;
     const double start = toggle.pin_rises ? 0 : vdd;
     deck << "* " << arcs[k].label << ", " << toggle.output << (toggle.to == Level::high ? " rises" : " falls") << "\n";
     for (const auto& [pin, value] : toggle.side) {
-      deck << "alter @" << node("v", pin) << "[pwl] = " << pwl({{0, value ? vdd : 0}}) << "\n";
+      deck << "alter @" << node("v", pin) << "[pwl] = " << alter_pwl({{0, value ? vdd : 0}}) << "\n";
     }
     deck << "alter @" << node("v", toggle.pin) << "[pwl] = "
-         << pwl({{0, start}, {edge_ps, start}, {edge_ps + ramp, vdd - start}}) << "\n";
+         << alter_pwl({{0, start}, {edge_ps, start}, {edge_ps + ramp, vdd - start}}) << "\n";
     if (!toggle.partner.empty()) {
       deck << "alter @" << node("v", toggle.partner) << "[pwl] = "
-           << pwl({{0, vdd - start}, {edge_ps, vdd - start}, {edge_ps + ramp, start}}) << "\n";
+           << alter_pwl({{0, vdd - start}, {edge_ps, vdd - start}, {edge_ps + ramp, start}}) << "\n";
     }
     deck << "tran " << deck_number(step) << "p " << deck_number(end) << "p 0 " << deck_number(step) << "p\n";
 

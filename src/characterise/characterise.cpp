@@ -184,47 +184,12 @@ std::string held_name(std::size_t run, std::size_t i, const std::string& what) {
   return "h" + std::to_string(run) + "_" + std::to_string(i) + "_" + what;
 }
 
-std::string pwl(const std::vector<std::pair<double, double>>& points) {
-  std::string text = "[";
-  for (const auto& [time_ps, volts] : points) text += " " + deck_number(time_ps) + "p " + deck_number(volts);
-  return text + " ]";
-}
-
 const SpiceSubckt& cell_subckt(const SpiceNetlist& netlist, const std::string& cell) {
   const SpiceSubckt* subckt = netlist.find_subckt(cell);
   if (subckt == nullptr) throw CharacteriseError(netlist.file + ": no subcircuit " + cell);
   return *subckt;
 }
 
-// The instance line, with each port on its supply or its pin's node
-std::string instance_line(const CellLogic& logic, const SpiceSubckt& subckt, const std::string& file) {
-  std::set<std::string> pins;
-  for (const std::string& input : logic.inputs) pins.insert(lowercase(input));
-  for (const OutputLogic& output : logic.outputs) pins.insert(lowercase(output.pin));
-
-  std::string line = "Xdut";
-  std::set<std::string> seen;
-  for (const std::string& port : subckt.ports) {
-    const std::string name = lowercase(port);
-    seen.insert(name);
-    if (is_power(port)) {
-      line += " vpwr";
-    } else if (is_ground(port)) {
-      line += " 0";
-    } else if (std::find_if(logic.inputs.begin(), logic.inputs.end(),
-                            [&](const std::string& pin) { return same_name(pin, port); }) != logic.inputs.end()) {
-      line += " " + node_name("in", port);
-    } else if (pins.count(name)) {
-      line += " " + node_name("out", port);
-    } else {
-      throw CharacteriseError(file + ": port " + port + " of " + logic.name + " is neither a supply nor a pin");
-    }
-  }
-  for (const std::string& pin : pins) {
-    if (!seen.count(pin)) throw CharacteriseError(file + ": " + logic.name + " has no port " + pin);
-  }
-  return line + " " + subckt.name + "\n";
-}
 
 struct DeckWriter {
   const CellLogic& logic;
@@ -236,14 +201,14 @@ struct DeckWriter {
   // Every input at its level, every hold switch open, every load as given
   void hold_inputs(const State& state) {
     for (const auto& [pin, value] : state) {
-      text << "alter @" << node_name("v", pin) << "[pwl] = " << pwl({{0, value ? vdd() : 0}}) << "\n";
+      text << "alter @" << node_name("v", pin) << "[pwl] = " << alter_pwl({{0, value ? vdd() : 0}}) << "\n";
     }
   }
 
   void open_switches(double load_ff) {
     for (const OutputLogic& output : logic.outputs) {
-      text << "alter @" << node_name("v_ctl", output.pin) << "[pwl] = " << pwl({{0, 0}}) << "\n"
-           << "alter @" << node_name("v_hold", output.pin) << "[pwl] = " << pwl({{0, 0}}) << "\n"
+      text << "alter @" << node_name("v_ctl", output.pin) << "[pwl] = " << alter_pwl({{0, 0}}) << "\n"
+           << "alter @" << node_name("v_hold", output.pin) << "[pwl] = " << alter_pwl({{0, 0}}) << "\n"
            << "alter " << node_name("c", output.pin) << " " << deck_number(load_ff) << "f\n";
     }
   }
@@ -252,11 +217,11 @@ struct DeckWriter {
 
   // The pin's waveform, and its partner's the other way up with the same ramps
   void drive(const std::string& pin, const std::string& partner, const std::vector<std::pair<double, double>>& points) {
-    text << "alter @" << node_name("v", pin) << "[pwl] = " << pwl(points) << "\n";
+    text << "alter @" << node_name("v", pin) << "[pwl] = " << alter_pwl(points) << "\n";
     if (partner.empty()) return;
     std::vector<std::pair<double, double>> mirrored;
     for (const auto& [time_ps, volts] : points) mirrored.emplace_back(time_ps, vdd() - volts);
-    text << "alter @" << node_name("v", partner) << "[pwl] = " << pwl(mirrored) << "\n";
+    text << "alter @" << node_name("v", partner) << "[pwl] = " << alter_pwl(mirrored) << "\n";
   }
 
   // The first release gave ngspice no largest step, which then defaults to the print step
@@ -296,10 +261,10 @@ struct DeckWriter {
                                        {disable_ps, vdd() - start_level},
                                        {disable_ps + 10, start_level}});
           text << "alter @" << node_name("v_ctl", enable.output) << "[pwl] = "
-               << pwl({{0, 0}, {pull_start_ps, 0}, {pull_start_ps + 10, 1}, {pull_end_ps, 1}, {pull_end_ps + 10, 0}})
+               << alter_pwl({{0, 0}, {pull_start_ps, 0}, {pull_start_ps + 10, 1}, {pull_end_ps, 1}, {pull_end_ps + 10, 0}})
                << "\n"
                << "alter @" << node_name("v_hold", enable.output) << "[pwl] = "
-               << pwl({{0, enable.to == Level::high ? 0 : vdd()}}) << "\n";
+               << alter_pwl({{0, enable.to == Level::high ? 0 : vdd()}}) << "\n";
         } else {
           edges.insert(edges.begin(), {0, start_level});
         }
@@ -393,8 +358,8 @@ struct DeckWriter {
       open_switches(tiny_load_ff);
       drive(toggle.pin, toggle.partner,
             {{0, start_level}, {first_edge_ps, start_level}, {first_edge_ps + ramp, vdd() - start_level}});
-      text << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << pwl({{0, 1}}) << "\n"
-           << "alter @" << source << "[pwl] = " << pwl({{0, hold}}) << "\n";
+      text << "alter @" << node_name("v_ctl", toggle.output) << "[pwl] = " << alter_pwl({{0, 1}}) << "\n"
+           << "alter @" << source << "[pwl] = " << alter_pwl({{0, hold}}) << "\n";
       transient(stop, point);
       text << "meas tran " << name("on") << " find i(" << source << ") at=" << deck_number(first_edge_ps) << "p\n"
            << "let " << name("limit") << " = 0.1 * abs(" << name("on") << ")\n"
@@ -441,9 +406,9 @@ struct DeckWriter {
     text << "* capacitance of " << pin << " with the driver off, " << side_text(state) << "\n";
     hold_inputs(state);
     open_switches(tiny_load_ff);
-    text << "alter @" << node_name("v_ctl", pin) << "[pwl] = " << pwl({{0, 1}}) << "\n"
+    text << "alter @" << node_name("v_ctl", pin) << "[pwl] = " << alter_pwl({{0, 1}}) << "\n"
          << "alter @" << source << "[pwl] = "
-         << pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
+         << alter_pwl({{0, 0}, {first_edge_ps, 0}, {first_edge_ps + ramp, vdd()}, {second, vdd()}, {second + ramp, 0}})
          << "\n";
     transient(second + window, point);
     text << "meas tran " << prefix << "rise integ i(" << source << ") from=" << deck_number(first_edge_ps) << "p to="
@@ -484,6 +449,41 @@ void check_grid(const Grid& grid) {
 }
 
 }  // namespace
+
+std::string alter_pwl(const std::vector<std::pair<double, double>>& points) {
+  std::string text = "[";
+  for (const auto& [time_ps, volts] : points) text += " " + deck_number(time_ps) + "p " + deck_number(volts);
+  return text + " ]";
+}
+
+std::string dut_instance(const CellLogic& logic, const SpiceSubckt& subckt, const std::string& file) {
+  std::set<std::string> pins;
+  for (const std::string& input : logic.inputs) pins.insert(lowercase(input));
+  for (const OutputLogic& output : logic.outputs) pins.insert(lowercase(output.pin));
+
+  std::string line = "Xdut";
+  std::set<std::string> seen;
+  for (const std::string& port : subckt.ports) {
+    const std::string name = lowercase(port);
+    seen.insert(name);
+    if (is_power(port)) {
+      line += " vpwr";
+    } else if (is_ground(port)) {
+      line += " 0";
+    } else if (std::find_if(logic.inputs.begin(), logic.inputs.end(),
+                            [&](const std::string& pin) { return same_name(pin, port); }) != logic.inputs.end()) {
+      line += " " + node_name("in", port);
+    } else if (pins.count(name)) {
+      line += " " + node_name("out", port);
+    } else {
+      throw CharacteriseError(file + ": port " + port + " of " + logic.name + " is neither a supply nor a pin");
+    }
+  }
+  for (const std::string& pin : pins) {
+    if (!seen.count(pin)) throw CharacteriseError(file + ": " + logic.name + " has no port " + pin);
+  }
+  return line + " " + subckt.name + "\n";
+}
 
 EdgeTiming edge_timing(double slew_ps, double load_ff, StepRule rule) {
   // Each edge gets the ramp, 2 ns and 150 ps per fF for the output to settle.
@@ -563,7 +563,7 @@ std::string characterise_deck(const CellLogic& logic, const SimSetup& setup) {
          << node_name("V_ctl", output.pin) << " " << node_name("ctl", output.pin) << " 0 pwl(0 0)\n";
   }
   deck << ".model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18\n"
-       << instance_line(logic, subckt, setup.netlist) << control_block();
+       << dut_instance(logic, subckt, setup.netlist) << control_block();
 
   for (std::size_t k = 0; k < plan.leakage_states.size(); ++k) writer.leakage_run(k, plan.leakage_states[k]);
   for (std::size_t k = 0; k < plan.capacitance_runs.size(); ++k) writer.capacitance_run(k, plan.capacitance_runs[k]);

@@ -9,6 +9,7 @@
 #include "characterise/liberty.h"
 #include "characterise/logic.h"
 #include "characterise/ngspice.h"
+#include "spice/spice.h"
 
 namespace rungclamp {
 
@@ -67,6 +68,15 @@ struct ToggleTables {
 // or tables of different shapes.
 std::vector<std::vector<std::size_t>> slowest_index(const std::vector<std::vector<std::vector<double>>>& tables);
 std::vector<std::vector<double>> slowest(const std::vector<std::vector<std::vector<double>>>& tables);
+
+// The values of an `alter @source[pwl]`, times in ps
+std::string alter_pwl(const std::vector<std::pair<double, double>>& points);
+
+// The cell as instance Xdut, with VPWR and VPB on vpwr, VGND and VNB on 0,
+// each input on in_PIN and each output on out_PIN (lowercase). Throws
+// CharacteriseError naming file for a port that is neither, or a pin that is
+// no port.
+std::string dut_instance(const CellLogic& logic, const SpiceSubckt& subckt, const std::string& file);
 
 // The deck that measures every arc, pin capacitance and leakage state of one
 // cell in one control block, so the models load once. Throws
