@@ -46,7 +46,7 @@ Thresholds are the kit's: delay from the input's 50% to the output's 50%, slew f
 
 Each load run toggles its input twice, so the second edge comes one window after the edge that set its state, and a node that floats in that state may not have settled by then. So the second edge runs once more at every grid point, alone in a transient that starts from the operating point of the state before it, as after a state held for any length of time. The table takes the slower of the two runs, with the slew and energy of that run. The first edge of a run already starts from an operating point. An enable run's second edge leaves the output floating and is not run again.
 
-The held run matters for rc_xor2f_1. With A = B = 1 both AOI21 pull-ups are off, and the node between them and the series pfet (q in the schematic) leaks down towards X through that pfet, from 0.84 V just after the edge to 0.37 V at the operating point at tt. When A or B then falls, q must charge again before X rises, so X rises 12% later at 10 ps and 0.5 fF than one window after the edge. At larger loads and slower inputs the difference shrinks, and from 7.1 fF on the two runs lie within 5%. `make held-state` times both edges again from the operating point in a deck of its own and holds them to the tt library (README).
+The held run matters for rc_xor2f_1. With A = B = 1 both AOI21 pull-ups are off, and the node between them and the series pfet (q in the schematic) leaks down towards X through that pfet, from 0.84 V just after the edge to 0.37 V at the operating point at tt. When A or B then falls, q must charge again before X rises, so X rises 12% later at 10 ps and 0.5 fF at tt than one window after the edge. At larger loads the held run matters less, and from 7.1 fF on it adds under 5% to any delay of the three libraries of commit 4c1fd0d. `make held-state` times both edges again from the operating point in a deck of its own and holds them to the tt library (README).
 
 The largest time step of each transient follows its grid point. Let the fastest edge be (5 + 4 C) ps, where C is the load in fF. The step is a third of it, but at least 10 ps and at most two thirds of it, or a 150th of the ramp where that is longer, and never over 100 ps:
 
