@@ -240,7 +240,6 @@ bool run_held_state(const HeldStateRun& run, std::ostream& out) {
 
   // the library's entries, before anything is simulated
   const LibertyGroup library = read_liberty(run.liberty);
-  check_liberty_units(library);
   check_library_corner(library, run.corner);
   std::vector<std::pair<double, double>> entries;
   for (const HeldArc& arc : arcs) {

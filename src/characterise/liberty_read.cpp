@@ -7,6 +7,8 @@
 #include <fstream>
 #include <sstream>
 
+#include "spice/spice.h"
+
 namespace rungclamp {
 
 namespace {
@@ -218,11 +220,6 @@ std::string without_blanks(const std::string& text) {
   return result;
 }
 
-std::string lowered(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
 std::vector<double> numbers(const std::string& text, const std::string& where) {
   std::vector<double> values;
   std::size_t from = 0;
@@ -317,14 +314,14 @@ LibertyGroup read_liberty(const std::string& path) {
 }
 
 void check_liberty_units(const LibertyGroup& library) {
-  const std::string time = lowered(without_blanks(library.simple("time_unit")));
+  const std::string time = lowercase(without_blanks(library.simple("time_unit")));
   if (time != "1ns") throw LibertyReadError(library.where() + "time_unit is " + time + ", not 1ns");
 
   const LibertyAttribute& load = library.complex("capacitive_load_unit");
   const std::string where = library.file + ":" + std::to_string(load.line) + ": ";
   if (load.values.size() != 2) throw LibertyReadError(where + "capacitive_load_unit needs a number and a unit");
   const std::vector<double> scale = numbers(load.values[0], where);
-  if (scale.size() != 1 || scale.front() != 1 || lowered(without_blanks(load.values[1])) != "pf") {
+  if (scale.size() != 1 || scale.front() != 1 || lowercase(without_blanks(load.values[1])) != "pf") {
     throw LibertyReadError(where + "capacitive_load_unit is (" + load.values[0] + ", " + load.values[1] +
                            "), not (1, pf)");
   }
